@@ -1,0 +1,76 @@
+Blocks and interfaces
+=====================
+
+Each analog block is one subcircuit in ``circuits/``, named as the file.
+The ports below are the subcircuit port order. Buses are written bit by bit,
+most significant bit first (``coarse4`` to ``coarse0``). Supplies come last:
+``vcc`` is the 1.5 V HBT supply, ``vdd`` the 1.2 V CMOS supply and ``vss`` the
+common ground. The coil models of ``xfmr`` take the global parameter
+``lscale``.
+
+==========  ============================================================================
+Block       Ports
+==========  ============================================================================
+refbuf      ref_in ref clk78 vdd vss
+tdc         start stop clk78 q24 ... q0 vdd vss
+dco_core    col_p col_n base_p base_n vb en coarse4 ... coarse0 fine8 ... fine0 vcc vdd vss
+xfmr        p_p p_n p_ct s_p s_n s_ct
+div2        in_p in_n out_p out_n ib vin en vcc vdd vss
+cml2cmos    in_p in_n out ib en vcc vdd vss
+div16       clk en out state7 ... state0 vdd vss
+retime      ref d7 ... d0 q7 ... q0 vdd vss
+bias        en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd vss
+outbuf      in_p in_n out_p out_n ib vin en trim_p trim_n vcc vdd vss
+dcc_dac     code5 ... code0 iref trim_p trim_n vcc vdd vss
+duty_det    in_p in_n det_p det_n vss
+dcc_cmp     inp inn swap clk ib out vcc vdd vss
+==========  ============================================================================
+
+Signal conventions
+------------------
+
+Every logic input of an analog block (enables, codes, swap) is a 1.2 V CMOS
+level and enters the block through a kit inverter inside it.
+
+A larger ``coarse`` or ``fine`` code gives a higher DCO frequency.
+
+The TDC compares the rising edge of ``stop`` (the divider output) with the
+rising edge of ``start`` (the reference). With skew ``s = t_stop - t_start``,
+arbiter ``q[k]`` reads 1 when ``s > (k - 12)·Δ``. A late divider, and so a slow
+DCO, gives more ones. The logic decodes the word as ``e = ones - 12.5`` steps
+and raises the fine code for a positive ``e``.
+
+``dcc_code`` is offset binary. Code 32 is zero trim, 63 is the largest
+positive trim (31 LSB) and 0 the largest negative trim (32 LSB). A larger code
+gives a larger duty cycle at ``clk_out_p``, measured as the share of the period
+for which ``clk_out_p`` is above ``clk_out_n``. The DAC converts the code to
+sign and magnitude inside the block.
+
+``dcc_cmp`` reads 1 when ``inp`` is above ``inn`` with ``swap`` low, and when
+``inn`` is above ``inp`` with ``swap`` high.
+
+Bias currents
+-------------
+
+Each ``ib_*`` output of ``bias`` sources 100 µA from ``vcc`` into a
+diode-connected device (npn13G2 or nMOS) inside the block that it feeds, which
+scales it by its own mirror ratio. The node sits between 0.6 V and 1.0 V.
+``vin_div`` and ``vin_buf`` are bias voltages at a Vbe replica plus about
+0.15 V for the AC-coupled inputs of ``div2`` and ``outbuf``, which draw only
+base current from them through rppd resistors. ``vb`` biases the DCO bases
+through the centre tap of the transformer secondary.
+
+Logic outputs and blocks
+------------------------
+
+============  ==================================
+Logic output  Blocks
+============  ==================================
+bias_en       bias
+dco_en        dco_core
+div_en        div2, cml2cmos, div16
+buf_en        outbuf
+coarse, fine  dco_core
+dcc_code      dcc_dac
+dcc_swap      dcc_cmp
+============  ==================================

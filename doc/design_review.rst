@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it before any circuit
+was drawn, and again after each change of the architecture. Each finding below
+names the case that fails, its severity, the fix that is now in the design and
+the test or run that covers it. A finding whose cover belongs to a later stage
+is marked *not yet covered*, with that stage, and its part stands in
+``signoff/pending``.
+
+The stages are: first closed loop at typical (this release), logic and model,
+every corner, drawn DCO core, duty-cycle corrector and datasheet.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - div2 and outbuf DC-coupled to the collectors (vcc, 0.48 V peak) see
+       +0.7 V forward V_BC at DC and +1.2 V at the peak, so the divider does
+       not toggle and forward junctions load the tank.
+     - serious
+     - Both are AC-coupled through cap_cmim, biased from a Vbe replica plus
+       about 0.15 V, and div2's clock is cut to about 0.2 V peak by a
+       cap_cmim divider. The coupling capacitance is counted in the band plan.
+     - dco bench ``vbc_max_v`` and div bench ``vbc_max_v``, ``tail_min_v``
+       at every corner (project rows ``dco_vbc``, ``div_vbc``)
+   * - R2
+     - A hand-over from a count detector to the TDC at 19.5 MHz and 400 ps
+       ended in loss of lock for 77 to 91% of starts.
+     - serious
+     - One monotonic detector from the end of the band search, the divider
+       state retimed 200 ps after the reference so the zero count is centred
+       on the TDC zero, lol armed only after lock.
+     - detector in ``rtl/phase_detector.sv``, checked by ``tests/test_rtl.py``;
+       sweeps of start phase and band residual *not yet covered* (logic and
+       model)
+   * - R3
+     - Bands 21 to 28 MHz apart put 5.000 GHz up to 2.8 counts from the
+       nearest band, so "within one count" set cal_fail for 31 to 46% of
+       parts.
+     - serious
+     - Keep the better band of the final bracket, accept it within 4 counts.
+     - *not yet covered* (logic and model: logic bench band-table cases)
+   * - R4
+     - A code held for whole updates has no tone at 78.125 or 156.25 MHz, so
+       spurs taken from the code read minus infinity. 20 updates from a
+       120 ps preset error left 3 steps.
+     - serious
+     - Spurs from the fine-bank control-node voltages weighted by the per-bit
+       gains; the loop run starts from the lock codes with 3Δ of phase error.
+     - ``tests/test_measure.py`` spur cases; loop bench ``spur_78_dbc``,
+       ``spur_156_dbc``, ``settled_lsb`` (row ``lock_tt``)
+   * - R5
+     - Deciding each bit in both comparator polarities stops anywhere inside
+       ±Vos, and a stuck comparator ends at code 0 unflagged.
+     - serious
+     - Two whole searches, swap low then high, rounded mean, cal_fail when
+       either pins at an end.
+     - *not yet covered* (duty-cycle corrector stage)
+   * - R6
+     - A kit flop as arbiter needs D to lead by 56 to 112 ps, so zero skew
+       reads 7 to 14 codes off.
+     - serious
+     - Symmetric cross-coupled NAND arbiters with a holding latch.
+     - tdc bench ``zero_code`` at every corner (project row ``tdc_zero``)
+   * - R7
+     - With noise far below one TDC step the loop limit-cycles across the
+       dead band at 2.6 ps rms with tones up to −28 dBc.
+     - serious
+     - Arbiter threshold at zero error, 10 fractional bits, first-order
+       sigma-delta on the fine fraction.
+     - sigma-delta in ``rtl/``; in-lock jitter term *not yet covered* (logic
+       and model)
+   * - R8
+     - α = 1, β = 2⁻⁷ give 2.10 to 2.48 MHz bandwidth at the fast corner.
+     - serious
+     - α = 3/4, β = 2⁻⁸, with the 1.25-update latency in the loop formulas.
+     - defaults in ``rtl/``; bandwidth rows *not yet covered* (logic and
+       model)
+   * - R9
+     - A 6 µs transistor settle run converting on every edge cost about
+       56 minutes a corner.
+     - serious
+     - Start gated by clk78, NAND arbiters, a 4 µs settle run, bench minutes
+       set from measured cost.
+     - measured bench times in the README; settle bench *not yet covered*
+       (every corner)
+   * - R10
+     - DAC current into the loads that the detector averages is nulled as an
+       offset, so only about 40% of the duty error is removed.
+     - serious
+     - Two-stage outbuf, trim in the first stage, detector on the limiting
+       second stage.
+     - *not yet covered* (duty-cycle corrector stage)
+   * - M1
+     - dco_en, div_en and buf_en reached no block.
+     - minor
+     - Every block that they name has an ``en`` port.
+     - dco bench ``off_mv`` with en low
+   * - M2
+     - The detector output near 1.25 V is above vdd.
+     - minor
+     - Comparator front end on vcc with an nMOS pair and a level shift.
+     - *not yet covered* (duty-cycle corrector stage)
+   * - M3
+     - An 8-bit fine bank leaves 19 MHz against a 27 MHz half-span at slow.
+     - minor
+     - 9-bit fine bank.
+     - dco bench ``overlap_pct`` at every corner; drift case *not yet
+       covered* (logic and model)
+   * - M4
+     - A 20 ps bandwidth stimulus is 1.7Δ at slow.
+     - minor
+     - Stimulus of 4Δ (see also S1).
+     - *not yet covered* (logic and model)
+   * - M5
+     - vb near 0.82 V at 125 °C, not 0.9 V.
+     - minor
+     - Headroom table uses the kit's Vbe at both ends.
+     - dco bench ``vbc_max_v`` at every corner
+   * - M6
+     - Over 20 updates β adds under 1 LSB, so the agreement row cannot see a
+       2× error in β.
+     - minor
+     - The settle bench compares the model over its whole settling.
+     - *not yet covered* (every corner)
+   * - M7
+     - The model bench's own block benches take 8 minutes.
+     - minor
+     - Estimate raised to 12 minutes.
+     - *not yet covered* (logic and model)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With in-lock noise far below one step the TDC reads only ±0.5, so the
+       loop moves 0.24 ps an update whatever the error. A 1 ps modulation at
+       3 MHz is followed almost in full, and the bandwidth is near 5 MHz,
+       while a 4Δ stimulus reads 0.8 to 1.0 MHz.
+     - serious
+     - Bandwidth and peaking measured at 1 ps as well as 4Δ with in-lock
+       noise present. A 2-bit subtractive start-edge dither in the TDC,
+       driven and subtracted by the logic, keeps the detector linear.
+     - *not yet covered* (logic and model)
+   * - S2
+     - A pair with no tail and a fixed vb has at most 15 mS at 125 °C against
+       about 18 mS needed, so it cannot start from noise, while every bench
+       starts it by .ic.
+     - serious
+     - vb and the degeneration are set so the quiescent gm starts the core at
+       the slow, hot corner.
+     - dco bench ``start_ns`` from rest at every corner (project row
+       ``dco_start``)
+   * - S3
+     - The band search counts while the DCO starts, a wrong first decision
+       ends on a band the fine bank cannot reach, and no flag rises.
+     - serious
+     - Wait 0.5 µs after the enables before counting, re-measure the chosen
+       band, cal_fail at any final error beyond 4 counts.
+     - *not yet covered* (logic and model)
+   * - S4
+     - A binary mean of sign-magnitude codes reads +3 and −5 LSB as +20 LSB.
+     - serious
+     - dcc_code is offset binary at the port and dcc_dac converts it inside.
+     - ``circuits/dcc_dac.sp``; trim through the real logic *not yet
+       covered* (duty-cycle corrector stage)
