@@ -183,3 +183,62 @@ Second review of the plan
      - dcc_code is offset binary at the port and dcc_dac converts it inside.
      - ``circuits/dcc_dac.sp``; trim through the real logic *not yet
        covered* (duty-cycle corrector stage)
+
+Review of the changed plan
+--------------------------
+
+The second review's fixes (offset-binary DAC code, start-up wait, band
+re-measure, start-edge dither, bandwidth at 1 ps) were given with the
+specification to a fresh review. Its phase-domain model with the dither read
+0.8 to 0.95 MHz at slow and 1.45 to 1.75 MHz at fast at 1 ps of modulation,
+and above 4 MHz without the dither. It found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Code 0 of the offset-binary DAC means −32 LSB, which a sign and 5-bit
+       magnitude cannot hold, so code 0 would give zero trim while code 1
+       gives −31 LSB.
+     - minor
+     - The DAC steers every code bit between the two trim outputs, so the
+       transfer is monotonic over all 64 codes. dcc_code resets to 32 and is
+       loaded with 32 on cal_fail.
+     - ``circuits/dcc_dac.sp``; reset and cal_fail cases *not yet covered*
+       (duty-cycle corrector stage)
+   * - T2
+     - The slow pole of the loop is set by α/β alone (2.0 to 2.3 µs), so a
+       4 µs settle run from 100 ps and 8 LSB still has 1.9 to 2.7Δ of error,
+       and 313 transistor conversions cost at least 17 minutes.
+     - serious
+     - The settle run starts at the lock integrator value with the 100 ps
+       phase error. The model covers the integrator's slow settling and is
+       tied to the transistors by the agreement row. Its cost is measured
+       before its minutes are set.
+     - *not yet covered* (every corner: settle bench)
+   * - T3
+     - div2's clock pair sits one Vbe under the data pairs, so its V_BC is
+       2Vbe + 0.35 V − vcc: 0.69 V forward at −40 °C on a 1.425 V supply.
+       The DCO at the same crossing reaches 0.32 V forward.
+     - serious
+     - Take one Vbe out of the div2 stack (nMOS clock switches under the HBT
+       data pairs), and keep vb plus the base peak at or below 1.16 V at cold.
+       The dco and div benches run once at the cold, low-supply crossing.
+     - div bench ``vbc_max_v`` at the three corners; the crossing runs
+       *not yet covered* (every corner)
+   * - T4
+     - From a 3Δ start the fast pole at slow has a time constant of 28
+       updates, so the loop bench's last 8 of 20 updates still read 1.4 to
+       2.0Δ there.
+     - minor
+     - settled_lsb is held at typical alone (0.8 to 1.6Δ in the model), and
+       the slow and fast corners are judged on count and correction. The
+       spur figure needs no lock, because a held code has no tone at the
+       update rate.
+     - loop bench at every corner, row ``lock_tt`` at typical

@@ -1,0 +1,137 @@
+// txclock logic for ngspice d_cosim
+
+`timescale 1ps/1ps
+
+// The inputs take two vectors because the Icarus shim of d_cosim carries at
+// most 32 bits a port. d_cosim joins them into one input list in this order.
+module txclock_cosim (
+    input  logic [26:0] in_tdc,
+    input  logic [8:0]  in_state,
+    output logic [27:0] out_codes
+);
+
+    `include "txclock_preset.svh"
+
+    logic        clk78;
+    logic        external_reset_n;
+    logic [24:0] tdc_q;
+    logic [7:0]  div_state;
+    logic        dcc_out;
+
+    logic        private_clock = 1'b0;
+    logic        preset_reset_n = 1'b0;
+    logic        handover = 1'b0;
+    logic [3:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+
+    logic        logic_clock;
+    logic [27:0] logic_codes;
+
+    real         traced_tdc;
+    real         traced_error;
+    int          traced_phase;
+
+    // Unpack the inputs
+    assign {clk78, external_reset_n, tdc_q} = in_tdc;
+    assign {div_state, dcc_out}             = in_state;
+
+    assign logic_clock = handover ? clk78 : private_clock;
+
+    txclock_logic dut (
+        .clk       (logic_clock),
+        .rst_n     (preset_reset_n && external_reset_n),
+        .tdc_q     (tdc_q),
+        .div_state (div_state),
+        .dcc_out   (dcc_out),
+        .coarse    (logic_codes[27:23]),
+        .fine      (logic_codes[22:14]),
+        .dcc_code  (logic_codes[13:8]),
+        .dcc_swap  (logic_codes[7]),
+        .bias_en   (logic_codes[6]),
+        .dco_en    (logic_codes[5]),
+        .div_en    (logic_codes[4]),
+        .buf_en    (logic_codes[3]),
+        .lock      (logic_codes[2]),
+        .lol       (logic_codes[1]),
+        .cal_fail  (logic_codes[0]),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata)
+    );
+
+    // Pack the outputs against the preset
+    // d_cosim starts every output at zero, so the netlist inverts each bit
+    // that is 1 in the preset and the preset itself reads as all zeros here.
+    // Until the handover the preset is shown whatever the logic does.
+    assign out_codes = handover ? (logic_codes ^ PRESET_CODES) : '0;
+
+    task automatic tick();
+        #50 private_clock = 1'b1;
+        #50 private_clock = 1'b0;
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        tick();
+        reg_we    = 1'b0;
+    endtask
+
+    // Preset on the private clock
+    // The writes finish before the handover, so the loop sees clk78 alone
+    // and its first update uses the first TDC word sampled after it.
+    initial begin
+        tick();
+        tick();
+        preset_reset_n = 1'b1;
+        tick();
+        tick();
+        tick();
+
+        write_register(4'd4, PRESET_GAINS);
+        write_register(4'd2, 16'(PRESET_COARSE));
+        write_register(4'd3, 16'(PRESET_FINE));
+        write_register(4'd0, 16'b110);
+        write_register(4'd0, 16'b111);
+
+        // Load the integrator directly when it differs from the code
+        if (PRESET_SET_INTEGRATOR) begin
+            force dut.loop_filter.held_integrator = PRESET_INTEGRATOR;
+            #1 release dut.loop_filter.held_integrator;
+        end
+
+        if ($time > PRESET_HANDOVER_PS)
+            $display("txclock_cosim: error: preset ran until %0t ps, past the handover at %0d ps",
+                     $time, PRESET_HANDOVER_PS);
+        else
+            #(PRESET_HANDOVER_PS - $time);
+
+        wait (clk78 == 1'b0);
+        handover = 1'b1;
+
+        if (logic_codes !== PRESET_CODES)
+            $display("txclock_cosim: error: outputs %b at the handover, preset %b",
+                     logic_codes, PRESET_CODES);
+        $display("txclock_cosim: handover at %0t ps, coarse %0d fine %0d integrator %0.4f",
+                 $time, dut.coarse, dut.fine, real'(dut.integrator) / 1024.0);
+    end
+
+    // Trace every update
+    // The new code is read 1 ps after the edge, once it is registered.
+    always @(posedge logic_clock) begin
+        if (PRESET_TRACE && handover && dut.run && dut.sample_valid) begin
+            traced_tdc   = real'(dut.tdc_error) / 2.0;
+            traced_error = real'(dut.loop_filter.error) / 2.0;
+            traced_phase = int'(dut.phase_next);
+            #1;
+            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.1f phase %0d fine %0d integrator %0.4f",
+                     $time - 1, traced_tdc, traced_error, traced_phase, dut.fine,
+                     real'(dut.integrator) / 1024.0);
+        end
+    end
+
+endmodule
