@@ -19,7 +19,7 @@ help:
 	@echo "make plots                          tuning curves and lock transient from the last runs"
 
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop_long --corner $(CORNER)
 
 bench:
 ifeq ($(filter $(BLOCK),$(BENCHES)),)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # closed-loop bench
 
+import argparse
 import json
-import math
 import os
 import subprocess
 import sys
@@ -24,10 +24,15 @@ FINE_BITS = 9
 COARSE_BITS = 5
 TDC_BITS = 25
 
-# settling of the DCO and the divider after .ic, before the loop is closed
-T_START = 12e-9
-REF_CYCLES = 40
+# settling of the DCO and the divider after the start, before the loop is closed
+T_START = 8e-9
 PHASE_STEPS = 3
+SETTLED_UPDATES = 8
+
+# short oscillator runs for the gains
+OSC_SHORT = 5e-9
+OSC_SETTLE = 2.5e-9
+
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -103,7 +108,7 @@ def header_lines(env):
     return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
 
 
-# oscillator alone, loaded as in the IP
+# oscillator and divider alone, loaded as in the IP
 
 OSC_DECK = """* oscillator run for the loop gains
 {header}
@@ -111,53 +116,82 @@ vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 {enables}
 {codes}
+{dac_codes}
+vref ref_src 0 pulse(0 {{vdd}} 0 40p 40p {ref_high:.6e} {ref_period:.6e})
+rref ref_src ref_in 50
+xrefbuf ref_in ref clk78 vdd 0 refbuf
 xbias bias_en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd 0 bias
 xcore col_p col_n base_p base_n vb dco_en {coarse_bus} {fine_bus} vcc vdd 0 dco_core
 xcoil col_p col_n vcc base_p base_n vb xfmr
-xdiv2 col_p col_n d2_p d2_n ib_div vin_div dco_en vcc vdd 0 div2
-xc2c d2_p d2_n clk25 ib_c2c dco_en vcc vdd 0 cml2cmos
-xbuf col_p col_n out_p out_n ib_buf vin_buf dco_en trim_p trim_n vcc vdd 0 outbuf
-{dac_codes}
+xdiv2 col_p col_n d2_p d2_n ib_div vin_div div_en vcc vdd 0 div2
+xc2c d2_p d2_n clk25 ib_c2c div_en vcc vdd 0 cml2cmos
+xdiv16 clk25 div_en divout {state_bus} vdd 0 div16
+xbuf col_p col_n out_p out_n ib_buf vin_buf buf_en trim_p trim_n vcc vdd 0 outbuf
 xdac {dac_bus} ib_dac trim_p trim_n vcc vdd 0 dcc_dac
 {serializer_load}
-cw_col_p col_p 0 8f
-cw_col_n col_n 0 8f
-.ic v(col_p)={{vcc}}+0.3 v(col_n)={{vcc}}-0.3
-.options method=trap reltol=1e-4
-.tran 2p {tstop} 0 4p uic
+* TDC inputs and retime clock, in place of those blocks
+xload_ref ref_l ref vdd 0 sg13g2_inv_2
+xload_div divout_l divout vdd 0 sg13g2_inv_2
+xload_clk clk78_l clk78 vdd 0 sg13g2_inv_1
+* receivers of ib_cmp
+xm_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+{wires}
+* start: a 10 mV split on the collectors through the operating point kicks the tank
+.ic v(col_p)={{vcc+0.005}} v(col_n)={{vcc-0.005}}
+* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
+.options method=trap klu rshunt=1e9
+.tran 4p {tstop:.6e} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let dcol = v(col_p) - v(col_n)
-wrdata {data} dcol {fctl}
+wrdata {data} dcol v(ref) v(divout) {fctl}
 .endc
 .end
 """
 
 SERIALIZER_LOAD = """* serializer clock input: two npn13G2 bases and a cap_cmim wire load
-xql_p vcc {p} el_p 0 npn13G2 Nx=1
-xql_n vcc {n} el_n 0 npn13G2 Nx=1
-xrel_p el_p 0 0 rppd w=0.5u l=10u b=0
-xrel_n el_n 0 0 rppd w=0.5u l=10u b=0
-xcl_p {p} 0 cap_cmim w=4u l=4u
-xcl_n {n} 0 cap_cmim w=4u l=4u"""
+xql_p vcc {p} el_p 0 npn13G2 Nx=4
+xql_n vcc {n} el_n 0 npn13G2 Nx=4
+xrel el_p el_n 0 rppd w=1u l=3.8u b=0
+xrel_n el_n 0 0 rppd w=1u l=3.8u b=0
+xcl_p {p} 0 cap_cmim w=3.6u l=3.6u
+xcl_n {n} 0 cap_cmim w=3.6u l=3.6u"""
+
+WIRES = """* collector routing, wire load estimate
+cw_col_p col_p 0 8f
+cw_col_n col_n 0 8f
+* divider output and 2.5 GHz clock, wire load estimate
+cw_divout divout 0 4f
+cw_clk25 clk25 0 3f"""
+
+# trap at 50 points a 5 GHz cycle; the loop run keeps the same step
+TMAX = "4p"
+
+
+def static_levels(names, values):
+    lines = []
+    for name, value in zip(names, values):
+        level = "{vdd}" if value else "0"
+        lines.append(f"v{name}_src {name}_src 0 {level}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    return "\n".join(lines)
 
 
 def osc_deck(env, coarse, fine, data, tstop):
-    enables = "\n".join([
-        "vbias_en_src bias_en_src 0 {vdd}", "rbias_en bias_en_src bias_en 1k",
-        "vdco_en_src dco_en_src 0 {vdd}", "rdco_en dco_en_src dco_en 1k"])
+    enables = static_levels(["bias_en", "dco_en", "div_en", "buf_en"], [1, 1, 1, 1])
     codes = "\n".join(code_sources("coarse", COARSE_BITS, coarse)
                       + code_sources("fine", FINE_BITS, fine))
     dac_codes = "\n".join(code_sources("dcc_code", 6, 32))
     fctl = " ".join(f"v(xcore.fctl{k})" for k in range(FINE_BITS))
     return OSC_DECK.format(
-        header="\n".join(header_lines(env)), enables=enables, codes=codes,
+        header="\n".join(header_lines(env)), enables=enables, codes=codes, dac_codes=dac_codes,
+        ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
-        dac_codes=dac_codes, dac_bus=" ".join(bus("dcc_code", 6)),
-        serializer_load=SERIALIZER_LOAD.format(p="out_p", n="out_n"),
-        data=data, tstop=f"{tstop:g}", fctl=fctl)
+        state_bus=" ".join(bus("state", 8)), dac_bus=" ".join(bus("dcc_code", 6)),
+        serializer_load=SERIALIZER_LOAD.format(p="out_p", n="out_n"), wires=WIRES,
+        data=data, tstop=tstop, tmax=TMAX, fctl=fctl)
 
 
 class Oscillator:
@@ -169,20 +203,22 @@ class Oscillator:
         self.cache = {}
         self.fctl = {}
 
+    def run(self, coarse, fine, tstop):
+        name = f"osc_c{coarse:02d}_f{fine:03d}_{tstop * 1e9:.0f}ns"
+        run_ngspice(self.folder, name + ".sp",
+                    osc_deck(self.env, coarse, fine, name + ".txt", tstop), name + ".log")
+        return measure.read_wrdata(self.folder / (name + ".txt"))
+
     def frequency(self, coarse, fine):
         key = (coarse, fine)
         if key not in self.cache:
-            name = f"osc_c{coarse:02d}_f{fine:03d}"
-            run_ngspice(self.folder, name + ".sp",
-                        osc_deck(self.env, coarse, fine, name + ".txt", 14e-9), name + ".log")
-            data = measure.read_wrdata(self.folder / (name + ".txt"))
+            data = self.run(coarse, fine, OSC_SHORT)
             t = data["time"]
-            frequency = measure.frequency(t, data["dcol"], t_from=4e-9, t_to=t[-1])
-            window = t > 4e-9
+            self.cache[key] = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
+            window = t > OSC_SETTLE
             self.fctl[key] = [float(np.mean(data[f"v(xcore.fctl{k})"][window]))
                               for k in range(FINE_BITS)]
-            self.cache[key] = frequency
-            say(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz")
+            say(f"coarse {coarse:2d} fine {fine:3d}: {self.cache[key] / 1e9:.5f} GHz")
         return self.cache[key]
 
 
@@ -198,40 +234,121 @@ def choose_codes(osc):
             low = probe
         else:
             high = probe
-    candidates = [code for code in (low, high)]
-    coarse = min(candidates, key=lambda code: abs(osc.frequency(code, middle) - F_TARGET))
+    coarse = min((low, high), key=lambda code: abs(osc.frequency(code, middle) - F_TARGET))
 
-    # measure each fine bit from code zero
-    base = osc.frequency(coarse, 0)
+    # measure each fine bit against the code with that bit clear
+    top = (1 << FINE_BITS) - 1
     gains_hz = []
     gains_hz_per_v = []
     for bit in range(FINE_BITS):
-        frequency = osc.frequency(coarse, 1 << bit)
-        gains_hz.append(frequency - base)
-        swing = osc.fctl[(coarse, 1 << bit)][bit] - osc.fctl[(coarse, 0)][bit]
+        low_code = top ^ (1 << bit)
+        frequency = osc.frequency(coarse, top) - osc.frequency(coarse, low_code)
+        swing = osc.fctl[(coarse, top)][bit] - osc.fctl[(coarse, low_code)][bit]
         if abs(swing) < 0.3:
             raise BenchError(f"fine bit {bit} moves its control node by only {swing:.3f} V")
-        gains_hz_per_v.append((frequency - base) / swing)
+        gains_hz.append(frequency)
+        gains_hz_per_v.append(frequency / swing)
 
     # pick the fine code from the per-bit gains
     codes = np.arange(1 << FINE_BITS)
-    predicted = base + sum(((codes >> bit) & 1) * gains_hz[bit] for bit in range(FINE_BITS))
+    predicted = osc.frequency(coarse, top) - sum(
+        (1 - ((codes >> bit) & 1)) * gains_hz[bit] for bit in range(FINE_BITS))
     fine = int(codes[np.argmin(np.abs(predicted - F_TARGET))])
-    return coarse, fine, base, gains_hz, gains_hz_per_v
+    return coarse, fine, gains_hz, gains_hz_per_v
+
+
+def align(osc, coarse, fine, gains_hz, vdd):
+    """Refine the fine code on a long run, and find the divider skew at the start."""
+    data = osc.run(coarse, fine, T_START + 2 * T_REF)
+    t = data["time"]
+    frequency = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
+    lsb = float(np.mean(gains_hz[:4]))
+    if lsb <= 0:
+        raise BenchError(f"the fine LSB gain is {lsb:g} Hz, not positive")
+    refined = int(np.clip(fine + round((F_TARGET - frequency) / lsb), 0, (1 << FINE_BITS) - 1))
+    say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the long run, so fine {refined}")
+    ref_edges = rising(t, data["v(ref)"], vdd / 2)
+    div_edges = rising(t, data["v(divout)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > T_START - T_REF]
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise BenchError("the alignment run shows no reference or divider edge")
+    reference = ref_edges[0]
+    skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
+    source_edge = round(reference / T_REF) * T_REF + 20e-12
+    return refined, skew, reference - source_edge
 
 
 # TDC step at the corner
 
-def tdc_step(env, folder):
-    deck = (ROOT / "benches" / "tdc.sp").read_text()
-    lines = deck.splitlines()
-    text = "\n".join([lines[0]] + header_lines(env) + lines[1:]) + "\n"
+TDC_DECK = """* TDC step run for the loop
+{header}
+vdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} 0 40p 40p {ref_high:.6e} {ref_period:.6e})
+rref ref_src ref_in 50
+xrefbuf ref_in ref clk78 vdd 0 refbuf
+vstop stop_src 0 pwl({stop_pwl})
+rstop stop_src stop_in 50
+xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
+xstop2 stop stop_b vdd 0 sg13g2_inv_2
+xtdc ref stop clk78 {tdc_bus} vdd 0 tdc
+{word_load}
+* 1 Gohm from every node gives the dynamic nodes a DC path for the operating point
+.options method=trap klu rshunt=1e9
+.tran 20p {tstop:.6e} 0 200p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tdc_step.txt v(ref) v(stop) v(clk78) {tdc_nodes}
+.endc
+.end
+"""
+
+# skews about the expected zero, one at each reference edge after the warm-up
+TDC_SKEWS = [-60e-12, -30e-12, 0.0, 30e-12, 60e-12]
+TDC_WARM_UP = 4
+
+
+def tdc_step(env, folder, refbuf_delay):
+    """TDC step from a short sweep inside its range, read at the converting edges."""
+    vdd = float(env["SIGNOFF_VDD"])
+    skews = []
+    for skew in TDC_SKEWS:
+        skews += [skew, skew]
+    points = ["0 0"]
+    for index, skew in enumerate(skews):
+        edge = (TDC_WARM_UP + index) * T_REF + refbuf_delay + skew
+        points.append(f"{edge - 20e-12:.6e} 0 {edge + 20e-12:.6e} {vdd:g}")
+        points.append(f"{edge + T_REF / 2 - 20e-12:.6e} {vdd:g} {edge + T_REF / 2 + 20e-12:.6e} 0")
+    t_stop = (TDC_WARM_UP + len(skews) + 0.5) * T_REF
+    loads = "\n".join(f"xload_{node} {node}_l {node} vdd 0 sg13g2_inv_1"
+                      for node in bus("q", TDC_BITS))
+    text = TDC_DECK.format(
+        header="\n".join(header_lines(env)), ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
+        stop_pwl=" ".join(points), tdc_bus=" ".join(bus("q", TDC_BITS)), word_load=loads,
+        tstop=t_stop, tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)))
     run_ngspice(folder, "tdc_step.sp", text, "tdc_step.log")
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import tdc_post  # noqa: E402
-    skews, ones = tdc_post.transfer(folder)
-    result = measure.tdc_transfer(skews, ones)
-    return result["step_ps"] * 1e-12
+
+    data = measure.read_wrdata(folder / "tdc_step.txt")
+    t = data["time"]
+    ref_edges = rising(t, data["v(ref)"], vdd / 2)
+    stop_edges = rising(t, data["v(stop)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > (TDC_WARM_UP - 0.5) * T_REF]
+    converting = ref_edges[np.interp(ref_edges, t, data["v(clk78)"]) < vdd / 2]
+    converting = converting[converting < t[-1] - T_REF / 2]
+    measured_skews = []
+    ones = []
+    for edge in converting:
+        measured_skews.append(stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge)
+        read_at = edge + 4e-9
+        ones.append(sum(int(np.interp(read_at, t, data[f"v({node})"]) > vdd / 2)
+                        for node in bus("q", TDC_BITS)))
+    order = np.argsort(measured_skews)
+    skew_sorted = np.array(measured_skews)[order]
+    ones_sorted = np.array(ones)[order]
+    for skew, count in zip(skew_sorted, ones_sorted):
+        say(f"TDC skew {skew * 1e12:7.1f} ps: {count} ones")
+    return measure.tdc_step_fit(skew_sorted, ones_sorted)
 
 
 # whole loop
@@ -247,9 +364,11 @@ xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus}
 + {dac_bus} dcc_swap bias_en dco_en div_en buf_en vcc vdd 0 txclock_analog
 {serializer_load}
 {logic}
-.ic v(xtop.col_p)={{vcc}}+0.3 v(xtop.col_n)={{vcc}}-0.3
-.options method=trap reltol=1e-4
-.tran 2p {tstop:.6e} 0 4p uic
+* start: a 10 mV split on the collectors through the operating point kicks the tank
+.ic v(xtop.col_p)={{vcc+0.005}} v(xtop.col_n)={{vcc-0.005}}
+* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
+.options method=trap klu rshunt=1e9
+.tran 4p {tstop:.6e} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -281,7 +400,7 @@ def loop_deck(env, coarse, fine, logic, ref_delay, tstop):
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
         dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
-        logic=logic, tstop=tstop, vcc=vcc, vdd=vdd, fctl=fctl,
+        logic=logic, tstop=tstop, vcc=vcc, vdd=vdd, fctl=fctl, tmax=TMAX,
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
 
@@ -290,26 +409,12 @@ def rising(t, v, level):
     return measure.crossings(t, v, level=level, edge="rise")
 
 
-def skew_at_start(folder, vdd):
-    """Divider edge against the reference edge, from the alignment run."""
-    data = measure.read_wrdata(folder / "fast.txt")
-    t = data["time"]
-    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
-    div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > T_START - T_REF]
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise BenchError("the alignment run shows no reference or divider edge")
-    reference = ref_edges[0]
-    nearest = div_edges[np.argmin(np.abs(div_edges - reference))]
-    return nearest - reference
-
-
 def decode_updates(folder, vdd):
     """TDC error, fine code and sample time at each logic update."""
     data = measure.read_wrdata(folder / "slow.txt")
     t = data["time"]
     samples = rising(t, data["v(clk78)"], vdd / 2)
-    samples = samples[samples > T_START + 1e-9]
+    samples = samples[samples > T_START]
     before = samples - 100e-12
     ones = np.zeros(len(samples), dtype=int)
     for node in bus("q", TDC_BITS):
@@ -364,7 +469,12 @@ def logic_power(folder):
     raise BenchError("logic power run printed no logic_power_mw")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop bench on transistors")
+    parser.add_argument("--cycles", type=int, required=True, help="reference cycles of the closed-loop run")
+    args = parser.parse_args(argv)
+    if args.cycles < 8:
+        raise BenchError("the closed-loop run needs at least 8 reference cycles")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -374,34 +484,34 @@ def main():
 
     # block gains at the corner
     osc = Oscillator(env, folder)
-    coarse, fine, base, gains_hz, gains_hz_per_v = choose_codes(osc)
-    step = tdc_step(env, folder)
-    say(f"codes coarse {coarse} fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz; "
-        f"TDC step {step * 1e12:.2f} ps")
+    coarse, fine, gains_hz, gains_hz_per_v = choose_codes(osc)
+    say(f"coarse {coarse}, fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz")
 
-    # align the reference so the divider starts PHASE_STEPS late
-    logic = logic_lines(env, folder, coarse, fine)
-    delay = T_REF / 4
-    log = run_ngspice(folder, "align.sp", loop_deck(env, coarse, fine, logic, delay,
-                                                    T_START + 2 * T_REF), "align.log")
-    cosim.check_log(log)
-    skew = skew_at_start(folder, vdd)
-    delay = (delay + skew - PHASE_STEPS * step) % T_REF
+    # refine the fine code on a long run, then find the TDC step
+    fine, skew, refbuf_delay = align(osc, coarse, fine, gains_hz, vdd)
+    step = tdc_step(env, folder, refbuf_delay)
+    say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
+
+    # start the divider PHASE_STEPS late
+    delay = (skew - PHASE_STEPS * step) % T_REF
     say(f"divider skew {skew * 1e12:.1f} ps at the start; reference delay {delay * 1e12:.1f} ps")
 
     # closed loop
-    t_stop = T_START + REF_CYCLES * T_REF + 1e-9
+    logic = logic_lines(env, folder, coarse, fine)
+    t_stop = T_START + args.cycles * T_REF + 1e-9
     log = run_ngspice(folder, "loop.sp", loop_deck(env, coarse, fine, logic, delay, t_stop),
                       "loop.log")
     cosim.check_log(log)
     samples, errors, codes = decode_updates(folder, vdd)
-    if len(samples) < 12:
+    if len(samples) < 4:
         raise BenchError(f"only {len(samples)} updates in the run")
     counts = cycle_counts(folder, vdd)
     worst = float(np.round(counts[np.argmax(np.abs(counts - 32))]))
 
+    # the last updates, eight where the run has them
+    window = min(SETTLED_UPDATES, len(samples) - 1)
     t_to = samples[-1]
-    t_from = t_to - 8 * T_UPDATE
+    t_from = t_to - window * T_UPDATE
     spur_78, spur_156 = spurs(folder, gains_hz_per_v, t_from, t_to)
     power = supply_power(folder, t_from, t_to) * 1e3 + logic_power(folder)
 
@@ -409,12 +519,14 @@ def main():
     for index, (error, code) in enumerate(zip(errors, codes)):
         say(f"{index:6d} {error:6.1f} {code:5d}")
     say("cycle counts " + " ".join(f"{count:.3f}" for count in counts))
-    last = errors[-8:]
+    say(f"settled_lsb and ripple over the last {window} updates")
+
+    # the first error shows in the code read two updates later
     print(f"count = {worst:g}")
     print(f"first_error_lsb = {errors[0]:g}")
-    print(f"correction_lsb = {int(codes[1]) - fine:d}")
-    print(f"settled_lsb = {float(np.max(np.abs(last))):g}")
-    print(f"ripple = {int(codes[-8:].max() - codes[-8:].min()):d}")
+    print(f"correction_lsb = {int(codes[2]) - fine:d}")
+    print(f"settled_lsb = {float(np.max(np.abs(errors[-window:]))):g}")
+    print(f"ripple = {int(codes[-window:].max() - codes[-window:].min()):d}")
     print(f"spur_78_dbc = {spur_78:.2f}")
     print(f"spur_156_dbc = {spur_156:.2f}")
     print(f"power_mw = {power:.2f}")

@@ -389,6 +389,29 @@ def tdc_transfer(skew_s, ones):
     }
 
 
+def tdc_step_fit(skew_s, ones):
+    """TDC step in seconds from a short sweep inside the range, by least squares.
+
+    Saturated samples (no ones or all ones) are left out, because they carry no
+    slope. At least three samples inside the range, spanning two counts, are needed.
+    """
+    skew = _vector(skew_s, "skew")
+    count = _vector(ones, "ones")
+    if skew.size != count.size:
+        raise ValueError(f"{skew.size} skews and {count.size} counts")
+    if np.any(count != np.round(count)):
+        raise ValueError("a count of ones is not a whole number")
+    if count.min() < 0 or count.max() > TDC_BITS:
+        raise ValueError(f"a count of ones lies outside 0 to {TDC_BITS}")
+    inside = (count > 0) & (count < TDC_BITS)
+    if np.count_nonzero(inside) < 3 or np.ptp(count[inside]) < 2:
+        raise ValueError("fewer than three samples inside the range, or too little spread")
+    slope = np.polyfit(skew[inside], count[inside], 1)[0]
+    if slope <= 0:
+        raise ValueError("the count of ones does not rise with skew")
+    return float(1.0 / slope)
+
+
 # DCO fine bank
 
 def fine_deviation(t, voltages, gains_hz_per_v):

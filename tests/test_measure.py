@@ -455,3 +455,45 @@ def test_fine_deviation_mismatch(voltages, gains):
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
         measure.fine_deviation(t, voltages, gains)
+
+
+# TDC step from a short sweep
+
+def _ideal_ones(skew, step, offset=0.0):
+    thresholds = (np.arange(-12, 13) + offset) * step
+    return np.array([int(np.sum(value > thresholds)) for value in skew])
+
+
+def test_tdc_step_fit_ideal_vernier():
+    skew = np.array([-60, -30, 0, 30, 60]) * 1e-12
+    ones = _ideal_ones(skew, 8e-12)
+    assert measure.tdc_step_fit(skew, ones) == pytest.approx(8e-12, rel=0.08)
+
+
+def test_tdc_step_fit_coarse_and_fine_steps_differ():
+    skew = np.linspace(-60e-12, 60e-12, 9)
+    fine = measure.tdc_step_fit(skew, _ideal_ones(skew, 5.6e-12))
+    coarse = measure.tdc_step_fit(skew, _ideal_ones(skew, 11.6e-12))
+    assert fine == pytest.approx(5.6e-12, rel=0.08)
+    assert coarse == pytest.approx(11.6e-12, rel=0.08)
+
+
+def test_tdc_step_fit_ignores_saturated_samples():
+    skew = np.array([-200, -60, -30, 0, 30, 60, 200]) * 1e-12
+    ones = _ideal_ones(skew, 8e-12)
+    assert ones[0] == 0 and ones[-1] == 25
+    assert measure.tdc_step_fit(skew, ones) == pytest.approx(8e-12, rel=0.08)
+
+
+def test_tdc_step_fit_refuses_falling_or_flat_words():
+    skew = np.array([-60, -30, 0, 30, 60]) * 1e-12
+    with pytest.raises(ValueError):
+        measure.tdc_step_fit(skew, _ideal_ones(skew, 8e-12)[::-1])
+    with pytest.raises(ValueError):
+        measure.tdc_step_fit(skew, np.full(5, 12))
+    with pytest.raises(ValueError):
+        measure.tdc_step_fit(skew, np.array([0, 0, 25, 25, 25]))
+    with pytest.raises(ValueError):
+        measure.tdc_step_fit(skew, np.array([3, 7.5, 12, 16, 20]))
+    with pytest.raises(ValueError):
+        measure.tdc_step_fit(skew[:4], _ideal_ones(skew, 8e-12))
