@@ -257,27 +257,6 @@ def choose_codes(osc):
     return coarse, fine, gains_hz, gains_hz_per_v
 
 
-def align(osc, coarse, fine, gains_hz, vdd):
-    """Refine the fine code on a long run, and find the divider skew at the start."""
-    data = osc.run(coarse, fine, T_START + 2 * T_REF)
-    t = data["time"]
-    frequency = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
-    lsb = float(np.mean(gains_hz[:4]))
-    if lsb <= 0:
-        raise BenchError(f"the fine LSB gain is {lsb:g} Hz, not positive")
-    refined = int(np.clip(fine + round((F_TARGET - frequency) / lsb), 0, (1 << FINE_BITS) - 1))
-    say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the long run, so fine {refined}")
-    ref_edges = rising(t, data["v(ref)"], vdd / 2)
-    div_edges = rising(t, data["v(divout)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > T_START - T_REF]
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise BenchError("the alignment run shows no reference or divider edge")
-    reference = ref_edges[0]
-    skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
-    source_edge = round(reference / T_REF) * T_REF + 20e-12
-    return refined, skew, reference - source_edge
-
-
 # TDC step at the corner
 
 TDC_DECK = """* TDC step run for the loop
@@ -375,21 +354,19 @@ set wr_vecnames
 run
 let dcol = v(xtop.col_p) - v(xtop.col_n)
 let ptot = -i(vcc) * {vcc} - i(vdd) * {vdd}
-wrdata fast.txt dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl}
-linearize 20p
-wrdata slow.txt v(clk78) {tdc_nodes} {fine_nodes}
+wrdata {data} dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl} {tdc_nodes} {fine_nodes}
 .endc
 .end
 """
 
 
-def logic_lines(env, folder, coarse, fine):
-    model = cosim.build(folder / "logic", coarse, fine, rst_ns=T_START * 1e9)
+def logic_lines(folder, name, coarse, fine, release):
+    model = cosim.build(folder / name, coarse, fine, rst_ns=release * 1e9)
     nodes = {signal: signal for signal in cosim.INPUTS + cosim.OUTPUTS if signal != "rst_n"}
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
 
-def loop_deck(env, coarse, fine, logic, ref_delay, tstop):
+def loop_deck(env, logic, ref_delay, tstop, data):
     vdd = float(env["SIGNOFF_VDD"])
     vcc = float(env["SIGNOFF_VCC"])
     fctl = " ".join(f"v(xtop.xcore.fctl{k})" for k in range(FINE_BITS))
@@ -400,9 +377,49 @@ def loop_deck(env, coarse, fine, logic, ref_delay, tstop):
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
         dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
-        logic=logic, tstop=tstop, vcc=vcc, vdd=vdd, fctl=fctl, tmax=TMAX,
+        logic=logic, tstop=tstop, vcc=vcc, vdd=vdd, fctl=fctl, tmax=TMAX, data=data,
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
+
+
+def align(env, folder, coarse, fine, gains_hz, vdd):
+    """Refine the fine code on the whole deck with the loop open, and find the divider skew.
+
+    The DCO runs a few MHz faster here than alone, because the TDC's edges hold
+    the time step below its 4 ps limit and trapezoidal integration then shifts
+    the frequency less.
+    """
+    logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
+    t_stop = T_START + 2 * T_REF
+    log = run_ngspice(folder, "align.sp", loop_deck(env, logic, 0.0, t_stop, "align.txt"),
+                      "align.log")
+
+    # the loop stays open here, so the only line missing may be the hand-over
+    try:
+        cosim.check_log(log)
+    except ValueError as error:
+        if "never started" not in str(error):
+            raise
+    data = measure.read_wrdata(folder / "align.txt")
+    t = data["time"]
+    frequency = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
+    lsb = float(np.mean(gains_hz[:4]))
+    if lsb <= 0:
+        raise BenchError(f"the fine LSB gain is {lsb:g} Hz, not positive")
+    refined = int(np.clip(fine + round((F_TARGET - frequency) / lsb), 0, (1 << FINE_BITS) - 1))
+    say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so fine {refined}")
+    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
+    div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > T_START - T_REF]
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise BenchError("the alignment run shows no reference or divider edge")
+    reference = ref_edges[0]
+    skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
+
+    # the preset moves the edges by the frequency change over the start
+    skew -= (refined - fine) * lsb / F_TARGET * reference
+    source_edge = round(reference / T_REF) * T_REF + 20e-12
+    return refined, skew, reference - source_edge
 
 
 def rising(t, v, level):
@@ -411,7 +428,7 @@ def rising(t, v, level):
 
 def decode_updates(folder, vdd):
     """TDC error, fine code and sample time at each logic update."""
-    data = measure.read_wrdata(folder / "slow.txt")
+    data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     samples = rising(t, data["v(clk78)"], vdd / 2)
     samples = samples[samples > T_START]
@@ -428,7 +445,7 @@ def decode_updates(folder, vdd):
 
 def cycle_counts(folder, vdd):
     """DCO cycles in each reference cycle after the start."""
-    data = measure.read_wrdata(folder / "fast.txt")
+    data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     dco_edges = rising(t, data["dcol"], 0.0)
     ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
@@ -440,7 +457,7 @@ def cycle_counts(folder, vdd):
 
 
 def spurs(folder, gains_hz_per_v, t_from, t_to):
-    data = measure.read_wrdata(folder / "fast.txt")
+    data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     voltages = [data[f"v(xtop.xcore.fctl{k})"] for k in range(FINE_BITS)]
     deviation = measure.fine_deviation(t, voltages, gains_hz_per_v)
@@ -449,7 +466,7 @@ def spurs(folder, gains_hz_per_v, t_from, t_to):
 
 
 def supply_power(folder, t_from, t_to):
-    data = measure.read_wrdata(folder / "fast.txt")
+    data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     window = (t >= t_from) & (t <= t_to)
     if window.sum() < 10:
@@ -488,7 +505,7 @@ def main(argv=None):
     say(f"coarse {coarse}, fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz")
 
     # refine the fine code on a long run, then find the TDC step
-    fine, skew, refbuf_delay = align(osc, coarse, fine, gains_hz, vdd)
+    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd)
     step = tdc_step(env, folder, refbuf_delay)
     say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
 
@@ -497,9 +514,9 @@ def main(argv=None):
     say(f"divider skew {skew * 1e12:.1f} ps at the start; reference delay {delay * 1e12:.1f} ps")
 
     # closed loop
-    logic = logic_lines(env, folder, coarse, fine)
+    logic = logic_lines(folder, "logic", coarse, fine, T_START)
     t_stop = T_START + args.cycles * T_REF + 1e-9
-    log = run_ngspice(folder, "loop.sp", loop_deck(env, coarse, fine, logic, delay, t_stop),
+    log = run_ngspice(folder, "loop.sp", loop_deck(env, logic, delay, t_stop, "loop.txt"),
                       "loop.log")
     cosim.check_log(log)
     samples, errors, codes = decode_updates(folder, vdd)

@@ -1,0 +1,125 @@
+* tdc bench
+
+* supplies, split to read each block's current
+vdd vdd 0 {vdd}
+vdd_refbuf vdd_refbuf 0 {vdd}
+vdd_tdc vdd_tdc 0 {vdd}
+
+* reference
+* 156.25 MHz square of 1.2 V peak to peak through 50 ohm, rising through zero at
+* 1.6 ns + k 6.4 ns. It starts at its mean, so the coupling capacitor needs no settling.
+vsource source 0 pwl(0 0 1.55n 0 1.65n 0.6 4.75n 0.6 4.85n -0.6 7.95n -0.6 8.05n 0.6) r=1.65n
+rsource source ref_in 50
+xrefbuf ref_in ref clk78 vdd_refbuf 0 refbuf
+
+* retime clock input and logic clock input
+xretime_load retime_clock ref vdd 0 sg13g2_buf_2
+xlogic_load logic_clock clk78 vdd 0 sg13g2_buf_4
+
+* stop
+* The period is 150/74 ps longer than the reference, so the skew grows by that
+* much every cycle and by 300/74 ps from one conversion to the next. The control
+* block moves the first edge so that the first conversion sees -150 ps.
+.param period={6.4n + 150p/74}
+.param delay_stop=14.4n
+vstop stop_drive 0 pulse({vdd} 0 {delay_stop} 30p 30p {period/2 - 30p} {period})
+xstop_driver stop stop_drive vdd 0 sg13g2_inv_2
+
+xtdc ref stop clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
++ q6 q5 q4 q3 q2 q1 q0 vdd_tdc 0 tdc
+
+* logic inputs
+xload24 load24 q24 vdd 0 sg13g2_inv_1
+xload23 load23 q23 vdd 0 sg13g2_inv_1
+xload22 load22 q22 vdd 0 sg13g2_inv_1
+xload21 load21 q21 vdd 0 sg13g2_inv_1
+xload20 load20 q20 vdd 0 sg13g2_inv_1
+xload19 load19 q19 vdd 0 sg13g2_inv_1
+xload18 load18 q18 vdd 0 sg13g2_inv_1
+xload17 load17 q17 vdd 0 sg13g2_inv_1
+xload16 load16 q16 vdd 0 sg13g2_inv_1
+xload15 load15 q15 vdd 0 sg13g2_inv_1
+xload14 load14 q14 vdd 0 sg13g2_inv_1
+xload13 load13 q13 vdd 0 sg13g2_inv_1
+xload12 load12 q12 vdd 0 sg13g2_inv_1
+xload11 load11 q11 vdd 0 sg13g2_inv_1
+xload10 load10 q10 vdd 0 sg13g2_inv_1
+xload9 load9 q9 vdd 0 sg13g2_inv_1
+xload8 load8 q8 vdd 0 sg13g2_inv_1
+xload7 load7 q7 vdd 0 sg13g2_inv_1
+xload6 load6 q6 vdd 0 sg13g2_inv_1
+xload5 load5 q5 vdd 0 sg13g2_inv_1
+xload4 load4 q4 vdd 0 sg13g2_inv_1
+xload3 load3 q3 vdd 0 sg13g2_inv_1
+xload2 load2 q2 vdd 0 sg13g2_inv_1
+xload1 load1 q1 vdd 0 sg13g2_inv_1
+xload0 load0 q0 vdd 0 sg13g2_inv_1
+
+* wire load estimate
+cw_ref ref 0 6f
+cw_stop stop 0 4f
+cw_clk78 clk78 0 10f
+cw_q24 q24 0 5f
+cw_q23 q23 0 5f
+cw_q22 q22 0 5f
+cw_q21 q21 0 5f
+cw_q20 q20 0 5f
+cw_q19 q19 0 5f
+cw_q18 q18 0 5f
+cw_q17 q17 0 5f
+cw_q16 q16 0 5f
+cw_q15 q15 0 5f
+cw_q14 q14 0 5f
+cw_q13 q13 0 5f
+cw_q12 q12 0 5f
+cw_q11 q11 0 5f
+cw_q10 q10 0 5f
+cw_q9 q9 0 5f
+cw_q8 q8 0 5f
+cw_q7 q7 0 5f
+cw_q6 q6 0 5f
+cw_q5 q5 0 5f
+cw_q4 q4 0 5f
+cw_q3 q3 0 5f
+cw_q2 q2 0 5f
+cw_q1 q1 0 5f
+cw_q0 q0 0 5f
+
+* The default time-step control reads a 12-cell line 17% slow, and its scatter of
+* a few picoseconds from edge to edge reorders neighbouring points of the sweep.
+* trtol=1 holds the line within 1% and the scatter well below the 4 ps step.
+.options method=trap trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(vdd) v(ref) v(stop) v(clk78) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17)
++ v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3)
++ v(q2) v(q1) v(q0) vdd_tdc#branch vdd_refbuf#branch
+
+* find the stop offset and which cycles convert
+tran 20p 16n 0 200p
+let half = v(vdd)[0]/2
+meas tran ref_edge when v(ref)=$&half rise=1 td=14n
+meas tran stop_edge when v(stop)=$&half rise=1 td=14n
+meas tran clk78_level find v(clk78) at=$&ref_edge
+let first = 2
+if clk78_level > half
+  let first = 3
+end
+
+* put -150 ps on the first conversion
+let delay = 14.4n - 150p - (stop_edge - ref_edge) - (first - 2)*150p/74
+alterparam delay_stop = $&delay
+reset
+
+* sweep 75 conversions, up to the reference edge after the last one
+let tstop = 1.6n + (first + 149)*6.4n + 0.5n
+tran 20p $&tstop 0 200p
+rusage totaltime
+wrdata tdc_wave v(vdd) v(ref) v(stop) v(clk78) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19)
++ v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6)
++ v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdd_tdc) i(vdd_refbuf)
+.endc
+.end

@@ -1,0 +1,72 @@
+* bias
+.subckt bias en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd vss
+
+* constant-gm cell
+* This is the bipolar form of the beta multiplier. Its current is PTAT, which
+* holds the HBT transconductance and the DCO swing over temperature.
+xq_one core_a core_a vss vss npn13G2 Nx=1
+* 1:8 emitter area
+xq_eight pgate core_a core_e vss npn13G2 Nx=8
+* 1.1 kohm, 50 uA at 27 C
+xr_gm core_e vss vss rppd w=1u l=4.1u b=0
+* 50 uA units, 0.3 V overdrive
+xm_pa core_a pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
+xm_pb pgate pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
+
+* start-up
+* sense follows the cell current through a quarter-unit mirror leg. At zero
+* current the weak pull-down holds it low, and xm_kick feeds core_a until the
+* cell runs.
+xm_sense sense pgate vcc vcc sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* about 0.3 uA
+xm_weak sense vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* about 10 uA
+xm_kick core_a sense vcc vcc sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* enable
+xinv_en en_b en vdd vss sg13g2_inv_1
+xinv_en_t en_t en_b vdd vss sg13g2_inv_1
+xm_off_core core_a en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_off_sense sense en_t vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* 100 uA outputs
+* two units each
+xm_div ib_div pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
+xm_c2c ib_c2c pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
+xm_buf ib_buf pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
+xm_dac ib_dac pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
+xm_cmp ib_cmp pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
+
+* DCO base bias
+* vb is a Vbe replica of the pair plus a PTAT 0.23 V across rppd. dco_core takes
+* its tail reference from that offset. Its 1 kohm source resistance drops the
+* pair's base current by 10 to 40 mV, which lowers the tail current a little at
+* the hot corner, where the HBT gain is lowest.
+* five units, 250 uA
+xm_vb vb pgate vcc vcc sg13_lv_pmos w=60u l=1u ng=15 ad=7.6p as=10.72p pd=43.8u ps=60.96u
+* 0.92 kohm
+xr_vb vb vb_rep vss rppd w=2u l=7.05u b=0
+xq_vb vb_rep vb_rep vss vss npn13G2 Nx=1
+
+* input bias of div2 and outbuf
+* Vbe plus 0.15 V, for inputs that draw only base current
+xm_vdiv vin_div pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
+* 3 kohm
+xr_vdiv vin_div vdiv_rep vss rppd w=0.5u l=5.8u b=0
+xq_vdiv vdiv_rep vdiv_rep vss vss npn13G2 Nx=1
+xm_vbuf vin_buf pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
+* 3 kohm
+xr_vbuf vin_buf vbuf_rep vss rppd w=0.5u l=5.8u b=0
+xq_vbuf vbuf_rep vbuf_rep vss vss npn13G2 Nx=1
+
+* wire load estimate
+cw_pgate pgate vss 20f
+* wire load estimate
+cw_vb vb vss 10f
+* wire load estimate
+cw_vin_div vin_div vss 5f
+* wire load estimate
+cw_vin_buf vin_buf vss 5f
+* wire load estimate
+cw_core_a core_a vss 3f
+.ends bias

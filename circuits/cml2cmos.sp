@@ -1,0 +1,87 @@
+* cml2cmos
+.subckt cml2cmos in_p in_n out ib en vcc vdd vss
+
+* bias mirror
+* 2 kohm lifts the ib node into the bias block's output range
+xrlift ib ibg vss rppd w=0.5u l=3.6u b=0
+xmdiode ibg ibg vss vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 1:3, 0.3 mA a follower so the falling edge is not slew limited
+xmsink_p ef_p ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
+xmsink_n ef_n ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
+
+* enable
+xinv_en enb en vdd vss sg13g2_inv_1
+xmoff ibg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* emitter followers
+xqef_p vcc in_p ef_p vss npn13G2 Nx=1
+xqef_n vcc in_n ef_n vss npn13G2 Nx=1
+
+* ac coupling
+* 30 fF against about 4 fF of gate
+xcc_p ef_p a_p cap_cmim w=4.4u l=4.4u
+xcc_n ef_n a_n cap_cmim w=4.4u l=4.4u
+
+* self-biased input inverters
+* 50 kohm feedback holds each input at its own trip point
+xmpa_p b_p a_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmna_p b_p a_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf_p b_p a_p vss rhigh w=0.5u l=17u b=0
+xmpa_n b_n a_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmna_n b_n a_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrf_n b_n a_n vss rhigh w=0.5u l=17u b=0
+
+* park the inputs apart while disabled
+xmpark_p a_p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpark_n a_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* second stage
+xmpb_p c_p b_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnb_p c_p b_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpb_n c_n b_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnb_n c_n b_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* third stage
+xmpe_p e_p c_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmne_p e_p c_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmpe_n e_n c_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmne_n e_n c_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* cross-coupled keepers
+* weak, to pull the two crossings together without slowing them
+xmpk_p e_p e_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
+xmnk_p e_p e_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xmpk_n e_n e_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
+xmnk_n e_n e_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* output driver and its matching dummy
+xmpo out e_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmno out e_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.68u
+xmpd dummy e_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmnd dummy e_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.68u
+
+* wire load estimate
+cw_ef_p ef_p vss 3f
+* wire load estimate
+cw_ef_n ef_n vss 3f
+* wire load estimate
+cw_a_p a_p vss 1f
+* wire load estimate
+cw_a_n a_n vss 1f
+* wire load estimate
+cw_b_p b_p vss 1f
+* wire load estimate
+cw_b_n b_n vss 1f
+* wire load estimate
+cw_c_p c_p vss 1f
+* wire load estimate
+cw_c_n c_n vss 1f
+* wire load estimate
+cw_e_p e_p vss 2f
+* wire load estimate
+cw_e_n e_n vss 2f
+* wire load estimate
+cw_out out vss 5f
+* wire load estimate
+cw_ibg ibg vss 3f
+.ends cml2cmos

@@ -1,0 +1,182 @@
+* dco core
+.subckt dco_core col_p col_n base_p base_n vb en coarse4 coarse3 coarse2 coarse1 coarse0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vcc vdd vss
+
+* switching pair
+* The pair runs from a tail current, which sets the swing. On a fixed vb with no
+* tail the swing grows until the pair saturates, or the core does not start.
+* Nx=4 keeps the current peaks under the knee current
+xq_p col_p base_n e_p vss npn13G2 Nx=4
+xq_n col_n base_p e_n vss npn13G2 Nx=4
+* 2 ohm degeneration
+xre_p e_p tail vss rppd w=100u l=0.5u b=0
+xre_n e_n tail vss rppd w=100u l=0.5u b=0
+* 60 times the reference diode
+xm_tail tail tail_g vss vss sg13_lv_nmos w=614.4u l=0.26u ng=96 ad=116.7p as=118.7p pd=650.9u ps=664.3u
+
+* tail reference
+* vb sits a PTAT offset above a Vbe replica, so the reference current is PTAT
+* and the swing holds over temperature.
+* same emitter density as the replica in bias
+xq_ref ref_c vb ref_e vss npn13G2 Nx=1
+* 87 uA at typical, 2.9 kohm
+xr_ref ref_e vss vss rppd w=1u l=11.5u b=0
+* The lower bands have a lower tank resistance. coarse4 low adds 40 % to the
+* reference and coarse3 low adds 20 %, which holds the swing across the bands.
+xr_lev4 ref_e lev4 vss rppd w=1u l=28.75u b=0
+xm_lev4 lev4 cg4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xr_lev3 ref_e lev3 vss rppd w=1u l=57.5u b=0
+xm_lev3 lev3 cg3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wide, for a small gate drive that keeps xq_ref out of saturation
+xm_refp ref_c ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
+xm_mirp tail_g ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
+xm_diode tail_g tail_g vss vss sg13_lv_nmos w=10.24u l=0.26u ng=2 ad=1.946p as=3.482p pd=11u ps=21.84u
+
+* enable
+* en low takes the tail off and leaves vb up, because the bases' capacitance
+* would take vb about 100 ns to recover.
+xinv_en en_b en vdd vss sg13g2_inv_1
+xm_off tail_g en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2 pF, 16 ohm at 5 GHz
+xc_vb vb vss cap_cmim w=36.46u l=36.46u
+
+* fixed tank capacitance
+* 60 fF
+xc_col col_p col_n cap_cmim w=6.27u l=6.27u
+* 4 pF
+xc_base base_p base_n cap_cmim w=51.91u l=51.91u
+
+* coarse bank
+* Both banks sit on the bases, which hold most of the tank capacitance. Capacitance
+* on the collectors would move the third-harmonic resonance far more than the carrier.
+* A set bit opens its switch. The switch nodes rest at vss through 20 kohm either way,
+* so a code change leaves no slow settling behind.
+* bit 4, 2.44 pF a side, 0.77 ohm switch
+xinv_cg4 cg4 coarse4 vdd vss sg13g2_inv_1
+xc_cp4 base_p cp4 cap_cmim w=40.25u l=40.25u
+xc_cn4 base_n cn4 cap_cmim w=40.25u l=40.25u
+xm_sw4 cp4 cg4 cn4 vss sg13_lv_nmos w=880u l=0.13u ng=88 ad=167.2p as=170.2p pd=913.4u ps=934u
+xr_cp4 cp4 vss vss rhigh w=0.5u l=8u b=0
+xr_cn4 cn4 vss vss rhigh w=0.5u l=8u b=0
+* bit 3, 1.22 pF a side, 1.5 ohm switch
+xinv_cg3 cg3 coarse3 vdd vss sg13g2_inv_1
+xc_cp3 base_p cp3 cap_cmim w=28.45u l=28.45u
+xc_cn3 base_n cn3 cap_cmim w=28.45u l=28.45u
+xm_sw3 cp3 cg3 cn3 vss sg13_lv_nmos w=440u l=0.13u ng=44 ad=83.6p as=86.6p pd=456.7u ps=477.3u
+xr_cp3 cp3 vss vss rhigh w=0.5u l=8u b=0
+xr_cn3 cn3 vss vss rhigh w=0.5u l=8u b=0
+* bit 2, 0.61 pF a side, 3.1 ohm switch
+xinv_cg2 cg2 coarse2 vdd vss sg13g2_inv_1
+xc_cp2 base_p cp2 cap_cmim w=20.10u l=20.10u
+xc_cn2 base_n cn2 cap_cmim w=20.10u l=20.10u
+xm_sw2 cp2 cg2 cn2 vss sg13_lv_nmos w=220u l=0.13u ng=22 ad=41.8p as=44.8p pd=228.4u ps=249u
+xr_cp2 cp2 vss vss rhigh w=0.5u l=8u b=0
+xr_cn2 cn2 vss vss rhigh w=0.5u l=8u b=0
+* bit 1, 0.30 pF a side, 6.2 ohm switch
+xinv_cg1 cg1 coarse1 vdd vss sg13g2_inv_1
+xc_cp1 base_p cp1 cap_cmim w=14.20u l=14.20u
+xc_cn1 base_n cn1 cap_cmim w=14.20u l=14.20u
+xm_sw1 cp1 cg1 cn1 vss sg13_lv_nmos w=110u l=0.13u ng=11 ad=19p as=25.8p pd=103.8u ps=145.2u
+xr_cp1 cp1 vss vss rhigh w=0.5u l=8u b=0
+xr_cn1 cn1 vss vss rhigh w=0.5u l=8u b=0
+* bit 0, 0.15 pF a side, 12 ohm switch
+xinv_cg0 cg0 coarse0 vdd vss sg13g2_inv_1
+xc_cp0 base_p cp0 cap_cmim w=10.02u l=10.02u
+xc_cn0 base_n cn0 cap_cmim w=10.02u l=10.02u
+xm_sw0 cp0 cg0 cn0 vss sg13_lv_nmos w=55u l=0.13u ng=6 ad=10.45p as=13.2p pd=57.28u ps=76.21u
+xr_cp0 cp0 vss vss rhigh w=0.5u l=8u b=0
+xr_cn0 cn0 vss vss rhigh w=0.5u l=8u b=0
+
+* fine bank
+* Inversion-mode varactors, so a set bit lifts source and drain and cuts the
+* capacitance. Each bit repeats one unit by m, because the rfmode=1 model gives
+* every instance a fixed gate resistance and one wide device would have a Q of 2.
+* bit 8, 256 units of 0.25 um by 0.18 um, 1.1 fF swing each
+xinv_fb8 fb8 fine8 vdd vss sg13g2_inv_1
+xinv_fc8 fctl8 fb8 vdd vss sg13g2_inv_1
+xv_p8 fctl8 base_p fctl8 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=256 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n8 fctl8 base_n fctl8 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=256 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 7, 128 units
+xinv_fb7 fb7 fine7 vdd vss sg13g2_inv_1
+xinv_fc7 fctl7 fb7 vdd vss sg13g2_inv_1
+xv_p7 fctl7 base_p fctl7 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=128 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n7 fctl7 base_n fctl7 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=128 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 6, 64 units
+xinv_fb6 fb6 fine6 vdd vss sg13g2_inv_1
+xinv_fc6 fctl6 fb6 vdd vss sg13g2_inv_1
+xv_p6 fctl6 base_p fctl6 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=64 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n6 fctl6 base_n fctl6 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=64 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 5, 32 units
+xinv_fb5 fb5 fine5 vdd vss sg13g2_inv_1
+xinv_fc5 fctl5 fb5 vdd vss sg13g2_inv_1
+xv_p5 fctl5 base_p fctl5 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=32 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n5 fctl5 base_n fctl5 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=32 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 4, 16 units
+xinv_fb4 fb4 fine4 vdd vss sg13g2_inv_1
+xinv_fc4 fctl4 fb4 vdd vss sg13g2_inv_1
+xv_p4 fctl4 base_p fctl4 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=16 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n4 fctl4 base_n fctl4 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=16 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 3, 8 units
+xinv_fb3 fb3 fine3 vdd vss sg13g2_inv_1
+xinv_fc3 fctl3 fb3 vdd vss sg13g2_inv_1
+xv_p3 fctl3 base_p fctl3 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=8 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n3 fctl3 base_n fctl3 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=8 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 2, 4 units
+xinv_fb2 fb2 fine2 vdd vss sg13g2_inv_1
+xinv_fc2 fctl2 fb2 vdd vss sg13g2_inv_1
+xv_p2 fctl2 base_p fctl2 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=4 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n2 fctl2 base_n fctl2 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=4 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 1, 2 units
+xinv_fb1 fb1 fine1 vdd vss sg13g2_inv_1
+xinv_fc1 fctl1 fb1 vdd vss sg13g2_inv_1
+xv_p1 fctl1 base_p fctl1 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=2 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n1 fctl1 base_n fctl1 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=2 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+* bit 0, 1 unit
+xinv_fb0 fb0 fine0 vdd vss sg13g2_inv_1
+xinv_fc0 fctl0 fb0 vdd vss sg13g2_inv_1
+xv_p0 fctl0 base_p fctl0 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=1 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xv_n0 fctl0 base_n fctl0 vss sg13_lv_nmos w=0.25u l=0.18u ng=1 m=1 rfmode=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+
+* wire load estimate
+cw_col_p col_p vss 15f
+* wire load estimate
+cw_col_n col_n vss 15f
+* wire load estimate
+cw_base_p base_p vss 20f
+* wire load estimate
+cw_base_n base_n vss 20f
+* wire load estimate
+cw_tail tail vss 10f
+* wire load estimate
+cw_vb vb vss 5f
+* wire load estimate
+cw_tail_g tail_g vss 3f
+* wire load estimate
+cw_cg4 cg4 vss 5f
+* wire load estimate
+cw_cg3 cg3 vss 5f
+* wire load estimate
+cw_cg2 cg2 vss 5f
+* wire load estimate
+cw_cg1 cg1 vss 5f
+* wire load estimate
+cw_cg0 cg0 vss 5f
+* wire load estimate
+cw_fctl8 fctl8 vss 3f
+* wire load estimate
+cw_fctl7 fctl7 vss 3f
+* wire load estimate
+cw_fctl6 fctl6 vss 3f
+* wire load estimate
+cw_fctl5 fctl5 vss 3f
+* wire load estimate
+cw_fctl4 fctl4 vss 3f
+* wire load estimate
+cw_fctl3 fctl3 vss 3f
+* wire load estimate
+cw_fctl2 fctl2 vss 3f
+* wire load estimate
+cw_fctl1 fctl1 vss 3f
+* wire load estimate
+cw_fctl0 fctl0 vss 3f
+.ends dco_core

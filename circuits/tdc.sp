@@ -1,0 +1,254 @@
+* tdc
+.subckt tdc start stop clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
++ q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+
+* input gates
+* start passes while clk78 is low
+xclk_inv clk78_b clk78 vdd vss sg13g2_inv_1
+xgate_start start_set_b start clk78_b vdd vss sg13g2_nand2_1
+* Stop is armed only once it has been seen low with clk78 low. It may still be
+* high when clk78 falls, and would otherwise enter the lines as a runt pulse.
+xarm_set arm_set clk78 stop vdd vss sg13g2_nor2_1
+xarm_latch1 arm clk78 arm_b vdd vss sg13g2_nor2_1
+xarm_latch2 arm_b arm_set arm vdd vss sg13g2_nor2_1
+xgate_stop stop_set_b stop arm vdd vss sg13g2_nand2_1
+
+* input latches
+* Both lines stay high from their edge until the next rising edge of start, at
+* which clk78 is high, so each arbiter holds its decision through the logic's
+* sample at the rising edge of clk78 between them. The clear gate also gives start
+* about the same input load as the arming gate gives stop.
+xclear clear_b start clk78 vdd vss sg13g2_nand2_1
+* each drives two lines and the middle arbiter
+xhold_start start0 start_set_b start_held_b vdd vss sg13g2_nand2_2
+xhold_start_b start_held_b clear_b start0 vdd vss sg13g2_nand2_1
+xhold_stop stop0 stop_set_b stop_held_b vdd vss sg13g2_nand2_2
+xhold_stop_b stop_held_b clear_b stop0 vdd vss sg13g2_nand2_1
+
+* positive half
+xstart_slow1 start0 start_slow1 vdd vss tdc_slow
+xstart_slow2 start_slow1 start_slow2 vdd vss tdc_slow
+xstart_slow3 start_slow2 start_slow3 vdd vss tdc_slow
+xstart_slow4 start_slow3 start_slow4 vdd vss tdc_slow
+xstart_slow5 start_slow4 start_slow5 vdd vss tdc_slow
+xstart_slow6 start_slow5 start_slow6 vdd vss tdc_slow
+xstart_slow7 start_slow6 start_slow7 vdd vss tdc_slow
+xstart_slow8 start_slow7 start_slow8 vdd vss tdc_slow
+xstart_slow9 start_slow8 start_slow9 vdd vss tdc_slow
+xstart_slow10 start_slow9 start_slow10 vdd vss tdc_slow
+xstart_slow11 start_slow10 start_slow11 vdd vss tdc_slow
+xstart_slow12 start_slow11 start_slow12 vdd vss tdc_slow
+xstop_fast1 stop0 stop_fast1 vdd vss tdc_fast
+xstop_fast2 stop_fast1 stop_fast2 vdd vss tdc_fast
+xstop_fast3 stop_fast2 stop_fast3 vdd vss tdc_fast
+xstop_fast4 stop_fast3 stop_fast4 vdd vss tdc_fast
+xstop_fast5 stop_fast4 stop_fast5 vdd vss tdc_fast
+xstop_fast6 stop_fast5 stop_fast6 vdd vss tdc_fast
+xstop_fast7 stop_fast6 stop_fast7 vdd vss tdc_fast
+xstop_fast8 stop_fast7 stop_fast8 vdd vss tdc_fast
+xstop_fast9 stop_fast8 stop_fast9 vdd vss tdc_fast
+xstop_fast10 stop_fast9 stop_fast10 vdd vss tdc_fast
+xstop_fast11 stop_fast10 stop_fast11 vdd vss tdc_fast
+xstop_fast12 stop_fast11 stop_fast12 vdd vss tdc_fast
+
+* negative half
+xstart_fast1 start0 start_fast1 vdd vss tdc_fast
+xstart_fast2 start_fast1 start_fast2 vdd vss tdc_fast
+xstart_fast3 start_fast2 start_fast3 vdd vss tdc_fast
+xstart_fast4 start_fast3 start_fast4 vdd vss tdc_fast
+xstart_fast5 start_fast4 start_fast5 vdd vss tdc_fast
+xstart_fast6 start_fast5 start_fast6 vdd vss tdc_fast
+xstart_fast7 start_fast6 start_fast7 vdd vss tdc_fast
+xstart_fast8 start_fast7 start_fast8 vdd vss tdc_fast
+xstart_fast9 start_fast8 start_fast9 vdd vss tdc_fast
+xstart_fast10 start_fast9 start_fast10 vdd vss tdc_fast
+xstart_fast11 start_fast10 start_fast11 vdd vss tdc_fast
+xstart_fast12 start_fast11 start_fast12 vdd vss tdc_fast
+xstop_slow1 stop0 stop_slow1 vdd vss tdc_slow
+xstop_slow2 stop_slow1 stop_slow2 vdd vss tdc_slow
+xstop_slow3 stop_slow2 stop_slow3 vdd vss tdc_slow
+xstop_slow4 stop_slow3 stop_slow4 vdd vss tdc_slow
+xstop_slow5 stop_slow4 stop_slow5 vdd vss tdc_slow
+xstop_slow6 stop_slow5 stop_slow6 vdd vss tdc_slow
+xstop_slow7 stop_slow6 stop_slow7 vdd vss tdc_slow
+xstop_slow8 stop_slow7 stop_slow8 vdd vss tdc_slow
+xstop_slow9 stop_slow8 stop_slow9 vdd vss tdc_slow
+xstop_slow10 stop_slow9 stop_slow10 vdd vss tdc_slow
+xstop_slow11 stop_slow10 stop_slow11 vdd vss tdc_slow
+xstop_slow12 stop_slow11 stop_slow12 vdd vss tdc_slow
+
+* line ends
+* gate loads in place of a next cell, so the last step matches the others
+xn_end_start_slow vss start_slow12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp_end_start_slow vdd start_slow12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn_end_stop_fast vss stop_fast12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp_end_stop_fast vdd stop_fast12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn_end_start_fast vss start_fast12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp_end_start_fast vdd start_fast12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn_end_stop_slow vss stop_slow12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp_end_stop_slow vdd stop_slow12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+
+* arbiters
+xbit24 start_slow12 stop_fast12 q24 vdd vss tdc_bit
+xbit23 start_slow11 stop_fast11 q23 vdd vss tdc_bit
+xbit22 start_slow10 stop_fast10 q22 vdd vss tdc_bit
+xbit21 start_slow9 stop_fast9 q21 vdd vss tdc_bit
+xbit20 start_slow8 stop_fast8 q20 vdd vss tdc_bit
+xbit19 start_slow7 stop_fast7 q19 vdd vss tdc_bit
+xbit18 start_slow6 stop_fast6 q18 vdd vss tdc_bit
+xbit17 start_slow5 stop_fast5 q17 vdd vss tdc_bit
+xbit16 start_slow4 stop_fast4 q16 vdd vss tdc_bit
+xbit15 start_slow3 stop_fast3 q15 vdd vss tdc_bit
+xbit14 start_slow2 stop_fast2 q14 vdd vss tdc_bit
+xbit13 start_slow1 stop_fast1 q13 vdd vss tdc_bit
+xbit12 start0 stop0 q12 vdd vss tdc_bit
+xbit11 start_fast1 stop_slow1 q11 vdd vss tdc_bit
+xbit10 start_fast2 stop_slow2 q10 vdd vss tdc_bit
+xbit9 start_fast3 stop_slow3 q9 vdd vss tdc_bit
+xbit8 start_fast4 stop_slow4 q8 vdd vss tdc_bit
+xbit7 start_fast5 stop_slow5 q7 vdd vss tdc_bit
+xbit6 start_fast6 stop_slow6 q6 vdd vss tdc_bit
+xbit5 start_fast7 stop_slow7 q5 vdd vss tdc_bit
+xbit4 start_fast8 stop_slow8 q4 vdd vss tdc_bit
+xbit3 start_fast9 stop_slow9 q3 vdd vss tdc_bit
+xbit2 start_fast10 stop_slow10 q2 vdd vss tdc_bit
+xbit1 start_fast11 stop_slow11 q1 vdd vss tdc_bit
+xbit0 start_fast12 stop_slow12 q0 vdd vss tdc_bit
+
+* wire load estimate
+cw_start0 start0 vss 3f
+cw_stop0 stop0 vss 3f
+cw_start_set_b start_set_b vss 0.5f
+cw_stop_set_b stop_set_b vss 0.5f
+cw_start_held_b start_held_b vss 0.5f
+cw_stop_held_b stop_held_b vss 0.5f
+cw_clk78_b clk78_b vss 1f
+cw_clear_b clear_b vss 2f
+cw_arm arm vss 1f
+cw_arm_b arm_b vss 0.5f
+cw_arm_set arm_set vss 0.5f
+cw_start_slow1 start_slow1 vss 1f
+cw_stop_fast1 stop_fast1 vss 1f
+cw_start_fast1 start_fast1 vss 1f
+cw_stop_slow1 stop_slow1 vss 1f
+cw_start_slow2 start_slow2 vss 1f
+cw_stop_fast2 stop_fast2 vss 1f
+cw_start_fast2 start_fast2 vss 1f
+cw_stop_slow2 stop_slow2 vss 1f
+cw_start_slow3 start_slow3 vss 1f
+cw_stop_fast3 stop_fast3 vss 1f
+cw_start_fast3 start_fast3 vss 1f
+cw_stop_slow3 stop_slow3 vss 1f
+cw_start_slow4 start_slow4 vss 1f
+cw_stop_fast4 stop_fast4 vss 1f
+cw_start_fast4 start_fast4 vss 1f
+cw_stop_slow4 stop_slow4 vss 1f
+cw_start_slow5 start_slow5 vss 1f
+cw_stop_fast5 stop_fast5 vss 1f
+cw_start_fast5 start_fast5 vss 1f
+cw_stop_slow5 stop_slow5 vss 1f
+cw_start_slow6 start_slow6 vss 1f
+cw_stop_fast6 stop_fast6 vss 1f
+cw_start_fast6 start_fast6 vss 1f
+cw_stop_slow6 stop_slow6 vss 1f
+cw_start_slow7 start_slow7 vss 1f
+cw_stop_fast7 stop_fast7 vss 1f
+cw_start_fast7 start_fast7 vss 1f
+cw_stop_slow7 stop_slow7 vss 1f
+cw_start_slow8 start_slow8 vss 1f
+cw_stop_fast8 stop_fast8 vss 1f
+cw_start_fast8 start_fast8 vss 1f
+cw_stop_slow8 stop_slow8 vss 1f
+cw_start_slow9 start_slow9 vss 1f
+cw_stop_fast9 stop_fast9 vss 1f
+cw_start_fast9 start_fast9 vss 1f
+cw_stop_slow9 stop_slow9 vss 1f
+cw_start_slow10 start_slow10 vss 1f
+cw_stop_fast10 stop_fast10 vss 1f
+cw_start_fast10 start_fast10 vss 1f
+cw_stop_slow10 stop_slow10 vss 1f
+cw_start_slow11 start_slow11 vss 1f
+cw_stop_fast11 stop_fast11 vss 1f
+cw_start_fast11 start_fast11 vss 1f
+cw_stop_slow11 stop_slow11 vss 1f
+cw_start_slow12 start_slow12 vss 1f
+cw_stop_fast12 stop_fast12 vss 1f
+cw_start_fast12 start_fast12 vss 1f
+cw_stop_slow12 stop_slow12 vss 1f
+cw_q24 q24 vss 2f
+cw_q23 q23 vss 2f
+cw_q22 q22 vss 2f
+cw_q21 q21 vss 2f
+cw_q20 q20 vss 2f
+cw_q19 q19 vss 2f
+cw_q18 q18 vss 2f
+cw_q17 q17 vss 2f
+cw_q16 q16 vss 2f
+cw_q15 q15 vss 2f
+cw_q14 q14 vss 2f
+cw_q13 q13 vss 2f
+cw_q12 q12 vss 2f
+cw_q11 q11 vss 2f
+cw_q10 q10 vss 2f
+cw_q9 q9 vss 2f
+cw_q8 q8 vss 2f
+cw_q7 q7 vss 2f
+cw_q6 q6 vss 2f
+cw_q5 q5 vss 2f
+cw_q4 q4 vss 2f
+cw_q3 q3 vss 2f
+cw_q2 q2 vss 2f
+cw_q1 q1 vss 2f
+cw_q0 q0 vss 2f
+.ends tdc
+
+* fast delay cell
+.subckt tdc_fast a y vdd vss
+* near-equal rise and fall, fan-out of two
+xn1 mid a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp1 mid a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn2 y mid vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp2 y mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+* wire load estimate
+cw_mid mid vss 0.3f
+.ends tdc_fast
+
+* slow delay cell
+.subckt tdc_slow a y vdd vss
+* near-equal rise and fall, fan-out of two
+xn1 mid a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp1 mid a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn2 y mid vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xp2 y mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+* about 2 fF, sets the step
+xc_step mid vss cap_cmim w=1.17u l=1.17u
+* wire load estimate
+cw_mid mid vss 0.3f
+.ends tdc_slow
+
+* arbiter
+.subckt tdc_bit start stop q vdd vss
+
+* cross-coupled nand pair
+* Each input drives the upper device, so the first arrival pulls its own side
+* low at once. The input devices are small because the winning input sees more
+* gate charge than the losing one, which moves later taps by earlier decisions.
+xn_start1 start_first_b start arb_start vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xp_start1 start_first_b start vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn_stop1 stop_first_b stop arb_stop vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xp_stop1 stop_first_b stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* cross coupling
+xn_start2 arb_start stop_first_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xp_start2 start_first_b stop_first_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xn_stop2 arb_stop start_first_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xp_stop2 stop_first_b start_first_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* output
+xout q start_first_b vdd vss sg13g2_inv_1
+* same load on the other side
+xout_b stop_first stop_first_b vdd vss sg13g2_inv_1
+
+* wire load estimate
+cw_start_first_b start_first_b vss 0.5f
+cw_stop_first_b stop_first_b vss 0.5f
+.ends tdc_bit
