@@ -70,6 +70,89 @@ corner, across an off thin-oxide switch. Thick-oxide switches starved the
 cells at the slow corner (7.9 LSB of DNL), so thick-oxide cascodes with their
 gates at vdd now protect thin-oxide switches.
 
+Oscillator
+----------
+
+**A voltage-biased pair has no swing control.** With a fixed vb and no tail,
+the pair either never started (60 Ω degeneration) or grew into saturation with
+V_BC near 0.85 V, where ngspice stopped on a NaN in the HBT self-heating
+(25 Ω or less). At 40 Ω the working window was 50 mV of vb, narrower than the
+±11% spread of tank resistance across the bands. The core now has an nMOS tail
+mirrored from a PTAT reference off vb, and its swing no longer depends on vb.
+
+**A coarse bank on the collectors could not tune.** A strong third-harmonic
+peak with a 0.45 step-down needs about 80% of the tank capacitance on the
+secondary. Collector capacitance then retunes the 15 GHz resonance rather than
+the carrier, so both banks sit on the bases. ζ stays above 0.18 across the
+bands because the third-harmonic peak is broad.
+
+**.ic on a tank node drove the coil.** ngspice holds the node through the
+operating point, so the coil carried about 0.27 A of DC and the collector
+swung 4 V in 5 ps. The dco bench starts each run with a 25 mA, 20 ps charge
+kick across the collectors instead. The loop bench holds only a 10 mV split.
+
+**The primary resonated in common mode at twice the carrier.** With uncoupled
+half-coils the common-mode resonance fell near 10.9 GHz, each collector carried
+0.21 V at the second harmonic, and V_BC reached 0.76 V. The half-coils now
+couple by −0.5, which cuts the common-mode inductance threefold.
+
+**Wide varactors had a Q of 1.5.** The rfmode=1 model gives every instance a
+fixed 40 Ω gate resistance, so a 144 µm device cut the tank resistance by 20
+to 30%. Each bit repeats one 0.25 × 0.18 µm unit by m, which has a Q near 40.
+
+**Pulling vb low made start-up slow.** Pulling vb to ground also discharged
+about 25 pF of base capacitance, which the bias output took about 100 ns to
+recharge. en now switches only the tail.
+
+**The swing varied 1.7× across the bands.** The tank resistance rises from 160
+to 260 Ω from the lowest band to the highest, and V_BC reached 0.51 V at the
+top. coarse4 and coarse3 step the tail reference to flatten the swing.
+
+**The slow corner sat on its limits.** The first slow run gave 0.407 V of V_BC
+and ζ of 0.155. vb's PTAT offset went from 0.28 to 0.23 V, the degeneration
+from 5 to 2 Ω and the collector capacitor from 85 to 60 fF, which lines the
+third-harmonic peak up with the upper bands.
+
+**The bias cell parked with no current.** An nMOS that sensed the cell turned
+on at 0.33 V, before the bipolar cell conducts. Only a transient with en rising
+showed it, because the DC operating point hid it. A quarter-size pMOS mirror
+leg now senses the cell current, and the cell starts in 40 to 80 ns.
+
+**The frequency drifts after the kick.** The HBTs' self-heating settles for a
+few nanoseconds, so the frequency drifts by 0.5 to 1 MHz a nanosecond and
+short runs read a few MHz low. The fine gain and overlap figures are hardly
+affected, and the loop bench refines its fine code on a longer run.
+
+Dividers
+--------
+
+**The div2 clock pair ran forward biased.** The first div2 passed about a third
+of the collector swing to the clock bases and read 0.44 V of forward V_BC at
+typical and 0.42 V at −40 °C. The clock pair's collectors sit a Vbe below vcc,
+its bases at vin plus the clock peak, and the latch outputs sag 40 to 50 mV at
+each clock edge. A 150 fF shunt against the 40 fF coupling capacitor now passes
+about a tenth of the swing, and every HBT of div2 is Nx=8. The div bench reads
+0.23 to 0.31 V, and div2 still divides down to 0.25 V of collector amplitude.
+
+**The div2 tail lost its headroom on the real bias.** An internal divider
+lowered the clock bias by 25 mV against an emulated vin, and the real bias
+gives vin about 40 mV lower still, so the tail fell to 0.083 V at the fast
+corner. The divider was removed, and the tail sits at 0.11 to 0.14 V.
+
+**div16 skipped states at the slow corner.** An inverter sat in every
+stage-to-stage path, and the kit clock gate cut the clock's high phase to
+about 117 ps. Each TSPC flop now feeds the next straight from its qb node with
+alternating sense, and the clock gate and driver are sized for matched edges.
+
+**cml2cmos stuck at the slow corner.** A self-biased inverter and one gain
+stage with keepers gave 0.49 to 1.16 V at 84% duty, because the first stage's
+gain at 2.35 GHz was about 2. A third stage was added and the keepers moved to
+it.
+
+**A stop time off the 4 ps grid aborted the slow run.** With the stop at
+36 ns, the last step was 5e-24 s and ngspice aborted in an HBT. The div bench
+stops at 36.002 ns.
+
 Loop bench
 ----------
 

@@ -242,3 +242,65 @@ and above 4 MHz without the dither. It found the following.
        spur figure needs no lock, because a held code has no tone at the
        update rate.
      - loop bench at every corner, row ``lock_tt`` at typical
+
+Review of the oscillator and loop-bench change
+----------------------------------------------
+
+The oscillator was built with a tail current source, both banks on the bases,
+en switching the tail and a bipolar constant-gm bias cell, and the loop bench
+runs ten reference cycles in CI. This plan was given with the specification
+to a fresh review, which found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With vb a Vbe plus a PTAT 0.23 V, the tail sees about 0.13 V at the
+       cold corner, so a 7 mA tail needs a W/L near 4,700 or it falls into
+       triode and the tail steps no longer set the swing.
+     - serious
+     - The dco bench prints the lowest tail V_DS at every corner and crossing,
+       and the offset moves to about 0.4 V, flat in temperature, if it is
+       short.
+     - *not yet covered* (every corner: tail V_DS figure)
+   * - U2
+     - The swing follows the PTAT tail, 0.30 V at the slow, cold crossing and
+       0.63 V at the fast, hot one, where forward V_BC reaches 0.39 to 0.51 V.
+     - minor
+     - A temperature-flat tail reference, or the real swing range carried into
+       the div2 and outbuf inputs, checked at the four crossings.
+     - dco bench ``vbc_max_v`` at the three corners; crossings *not yet
+       covered* (every corner)
+   * - U3
+     - With both banks on the bases, the ratio of the third-harmonic
+       resonance to the carrier moves with the band, up to 48° of V3 phase at
+       5.10 GHz with +10% collector capacitance, which the closed form for
+       Γrms does not hold.
+     - minor
+     - Split each coarse bit between collector and base in the ratio of the
+       two capacitances, and print the phase of V3 at the band ends.
+     - *not yet covered* (every corner: isf and dco benches)
+   * - U4
+     - Ten reference cycles are five updates, so the run never settles and
+       its spur window is not in lock.
+     - serious
+     - The ten-cycle run stands for count and correction sign, as the
+       specification allows. Its spur figures come from the last four
+       updates, and the settle run and a replay of the in-lock code sequence
+       on the oscillator take over when they are built.
+     - loop bench ``count``, ``correction_lsb``; row ``lock_tt`` pending
+   * - U5
+     - At 0.06 s a time point the ten-cycle run alone is about 15 minutes,
+       and the plan's table adds up to 93 minutes a corner, not 55.
+     - serious
+     - The run times measured in CI are recorded in the README and set each
+       bench's minutes. The whole-deck refinement run stays, because the DCO
+       runs a few MHz faster in the whole deck than alone (the TDC's edges
+       shorten the time step and change the trapezoidal frequency error).
+     - CI wall time in the README
