@@ -1,6 +1,8 @@
 divider chain bench
 
 * run settings
+* Mid-scale codes run the DCO at 4.97 GHz at typical and 4.71 GHz at the slow
+* corner. The count does not depend on the frequency.
 .param coarse=16 fine=256 kick=5m
 
 * code bits
@@ -121,11 +123,15 @@ cw_ref ref 0 6f
 .ic v(col_p)={vcc+kick} v(col_n)={vcc-kick}
 
 .options method=trap
+* Interpolate the output onto the 4 ps grid, because the steps after each
+* breakpoint are too short for wrdata's digits.
 * 1 Gohm from every node gives the dynamic TSPC nodes and the bias cell a DC
 * path, without which the operating point does not converge.
 .options rshunt=1e9 klu interp
 
 .control
+* A stop time on the 4 ps grid ends the slow run with a 5e-24 s step, which
+* ngspice rejects, so the stop sits 2 ps past it.
 tran 4p 36.002n 0 4p
 set wr_singlescale
 set wr_vecnames

@@ -1,21 +1,25 @@
 * div16
 .subckt div16 clk en out state7 state6 state5 state4 state3 state2 state1 state0 vdd vss
 
-* enable and clock gate
+* enable
 xinv_en enb en vdd vss sg13g2_inv_1
 xinv_enb enbuf enb vdd vss sg13g2_inv_1
-* sized for equal rise and fall, to keep the clock high phase near 200 ps
+
+* clock gate and driver
+* Rise and fall are matched to hold the clock high phase near 200 ps at every
+* corner. A kit nand2 and inv_8 leave about 120 ps at the slow corner.
 xmpg1 ckb clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmpg2 ckb enbuf vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmng1 ckb clk ng vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xmng2 ng enbuf vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* drives the 32 clock gates of the flops
 xmpck ck ckb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 xmnck ck ckb vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.85p as=0.85p pd=6.36u ps=6.36u
 
 * self-start
 * Stage 1 takes MAJ(state0, state1, not state4) in place of state0, so every one
-* of the 256 states reaches the 16-state Johnson cycle within 13 clocks.
-* With qb4 inverted this is one inverting majority gate on qb0, qb1 and qb4.
+* of the 256 states reaches the 16-state Johnson cycle within 13 clocks. With
+* qb4 inverted this is one inverting majority gate on qb0, qb1 and qb4.
 xmpm1 pm1 qb0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmpm2 d1 qb1 pm1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmpm3 pm2 qb0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -28,8 +32,11 @@ xmnm4 nm2 qb1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.
 xmnm5 d1 qb4 nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * Johnson stages
-* Each TSPC flop drives the next one from its qb node with no inverter between,
-* so qb alternates in sense: qb2, qb4 and qb6 hold the inverted state bit.
+* Each TSPC flop feeds the next from its qb node with no inverter between, so qb
+* alternates in sense and qb2, qb4 and qb6 hold the inverted state bit. This keeps
+* the stage-to-stage path inside a 2.5 GHz cycle at the slow corner.
+* The evaluate pair (mn2, mn3) is wider than the output pair (mn4, mn5), so b
+* falls before qb can dip.
 * stage 0
 xmp1_0 x0 qb7 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmp2_0 a0 ck x0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -139,7 +146,8 @@ xmnt7 qbb7 qb7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xmps7 state7 qbb7 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmns7 state7 qbb7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* clear to 00000000 while disabled, with the clock held low
+* clear to 00000000 while disabled
+* The clock is held low then, so stage 3 of each flop floats and the weak clear wins.
 xmnclr0 qb0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmnclr1 qb1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmpclr2 qb2 enbuf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -150,6 +158,7 @@ xmpclr6 qb6 enbuf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 xmnclr7 qb7 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * output driver
+* out rises on the move to 11111111
 xmpout out qbb7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmnout out qbb7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -2,14 +2,17 @@
 .subckt div2 in_p in_n out_p out_n ib vin en vcc vdd vss
 
 * clock coupling
-* 40 fF series into 150 fF shunt, about a tenth of the collector swing reaches the base
+* The collectors sit at vcc, so a DC-coupled clock pair would saturate. 40 fF
+* series into 150 fF shunt passes about a tenth of the collector swing, which
+* keeps the clock pair's forward V_BC near 0.3 V at -40 C. The shunt also swamps
+* the switching base capacitance that the tank sees.
 xcc_p in_p ck_p cap_cmim w=5.1u l=5.1u
 xcc_n in_n ck_n cap_cmim w=5.1u l=5.1u
 xcsh_p ck_p vss cap_cmim w=10u l=10u
 xcsh_n ck_n vss cap_cmim w=10u l=10u
 
 * clock bias
-* 5 kohm feed from vin
+* 5 kohm feed from vin, a Vbe replica plus 0.15 V
 xrb_p vin ck_p vss rppd w=0.5u l=9u b=0
 xrb_n vin ck_n vss rppd w=0.5u l=9u b=0
 
@@ -26,14 +29,14 @@ xinv_en enb en vdd vss sg13g2_inv_1
 xmoff ibg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * master latch, transparent while ck_p is high
-* Nx=8 keeps Vbe low, so the clock pair's collectors sit higher
+* Nx=8 throughout keeps Vbe low, so the clock pair's collectors sit higher
 xqck_m1 m_ea ck_p tail_m vss npn13G2 Nx=8
 xqck_m2 m_eb ck_n tail_m vss npn13G2 Nx=8
 xqs_m1 m_n out_n m_ea vss npn13G2 Nx=8
 xqs_m2 m_p out_p m_ea vss npn13G2 Nx=8
 xqh_m1 m_n m_p m_eb vss npn13G2 Nx=8
 xqh_m2 m_p m_n m_eb vss npn13G2 Nx=8
-* 270 ohm, 0.3 V swing
+* 270 ohm, 0.3 V swing, which also bounds the data pairs' forward V_BC
 xrl_m1 vcc m_p vss rppd w=2u l=2u b=0
 xrl_m2 vcc m_n vss rppd w=2u l=2u b=0
 

@@ -2,19 +2,19 @@
 .subckt retime ref d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
 * sampling clock delay
-* About 200 ps at typical, half a 2.5 GHz cycle, so the flops sample the
-* Johnson state mid-state when the divider edge meets the reference edge.
+* About 200 ps at typical, half a 2.5 GHz cycle. In lock the divider edge meets the
+* reference edge, and the delayed clock then samples the Johnson state mid-state.
 xdly1 r1 ref vdd vss sg13g2_inv_1
 xdly2 r2 r1 vdd vss sg13g2_inv_1
 xdly3 r3 r2 vdd vss sg13g2_inv_1
 xdly4 r4 r3 vdd vss sg13g2_inv_1
 xdly5 ckb r4 vdd vss sg13g2_inv_2
-* clock driver for the eight flops
+* drives the 32 clock gates of the flops
 xmpck ck ckb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 xmnck ck ckb vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.85p as=0.85p pd=6.36u ps=6.36u
 
 * flops
-* TSPC, qb is the inverse of d at the rising edge of ck
+* TSPC, the same cell as in div16, and qb is the inverse of d at the rising edge of ck
 * bit 0
 xmp1_0 x0 d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmp2_0 a0 ck x0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u

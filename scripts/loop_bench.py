@@ -25,7 +25,7 @@ COARSE_BITS = 5
 TDC_BITS = 25
 
 # settling of the DCO and the divider after the start, before the loop is closed
-T_START = 8e-9
+T_START = 16e-9
 PHASE_STEPS = 3
 SETTLED_UPDATES = 8
 
@@ -402,7 +402,7 @@ def align(env, folder, coarse, fine, gains_hz, vdd):
             raise
     data = measure.read_wrdata(folder / "align.txt")
     t = data["time"]
-    frequency = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
+    frequency = measure.frequency(t, data["dcol"], t_from=t[-1] - 2 * T_REF, t_to=t[-1])
     lsb = float(np.mean(gains_hz[:4]))
     if lsb <= 0:
         raise BenchError(f"the fine LSB gain is {lsb:g} Hz, not positive")
@@ -410,14 +410,16 @@ def align(env, folder, coarse, fine, gains_hz, vdd):
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so fine {refined}")
     ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
     div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > T_START - T_REF]
     if len(ref_edges) == 0 or len(div_edges) == 0:
         raise BenchError("the alignment run shows no reference or divider edge")
-    reference = ref_edges[0]
+
+    # take the skew at the last reference edge, once the DCO has settled
+    reference = ref_edges[ref_edges < div_edges[-1]][-1]
     skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
 
-    # the preset moves the edges by the frequency change over the start
-    skew -= (refined - fine) * lsb / F_TARGET * reference
+    # carry it to the start, with the frequency of the refined code
+    offset = frequency + (refined - fine) * lsb - F_TARGET
+    skew += offset / F_TARGET * (reference - T_START)
     source_edge = round(reference / T_REF) * T_REF + 20e-12
     return refined, skew, reference - source_edge
 
