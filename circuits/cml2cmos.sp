@@ -11,11 +11,9 @@ xmsink_n ef_n ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.
 
 * enable
 xinv_en enb en vdd vss sg13g2_inv_1
-xinv_enb enbuf enb vdd vss sg13g2_inv_1
 xmoff ibg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * emitter followers
-* isolate div2's outputs from the coupling capacitors
 xqef_p vcc in_p ef_p vss npn13G2 Nx=1
 xqef_n vcc in_n ef_n vss npn13G2 Nx=1
 
@@ -25,8 +23,7 @@ xcc_p ef_p a_p cap_cmim w=4.4u l=4.4u
 xcc_n ef_n a_n cap_cmim w=4.4u l=4.4u
 
 * self-biased input inverters
-* 50 kohm feedback holds each input at its own trip point, so the duty cycle does
-* not depend on the CML common mode
+* 50 kohm feedback holds each input at its own trip point
 xmpa_p b_p a_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmna_p b_p a_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrf_p b_p a_p vss rhigh w=0.5u l=17u b=0
@@ -35,9 +32,8 @@ xmna_n b_n a_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xrf_n b_n a_n vss rhigh w=0.5u l=17u b=0
 
 * park the inputs apart while disabled
-* The inputs settle at opposite levels, so the keepers do not fight and out rests low.
 xmpark_p a_p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpark_n a_n enbuf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpark_n a_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * second stage
 xmpb_p c_p b_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -46,8 +42,6 @@ xmpb_n c_n b_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 xmnb_n c_n b_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * third stage
-* Two stages leave the output stuck high at the slow corner, so a third restores
-* full swing.
 xmpe_p e_p c_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmne_p e_p c_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmpe_n e_n c_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -61,7 +55,6 @@ xmpk_n e_n e_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u
 xmnk_n e_n e_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * output driver and its matching dummy
-* drives the div16 clock gate
 xmpo out e_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmno out e_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.68u
 xmpd dummy e_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
