@@ -23,6 +23,7 @@ xlogic_load logic_clock clk78 vdd 0 sg13g2_buf_4
 .param period={6.4n + 150p/74}
 .param delay_stop=14.4n
 vstop stop_drive 0 pulse({vdd} 0 {delay_stop} 30p 30p {period/2 - 30p} {period})
+* a kit inverter drives stop, as in the divider's output stage
 xstop_driver stop stop_drive vdd 0 sg13g2_inv_2
 
 xtdc ref stop clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
@@ -87,8 +88,9 @@ cw_q0 q0 0 5f
 
 * The default time-step control reads a 12-cell line 17% slow, and its scatter of
 * a few picoseconds from edge to edge reorders neighbouring points of the sweep.
-* trtol=1 holds the line within 1% and the scatter well below the 4 ps step.
-.options method=trap trtol=1
+* reltol=1e-4 holds the line within about 1% and the scatter near 0.5 ps at the
+* slow corner, where trtol=1 still left single codes out of order.
+.options method=trap reltol=1e-4
 
 .control
 set wr_singlescale

@@ -3,8 +3,8 @@
 + q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
 * input gates
-* start passes while clk78 is low
 xclk_inv clk78_b clk78 vdd vss sg13g2_inv_1
+* start passes while clk78 is low
 xgate_start start_set_b start clk78_b vdd vss sg13g2_nand2_1
 * Stop is armed only once it has been seen low with clk78 low. It may still be
 * high when clk78 falls, and would otherwise enter the lines as a runt pulse.
@@ -15,9 +15,9 @@ xgate_stop stop_set_b stop arm vdd vss sg13g2_nand2_1
 
 * input latches
 * Both lines stay high from their edge until the next rising edge of start, at
-* which clk78 is high, so each arbiter holds its decision through the logic's
-* sample at the rising edge of clk78 between them. The clear gate also gives start
-* about the same input load as the arming gate gives stop.
+* which clk78 is high. Each arbiter then holds its decision through the logic's
+* sample at the rising edge of clk78 in between. The clear gate also loads start
+* about as much as the arming gate loads stop.
 xclear clear_b start clk78 vdd vss sg13g2_nand2_1
 * each drives two lines and the middle arbiter
 xhold_start start0 start_set_b start_held_b vdd vss sg13g2_nand2_2
@@ -79,14 +79,14 @@ xstop_slow12 stop_slow11 stop_slow12 vdd vss tdc_slow
 
 * line ends
 * gate loads in place of a next cell, so the last step matches the others
-xn_end_start_slow vss start_slow12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp_end_start_slow vdd start_slow12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xn_end_stop_fast vss stop_fast12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp_end_stop_fast vdd stop_fast12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xn_end_start_fast vss start_fast12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp_end_start_fast vdd start_fast12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xn_end_stop_slow vss stop_slow12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp_end_stop_slow vdd stop_slow12 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn_end_start_slow vss start_slow12 vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp_end_start_slow vdd start_slow12 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xn_end_stop_fast vss stop_fast12 vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp_end_stop_fast vdd stop_fast12 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xn_end_start_fast vss start_fast12 vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp_end_start_fast vdd start_fast12 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xn_end_stop_slow vss stop_slow12 vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp_end_stop_slow vdd stop_slow12 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * arbiters
 xbit24 start_slow12 stop_fast12 q24 vdd vss tdc_bit
@@ -205,10 +205,10 @@ cw_q0 q0 vss 2f
 * fast delay cell
 .subckt tdc_fast a y vdd vss
 * near-equal rise and fall, fan-out of two
-xn1 mid a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp1 mid a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xn2 y mid vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp2 y mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xn1 mid a vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp1 mid a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * wire load estimate
 cw_mid mid vss 0.3f
 .ends tdc_fast
@@ -216,12 +216,12 @@ cw_mid mid vss 0.3f
 * slow delay cell
 .subckt tdc_slow a y vdd vss
 * near-equal rise and fall, fan-out of two
-xn1 mid a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp1 mid a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xn2 y mid vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xp2 y mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-* about 2 fF, sets the step
-xc_step mid vss cap_cmim w=1.17u l=1.17u
+xn1 mid a vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp1 mid a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
+xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 2 fF at the smallest MIM size, sets the step
+xc_step mid vss cap_cmim w=1.14u l=1.14u
 * wire load estimate
 cw_mid mid vss 0.3f
 .ends tdc_slow

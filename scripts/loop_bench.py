@@ -138,6 +138,8 @@ xm_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68
 {wires}
 * start: a 10 mV split on the collectors through the operating point kicks the tank
 .ic v(col_p)={{vcc+0.005}} v(col_n)={{vcc-0.005}}
+* vb near its working point, or the bias cell's operating point can fail to converge
+.nodeset v(vb)=1.05
 * 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
 .options method=trap klu rshunt=1e9
 .tran 4p {tstop:.6e} 0 {tmax}
@@ -345,6 +347,8 @@ xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus}
 {logic}
 * start: a 10 mV split on the collectors through the operating point kicks the tank
 .ic v(xtop.col_p)={{vcc+0.005}} v(xtop.col_n)={{vcc-0.005}}
+* vb near its working point, or the bias cell's operating point can fail to converge
+.nodeset v(xtop.vb)=1.05
 * 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
 .options method=trap klu rshunt=1e9
 .tran 4p {tstop:.6e} 0 {tmax}
