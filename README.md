@@ -29,7 +29,51 @@ review in `doc/design_review.rst` and the failures met on the way in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistors on the schematic netlists (no layout
+is extracted yet) and names the run that made it. "CI run" is `signoff run
+signoff/txclock.toml` on the commit that added the blocks; "sim" is `signoff
+sim signoff/txclock.toml BENCH --corner X` on the files as committed.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run |
+| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run |
+| Least band overlap (%) | ≥ 25 | 78.8 | 74.1 | 82.6 | dco bench, CI run |
+| Collector ζ = V3/V1 at 5.0 GHz | ≥ 0.15 | 0.217 | 0.206 | 0.198 | dco bench, CI run |
+| Fine LSB (kHz) | | 237.9 | 226.2 | 250.2 | dco bench, CI run |
+| Start-up from rest (ns) | ≤ 500 | 8.72 | 11.74 | 7.73 | dco bench, CI run |
+| Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.349 | 0.345 | 0.348 | dco bench, CI run |
+| DCO core current (mA) | | 7.09 | 6.04 | 7.21 | dco bench, CI run |
+| DCO cycles per divider cycle | 32 | 32 | 32 | 32 | div bench, CI run (tt, fast), sim (slow) |
+| div2 clock-pair forward V_BC (V) | ≤ 0.4 | 0.306 | 0.232 | 0.308 | div bench, CI run (tt, fast), sim (slow) |
+| Illegal retimed states | 0 | 0 | 0 | 0 | div bench, CI run (tt, fast), sim (slow) |
+| TDC step (ps) | ≤ 15 | 8.10 | 11.86 | not run | tdc bench, sim |
+| TDC signed range, smaller end (ps) | ≥ 40 | 97.1 | 142.3 | not run | tdc bench, sim |
+| TDC code at zero skew | ±0.5 | +0.5 | −0.5 | not run | tdc bench, sim |
+| TDC word settling after the conversion (ns) | | 1.26 | 1.72 | not run | tdc bench, sim |
+| Closed loop on transistors, ten reference cycles | | not run | see below | not run | loop bench |
+
+The closed loop on transistors ran at the slow corner in a CI run of an
+earlier commit: the DCO settled at band 27, fine 258, with a fine LSB of
+236 kHz and a TDC step of 11.78 ps, and every reference cycle held 32 DCO
+cycles. That run aligned the reference on a divider edge from before the DCO
+had settled, so it started 12.5 steps out and its correction and spur figures
+(a jump of 256 codes, −28.6 dBc at 78.125 MHz) describe that start, not the
+loop. The alignment now uses the last edge of a settled run. The loop bench
+has not completed a run on the committed files, and `make loop` (40 reference
+cycles) has not been run.
+
+![DCO bands at tt](doc/dco_tuning.png)
+
+The tuning curves are made by `scripts/plots.py` from the dco bench's run
+folder of the CI run (one line a coarse band, from fine code 0 to 511). The
+lock transient plot waits for a complete loop run.
+
+Rows that are not met, and parts not built yet, are listed in
+`signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
+loop model, and the duty-cycle row needs the duty-cycle bench; neither is
+built yet.
+
 
 ## Set-up
 
@@ -65,4 +109,21 @@ with its reason.
 
 ## Run times
 
-RUN_TIMES
+Measured on this 8-core machine, one ngspice thread a run, with other runs
+sharing the cores. The whole transistor deck holds about 1,300 transistors,
+744 of them in the TDC, and costs about 0.06 s a time point with the kit's
+PSP103 models through OSDI. At 50 points a 5 GHz cycle, 40 reference cycles
+take well over an hour a corner, so CI runs ten (the specification's fallback
+for a run over 30 minutes) and `make loop` runs the 40.
+
+| Bench | tt | slow | fast | Run |
+|---|---|---|---|---|
+| dco (64 oscillator runs and a start-up run) | 534 s | 654 s | 771 s | sim |
+| div | 160 s | 183 s | 210 s | sim |
+| tdc (75 conversions) | about 25 min | 18 min | not run | sim |
+| loop, ten reference cycles | not run | about 35 min | not run | CI run of an earlier commit |
+
+The whole CI run has not been timed: the one started in this release was
+stopped after 40 minutes, with the dco and div benches done, because its TDC
+benches had timed out at the 20 minutes then set. Each bench's `minutes` is now
+set from the times above.
