@@ -59,7 +59,7 @@ earlier commit: the DCO settled at band 27, fine 258, with a fine LSB of
 cycles. That run aligned the reference on a divider edge from before the DCO
 had settled, so it started 12.5 steps out and its correction and spur figures
 (a jump of 256 codes, −28.6 dBc at 78.125 MHz) describe that start, not the
-loop. The alignment now uses the last edge of a settled run. The loop bench
+loop. The alignment now uses the last edge of a settled run. A 34 ns cut of the committed loop deck at tt started the divider 26 to 36 ps after the reference (about 3.5 steps) and read a first TDC error of +6.5 steps, so the TDC in the loop sits about 3 steps off the zero that its own bench reads. The loop bench
 has not completed a run on the committed files, and `make loop` (40 reference
 cycles) has not been run.
 
