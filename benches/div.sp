@@ -97,7 +97,9 @@ xread1 nr1 rstate1 vdd 0 sg13g2_inv_1
 xread0 nr0 rstate0 vdd 0 sg13g2_inv_1
 
 * reference, 156.25 MHz through 50 ohm and kit inverters
-vref ref_s 0 pulse(0 {vdd} 2n 50p 50p 3.15n 6.4n)
+* The reference starts 1.3 ps off the 4 ps grid. With its edges on the grid,
+* the slow run stopped at the 34 ns edge with a 5e-24 s step.
+vref ref_s 0 pulse(0 {vdd} 2.0013n 50p 50p 3.15n 6.4n)
 rref ref_s ref_r 50
 xref1 ref_a ref_r vdd 0 sg13g2_inv_1
 xref2 ref ref_a vdd 0 sg13g2_inv_2

@@ -153,6 +153,12 @@ it.
 36 ns, the last step was 5e-24 s and ngspice aborted in an HBT. The div bench
 stops at 36.002 ns.
 
+**A reference edge on the 4 ps grid aborted the slow run.** In CI the slow
+div run then stopped at 34 ns, on the reference edge there, with a 5e-24 s step
+and the same HBT named. The reference edges lay on the 4 ps grid (2 ns plus
+whole periods of 6.4 ns). Moved 1.3 ps off the grid, the slow run completes
+(count 32, signoff sim of the div bench at slow).
+
 Loop bench
 ----------
 
@@ -172,3 +178,23 @@ PSP103 through OSDI. At 50 points a 5 GHz cycle, 40 reference cycles take well
 over an hour a corner. CI therefore runs ten reference cycles started near
 lock, as the specification allows for a run over 30 minutes, and ``make loop``
 runs the 40 cycles.
+
+**The bias cell's operating point failed at one fine code.** In CI the loop
+bench at typical stopped on the oscillator deck with coarse 17 and fine 495:
+every node of the operating point was NaN, with the bias cell's diode HBT
+named, although vb had a nodeset and the neighbouring codes converged. The
+same deck as a plain ``.op`` failed the same way, and converged once pgate
+(0.67 V below vcc) and the diode node core_a (one Vbe) had nodesets too. Every
+deck of the loop bench now sets all three.
+
+**The divider started off its planned phase error.** A cut loop run at
+typical, planned for a first error of 3 steps, measured the divider 26 to 36 ps
+late at half supply and read a first TDC error of +6.5 steps. Two causes were
+found in the bench: it carried the skew from the open-loop run back to the
+start with the frequency of the refined code where it needed the run's own
+(a few MHz over 12.8 ns is about 10 ps), and it left out the phase that the
+refined code gains or loses before the start. Besides, the skew between the
+two nets at half supply is not the TDC's zero. The estimate now carries both
+terms, and a second open-loop run, the closed loop's own deck up to its first
+update, reads the TDC word that the logic will see first; the reference then
+moves by whole steps from that reading.

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import postlib  # noqa: E402
 
 RATIO = 32
 BITS = 8
@@ -25,17 +26,11 @@ TAILS = ["v(xdiv2.tail_m)", "v(xdiv2.tail_s)"]
 
 
 def fail(message):
-    print(f"div_post: {message}", file=sys.stderr)
-    sys.exit(1)
+    postlib.fail("div_post", message)
 
 
 def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        fail("no run folder, set SIGNOFF_DIR or give it as the argument")
-    if not os.path.isdir(folder):
-        fail(f"run folder {folder} does not exist")
-    return folder
+    return postlib.run_folder("div_post")
 
 
 def johnson_states():

@@ -26,7 +26,6 @@ TDC_BITS = 25
 
 # settling of the DCO and the divider after the start, before the loop is closed
 T_START = 16e-9
-PHASE_STEPS = 3
 SETTLED_UPDATES = 8
 
 # short oscillator runs for the gains
@@ -108,6 +107,22 @@ def header_lines(env):
     return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
 
 
+# operating point and run, shared by the oscillator and the loop decks
+START = """* start: a 10 mV split on the collectors through the operating point kicks the tank
+.ic v({top}col_p)={{vcc+0.005}} v({top}col_n)={{vcc-0.005}}
+* the bias cell near its working point (pgate 0.67 V below vcc, core_a one Vbe),
+* or its operating point can fail to converge
+.nodeset v({top}vb)=1.05 v({top}xbias.pgate)={{vcc-0.67}} v({top}xbias.core_a)=0.77
+* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
+.options method=trap klu rshunt=1e9
+.tran 4p {tstop:.6e} 0 {tmax}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let dcol = v({top}col_p) - v({top}col_n)"""
+
+
 # oscillator and divider alone, loaded as in the IP
 
 OSC_DECK = """* oscillator run for the loop gains
@@ -136,18 +151,7 @@ xload_clk clk78_l clk78 vdd 0 sg13g2_inv_1
 * receivers of ib_cmp
 xm_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 {wires}
-* start: a 10 mV split on the collectors through the operating point kicks the tank
-.ic v(col_p)={{vcc+0.005}} v(col_n)={{vcc-0.005}}
-* vb near its working point, or the bias cell's operating point can fail to converge
-.nodeset v(vb)=1.05
-* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
-.options method=trap klu rshunt=1e9
-.tran 4p {tstop:.6e} 0 {tmax}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let dcol = v(col_p) - v(col_n)
+{start}
 wrdata {data} dcol v(ref) v(divout) {fctl}
 .endc
 .end
@@ -193,7 +197,7 @@ def osc_deck(env, coarse, fine, data, tstop):
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
         state_bus=" ".join(bus("state", 8)), dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="out_p", n="out_n"), wires=WIRES,
-        data=data, tstop=tstop, tmax=TMAX, fctl=fctl)
+        data=data, fctl=fctl, start=START.format(top="", tstop=tstop, tmax=TMAX))
 
 
 class Oscillator:
@@ -345,18 +349,7 @@ xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus}
 + {dac_bus} dcc_swap bias_en dco_en div_en buf_en vcc vdd 0 txclock_analog
 {serializer_load}
 {logic}
-* start: a 10 mV split on the collectors through the operating point kicks the tank
-.ic v(xtop.col_p)={{vcc+0.005}} v(xtop.col_n)={{vcc-0.005}}
-* vb near its working point, or the bias cell's operating point can fail to converge
-.nodeset v(xtop.vb)=1.05
-* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
-.options method=trap klu rshunt=1e9
-.tran 4p {tstop:.6e} 0 {tmax}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let dcol = v(xtop.col_p) - v(xtop.col_n)
+{start}
 let ptot = -i(vcc) * {vcc} - i(vdd) * {vdd}
 wrdata {data} dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl} {tdc_nodes} {fine_nodes}
 .endc
@@ -381,17 +374,20 @@ def loop_deck(env, logic, ref_delay, tstop, data):
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
         dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
-        logic=logic, tstop=tstop, vcc=vcc, vdd=vdd, fctl=fctl, tmax=TMAX, data=data,
+        logic=logic, vcc=vcc, vdd=vdd, fctl=fctl, data=data,
+        start=START.format(top="xtop.", tstop=tstop, tmax=TMAX),
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
 
 
 def align(env, folder, coarse, fine, gains_hz, vdd):
-    """Refine the fine code on the whole deck with the loop open, and find the divider skew.
+    """Refine the fine code on the whole deck with the loop open, and estimate the skew.
 
     The DCO runs a few MHz faster here than alone, because the TDC's edges hold
     the time step below its 4 ps limit and trapezoidal integration then shifts
-    the frequency less.
+    the frequency less. Returns the refined code, the divider skew that the
+    closed loop will have at T_START with that code and no reference delay,
+    and the reference buffer's delay.
     """
     logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
     t_stop = T_START + 2 * T_REF
@@ -399,11 +395,7 @@ def align(env, folder, coarse, fine, gains_hz, vdd):
                       "align.log")
 
     # the loop stays open here, so the only line missing may be the hand-over
-    try:
-        cosim.check_log(log)
-    except ValueError as error:
-        if "never started" not in str(error):
-            raise
+    check_open_log(log)
     data = measure.read_wrdata(folder / "align.txt")
     t = data["time"]
     frequency = measure.frequency(t, data["dcol"], t_from=t[-1] - 2 * T_REF, t_to=t[-1])
@@ -421,11 +413,68 @@ def align(env, folder, coarse, fine, gains_hz, vdd):
     reference = ref_edges[ref_edges < div_edges[-1]][-1]
     skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
 
-    # carry it to the start, with the frequency of the refined code
-    offset = frequency + (refined - fine) * lsb - F_TARGET
-    skew += offset / F_TARGET * (reference - T_START)
+    # back to T_START at this run's frequency: a fast DCO's divider gains on the
+    # reference, so its skew was larger earlier
+    skew += (frequency - F_TARGET) / F_TARGET * (reference - T_START)
+    # the refined code runs at f_r from the start, and a slower DCO reaches
+    # T_START later by (f - f_r) / F * T_START
+    refined_frequency = frequency + (refined - fine) * lsb
+    skew += (frequency - refined_frequency) / F_TARGET * T_START
     source_edge = round(reference / T_REF) * T_REF + 20e-12
     return refined, skew, reference - source_edge
+
+
+def check_open_log(log):
+    """An open-loop run's log may lack only the hand-over line."""
+    try:
+        cosim.check_log(log)
+    except ValueError as error:
+        if "never started" not in str(error):
+            raise
+
+
+def first_reading(folder, name, vdd):
+    """TDC error at the first update after T_START, and the skew of its converting edge."""
+    data = measure.read_wrdata(folder / name)
+    t = data["time"]
+    samples = rising(t, data["v(clk78)"], vdd / 2)
+    samples = samples[samples > T_START]
+    if len(samples) == 0:
+        raise BenchError(f"{name} has no update after the start")
+    before = samples[0] - 100e-12
+    ones = sum(int(np.interp(before, t, data[f"v({node})"]) > vdd / 2)
+               for node in bus("q", TDC_BITS))
+    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
+    div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
+    converting = ref_edges[ref_edges < samples[0]]
+    if len(converting) == 0 or len(div_edges) == 0:
+        raise BenchError(f"{name} shows no converting edge before the first update")
+    edge = converting[-1]
+    skew = div_edges[np.argmin(np.abs(div_edges - edge))] - edge
+    return ones, skew
+
+
+def place_error(env, folder, coarse, fine, delay, step, target, vdd):
+    """Move the reference so that the TDC reads the target error at the first update.
+
+    The open-loop run is the closed loop's own deck up to its first update, so
+    the TDC reading there is the first error the logic will see. The reference
+    moves by whole steps from that reading; a saturated reading falls back on
+    the measured skew.
+    """
+    logic = logic_lines(folder, "logic_place", coarse, fine, 1e-6)
+    t_stop = T_START + 2 * T_REF + 0.5e-9
+    log = run_ngspice(folder, "place.sp", loop_deck(env, logic, delay, t_stop, "place.txt"),
+                      "place.log")
+    check_open_log(log)
+    ones, skew = first_reading(folder, "place.txt", vdd)
+    error = ones - TDC_BITS / 2
+    say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
+        f"first TDC error {error:g} steps")
+    if 0 < ones < TDC_BITS:
+        # a later reference makes the divider earlier and the error smaller
+        return (delay + (error - target) * step) % T_REF
+    return (delay + skew - target * step) % T_REF
 
 
 def rising(t, v, level):
@@ -495,9 +544,14 @@ def logic_power(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop bench on transistors")
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles of the closed-loop run")
+    parser.add_argument("--phase-steps", type=float, required=True,
+                        help="TDC error at the first update, in steps (a whole number and a half)")
     args = parser.parse_args(argv)
     if args.cycles < 8:
         raise BenchError("the closed-loop run needs at least 8 reference cycles")
+    if not 0 < args.phase_steps < TDC_BITS / 2 or (2 * args.phase_steps) % 2 != 1:
+        raise BenchError(f"--phase-steps {args.phase_steps:g} is not a TDC reading "
+                         "(a half-odd number inside the range)")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -515,9 +569,13 @@ def main(argv=None):
     step = tdc_step(env, folder, refbuf_delay)
     say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
 
-    # start the divider PHASE_STEPS late
-    delay = (skew - PHASE_STEPS * step) % T_REF
-    say(f"divider skew {skew * 1e12:.1f} ps at the start; reference delay {delay * 1e12:.1f} ps")
+    # start the divider phase_steps late: estimate from the skew, then place
+    # it on the TDC's own reading in the closed loop's deck
+    delay = (skew - args.phase_steps * step) % T_REF
+    say(f"divider skew {skew * 1e12:.1f} ps estimated at the start; "
+        f"reference delay {delay * 1e12:.1f} ps")
+    delay = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd)
+    say(f"reference delay {delay * 1e12:.1f} ps for a first error of {args.phase_steps:g} steps")
 
     # closed loop
     logic = logic_lines(folder, "logic", coarse, fine, T_START)
@@ -556,6 +614,7 @@ def main(argv=None):
     print(f"fine_lsb_khz = {gains_hz[0] / 1e3:.1f}")
     print(f"tdc_step_ps = {step * 1e12:.2f}")
     (folder / "loop_summary.json").write_text(json.dumps({
+        "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
         "coarse": coarse, "fine": fine, "gains_hz": gains_hz, "errors": errors.tolist(),
         "codes": codes.tolist(), "counts": counts.tolist(), "samples": samples.tolist()}))
     return 0

@@ -62,7 +62,8 @@ def lock_transient(summary, output):
     top.step(updates, errors, where="post", color="tab:red")
     top.axhline(0, color="grey", linewidth=0.6)
     top.set_ylabel("TDC error (steps)")
-    top.set_title("Closed loop on transistors at tt, from 3 TDC steps")
+    top.set_title(f"Closed loop on transistors at {data['corner']}, {data['cycles']} reference "
+                  f"cycles from {data['phase_steps']:g} TDC steps (loop bench)", fontsize=9)
     bottom.step(updates, codes, where="post", color="tab:blue")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("update (12.8 ns)")
@@ -79,9 +80,13 @@ def main(argv=None):
                                               "/loop_summary.json"),
                         help="loop_summary.json of a loop run")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("plots", nargs="*", choices=["tuning", "lock"], default=["tuning", "lock"],
+                        help="which plots to make (both by default)")
     args = parser.parse_args(argv)
-    tuning_curves(args.dco, Path(args.out) / "dco_tuning.png")
-    lock_transient(args.loop, Path(args.out) / "lock_transient.png")
+    if "tuning" in args.plots:
+        tuning_curves(args.dco, Path(args.out) / "dco_tuning.png")
+    if "lock" in args.plots:
+        lock_transient(args.loop, Path(args.out) / "lock_transient.png")
     return 0
 
 

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import postlib  # noqa: E402
 
 REF_PERIOD = 6.4e-9
 CONVERSIONS = 75
@@ -20,17 +21,11 @@ WARM_UP = 11.2e-9
 
 
 def fail(message):
-    print(f"tdc_post: {message}", file=sys.stderr)
-    sys.exit(1)
+    postlib.fail("tdc_post", message)
 
 
 def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        fail("no run folder, set SIGNOFF_DIR or give it as the argument")
-    if not os.path.isdir(folder):
-        fail(f"run folder {folder} does not exist")
-    return folder
+    return postlib.run_folder("tdc_post")
 
 
 def conversions(t, ref, clk78, half):
