@@ -125,6 +125,7 @@ while band < 32
     tran 4p 3.5n 1.5n
     let vd = v(col_p) - v(col_n)
     let idco = i(vidco)
+    let vtail = v(xcore.tail)
     let vbc_xcore_xq_p = v(base_n) - v(col_p)
     let vbc_xcore_xq_n = v(base_p) - v(col_n)
     let vbc_xcore_xq_ref = v(vb) - v(xcore.ref_c)
@@ -152,7 +153,7 @@ while band < 32
       let best_coarse = band
       let best_fine = $fcode
     end
-    wrdata dco_c{$code}_f{$fcode}.txt vd idco vbc_xcore_xq_p vbc_xcore_xq_n vbc_xcore_xq_ref vbc_xdiv2_xqck_m1 vbc_xdiv2_xqck_m2 vbc_xdiv2_xqs_m1 vbc_xdiv2_xqs_m2 vbc_xdiv2_xqh_m1 vbc_xdiv2_xqh_m2 vbc_xdiv2_xqck_s1 vbc_xdiv2_xqck_s2 vbc_xdiv2_xqs_s1 vbc_xdiv2_xqs_s2 vbc_xdiv2_xqh_s1 vbc_xdiv2_xqh_s2 vbc_xbuf_xq1p vbc_xbuf_xq1n vbc_xbuf_xq2p vbc_xbuf_xq2n
+    wrdata dco_c{$code}_f{$fcode}.txt vd idco vtail vbc_xcore_xq_p vbc_xcore_xq_n vbc_xcore_xq_ref vbc_xdiv2_xqck_m1 vbc_xdiv2_xqck_m2 vbc_xdiv2_xqs_m1 vbc_xdiv2_xqs_m2 vbc_xdiv2_xqh_m1 vbc_xdiv2_xqh_m2 vbc_xdiv2_xqck_s1 vbc_xdiv2_xqck_s2 vbc_xdiv2_xqs_s1 vbc_xdiv2_xqs_s2 vbc_xdiv2_xqh_s1 vbc_xdiv2_xqh_s2 vbc_xbuf_xq1p vbc_xbuf_xq1n vbc_xbuf_xq2p vbc_xbuf_xq2n
     destroy all
   end
   let band = band + 1

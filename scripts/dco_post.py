@@ -157,7 +157,7 @@ def main():
     freqs, runs = {}, {}
     for band in range(BANDS):
         for fine in (0, FINE_TOP):
-            data = measure.read_wrdata(run_file(folder, band, fine), ["vd", "idco"] + columns)
+            data = measure.read_wrdata(run_file(folder, band, fine), ["vd", "idco", "vtail"] + columns)
             freqs[(band, fine)] = measure.frequency(data["time"], data["vd"])
             runs[(band, fine)] = data
 
@@ -191,6 +191,11 @@ def main():
         print(f"largest forward V_BC at band {pick[0]:02d} fine {pick[1]}: {value:.3f} V ({name})")
         worst = value if worst is None else max(worst, value)
     print(f"vbc_max_v = {worst:.3f}")
+
+    # tail headroom: the lowest drain voltage of the tail device over every run
+    lowest = min(runs, key=lambda pick: float(np.min(runs[pick]["vtail"])))
+    print(f"lowest tail drain voltage at band {lowest[0]:02d} fine {lowest[1]}")
+    print(f"tail_vds_min_v = {float(np.min(runs[lowest]['vtail'])):.3f}")
 
     # time the start-up
     print("reading the start-up run", flush=True)

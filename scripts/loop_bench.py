@@ -88,6 +88,24 @@ def run_ngspice(folder, deck_name, text, log_name):
     return log_text
 
 
+def run_deck(folder, name, make_text):
+    """Run a deck with KLU; if its operating point fails, once more with the sparse solver.
+
+    The operating point of these decks fails at some codes and settings and
+    not at others (see the note above START), so a second solver is tried
+    before the run counts as failed. Both logs are kept.
+    """
+    try:
+        return run_ngspice(folder, name + ".sp", make_text(True), name + ".log")
+    except BenchError:
+        log = (folder / (name + ".log")).read_text(errors="replace")
+        if "could not be simulated" not in log:
+            raise
+    (folder / (name + ".log")).rename(folder / (name + "_klu.log"))
+    say(f"{name}: no operating point with KLU, so again with the sparse solver")
+    return run_ngspice(folder, name + ".sp", make_text(False), name + ".log")
+
+
 def bus(prefix, bits):
     return [f"{prefix}{k}" for k in range(bits - 1, -1, -1)]
 
@@ -108,19 +126,75 @@ def header_lines(env):
 
 
 # operating point and run, shared by the oscillator and the loop decks
-START = """* start: a 10 mV split on the collectors through the operating point kicks the tank
-.ic v({top}col_p)={{vcc+0.005}} v({top}col_n)={{vcc-0.005}}
-* the bias cell near its working point (pgate 0.67 V below vcc, core_a one Vbe),
-* or its operating point can fail to converge
-.nodeset v({top}vb)=1.05 v({top}xbias.pgate)={{vcc-0.67}} v({top}xbias.core_a)=0.77
+#
+# The operating point of these decks fails at some codes and not at others:
+# the HBTs' self-heating receives a NaN during the Newton steps and the matrix
+# goes singular. So each bench run first finds one operating point with no
+# kick (an .op run), and every later deck starts from all of its node voltages
+# as nodesets.
+
+START = """{kick}
+{nodeset}
 * 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
-.options method=trap klu rshunt=1e9
-.tran 4p {tstop:.6e} 0 {tmax}
+.options method=trap {solver}rshunt=1e9
+{analysis}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+{after_run}
 let dcol = v({top}col_p) - v({top}col_n)"""
+
+KICK = """* start: a 10 mV split on the collectors through the operating point kicks the tank
+.ic v({top}col_p)={{vcc+0.005}} v({top}col_n)={{vcc-0.005}}"""
+
+FIRST_NODESET = """* the bias cell near its working point (pgate 0.67 V below vcc, core_a one Vbe),
+* or its operating point can fail to converge
+.nodeset v({top}vb)=1.05 v({top}xbias.pgate)={{vcc-0.67}} v({top}xbias.core_a)=0.77"""
+
+
+def start_text(top, tstop=None, nodesets=None, op_file=None, klu=True):
+    """The deck's start: a transient from the kick, or (op_file) an operating point run."""
+    solver = "klu " if klu else ""
+    if nodesets is None:
+        nodeset = FIRST_NODESET.format(top=top)
+    else:
+        nodeset = f"* every node starts from a saved operating point\n.include {nodesets}"
+    if op_file:
+        return START.format(
+            top=top, nodeset=nodeset, analysis=".op", solver=solver,
+            kick="* no kick: this run finds the operating point that the others start from",
+            after_run=f"set width=400\nprint all > {op_file}")
+    return START.format(top=top, nodeset=nodeset, kick=KICK.format(top=top), solver=solver,
+                        analysis=f".tran 4p {tstop:.6e} 0 {TMAX}", after_run="")
+
+
+def read_operating_point(path):
+    """Node voltages from ngspice's 'print all', leaving out device-internal nodes."""
+    voltages = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, value = (part.strip() for part in line.split("=", 1))
+        if "#" in name:
+            continue
+        voltages[name] = float(value)
+    if not voltages:
+        raise BenchError(f"{path} holds no node voltage")
+    bad = [name for name, value in voltages.items() if not np.isfinite(value)]
+    if bad:
+        raise BenchError(f"{path}: no finite voltage at {', '.join(bad[:5])}")
+    return voltages
+
+
+def write_nodesets(path, voltages, prefix=""):
+    names = sorted(voltages)
+    lines = [f"* node voltages of a saved operating point (written by scripts/loop_bench.py)"]
+    for index in range(0, len(names), 6):
+        lines.append(".nodeset " + " ".join(f"v({prefix}{name})={voltages[name]:.6g}"
+                                           for name in names[index:index + 6]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path).resolve()
 
 
 # oscillator and divider alone, loaded as in the IP
@@ -185,7 +259,7 @@ def static_levels(names, values):
     return "\n".join(lines)
 
 
-def osc_deck(env, coarse, fine, data, tstop):
+def osc_deck(env, coarse, fine, data, tstop=None, nodesets=None, op_file=None, klu=True):
     enables = static_levels(["bias_en", "dco_en", "div_en", "buf_en"], [1, 1, 1, 1])
     codes = "\n".join(code_sources("coarse", COARSE_BITS, coarse)
                       + code_sources("fine", FINE_BITS, fine))
@@ -197,22 +271,48 @@ def osc_deck(env, coarse, fine, data, tstop):
         coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
         state_bus=" ".join(bus("state", 8)), dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="out_p", n="out_n"), wires=WIRES,
-        data=data, fctl=fctl, start=START.format(top="", tstop=tstop, tmax=TMAX))
+        data=data, fctl=fctl,
+        start=start_text("", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu))
 
 
 class Oscillator:
     """Frequency of the loaded oscillator at given codes, from short runs."""
+
+    # codes tried in turn for the operating point, mid-scale first
+    OP_CODES = [(15, 256), (16, 256), (14, 256), (17, 256), (15, 128), (15, 384)]
 
     def __init__(self, env, folder):
         self.env = env
         self.folder = folder
         self.cache = {}
         self.fctl = {}
+        self.voltages = None
+        self.nodesets = None
+
+    def operating_point(self):
+        """Find one operating point of the oscillator deck and keep its node voltages."""
+        failures = []
+        for coarse, fine in self.OP_CODES:
+            name = f"osc_op_c{coarse:02d}_f{fine:03d}"
+            try:
+                run_deck(self.folder, name, lambda klu: osc_deck(
+                    self.env, coarse, fine, name + ".txt", op_file=name + "_all.txt", klu=klu))
+                self.voltages = read_operating_point(self.folder / (name + "_all.txt"))
+            except BenchError as error:
+                failures.append(str(error))
+                say(f"no operating point at coarse {coarse} fine {fine}")
+                continue
+            self.nodesets = write_nodesets(self.folder / "osc_nodesets.inc", self.voltages)
+            say(f"operating point at coarse {coarse} fine {fine}: {len(self.voltages)} nodes")
+            return
+        raise BenchError("no operating point of the oscillator deck: " + "; ".join(failures))
 
     def run(self, coarse, fine, tstop):
+        if self.nodesets is None:
+            self.operating_point()
         name = f"osc_c{coarse:02d}_f{fine:03d}_{tstop * 1e9:.0f}ns"
-        run_ngspice(self.folder, name + ".sp",
-                    osc_deck(self.env, coarse, fine, name + ".txt", tstop), name + ".log")
+        run_deck(self.folder, name, lambda klu: osc_deck(
+            self.env, coarse, fine, name + ".txt", tstop, nodesets=self.nodesets, klu=klu))
         return measure.read_wrdata(self.folder / (name + ".txt"))
 
     def frequency(self, coarse, fine):
@@ -363,7 +463,7 @@ def logic_lines(folder, name, coarse, fine, release):
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
 
-def loop_deck(env, logic, ref_delay, tstop, data):
+def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, klu=True):
     vdd = float(env["SIGNOFF_VDD"])
     vcc = float(env["SIGNOFF_VCC"])
     fctl = " ".join(f"v(xtop.xcore.fctl{k})" for k in range(FINE_BITS))
@@ -375,12 +475,33 @@ def loop_deck(env, logic, ref_delay, tstop, data):
         dac_bus=" ".join(bus("dcc_code", 6)),
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
         logic=logic, vcc=vcc, vdd=vdd, fctl=fctl, data=data,
-        start=START.format(top="xtop.", tstop=tstop, tmax=TMAX),
+        start=start_text("xtop.", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu),
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
 
 
-def align(env, folder, coarse, fine, gains_hz, vdd):
+def loop_operating_point(env, folder, coarse, fine, osc_voltages):
+    """Operating point of the whole deck, from the oscillator deck's as nodesets."""
+    logic = logic_lines(folder, "logic_op", coarse, fine, 1e-6)
+    seeds = write_nodesets(folder / "loop_seed_nodesets.inc", osc_voltages, prefix="xtop.")
+    failures = []
+    for name, start in [("loop_op", seeds), ("loop_op_first", None)]:
+        try:
+            run_deck(folder, name, lambda klu: loop_deck(
+                env, logic, 0.0, None, name + ".txt", nodesets=start,
+                op_file=name + "_all.txt", klu=klu))
+            voltages = read_operating_point(folder / (name + "_all.txt"))
+            break
+        except BenchError as error:
+            failures.append(str(error))
+            say(f"{name}: no operating point of the whole deck")
+    else:
+        raise BenchError("no operating point of the whole deck: " + "; ".join(failures))
+    say(f"operating point of the whole deck: {len(voltages)} nodes")
+    return write_nodesets(folder / "loop_nodesets.inc", voltages)
+
+
+def align(env, folder, coarse, fine, gains_hz, vdd, nodesets):
     """Refine the fine code on the whole deck with the loop open, and estimate the skew.
 
     The DCO runs a few MHz faster here than alone, because the TDC's edges hold
@@ -391,8 +512,8 @@ def align(env, folder, coarse, fine, gains_hz, vdd):
     """
     logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
     t_stop = T_START + 2 * T_REF
-    log = run_ngspice(folder, "align.sp", loop_deck(env, logic, 0.0, t_stop, "align.txt"),
-                      "align.log")
+    log = run_deck(folder, "align", lambda klu: loop_deck(
+        env, logic, 0.0, t_stop, "align.txt", nodesets=nodesets, klu=klu))
 
     # the loop stays open here, so the only line missing may be the hand-over
     check_open_log(log)
@@ -454,7 +575,7 @@ def first_reading(folder, name, vdd):
     return ones, skew
 
 
-def place_error(env, folder, coarse, fine, delay, step, target, vdd):
+def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets):
     """Move the reference so that the TDC reads the target error at the first update.
 
     The open-loop run is the closed loop's own deck up to its first update, so
@@ -464,8 +585,8 @@ def place_error(env, folder, coarse, fine, delay, step, target, vdd):
     """
     logic = logic_lines(folder, "logic_place", coarse, fine, 1e-6)
     t_stop = T_START + 2 * T_REF + 0.5e-9
-    log = run_ngspice(folder, "place.sp", loop_deck(env, logic, delay, t_stop, "place.txt"),
-                      "place.log")
+    log = run_deck(folder, "place", lambda klu: loop_deck(
+        env, logic, delay, t_stop, "place.txt", nodesets=nodesets, klu=klu))
     check_open_log(log)
     ones, skew = first_reading(folder, "place.txt", vdd)
     error = ones - TDC_BITS / 2
@@ -565,7 +686,8 @@ def main(argv=None):
     say(f"coarse {coarse}, fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz")
 
     # refine the fine code on a long run, then find the TDC step
-    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd)
+    nodesets = loop_operating_point(env, folder, coarse, fine, osc.voltages)
+    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd, nodesets)
     step = tdc_step(env, folder, refbuf_delay)
     say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
 
@@ -574,14 +696,14 @@ def main(argv=None):
     delay = (skew - args.phase_steps * step) % T_REF
     say(f"divider skew {skew * 1e12:.1f} ps estimated at the start; "
         f"reference delay {delay * 1e12:.1f} ps")
-    delay = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd)
+    delay = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd, nodesets)
     say(f"reference delay {delay * 1e12:.1f} ps for a first error of {args.phase_steps:g} steps")
 
     # closed loop
     logic = logic_lines(folder, "logic", coarse, fine, T_START)
     t_stop = T_START + args.cycles * T_REF + 1e-9
-    log = run_ngspice(folder, "loop.sp", loop_deck(env, logic, delay, t_stop, "loop.txt"),
-                      "loop.log")
+    log = run_deck(folder, "loop", lambda klu: loop_deck(
+        env, logic, delay, t_stop, "loop.txt", nodesets=nodesets, klu=klu))
     cosim.check_log(log)
     samples, errors, codes = decode_updates(folder, vdd)
     if len(samples) < 4:
