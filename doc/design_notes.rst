@@ -179,13 +179,20 @@ over an hour a corner. CI therefore runs ten reference cycles started near
 lock, as the specification allows for a run over 30 minutes, and ``make loop``
 runs the 40 cycles.
 
-**The bias cell's operating point failed at one fine code.** In CI the loop
-bench at typical stopped on the oscillator deck with coarse 17 and fine 495:
-every node of the operating point was NaN, with the bias cell's diode HBT
-named, although vb had a nodeset and the neighbouring codes converged. The
-same deck as a plain ``.op`` failed the same way, and converged once pgate
-(0.67 V below vcc) and the diode node core_a (one Vbe) had nodesets too. Every
-deck of the loop bench now sets all three.
+**The operating point failed at some fine codes.** In CI the loop bench at
+typical stopped on the oscillator deck with coarse 17 and fine 495: every node
+of the operating point was NaN, after the HBT self-heating model reported a
+NaN temperature and the matrix went singular at a varactor's internal node,
+although vb had a nodeset and the neighbouring codes converged. Nodesets on the
+bias cell's pgate and core_a fixed that code, and the next run failed the
+same way at fine 479; the whole deck's operating point failed with KLU and
+converged with the sparse solver, or with KLU and fewer nodesets. The failure
+follows the Newton path, not the circuit. The loop bench now finds one
+operating point of the oscillator deck with no kick (an ``.op`` run, trying a
+short list of codes), then starts every oscillator deck from all of its node
+voltages as nodesets, and the whole deck likewise from its own saved
+operating point; a deck whose operating point fails with KLU runs once more
+with the sparse solver, and both logs are kept.
 
 **The divider started off its planned phase error.** A cut loop run at
 typical, planned for a first error of 3 steps, measured the divider 26 to 36 ps
