@@ -205,3 +205,18 @@ two nets at half supply is not the TDC's zero. The estimate now carries both
 terms, and a second open-loop run, the closed loop's own deck up to its first
 update, reads the TDC word that the logic will see first; the reference then
 moves by whole steps from that reading.
+
+**The first closed loop drifted out of lock.** The ten-cycle run at typical
+started at +1.5 steps and read +0.5, −0.5, −1.5 and −2.5 in the next four
+updates, with 32.02 DCO cycles in every reference cycle. Two causes: the fine
+code was refined with the mean gain of fine bits 0 to 3, which is 3.75 LSB and
+not one, so the code moved 3 codes where it needed 11 and the DCO ran 1.8 MHz
+fast; and the reference buffer's edges drifted. Its input is AC coupled
+(0.49 pF into 100 kΩ, 49 ns), and from an operating point with the source low
+the period of its output ran 1 to 2.7 ps long a cycle for the first 80 ns
+(refbuf alone at typical). With the proportional path alone (0.75 LSB a step),
+a frequency error of 1.8 MHz would hold the phase about ten steps out. The
+bench now refines with the mean step over the whole fine range, takes the
+integrator preset from the frequency of the closed loop's own deck at the held
+code, and starts the coupling capacitor at its steady state (the input at its
+self-bias less vdd/2), which leaves the period within 0.07 ps.

@@ -268,7 +268,13 @@ to a fresh review, which found the following.
      - The dco bench prints the lowest tail V_DS at every corner and crossing,
        and the offset moves to about 0.4 V, flat in temperature, if it is
        short.
-     - *not yet covered* (every corner: tail V_DS figure)
+     - dco bench ``tail_vds_min_v`` (lowest tail drain voltage over every
+       band run), printed at every corner with no limit row yet. signoff sim
+       of the dco bench at fast (−40 °C): 0.147 V at band 0, 0.22 to 0.25 V
+       on average over a cycle, and the tail current still steps with coarse4
+       and coarse3 (7.1, 6.4, 5.7 and 4.9 mA). Whether the device is in
+       saturation is not checked, and the slow, cold crossing is *not yet
+       covered*.
    * - U2
      - The swing follows the PTAT tail, 0.30 V at the slow, cold crossing and
        0.63 V at the fast, hot one, where forward V_BC reaches 0.39 to 0.51 V.

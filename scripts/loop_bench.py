@@ -449,6 +449,7 @@ xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus}
 + {dac_bus} dcc_swap bias_en dco_en div_en buf_en vcc vdd 0 txclock_analog
 {serializer_load}
 {logic}
+{refbuf_ic}
 {start}
 let ptot = -i(vcc) * {vcc} - i(vdd) * {vdd}
 wrdata {data} dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl} {tdc_nodes} {fine_nodes}
@@ -457,13 +458,23 @@ wrdata {data} dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl} {tdc_nodes} {
 """
 
 
-def logic_lines(folder, name, coarse, fine, release):
-    model = cosim.build(folder / name, coarse, fine, rst_ns=release * 1e9)
+def logic_lines(folder, name, coarse, fine, release, integ=None):
+    model = cosim.build(folder / name, coarse, fine, integ=integ, rst_ns=release * 1e9)
     nodes = {signal: signal for signal in cosim.INPUTS + cosim.OUTPUTS if signal != "rst_n"}
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
 
-def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, klu=True):
+# The reference buffer's input is AC coupled (0.49 pF into 100 kohm, 49 ns). From an
+# operating point with the source low, its edges drift by about 1 ps a cycle for
+# well over 100 ns, which the loop reads as a frequency error. The coupling
+# capacitor starts charged to its steady state instead: the input node at its
+# self-bias less the source's mean, vdd / 2.
+REFBUF_IC = """* reference buffer input coupling at its steady state (self-bias {bias:.4f} V less vdd/2)
+.ic v(xtop.xrefbuf.in)={{{bias:.6f}-vdd/2}}"""
+
+
+def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, klu=True,
+              refbuf_bias=None):
     vdd = float(env["SIGNOFF_VDD"])
     vcc = float(env["SIGNOFF_VCC"])
     fctl = " ".join(f"v(xtop.xcore.fctl{k})" for k in range(FINE_BITS))
@@ -476,6 +487,8 @@ def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, k
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
         logic=logic, vcc=vcc, vdd=vdd, fctl=fctl, data=data,
         start=start_text("xtop.", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu),
+        refbuf_ic=("* reference buffer input from the operating point" if refbuf_bias is None
+                   else REFBUF_IC.format(bias=refbuf_bias)),
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
 
@@ -498,10 +511,22 @@ def loop_operating_point(env, folder, coarse, fine, osc_voltages):
     else:
         raise BenchError("no operating point of the whole deck: " + "; ".join(failures))
     say(f"operating point of the whole deck: {len(voltages)} nodes")
-    return write_nodesets(folder / "loop_nodesets.inc", voltages)
+    if "xtop.xrefbuf.in" not in voltages:
+        raise BenchError("the whole deck's operating point has no node xtop.xrefbuf.in")
+    bias = voltages["xtop.xrefbuf.in"]
+    say(f"reference buffer input self-bias {bias:.4f} V")
+    return write_nodesets(folder / "loop_nodesets.inc", voltages), bias
 
 
-def align(env, folder, coarse, fine, gains_hz, vdd, nodesets):
+def fine_slope(gains_hz):
+    """Mean frequency step of one fine code, from the per-bit gains (bit k weighs 2^k)."""
+    slope = float(np.sum(gains_hz)) / ((1 << FINE_BITS) - 1)
+    if slope <= 0:
+        raise BenchError(f"the mean fine step is {slope:g} Hz, not positive")
+    return slope
+
+
+def align(env, folder, coarse, fine, gains_hz, vdd, nodesets, refbuf_bias):
     """Refine the fine code on the whole deck with the loop open, and estimate the skew.
 
     The DCO runs a few MHz faster here than alone, because the TDC's edges hold
@@ -513,16 +538,15 @@ def align(env, folder, coarse, fine, gains_hz, vdd, nodesets):
     logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
     t_stop = T_START + 2 * T_REF
     log = run_deck(folder, "align", lambda klu: loop_deck(
-        env, logic, 0.0, t_stop, "align.txt", nodesets=nodesets, klu=klu))
+        env, logic, 0.0, t_stop, "align.txt", nodesets=nodesets, klu=klu,
+        refbuf_bias=refbuf_bias))
 
     # the loop stays open here, so the only line missing may be the hand-over
     check_open_log(log)
     data = measure.read_wrdata(folder / "align.txt")
     t = data["time"]
     frequency = measure.frequency(t, data["dcol"], t_from=t[-1] - 2 * T_REF, t_to=t[-1])
-    lsb = float(np.mean(gains_hz[:4]))
-    if lsb <= 0:
-        raise BenchError(f"the fine LSB gain is {lsb:g} Hz, not positive")
+    lsb = fine_slope(gains_hz)
     refined = int(np.clip(fine + round((F_TARGET - frequency) / lsb), 0, (1 << FINE_BITS) - 1))
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so fine {refined}")
     ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
@@ -575,27 +599,38 @@ def first_reading(folder, name, vdd):
     return ones, skew
 
 
-def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets):
+def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets, refbuf_bias,
+                slope):
     """Move the reference so that the TDC reads the target error at the first update.
 
     The open-loop run is the closed loop's own deck up to its first update, so
     the TDC reading there is the first error the logic will see. The reference
     moves by whole steps from that reading; a saturated reading falls back on
-    the measured skew.
+    the measured skew. The run's frequency at the held code gives the
+    integrator preset: the whole code nearest 5.000 GHz, which is the code the
+    loop would hold with no phase error. Returns the reference delay and the
+    integrator preset.
     """
     logic = logic_lines(folder, "logic_place", coarse, fine, 1e-6)
     t_stop = T_START + 2 * T_REF + 0.5e-9
     log = run_deck(folder, "place", lambda klu: loop_deck(
-        env, logic, delay, t_stop, "place.txt", nodesets=nodesets, klu=klu))
+        env, logic, delay, t_stop, "place.txt", nodesets=nodesets, klu=klu,
+        refbuf_bias=refbuf_bias))
     check_open_log(log)
     ones, skew = first_reading(folder, "place.txt", vdd)
     error = ones - TDC_BITS / 2
     say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
         f"first TDC error {error:g} steps")
+    data = measure.read_wrdata(folder / "place.txt")
+    frequency = measure.frequency(data["time"], data["dcol"], t_from=T_START,
+                                  t_to=T_START + 2 * T_REF)
+    integ = int(np.clip(round(fine + (F_TARGET - frequency) / slope), 0, (1 << FINE_BITS) - 1))
+    say(f"fine {fine}: {frequency / 1e9:.6f} GHz in the closed loop's deck, "
+        f"so the integrator starts at {integ}")
     if 0 < ones < TDC_BITS:
         # a later reference makes the divider earlier and the error smaller
-        return (delay + (error - target) * step) % T_REF
-    return (delay + skew - target * step) % T_REF
+        return (delay + (error - target) * step) % T_REF, integ
+    return (delay + skew - target * step) % T_REF, integ
 
 
 def rising(t, v, level):
@@ -686,8 +721,9 @@ def main(argv=None):
     say(f"coarse {coarse}, fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz")
 
     # refine the fine code on a long run, then find the TDC step
-    nodesets = loop_operating_point(env, folder, coarse, fine, osc.voltages)
-    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd, nodesets)
+    nodesets, refbuf_bias = loop_operating_point(env, folder, coarse, fine, osc.voltages)
+    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd, nodesets,
+                                     refbuf_bias)
     step = tdc_step(env, folder, refbuf_delay)
     say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
 
@@ -696,14 +732,16 @@ def main(argv=None):
     delay = (skew - args.phase_steps * step) % T_REF
     say(f"divider skew {skew * 1e12:.1f} ps estimated at the start; "
         f"reference delay {delay * 1e12:.1f} ps")
-    delay = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd, nodesets)
+    delay, integ = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd,
+                               nodesets, refbuf_bias, fine_slope(gains_hz))
     say(f"reference delay {delay * 1e12:.1f} ps for a first error of {args.phase_steps:g} steps")
 
     # closed loop
-    logic = logic_lines(folder, "logic", coarse, fine, T_START)
+    logic = logic_lines(folder, "logic", coarse, fine, T_START, integ=integ)
     t_stop = T_START + args.cycles * T_REF + 1e-9
     log = run_deck(folder, "loop", lambda klu: loop_deck(
-        env, logic, delay, t_stop, "loop.txt", nodesets=nodesets, klu=klu))
+        env, logic, delay, t_stop, "loop.txt", nodesets=nodesets, klu=klu,
+        refbuf_bias=refbuf_bias))
     cosim.check_log(log)
     samples, errors, codes = decode_updates(folder, vdd)
     if len(samples) < 4:
@@ -724,10 +762,11 @@ def main(argv=None):
     say("cycle counts " + " ".join(f"{count:.3f}" for count in counts))
     say(f"settled_lsb and ripple over the last {window} updates")
 
-    # the first error shows in the code read two updates later
     print(f"count = {worst:g}")
     print(f"first_error_lsb = {errors[0]:g}")
-    print(f"correction_lsb = {int(codes[2]) - fine:d}")
+    # the first error shows in the code read two updates later; the correction
+    # is taken against the integrator preset, the code the loop holds with no error
+    print(f"correction_lsb = {int(codes[2]) - integ:d}")
     print(f"settled_lsb = {float(np.max(np.abs(errors[-window:]))):g}")
     print(f"ripple = {int(codes[-window:].max() - codes[-window:].min()):d}")
     print(f"spur_78_dbc = {spur_78:.2f}")
@@ -737,7 +776,8 @@ def main(argv=None):
     print(f"tdc_step_ps = {step * 1e12:.2f}")
     (folder / "loop_summary.json").write_text(json.dumps({
         "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
-        "coarse": coarse, "fine": fine, "gains_hz": gains_hz, "errors": errors.tolist(),
+        "coarse": coarse, "fine": fine, "integ": integ, "gains_hz": gains_hz,
+        "errors": errors.tolist(),
         "codes": codes.tolist(), "counts": counts.tolist(), "samples": samples.tolist()}))
     return 0
 
