@@ -377,6 +377,8 @@ xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
 xstop2 stop stop_b vdd 0 sg13g2_inv_2
 xtdc ref stop clk78 {tdc_bus} vdd 0 tdc
 {word_load}
+* reference buffer input coupling at its steady state, as in the loop decks
+.ic v(xrefbuf.in)={{{refbuf_bias:.6f}-vdd/2}}
 * 1 Gohm from every node gives the dynamic nodes a DC path for the operating point
 .options method=trap klu rshunt=1e9
 .tran 20p {tstop:.6e} 0 200p
@@ -389,12 +391,16 @@ wrdata tdc_step.txt v(ref) v(stop) v(clk78) {tdc_nodes}
 .end
 """
 
-# skews about the expected zero, one at each reference edge after the warm-up
-TDC_SKEWS = [-60e-12, -30e-12, 0.0, 30e-12, 60e-12]
+# skews about the expected zero, each at two reference edges after the warm-up,
+# of which one converts. The two stop inverters delay the stop by about 30 ps
+# (tdc_step at typical), so the sweep is set early; the fit takes only the skews within the specification's least range
+# (40 ps each side, with 10 ps to spare), where the TDC must read linearly.
+TDC_SKEWS = [-75e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12]
+TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
 
 
-def tdc_step(env, folder, refbuf_delay):
+def tdc_step(env, folder, refbuf_delay, refbuf_bias):
     """TDC step from a short sweep inside its range, read at the converting edges."""
     vdd = float(env["SIGNOFF_VDD"])
     skews = []
@@ -411,7 +417,8 @@ def tdc_step(env, folder, refbuf_delay):
     text = TDC_DECK.format(
         header="\n".join(header_lines(env)), ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
         stop_pwl=" ".join(points), tdc_bus=" ".join(bus("q", TDC_BITS)), word_load=loads,
-        tstop=t_stop, tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)))
+        tstop=t_stop, tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
+        refbuf_bias=refbuf_bias)
     run_ngspice(folder, "tdc_step.sp", text, "tdc_step.log")
 
     data = measure.read_wrdata(folder / "tdc_step.txt")
@@ -433,7 +440,8 @@ def tdc_step(env, folder, refbuf_delay):
     ones_sorted = np.array(ones)[order]
     for skew, count in zip(skew_sorted, ones_sorted):
         say(f"TDC skew {skew * 1e12:7.1f} ps: {count} ones")
-    return measure.tdc_step_fit(skew_sorted, ones_sorted)
+    inside = np.abs(skew_sorted) <= TDC_FIT_WINDOW
+    return measure.tdc_step_fit(skew_sorted[inside], ones_sorted[inside])
 
 
 # whole loop
@@ -724,7 +732,7 @@ def main(argv=None):
     nodesets, refbuf_bias = loop_operating_point(env, folder, coarse, fine, osc.voltages)
     fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd, nodesets,
                                      refbuf_bias)
-    step = tdc_step(env, folder, refbuf_delay)
+    step = tdc_step(env, folder, refbuf_delay, refbuf_bias)
     say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
 
     # start the divider phase_steps late: estimate from the skew, then place
