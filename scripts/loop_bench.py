@@ -393,8 +393,9 @@ wrdata tdc_step.txt v(ref) v(stop) v(clk78) {tdc_nodes}
 
 # skews about the expected zero, each at two reference edges after the warm-up,
 # of which one converts. The two stop inverters delay the stop by about 30 ps
-# (tdc_step at typical), so the sweep is set early; the fit takes only the skews within the specification's least range
-# (40 ps each side, with 10 ps to spare), where the TDC must read linearly.
+# (tdc_step at typical), so the sweep is set early; the fit takes only the
+# skews within the specification's least range (40 ps each side, with 10 ps
+# to spare), where the TDC must read linearly.
 TDC_SKEWS = [-75e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12]
 TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
