@@ -608,38 +608,60 @@ def first_reading(folder, name, vdd):
     return ones, skew
 
 
+PLACE_RUNS = 3
+
+
+def place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run):
+    """One open-loop run of the closed loop's deck: first TDC reading, skew and data."""
+    name = f"place{run}"
+    t_stop = T_START + 2 * T_REF + 0.5e-9
+    log = run_deck(folder, name, lambda klu: loop_deck(
+        env, logic, delay, t_stop, name + ".txt", nodesets=nodesets, klu=klu,
+        refbuf_bias=refbuf_bias))
+    check_open_log(log)
+    ones, skew = first_reading(folder, name + ".txt", vdd)
+    say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
+        f"first TDC error {ones - TDC_BITS / 2:g} steps")
+    return ones, skew, measure.read_wrdata(folder / (name + ".txt"))
+
+
+def next_delay(delay, ones, skew, step, target):
+    """Reference delay for the target reading, from one reading and its skew."""
+    if 0 < ones < TDC_BITS:
+        # a later reference makes the divider earlier and the error smaller
+        return (delay + (ones - TDC_BITS / 2 - target) * step) % T_REF
+    return (delay + skew - target * step) % T_REF
+
+
 def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets, refbuf_bias,
                 slope):
     """Move the reference so that the TDC reads the target error at the first update.
 
-    The open-loop run is the closed loop's own deck up to its first update, so
-    the TDC reading there is the first error the logic will see. The reference
-    moves by whole steps from that reading; a saturated reading falls back on
-    the measured skew. The run's frequency at the held code gives the
-    integrator preset: the whole code nearest 5.000 GHz, which is the code the
-    loop would hold with no phase error. Returns the reference delay and the
+    Each open-loop run is the closed loop's own deck up to its first update,
+    so the TDC reading there is the first error the logic will see. The
+    reference moves by whole steps from that reading (a saturated reading
+    falls back on the measured skew), and the next run checks the reading, up
+    to PLACE_RUNS runs; the step near zero differs from the mean step, so one
+    move may land a bin off. The first run's frequency at the held code gives
+    the integrator preset: the whole code nearest 5.000 GHz, the code the loop
+    would hold with no phase error. Returns the reference delay and the
     integrator preset.
     """
     logic = logic_lines(folder, "logic_place", coarse, fine, 1e-6)
-    t_stop = T_START + 2 * T_REF + 0.5e-9
-    log = run_deck(folder, "place", lambda klu: loop_deck(
-        env, logic, delay, t_stop, "place.txt", nodesets=nodesets, klu=klu,
-        refbuf_bias=refbuf_bias))
-    check_open_log(log)
-    ones, skew = first_reading(folder, "place.txt", vdd)
-    error = ones - TDC_BITS / 2
-    say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
-        f"first TDC error {error:g} steps")
-    data = measure.read_wrdata(folder / "place.txt")
+    ones, skew, data = place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, 1)
     frequency = measure.frequency(data["time"], data["dcol"], t_from=T_START,
                                   t_to=T_START + 2 * T_REF)
     integ = int(np.clip(round(fine + (F_TARGET - frequency) / slope), 0, (1 << FINE_BITS) - 1))
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz in the closed loop's deck, "
         f"so the integrator starts at {integ}")
-    if 0 < ones < TDC_BITS:
-        # a later reference makes the divider earlier and the error smaller
-        return (delay + (error - target) * step) % T_REF, integ
-    return (delay + skew - target * step) % T_REF, integ
+    for run in range(2, PLACE_RUNS + 1):
+        if ones - TDC_BITS / 2 == target:
+            return delay, integ
+        delay = next_delay(delay, ones, skew, step, target)
+        ones, skew, _ = place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run)
+    if ones - TDC_BITS / 2 != target:
+        say(f"the first error stays {ones - TDC_BITS / 2:g} steps after {PLACE_RUNS} runs")
+    return delay, integ
 
 
 def rising(t, v, level):

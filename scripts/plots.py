@@ -62,8 +62,11 @@ def lock_transient(summary, output):
     top.step(updates, errors, where="post", color="tab:red")
     top.axhline(0, color="grey", linewidth=0.6)
     top.set_ylabel("TDC error (steps)")
-    top.set_title(f"Closed loop on transistors at {data['corner']}, {data['cycles']} reference "
-                  f"cycles from {data['phase_steps']:g} TDC steps (loop bench)", fontsize=9)
+    top.set_title(f"Closed loop on transistors at {data['corner']}: {data['cycles']} reference "
+                  f"cycles\nfrom {data['phase_steps']:g} TDC steps (loop bench)", fontsize=9)
+    from matplotlib.ticker import MaxNLocator
+    bottom.yaxis.set_major_locator(MaxNLocator(integer=True))
+    bottom.xaxis.set_major_locator(MaxNLocator(integer=True))
     bottom.step(updates, codes, where="post", color="tab:blue")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("update (12.8 ns)")

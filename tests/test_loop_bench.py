@@ -87,3 +87,36 @@ def test_first_reading_fails_without_an_update(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(text[:8000]) + "\n")
     with pytest.raises(loop_bench.BenchError):
         loop_bench.first_reading(tmp_path, "short.txt", 1.2)
+
+
+def test_next_delay_moves_the_reference_the_right_way():
+    step = 8e-12
+    # reading 3.5 for a target of 1.5: the reference moves two steps later
+    assert loop_bench.next_delay(700e-12, 16, 20e-12, step, 1.5) == pytest.approx(716e-12)
+    # reading -0.5 for a target of 1.5: two steps earlier
+    assert loop_bench.next_delay(700e-12, 12, 0.0, step, 1.5) == pytest.approx(684e-12)
+    # saturated reading: the measured skew sets the move
+    assert loop_bench.next_delay(700e-12, 25, 150e-12, step, 1.5) == pytest.approx(838e-12)
+    assert loop_bench.next_delay(10e-12, 0, -150e-12, step, 1.5) == pytest.approx(
+        (10e-12 - 150e-12 - 12e-12) % loop_bench.T_REF)
+
+
+def test_place_error_checks_the_reading_until_it_lands(monkeypatch, tmp_path):
+    """A TDC whose bins near zero are 9 ps wide, placed with a mean step of 7.35 ps."""
+    t = np.arange(0, 30e-9, 10e-12)
+    data = {"time": t, "dcol": np.sin(2 * np.pi * 5e9 * t)}
+    runs = []
+
+    def fake_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run):
+        skew = 716e-12 - delay
+        ones = int(np.clip(np.floor(skew / 9e-12 + 14), 0, 25))
+        runs.append((run, delay, ones))
+        return ones, skew, data
+
+    monkeypatch.setattr(loop_bench, "place_run", fake_run)
+    monkeypatch.setattr(loop_bench, "logic_lines", lambda *args, **kwargs: "")
+    delay, integ = loop_bench.place_error({}, tmp_path, 17, 264, 699.7e-12, 7.35e-12, 1.5, 1.2,
+                                          None, 0.63, 240e3)
+    assert runs[-1][2] - 12.5 == 1.5
+    assert len(runs) <= loop_bench.PLACE_RUNS
+    assert integ == 264
