@@ -297,10 +297,16 @@ to a fresh review, which found the following.
        its spur window is not in lock.
      - serious
      - The ten-cycle run stands for count and correction sign, as the
-       specification allows. Its spur figures come from the last four
+       specification allows, and starts in lock: one step and a half of
+       phase error, placed on the TDC's own reading, from the code nearest
+       5.000 GHz on the whole deck. Its spur figures come from the last four
        updates, and the settle run and a replay of the in-lock code sequence
-       on the oscillator take over when they are built.
-     - loop bench ``count``, ``correction_lsb``; row ``lock_tt`` pending
+       on the oscillator take over when they are built. ``make loop`` runs
+       40 cycles from three and a half steps.
+     - loop bench ``count``, ``correction_lsb``, ``settled_lsb`` (rows
+       lock_count, lock_correction, lock_tt); at tt in sim: 32, 1, 1.5.
+       Settling from a larger error: ``make loop`` and the settle bench
+       (not built yet)
    * - U5
      - At 0.06 s a time point the ten-cycle run alone is about 15 minutes,
        and the plan's table adds up to 93 minutes a corner, not 55.

@@ -31,43 +31,59 @@ review in `doc/design_review.rst` and the failures met on the way in
 
 Every figure below comes from transistors on the schematic netlists (no layout
 is extracted yet) and names the run that made it. "CI run" is `signoff run
-signoff/txclock.toml` on the commit that added the blocks; "sim" is `signoff
-sim signoff/txclock.toml BENCH --corner X` on the files as committed.
+signoff/txclock.toml` in CI on commit 6cce119, which added the blocks; "sim" is
+`signoff sim signoff/txclock.toml BENCH --corner X` on this machine, on the
+bench as committed at the time (the dco, div and tdc benches have not changed
+their figures since; the dco bench has since added `tail_vds_min_v`).
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run |
-| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run |
+| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run; fast again in sim |
+| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run; fast again in sim |
 | Least band overlap (%) | ≥ 25 | 78.8 | 74.1 | 82.6 | dco bench, CI run |
 | Collector ζ = V3/V1 at 5.0 GHz | ≥ 0.15 | 0.217 | 0.206 | 0.198 | dco bench, CI run |
 | Fine LSB (kHz) | | 237.9 | 226.2 | 250.2 | dco bench, CI run |
 | Start-up from rest (ns) | ≤ 500 | 8.72 | 11.74 | 7.73 | dco bench, CI run |
 | Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.349 | 0.345 | 0.348 | dco bench, CI run |
 | DCO core current (mA) | | 7.09 | 6.04 | 7.21 | dco bench, CI run |
+| Lowest DCO tail drain voltage (V) | | not run | not run | 0.147 | dco bench, sim |
 | DCO cycles per divider cycle | 32 | 32 | 32 | 32 | div bench, CI run (tt, fast), sim (slow) |
 | div2 clock-pair forward V_BC (V) | ≤ 0.4 | 0.306 | 0.232 | 0.308 | div bench, CI run (tt, fast), sim (slow) |
 | Illegal retimed states | 0 | 0 | 0 | 0 | div bench, CI run (tt, fast), sim (slow) |
-| TDC step (ps) | ≤ 15 | 8.10 | 11.86 | not run | tdc bench, sim |
-| TDC signed range, smaller end (ps) | ≥ 40 | 97.1 | 142.3 | not run | tdc bench, sim |
-| TDC code at zero skew | ±0.5 | +0.5 | −0.5 | not run | tdc bench, sim |
-| TDC word settling after the conversion (ns) | | 1.26 | 1.72 | not run | tdc bench, sim |
-| Closed loop on transistors, ten reference cycles | | not run | see below | not run | loop bench |
+| TDC step (ps) | ≤ 15 | 8.10 | 11.86 | 4.742 | tdc bench, sim |
+| TDC signed range, smaller end (ps) | ≥ 40 | 97.1 | 142.3 | 55.64 | tdc bench, sim |
+| TDC code at zero skew | ±0.5 | +0.5 | −0.5 | +0.5 | tdc bench, sim |
+| TDC word settling after the conversion (ns) | | 1.26 | 1.72 | 1.00 | tdc bench, sim |
 
-The closed loop on transistors ran at the slow corner in a CI run of an
-earlier commit: the DCO settled at band 27, fine 258, with a fine LSB of
-236 kHz and a TDC step of 11.78 ps, and every reference cycle held 32 DCO
-cycles. That run aligned the reference on a divider edge from before the DCO
-had settled, so it started 12.5 steps out and its correction and spur figures
-(a jump of 256 codes, −28.6 dBc at 78.125 MHz) describe that start, not the
-loop. The alignment now uses the last edge of a settled run. A 34 ns cut of the committed loop deck at tt started the divider 26 to 36 ps after the reference (about 3.5 steps) and read a first TDC error of +6.5 steps, so the TDC in the loop sits about 3 steps off the zero that its own bench reads. The loop bench
-has not completed a run on the committed files, and `make loop` (40 reference
-cycles) has not been run.
+The closed loop on transistors (every block as transistors, the logic in
+d_cosim through Icarus), ten reference cycles at typical, started in lock from
+a first TDC error of +1.5 steps (loop bench, sim at tt on commit 21804e5, the
+one before the TDC-step fit window and the placement check):
+
+| Figure | Limit | tt | Note |
+|---|---|---|---|
+| DCO cycles in each reference cycle | 32 | 32 (32.000 to 32.002) | all nine cycles |
+| TDC error at the five updates (steps) | | +1.5, +1.5, +0.5, +0.5, +0.5 | |
+| First fine-code correction (LSB) | ≥ 1 | 1 | code 264 to 265, read two updates later |
+| Largest \|error\| over the updates (steps) | ≤ 2 | 1.5 | lock_tt |
+| Fine-code ripple (LSB) | | 1 | |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −128.2 | fine-bank control voltages over the last four updates |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −138.1 | as above |
+| Power, both supplies and the logic (mW) | ≤ 90 | 26.63 | logic 0.84 mW from OpenSTA at 10% activity |
+| DCO at the preset code (GHz) | | 5.000017 | coarse 17, fine 264, whole deck |
+
+The spur figures come from four updates only, in which the code moved once,
+so they do not stand for the in-lock spur; the settle run and the model take
+that over when they are built. The slow and fast corners of the loop bench
+run in CI; they were not run on this machine.
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
-The tuning curves are made by `scripts/plots.py` from the dco bench's run
-folder of the CI run (one line a coarse band, from fine code 0 to 511). The
-lock transient plot waits for a complete loop run.
+![Lock transient at tt](doc/lock_transient.png)
+
+Both plots are made by `scripts/plots.py`: the tuning curves from the dco
+bench's run folder of the CI run (one line a coarse band, from fine code 0 to
+511), the lock transient from `loop_summary.json` of the loop run above.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
@@ -111,7 +127,7 @@ with its reason.
 
 Measured on this 8-core machine, one ngspice thread a run, with other runs
 sharing the cores. The whole transistor deck holds about 1,300 transistors,
-744 of them in the TDC, and costs about 0.06 s a time point with the kit's
+744 of them in the TDC, and costs about 0.07 s a time point with the kit's
 PSP103 models through OSDI. At 50 points a 5 GHz cycle, 40 reference cycles
 take well over an hour a corner, so CI runs ten (the specification's fallback
 for a run over 30 minutes) and `make loop` runs the 40.
@@ -120,10 +136,14 @@ for a run over 30 minutes) and `make loop` runs the 40.
 |---|---|---|---|---|
 | dco (64 oscillator runs and a start-up run) | 534 s | 654 s | 771 s | sim |
 | div | 160 s | 183 s | 210 s | sim |
-| tdc (75 conversions) | about 25 min | 18 min | not run | sim |
-| loop, ten reference cycles | not run | about 35 min | not run | CI run of an earlier commit |
+| tdc (75 conversions) | about 25 min | 18 min | 17 min | sim |
+| loop, ten reference cycles | 49 min | not run | not run | sim (before the placement check, which adds one open-loop run of about 8 min) |
 
-The whole CI run has not been timed: the one started in this release was
-stopped after 40 minutes, with the dco and div benches done, because its TDC
-benches had timed out at the 20 minutes then set. Each bench's `minutes` is now
-set from the times above.
+The loop bench at typical spent 8.5 minutes on the oscillator runs, 44 s on
+the whole deck's operating point, 476 s on the open-loop refinement run, 42 s
+on the TDC step, 494 s on the placement run and 1429 s on the closed loop.
+The last CI run on record (commit 98ee650) failed after 4213 s: its spec
+group took 3033 s and its fault group 1168 s; its loop bench stopped on an
+operating point at typical and its div bench on a time step at slow, both
+fixed since (see `doc/design_notes.rst`). Each bench's `minutes` is set from
+the times above.
