@@ -63,7 +63,7 @@ def lock_transient(summary, output):
     top.axhline(0, color="grey", linewidth=0.6)
     top.set_ylabel("TDC error (steps)")
     top.set_title(f"Closed loop on transistors at {data['corner']}: {data['cycles']} reference "
-                  f"cycles\nfrom {data['phase_steps']:g} TDC steps (loop bench)", fontsize=9)
+                  f"cycles\nfrom a first TDC error of {errors[0]:+g} steps", fontsize=9)
     from matplotlib.ticker import MaxNLocator
     bottom.yaxis.set_major_locator(MaxNLocator(integer=True))
     bottom.xaxis.set_major_locator(MaxNLocator(integer=True))
