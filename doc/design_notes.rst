@@ -220,3 +220,14 @@ bench now refines with the mean step over the whole fine range, takes the
 integrator preset from the frequency of the closed loop's own deck at the held
 code, and starts the coupling capacitor at its steady state (the input at its
 self-bias less vdd/2), which leaves the period within 0.07 ps.
+
+**The placement lands one bin off at the slow corner.** The loop bench moves
+the reference by whole TDC steps from the first reading, with the step fitted
+within 50 ps of zero on the TDC step deck. At slow that fit gave 14.4 ps,
+while three placement runs in the whole deck read +3.5 at 26.4 ps, +0.5 at
+−2.3 ps and +2.5 at 12.1 ps of skew, bins of about 9.6 ps. The third run is
+the last, so the slow run started at +2.5 steps for a planned +1.5 (CI run of
+commit 400e195). The stop edge reaches the TDC from two kit inverters in the
+step deck and from the TSPC divider in the whole deck, which may explain the
+difference; it was not simulated. Planned fix, not made yet: take the bin
+width from the placement runs' own readings once two of them differ.

@@ -269,9 +269,10 @@ to a fresh review, which found the following.
        and the offset moves to about 0.4 V, flat in temperature, if it is
        short.
      - dco bench ``tail_vds_min_v`` (lowest tail drain voltage over every
-       band run), printed at every corner with no limit row yet. signoff sim
-       of the dco bench at fast (−40 °C): 0.147 V at band 0, 0.22 to 0.25 V
-       on average over a cycle, and the tail current still steps with coarse4
+       band run), printed at every corner with no limit row yet: 0.175,
+       0.202 and 0.147 V at tt, slow and fast (CI run of 400e195). At fast
+       (−40 °C, signoff sim) the lowest is at band 0, 0.22 to 0.25 V on
+       average over a cycle, and the tail current still steps with coarse4
        and coarse3 (7.1, 6.4, 5.7 and 4.9 mA). Whether the device is in
        saturation is not checked, and the slow, cold crossing is *not yet
        covered*.
@@ -304,7 +305,8 @@ to a fresh review, which found the following.
        on the oscillator take over when they are built. ``make loop`` runs
        40 cycles from three and a half steps.
      - loop bench ``count``, ``correction_lsb``, ``settled_lsb`` (rows
-       lock_count, lock_correction, lock_tt); at tt in sim: 32, 1, 1.5.
+       lock_count, lock_correction, lock_tt); CI run of 400e195: 32, 1 and
+       1.5 at tt, 32, 1 and 2.5 at slow, 32, 1 and 1.5 at fast.
        Settling from a larger error: ``make loop`` and the settle bench
        (not built yet)
    * - U5

@@ -30,60 +30,67 @@ review in `doc/design_review.rst` and the failures met on the way in
 ## Results
 
 Every figure below comes from transistors on the schematic netlists (no layout
-is extracted yet) and names the run that made it. "CI run" is `signoff run
-signoff/txclock.toml` in CI on commit 6cce119, which added the blocks; "sim" is
-`signoff sim signoff/txclock.toml BENCH --corner X` on this machine, on the
-bench as committed at the time (the dco, div and tdc benches have not changed
-their figures since; the dco bench has since added `tail_vds_min_v`).
+is extracted yet) and names the run that made it. "CI run" is `.ci/run` (the
+whole `signoff run signoff/txclock.toml`) on commit 400e195, run on this
+machine in a clean clone with an empty HOME.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run; fast again in sim |
-| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run; fast again in sim |
+| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run |
+| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run |
 | Least band overlap (%) | ≥ 25 | 78.8 | 74.1 | 82.6 | dco bench, CI run |
 | Collector ζ = V3/V1 at 5.0 GHz | ≥ 0.15 | 0.217 | 0.206 | 0.198 | dco bench, CI run |
 | Fine LSB (kHz) | | 237.9 | 226.2 | 250.2 | dco bench, CI run |
 | Start-up from rest (ns) | ≤ 500 | 8.72 | 11.74 | 7.73 | dco bench, CI run |
 | Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.349 | 0.345 | 0.348 | dco bench, CI run |
 | DCO core current (mA) | | 7.09 | 6.04 | 7.21 | dco bench, CI run |
-| Lowest DCO tail drain voltage (V) | | not run | not run | 0.147 | dco bench, sim |
-| DCO cycles per divider cycle | 32 | 32 | 32 | 32 | div bench, CI run (tt, fast), sim (slow) |
-| div2 clock-pair forward V_BC (V) | ≤ 0.4 | 0.306 | 0.232 | 0.308 | div bench, CI run (tt, fast), sim (slow) |
-| Illegal retimed states | 0 | 0 | 0 | 0 | div bench, CI run (tt, fast), sim (slow) |
-| TDC step (ps) | ≤ 15 | 8.10 | 11.86 | 4.742 | tdc bench, sim |
-| TDC signed range, smaller end (ps) | ≥ 40 | 97.1 | 142.3 | 55.64 | tdc bench, sim |
-| TDC code at zero skew | ±0.5 | +0.5 | −0.5 | +0.5 | tdc bench, sim |
-| TDC word settling after the conversion (ns) | | 1.26 | 1.72 | 1.00 | tdc bench, sim |
+| Lowest DCO tail drain voltage (V) | | 0.175 | 0.202 | 0.147 | dco bench, CI run |
+| DCO cycles per divider cycle | 32 | 32 | 32 | 32 | div bench, CI run |
+| div2 clock-pair forward V_BC (V) | ≤ 0.4 | 0.306 | 0.232 | 0.308 | div bench, CI run |
+| Illegal retimed states | 0 | 0 | 0 | 0 | div bench, CI run |
+| TDC step (ps) | ≤ 15 | 7.435 | 11.862 | 4.742 | tdc bench, CI run |
+| TDC signed range, smaller end (ps) | ≥ 40 | 88.94 | 142.25 | 55.64 | tdc bench, CI run |
+| TDC code at zero skew | ±0.5 | −0.5 | −0.5 | +0.5 | tdc bench, CI run |
+| TDC word settling after the conversion (ns) | | 1.18 | 1.72 | 1.00 | tdc bench, CI run |
 
-The closed loop on transistors (every block as transistors, the logic in
-d_cosim through Icarus), ten reference cycles at typical, started in lock from
-a first TDC error of +1.5 steps (loop bench, sim at tt on commit 21804e5, the
-one before the TDC-step fit window and the placement check):
+The closed loop runs with every block as transistors and the logic in
+d_cosim through Icarus. The loop bench in CI runs ten reference cycles (five
+updates), started in lock at a first TDC error of +1.5 steps; `make loop`
+runs 40 cycles. "CI run" is the run above; "make loop" is `make loop CORNER=tt` on commit 21804e5
+(before the placement check, so it started one bin short of its planned
++3.5 steps).
 
-| Figure | Limit | tt | Note |
-|---|---|---|---|
-| DCO cycles in each reference cycle | 32 | 32 (32.000 to 32.002) | all nine cycles |
-| TDC error at the five updates (steps) | | +1.5, +1.5, +0.5, +0.5, +0.5 | |
-| First fine-code correction (LSB) | ≥ 1 | 1 | code 264 to 265, read two updates later |
-| Largest \|error\| over the updates (steps) | ≤ 2 | 1.5 | lock_tt |
-| Fine-code ripple (LSB) | | 1 | |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −128.2 | fine-bank control voltages over the last four updates |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −138.1 | as above |
-| Power, both supplies and the logic (mW) | ≤ 90 | 26.63 | logic 0.84 mW from OpenSTA at 10% activity |
-| DCO at the preset code (GHz) | | 5.000017 | coarse 17, fine 264, whole deck |
+| Figure | Limit | tt | slow | fast | tt, 40 cycles | Run |
+|---|---|---|---|---|---|---|
+| DCO cycles in each reference cycle | 32 | 32 | 32 | 32 | 32 | CI run; make loop |
+| TDC error at the updates (steps) | | +1.5 +1.5 +1.5 +0.5 +0.5 | +2.5 +2.5 +2.5 +1.5 +1.5 | +1.5 +1.5 +1.5 +0.5 +0.5 | +2.5, +1.5 from update 4, +0.5 from update 10 | |
+| First fine-code correction (LSB) | ≥ 1 | 1 | 1 | 1 | 1 | read two updates later, against the integrator preset |
+| Largest \|error\| over the last updates (steps) | ≤ 2 at tt | 1.5 | 2.5 | 1.5 | 0.5 | last 4 updates (CI), last 8 (make loop) |
+| Fine-code ripple (LSB) | | 1 | 2 | 0 | 1 | same updates |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −106.1 | −85.2 | −140.9 | −148.7 | fine-bank control voltages, same updates |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −112.0 | −90.7 | −151.8 | −150.9 | same |
+| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.64 | 26.40 | 28.32 | 26.63 | logic 0.84 mW from OpenSTA at 10% activity |
+| Preset band and fine code | | 17, 264 | 27, 247 | 5, 232 | 17, 264 | |
+| DCO at the preset code, whole deck (GHz) | | 5.000018 | 4.999994 | 5.000175 | 5.000022 | placement run |
+| TDC step near zero, step deck (ps) | | 7.40 | 14.37 | 5.88 | 9.10 | the 40-cycle run fitted a sample beyond the range |
 
-The spur figures come from four updates only, in which the code moved once,
-so they do not stand for the in-lock spur; the settle run and the model take
-that over when they are built. The slow and fast corners of the loop bench
-run in CI; they were not run on this machine.
+The slow run started at +2.5 steps for a planned +1.5: its placement moves by
+the step of the TDC step deck, which at slow is wider than the whole deck's
+bins (`doc/design_notes.rst`, listed in `signoff/pending`). The spur figures
+come from a few updates in which the code moved once or twice; the fine bank's
+control voltages change only at the updates, so a clean code step puts
+almost nothing at the update rate itself, and these figures do not stand for
+the in-lock spur of a long run with its ΣΔ pattern. The settle run and the
+model take that over when they are built.
 
 ![DCO bands at tt](doc/dco_tuning.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 Both plots are made by `scripts/plots.py`: the tuning curves from the dco
-bench's run folder of the CI run (one line a coarse band, from fine code 0 to
-511), the lock transient from `loop_summary.json` of the loop run above.
+bench's run folder of the CI run of 6cce119 (one line a coarse band, from fine
+code 0 to 511), the lock transient from `loop_summary.json` of the 40-cycle
+`make loop` run above.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
@@ -134,16 +141,22 @@ for a run over 30 minutes) and `make loop` runs the 40.
 
 | Bench | tt | slow | fast | Run |
 |---|---|---|---|---|
-| dco (64 oscillator runs and a start-up run) | 534 s | 654 s | 771 s | sim |
-| div | 160 s | 183 s | 210 s | sim |
-| tdc (75 conversions) | about 25 min | 18 min | 17 min | sim |
-| loop, ten reference cycles | 49 min | not run | not run | sim (before the placement check, which adds one open-loop run of about 8 min) |
+| dco (64 oscillator runs and a start-up run) | 12.0 min | 13.5 min | 14.7 min | CI run |
+| div | 4.2 min | 4.1 min | 4.1 min | CI run |
+| tdc (75 conversions) | 23.2 min | 22.2 min | 24.4 min | CI run |
+| loop, ten reference cycles | 68.5 min | 61.6 min | 81.6 min | CI run |
+| loop_long (`make loop`), 40 reference cycles | about 120 min | not run | not run | make loop, sharing the cores with CI |
 
-The loop bench at typical spent 8.5 minutes on the oscillator runs, 44 s on
-the whole deck's operating point, 476 s on the open-loop refinement run, 42 s
-on the TDC step, 494 s on the placement run and 1429 s on the closed loop.
-The last CI run on record (commit 98ee650) failed after 4213 s: its spec
-group took 3033 s and its fault group 1168 s; its loop bench stopped on an
-operating point at typical and its div bench on a time step at slow, both
-fixed since (see `doc/design_notes.rst`). Each bench's `minutes` is set from
-the times above.
+The CI run's benches shared the 8 cores, up to twelve ngspice runs at once.
+Its spec group took 5616 s. @CI@
+
+Alone at typical (`signoff sim` of the loop bench on commit 21804e5), the loop
+bench spent 8.5 minutes on the oscillator runs, 44 s on the whole deck's
+operating point, 476 s on the open-loop refinement run, 42 s on the TDC step,
+494 s on the placement run and 1429 s on the closed loop; the placement check
+added since runs one or two more open-loop runs of that length. The CI run
+before this one on record (commit 98ee650) failed after 4213 s: its loop
+bench stopped on an operating point at typical and its div bench on a time
+step at slow, both fixed since (see `doc/design_notes.rst`). Each bench's
+`minutes` is set from the CI run's times with margin: dco 30, div 15, tdc 50,
+loop 150 and loop_long 240.
