@@ -148,7 +148,8 @@ for a run over 30 minutes) and `make loop` runs the 40.
 | loop_long (`make loop`), 40 reference cycles | about 120 min | not run | not run | make loop, sharing the cores with CI |
 
 The CI run's benches shared the 8 cores, up to twelve ngspice runs at once.
-Its spec group took 5616 s. @CI@
+Its spec group took 5616 s and its fault group 1307 s; the whole CI run took
+6935 s and ended SIGNOFF OPEN (exit 0).
 
 Alone at typical (`signoff sim` of the loop bench on commit 21804e5), the loop
 bench spent 8.5 minutes on the oscillator runs, 44 s on the whole deck's
