@@ -106,6 +106,11 @@ def run_deck(folder, name, make_text):
     return run_ngspice(folder, name + ".sp", make_text(False), name + ".log")
 
 
+def tdc_error(ones):
+    """TDC error in steps from the count of ones: 12 ones read -0.5, 13 read +0.5."""
+    return ones - TDC_BITS / 2
+
+
 def bus(prefix, bits):
     return [f"{prefix}{k}" for k in range(bits - 1, -1, -1)]
 
@@ -377,8 +382,7 @@ xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
 xstop2 stop stop_b vdd 0 sg13g2_inv_2
 xtdc ref stop clk78 {tdc_bus} vdd 0 tdc
 {word_load}
-* reference buffer input coupling at its steady state, as in the loop decks
-.ic v(xrefbuf.in)={{{refbuf_bias:.6f}-vdd/2}}
+{refbuf_ic}
 * 1 Gohm from every node gives the dynamic nodes a DC path for the operating point
 .options method=trap klu rshunt=1e9
 .tran 20p {tstop:.6e} 0 200p
@@ -419,7 +423,7 @@ def tdc_step(env, folder, refbuf_delay, refbuf_bias):
         header="\n".join(header_lines(env)), ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
         stop_pwl=" ".join(points), tdc_bus=" ".join(bus("q", TDC_BITS)), word_load=loads,
         tstop=t_stop, tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
-        refbuf_bias=refbuf_bias)
+        refbuf_ic=refbuf_ic("", refbuf_bias))
     run_ngspice(folder, "tdc_step.sp", text, "tdc_step.log")
 
     data = measure.read_wrdata(folder / "tdc_step.txt")
@@ -478,8 +482,12 @@ def logic_lines(folder, name, coarse, fine, release, integ=None):
 # well over 100 ns, which the loop reads as a frequency error. The coupling
 # capacitor starts charged to its steady state instead: the input node at its
 # self-bias less the source's mean, vdd / 2.
-REFBUF_IC = """* reference buffer input coupling at its steady state (self-bias {bias:.4f} V less vdd/2)
-.ic v(xtop.xrefbuf.in)={{{bias:.6f}-vdd/2}}"""
+def refbuf_ic(top, bias):
+    """The .ic that starts the reference buffer's coupling capacitor at its steady state."""
+    if bias is None:
+        return "* reference buffer input from the operating point"
+    return (f"* reference buffer input coupling at its steady state (self-bias {bias:.4f} V "
+            f"less vdd/2)\n.ic v({top}xrefbuf.in)={{{bias:.6f}-vdd/2}}")
 
 
 def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, klu=True,
@@ -496,8 +504,7 @@ def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, k
         serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
         logic=logic, vcc=vcc, vdd=vdd, fctl=fctl, data=data,
         start=start_text("xtop.", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu),
-        refbuf_ic=("* reference buffer input from the operating point" if refbuf_bias is None
-                   else REFBUF_IC.format(bias=refbuf_bias)),
+        refbuf_ic=refbuf_ic("xtop.", refbuf_bias),
         tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
         fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
 
@@ -621,7 +628,7 @@ def place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run):
     check_open_log(log)
     ones, skew = first_reading(folder, name + ".txt", vdd)
     say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
-        f"first TDC error {ones - TDC_BITS / 2:g} steps")
+        f"first TDC error {tdc_error(ones):g} steps")
     return ones, skew, measure.read_wrdata(folder / (name + ".txt"))
 
 
@@ -629,7 +636,7 @@ def next_delay(delay, ones, skew, step, target):
     """Reference delay for the target reading, from one reading and its skew."""
     if 0 < ones < TDC_BITS:
         # a later reference makes the divider earlier and the error smaller
-        return (delay + (ones - TDC_BITS / 2 - target) * step) % T_REF
+        return (delay + (tdc_error(ones) - target) * step) % T_REF
     return (delay + skew - target * step) % T_REF
 
 
@@ -655,12 +662,12 @@ def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets, r
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz in the closed loop's deck, "
         f"so the integrator starts at {integ}")
     for run in range(2, PLACE_RUNS + 1):
-        if ones - TDC_BITS / 2 == target:
+        if tdc_error(ones) == target:
             return delay, integ
         delay = next_delay(delay, ones, skew, step, target)
         ones, skew, _ = place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run)
-    if ones - TDC_BITS / 2 != target:
-        say(f"the first error stays {ones - TDC_BITS / 2:g} steps after {PLACE_RUNS} runs")
+    if tdc_error(ones) != target:
+        say(f"the first error stays {tdc_error(ones):g} steps after {PLACE_RUNS} runs")
     return delay, integ
 
 
@@ -682,7 +689,7 @@ def decode_updates(folder, vdd):
     for node in bus("fine", FINE_BITS):
         bit = int(node[4:])
         fine += (np.interp(before, t, data[f"v({node})"]) > vdd / 2).astype(int) << bit
-    return samples, ones - 12.5, fine
+    return samples, tdc_error(ones), fine
 
 
 def cycle_counts(folder, vdd):
@@ -765,7 +772,8 @@ def main(argv=None):
         f"reference delay {delay * 1e12:.1f} ps")
     delay, integ = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd,
                                nodesets, refbuf_bias, fine_slope(gains_hz))
-    say(f"reference delay {delay * 1e12:.1f} ps for a first error of {args.phase_steps:g} steps")
+    say(f"reference delay {delay * 1e12:.1f} ps, planned for a first error of "
+        f"{args.phase_steps:g} steps")
 
     # closed loop
     logic = logic_lines(folder, "logic", coarse, fine, T_START, integ=integ)

@@ -120,3 +120,16 @@ def test_place_error_checks_the_reading_until_it_lands(monkeypatch, tmp_path):
     assert runs[-1][2] - 12.5 == 1.5
     assert len(runs) <= loop_bench.PLACE_RUNS
     assert integ == 264
+
+
+def test_tdc_error_is_centred_on_twelve_and_a_half_ones():
+    assert loop_bench.tdc_error(12) == -0.5
+    assert loop_bench.tdc_error(13) == 0.5
+    assert loop_bench.tdc_error(25) == 12.5
+    assert loop_bench.tdc_error(0) == -12.5
+
+
+def test_refbuf_ic_names_the_node_under_the_prefix():
+    text = loop_bench.refbuf_ic("xtop.", 0.6308)
+    assert ".ic v(xtop.xrefbuf.in)={0.630800-vdd/2}" in text
+    assert ".ic" not in loop_bench.refbuf_ic("", None)
