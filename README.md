@@ -5,8 +5,8 @@ half-rate clock of a 10 Gb/s serial-link transmitter from a 156.25 MHz
 reference (N = 32). A Class-F3 HBT DCO, whose transformer tank puts a second
 impedance peak at three times the carrier, is locked by a vernier TDC and a
 digital PI filter with a first-order sigma-delta on its fine code, updating at
-78.125 MHz. A CML output buffer with a current-steering trim DAC delivers the
-clock at 50% duty.
+78.125 MHz. A CML output buffer with a current-steering trim DAC is to deliver
+the clock at 50% duty; the duty calibration is not built or measured yet.
 
 ```
  ref_in ─▶ refbuf ─ref─┬───────────────▶ tdc (vernier) ──q[24:0]──▶ ┌─────────────┐
@@ -53,8 +53,8 @@ machine in a clean clone with an empty HOME.
 | TDC code at zero skew | ±0.5 | −0.5 | −0.5 | +0.5 | tdc bench, CI run |
 | TDC word settling after the conversion (ns) | | 1.18 | 1.72 | 1.00 | tdc bench, CI run |
 
-The closed loop runs with every block as transistors and the logic in
-d_cosim through Icarus. The loop bench in CI runs ten reference cycles (five
+The closed loop runs with every block as transistors on the schematic netlists
+(no extracted layout, no model) and the logic in d_cosim through Icarus. The loop bench in CI runs ten reference cycles (five
 updates), started in lock at a first TDC error of +1.5 steps; `make loop`
 runs 40 cycles. "CI run" is the run above; "make loop" is `make loop CORNER=tt` on commit 21804e5
 (before the placement check, so it started one bin short of its planned
