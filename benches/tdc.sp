@@ -26,7 +26,7 @@ vstop stop_drive 0 pulse({vdd} 0 {delay_stop} 30p 30p {period/2 - 30p} {period})
 * a kit inverter drives stop, as in the divider's output stage
 xstop_driver stop stop_drive vdd 0 sg13g2_inv_2
 
-xtdc ref stop clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
+xtdc ref stop clk78 0 0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
 + q6 q5 q4 q3 q2 q1 q0 vdd_tdc 0 tdc
 
 * logic inputs

@@ -1,5 +1,6 @@
 * tdc
-.subckt tdc start stop clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
+* dither1 and dither0 are not connected yet: the start-path loads come with the dither
+.subckt tdc start stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
 + q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
 * input gates

@@ -380,7 +380,7 @@ vstop stop_src 0 pwl({stop_pwl})
 rstop stop_src stop_in 50
 xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
 xstop2 stop stop_b vdd 0 sg13g2_inv_2
-xtdc ref stop clk78 {tdc_bus} vdd 0 tdc
+xtdc ref stop clk78 0 0 {tdc_bus} vdd 0 tdc
 {word_load}
 {refbuf_ic}
 * 1 Gohm from every node gives the dynamic nodes a DC path for the operating point
@@ -459,7 +459,10 @@ vdd vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {ref_high:.6e} {ref_period:.6e})
 rref ref_src ref_in 50
 xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus} {fine_bus}
-+ {dac_bus} dcc_swap bias_en dco_en div_en buf_en vcc vdd 0 txclock_analog
++ {dac_bus} dcc_swap bias_en dco_en div_en buf_en dither1 dither0 vcc vdd 0 txclock_analog
+* the logic does not drive the TDC dither yet, so it is held at zero
+vdither1 dither1 0 0
+vdither0 dither0 0 0
 {serializer_load}
 {logic}
 {refbuf_ic}
