@@ -4,24 +4,37 @@ CONFIG ?= signoff/txclock.toml
 CORNER ?= tt
 BLOCK ?=
 PYTHON ?= python3
+STAMP := build/setup.stamp
 
 BENCHES := dco tdc div
 
-.PHONY: all loop bench test signoff plots isf model budget layout extract logic datasheet help
+.PHONY: all setup loop bench crossing test signoff plots isf model budget layout extract logic datasheet help
 
 all: test
 
 help:
-	@echo "make loop [CORNER=tt|slow|fast]     closed transistor loop with the logic in d_cosim"
+	@echo "make setup                          install the apt and Python packages the project uses"
+	@echo "make loop [CORNER=tt|slow|fast]     40 reference cycles of the transistor loop, logic in d_cosim"
 	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
+	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
 	@echo "make test                           measurement and logic tests"
 	@echo "make signoff                        signoff run on $(CONFIG), every corner"
 	@echo "make plots                          tuning curves and lock transient from the last runs"
 
-loop:
-	signoff sim $(CONFIG) loop_long --corner $(CORNER)
+# Install once a clone, and again when requirements.txt changes
+setup: $(STAMP)
 
-bench:
+$(STAMP): requirements.txt
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends patch rsync >/dev/null
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@mkdir -p $(dir $@)
+	@touch $@
+
+loop: setup
+	signoff sim $(CONFIG) loop_long --corner $(CORNER) --out build/loop_long/$(CORNER)
+
+bench: setup
 ifeq ($(filter $(BLOCK),$(BENCHES)),)
 ifeq ($(BLOCK),dcc)
 	@echo "bench BLOCK=dcc: the duty-cycle bench is not built yet (see signoff/pending)"; exit 1
@@ -29,13 +42,20 @@ else
 	@echo "bench: BLOCK must be one of $(BENCHES) (dcc is not built yet)"; exit 1
 endif
 else
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out build/bench/$(BLOCK)_$(CORNER)
 endif
 
-test:
+crossing: setup
+ifeq ($(filter $(BLOCK),$(BENCHES)),)
+	@echo "crossing: BLOCK must be one of $(BENCHES)"; exit 1
+else
+	signoff sim benches/crossings.toml $(BLOCK) --corner $(CORNER) --out build/crossing/$(BLOCK)_$(CORNER)
+endif
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 plots:

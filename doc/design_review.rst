@@ -40,7 +40,7 @@ First review of the plan
      - One monotonic detector from the end of the band search, the divider
        state retimed 200 ps after the reference so the zero count is centred
        on the TDC zero, lol armed only after lock.
-     - detector in ``rtl/phase_detector.sv``, checked by ``tests/test_rtl.py``;
+     - detector in ``rtl/txclock_detector.sv``, checked by ``tests/test_rtl.py``;
        sweeps of start phase and band residual *not yet covered* (logic and
        model)
    * - R3
