@@ -3,9 +3,13 @@
 
 import argparse
 import json
+import math
 import os
+import re
+import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -16,24 +20,58 @@ import cosim  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 F_REF = 156.25e6
 T_REF = 1.0 / F_REF
 T_UPDATE = 2.0 * T_REF
 F_TARGET = 5.0e9
+N_DIV = 32
 FINE_BITS = 9
 COARSE_BITS = 5
 TDC_BITS = 25
+FINE_TOP = (1 << FINE_BITS) - 1
 
-# settling of the DCO and the divider after the start, before the loop is closed
-T_START = 16e-9
-SETTLED_UPDATES = 8
+# The handover to the loop. The DCO and the divider must be at full swing by
+# then, which the preset run checks.
+T_START = 6.4e-9
+FULL_SWING = 0.9
 
-# short oscillator runs for the gains
-OSC_SHORT = 5e-9
+# A code takes effect 1.25 updates after its TDC sample.
+CORRECTION_DELAY = 1.25 * T_UPDATE
+SPUR_UPDATES = 8
+
+# oscillator runs
+# A step of either code shifts the bases' bias, which then drifts for tens of
+# nanoseconds, so every code gets its own run from an operating point.
+OSC_RUN = 7.0e-9
 OSC_SETTLE = 2.5e-9
+OP_FIRST_CODES = [15, 16, 14, 17]
+COARSE_RUNS = 4
+BAND_STEP = 25e6
 
+# The preset run goes two reference cycles past the start, so that it shows two
+# divider edges after it. The divider leaves its operating point in no valid
+# state and settles within the first 5 ns.
+PRESET_AFTER_START = 2 * T_REF + 0.2e-9
+
+# The whole deck runs about 2.5 MHz faster than the oscillator deck at the same
+# code, because the TDC's edges force shorter steps. The preset run's code
+# allows for it, so the loop's code differs little from it.
+WHOLE_DECK_OFFSET = 2.5e6
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+# analog instances and internal nets of txclock_analog, named as in the oscillator deck
+TOP_INSTANCES = {"xbias", "xcore", "xcoil", "xdiv2", "xc2c", "xdiv16", "xbuf", "xdac", "xrefbuf"}
+TOP_NETS = {"vb", "vin_div", "vin_buf", "ib_div", "ib_c2c", "ib_buf", "ib_dac", "ib_cmp",
+            "col_p", "col_n", "base_p", "base_n", "d2_p", "d2_n", "clk25", "divout", "ref",
+            "trim_p", "trim_n"} | {f"state{k}" for k in range(8)}
+SHARED_NETS = {"vcc", "vdd", "clk78", "ref_in", "ref_src", "el_p", "el_n"}
+RENAMED_NETS = {"out_p": "clk_out_p", "out_n": "clk_out_n"}
+
+FIRST_NODESET = """* the bias cell near its working point (pgate 0.67 V below vcc, core_a one Vbe)
+.nodeset v(vb)=1.05 v(xbias.pgate)={vcc-0.67} v(xbias.core_a)=0.77
+"""
 
 
 class BenchError(Exception):
@@ -70,40 +108,83 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck_name, text, log_name):
-    """Run one deck in folder; raise on any failure."""
-    (folder / deck_name).write_text(text)
+def write_corner(folder, env):
+    lines = ["* corner and cells of this run",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'circuits' / 'txclock.sp'}"]
+    (folder / "corner.inc").write_text("\n".join(lines) + "\n")
+
+
+# running decks
+
+class CpuLedger:
+    """CPU seconds of every ngspice run, by stage."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.seconds = {}
+
+    def add(self, stage, seconds):
+        with self.lock:
+            self.seconds[stage] = self.seconds.get(stage, 0.0) + seconds
+
+    def report(self):
+        for stage, seconds in self.seconds.items():
+            say(f"cpu {stage}: {seconds / 60:.1f} min")
+        say(f"cpu total: {sum(self.seconds.values()) / 60:.1f} min")
+
+
+LEDGER = CpuLedger()
+
+
+def run_ngspice(folder, deck, name, stage, outputs):
+    """Run a deck from benches/ in folder, keep its log and outputs under name."""
+    shutil.copy(BENCHES / deck, folder / deck)
+    log_path = folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     started = time.time()
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    elapsed = time.time() - started
-    log_text = (folder / log_name).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck_name} (exit {result.returncode}), see {log_name}")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    LEDGER.add(stage, cpu)
+    log_text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {process.returncode}), see {log_path.name}")
     for marker in ["Error:", "error:", "Simulation interrupted", "doAnalyses: TRAN"]:
         if marker in log_text:
-            raise BenchError(f"ngspice reported '{marker}' on {deck_name}, see {log_name}")
-    say(f"{deck_name} ran in {elapsed:.0f} s")
+            raise BenchError(f"ngspice reported '{marker}' on {name}, see {log_path.name}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"{name} wrote no {output}")
+        (folder / output).rename(folder / f"{name}_{output}")
+    say(f"{name} ran in {time.time() - started:.0f} s ({cpu / 60:.1f} CPU-min)")
     return log_text
 
 
-def run_deck(folder, name, make_text):
-    """Run a deck with KLU; if its operating point fails, once more with the sparse solver.
-
-    The operating point of these decks fails at some codes and settings and
-    not at others (see the note above START), so a second solver is tried
-    before the run counts as failed. Both logs are kept.
-    """
+def run_with_fallback(folder, deck, name, stage, outputs, write_solver):
+    """Run with KLU; where it finds no operating point, once more with the sparse solver."""
+    write_solver("klu")
     try:
-        return run_ngspice(folder, name + ".sp", make_text(True), name + ".log")
+        return run_ngspice(folder, deck, name, stage, outputs), "klu"
     except BenchError:
-        log = (folder / (name + ".log")).read_text(errors="replace")
-        if "could not be simulated" not in log:
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        if "could not be simulated" not in log and "singular" not in log.lower():
             raise
-    (folder / (name + ".log")).rename(folder / (name + "_klu.log"))
+    (folder / f"{name}.log").rename(folder / f"{name}_klu.log")
     say(f"{name}: no operating point with KLU, so again with the sparse solver")
-    return run_ngspice(folder, name + ".sp", make_text(False), name + ".log")
+    write_solver("sparse")
+    return run_ngspice(folder, deck, name, stage, outputs), "sparse"
+
+
+# codes and operating points
+
+def bus(prefix, bits):
+    return [f"{prefix}{k}" for k in range(bits - 1, -1, -1)]
 
 
 def tdc_error(ones):
@@ -111,67 +192,14 @@ def tdc_error(ones):
     return ones - TDC_BITS / 2
 
 
-def bus(prefix, bits):
-    return [f"{prefix}{k}" for k in range(bits - 1, -1, -1)]
-
-
-def code_sources(prefix, bits, value, vdd_param="vdd"):
+def code_sources(prefix, bits, value):
     """Static logic levels for a code, each through a 1 kohm source resistance."""
     lines = []
-    for position, node in enumerate(bus(prefix, bits)):
-        bit = (value >> (bits - 1 - position)) & 1
-        level = f"{{{vdd_param}}}" if bit else "0"
-        lines.append(f"v{node}_src {node}_src 0 {level}")
-        lines.append(f"r{node} {node}_src {node} 1k")
+    for bit in range(bits - 1, -1, -1):
+        level = "{vdd}" if (value >> bit) & 1 else "0"
+        lines.append(f"v{prefix}{bit}_src {prefix}{bit}_src 0 {level}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     return lines
-
-
-def header_lines(env):
-    return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-
-
-# operating point and run, shared by the oscillator and the loop decks
-#
-# The operating point of these decks fails at some codes and not at others:
-# the HBTs' self-heating receives a NaN during the Newton steps and the matrix
-# goes singular. So each bench run first finds one operating point with no
-# kick (an .op run), and every later deck starts from all of its node voltages
-# as nodesets.
-
-START = """{kick}
-{nodeset}
-* 1 Gohm from every node gives the dynamic TSPC nodes a DC path for the operating point
-.options method=trap {solver}rshunt=1e9
-{analysis}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-{after_run}
-let dcol = v({top}col_p) - v({top}col_n)"""
-
-KICK = """* start: a 10 mV split on the collectors through the operating point kicks the tank
-.ic v({top}col_p)={{vcc+0.005}} v({top}col_n)={{vcc-0.005}}"""
-
-FIRST_NODESET = """* the bias cell near its working point (pgate 0.67 V below vcc, core_a one Vbe),
-* or its operating point can fail to converge
-.nodeset v({top}vb)=1.05 v({top}xbias.pgate)={{vcc-0.67}} v({top}xbias.core_a)=0.77"""
-
-
-def start_text(top, tstop=None, nodesets=None, op_file=None, klu=True):
-    """The deck's start: a transient from the kick, or (op_file) an operating point run."""
-    solver = "klu " if klu else ""
-    if nodesets is None:
-        nodeset = FIRST_NODESET.format(top=top)
-    else:
-        nodeset = f"* every node starts from a saved operating point\n.include {nodesets}"
-    if op_file:
-        return START.format(
-            top=top, nodeset=nodeset, analysis=".op", solver=solver,
-            kick="* no kick: this run finds the operating point that the others start from",
-            after_run=f"set width=400\nprint all > {op_file}")
-    return START.format(top=top, nodeset=nodeset, kick=KICK.format(top=top), solver=solver,
-                        analysis=f".tran 4p {tstop:.6e} 0 {TMAX}", after_run="")
 
 
 def read_operating_point(path):
@@ -194,402 +222,341 @@ def read_operating_point(path):
 
 def write_nodesets(path, voltages, prefix=""):
     names = sorted(voltages)
-    lines = [f"* node voltages of a saved operating point (written by scripts/loop_bench.py)"]
+    lines = ["* node voltages of a saved operating point"]
     for index in range(0, len(names), 6):
         lines.append(".nodeset " + " ".join(f"v({prefix}{name})={voltages[name]:.6g}"
                                            for name in names[index:index + 6]))
     Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path).resolve()
+    return Path(path)
 
 
-# oscillator and divider alone, loaded as in the IP
-
-OSC_DECK = """* oscillator run for the loop gains
-{header}
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-{enables}
-{codes}
-{dac_codes}
-vref ref_src 0 pulse(0 {{vdd}} 0 40p 40p {ref_high:.6e} {ref_period:.6e})
-rref ref_src ref_in 50
-xrefbuf ref_in ref clk78 vdd 0 refbuf
-xbias bias_en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd 0 bias
-xcore col_p col_n base_p base_n vb dco_en {coarse_bus} {fine_bus} vcc vdd 0 dco_core
-xcoil col_p col_n vcc base_p base_n vb xfmr
-xdiv2 col_p col_n d2_p d2_n ib_div vin_div div_en vcc vdd 0 div2
-xc2c d2_p d2_n clk25 ib_c2c div_en vcc vdd 0 cml2cmos
-xdiv16 clk25 div_en divout {state_bus} vdd 0 div16
-xbuf col_p col_n out_p out_n ib_buf vin_buf buf_en trim_p trim_n vcc vdd 0 outbuf
-xdac {dac_bus} ib_dac trim_p trim_n vcc vdd 0 dcc_dac
-{serializer_load}
-* TDC inputs and retime clock, in place of those blocks
-xload_ref ref_l ref vdd 0 sg13g2_inv_2
-xload_div divout_l divout vdd 0 sg13g2_inv_2
-xload_clk clk78_l clk78 vdd 0 sg13g2_inv_1
-* receivers of ib_cmp
-xm_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-{wires}
-{start}
-wrdata {data} dcol v(ref) v(divout) {fctl}
-.endc
-.end
-"""
-
-SERIALIZER_LOAD = """* serializer clock input: two npn13G2 bases and a cap_cmim wire load
-xql_p vcc {p} el_p 0 npn13G2 Nx=4
-xql_n vcc {n} el_n 0 npn13G2 Nx=4
-xrel el_p el_n 0 rppd w=1u l=3.8u b=0
-xrel_n el_n 0 0 rppd w=1u l=3.8u b=0
-xcl_p {p} 0 cap_cmim w=3.6u l=3.6u
-xcl_n {n} 0 cap_cmim w=3.6u l=3.6u"""
-
-WIRES = """* collector routing, wire load estimate
-cw_col_p col_p 0 8f
-cw_col_n col_n 0 8f
-* divider output and 2.5 GHz clock, wire load estimate
-cw_divout divout 0 4f
-cw_clk25 clk25 0 3f"""
-
-# trap at 50 points a 5 GHz cycle; the loop run keeps the same step
-TMAX = "4p"
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines)
+                     if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise BenchError("the log holds no initial transient solution") from None
+    voltages = {}
+    for line in lines[start + 5:]:
+        parts = line.split()
+        if len(parts) != 2:
+            break
+        if "#" in parts[0]:
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise BenchError(f"unreadable line in the initial solution: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise BenchError(f"no finite voltage at {parts[0]} in the initial solution")
+        voltages[parts[0]] = value
+    if len(voltages) < 10:
+        raise BenchError(f"the initial solution holds {len(voltages)} node voltages")
+    return voltages
 
 
-def static_levels(names, values):
-    lines = []
-    for name, value in zip(names, values):
-        level = "{vdd}" if value else "0"
-        lines.append(f"v{name}_src {name}_src 0 {level}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return "\n".join(lines)
+def top_level_voltages(osc_voltages):
+    """The oscillator deck's node voltages under their names in the whole deck."""
+    mapped = {}
+    for name, value in osc_voltages.items():
+        first = name.split(".", 1)[0]
+        if first in TOP_INSTANCES or name in TOP_NETS:
+            mapped[f"xtop.{name}"] = value
+        elif name in SHARED_NETS:
+            mapped[name] = value
+        elif name in RENAMED_NETS:
+            mapped[RENAMED_NETS[name]] = value
+    if not any(name.startswith("xtop.xcore.") for name in mapped):
+        raise BenchError("the oscillator operating point has no node inside xcore")
+    return mapped
 
 
-def osc_deck(env, coarse, fine, data, tstop=None, nodesets=None, op_file=None, klu=True):
-    enables = static_levels(["bias_en", "dco_en", "div_en", "buf_en"], [1, 1, 1, 1])
-    codes = "\n".join(code_sources("coarse", COARSE_BITS, coarse)
-                      + code_sources("fine", FINE_BITS, fine))
-    dac_codes = "\n".join(code_sources("dcc_code", 6, 32))
-    fctl = " ".join(f"v(xcore.fctl{k})" for k in range(FINE_BITS))
-    return OSC_DECK.format(
-        header="\n".join(header_lines(env)), enables=enables, codes=codes, dac_codes=dac_codes,
-        ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
-        coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
-        state_bus=" ".join(bus("state", 8)), dac_bus=" ".join(bus("dcc_code", 6)),
-        serializer_load=SERIALIZER_LOAD.format(p="out_p", n="out_n"), wires=WIRES,
-        data=data, fctl=fctl,
-        start=start_text("", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu))
+# block gains
+
+def oscillator_reading(data):
+    """Frequency and mean fine control voltages of an oscillator run after its start."""
+    t = data["time"]
+    if t[-1] < OSC_RUN - 1e-12:
+        raise BenchError(f"the oscillator run ends at {t[-1] * 1e9:.2f} ns")
+    frequency = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=OSC_RUN)
+    window = t >= OSC_SETTLE
+    fctl = [float(np.mean(data[f"v(xcore.fctl{k})"][window])) for k in range(FINE_BITS)]
+    return frequency, fctl
+
+
+def next_coarse(measured):
+    """Next coarse code to run, or None when the nearest band has been run.
+
+    measured maps code to frequency at mid-scale fine. The next code comes
+    from the two measured codes around the target (or the nearest two), at the
+    assumed band step until two codes are known.
+    """
+    codes = sorted(measured)
+    frequencies = np.array([measured[code] for code in codes])
+    if len(codes) == 1:
+        slope = BAND_STEP
+        base_code, base = codes[0], frequencies[0]
+    else:
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError("the bands do not rise with the coarse code: " + ", ".join(
+                f"{code} {measured[code] / 1e9:.4f} GHz" for code in codes))
+        below = [code for code in codes if measured[code] <= F_TARGET]
+        above = [code for code in codes if measured[code] > F_TARGET]
+        if below and above:
+            low, high = below[-1], above[0]
+        elif below:
+            low, high = codes[-2], codes[-1]
+        else:
+            low, high = codes[0], codes[1]
+        slope = (measured[high] - measured[low]) / (high - low)
+        base_code, base = low, measured[low]
+    estimate = base_code + (F_TARGET - base) / slope
+    code = int(np.clip(round(estimate), 0, (1 << COARSE_BITS) - 1))
+    if code in measured:
+        return None
+    return code
+
+
+def pick_coarse(measured):
+    """The measured coarse code nearest the target; it must lie within one band step."""
+    codes = sorted(measured)
+    nearest = min(codes, key=lambda code: abs(measured[code] - F_TARGET))
+    if len(codes) > 1:
+        step = (measured[codes[-1]] - measured[codes[0]]) / (codes[-1] - codes[0])
+    else:
+        step = BAND_STEP
+    if abs(measured[nearest] - F_TARGET) > step:
+        raise BenchError(f"no band near 5 GHz: coarse {nearest} runs at "
+                         f"{measured[nearest] / 1e9:.4f} GHz")
+    return nearest
+
+
+class FineCurve:
+    """Frequency against fine code from runs at codes 0, 256 and 511 of one band.
+
+    The bits repeat one varactor unit 2^k times, so each bit's gain is 2^k
+    times the local step of a quadratic through the three runs. Each bit's
+    control node swing comes from the runs at codes 0 and 511.
+    """
+
+    CODES = (0, 256, FINE_TOP)
+
+    def __init__(self, frequencies, fctl_low, fctl_high):
+        if len(frequencies) != len(self.CODES):
+            raise BenchError(f"{len(frequencies)} fine runs, {len(self.CODES)} expected")
+        if not frequencies[0] < frequencies[1] < frequencies[2]:
+            raise BenchError("the frequency does not rise with the fine code: " + ", ".join(
+                f"{f / 1e9:.5f}" for f in frequencies))
+        self.frequencies = list(frequencies)
+        self.poly = np.polyfit(self.CODES, frequencies, 2)
+        self.swings = np.array(fctl_high) - np.array(fctl_low)
+        if len(self.swings) != FINE_BITS:
+            raise BenchError(f"{len(self.swings)} control nodes, {FINE_BITS} expected")
+        dead = np.flatnonzero(self.swings < 0.3)
+        if dead.size:
+            raise BenchError(f"fine bit {dead[0]} moves its control node by only "
+                             f"{self.swings[dead[0]]:.3f} V")
+
+    def frequency(self, code):
+        return float(np.polyval(self.poly, code))
+
+    def step(self, code):
+        """Frequency step of one fine code near code."""
+        step = float(np.polyval(np.polyder(self.poly), code))
+        if step <= 0:
+            raise BenchError(f"the fine step at code {code:g} is {step:g} Hz, not positive")
+        return step
+
+    def code_for(self, target):
+        """Whole fine code whose frequency is nearest the target."""
+        codes = np.arange(FINE_TOP + 1)
+        return int(codes[np.argmin(np.abs(np.polyval(self.poly, codes) - target))])
+
+    def gains_hz_per_v(self, code):
+        """Each bit's gain near code, per volt of its control node."""
+        step = self.step(code)
+        return [float(step * (1 << bit) / self.swings[bit]) for bit in range(FINE_BITS)]
 
 
 class Oscillator:
-    """Frequency of the loaded oscillator at given codes, from short runs."""
+    """Short runs of the oscillator deck, one code each."""
 
-    # codes tried in turn for the operating point, mid-scale first
-    OP_CODES = [(15, 256), (16, 256), (14, 256), (17, 256), (15, 128), (15, 384)]
-
-    def __init__(self, env, folder):
-        self.env = env
+    def __init__(self, folder):
         self.folder = folder
-        self.cache = {}
-        self.fctl = {}
-        self.voltages = None
+        self.runs = 0
         self.nodesets = None
+        self.voltages = None
+        self.coarse = {}
 
-    def operating_point(self):
-        """Find one operating point of the oscillator deck and keep its node voltages."""
+    def run(self, name, coarse, fine, nodesets_text):
+        lines = ["* codes of this run"] + code_sources("coarse", COARSE_BITS, coarse) \
+            + code_sources("fine", FINE_BITS, fine)
+        (self.folder / "osc_codes.inc").write_text("\n".join(lines) + "\n")
+        (self.folder / "osc_nodesets.inc").write_text(nodesets_text)
+
+        def write_solver(solver):
+            (self.folder / "osc_run.inc").write_text(
+                f"* length and solver of this run\n.param tstop={OSC_RUN:.6e}\n.options {solver}\n")
+
+        self.runs += 1
+        run_with_fallback(self.folder, "loop_osc.sp", name, "oscillator",
+                          ["osc.txt", "osc_op.txt"], write_solver)
+        data = measure.read_wrdata(self.folder / f"{name}_osc.txt")
+        return data, self.folder / f"{name}_osc_op.txt"
+
+    def coarse_run(self, coarse):
+        """One coarse code at mid-scale fine; the first run keeps its operating point."""
+        if self.nodesets is not None:
+            data, _ = self.run(f"osc_c{coarse:02d}", coarse, 256, self.nodesets)
+            return data, self.measure(data, coarse)
         failures = []
-        for coarse, fine in self.OP_CODES:
-            name = f"osc_op_c{coarse:02d}_f{fine:03d}"
+        for code in [coarse] + [code for code in OP_FIRST_CODES if code != coarse]:
             try:
-                run_deck(self.folder, name, lambda klu: osc_deck(
-                    self.env, coarse, fine, name + ".txt", op_file=name + "_all.txt", klu=klu))
-                self.voltages = read_operating_point(self.folder / (name + "_all.txt"))
+                data, op_path = self.run(f"osc_c{code:02d}", code, 256, FIRST_NODESET)
             except BenchError as error:
                 failures.append(str(error))
-                say(f"no operating point at coarse {coarse} fine {fine}")
+                say(f"no operating point at coarse {code}")
                 continue
-            self.nodesets = write_nodesets(self.folder / "osc_nodesets.inc", self.voltages)
-            say(f"operating point at coarse {coarse} fine {fine}: {len(self.voltages)} nodes")
-            return
+            self.voltages = read_operating_point(op_path)
+            self.nodesets = write_nodesets(self.folder / "osc_saved_nodesets.inc",
+                                           self.voltages).read_text()
+            say(f"operating point at coarse {code}: {len(self.voltages)} nodes")
+            return data, self.measure(data, code)
         raise BenchError("no operating point of the oscillator deck: " + "; ".join(failures))
 
-    def run(self, coarse, fine, tstop):
-        if self.nodesets is None:
-            self.operating_point()
-        name = f"osc_c{coarse:02d}_f{fine:03d}_{tstop * 1e9:.0f}ns"
-        run_deck(self.folder, name, lambda klu: osc_deck(
-            self.env, coarse, fine, name + ".txt", tstop, nodesets=self.nodesets, klu=klu))
-        return measure.read_wrdata(self.folder / (name + ".txt"))
+    def measure(self, data, coarse):
+        frequency = oscillator_reading(data)[0]
+        self.coarse[coarse] = frequency
+        say(f"coarse {coarse:2d} fine 256: {frequency / 1e9:.5f} GHz")
+        return frequency
 
-    def frequency(self, coarse, fine):
-        key = (coarse, fine)
-        if key not in self.cache:
-            data = self.run(coarse, fine, OSC_SHORT)
-            t = data["time"]
-            self.cache[key] = measure.frequency(t, data["dcol"], t_from=OSC_SETTLE, t_to=t[-1])
-            window = t > OSC_SETTLE
-            self.fctl[key] = [float(np.mean(data[f"v(xcore.fctl{k})"][window]))
-                              for k in range(FINE_BITS)]
-            say(f"coarse {coarse:2d} fine {fine:3d}: {self.cache[key] / 1e9:.5f} GHz")
-        return self.cache[key]
+    def search(self):
+        """Run coarse codes after the first until the band nearest 5 GHz is known."""
+        while len(self.coarse) < COARSE_RUNS:
+            code = next_coarse(self.coarse)
+            if code is None:
+                break
+            self.coarse_run(code)
+        return pick_coarse(self.coarse)
 
-
-def choose_codes(osc):
-    """Coarse band and fine code nearest the target, with per-bit fine gains."""
-    middle = 1 << (FINE_BITS - 1)
-
-    # bisect the coarse code at mid-scale fine
-    low, high = 0, (1 << COARSE_BITS) - 1
-    while high - low > 1:
-        probe = (low + high) // 2
-        if osc.frequency(probe, middle) < F_TARGET:
-            low = probe
-        else:
-            high = probe
-    coarse = min((low, high), key=lambda code: abs(osc.frequency(code, middle) - F_TARGET))
-
-    # measure each fine bit against the code with that bit clear
-    top = (1 << FINE_BITS) - 1
-    gains_hz = []
-    gains_hz_per_v = []
-    for bit in range(FINE_BITS):
-        low_code = top ^ (1 << bit)
-        frequency = osc.frequency(coarse, top) - osc.frequency(coarse, low_code)
-        swing = osc.fctl[(coarse, top)][bit] - osc.fctl[(coarse, low_code)][bit]
-        if abs(swing) < 0.3:
-            raise BenchError(f"fine bit {bit} moves its control node by only {swing:.3f} V")
-        gains_hz.append(frequency)
-        gains_hz_per_v.append(frequency / swing)
-
-    # pick the fine code from the per-bit gains
-    codes = np.arange(1 << FINE_BITS)
-    predicted = osc.frequency(coarse, top) - sum(
-        (1 - ((codes >> bit) & 1)) * gains_hz[bit] for bit in range(FINE_BITS))
-    fine = int(codes[np.argmin(np.abs(predicted - F_TARGET))])
-    return coarse, fine, gains_hz, gains_hz_per_v
+    def fine_run(self, coarse):
+        """Runs at fine codes 0 and 511 of the chosen band, with its run at 256."""
+        frequencies = []
+        fctl = {}
+        for code in FineCurve.CODES:
+            if code == 256:
+                frequencies.append(self.coarse[coarse])
+                continue
+            data, _ = self.run(f"osc_c{coarse:02d}_f{code:03d}", coarse, code, self.nodesets)
+            frequency, fctl[code] = oscillator_reading(data)
+            frequencies.append(frequency)
+            say(f"coarse {coarse:2d} fine {code:3d}: {frequency / 1e9:.5f} GHz")
+        return FineCurve(frequencies, fctl[0], fctl[FINE_TOP])
 
 
-# TDC step at the corner
+def refbuf_delay(data, vdd):
+    """Reference buffer delay from the source's edge (at 20 ps) to ref's rising edge."""
+    t = data["time"]
+    edges = rising(t, data["v(ref)"], vdd / 2)
+    edges = edges[edges > T_REF / 2]
+    if len(edges) == 0:
+        raise BenchError("no reference edge after the first in the oscillator run")
+    sources = np.round((edges - 20e-12) / T_REF) * T_REF + 20e-12
+    return float(np.mean(edges - sources))
 
-TDC_DECK = """* TDC step run for the loop
-{header}
-vdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} 0 40p 40p {ref_high:.6e} {ref_period:.6e})
-rref ref_src ref_in 50
-xrefbuf ref_in ref clk78 vdd 0 refbuf
-vstop stop_src 0 pwl({stop_pwl})
-rstop stop_src stop_in 50
-xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
-xstop2 stop stop_b vdd 0 sg13g2_inv_2
-xtdc ref stop clk78 0 0 {tdc_bus} vdd 0 tdc
-{word_load}
-{refbuf_ic}
-* 1 Gohm from every node gives the dynamic nodes a DC path for the operating point
-.options method=trap klu rshunt=1e9
-.tran 20p {tstop:.6e} 0 200p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata tdc_step.txt v(ref) v(stop) v(clk78) {tdc_nodes}
-.endc
-.end
-"""
 
-# skews about the expected zero, each at two reference edges after the warm-up,
-# of which one converts. The two stop inverters delay the stop by about 30 ps
-# (tdc_step at typical), so the sweep is set early; the fit takes only the
-# skews within the specification's least range (40 ps each side, with 10 ps
-# to spare), where the TDC must read linearly.
-TDC_SKEWS = [-75e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12]
+# TDC step
+
+# Skews about the expected zero, each at two reference edges after the
+# warm-up, of which one converts. The fit takes only the skews within 50 ps of
+# zero, where the TDC must read linearly.
+TDC_SKEWS = [k * 10e-12 for k in range(-4, 5)]
 TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
 
 
-def tdc_step(env, folder, refbuf_delay, refbuf_bias):
-    """TDC step from a short sweep inside its range, read at the converting edges."""
-    vdd = float(env["SIGNOFF_VDD"])
+def tdc_step_run(folder, vdd, delay, bias):
+    """TDC step and zero skew from a short sweep inside its range."""
     skews = []
     for skew in TDC_SKEWS:
         skews += [skew, skew]
     points = ["0 0"]
     for index, skew in enumerate(skews):
-        edge = (TDC_WARM_UP + index) * T_REF + refbuf_delay + skew
+        edge = (TDC_WARM_UP + index) * T_REF + delay + skew
         points.append(f"{edge - 20e-12:.6e} 0 {edge + 20e-12:.6e} {vdd:g}")
         points.append(f"{edge + T_REF / 2 - 20e-12:.6e} {vdd:g} {edge + T_REF / 2 + 20e-12:.6e} 0")
-    t_stop = (TDC_WARM_UP + len(skews) + 0.5) * T_REF
-    loads = "\n".join(f"xload_{node} {node}_l {node} vdd 0 sg13g2_inv_1"
-                      for node in bus("q", TDC_BITS))
-    text = TDC_DECK.format(
-        header="\n".join(header_lines(env)), ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
-        stop_pwl=" ".join(points), tdc_bus=" ".join(bus("q", TDC_BITS)), word_load=loads,
-        tstop=t_stop, tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
-        refbuf_ic=refbuf_ic("", refbuf_bias))
-    run_ngspice(folder, "tdc_step.sp", text, "tdc_step.log")
+    tstop = (TDC_WARM_UP + len(skews) + 0.5) * T_REF
+    lines = ["* length, stop and reference coupling of this run",
+             f".param tstop={tstop:.6e}",
+             f".param refbuf_bias={bias:.6f}",
+             ".ic v(xrefbuf.in)={refbuf_bias-vdd/2}",
+             f"vstop stop_src 0 pwl({' '.join(points)})"]
+    (folder / "tdc_step_run.inc").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder, "loop_tdc_step.sp", "tdc_step", "TDC step", ["tdc_step.txt"])
+    return tdc_step_fit(measure.read_wrdata(folder / "tdc_step_tdc_step.txt"), vdd)
 
-    data = measure.read_wrdata(folder / "tdc_step.txt")
+
+def tdc_step_fit(data, vdd):
+    """Step and zero skew from the converting edges of a TDC step run."""
     t = data["time"]
     ref_edges = rising(t, data["v(ref)"], vdd / 2)
     stop_edges = rising(t, data["v(stop)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > (TDC_WARM_UP - 0.5) * T_REF]
     converting = ref_edges[np.interp(ref_edges, t, data["v(clk78)"]) < vdd / 2]
     converting = converting[converting < t[-1] - T_REF / 2]
-    measured_skews = []
+    if len(converting) < 3 or len(stop_edges) == 0:
+        raise BenchError("the TDC step run has fewer than three conversions")
+    measured = []
     ones = []
     for edge in converting:
-        measured_skews.append(stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge)
-        read_at = edge + 4e-9
-        ones.append(sum(int(np.interp(read_at, t, data[f"v({node})"]) > vdd / 2)
-                        for node in bus("q", TDC_BITS)))
-    order = np.argsort(measured_skews)
-    skew_sorted = np.array(measured_skews)[order]
-    ones_sorted = np.array(ones)[order]
-    for skew, count in zip(skew_sorted, ones_sorted):
+        measured.append(stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge)
+        ones.append(read_ones(t, data, edge + 4e-9, vdd))
+    order = np.argsort(measured)
+    skews = np.array(measured)[order]
+    counts = np.array(ones)[order]
+    for skew, count in zip(skews, counts):
         say(f"TDC skew {skew * 1e12:7.1f} ps: {count} ones")
-    inside = np.abs(skew_sorted) <= TDC_FIT_WINDOW
-    return measure.tdc_step_fit(skew_sorted[inside], ones_sorted[inside])
+    inside = (np.abs(skews) <= TDC_FIT_WINDOW) & (counts > 0) & (counts < TDC_BITS)
+    step = measure.tdc_step_fit(skews[inside], counts[inside])
+
+    # the skew that reads 12.5 ones, where the error changes sign
+    zero = float(np.mean(skews[inside] - (counts[inside] - TDC_BITS / 2) * step))
+    return step, zero
 
 
-# whole loop
-
-LOOP_DECK = """* closed loop on transistors
-{header}
-.include {root}/circuits/txclock.sp
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {ref_high:.6e} {ref_period:.6e})
-rref ref_src ref_in 50
-xtop ref_in clk_out_p clk_out_n clk78 {tdc_bus} {state_bus} dcc_out {coarse_bus} {fine_bus}
-+ {dac_bus} dcc_swap bias_en dco_en div_en buf_en dither1 dither0 vcc vdd 0 txclock_analog
-* the logic does not drive the TDC dither yet, so it is held at zero
-vdither1 dither1 0 0
-vdither0 dither0 0 0
-{serializer_load}
-{logic}
-{refbuf_ic}
-{start}
-let ptot = -i(vcc) * {vcc} - i(vdd) * {vdd}
-wrdata {data} dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot {fctl} {tdc_nodes} {fine_nodes}
-.endc
-.end
-"""
+def read_ones(t, data, at, vdd):
+    return sum(int(np.interp(at, t, data[f"v({node})"]) > vdd / 2) for node in bus("q", TDC_BITS))
 
 
-def logic_lines(folder, name, coarse, fine, release, integ=None):
-    model = cosim.build(folder / name, coarse, fine, integ=integ, rst_ns=release * 1e9)
+# whole deck
+
+def rising(t, v, level):
+    return measure.crossings(t, v, level=level, edge="rise")
+
+
+def logic_lines(folder, name, coarse, fine, release, integ=None, trace=False):
+    model = cosim.build(folder / name, coarse, fine, integ=integ, rst_ns=release * 1e9,
+                        trace=trace)
     nodes = {signal: signal for signal in cosim.INPUTS + cosim.OUTPUTS if signal != "rst_n"}
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
 
-# The reference buffer's input is AC coupled (0.49 pF into 100 kohm, 49 ns). From an
-# operating point with the source low, its edges drift by about 1 ps a cycle for
-# well over 100 ns, which the loop reads as a frequency error. The coupling
-# capacitor starts charged to its steady state instead: the input node at its
-# self-bias less the source's mean, vdd / 2.
-def refbuf_ic(top, bias):
-    """The .ic that starts the reference buffer's coupling capacitor at its steady state."""
-    if bias is None:
-        return "* reference buffer input from the operating point"
-    return (f"* reference buffer input coupling at its steady state (self-bias {bias:.4f} V "
-            f"less vdd/2)\n.ic v({top}xrefbuf.in)={{{bias:.6f}-vdd/2}}")
+def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias):
+    (folder / "loop_logic.inc").write_text(logic)
 
+    def write_solver(choice):
+        lines = ["* length, reference delay, reference coupling and solver of this run",
+                 f".param tstop={tstop:.6e}", f".param ref_delay={ref_delay:.6e}",
+                 f".param refbuf_bias={bias:.6f}", f".options {choice}"]
+        (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
-def loop_deck(env, logic, ref_delay, tstop, data, nodesets=None, op_file=None, klu=True,
-              refbuf_bias=None):
-    vdd = float(env["SIGNOFF_VDD"])
-    vcc = float(env["SIGNOFF_VCC"])
-    fctl = " ".join(f"v(xtop.xcore.fctl{k})" for k in range(FINE_BITS))
-    return LOOP_DECK.format(
-        header="\n".join(header_lines(env)), root=ROOT,
-        ref_delay=ref_delay, ref_high=T_REF / 2 - 40e-12, ref_period=T_REF,
-        tdc_bus=" ".join(bus("q", TDC_BITS)), state_bus=" ".join(bus("rstate", 8)),
-        coarse_bus=" ".join(bus("coarse", COARSE_BITS)), fine_bus=" ".join(bus("fine", FINE_BITS)),
-        dac_bus=" ".join(bus("dcc_code", 6)),
-        serializer_load=SERIALIZER_LOAD.format(p="clk_out_p", n="clk_out_n"),
-        logic=logic, vcc=vcc, vdd=vdd, fctl=fctl, data=data,
-        start=start_text("xtop.", tstop=tstop, nodesets=nodesets, op_file=op_file, klu=klu),
-        refbuf_ic=refbuf_ic("xtop.", refbuf_bias),
-        tdc_nodes=" ".join(f"v({node})" for node in bus("q", TDC_BITS)),
-        fine_nodes=" ".join(f"v({node})" for node in bus("fine", FINE_BITS)))
-
-
-def loop_operating_point(env, folder, coarse, fine, osc_voltages):
-    """Operating point of the whole deck, from the oscillator deck's as nodesets."""
-    logic = logic_lines(folder, "logic_op", coarse, fine, 1e-6)
-    seeds = write_nodesets(folder / "loop_seed_nodesets.inc", osc_voltages, prefix="xtop.")
-    failures = []
-    for name, start in [("loop_op", seeds), ("loop_op_first", None)]:
-        try:
-            run_deck(folder, name, lambda klu: loop_deck(
-                env, logic, 0.0, None, name + ".txt", nodesets=start,
-                op_file=name + "_all.txt", klu=klu))
-            voltages = read_operating_point(folder / (name + "_all.txt"))
-            break
-        except BenchError as error:
-            failures.append(str(error))
-            say(f"{name}: no operating point of the whole deck")
-    else:
-        raise BenchError("no operating point of the whole deck: " + "; ".join(failures))
-    say(f"operating point of the whole deck: {len(voltages)} nodes")
-    if "xtop.xrefbuf.in" not in voltages:
-        raise BenchError("the whole deck's operating point has no node xtop.xrefbuf.in")
-    bias = voltages["xtop.xrefbuf.in"]
-    say(f"reference buffer input self-bias {bias:.4f} V")
-    return write_nodesets(folder / "loop_nodesets.inc", voltages), bias
-
-
-def fine_slope(gains_hz):
-    """Mean frequency step of one fine code, from the per-bit gains (bit k weighs 2^k)."""
-    slope = float(np.sum(gains_hz)) / ((1 << FINE_BITS) - 1)
-    if slope <= 0:
-        raise BenchError(f"the mean fine step is {slope:g} Hz, not positive")
-    return slope
-
-
-def align(env, folder, coarse, fine, gains_hz, vdd, nodesets, refbuf_bias):
-    """Refine the fine code on the whole deck with the loop open, and estimate the skew.
-
-    The DCO runs a few MHz faster here than alone, because the TDC's edges hold
-    the time step below its 4 ps limit and trapezoidal integration then shifts
-    the frequency less. Returns the refined code, the divider skew that the
-    closed loop will have at T_START with that code and no reference delay,
-    and the reference buffer's delay.
-    """
-    logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
-    t_stop = T_START + 2 * T_REF
-    log = run_deck(folder, "align", lambda klu: loop_deck(
-        env, logic, 0.0, t_stop, "align.txt", nodesets=nodesets, klu=klu,
-        refbuf_bias=refbuf_bias))
-
-    # the loop stays open here, so the only line missing may be the hand-over
-    check_open_log(log)
-    data = measure.read_wrdata(folder / "align.txt")
-    t = data["time"]
-    frequency = measure.frequency(t, data["dcol"], t_from=t[-1] - 2 * T_REF, t_to=t[-1])
-    lsb = fine_slope(gains_hz)
-    refined = int(np.clip(fine + round((F_TARGET - frequency) / lsb), 0, (1 << FINE_BITS) - 1))
-    say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so fine {refined}")
-    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
-    div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise BenchError("the alignment run shows no reference or divider edge")
-
-    # take the skew at the last reference edge, once the DCO has settled
-    reference = ref_edges[ref_edges < div_edges[-1]][-1]
-    skew = div_edges[np.argmin(np.abs(div_edges - reference))] - reference
-
-    # back to T_START at this run's frequency: a fast DCO's divider gains on the
-    # reference, so its skew was larger earlier
-    skew += (frequency - F_TARGET) / F_TARGET * (reference - T_START)
-    # the refined code runs at f_r from the start, and a slower DCO reaches
-    # T_START later by (f - f_r) / F * T_START
-    refined_frequency = frequency + (refined - fine) * lsb
-    skew += (frequency - refined_frequency) / F_TARGET * T_START
-    source_edge = round(reference / T_REF) * T_REF + 20e-12
-    return refined, skew, reference - source_edge
+    return run_with_fallback(folder, "loop.sp", name, stage, ["loop.txt"], write_solver)[0]
 
 
 def check_open_log(log):
-    """An open-loop run's log may lack only the hand-over line."""
+    """An open-loop run's log may lack only the handover line."""
     try:
         cosim.check_log(log)
     except ValueError as error:
@@ -597,119 +564,175 @@ def check_open_log(log):
             raise
 
 
-def first_reading(folder, name, vdd):
-    """TDC error at the first update after T_START, and the skew of its converting edge."""
-    data = measure.read_wrdata(folder / name)
+def swing(t, dcol, at, width=0.4e-9):
+    """Peak |dcol| over a window of two DCO cycles ending at a time."""
+    window = (t > at - width) & (t <= at)
+    if not window.any():
+        raise BenchError(f"no samples before {at * 1e9:.2f} ns")
+    return float(np.max(np.abs(dcol[window])))
+
+
+def preset_from(data, fine, slope, vdd):
+    """Frequency of the held code on the whole deck, checks of the start, and the edges."""
     t = data["time"]
-    samples = rising(t, data["v(clk78)"], vdd / 2)
-    samples = samples[samples > T_START]
-    if len(samples) == 0:
-        raise BenchError(f"{name} has no update after the start")
-    before = samples[0] - 100e-12
-    ones = sum(int(np.interp(before, t, data[f"v({node})"]) > vdd / 2)
-               for node in bus("q", TDC_BITS))
-    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
+    frequency = measure.frequency(t, data["dcol"], t_from=T_START, t_to=t[-1])
+    start_swing = swing(t, data["dcol"], T_START)
+    final_swing = swing(t, data["dcol"], t[-1])
+    say(f"DCO swing {start_swing * 1e3:.0f} mV at {T_START * 1e9:.1f} ns, "
+        f"{final_swing * 1e3:.0f} mV at {t[-1] * 1e9:.1f} ns")
+    if start_swing < FULL_SWING * final_swing:
+        raise BenchError(f"the DCO is at {start_swing / final_swing:.0%} of its swing at the start")
+
+    # the divider must run at N from the start
     div_edges = rising(t, data["v(xtop.divout)"], vdd / 2)
-    converting = ref_edges[ref_edges < samples[0]]
-    if len(converting) == 0 or len(div_edges) == 0:
-        raise BenchError(f"{name} shows no converting edge before the first update")
-    edge = converting[-1]
-    skew = div_edges[np.argmin(np.abs(div_edges - edge))] - edge
-    return ones, skew
+    div_edges = div_edges[div_edges > T_START]
+    if len(div_edges) < 2:
+        raise BenchError("the divider shows fewer than two edges after the start")
+    period = float(np.mean(np.diff(div_edges)))
+    if abs(period * frequency / N_DIV - 1) > 0.01:
+        raise BenchError(f"the divider period is {period * 1e9:.3f} ns at {frequency / 1e9:.4f} GHz")
+    integ = fine + (F_TARGET - frequency) / slope
+    if not 0 <= integ <= FINE_TOP:
+        raise BenchError(f"the integrator preset {integ:.2f} lies outside the fine range")
+    return frequency, integ
 
 
-PLACE_RUNS = 3
+def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_start=T_START):
+    """Reference delay that makes the first conversion after t_start see the skew.
 
-
-def place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run):
-    """One open-loop run of the closed loop's deck: first TDC reading, skew and data."""
-    name = f"place{run}"
-    t_stop = T_START + 2 * T_REF + 0.5e-9
-    log = run_deck(folder, name, lambda klu: loop_deck(
-        env, logic, delay, t_stop, name + ".txt", nodesets=nodesets, klu=klu,
-        refbuf_bias=refbuf_bias))
-    check_open_log(log)
-    ones, skew = first_reading(folder, name + ".txt", vdd)
-    say(f"reference delay {delay * 1e12:.1f} ps: divider skew {skew * 1e12:.1f} ps, "
-        f"first TDC error {tdc_error(ones):g} steps")
-    return ones, skew, measure.read_wrdata(folder / (name + ".txt"))
-
-
-def next_delay(delay, ones, skew, step, target):
-    """Reference delay for the target reading, from one reading and its skew."""
-    if 0 < ones < TDC_BITS:
-        # a later reference makes the divider earlier and the error smaller
-        return (delay + (tdc_error(ones) - target) * step) % T_REF
-    return (delay + skew - target * step) % T_REF
-
-
-def place_error(env, folder, coarse, fine, delay, step, target, vdd, nodesets, refbuf_bias,
-                slope):
-    """Move the reference so that the TDC reads the target error at the first update.
-
-    Each open-loop run is the closed loop's own deck up to its first update,
-    so the TDC reading there is the first error the logic will see. The
-    reference moves by whole steps from that reading (a saturated reading
-    falls back on the measured skew), and the next run checks the reading, up
-    to PLACE_RUNS runs; the step near zero differs from the mean step, so one
-    move may land a bin off. The first run's frequency at the held code gives
-    the integrator preset: the whole code nearest 5.000 GHz, the code the loop
-    would hold with no phase error. Returns the reference delay and the
-    integrator preset.
+    ref_edges, clk_edges and div_edges come from a run with no reference delay
+    at the preset run's code, and a delay moves the first two alike. Delays up
+    to two reference periods reach both clk78 phases. The loop run holds a code
+    shift_hz faster from time zero, so its divider edges come earlier by that
+    share of their time. Only divider edges after t_start count, and the first
+    conversion is the reference edge before the first clk78 rise after
+    t_start. Returns the delay, the planned conversion time and the divider
+    edge it is read against.
     """
-    logic = logic_lines(folder, "logic_place", coarse, fine, 1e-6)
-    ones, skew, data = place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, 1)
-    frequency = measure.frequency(data["time"], data["dcol"], t_from=T_START,
-                                  t_to=T_START + 2 * T_REF)
-    integ = int(np.clip(round(fine + (F_TARGET - frequency) / slope), 0, (1 << FINE_BITS) - 1))
-    say(f"fine {fine}: {frequency / 1e9:.6f} GHz in the closed loop's deck, "
-        f"so the integrator starts at {integ}")
-    for run in range(2, PLACE_RUNS + 1):
-        if tdc_error(ones) == target:
-            return delay, integ
-        delay = next_delay(delay, ones, skew, step, target)
-        ones, skew, _ = place_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run)
-    if tdc_error(ones) != target:
-        say(f"the first error stays {tdc_error(ones):g} steps after {PLACE_RUNS} runs")
-    return delay, integ
+    div_edges = div_edges[div_edges > t_start]
+    if len(div_edges) == 0 or len(ref_edges) == 0 or len(clk_edges) == 0:
+        raise BenchError("no divider, reference or clk78 edge to plan the start from")
+    div_period = N_DIV / frequency
+    extended = np.concatenate([div_edges, div_edges[-1] + div_period * np.arange(1, 6)])
+    moved = extended - extended * shift_hz / F_TARGET
+    clk_extended = np.concatenate([clk_edges, clk_edges[-1] + T_UPDATE * np.arange(1, 5)])
+    ref_extended = np.concatenate([ref_edges, ref_edges[-1] + T_REF * np.arange(1, 8)])
+    best = None
+    for divider in moved:
+        for reference in ref_extended:
+            delay = divider - skew - reference
+            if not 0 <= delay < 2 * T_REF or reference + delay < t_start:
+                continue
+            samples = clk_extended + delay
+            samples = samples[samples > t_start]
+            if len(samples) == 0:
+                continue
+            converting = ref_extended + delay
+            converting = converting[converting < samples[0]]
+            if len(converting) == 0 or not math.isclose(converting[-1], reference + delay,
+                                                         abs_tol=1e-13):
+                continue
+            if best is None or reference + delay < best[1]:
+                best = (delay, reference + delay, divider)
+    if best is None:
+        raise BenchError("no reference delay places the first conversion")
+    return best
 
 
-def rising(t, v, level):
-    return measure.crossings(t, v, level=level, edge="rise")
+# loop figures
 
-
-def decode_updates(folder, vdd):
-    """TDC error, fine code and sample time at each logic update."""
-    data = measure.read_wrdata(folder / "loop.txt")
+def decode_updates(data, vdd, t_start=T_START):
+    """Sample times, conversion times, TDC errors and fine codes at each update."""
     t = data["time"]
     samples = rising(t, data["v(clk78)"], vdd / 2)
-    samples = samples[samples > T_START]
+    samples = samples[samples > t_start]
+    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
+    if len(samples) == 0:
+        raise BenchError("no update after the start")
+    conversions = []
+    for sample in samples:
+        before = ref_edges[ref_edges < sample]
+        if len(before) == 0:
+            raise BenchError(f"no reference edge before the sample at {sample * 1e9:.2f} ns")
+        conversions.append(before[-1])
     before = samples - 100e-12
     ones = np.zeros(len(samples), dtype=int)
     for node in bus("q", TDC_BITS):
         ones += (np.interp(before, t, data[f"v({node})"]) > vdd / 2).astype(int)
     fine = np.zeros(len(samples), dtype=int)
-    for node in bus("fine", FINE_BITS):
-        bit = int(node[4:])
-        fine += (np.interp(before, t, data[f"v({node})"]) > vdd / 2).astype(int) << bit
-    return samples, tdc_error(ones), fine
+    for bit in range(FINE_BITS):
+        fine += (np.interp(before, t, data[f"v(fine{bit})"]) > vdd / 2).astype(int) << bit
+    return samples, np.array(conversions), tdc_error(ones), fine
 
 
-def cycle_counts(folder, vdd):
-    """DCO cycles in each reference cycle after the start."""
-    data = measure.read_wrdata(folder / "loop.txt")
+def check_first_error(first, planned):
+    """The first reading must have the planned sign and lie within one step of it."""
+    if np.sign(first) != np.sign(planned) or abs(first - planned) > 1:
+        raise BenchError(f"the first TDC error is {first:g} steps, planned {planned:g}")
+
+
+def settled(conversions, errors):
+    """Largest |error| over the conversions after the first correction has acted."""
+    acted = conversions > conversions[0] + CORRECTION_DELAY
+    if not acted.any():
+        raise BenchError("no update after the first correction has acted")
+    return float(np.max(np.abs(errors[acted]))), int(np.argmax(acted))
+
+
+def cycle_counts(data, vdd, t_start=T_START):
+    """Whole DCO rising edges between successive reference edges after the start."""
     t = data["time"]
     dco_edges = rising(t, data["dcol"], 0.0)
     ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
-    ref_edges = ref_edges[(ref_edges > T_START) & (ref_edges < dco_edges[-1])]
+    ref_edges = ref_edges[ref_edges > t_start]
     if len(ref_edges) < 3:
         raise BenchError("fewer than three reference edges after the start")
-    phase = np.interp(ref_edges, dco_edges, np.arange(len(dco_edges)))
-    return np.diff(phase)
+    return np.array([int(np.count_nonzero((dco_edges >= low) & (dco_edges < high)))
+                     for low, high in zip(ref_edges[:-1], ref_edges[1:])])
 
 
-def spurs(folder, gains_hz_per_v, t_from, t_to):
-    data = measure.read_wrdata(folder / "loop.txt")
+def worst_count(counts):
+    """The count farthest from N, the first of equals."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise BenchError("no reference cycle to count")
+    return int(counts[np.argmax(np.abs(counts - N_DIV))])
+
+
+UPDATE_LINE = re.compile(
+    r"txclock_cosim: update (\d+) ps tdc (\S+) error (\S+) phase (\S+) fine (\d+) "
+    r"integrator (\S+) y (\S+)")
+
+
+def traced_updates(log):
+    """The logic's own updates from a traced run's log: time, TDC error, fine code, y."""
+    updates = []
+    for line in log.splitlines():
+        if "txclock_cosim: update" not in line:
+            continue
+        match = UPDATE_LINE.search(line)
+        if match is None:
+            raise BenchError(f"unreadable update line: {line.strip()}")
+        updates.append({"time": int(match.group(1)) * 1e-12, "tdc": float(match.group(2)),
+                        "fine": int(match.group(5)), "integrator": float(match.group(6)),
+                        "y": float(match.group(7))})
+    if len(updates) < 2:
+        raise BenchError(f"{len(updates)} traced updates in the log, two are needed")
+    return updates
+
+
+def correction(updates, preset, first_error):
+    """y at the second update less its preset, signed by the first error."""
+    if first_error == 0:
+        raise BenchError("the first error is zero, so the correction has no sign")
+    return (updates[1]["y"] - preset) * np.sign(first_error)
+
+
+def spur_window(t_end, updates=SPUR_UPDATES):
+    return t_end - updates * T_UPDATE, t_end
+
+
+def spurs(data, gains_hz_per_v, t_from, t_to):
     t = data["time"]
     voltages = [data[f"v(xtop.xcore.fctl{k})"] for k in range(FINE_BITS)]
     deviation = measure.fine_deviation(t, voltages, gains_hz_per_v)
@@ -717,8 +740,14 @@ def spurs(folder, gains_hz_per_v, t_from, t_to):
             measure.spur_dbc(t, deviation, F_REF, t_from, t_to))
 
 
-def supply_power(folder, t_from, t_to):
-    data = measure.read_wrdata(folder / "loop.txt")
+def ripple(samples, codes, t_from, t_to):
+    inside = (samples >= t_from) & (samples <= t_to)
+    if inside.sum() < 2:
+        raise BenchError("fewer than two updates in the ripple window")
+    return int(codes[inside].max() - codes[inside].min())
+
+
+def supply_power(data, t_from, t_to):
     t = data["time"]
     window = (t >= t_from) & (t <= t_to)
     if window.sum() < 10:
@@ -738,89 +767,156 @@ def logic_power(folder):
     raise BenchError("logic power run printed no logic_power_mw")
 
 
-def main(argv=None):
+# bench
+
+def parse(argv):
     parser = argparse.ArgumentParser(description="closed-loop bench on transistors")
-    parser.add_argument("--cycles", type=int, required=True, help="reference cycles of the closed-loop run")
+    parser.add_argument("--cycles", type=int, required=True,
+                        help="reference cycles of the closed-loop run")
     parser.add_argument("--phase-steps", type=float, required=True,
                         help="TDC error at the first update, in steps (a whole number and a half)")
     args = parser.parse_args(argv)
-    if args.cycles < 8:
-        raise BenchError("the closed-loop run needs at least 8 reference cycles")
-    if not 0 < args.phase_steps < TDC_BITS / 2 or (2 * args.phase_steps) % 2 != 1:
+    if args.cycles < 2 * SPUR_UPDATES or args.cycles % 2:
+        raise BenchError(f"--cycles {args.cycles} is not an even count of at least "
+                         f"{2 * SPUR_UPDATES}")
+    if not 0 < abs(args.phase_steps) < TDC_BITS / 2 or (2 * args.phase_steps) % 2 != 1:
         raise BenchError(f"--phase-steps {args.phase_steps:g} is not a TDC reading "
                          "(a half-odd number inside the range)")
+    return args
+
+
+def main(argv=None):
+    args = parse(argv)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    write_corner(folder, env)
     vdd = float(env["SIGNOFF_VDD"])
     say(f"corner {env['SIGNOFF_CORNER']}, run folder {folder}")
 
-    # block gains at the corner
-    osc = Oscillator(env, folder)
-    coarse, fine, gains_hz, gains_hz_per_v = choose_codes(osc)
-    say(f"coarse {coarse}, fine {fine}; fine LSB {gains_hz[0] / 1e3:.0f} kHz")
+    # first band, with the operating point and the reference buffer
+    osc = Oscillator(folder)
+    first_data, _ = osc.coarse_run(OP_FIRST_CODES[0])
+    delay_estimate = refbuf_delay(first_data, vdd)
+    if "xrefbuf.in" not in osc.voltages:
+        raise BenchError("the oscillator operating point has no node xrefbuf.in")
+    bias = osc.voltages["xrefbuf.in"]
+    say(f"reference buffer delay {delay_estimate * 1e12:.0f} ps, input self-bias {bias:.4f} V")
 
-    # refine the fine code on a long run, then find the TDC step
-    nodesets, refbuf_bias = loop_operating_point(env, folder, coarse, fine, osc.voltages)
-    fine, skew, refbuf_delay = align(env, folder, coarse, fine, gains_hz, vdd, nodesets,
-                                     refbuf_bias)
-    step = tdc_step(env, folder, refbuf_delay, refbuf_bias)
-    say(f"TDC step {step * 1e12:.2f} ps, reference buffer delay {refbuf_delay * 1e12:.0f} ps")
+    # step the TDC alongside the fine gains and the preset run
+    tdc_result = {}
 
-    # start the divider phase_steps late: estimate from the skew, then place
-    # it on the TDC's own reading in the closed loop's deck
-    delay = (skew - args.phase_steps * step) % T_REF
-    say(f"divider skew {skew * 1e12:.1f} ps estimated at the start; "
-        f"reference delay {delay * 1e12:.1f} ps")
-    delay, integ = place_error(env, folder, coarse, fine, delay, step, args.phase_steps, vdd,
-                               nodesets, refbuf_bias, fine_slope(gains_hz))
-    say(f"reference delay {delay * 1e12:.1f} ps, planned for a first error of "
-        f"{args.phase_steps:g} steps")
+    def tdc_job():
+        try:
+            tdc_result["value"] = tdc_step_run(folder, vdd, delay_estimate, bias)
+        except (BenchError, ValueError, OSError) as error:
+            tdc_result["error"] = error
+
+    tdc_thread = threading.Thread(target=tdc_job)
+    tdc_thread.start()
+
+    # find the band, then measure the fine bits
+    try:
+        coarse = osc.search()
+        say(f"coarse {coarse} after {len(osc.coarse)} runs")
+        curve = osc.fine_run(coarse)
+        fine = curve.code_for(F_TARGET - WHOLE_DECK_OFFSET)
+        slope = curve.step(fine)
+        say(f"fine {fine}: {curve.frequency(fine) / 1e9:.5f} GHz on the oscillator deck, "
+            f"{slope / 1e3:.1f} kHz a code")
+
+        # preset run on the whole deck with the loop open
+        seeds = write_nodesets(folder / "loop_seed_nodesets.inc", top_level_voltages(osc.voltages))
+        shutil.copy(seeds, folder / "loop_nodesets.inc")
+        logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
+        log = whole_deck(folder, "preset", "preset", logic, T_START + PRESET_AFTER_START,
+                                 0.0, bias)
+        check_open_log(log)
+
+        # the loop run starts from every node of the preset run's start
+        write_nodesets(folder / "loop_nodesets.inc", initial_solution(log))
+    finally:
+        tdc_thread.join()
+    if "error" in tdc_result:
+        raise tdc_result["error"]
+    step, zero = tdc_result["value"]
+    say(f"TDC step {step * 1e12:.2f} ps, zero at {zero * 1e12:.1f} ps of skew")
+
+    # preset and first error from the preset run
+    data = measure.read_wrdata(folder / "preset_loop.txt")
+    frequency, integ = preset_from(data, fine, slope, vdd)
+    held = int(round(integ))
+    say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so the integrator starts "
+        f"at {integ:.3f} and the code at {held}")
+    t = data["time"]
+    skew = zero + args.phase_steps * step
+    delay, conversion, divider = plan_start(
+        rising(t, data["v(xtop.ref)"], vdd / 2), rising(t, data["v(clk78)"], vdd / 2),
+        rising(t, data["v(xtop.divout)"], vdd / 2), frequency, (held - fine) * slope, skew)
+    say(f"reference delay {delay * 1e12:.1f} ps: first conversion at {conversion * 1e9:.3f} ns "
+        f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps")
+
+    # the first conversion can precede the handover, so check the swing there too
+    ratio = swing(t, data["dcol"], conversion) / swing(t, data["dcol"], t[-1])
+    say(f"DCO at {ratio:.0%} of its swing at the first conversion")
+    if ratio < FULL_SWING:
+        raise BenchError(f"the DCO is at {ratio:.0%} of its swing at the first conversion")
 
     # closed loop
-    logic = logic_lines(folder, "logic", coarse, fine, T_START, integ=integ)
-    t_stop = T_START + args.cycles * T_REF + 1e-9
-    log = run_deck(folder, "loop", lambda klu: loop_deck(
-        env, logic, delay, t_stop, "loop.txt", nodesets=nodesets, klu=klu,
-        refbuf_bias=refbuf_bias))
+    logic = logic_lines(folder, "logic", coarse, held, T_START, integ=integ, trace=True)
+    preset = json.loads((folder / "logic" / "txclock.json").read_text())["integrator"]
+    t_stop = conversion + args.cycles * T_REF + 0.5e-9
+    log = whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias)
     cosim.check_log(log)
-    samples, errors, codes = decode_updates(folder, vdd)
-    if len(samples) < 4:
-        raise BenchError(f"only {len(samples)} updates in the run")
-    counts = cycle_counts(folder, vdd)
-    worst = float(np.round(counts[np.argmax(np.abs(counts - 32))]))
+    data = measure.read_wrdata(folder / "loop_loop.txt")
+    samples, conversions, errors, codes = decode_updates(data, vdd)
+    updates = traced_updates(log)
+    say("update  conversion_ns  error  fine")
+    for index, (when, error, code) in enumerate(zip(conversions, errors, codes)):
+        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {code:5d}")
+    say("logic updates " + "; ".join(f"{u['time'] * 1e9:.2f} ns tdc {u['tdc']:g} y {u['y']:.4f}"
+                                     for u in updates))
 
-    # the last updates, eight where the run has them
-    window = min(SETTLED_UPDATES, len(samples) - 1)
-    t_to = samples[-1]
-    t_from = t_to - window * T_UPDATE
-    spur_78, spur_156 = spurs(folder, gains_hz_per_v, t_from, t_to)
-    power = supply_power(folder, t_from, t_to) * 1e3 + logic_power(folder)
+    # check the first reading against the plan and the logic's own
+    first = float(errors[0])
+    check_first_error(first, args.phase_steps)
+    if updates[0]["tdc"] != first:
+        raise BenchError(f"the logic read {updates[0]['tdc']:g} steps first, the TDC word {first:g}")
 
-    say("update  error  fine")
-    for index, (error, code) in enumerate(zip(errors, codes)):
-        say(f"{index:6d} {error:6.1f} {code:5d}")
-    say("cycle counts " + " ".join(f"{count:.3f}" for count in counts))
-    say(f"settled_lsb and ripple over the last {window} updates")
+    # figures
+    counts = cycle_counts(data, vdd)
+    worst = worst_count(counts)
+    settled_lsb, first_acted = settled(conversions, errors)
+    t_from, t_to = spur_window(t_stop)
+    gains_hz_per_v = curve.gains_hz_per_v(held)
+    spur_78, spur_156 = spurs(data, gains_hz_per_v, t_from, t_to)
+    power = supply_power(data, t_from, t_to) * 1e3 + logic_power(folder)
+    say("cycle counts " + " ".join(str(count) for count in counts))
+    say(f"settled_lsb from update {first_acted + 1}; spurs, ripple and power over "
+        f"{t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
+    LEDGER.report()
 
-    print(f"count = {worst:g}")
-    print(f"first_error_lsb = {errors[0]:g}")
-    # the first error shows in the code read two updates later; the correction
-    # is taken against the integrator preset, the code the loop holds with no error
-    print(f"correction_lsb = {int(codes[2]) - integ:d}")
-    print(f"settled_lsb = {float(np.max(np.abs(errors[-window:]))):g}")
-    print(f"ripple = {int(codes[-window:].max() - codes[-window:].min()):d}")
+    print(f"count = {worst:d}")
+    print(f"first_error_lsb = {first:g}")
+    print(f"correction_lsb = {correction(updates, preset, first):.4f}")
+    print(f"settled_lsb = {settled_lsb:g}")
+    print(f"ripple = {ripple(samples, codes, t_from, t_to):d}")
     print(f"spur_78_dbc = {spur_78:.2f}")
     print(f"spur_156_dbc = {spur_156:.2f}")
+    print(f"spur_from_ns = {t_from * 1e9:.3f}")
+    print(f"spur_to_ns = {t_to * 1e9:.3f}")
     print(f"power_mw = {power:.2f}")
-    print(f"fine_lsb_khz = {gains_hz[0] / 1e3:.1f}")
+    print(f"fine_lsb_khz = {curve.step(held) / 1e3:.1f}")
     print(f"tdc_step_ps = {step * 1e12:.2f}")
     (folder / "loop_summary.json").write_text(json.dumps({
         "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
-        "coarse": coarse, "fine": fine, "integ": integ, "gains_hz": gains_hz,
-        "errors": errors.tolist(),
-        "codes": codes.tolist(), "counts": counts.tolist(), "samples": samples.tolist()}))
+        "coarse": coarse, "fine": held, "integ": preset, "fine_hz": curve.frequencies,
+        "gains_hz_per_v": gains_hz_per_v, "tdc_step_s": step, "tdc_zero_s": zero,
+        "ref_delay_s": delay, "errors": errors.tolist(), "codes": codes.tolist(),
+        "counts": counts.tolist(), "samples": samples.tolist(),
+        "conversions": conversions.tolist(), "y": [u["y"] for u in updates],
+        "cpu_s": LEDGER.seconds}, indent=1))
     return 0
 
 

@@ -1,5 +1,6 @@
-"""Tests of the loop bench's operating-point helpers and first reading"""
+"""Tests of the loop bench's figures on synthetic waveforms"""
 
+import math
 import os
 import sys
 
@@ -7,8 +8,14 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import loop_bench  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.2
+T_REF = loop_bench.T_REF
+T_UPDATE = loop_bench.T_UPDATE
 
 PRINT_ALL = """base_n = 1.043010972372e+00
 xbias.pgate = 8.327243536637e-01
@@ -17,6 +24,22 @@ vcc#branch = -8.4e-03
 col_p = 1.500000000000e+00
 """
 
+
+def square(t, rises, high=T_REF / 2, edge=40e-12):
+    """Logic waveform rising at each time in rises and falling high seconds later."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - rise - high) / edge + 0.5, 0, 1)
+    return VDD * v
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+# operating points
 
 def test_operating_point_keeps_plain_nodes(tmp_path):
     path = tmp_path / "op_all.txt"
@@ -50,76 +73,13 @@ def test_nodesets_carry_every_node_with_the_prefix(tmp_path):
     assert text.count("v(xtop.") == 13
 
 
-def first_reading_file(path, ones, skew):
-    """ref rising at 16.2 ns (converting) and 22.6 ns, clk78 rising on the falling edge
-    after the first; the divider follows the first by skew and the second by skew + 50 ps."""
-    t = np.arange(0, 34e-9, 2e-12)
-    vdd = 1.2
-
-    def edge(at):
-        return vdd * np.clip((t - at) / 40e-12 + 0.5, 0, 1)
-
-    columns = {
-        "v(clk78)": edge(19.3e-9) - edge(25.7e-9) + edge(32.1e-9),
-        "v(xtop.ref)": edge(16.2e-9) - edge(19.2e-9) + edge(22.6e-9) - edge(25.6e-9),
-        "v(xtop.divout)": (edge(16.2e-9 + skew) - edge(19.2e-9) + edge(22.6e-9 + skew + 50e-12)
-                           - edge(25.6e-9)),
-    }
-    for k in range(25):
-        columns[f"v(q{k})"] = np.full_like(t, vdd if k < ones else 0.0)
-    names = list(columns)
-    rows = np.column_stack([t] + [columns[name] for name in names])
-    header = "time " + " ".join(names)
-    np.savetxt(path, rows, header=header, comments="")
-
-
-@pytest.mark.parametrize("ones,skew", [(14, 12e-12), (9, -30e-12)])
-def test_first_reading_after_the_start(tmp_path, ones, skew):
-    first_reading_file(tmp_path / "place.txt", ones, skew)
-    got_ones, got_skew = loop_bench.first_reading(tmp_path, "place.txt", 1.2)
-    assert got_ones == ones
-    assert got_skew == pytest.approx(skew, abs=1e-12)
-
-
-def test_first_reading_fails_without_an_update(tmp_path):
-    first_reading_file(tmp_path / "place.txt", 12, 0.0)
-    text = (tmp_path / "place.txt").read_text().splitlines()
-    (tmp_path / "short.txt").write_text("\n".join(text[:8000]) + "\n")
+def test_oscillator_nodes_take_their_whole_deck_names():
+    mapped = loop_bench.top_level_voltages({
+        "xcore.tail": 0.3, "vb": 1.0, "clk78": 1.2, "out_p": 1.1, "fine3_src": 1.2,
+        "xql_p.x1.b": 0.9})
+    assert mapped == {"xtop.xcore.tail": 0.3, "xtop.vb": 1.0, "clk78": 1.2, "clk_out_p": 1.1}
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.first_reading(tmp_path, "short.txt", 1.2)
-
-
-def test_next_delay_moves_the_reference_the_right_way():
-    step = 8e-12
-    # reading 3.5 for a target of 1.5: the reference moves two steps later
-    assert loop_bench.next_delay(700e-12, 16, 20e-12, step, 1.5) == pytest.approx(716e-12)
-    # reading -0.5 for a target of 1.5: two steps earlier
-    assert loop_bench.next_delay(700e-12, 12, 0.0, step, 1.5) == pytest.approx(684e-12)
-    # saturated reading: the measured skew sets the move
-    assert loop_bench.next_delay(700e-12, 25, 150e-12, step, 1.5) == pytest.approx(838e-12)
-    assert loop_bench.next_delay(10e-12, 0, -150e-12, step, 1.5) == pytest.approx(
-        (10e-12 - 150e-12 - 12e-12) % loop_bench.T_REF)
-
-
-def test_place_error_checks_the_reading_until_it_lands(monkeypatch, tmp_path):
-    """A TDC whose bins near zero are 9 ps wide, placed with a mean step of 7.35 ps."""
-    t = np.arange(0, 30e-9, 10e-12)
-    data = {"time": t, "dcol": np.sin(2 * np.pi * 5e9 * t)}
-    runs = []
-
-    def fake_run(env, folder, logic, delay, vdd, nodesets, refbuf_bias, run):
-        skew = 716e-12 - delay
-        ones = int(np.clip(np.floor(skew / 9e-12 + 14), 0, 25))
-        runs.append((run, delay, ones))
-        return ones, skew, data
-
-    monkeypatch.setattr(loop_bench, "place_run", fake_run)
-    monkeypatch.setattr(loop_bench, "logic_lines", lambda *args, **kwargs: "")
-    delay, integ = loop_bench.place_error({}, tmp_path, 17, 264, 699.7e-12, 7.35e-12, 1.5, 1.2,
-                                          None, 0.63, 240e3)
-    assert runs[-1][2] - 12.5 == 1.5
-    assert len(runs) <= loop_bench.PLACE_RUNS
-    assert integ == 264
+        loop_bench.top_level_voltages({"vb": 1.0})
 
 
 def test_tdc_error_is_centred_on_twelve_and_a_half_ones():
@@ -129,7 +89,334 @@ def test_tdc_error_is_centred_on_twelve_and_a_half_ones():
     assert loop_bench.tdc_error(0) == -12.5
 
 
-def test_refbuf_ic_names_the_node_under_the_prefix():
-    text = loop_bench.refbuf_ic("xtop.", 0.6308)
-    assert ".ic v(xtop.xrefbuf.in)={0.630800-vdd/2}" in text
-    assert ".ic" not in loop_bench.refbuf_ic("", None)
+# oscillator runs
+
+def test_code_sources_hold_each_bit():
+    text = "\n".join(loop_bench.code_sources("fine", 9, 261))
+    assert "vfine8_src fine8_src 0 {vdd}" in text
+    assert "vfine2_src fine2_src 0 {vdd}" in text and "vfine0_src fine0_src 0 {vdd}" in text
+    assert "vfine1_src fine1_src 0 0" in text and "vfine7_src fine7_src 0 0" in text
+    assert "rfine8 fine8_src fine8 1k" in text
+    assert text.count("{vdd}") == 3
+
+
+def oscillator(frequency, fctl=None, stop=loop_bench.OSC_RUN):
+    """dcol at a frequency after a 1 ns start at 4.5 GHz, with held control voltages."""
+    t = np.arange(0, stop + 1e-12, 2e-12)
+    rate = np.where(t < 1e-9, 4.5e9, frequency)
+    data = {"time": t, "dcol": 0.5 * np.sin(2 * np.pi * np.cumsum(rate) * 2e-12)}
+    for bit in range(9):
+        data[f"v(xcore.fctl{bit})"] = np.full_like(t, 0.0 if fctl is None else fctl[bit])
+    return data
+
+
+def test_oscillator_reading_after_the_start():
+    levels = [0.1 * bit for bit in range(9)]
+    frequency, fctl = loop_bench.oscillator_reading(oscillator(5.0123e9, levels))
+    assert frequency == pytest.approx(5.0123e9, rel=2e-6)
+    assert fctl == pytest.approx(levels)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.oscillator_reading(oscillator(5e9, stop=5e-9))
+
+
+def test_fine_curve_known_answer():
+    # 5.0 GHz at code 0 and 240 kHz a code, falling by 100 Hz a code
+    def f(code):
+        return 5.0e9 + 240e3 * code - 100.0 * code**2
+
+    curve = loop_bench.FineCurve([f(0), f(256), f(511)], [0.0] * 9, [1.2] * 8 + [0.6])
+    assert curve.step(0) == pytest.approx(240e3)
+    assert curve.step(200) == pytest.approx(200e3)
+    assert curve.code_for(f(300) + 50e3) == 300
+    gains = curve.gains_hz_per_v(200)
+    assert gains[0] == pytest.approx(200e3 / 1.2)
+    assert gains[5] == pytest.approx(32 * 200e3 / 1.2)
+    assert gains[8] == pytest.approx(256 * 200e3 / 0.6)
+
+
+def test_fine_curve_refuses_a_falling_curve_or_a_dead_bit():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.FineCurve([5.0e9, 4.99e9, 5.1e9], [0.0] * 9, [1.2] * 9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.FineCurve([5.0e9, 5.05e9, 5.1e9], [0.0] * 9, [1.2] * 8 + [0.1])
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.FineCurve([5.0e9, 5.1e9], [0.0] * 9, [1.2] * 9)
+
+
+def test_coarse_search_steps_toward_the_target():
+    # one code known: the assumed band step
+    assert loop_bench.next_coarse({15: 4.945e9}) == 17
+    assert loop_bench.next_coarse({15: 5.055e9}) == 13
+    # two codes around the target: interpolate between them
+    assert loop_bench.next_coarse({15: 4.94e9, 18: 5.03e9}) == 17
+    # both below: extrapolate from the nearest two
+    assert loop_bench.next_coarse({15: 4.94e9, 17: 4.98e9}) == 18
+    # a code already run ends the search
+    assert loop_bench.next_coarse({16: 4.98e9, 17: 5.005e9}) is None
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.next_coarse({15: 5.0e9, 17: 4.9e9})
+
+
+def test_coarse_pick_takes_the_nearest_band():
+    assert loop_bench.pick_coarse({16: 4.98e9, 17: 5.008e9}) == 17
+    assert loop_bench.pick_coarse({17: 5.012e9, 16: 4.992e9}) == 16
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.pick_coarse({31: 4.9e9, 27: 4.8e9})
+
+
+# TDC step
+
+def test_tdc_step_and_zero_from_a_synthetic_sweep():
+    step, zero = 7e-12, 4e-12
+    t = np.arange(0, 16 * T_REF, 5e-12)
+    refs = [k * T_REF + 0.1e-9 for k in range(16)]
+    skews = [-40e-12, -25e-12, -10e-12, 3e-12, 18e-12, 33e-12]
+    converting = refs[5::2][:len(skews)]
+    stops = [edge + skew for edge, skew in zip(converting, skews)]
+    data = {"time": t, "v(ref)": square(t, refs), "v(stop)": square(t, stops),
+            "v(clk78)": square(t, [edge + T_REF / 2 for edge in refs[1::2]], high=T_REF)}
+    ones = np.zeros_like(t)
+    for edge, skew in zip(converting, skews):
+        count = int(np.clip(math.floor((skew - zero) / step + 12.5) + 0, 0, 25)) + 0
+        ones[t >= edge + 1e-9] = count
+    for bit in range(25):
+        data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
+    got_step, got_zero = loop_bench.tdc_step_fit(data, VDD)
+    assert got_step == pytest.approx(step, rel=0.08)
+    assert got_zero == pytest.approx(zero, abs=step / 2)
+
+
+# placement of the first error
+
+def test_plan_start_places_the_conversion_on_the_skew():
+    refs = np.array([k * T_REF + 0.15e-9 for k in range(3)])
+    clks = refs[1::2] + T_REF / 2
+    divs = np.array([k * T_REF + 2.3e-9 for k in range(3)])
+    skew = 11e-12
+    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
+    assert 0 <= delay < T_REF
+    assert divider - conversion == pytest.approx(skew, abs=1e-15)
+
+    # the conversion is the last reference edge before the first sample after the start
+    samples = np.concatenate([clks, clks[-1] + T_UPDATE * np.arange(1, 4)]) + delay
+    first_sample = samples[samples > loop_bench.T_START][0]
+    edges = np.concatenate([refs, refs[-1] + T_REF * np.arange(1, 6)]) + delay
+    assert edges[edges < first_sample][-1] == pytest.approx(conversion)
+
+
+def test_plan_start_moves_the_divider_with_the_code():
+    refs = np.array([k * T_REF + 0.15e-9 for k in range(3)])
+    clks = refs[1::2] + T_REF / 2
+    divs = np.array([k * T_REF + 2.3e-9 for k in range(3)])
+    base = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
+    faster = loop_bench.plan_start(refs, clks, divs, 5e9, 1e6, 0.0)
+    # a DCO 1 MHz faster reaches a divider edge near 8.7 ns about 1.7 ps earlier
+    assert base[2] - faster[2] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
+    assert base[0] - faster[0] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
+
+
+# loop run
+
+def loop_waveform(f_dco=5e9, errors=(1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5),
+                  codes=(262, 263, 262, 262, 261, 262, 262, 262), first_ref=7.0e-9,
+                  ptot_in=0.01, ptot_out=0.1, t_stop=None):
+    """A loop run: ref edges every T_REF, clk78 rising 3.2 ns after every other one
+    (the conversions), a DCO at f_dco, TDC words and fine codes per update."""
+    if t_stop is None:
+        t_stop = first_ref + 16 * T_REF + 0.5e-9
+    t = np.arange(0, t_stop + 1e-13, 4e-12)
+    refs = first_ref - 2 * T_REF + T_REF * np.arange(20)
+    refs = refs[refs < t_stop]
+    conversions = refs[::2]
+    data = {"time": t, "dcol": 0.4 * np.sin(2 * np.pi * f_dco * t + 0.3),
+            "v(xtop.ref)": square(t, refs),
+            "v(clk78)": square(t, conversions + T_REF / 2, high=T_REF)}
+    ones = np.full_like(t, 12.0)
+    fine = np.full_like(t, codes[0])
+    firsts = conversions[conversions > first_ref - 1e-12]
+    for k, conversion in enumerate(firsts[:len(errors)]):
+        after = t >= conversion + 1e-9
+        ones[after] = errors[k] + 12.5
+        fine[after] = codes[k]
+    for bit in range(25):
+        data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
+    for bit in range(9):
+        data[f"v(fine{bit})"] = np.where((fine.astype(int) >> bit) & 1, VDD, 0.0)
+    spur_from, _ = loop_bench.spur_window(t_stop)
+    data["ptot"] = np.where(t >= spur_from, ptot_in, ptot_out)
+    return data
+
+
+def test_updates_decode_errors_codes_and_conversions():
+    data = loop_waveform()
+    samples, conversions, errors, codes = loop_bench.decode_updates(data, VDD)
+    assert list(errors[:8]) == [1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]
+    assert list(codes[:8]) == [262, 263, 262, 262, 261, 262, 262, 262]
+    assert conversions[0] == pytest.approx(7.0e-9, abs=1e-12)
+    assert samples[0] - conversions[0] == pytest.approx(T_REF / 2, abs=1e-12)
+    assert np.diff(conversions) == pytest.approx(T_UPDATE, abs=1e-12)
+
+
+def test_negative_first_error_reads_negative():
+    data = loop_waveform(errors=(-1.5, -1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5))
+    _, _, errors, _ = loop_bench.decode_updates(data, VDD)
+    assert errors[0] == -1.5
+    loop_bench.check_first_error(errors[0], -1.5)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_first_error(errors[0], 1.5)
+
+
+@pytest.mark.parametrize("first,planned,good", [
+    (1.5, 1.5, True), (2.5, 1.5, True), (0.5, 1.5, True), (-0.5, 1.5, False),
+    (3.5, 1.5, False), (-0.5, -1.5, True), (0.5, -1.5, False), (1.5, 2.5, True),
+    (0.5, 2.5, False)])
+def test_first_error_check(first, planned, good):
+    if good:
+        loop_bench.check_first_error(first, planned)
+    else:
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.check_first_error(first, planned)
+
+
+@pytest.mark.parametrize("f_dco,expected", [(5e9, 32), (5.05e9, 33), (4.95e9, 31),
+                                            (5e9 * 1.002, 33)])
+def test_count_sees_a_frequency_error(f_dco, expected):
+    counts = loop_bench.cycle_counts(loop_waveform(f_dco=f_dco), VDD)
+    assert len(counts) >= 15
+    assert loop_bench.worst_count(counts) == expected
+
+
+def test_worst_count_in_both_orders():
+    assert loop_bench.worst_count([32, 34, 31]) == 34
+    assert loop_bench.worst_count([31, 34, 32]) == 34
+    assert loop_bench.worst_count([33, 32, 30]) == 30
+    assert loop_bench.worst_count([30, 32, 33]) == 30
+    assert loop_bench.worst_count([32, 32]) == 32
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.worst_count([])
+
+
+def test_settled_skips_the_updates_before_the_correction():
+    conversions = 7e-9 + T_UPDATE * np.arange(8)
+    # the second conversion precedes the first correction, so its 3.5 is left out
+    value, first = loop_bench.settled(conversions, np.array([1.5, 3.5, 0.5, -1.5, 0.5, 0.5, -0.5, 0.5]))
+    assert (value, first) == (1.5, 2)
+    value, _ = loop_bench.settled(conversions, np.array([1.5, 0.5, 2.5, -0.5, 0.5, 0.5, -0.5, 0.5]))
+    assert value == 2.5
+    value, _ = loop_bench.settled(conversions, np.array([1.5, 0.5, 0.5, -0.5, 0.5, 0.5, -0.5, -2.5]))
+    assert value == 2.5
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.settled(conversions[:2], np.array([1.5, 0.5]))
+
+
+def trace():
+    with open(os.path.join(CASES, "loop_trace.log")) as handle:
+        return handle.read()
+
+
+def test_correction_from_the_traced_y():
+    updates = loop_bench.traced_updates(trace())
+    assert [u["tdc"] for u in updates] == [1.5, 1.5, 0.5]
+    assert updates[1]["y"] == 262.7559
+    assert loop_bench.correction(updates, 261.625, 1.5) == pytest.approx(1.1309)
+
+
+def test_swapped_sign_prints_a_negative_correction():
+    # a loop that moves y away from the error: y falls after a positive error
+    text = trace().replace("y 262.7559", "y 260.4941")
+    updates = loop_bench.traced_updates(text)
+    assert loop_bench.correction(updates, 261.625, 1.5) == pytest.approx(-1.1309)
+    # a negative first error with a sound loop makes y fall: positive correction
+    assert loop_bench.correction(updates, 261.625, -1.5) == pytest.approx(1.1309)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.correction(updates, 261.625, 0.0)
+
+
+def test_trace_missing_or_garbled_fails():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.traced_updates(trace().replace("y 262.7559", "y"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.traced_updates("txclock_cosim: handover at 6400 ps\n")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.traced_updates(trace().split("\n", 3)[0])
+
+
+def test_spur_window_is_the_last_eight_updates():
+    assert loop_bench.spur_window(110e-9) == pytest.approx((110e-9 - 8 * T_UPDATE, 110e-9))
+
+
+def test_spur_known_answer_inside_its_window():
+    """fctl3 carries a 10 mV tone at 78.125 MHz inside the window and a 100 mV
+    tone at 156.25 MHz before it; fctl5 is held."""
+    t_stop = 112e-9
+    t = np.arange(0, t_stop + 1e-13, 4e-12)
+    t_from, t_to = loop_bench.spur_window(t_stop)
+    data = {"time": t}
+    for bit in range(9):
+        data[f"v(xtop.xcore.fctl{bit})"] = np.full_like(t, 1.2 if bit % 2 else 0.0)
+    tone = np.where(t >= t_from, 0.01 * np.sin(2 * np.pi * loop_bench.F_REF / 2 * t), 0.0)
+    early = np.where(t < t_from, 0.1 * np.sin(2 * np.pi * loop_bench.F_REF * t), 0.0)
+    data["v(xtop.xcore.fctl3)"] = data["v(xtop.xcore.fctl3)"] + tone + early
+    gains = [2e6] * 9
+    gains[3] = 3e7
+    spur_78, spur_156 = loop_bench.spurs(data, gains, t_from, t_to)
+    expected = 20 * math.log10(0.01 * 3e7 / (2 * loop_bench.F_REF / 2))
+    assert spur_78 == pytest.approx(expected, abs=0.05)
+    assert spur_156 < expected - 40
+
+    # a factor of 2 in a gain moves the figure by 6 dB
+    gains[3] = 6e7
+    assert loop_bench.spurs(data, gains, t_from, t_to)[0] == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_power_and_ripple_over_the_window():
+    data = loop_waveform(codes=(262, 263, 262, 262, 261, 262, 262, 264))
+    t_stop = data["time"][-1]
+    t_from, t_to = loop_bench.spur_window(t_stop)
+    assert loop_bench.supply_power(data, t_from, t_to) == pytest.approx(0.01, rel=1e-3)
+    samples, _, _, codes = loop_bench.decode_updates(data, VDD)
+    assert loop_bench.ripple(samples, codes, t_from, t_to) == 3
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ripple(samples, codes, t_to - 1e-9, t_to)
+
+
+def test_preset_run_checks_the_swing_at_the_start():
+    t = np.arange(0, 13.8e-9, 4e-12)
+    divs = 0.3e-9 + T_REF * np.arange(3)
+    data = {"time": t, "dcol": 0.4 * np.sin(2 * np.pi * 5.001e9 * t),
+            "v(xtop.divout)": square(t, divs, high=T_REF / 2)}
+    frequency, integ = loop_bench.preset_from(data, 260, 240e3, VDD)
+    assert frequency == pytest.approx(5.001e9, rel=1e-6)
+    assert integ == pytest.approx(260 - 1e6 / 240e3, abs=0.05)
+    data["dcol"] = data["dcol"] * np.clip(t / 10e-9, 0, 1)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.preset_from(data, 260, 240e3, VDD)
+
+
+def test_loop_file_missing_or_garbled_fails(tmp_path):
+    data = loop_waveform()
+    path = tmp_path / "loop.txt"
+    write_columns(path, data)
+    samples, _, errors, _ = loop_bench.decode_updates(measure.read_wrdata(path), VDD)
+    assert errors[0] == 1.5
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "missing.txt")
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(" ", " x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "garbled.txt")
+    del data["v(q7)"]
+    with pytest.raises(KeyError):
+        loop_bench.decode_updates(data, VDD)
+
+
+def test_arguments_for_ci_and_make_loop():
+    args = loop_bench.parse(["--cycles", "16", "--phase-steps", "1.5"])
+    assert (args.cycles, args.phase_steps) == (16, 1.5)
+    args = loop_bench.parse(["--cycles", "40", "--phase-steps", "2.5"])
+    assert (args.cycles, args.phase_steps) == (40, 2.5)
+    for bad in (["--cycles", "10", "--phase-steps", "1.5"], ["--cycles", "16", "--phase-steps", "2"],
+                ["--cycles", "17", "--phase-steps", "1.5"]):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.parse(bad)

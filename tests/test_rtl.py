@@ -384,3 +384,35 @@ def test_cosim_outputs_from_time_zero(tmp_path):
     assert float(figures["code_max"]) == pytest.approx(300, abs=0.01)
     # All 25 ones read as +12.5 steps, so the code rises after the first update
     assert float(figures["code_end"]) > 300.5
+
+
+@pytest.mark.parametrize("ones,first", [(14, 1.5), (11, -1.5)])
+def test_cosim_traces_the_filter_output(tmp_path, ones, first):
+    tool("ngspice")
+    model = cosim.build(tmp_path / "model", coarse=17, fine=262, integ=261.625, rst_ns=1.5,
+                        trace=True)
+    deck = "\n".join([
+        "* cosim trace",
+        ".param vdd=1.2",
+        "vclk clk78 0 pulse(0 {vdd} 5n 30p 30p 6.37n 12.8n)",
+        *[f"vq{k} q{k} 0 {{vdd*{int(k < ones)}}}" for k in range(25)],
+        *[f"vs{k} rstate{k} 0 {{vdd}}" for k in range(8)],
+        "vdcc dcc_out 0 0",
+        cosim.netlist(model, "", vdd="vdd"),
+        ".control",
+        "tran 10p 45n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "trace.sp").write_text(deck)
+    result, log = run([tool("ngspice"), "-b", "trace.sp"], tmp_path)
+    print(log)
+    assert result.returncode == 0, log
+    cosim.check_log(log)
+    traced = re.findall(r"txclock_cosim: update (\d+) ps tdc (\S+) .* y (\S+)", log)
+    assert len(traced) >= 2
+
+    # y = I + 3/4 e at the first update, and the integral step e / 256 joins it at the second
+    assert [float(tdc) for _, tdc, _ in traced[:2]] == [first, first]
+    assert float(traced[0][2]) == pytest.approx(261.625 + 0.75 * first, abs=1e-4)
+    assert float(traced[1][2]) == pytest.approx(261.625 + first / 256 + 0.75 * first, abs=1e-4)

@@ -31,6 +31,7 @@ module txclock_cosim (
 
     real         traced_tdc;
     real         traced_error;
+    real         traced_y;
     int          traced_phase;
 
     // Unpack the inputs
@@ -121,16 +122,22 @@ module txclock_cosim (
     end
 
     // Trace every update
-    // The new code is read 1 ps after the edge, once it is registered.
+    // y is the filter's sum before the clamp, less the sigma-delta state, so
+    // it is I + alpha * e with its fractional bits. It is read at the edge,
+    // before the registers take the update, and the new code 1 ps later.
     always @(posedge logic_clock) begin
         if (PRESET_TRACE && handover && dut.run && dut.sample_valid) begin
             traced_tdc   = real'(dut.tdc_error) / 2.0;
             traced_error = real'(dut.loop_filter.error) / 2.0;
             traced_phase = int'(dut.phase_next);
+            if (dut.in_zero_count)
+                traced_y = real'(dut.loop_filter.tdc_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
+            else
+                traced_y = real'(dut.loop_filter.count_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
             #1;
-            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.1f phase %0d fine %0d integrator %0.4f",
+            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.1f phase %0d fine %0d integrator %0.4f y %0.4f",
                      $time - 1, traced_tdc, traced_error, traced_phase, dut.fine,
-                     real'(dut.integrator) / 1024.0);
+                     real'(dut.integrator) / 1024.0, traced_y);
         end
     end
 
