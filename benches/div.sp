@@ -25,8 +25,16 @@ vdd_div vdd_div 0 {vdd}
 ven en_s 0 {vdd}
 rbias_en en_s bias_en 1k
 rdco_en en_s dco_en 1k
-rdiv_en en_s div_en 1k
 rbuf_en en_s buf_en 1k
+
+* divider enable
+* div_en rises after the operating point, as the sequencer raises it after the
+* DCO, so div16 starts from its cleared state. Enabled during the operating
+* point, the floating TSPC nodes left the fast, hot, low-supply deck with none.
+vdiv_en div_en_s 0 pwl(0 0 0.3n 0 0.35n {vdd})
+rdiv_en div_en_s div_en 1k
+
+* code levels, 1 kohm source resistance
 vc4 c4_s 0 {c4*vdd}
 vc3 c3_s 0 {c3*vdd}
 vc2 c2_s 0 {c2*vdd}
@@ -96,10 +104,11 @@ xread2 nr2 rstate2 vdd 0 sg13g2_inv_1
 xread1 nr1 rstate1 vdd 0 sg13g2_inv_1
 xread0 nr0 rstate0 vdd 0 sg13g2_inv_1
 
-* reference, 156.25 MHz through 50 ohm and kit inverters
-* The reference starts 1.3 ps off the 4 ps grid. With its edges on the grid,
-* the slow run stopped at the 34 ns edge with a 5e-24 s step.
-vref ref_s 0 pulse(0 {vdd} 2.0013n 50p 50p 3.15n 6.4n)
+* reference, a 156.25 MHz sine through 50 ohm, squared by kit inverters
+* A sine sets no breakpoints. Pulse edges were breakpoints, and at the slow
+* corner and at slow and cold the run failed to converge on the edge at 34 ns
+* and stopped with a 5e-24 s step.
+vref ref_s 0 sin({vdd/2} {vdd/2} 156.25meg 0 0 -90)
 rref ref_s ref_r 50
 xref1 ref_a ref_r vdd 0 sg13g2_inv_1
 xref2 ref ref_a vdd 0 sg13g2_inv_2
@@ -135,9 +144,10 @@ cw_ref ref 0 6f
 * A stop time on the 4 ps grid ends the slow run with a 5e-24 s step, which
 * ngspice rejects, so the stop sits 2 ps past it.
 tran 4p 36.002n 0 4p
+rusage time
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata div_wave v(vdd) v(col_p) v(col_n) v(divout) v(ref) v(clk25) v(xretime.ck) i(vcc_div) i(vdd_div) v(rstate7) v(rstate6) v(rstate5) v(rstate4) v(rstate3) v(rstate2) v(rstate1) v(rstate0) v(xdiv2.ck_p) v(xdiv2.ck_n) v(xdiv2.m_ea) v(xdiv2.m_eb) v(xdiv2.s_ea) v(xdiv2.s_eb) v(xdiv2.tail_m) v(xdiv2.tail_s)
+wrdata div_wave v(vdd) v(col_p) v(col_n) v(divout) v(ref) v(clk25) v(xretime.ck) i(vcc_div) i(vdd_div) v(rstate7) v(rstate6) v(rstate5) v(rstate4) v(rstate3) v(rstate2) v(rstate1) v(rstate0) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0) v(div_p) v(div_n) v(xdiv2.m_p) v(xdiv2.m_n) v(xdiv2.ck_p) v(xdiv2.ck_n) v(xdiv2.m_ea) v(xdiv2.m_eb) v(xdiv2.tail_m) v(xdiv2.tail_s)
 .endc
 .end

@@ -5,22 +5,29 @@
 * 2 kohm lifts the ib node into the bias block's output range
 xrlift ib ibg vss rppd w=0.5u l=3.6u b=0
 xmdiode ibg ibg vss vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 1:3, 0.3 mA a follower so the falling edge is not slew limited
-xmsink_p ef_p ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
-xmsink_n ef_n ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
+* 1:3 each, 0.6 mA in the input pair
+xmsink_p tail ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
+xmsink_n tail ibg vss vss sg13_lv_nmos w=24u l=0.26u ng=3 ad=5.3p as=6.4p pd=33.1u ps=38.4u
 
 * enable
 xinv_en enb en vdd vss sg13g2_inv_1
 xmoff ibg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* emitter followers
-xqef_p vcc in_p ef_p vss npn13G2 Nx=1
-xqef_n vcc in_n ef_n vss npn13G2 Nx=1
+* input pair
+* The inverters below have less than unity gain at 2.5 GHz at ss, 1.14 V and
+* -40 C for the 0.2 V that div2 gives there. This nMOS pair lifts it to about
+* 0.5 V. Its gates take the div2 outputs directly, so no junction can forward-bias.
+* 20 um switches fully on the 0.2 V of div2 at -40 C
+xmin_p o_n in_p tail vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=23.4u ps=35.1u
+xmin_n o_p in_n tail vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=23.4u ps=35.1u
+* 1 kohm of rhigh, whose -2300 ppm/K holds the swing against the PTAT tail current
+xrl_p vcc o_p vss rhigh w=2u l=1.3u b=0
+xrl_n vcc o_n vss rhigh w=2u l=1.3u b=0
 
 * ac coupling
 * 30 fF against about 4 fF of gate
-xcc_p ef_p a_p cap_cmim w=4.4u l=4.4u
-xcc_n ef_n a_n cap_cmim w=4.4u l=4.4u
+xcc_p o_p a_p cap_cmim w=4.4u l=4.4u
+xcc_n o_n a_n cap_cmim w=4.4u l=4.4u
 
 * self-biased input inverters
 * 50 kohm feedback holds each input at its own trip point
@@ -61,9 +68,11 @@ xmpd dummy e_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u
 xmnd dummy e_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=4.68u
 
 * wire load estimate
-cw_ef_p ef_p vss 3f
+cw_o_p o_p vss 3f
 * wire load estimate
-cw_ef_n ef_n vss 3f
+cw_o_n o_n vss 3f
+* wire load estimate
+cw_tail tail vss 3f
 * wire load estimate
 cw_a_p a_p vss 1f
 * wire load estimate

@@ -158,9 +158,13 @@ xmpclr6 qb6 enbuf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 xmnclr7 qb7 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * output driver
-* out rises on the move to 11111111
-xmpout out qbb7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnout out qbb7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* out rises on the move to 11111111. It has its own first inverter, so qbb7
+* carries the same load as every other state buffer and state7 changes in step
+* with the other bits.
+xmpo1 outb qb7 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmno1 outb qb7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmpout out outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnout out outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * wire load estimate
 cw_ck ck vss 12f
@@ -200,6 +204,8 @@ cw_state6 state6 vss 3f
 cw_state7 state7 vss 3f
 * wire load estimate
 cw_d1 d1 vss 1f
+* wire load estimate
+cw_outb outb vss 1f
 * wire load estimate
 cw_out out vss 3f
 .ends div16

@@ -2,25 +2,27 @@
 .subckt div2 in_p in_n out_p out_n ib vin en vcc vdd vss
 
 * clock coupling
-* The collectors sit at vcc, so a DC-coupled clock pair would saturate. 40 fF
-* series into 150 fF shunt passes about a tenth of the collector swing, which
-* keeps the clock pair's forward V_BC near 0.3 V at -40 C. The shunt also swamps
-* the switching base capacitance that the tank sees.
-xcc_p in_p ck_p cap_cmim w=5.1u l=5.1u
-xcc_n in_n ck_n cap_cmim w=5.1u l=5.1u
-xcsh_p ck_p vss cap_cmim w=10u l=10u
-xcsh_n ck_n vss cap_cmim w=10u l=10u
+* 65 fF in series with about 65 fF at the gate passes 0.4 to 0.5 of the collector
+* swing and loads each collector with about 33 fF, as the HBT clock pair did.
+xcc_p in_p ck_p cap_cmim w=6.5u l=6.5u
+xcc_n in_n ck_n cap_cmim w=6.5u l=6.5u
+* 22 fF, so the clock pair's gate capacitance is not the whole divider
+xcsh_p ck_p vss cap_cmim w=3.8u l=3.8u
+xcsh_n ck_n vss cap_cmim w=3.8u l=3.8u
 
 * clock bias
-* 5 kohm feed from vin, a Vbe replica plus 0.15 V
-xrb_p vin ck_p vss rppd w=0.5u l=9u b=0
-xrb_n vin ck_n vss rppd w=0.5u l=9u b=0
+* The clock gates sit at ib, one mirror Vgs above the drop on xrlift. Each tail
+* then sits at that drop less the clock pair's extra Vgs. vin is left unused,
+* because a Vbe replica cannot bias an nMOS gate.
+xrb_p ib ck_p vss rppd w=0.5u l=9u b=0
+xrb_n ib ck_n vss rppd w=0.5u l=9u b=0
 
 * bias mirror
-* 2 kohm lifts the ib node into the bias block's output range
-xrlift ib ibg vss rppd w=0.5u l=3.6u b=0
+* 3.9 kohm of rhigh. Its -2300 ppm/K against the PTAT bias current holds the
+* tails between 0.18 and 0.3 V from -40 to 125 C.
+xrlift ib ibg vss rhigh w=1u l=2.5u b=0
 xmdiode ibg ibg vss vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 1:13, about 1 mA a latch with 0.15 V across it
+* 1:13, about 1.3 mA a latch
 xmtail_m tail_m ibg vss vss sg13_lv_nmos w=104u l=0.26u ng=13 ad=16.2p as=19.0p pd=120.1u ps=136.7u
 xmtail_s tail_s ibg vss vss sg13_lv_nmos w=104u l=0.26u ng=13 ad=16.2p as=19.0p pd=120.1u ps=136.7u
 
@@ -29,26 +31,31 @@ xinv_en enb en vdd vss sg13g2_inv_1
 xmoff ibg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * master latch, transparent while ck_p is high
-* Nx=8 throughout keeps Vbe low, so the clock pair's collectors sit higher
-xqck_m1 m_ea ck_p tail_m vss npn13G2 Nx=8
-xqck_m2 m_eb ck_n tail_m vss npn13G2 Nx=8
+* The clock pair is nMOS to take one Vbe out of the stack. With an HBT clock
+* pair at -40 C and vcc 1.425 V the tails had 0.1 V and the clock pair 0.46 V
+* of forward V_BC, and no bias level could give both.
+* 40 um, about 0.15 V of overdrive at 0.65 mA
+xmck_m1 m_ea ck_p tail_m vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.2p as=7.3p pd=46.2u ps=52.6u
+xmck_m2 m_eb ck_n tail_m vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.2p as=7.3p pd=46.2u ps=52.6u
+* Nx=8 keeps Vbe low, so the clock pair's drains sit higher
 xqs_m1 m_n out_n m_ea vss npn13G2 Nx=8
 xqs_m2 m_p out_p m_ea vss npn13G2 Nx=8
 xqh_m1 m_n m_p m_eb vss npn13G2 Nx=8
 xqh_m2 m_p m_n m_eb vss npn13G2 Nx=8
-* 270 ohm, 0.3 V swing, which also bounds the data pairs' forward V_BC
-xrl_m1 vcc m_p vss rppd w=2u l=2u b=0
-xrl_m2 vcc m_n vss rppd w=2u l=2u b=0
+* 280 ohm of rhigh, 0.3 V swing, which also bounds the pairs' forward V_BC.
+* rppd would follow the PTAT tail current from 0.17 V at -40 C to 0.45 V at 125 C.
+xrl_m1 vcc m_p vss rhigh w=5u l=0.9u b=0
+xrl_m2 vcc m_n vss rhigh w=5u l=0.9u b=0
 
 * slave latch, transparent while ck_n is high
-xqck_s1 s_ea ck_n tail_s vss npn13G2 Nx=8
-xqck_s2 s_eb ck_p tail_s vss npn13G2 Nx=8
+xmck_s1 s_ea ck_n tail_s vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.2p as=7.3p pd=46.2u ps=52.6u
+xmck_s2 s_eb ck_p tail_s vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.2p as=7.3p pd=46.2u ps=52.6u
 xqs_s1 out_n m_p s_ea vss npn13G2 Nx=8
 xqs_s2 out_p m_n s_ea vss npn13G2 Nx=8
 xqh_s1 out_n out_p s_eb vss npn13G2 Nx=8
 xqh_s2 out_p out_n s_eb vss npn13G2 Nx=8
-xrl_s1 vcc out_p vss rppd w=2u l=2u b=0
-xrl_s2 vcc out_n vss rppd w=2u l=2u b=0
+xrl_s1 vcc out_p vss rhigh w=5u l=0.9u b=0
+xrl_s2 vcc out_n vss rhigh w=5u l=0.9u b=0
 
 * wire load estimate
 cw_ck_p ck_p vss 3f

@@ -2,13 +2,13 @@
 .subckt retime ref d7 d6 d5 d4 d3 d2 d1 d0 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
 * sampling clock delay
-* About 200 ps at typical, half a 2.5 GHz cycle. In lock the divider edge meets the
-* reference edge, and the delayed clock then samples the Johnson state mid-state.
+* In lock the divider edge meets the reference edge and the next state change
+* follows about 370 ps later. The delay is 155 ps at typical, 125 ps at the fast
+* corner and 230 ps at the slow one, which leaves at least 120 ps to either
+* change. The earlier five inverters put the slow sample 10 ps before the next.
 xdly1 r1 ref vdd vss sg13g2_inv_1
 xdly2 r2 r1 vdd vss sg13g2_inv_1
-xdly3 r3 r2 vdd vss sg13g2_inv_1
-xdly4 r4 r3 vdd vss sg13g2_inv_1
-xdly5 ckb r4 vdd vss sg13g2_inv_2
+xdly3 ckb r2 vdd vss sg13g2_inv_2
 * drives the 32 clock gates of the flops
 xmpck ck ckb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.4u ps=11.4u
 xmnck ck ckb vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.85p as=0.85p pd=6.36u ps=6.36u

@@ -16,11 +16,18 @@ BITS = 8
 SETTLE = 8e-9
 MIN_CYCLES = 3
 MIN_SAMPLES = 4
-CLOCK_PAIRS = [
-    ("v(xdiv2.ck_p)", "v(xdiv2.m_ea)"),
-    ("v(xdiv2.ck_n)", "v(xdiv2.m_eb)"),
-    ("v(xdiv2.ck_n)", "v(xdiv2.s_ea)"),
-    ("v(xdiv2.ck_p)", "v(xdiv2.s_eb)"),
+# 2.5 GHz in lock
+LOCK_PERIOD = 400e-12
+# (base, collector) of each HBT in div2, whose outputs are div_p and div_n
+HBTS = [
+    ("v(div_n)", "v(xdiv2.m_n)"),
+    ("v(div_p)", "v(xdiv2.m_p)"),
+    ("v(xdiv2.m_p)", "v(xdiv2.m_n)"),
+    ("v(xdiv2.m_n)", "v(xdiv2.m_p)"),
+    ("v(xdiv2.m_p)", "v(div_n)"),
+    ("v(xdiv2.m_n)", "v(div_p)"),
+    ("v(div_p)", "v(div_n)"),
+    ("v(div_n)", "v(div_p)"),
 ]
 TAILS = ["v(xdiv2.tail_m)", "v(xdiv2.tail_s)"]
 
@@ -82,6 +89,68 @@ def retimed_words(t, bits, ref, half, start):
     return words
 
 
+def sample_delays(t, ref, sample_clock, half, start):
+    """Delay from each rising ref edge after start to the next rising edge of the retime clock."""
+    refs = measure.crossings(t, ref, half, "rise")
+    refs = refs[refs >= start]
+    clocks = measure.crossings(t, sample_clock, half, "rise")
+    delays = []
+    for edge in refs:
+        later = clocks[clocks > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < MIN_SAMPLES:
+        raise ValueError(
+            f"{len(delays)} retime clock edges after {start * 1e9:.1f} ns, "
+            f"{MIN_SAMPLES} are needed")
+    return np.array(delays)
+
+
+def state_transitions(t, bits, half, start):
+    """Sorted times at which any state bit crosses half after start."""
+    times = np.concatenate([measure.crossings(t, bit, half, "both") for bit in bits])
+    return np.sort(times[times >= start])
+
+
+def retime_margins(edges, delays, transitions, period, lock_period=LOCK_PERIOD):
+    """Smallest distances from the retime sample back and on to a state transition.
+
+    In lock each divider edge meets a reference edge, so each sample is placed
+    one retime clock delay after a divider edge. One bit changes per divider
+    clock, so the transition k places after the one at the divider edge moves
+    by k clock periods when the clock runs at the lock period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    delays = np.asarray(delays, dtype=float)
+    if transitions.size < 3 or delays.size == 0:
+        raise ValueError("too few state transitions or retime clock edges")
+    if not 0 < period < 4 * lock_period:
+        raise ValueError(f"divider clock period {period * 1e12:.1f} ps is not credible")
+    previous = []
+    following = []
+    for edge in edges:
+        own = int(np.argmin(np.abs(transitions - edge)))
+        if abs(transitions[own] - edge) > period / 4:
+            raise ValueError(
+                f"no state transition within a quarter period of the divider edge "
+                f"at {edge * 1e9:.3f} ns")
+        if own == 0 or own == transitions.size - 1:
+            continue
+        steps = np.arange(transitions.size) - own
+        placed = transitions - steps * (period - lock_period)
+        for delay in delays:
+            sample = edge + delay
+            before = placed[placed <= sample]
+            after = placed[placed > sample]
+            if before.size and after.size:
+                previous.append(sample - before[-1])
+                following.append(after[0] - sample)
+    if not previous:
+        raise ValueError("no divider edge with state transitions on both sides")
+    return min(previous), min(following)
+
+
 def count_illegal(words):
     legal = set(johnson_states())
     return sum(1 for word in words if word not in legal)
@@ -98,10 +167,11 @@ def mean_current(t, current, start):
 def main():
     folder = run_folder()
     path = os.path.join(folder, "div_wave")
-    names = ["v(vdd)", "v(col_p)", "v(col_n)", "v(divout)", "v(ref)",
-             "i(vcc_div)", "i(vdd_div)"]
+    names = ["v(vdd)", "v(col_p)", "v(col_n)", "v(divout)", "v(ref)", "v(clk25)",
+             "v(xretime.ck)", "i(vcc_div)", "i(vdd_div)"]
     names += [f"v(rstate{k})" for k in range(BITS)]
-    names += sorted({node for pair in CLOCK_PAIRS for node in pair})
+    names += [f"v(state{k})" for k in range(BITS)]
+    names += sorted({node for pair in HBTS for node in pair})
     names += TAILS
 
     # read the waveforms
@@ -123,9 +193,25 @@ def main():
     words = retimed_words(t, bits, wave["v(ref)"], half, SETTLE)
     print(f"read {len(words)} retimed words: {' '.join(f'{w:08b}' for w in words)}")
 
-    # clock-pair junctions and tail headroom
+    # place the retime samples as in lock
+    clock_edges = measure.crossings(t, wave["v(clk25)"], half, "rise")
+    clock_edges = clock_edges[clock_edges >= SETTLE]
+    if clock_edges.size < 2:
+        raise ValueError("clk25 does not toggle after the settling time")
+    period = float(np.mean(np.diff(clock_edges)))
+    delays = sample_delays(t, wave["v(ref)"], wave["v(xretime.ck)"], half, SETTLE)
+    transitions = state_transitions(
+        t, [wave[f"v(state{k})"] for k in range(BITS)], half, SETTLE)
+    edges = measure.crossings(t, wave["v(divout)"], half, "rise")
+    edges = edges[edges >= SETTLE]
+    before, after = retime_margins(edges, delays, transitions, period)
+    print(f"retime clock {np.mean(delays) * 1e12:.1f} ps after ref, divider clock "
+          f"{period * 1e12:.1f} ps; in lock the sample sits {before * 1e12:.1f} ps after "
+          f"a state transition and {after * 1e12:.1f} ps before the next")
+
+    # junctions and tail headroom
     vbc = max(float(np.max(wave[base][inside] - wave[collector][inside]))
-              for base, collector in CLOCK_PAIRS)
+              for base, collector in HBTS)
     tail = min(float(np.min(wave[node][inside])) for node in TAILS)
 
     # supply current of the divider chain
@@ -137,6 +223,7 @@ def main():
     print(f"vbc_max_v = {vbc:.4f}")
     print(f"tail_min_v = {tail:.4f}")
     print(f"retime_bad = {count_illegal(words)}")
+    print(f"retime_margin_ps = {min(before, after) * 1e12:.1f}")
     print(f"idiv_ma = {current * 1e3:.3f}")
 
 
