@@ -1,5 +1,4 @@
 * tdc
-* dither1 and dither0 are not connected yet: the start-path loads come with the dither
 .subckt tdc start stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
 + q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
@@ -20,11 +19,24 @@ xgate_stop stop_set_b stop arm vdd vss sg13g2_nand2_1
 * sample at the rising edge of clk78 in between. The clear gate also loads start
 * about as much as the arming gate loads stop.
 xclear clear_b start clk78 vdd vss sg13g2_nand2_1
-* each drives two lines and the middle arbiter
-xhold_start start0 start_set_b start_held_b vdd vss sg13g2_nand2_2
-xhold_start_b start_held_b clear_b start0 vdd vss sg13g2_nand2_1
-xhold_stop stop0 stop_set_b stop_held_b vdd vss sg13g2_nand2_2
-xhold_stop_b stop_held_b clear_b stop0 vdd vss sg13g2_nand2_1
+* each drives a dither stage
+xhold_start start_latched start_set_b start_held_b vdd vss sg13g2_nand2_2
+xhold_start_b start_held_b clear_b start_latched vdd vss sg13g2_nand2_1
+xhold_stop stop_latched stop_set_b stop_held_b vdd vss sg13g2_nand2_2
+xhold_stop_b stop_held_b clear_b stop_latched vdd vss sg13g2_nand2_1
+
+* dither inputs
+* each bit gives both phases of its switches
+xdither1_off dither1_off dither1 vdd vss sg13g2_inv_1
+xdither1_on dither1_on dither1_off vdd vss sg13g2_inv_1
+xdither0_off dither0_off dither0 vdd vss sg13g2_inv_1
+xdither0_on dither0_on dither0_off vdd vss sg13g2_inv_1
+
+* dither stages
+* Stop passes an identical stage with its loads switched off, so both edges see
+* the same delay at dither 0 and zero skew stays on the middle arbiter.
+xdither_start start_latched start0 dither1_on dither1_off dither0_on dither0_off vdd vss tdc_dither
+xdither_stop stop_latched stop0 vss vdd vss vdd vdd vss tdc_dither
 
 * positive half
 xstart_slow1 start0 start_slow1 vdd vss tdc_slow
@@ -119,6 +131,12 @@ xbit0 start_fast12 stop_slow12 q0 vdd vss tdc_bit
 * wire load estimate
 cw_start0 start0 vss 3f
 cw_stop0 stop0 vss 3f
+cw_start_latched start_latched vss 1f
+cw_stop_latched stop_latched vss 1f
+cw_dither1_off dither1_off vss 1f
+cw_dither1_on dither1_on vss 1f
+cw_dither0_off dither0_off vss 1f
+cw_dither0_on dither0_on vss 1f
 cw_start_set_b start_set_b vss 0.5f
 cw_stop_set_b stop_set_b vss 0.5f
 cw_start_held_b start_held_b vss 0.5f
@@ -221,11 +239,42 @@ xn1 mid a vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u
 xp1 mid a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* 2 fF at the smallest MIM size, sets the step
-xc_step mid vss cap_cmim w=1.14u l=1.14u
+* sets the step, through the switch of the dither loads so the two track
+xload mid vdd vss vdd vss tdc_load
 * wire load estimate
 cw_mid mid vss 0.3f
 .ends tdc_slow
+
+* dither stage
+.subckt tdc_dither a y on1 off1 on0 off0 vdd vss
+* 2.2 times the slow cell's first inverter. Behind the latch's slower edge one
+* load then moves the edge by about a quarter step, as simulated at every corner.
+xn1 mid a vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u m=2
+xp1 mid a vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u m=2
+* four times the cell's second inverter, drives two lines and the middle arbiter
+xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u m=4
+xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=4
+* one load for the low bit, two for the high bit
+xload0 mid on0 off0 vdd vss tdc_load
+xload1a mid on1 off1 vdd vss tdc_load
+xload1b mid on1 off1 vdd vss tdc_load
+* wire load estimate
+cw_mid mid vss 1f
+.ends tdc_dither
+
+* step load
+.subckt tdc_load node on off vdd vss
+* 2 fF at the smallest MIM size
+xc_step plate vss cap_cmim w=1.14u l=1.14u
+* Small transmission gate. Its channel adds to the load and its resistance
+* filters it, alike in the slow cell and in the dither stage, so the dither step
+* follows the step over corners. A bare cap_cmim in the slow cell left the
+* dither step 10% further off a quarter step at slow_cold than at typical.
+xn_switch node on plate vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp_switch node off plate vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* holds a switched-off plate at vss, so it cannot float out of the rails
+xn_clear plate off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+.ends tdc_load
 
 * arbiter
 .subckt tdc_bit start stop q vdd vss

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""TDC transfer curve"""
+"""TDC transfer curve and dither step"""
 
 import os
 import sys
@@ -11,21 +11,29 @@ import measure  # noqa: E402
 import postlib  # noqa: E402
 
 REF_PERIOD = 6.4e-9
-CONVERSIONS = 75
 BITS = 25
-# The bench steps the skew linearly. Measured skews that stray further than
-# this from a straight line mean a broken stimulus or too coarse a time step.
+SWEEP = 13
+CODES = 4
+ENDS = 6
+# Conversions of each pass, in the bench's order: the sweep around zero; the
+# low end, the high end, then dither codes 1 to 3 at the skew of the last
+# conversion, which serves as code 0.
+PASSES = {"tdc_pass1": SWEEP, "tdc_pass2": 2 * ENDS + CODES - 1}
+# Each group of conversions is planned on a straight line of skews. Measured
+# skews that stray further than this from it mean a broken stimulus or too
+# coarse a time step.
 SCATTER_LIMIT = 1.5e-12
 # the bench's first two cycles, before its stop edges start
 WARM_UP = 11.2e-9
+# The dither delay is read one cell into the lines, because the loads also slow
+# the start edge, and that slope moves the first cell's delay as well.
+INNER_START = "v(xtdc.start_fast1)"
+NAMES = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "v(dither1)", "v(dither0)", INNER_START,
+         "i(vdd_tdc)", "i(vdd_refbuf)"] + [f"v(q{k})" for k in range(BITS)]
 
 
 def fail(message):
     postlib.fail("tdc_post", message)
-
-
-def run_folder():
-    return postlib.run_folder("tdc_post")
 
 
 def conversions(t, ref, clk78, half):
@@ -58,90 +66,155 @@ def mean_current(t, current, start, end):
     return -np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def main():
-    folder = run_folder()
-    path = os.path.join(folder, "tdc_wave")
-    names = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "i(vdd_tdc)", "i(vdd_refbuf)"]
-    names += [f"v(q{k})" for k in range(BITS)]
+def line_scatter(values):
+    """Largest distance of a sequence from its least-squares straight line."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise ValueError("a line needs at least two points")
+    index = np.arange(values.size)
+    line = np.polyval(np.polyfit(index, values, 1), index)
+    return float(np.max(np.abs(values - line)))
 
-    # read the waveforms
+
+def dither_figures(codes, delays, step_ps):
+    """Dither step in ps and its ratio to a quarter TDC step.
+
+    The step is the least-squares slope of the start-edge delay against the
+    code, so it weighs the low bit, the high bit and both together.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.ndim != 1:
+        raise ValueError("dither codes and delays differ in shape")
+    if sorted(codes.tolist()) != list(range(CODES)):
+        raise ValueError(f"dither codes {codes.tolist()} are not 0 to {CODES - 1}, once each")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("a dither delay is not finite")
+    if not np.isfinite(step_ps) or step_ps <= 0:
+        raise ValueError(f"the TDC step {step_ps} ps is not positive")
+    slope = float(np.polyfit(codes, delays, 1)[0]) * 1e12
+    return {"dither_step_ps": slope, "dither_ratio": slope / (step_ps / 4)}
+
+
+def read_pass(path, expected):
+    """Skew, word, dither code and start-edge delay of each conversion of one pass."""
     print(f"reading {path}")
-    wave = measure.read_wrdata(path, names)
+    wave = measure.read_wrdata(path, NAMES)
     t = wave["time"]
     half = float(np.median(wave["v(vdd)"])) / 2
     bits = [wave[f"v(q{k})"] for k in range(BITS)]
 
     # find the conversions
-    found = conversions(t, wave["v(ref)"], wave["v(clk78)"], half)
-    if found.size < CONVERSIONS:
-        fail(f"{found.size} conversions after the warm-up, the sweep has {CONVERSIONS}")
+    starts = conversions(t, wave["v(ref)"], wave["v(clk78)"], half)
+    if starts.size != expected:
+        raise ValueError(f"{path}: {starts.size} conversions after the warm-up, "
+                         f"the pass has {expected}")
 
     # The word is held until the next rising reference edge, at which clk78 is
     # high and the lines are cleared.
-    starts = found[:CONVERSIONS]
     rises = measure.crossings(t, wave["v(ref)"], half, "rise")
-    ends = []
+    stops = measure.crossings(t, wave["v(stop)"], half, "rise")
+    samples = measure.crossings(t, wave["v(clk78)"], half, "rise")
+    start_edges = measure.crossings(t, wave[INNER_START], half, "rise")
+    if stops.size == 0:
+        raise ValueError(f"{path}: stop never rises")
+
+    rows = []
     for start in starts:
         later = rises[rises > start + REF_PERIOD / 2]
         if later.size == 0:
-            fail(f"the run ends before the reference edge after {start * 1e9:.2f} ns")
-        ends.append(later[0])
-    stops = measure.crossings(t, wave["v(stop)"], half, "rise")
-    samples = measure.crossings(t, wave["v(clk78)"], half, "rise")
-    print(f"found {starts.size} conversions from {starts[0] * 1e9:.2f} ns")
+            raise ValueError(f"{path}: the run ends before the reference edge after "
+                             f"{start * 1e9:.2f} ns")
+        end = later[0]
+        sample = samples[(samples > start) & (samples < end)]
+        if sample.size == 0:
+            raise ValueError(f"{path}: no rising clk78 edge while the word of "
+                             f"{start * 1e9:.2f} ns is held")
+        inner = start_edges[(start_edges > start) & (start_edges < end)]
+        if inner.size == 0:
+            raise ValueError(f"{path}: the inner start edge of {start * 1e9:.2f} ns is missing")
+        word = read_word(t, bits, sample[0], half)
+        bit1 = np.interp(start, t, wave["v(dither1)"]) > half
+        bit0 = np.interp(start, t, wave["v(dither0)"]) > half
+        rows.append({
+            "start": start,
+            "end": end,
+            "skew": stops[np.argmin(np.abs(stops - start))] - start,
+            "word": word,
+            "ones": int(word.sum()),
+            "code": 2 * int(bit1) + int(bit0),
+            "delay": inner[0] - start,
+            "settle": last_change(t, bits, start, end, half),
+        })
+    return wave, rows
 
-    # read the word of each conversion where the logic samples it
-    skews, ones, words = [], [], []
-    settle = 0.0
-    bubbles = 0
-    for start, end in zip(starts, ends):
-        nearest = stops[np.argmin(np.abs(stops - start))]
-        later = samples[samples > start]
-        if later.size == 0 or later[0] >= end:
-            fail(f"no rising clk78 edge while the word of {start * 1e9:.2f} ns is held")
-        word = read_word(t, bits, later[0], half)
-        count = int(word.sum())
-        if np.any(word[:count] == 0):
-            bubbles += 1
-        skews.append(nearest - start)
-        ones.append(count)
-        words.append("".join(str(bit) for bit in word[::-1]))
 
-        # A change after the sample point would also count here, so the
-        # settling figure covers the hold up to the next reference edge.
-        changed = last_change(t, bits, start, end, half)
-        if changed is not None:
-            settle = max(settle, changed - start)
-    if settle == 0.0:
-        fail("no bit changed during the sweep")
+def main():
+    folder = postlib.run_folder("tdc_post")
 
-    # check the sweep against a straight line
-    index = np.arange(CONVERSIONS)
-    measured = np.array(skews)
-    line = np.polyval(np.polyfit(index, measured, 1), index)
-    scatter = float(np.max(np.abs(measured - line)))
-    if scatter > SCATTER_LIMIT:
-        fail(f"measured skews stray {scatter * 1e12:.2f} ps from a straight line, "
-             f"more than {SCATTER_LIMIT * 1e12:.1f} ps")
+    # read both passes
+    waves, rows = {}, {}
+    for name, expected in PASSES.items():
+        waves[name], rows[name] = read_pass(os.path.join(folder, name), expected)
+    sweep = rows["tdc_pass1"]
+    low_end = rows["tdc_pass2"][:ENDS]
+    high_end = rows["tdc_pass2"][ENDS:2 * ENDS]
+    dither = rows["tdc_pass2"][2 * ENDS - 1:]
+    print(f"found {SWEEP} sweep, {CODES} dither and {2 * ENDS} end conversions")
+
+    # check each group against its planned line
+    scatter = 0.0
+    for label, group in (("sweep", sweep), ("low end", low_end), ("high end", high_end),
+                         ("dither", dither)):
+        spread = line_scatter([row["skew"] for row in group])
+        if spread > SCATTER_LIMIT:
+            raise ValueError(f"{label} skews stray {spread * 1e12:.2f} ps from a straight "
+                             f"line, more than {SCATTER_LIMIT * 1e12:.1f} ps")
+        scatter = max(scatter, spread)
+    for row in sweep + low_end + high_end:
+        if row["code"] != 0:
+            raise ValueError(f"dither code {row['code']} on the conversion at "
+                             f"{row['start'] * 1e9:.2f} ns, the transfer needs code 0")
 
     # fit the transfer curve
-    transfer = measure.tdc_transfer(measured, np.array(ones))
+    curve = sorted(sweep + low_end + high_end, key=lambda row: row["skew"])
+    skews = np.array([row["skew"] for row in curve])
+    ones = np.array([row["ones"] for row in curve])
+    transfer = measure.tdc_transfer(skews, ones)
+
+    # read the dither step from the inner start edge
+    figures = dither_figures([row["code"] for row in dither],
+                             [row["delay"] for row in dither], transfer["step_ps"])
+
+    # check the words
+    bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in curve)
+    changes = [row["settle"] - row["start"] for row in curve if row["settle"] is not None]
+    if not changes:
+        raise ValueError("no bit changed during the sweep")
+    settle = max(changes)
 
     # average the supply currents over the sweep
-    last = starts[0] + CONVERSIONS * 2 * REF_PERIOD
-    current_tdc = mean_current(t, wave["i(vdd_tdc)"], starts[0], min(last, t[-1]))
-    current_refbuf = mean_current(t, wave["i(vdd_refbuf)"], starts[0], min(last, t[-1]))
+    wave = waves["tdc_pass1"]
+    t = wave["time"]
+    first, last = sweep[0]["start"], sweep[-1]["end"]
+    current_tdc = mean_current(t, wave["i(vdd_tdc)"], first, last)
+    current_refbuf = mean_current(t, wave["i(vdd_refbuf)"], first, last)
 
     # write the transfer curve
     table = os.path.join(folder, "tdc_transfer.txt")
     with open(table, "w", encoding="ascii") as handle:
         handle.write("skew_ps ones word_q24_to_q0\n")
-        for skew, count, word in zip(skews, ones, words):
-            handle.write(f"{skew * 1e12:.3f} {count} {word}\n")
+        for row in curve:
+            word = "".join(str(bit) for bit in row["word"][::-1])
+            handle.write(f"{row['skew'] * 1e12:.3f} {row['ones']} {word}\n")
     print(f"transfer curve in {table}")
     print("  skew (ps)  ones  q24 ... q0")
-    for skew, count, word in zip(skews, ones, words):
-        print(f"  {skew * 1e12:9.2f}  {count:4d}  {word}")
+    for row in curve:
+        word = "".join(str(bit) for bit in row["word"][::-1])
+        print(f"  {row['skew'] * 1e12:9.2f}  {row['ones']:4d}  {word}")
+    print("  dither code  start-edge delay (ps)")
+    for row in dither:
+        print(f"  {row['code']:11d}  {row['delay'] * 1e12:.3f}")
 
     # print the figures
     print(f"step_ps = {transfer['step_ps']:.3f}")
@@ -149,6 +222,8 @@ def main():
     print(f"range_neg_ps = {transfer['range_neg_ps']:.2f}")
     print(f"range_pos_ps = {transfer['range_pos_ps']:.2f}")
     print(f"zero_code = {transfer['zero_code']:.1f}")
+    print(f"dither_step_ps = {figures['dither_step_ps']:.3f}")
+    print(f"dither_ratio = {figures['dither_ratio']:.3f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"bubbles = {bubbles}")
     print(f"skew_scatter_ps = {scatter * 1e12:.2f}")

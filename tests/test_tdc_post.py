@@ -1,0 +1,243 @@
+"""Tests of the TDC bench figures"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import tdc_post  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "scripts", "tdc_post.py")
+VDD = 1.2
+PERIOD = 6.4e-9
+RAMP = 20e-12
+
+
+# synthetic runs
+
+def ramp_points(edges, levels, start_level):
+    """Breakpoints of a signal that ramps linearly to levels[k] around edges[k]."""
+    times, values = [0.0], [start_level]
+    level = start_level
+    for edge, new in zip(edges, levels):
+        times += [edge - RAMP / 2, edge + RAMP / 2]
+        values += [level, new]
+        level = new
+    return np.array(times), np.array(values)
+
+
+def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2):
+    """Columns of one bench pass from an ideal TDC.
+
+    Threshold i sits at offset + (i - 12) step, the dither code delays the
+    inner start edge by code * dither_step, and the word counts the thresholds
+    below the skew less that delay. A sign of -1 turns the curve round.
+    """
+    count = len(skews)
+    last = first + 2 * count - 1
+    refs = 1.6e-9 + PERIOD * np.arange(last + 1)
+    converting = refs[first::2][:count]
+    tstop = refs[-1] + 0.5e-9
+
+    # Each conversion's skew also serves the reference edge before it.
+    edge_skews = [skews[min(count - 1, max(0, (j - first + 1) // 2))] for j in range(last + 1)]
+    signals = {}
+    signals["v(ref)"] = ramp_points(np.repeat(refs, 2) + np.tile([0, PERIOD / 2], refs.size),
+                                    np.tile([VDD, 0.0], refs.size), 0.0)
+    stops = refs + np.array(edge_skews)
+    signals["v(stop)"] = ramp_points(np.repeat(stops, 2) + np.tile([0, PERIOD / 2], stops.size),
+                                     np.tile([VDD, 0.0], stops.size), 0.0)
+
+    # clk78 falls on the falling reference edge before each conversion
+    falls = refs + PERIOD / 2 + 50e-12
+    levels = [0.0 if (j + 1 - first) % 2 == 0 else VDD for j in range(falls.size)]
+    signals["v(clk78)"] = ramp_points(falls, levels, VDD if first % 2 else 0.0)
+
+    # dither levels change 4.8 ns ahead of each conversion
+    changes = converting - 0.75 * PERIOD
+    signals["v(dither1)"] = ramp_points(changes, [VDD * (c // 2) for c in codes], 0.0)
+    signals["v(dither0)"] = ramp_points(changes, [VDD * (c % 2) for c in codes], 0.0)
+
+    # inner start edge, cleared at the next reference edge
+    delays = 190e-12 + np.array(codes) * dither_step
+    inner = np.sort(np.concatenate([converting + delays, converting + PERIOD + 100e-12]))
+    signals["v(xtdc.start_fast1)"] = ramp_points(inner, np.tile([VDD, 0.0], count), 0.0)
+
+    # words settle 1 ns after each conversion and hold until the next one
+    thresholds = offset + (np.arange(25) - 12) * step
+    words = []
+    for skew, code in zip(skews, codes):
+        ones = int(np.sum(thresholds < sign * (skew - code * dither_step)))
+        words.append(ones)
+    settles = converting + 1e-9
+    for k in range(25):
+        signals[f"v(q{k})"] = ramp_points(settles, [VDD if k < n else 0.0 for n in words], 0.0)
+
+    # put every column on one grid holding every breakpoint
+    grid = np.concatenate([np.linspace(0, tstop, 2000)] + [pts[0] for pts in signals.values()])
+    grid = np.unique(np.round(grid[(grid >= 0) & (grid <= tstop)], 16))
+    columns = {"time": grid, "v(vdd)": np.full(grid.size, VDD)}
+    for name, (times, values) in signals.items():
+        columns[name] = np.interp(grid, times, values)
+    columns["v(xtdc.start0)"] = columns["v(xtdc.start_fast1)"]
+    columns["i(vdd_tdc)"] = np.full(grid.size, -300e-6)
+    columns["i(vdd_refbuf)"] = np.full(grid.size, -100e-6)
+    return columns
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def plan(step, offset):
+    """The bench's plan: 13 around zero; six at each end, then dither codes 1 to 3."""
+    sweep = list(-40e-12 + np.arange(13) * 80e-12 / 12)
+    low = offset - 12.5 * step
+    high = offset + 12.5 * step
+    ends = [low + (k - 2.5) * 0.6 * step for k in range(6)]
+    ends += [high + (k - 2.5) * 0.6 * step for k in range(6)]
+    return sweep, [0] * 13, ends + [ends[-1]] * 3, [0] * 12 + [1, 2, 3]
+
+
+def write_run(folder, step=7.6e-12, offset=0.0, dither_step=1.9e-12, sign=1):
+    skews1, codes1, skews2, codes2 = plan(step, offset)
+    write_wrdata(folder / "tdc_pass1",
+                 synthetic_pass(skews1, codes1, step, offset, dither_step, sign))
+    write_wrdata(folder / "tdc_pass2",
+                 synthetic_pass(skews2, codes2, step, offset, dither_step, sign, first=3))
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value)
+            for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+# whole runs
+
+@pytest.mark.parametrize("step", [5e-12, 10e-12])
+def test_known_step_and_range(tmp_path, step):
+    write_run(tmp_path, step=step, dither_step=step / 4)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+
+    # The ends are read to within 0.3 steps, the step to about 2%.
+    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.03)
+    assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.35 * step * 1e12)
+    assert found["range_neg_ps"] < 0 < found["range_pos_ps"]
+    assert abs(found["zero_code"]) == 0.5
+    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.03)
+    assert found["bubbles"] == 0
+    assert found["current_tdc_ua"] == pytest.approx(300, rel=1e-6)
+    assert (tmp_path / "tdc_transfer.txt").exists()
+
+
+def test_known_dither_step(tmp_path):
+    write_run(tmp_path, step=8e-12, dither_step=2.6e-12)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(2.6 / 2.0, rel=0.03)
+
+
+@pytest.mark.parametrize("offset", [15e-12, -15e-12])
+def test_range_takes_the_smaller_end(tmp_path, offset):
+    step = 7.5e-12
+    write_run(tmp_path, step=step, offset=offset)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    expected = (12 * step - abs(offset)) * 1e12
+    assert found["range_ps"] == pytest.approx(expected, abs=0.35 * step * 1e12)
+    assert found["range_ps"] == min(-found["range_neg_ps"], found["range_pos_ps"])
+    assert found["zero_code"] == pytest.approx(-offset / step, abs=1.0)
+
+
+def test_swapped_sign_fails(tmp_path):
+    write_run(tmp_path, sign=-1)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
+def test_missing_pass_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "tdc_pass2").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
+def test_missing_folder_contents_fail(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
+def test_garbled_pass_fails(tmp_path):
+    write_run(tmp_path)
+    with open(tmp_path / "tdc_pass1", "a", encoding="ascii") as handle:
+        handle.write("1 2 garbage\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
+def test_short_pass_fails(tmp_path):
+    write_run(tmp_path)
+    columns = synthetic_pass([0.0] * 5, [0] * 5, 7.6e-12, 0.0, 1.9e-12)
+    write_wrdata(tmp_path / "tdc_pass2", columns)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "conversions" in result.stderr
+
+
+# figure helpers
+
+def test_dither_figures_known_answer():
+    result = tdc_post.dither_figures([0, 1, 2, 3], [190e-12, 192e-12, 194e-12, 196e-12], 8.0)
+    assert result["dither_step_ps"] == pytest.approx(2.0)
+    assert result["dither_ratio"] == pytest.approx(1.0)
+    doubled = tdc_post.dither_figures([0, 1, 2, 3], [0, 4e-12, 8e-12, 12e-12], 8.0)
+    assert doubled["dither_ratio"] == pytest.approx(2.0)
+
+
+def test_dither_figures_any_order_and_sign():
+    result = tdc_post.dither_figures([3, 1, 0, 2], [6e-12, 2e-12, 0, 4e-12], 8.0)
+    assert result["dither_ratio"] == pytest.approx(1.0)
+    falling = tdc_post.dither_figures([0, 1, 2, 3], [6e-12, 4e-12, 2e-12, 0], 8.0)
+    assert falling["dither_ratio"] == pytest.approx(-1.0)
+
+
+def test_dither_figures_reject_bad_input():
+    with pytest.raises(ValueError):
+        tdc_post.dither_figures([0, 1, 1, 3], [0, 1e-12, 2e-12, 3e-12], 8.0)
+    with pytest.raises(ValueError):
+        tdc_post.dither_figures([0, 1, 2], [0, 1e-12, 2e-12], 8.0)
+    with pytest.raises(ValueError):
+        tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, float("nan"), 3e-12], 8.0)
+    with pytest.raises(ValueError):
+        tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, 2e-12, 3e-12], 0.0)
+
+
+def test_line_scatter_known_answer():
+    assert tdc_post.line_scatter([1.0, 2.0, 3.0, 4.0]) == pytest.approx(0.0, abs=1e-12)
+    assert tdc_post.line_scatter([5.0, 5.0, 5.0]) == pytest.approx(0.0, abs=1e-12)
+    # one point 1.0 off a line of four: the fit leaves 0.7 at that point
+    assert tdc_post.line_scatter([0.0, 1.0, 3.0, 3.0]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        tdc_post.line_scatter([1.0])
