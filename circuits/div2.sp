@@ -2,13 +2,10 @@
 .subckt div2 in_p in_n out_p out_n ib vin en vcc vdd vss
 
 * clock coupling
-* 65 fF in series with about 65 fF at the gate passes 0.4 to 0.5 of the collector
-* swing and loads each collector with about 33 fF, as the HBT clock pair did.
-xcc_p in_p ck_p cap_cmim w=6.5u l=6.5u
-xcc_n in_n ck_n cap_cmim w=6.5u l=6.5u
-* 22 fF, so the clock pair's gate capacitance is not the whole divider
-xcsh_p ck_p vss cap_cmim w=3.8u l=3.8u
-xcsh_n ck_n vss cap_cmim w=3.8u l=3.8u
+* 50 fF in series with about 75 fF of gate passes 0.4 of the collector swing and
+* loads each collector with about 30 fF, close to the HBT clock pair it replaced.
+xcc_p in_p ck_p cap_cmim w=5.7u l=5.7u
+xcc_n in_n ck_n cap_cmim w=5.7u l=5.7u
 
 * clock bias
 * The clock gates sit at ib, one mirror Vgs above the drop on xrlift. Each tail
