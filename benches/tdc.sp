@@ -102,9 +102,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0) v(xtdc.stop0)
-+ v(xtdc.start_fast1) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15)
-+ v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1)
-+ v(q0) vdd_tdc#branch vdd_refbuf#branch
++ v(xtdc.start_fast1) v(xtdc.start_slow1) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18)
++ v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
++ v(q3) v(q2) v(q1) v(q0) vdd_tdc#branch vdd_refbuf#branch
 
 * Vectors made before the first analysis live in the constant plot and are seen
 * from every later plot, so whatever one pass hands to the next is made here.
@@ -201,9 +201,9 @@ while pass <= 2
     set wave = tdc_pass2
   end
   wrdata $wave v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0)
-+ v(xtdc.stop0) v(xtdc.start_fast1) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17)
-+ v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3)
-+ v(q2) v(q1) v(q0) i(vdd_tdc) i(vdd_refbuf)
++ v(xtdc.stop0) v(xtdc.start_fast1) v(xtdc.start_slow1) v(q24) v(q23) v(q22) v(q21) v(q20)
++ v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7)
++ v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdd_tdc) i(vdd_refbuf)
 
   if pass = 1
     * count the ones of each conversion in the middle of its hold

@@ -247,10 +247,12 @@ cw_mid mid vss 0.3f
 
 * dither stage
 .subckt tdc_dither a y on1 off1 on0 off0 vdd vss
-* 2.2 times the slow cell's first inverter. Behind the latch's slower edge one
-* load then moves the edge by about a quarter step, as simulated at every corner.
-xn1 mid a vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u m=2
-xp1 mid a vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u m=2
+* 2.6 times the slow cell's first inverter. Behind the latch's slower edge one
+* load then moves the first line taps by a quarter step, as simulated at every
+* corner. The loads also slow start0, which adds about a fifth to the shift that
+* start0 itself shows, so the size was set at the taps.
+xn1 mid a vss vss sg13_lv_nmos w=1.24u l=0.13u ng=1 ad=0.422p as=0.422p pd=3.16u ps=3.16u m=2
+xp1 mid a vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u m=2
 * four times the cell's second inverter, drives two lines and the middle arbiter
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u m=4
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=4

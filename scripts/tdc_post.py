@@ -25,11 +25,12 @@ PASSES = {"tdc_pass1": SWEEP, "tdc_pass2": 2 * ENDS + CODES - 1}
 SCATTER_LIMIT = 1.5e-12
 # the bench's first two cycles, before its stop edges start
 WARM_UP = 11.2e-9
-# The dither delay is read one cell into the lines, because the loads also slow
-# the start edge, and that slope moves the first cell's delay as well.
-INNER_START = "v(xtdc.start_fast1)"
-NAMES = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "v(dither1)", "v(dither0)", INNER_START,
-         "i(vdd_tdc)", "i(vdd_refbuf)"] + [f"v(q{k})" for k in range(BITS)]
+# The dither delay is read one cell into both start lines, because the loads
+# also slow the start edge, and that slope moves the first cells' delay as well.
+# Each line sets the thresholds of one half, so the two delays are averaged.
+TAPS = ["v(xtdc.start_fast1)", "v(xtdc.start_slow1)"]
+NAMES = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "v(dither1)", "v(dither0)",
+         "i(vdd_tdc)", "i(vdd_refbuf)"] + TAPS + [f"v(q{k})" for k in range(BITS)]
 
 
 def fail(message):
@@ -115,7 +116,7 @@ def read_pass(path, expected):
     rises = measure.crossings(t, wave["v(ref)"], half, "rise")
     stops = measure.crossings(t, wave["v(stop)"], half, "rise")
     samples = measure.crossings(t, wave["v(clk78)"], half, "rise")
-    start_edges = measure.crossings(t, wave[INNER_START], half, "rise")
+    taps = [measure.crossings(t, wave[tap], half, "rise") for tap in TAPS]
     if stops.size == 0:
         raise ValueError(f"{path}: stop never rises")
 
@@ -130,9 +131,9 @@ def read_pass(path, expected):
         if sample.size == 0:
             raise ValueError(f"{path}: no rising clk78 edge while the word of "
                              f"{start * 1e9:.2f} ns is held")
-        inner = start_edges[(start_edges > start) & (start_edges < end)]
-        if inner.size == 0:
-            raise ValueError(f"{path}: the inner start edge of {start * 1e9:.2f} ns is missing")
+        inner = [edges[(edges > start) & (edges < end)] for edges in taps]
+        if any(edges.size == 0 for edges in inner):
+            raise ValueError(f"{path}: a start-line tap of {start * 1e9:.2f} ns does not rise")
         word = read_word(t, bits, sample[0], half)
         bit1 = np.interp(start, t, wave["v(dither1)"]) > half
         bit0 = np.interp(start, t, wave["v(dither0)"]) > half
@@ -143,7 +144,7 @@ def read_pass(path, expected):
             "word": word,
             "ones": int(word.sum()),
             "code": 2 * int(bit1) + int(bit0),
-            "delay": inner[0] - start,
+            "delay": np.mean([edges[0] for edges in inner]) - start,
             "settle": last_change(t, bits, start, end, half),
         })
     return wave, rows

@@ -85,6 +85,7 @@ def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2):
     for name, (times, values) in signals.items():
         columns[name] = np.interp(grid, times, values)
     columns["v(xtdc.start0)"] = columns["v(xtdc.start_fast1)"]
+    columns["v(xtdc.start_slow1)"] = columns["v(xtdc.start_fast1)"]
     columns["i(vdd_tdc)"] = np.full(grid.size, -300e-6)
     columns["i(vdd_refbuf)"] = np.full(grid.size, -100e-6)
     return columns
