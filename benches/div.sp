@@ -104,14 +104,18 @@ xread2 nr2 rstate2 vdd 0 sg13g2_inv_1
 xread1 nr1 rstate1 vdd 0 sg13g2_inv_1
 xread0 nr0 rstate0 vdd 0 sg13g2_inv_1
 
-* reference, a 156.25 MHz sine through 50 ohm, squared by kit inverters
-* A sine sets no breakpoints. Pulse edges were breakpoints, and at the slow
-* corner and at slow and cold the run failed to converge on the edge at 34 ns
-* and stopped with a 5e-24 s step.
-vref ref_s 0 sin({vdd/2} {vdd/2} 156.25meg 0 0 -90)
-rref ref_s ref_r 50
-xref1 ref_a ref_r vdd 0 sg13g2_inv_1
-xref2 ref ref_a vdd 0 sg13g2_inv_2
+* reference, a 156.25 MHz sine of 0.6 V peak through 50 ohm into refbuf
+* A sine sets no breakpoints. Pulse edges did, and at the slow corner and at
+* slow and cold the run failed to converge on the edge at 34 ns and stopped
+* with a 5e-24 s step. It starts at its mean at 2 ns, so refbuf's coupling
+* capacitor needs no settling.
+vref ref_s 0 sin(0 0.6 156.25meg 2n)
+rref ref_s ref_in 50
+xrefbuf ref_in ref clk78 vdd 0 refbuf
+
+* TDC start and logic clock loads
+xstart_load start_load ref vdd 0 sg13g2_buf_2
+xlogic_load logic_clock clk78 vdd 0 sg13g2_buf_4
 
 * wire load estimate
 cw_col_p col_p 0 8f

@@ -3,9 +3,9 @@
 
 * sampling clock delay
 * In lock the divider edge meets the reference edge and the next state change
-* follows about 370 ps later. The delay is 155 ps at typical, 125 ps at the fast
-* corner and 230 ps at the slow one, which leaves at least 120 ps to either
-* change. The earlier five inverters put the slow sample 10 ps before the next.
+* follows about 360 ps later. From refbuf's edge the delay is 165 ps at typical
+* and 225 ps at the slow corner, which leaves at least 120 ps to either change
+* at every corner. Five inverters put the slow sample 10 ps before the next.
 xdly1 r1 ref vdd vss sg13g2_inv_1
 xdly2 r2 r1 vdd vss sg13g2_inv_1
 xdly3 ckb r2 vdd vss sg13g2_inv_2

@@ -117,8 +117,9 @@ def retime_margins(edges, delays, transitions, period, lock_period=LOCK_PERIOD):
 
     In lock each divider edge meets a reference edge, so each sample is placed
     one retime clock delay after a divider edge. One bit changes per divider
-    clock, so the transition k places after the one at the divider edge moves
-    by k clock periods when the clock runs at the lock period.
+    clock, so the transition k places after the one at the divider edge is
+    moved by k times the difference between the bench's clock period and the
+    lock period. The DCO in the bench runs at its mid-scale code, not at 5 GHz.
     """
     edges = np.asarray(edges, dtype=float)
     transitions = np.sort(np.asarray(transitions, dtype=float))
