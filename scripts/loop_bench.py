@@ -385,7 +385,6 @@ class Oscillator:
 
     def __init__(self, folder):
         self.folder = folder
-        self.runs = 0
         self.nodesets = None
         self.voltages = None
         self.coarse = {}
@@ -400,7 +399,6 @@ class Oscillator:
             (self.folder / "osc_run.inc").write_text(
                 f"* length and solver of this run\n.param tstop={OSC_RUN:.6e}\n.options {solver}\n")
 
-        self.runs += 1
         run_with_fallback(self.folder, "loop_osc.sp", name, "oscillator",
                           ["osc.txt", "osc_op.txt"], write_solver)
         data = measure.read_wrdata(self.folder / f"{name}_osc.txt")

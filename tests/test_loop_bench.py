@@ -420,3 +420,21 @@ def test_arguments_for_ci_and_make_loop():
                 ["--cycles", "17", "--phase-steps", "1.5"]):
         with pytest.raises(loop_bench.BenchError):
             loop_bench.parse(bad)
+
+
+def test_initial_solution_becomes_the_loop_nodesets(tmp_path):
+    with open(os.path.join(CASES, "loop_initial_solution.log")) as handle:
+        log = handle.read()
+    voltages = loop_bench.initial_solution(log)
+    assert len(voltages) == 11
+    assert voltages["xtop.xbias.pgate"] == 0.832724
+    assert voltages["vcc"] == 1.5
+    assert not any("#" in name for name in voltages)
+    text = loop_bench.write_nodesets(tmp_path / "ns.inc", voltages).read_text()
+    assert "v(xtop.xbias.core_a)=0.770483" in text
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.initial_solution(log.replace("0.832724", "garbled"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.initial_solution(log.replace("Initial Transient Solution", "Operating point"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.initial_solution(log.replace("0.832724", "nan"))
