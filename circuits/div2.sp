@@ -2,8 +2,8 @@
 .subckt div2 in_p in_n out_p out_n ib vin en vcc vdd vss
 
 * clock coupling
-* 50 fF in series with about 75 fF of gate passes 0.4 of the collector swing and
-* loads each collector with about 30 fF, close to the HBT clock pair it replaced.
+* 50 fF in series with about 95 fF at the gate passes a third of the collector
+* swing and loads each collector with about 33 fF, as the HBT clock pair did.
 xcc_p in_p ck_p cap_cmim w=5.7u l=5.7u
 xcc_n in_n ck_n cap_cmim w=5.7u l=5.7u
 
@@ -16,7 +16,7 @@ xrb_n ib ck_n vss rppd w=0.5u l=9u b=0
 
 * bias mirror
 * 3.9 kohm of rhigh. Its -2300 ppm/K against the PTAT bias current holds the
-* tails between 0.18 and 0.3 V from -40 to 125 C.
+* tails between 0.18 and 0.31 V from -40 to 125 C.
 xrlift ib ibg vss rhigh w=1u l=2.5u b=0
 xmdiode ibg ibg vss vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * 1:13, about 1.3 mA a latch
