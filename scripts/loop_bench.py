@@ -54,6 +54,9 @@ BAND_STEP = 25e6
 # state and settles within the first 5 ns.
 PRESET_AFTER_START = 2 * T_REF + 0.2e-9
 
+# the TDC arms on the clk78 fall, which trails the reference fall by up to this much
+ARM_MARGIN = 0.5e-9
+
 # The whole deck runs about 2.5 MHz faster than the oscillator deck at the same
 # code, because the TDC's edges force shorter steps. The preset run's code
 # allows for it, so the loop's code differs little from it.
@@ -602,12 +605,15 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
     at the preset run's code, and a delay moves the first two alike. Delays up
     to two reference periods reach both clk78 phases. The loop run holds a code
     shift_hz faster from time zero, so its divider edges come earlier by that
-    share of their time. Only divider edges after t_start count, and the first
-    conversion is the reference edge before the first clk78 rise after
-    t_start. Returns the delay, the planned conversion time and the divider
-    edge it is read against.
+    share of their time. The first conversion is the reference edge before the
+    first clk78 rise after t_start. Returns the delay, the planned conversion
+    time and the divider edge it is read against.
+
+    The divider leaves its operating point in no valid state and fires a few
+    early edges. The TDC is armed half a reference period before it converts,
+    and a divider edge in that half period reads as a full negative error, so
+    a conversion with any other divider edge there is refused.
     """
-    div_edges = div_edges[div_edges > t_start]
     if len(div_edges) == 0 or len(ref_edges) == 0 or len(clk_edges) == 0:
         raise BenchError("no divider, reference or clk78 edge to plan the start from")
     div_period = N_DIV / frequency
@@ -616,10 +622,11 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
     clk_extended = np.concatenate([clk_edges, clk_edges[-1] + T_UPDATE * np.arange(1, 5)])
     ref_extended = np.concatenate([ref_edges, ref_edges[-1] + T_REF * np.arange(1, 8)])
     best = None
-    for divider in moved:
+    for divider in moved[moved > t_start]:
         for reference in ref_extended:
             delay = divider - skew - reference
-            if not 0 <= delay < 2 * T_REF or reference + delay < t_start:
+            conversion = reference + delay
+            if not 0 <= delay < 2 * T_REF or conversion < t_start:
                 continue
             samples = clk_extended + delay
             samples = samples[samples > t_start]
@@ -627,11 +634,13 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
                 continue
             converting = ref_extended + delay
             converting = converting[converting < samples[0]]
-            if len(converting) == 0 or not math.isclose(converting[-1], reference + delay,
-                                                         abs_tol=1e-13):
+            if len(converting) == 0 or not math.isclose(converting[-1], conversion, abs_tol=1e-13):
                 continue
-            if best is None or reference + delay < best[1]:
-                best = (delay, reference + delay, divider)
+            armed = (moved > conversion - T_REF / 2 - ARM_MARGIN) & (moved < divider - 1e-12)
+            if armed.any():
+                continue
+            if best is None or conversion < best[1]:
+                best = (delay, conversion, divider)
     if best is None:
         raise BenchError("no reference delay places the first conversion")
     return best

@@ -438,3 +438,19 @@ def test_initial_solution_becomes_the_loop_nodesets(tmp_path):
         loop_bench.initial_solution(log.replace("Initial Transient Solution", "Operating point"))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.initial_solution(log.replace("0.832724", "nan"))
+
+
+def test_plan_start_refuses_a_stray_divider_edge_before_the_conversion():
+    """The preset run of the typical corner: the divider fires at 4.40 ns, 7.20 ns and
+    then every 6.4 ns, so a conversion at 7.19 ns would read the 4.40 ns edge."""
+    refs = np.array([0.083e-9, 6.482e-9, 12.882e-9])
+    clks = np.array([9.944e-9])
+    divs = np.array([1.583e-9, 2.391e-9, 3.192e-9, 4.396e-9, 7.198e-9, 13.597e-9])
+    skew = 7.2e-12
+    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
+    assert divider == pytest.approx(13.597e-9)
+    assert divider - conversion == pytest.approx(skew, abs=1e-15)
+
+    # with the stray edge gone, the earlier divider edge is taken
+    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs[4:], 5e9, 0.0, skew)
+    assert divider == pytest.approx(7.198e-9)
