@@ -27,7 +27,9 @@ xm_kick core_a sense vcc vcc sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=
 xinv_en en_b en vdd vss sg13g2_inv_1
 xinv_en_t en_t en_b vdd vss sg13g2_inv_1
 xm_off_core core_a en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm_off_sense sense en_t vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Thick oxide, because the gate sits at 0 V against vcc while the block is
+* disabled. It also stays off with its gate at vdd and its source at vcc.
+xm_off_sense sense en_t vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * 100 uA outputs
 * two units each
@@ -38,25 +40,28 @@ xm_dac ib_dac pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.
 xm_cmp ib_cmp pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6 ad=3.04p as=4.8p pd=17.52u ps=27.84u
 
 * DCO base bias
-* vb is a Vbe replica of the pair plus a PTAT 0.23 V across rppd. dco_core takes
-* its tail reference from that offset. Its 1 kohm source resistance drops the
-* pair's base current by 10 to 40 mV, which lowers the tail current a little at
-* the hot corner, where the HBT gain is lowest.
+* vb is 1.23 Vbe from a Vbe multiplier plus a PTAT 50 mV across rppd. dco_core
+* takes its tail reference from vb less one Vbe, about 0.26 V. The extra 0.23 Vbe
+* cancels most of the PTAT rise, because a PTAT tail current gives 1.7 times the
+* swing at 125 C that it gives at -40 C and forward-biases the pair when hot.
 * five units, 250 uA
 xm_vb vb pgate vcc vcc sg13_lv_pmos w=60u l=1u ng=15 ad=7.6p as=10.72p pd=43.8u ps=60.96u
-* 0.92 kohm
-xr_vb vb vb_rep vss rppd w=2u l=7.05u b=0
-xq_vb vb_rep vb_rep vss vss npn13G2 Nx=1
+* 0.2 kohm
+xr_vb vb vb_m vss rppd w=2u l=1.5u b=0
+xq_vb vb_m vb_x vss vss npn13G2 Nx=1
+* 2.3 kohm over 9.9 kohm sets the multiplier to 1.23
+xr_vbm1 vb_m vb_x vss rppd w=0.5u l=4.4u b=0
+xr_vbm2 vb_x vss vss rppd w=0.5u l=19u b=0
 
 * input bias of div2 and outbuf
-* Vbe plus 0.15 V, for inputs that draw only base current
+* Vbe plus 0.15 V for div2 and 0.25 V for outbuf, inputs that draw only base current
 xm_vdiv vin_div pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
 * 3 kohm
 xr_vdiv vin_div vdiv_rep vss rppd w=0.5u l=5.8u b=0
 xq_vdiv vdiv_rep vdiv_rep vss vss npn13G2 Nx=1
 xm_vbuf vin_buf pgate vcc vcc sg13_lv_pmos w=12u l=1u ng=3 ad=1.52p as=4.24p pd=8.76u ps=26.12u
-* 3 kohm
-xr_vbuf vin_buf vbuf_rep vss rppd w=0.5u l=5.8u b=0
+* 5 kohm, so outbuf's first tail keeps 0.17 V at its lowest at the fast corner
+xr_vbuf vin_buf vbuf_rep vss rppd w=0.5u l=9.7u b=0
 xq_vbuf vbuf_rep vbuf_rep vss vss npn13G2 Nx=1
 
 * wire load estimate

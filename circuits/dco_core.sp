@@ -11,26 +11,32 @@ xq_n col_n base_p e_n vss npn13G2 Nx=4
 * 2 ohm degeneration
 xre_p e_p tail vss rppd w=100u l=0.5u b=0
 xre_n e_n tail vss rppd w=100u l=0.5u b=0
-* 60 times the reference diode
-xm_tail tail tail_g vss vss sg13_lv_nmos w=614.4u l=0.26u ng=96 ad=116.7p as=118.7p pd=650.9u ps=664.3u
+* 60 units against the reference's 4, so the ratio of 15 is exact at equal
+* drain voltage. L=1u for output resistance over the tail's 0.2 to 0.45 V swing.
+xm_tail tail tail_g vss vss sg13_lv_nmos w=20.48u l=1u ng=4 m=60
 
 * tail reference
-* vb sits a PTAT offset above a Vbe replica, so the reference current is PTAT
-* and the swing holds over temperature.
-* same emitter density as the replica in bias
+* vb sits a nearly constant 0.26 V above the Vbe of xq_ref, so the reference
+* current and the swing hold over temperature.
+* Nx=1, as the multiplier transistor in bias
 xq_ref ref_c vb ref_e vss npn13G2 Nx=1
-* 87 uA at typical, 2.9 kohm
-xr_ref ref_e vss vss rppd w=1u l=11.5u b=0
+* 70 uA at typical, 4.1 kohm
+xr_ref ref_e vss vss rppd w=1u l=15.6u b=0
 * The lower bands have a lower tank resistance. coarse4 low adds 40 % to the
 * reference and coarse3 low adds 20 %, which holds the swing across the bands.
-xr_lev4 ref_e lev4 vss rppd w=1u l=28.75u b=0
+xr_lev4 ref_e lev4 vss rppd w=1u l=39u b=0
 xm_lev4 lev4 cg4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xr_lev3 ref_e lev3 vss rppd w=1u l=57.5u b=0
+xr_lev3 ref_e lev3 vss rppd w=1u l=78u b=0
 xm_lev3 lev3 cg3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * wide, for a small gate drive that keeps xq_ref out of saturation
 xm_refp ref_c ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
-xm_mirp tail_g ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
-xm_diode tail_g tail_g vss vss sg13_lv_nmos w=10.24u l=0.26u ng=2 ad=1.946p as=3.482p pd=11u ps=21.84u
+* four times the reference, so the 10 pF tail gate recovers from a kick in a few ns
+xm_mirp tail_g ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 m=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
+* reference device, four units of the tail
+xm_diode d_diode tail_g vss vss sg13_lv_nmos w=20.48u l=1u ng=4 m=4
+* The tail's drain sits 0.1 to 0.2 V below the diode's gate, so 0.3 kohm drops
+* the diode's drain to meet it. The ratio then holds within 5 % at the corners.
+xr_dshift tail_g d_diode vss rppd w=2u l=2.2u b=0
 
 * enable
 * en low takes the tail off and leaves vb up, because the bases' capacitance
@@ -151,6 +157,8 @@ cw_tail tail vss 10f
 cw_vb vb vss 5f
 * wire load estimate
 cw_tail_g tail_g vss 3f
+* wire load estimate
+cw_d_diode d_diode vss 2f
 * wire load estimate
 cw_cg4 cg4 vss 5f
 * wire load estimate

@@ -12,7 +12,8 @@ xr_lift ib ib_gate vss rppd w=0.5u l=4.54u b=0
 xm_diode ib_gate ib_gate vss vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 * The emitter nodes move at twice the clock frequency, and a large tail
 * capacitance dumps current into the pair at every crossing, which skews the
-* edges. The tails are thin-oxide devices, sized for 0.15 V of headroom only.
+* edges. The tails are thin-oxide devices. The first sits about 0.25 V below
+* vin (Vbe plus 0.25 V), which keeps it in saturation at the fast corner.
 * 10 units, about 0.9 mA
 xm_tail1 tail1 ib_gate vss vss sg13_lv_nmos w=100u l=0.26u ng=20 ad=17p as=20.4p pd=106.8u ps=128.2u
 * 55 units, about 5 mA
