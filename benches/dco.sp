@@ -1,8 +1,14 @@
 dco bench
 
 * run settings
+* Each band end runs from its operating point for trun and is read over its
+* last twin. The start-up run at the code nearest 5 GHz goes on to a steady state.
 .param coarse=0 fine=0 startmode=0
+.param trun=2.5n twin=1n tstart=30n
 .param tkick=10p kick=25m ton=6n kickon=50u
+.csparam trun={trun}
+.csparam twin={twin}
+.csparam tstart={tstart}
 
 * code bits
 .param c4={floor(coarse/16)} c3={floor(coarse/8)-2*floor(coarse/16)}
@@ -20,7 +26,7 @@ vdd vdd 0 {vdd}
 * core and coil current
 vidco vcc vcc_core 0
 
-* logic levels, 1 kohm source resistance
+* enables, 1 kohm source resistance
 * In the start-up run dco_en rises at ton, otherwise it is high from the start.
 vbias_en bias_en_s 0 {vdd}
 vdco_en dco_en_s 0 pwl(0 {vdd*(1-startmode)} {ton} {vdd*(1-startmode)} {ton+30p} {vdd})
@@ -30,6 +36,8 @@ rbias_en bias_en_s bias_en 1k
 rdco_en dco_en_s dco_en 1k
 rdiv_en div_en_s div_en 1k
 rbuf_en buf_en_s buf_en 1k
+
+* code sources, 1 kohm source resistance
 vc4 c4_s 0 {c4*vdd}
 vc3 c3_s 0 {c3*vdd}
 vc2 c2_s 0 {c2*vdd}
@@ -97,10 +105,11 @@ cw_div_p div_p 0 5f
 * wire load estimate
 cw_div_n div_n 0 5f
 
-* start kick
+* start kick and AC drive
 * .ic on a tank node would force a DC current through the coil, so a charge
-* kick across the collectors starts each run instead.
-ikick col_p col_n pwl(0 0 {tkick} 0 {tkick+10p} {kick} {tkick+30p} {kick} {tkick+40p} 0
+* kick across the collectors starts each run instead. The same source drives
+* 1 A across the collectors in the AC run.
+ikick col_p col_n dc 0 ac 1 pwl(0 0 {tkick} 0 {tkick+10p} {kick} {tkick+30p} {kick} {tkick+40p} 0
 + {ton} 0 {ton+10p} {kickon*startmode} {ton+30p} {kickon*startmode} {ton+40p} 0)
 
 .options method=trap reltol=1e-3
@@ -110,11 +119,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* sweep the bands at both ends of the fine range
-* The run nearest 5 GHz is kept for the start-up run.
+* run every band end
+* A code step inside one transient kicks vb by up to 0.16 V through the banks,
+* and the swing takes 15 ns or more to recover, so each band end starts from
+* its own operating point instead. Samples start at 1 ns, after the kick.
+* reset clears the save list, so the tail currents and saturation voltages are
+* saved again before every run.
+echo "dco bench: 64 band-end runs"
 let best_err = 1e12
-let best_coarse = 16
-let best_fine = 256
+let best_band = 16
+let best_fine = 0
 let band = 0
 while band < 32
   set code = $&band
@@ -122,10 +136,19 @@ while band < 32
     alterparam coarse = $code
     alterparam fine = $fcode
     reset
-    tran 4p 3.5n 1.5n
+    save all
+    save @n.xcore.xm_tail.nsg13_lv_nmos[ids] @n.xcore.xm_diode.nsg13_lv_nmos[ids]
+    save @n.xbuf.xm_tail1.nsg13_lv_nmos[vdss] @n.xbuf.xm_tail2.nsg13_lv_nmos[vdss]
+    tran 4p $&trun 1n
     let vd = v(col_p) - v(col_n)
     let idco = i(vidco)
     let vtail = v(xcore.tail)
+    let itail = @n.xcore.xm_tail.nsg13_lv_nmos[ids]
+    let idiode = @n.xcore.xm_diode.nsg13_lv_nmos[ids]
+    let vbuf_tail1 = v(xbuf.tail1)
+    let vbuf_tail2 = v(xbuf.tail2)
+    let vdss_buf_tail1 = @n.xbuf.xm_tail1.nsg13_lv_nmos[vdss]
+    let vdss_buf_tail2 = @n.xbuf.xm_tail2.nsg13_lv_nmos[vdss]
     let vbc_xcore_xq_p = v(base_n) - v(col_p)
     let vbc_xcore_xq_n = v(base_p) - v(col_n)
     let vbc_xcore_xq_ref = v(vb) - v(xcore.ref_c)
@@ -145,29 +168,76 @@ while band < 32
     let vbc_xbuf_xq1n = v(xbuf.base_n) - v(trim_n)
     let vbc_xbuf_xq2p = v(trim_n) - v(clk_n)
     let vbc_xbuf_xq2n = v(trim_p) - v(clk_p)
-    meas tran t_first when vd=0 rise=1 > /dev/null
-    meas tran t_last when vd=0 rise=7 > /dev/null
-    let f_run = 6/(t_last-t_first)
-    if abs(f_run-5e9) < best_err
-      let best_err = abs(f_run-5e9)
-      let best_coarse = band
+    let t_window = trun - twin
+    meas tran t_a when vd=0 rise=1 td=$&t_window > /dev/null
+    meas tran t_b when vd=0 rise=4 td=$&t_window > /dev/null
+    let f_run = 3/(t_b - t_a)
+    if abs(f_run - 5e9) < best_err
+      let best_err = abs(f_run - 5e9)
+      let best_band = band
       let best_fine = $fcode
     end
-    wrdata dco_c{$code}_f{$fcode}.txt vd idco vtail vbc_xcore_xq_p vbc_xcore_xq_n vbc_xcore_xq_ref vbc_xdiv2_xqck_m1 vbc_xdiv2_xqck_m2 vbc_xdiv2_xqs_m1 vbc_xdiv2_xqs_m2 vbc_xdiv2_xqh_m1 vbc_xdiv2_xqh_m2 vbc_xdiv2_xqck_s1 vbc_xdiv2_xqck_s2 vbc_xdiv2_xqs_s1 vbc_xdiv2_xqs_s2 vbc_xdiv2_xqh_s1 vbc_xdiv2_xqh_s2 vbc_xbuf_xq1p vbc_xbuf_xq1n vbc_xbuf_xq2p vbc_xbuf_xq2n
+    wrdata dco_c{$code}_f{$fcode}.txt vd idco vtail itail idiode vbuf_tail1 vbuf_tail2 vdss_buf_tail1 vdss_buf_tail2 vbc_xcore_xq_p vbc_xcore_xq_n vbc_xcore_xq_ref vbc_xdiv2_xqck_m1 vbc_xdiv2_xqck_m2 vbc_xdiv2_xqs_m1 vbc_xdiv2_xqs_m2 vbc_xdiv2_xqh_m1 vbc_xdiv2_xqh_m2 vbc_xdiv2_xqck_s1 vbc_xdiv2_xqck_s2 vbc_xdiv2_xqs_s1 vbc_xdiv2_xqs_s2 vbc_xdiv2_xqh_s1 vbc_xdiv2_xqh_s2 vbc_xbuf_xq1p vbc_xbuf_xq1n vbc_xbuf_xq2p vbc_xbuf_xq2n
     destroy all
   end
   let band = band + 1
 end
+set code_band = $&best_band
+set code_fine = $&best_fine
+echo "dco bench: band $code_band fine $code_fine is nearest 5 GHz"
 
-* start-up from rest, with a kick while dco_en is still low
-alterparam coarse = $&best_coarse
-alterparam fine = $&best_fine
+* start-up from rest at that code, with a kick while dco_en is still low
+* The run goes on to a steady state, which the code's figures are read from.
+echo "dco bench: start-up run"
+alterparam coarse = $code_band
+alterparam fine = $code_fine
 alterparam startmode = 1
 alterparam kick = 1m
 alterparam tkick = 200p
 reset
-tran 4p 26n
+save all
+save @n.xcore.xm_tail.nsg13_lv_nmos[ids] @n.xcore.xm_diode.nsg13_lv_nmos[ids]
+save @n.xbuf.xm_tail1.nsg13_lv_nmos[vdss] @n.xbuf.xm_tail2.nsg13_lv_nmos[vdss]
+tran 4p $&tstart
 let vd = v(col_p) - v(col_n)
-wrdata dco_start.txt vd
+let idco = i(vidco)
+let vtail = v(xcore.tail)
+let itail = @n.xcore.xm_tail.nsg13_lv_nmos[ids]
+let idiode = @n.xcore.xm_diode.nsg13_lv_nmos[ids]
+let vbuf_tail1 = v(xbuf.tail1)
+let vbuf_tail2 = v(xbuf.tail2)
+let vdss_buf_tail1 = @n.xbuf.xm_tail1.nsg13_lv_nmos[vdss]
+let vdss_buf_tail2 = @n.xbuf.xm_tail2.nsg13_lv_nmos[vdss]
+let vbc_xcore_xq_p = v(base_n) - v(col_p)
+let vbc_xcore_xq_n = v(base_p) - v(col_n)
+let vbc_xcore_xq_ref = v(vb) - v(xcore.ref_c)
+let vbc_xdiv2_xqck_m1 = v(xdiv2.ck_p) - v(xdiv2.m_ea)
+let vbc_xdiv2_xqck_m2 = v(xdiv2.ck_n) - v(xdiv2.m_eb)
+let vbc_xdiv2_xqs_m1 = v(div_n) - v(xdiv2.m_n)
+let vbc_xdiv2_xqs_m2 = v(div_p) - v(xdiv2.m_p)
+let vbc_xdiv2_xqh_m1 = v(xdiv2.m_p) - v(xdiv2.m_n)
+let vbc_xdiv2_xqh_m2 = v(xdiv2.m_n) - v(xdiv2.m_p)
+let vbc_xdiv2_xqck_s1 = v(xdiv2.ck_n) - v(xdiv2.s_ea)
+let vbc_xdiv2_xqck_s2 = v(xdiv2.ck_p) - v(xdiv2.s_eb)
+let vbc_xdiv2_xqs_s1 = v(xdiv2.m_p) - v(div_n)
+let vbc_xdiv2_xqs_s2 = v(xdiv2.m_n) - v(div_p)
+let vbc_xdiv2_xqh_s1 = v(div_p) - v(div_n)
+let vbc_xdiv2_xqh_s2 = v(div_n) - v(div_p)
+let vbc_xbuf_xq1p = v(xbuf.base_p) - v(trim_p)
+let vbc_xbuf_xq1n = v(xbuf.base_n) - v(trim_n)
+let vbc_xbuf_xq2p = v(trim_n) - v(clk_n)
+let vbc_xbuf_xq2n = v(trim_p) - v(clk_p)
+wrdata dco_start_c{$code_band}_f{$code_fine}.txt vd idco vtail itail idiode vbuf_tail1 vbuf_tail2 vdss_buf_tail1 vdss_buf_tail2 vbc_xcore_xq_p vbc_xcore_xq_n vbc_xcore_xq_ref vbc_xdiv2_xqck_m1 vbc_xdiv2_xqck_m2 vbc_xdiv2_xqs_m1 vbc_xdiv2_xqs_m2 vbc_xdiv2_xqh_m1 vbc_xdiv2_xqh_m2 vbc_xdiv2_xqck_s1 vbc_xdiv2_xqck_s2 vbc_xdiv2_xqs_s1 vbc_xdiv2_xqs_s2 vbc_xdiv2_xqh_s1 vbc_xdiv2_xqh_s2 vbc_xbuf_xq1p vbc_xbuf_xq1n vbc_xbuf_xq2p vbc_xbuf_xq2n
+destroy all
+
+* collector impedance at the same code, core biased
+echo "dco bench: AC run of the collector impedance"
+alterparam startmode = 0
+reset
+ac lin 2101 3g 24g
+let zd = v(col_p) - v(col_n)
+let z_re = real(zd)
+let z_im = imag(zd)
+wrdata dco_ac_c{$code_band}_f{$code_fine}.txt z_re z_im
 .endc
 .end

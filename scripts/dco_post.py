@@ -1,5 +1,7 @@
 # dco bench figures
 
+import glob
+import math
 import os
 import re
 import sys
@@ -14,20 +16,55 @@ BANDS = 32
 FINE_TOP = 511
 TARGET_HZ = 5.0e9
 
+# band-end runs, as benches/dco.sp sets them
+T_RUN = 2.5e-9
+T_WINDOW = 1e-9
+
 # start-up run, as benches/dco.sp sets it
 DCO_EN_RISE = 6e-9
 OFF_WINDOW = (5e-9, 6e-9)
 SETTLED_CYCLES = 10
+STEADY_WINDOW = 5e-9
 # A settled swing below this means the core never started.
 MIN_SWING = 0.1
+
+# DCO tail, 60 units against the reference's 4
+MIRROR_RATIO = 15
+
+# The deck's own pick of the code nearest 5 GHz uses three periods, so it may
+# differ from this script's pick by a little when two band ends sit either side.
+PICK_TOLERANCE_HZ = 2e6
 
 # blocks whose HBTs the bench checks, by instance name in benches/dco.sp
 HBT_BLOCKS = {"xcore": "dco_core", "xdiv2": "div2", "xbuf": "outbuf"}
 
 
-def run_file(folder, coarse, fine):
-    return os.path.join(folder, f"dco_c{coarse}_f{fine}.txt")
+def say(text):
+    print(f"dco_post: {text}", flush=True)
 
+
+# band-end runs
+
+def run_file(folder, band, fine):
+    return os.path.join(folder, f"dco_c{band}_f{fine}.txt")
+
+
+def window_frequencies(t, v, t_from, t_to):
+    """Mean frequency over the window, and over the first and last half of its cycles."""
+    edges = measure.crossings(t, v, 0.0, "rise")
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} rising crossings from {t_from:g} s to {t_to:g} s, "
+                         "at least 4 are needed")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    mean = periods.size / (edges[-1] - edges[0])
+    early = 1.0 / np.mean(periods[:half])
+    late = 1.0 / np.mean(periods[-half:])
+    return mean, early, late
+
+
+# bands and overlap
 
 def band_table(freqs):
     """Rows (band, f at fine 0, f at fine top) from a dict (band, fine) -> Hz."""
@@ -60,6 +97,18 @@ def nearest_run(freqs, target=TARGET_HZ):
     return min(freqs, key=lambda key: abs(freqs[key] - target))
 
 
+def check_pick(freqs, picked, target=TARGET_HZ, tolerance=PICK_TOLERANCE_HZ):
+    """Fail when the deck's code is not, within tolerance, the one nearest target."""
+    if picked not in freqs:
+        raise ValueError(f"the deck ran band {picked[0]} fine {picked[1]}, which the band-end runs lack")
+    best = nearest_run(freqs, target)
+    excess = abs(freqs[picked] - target) - abs(freqs[best] - target)
+    if excess > tolerance:
+        raise ValueError(f"the deck ran band {picked[0]} fine {picked[1]}, "
+                         f"{excess / 1e6:.2f} MHz further from 5 GHz than band {best[0]} "
+                         f"fine {best[1]}")
+
+
 def fine_band(rows, target=TARGET_HZ):
     """The band whose fine range holds target nearest its middle."""
     def distance(row):
@@ -73,6 +122,8 @@ def fine_lsb_hz(row):
     _, low, high = row
     return (high - low) / FINE_TOP
 
+
+# start-up
 
 def cycle_amplitudes(t, v, t_from):
     """Half the peak-to-peak value of v over each whole cycle after t_from."""
@@ -110,6 +161,79 @@ def swing_in(t, v, t_from, t_to):
     return float((v[inside].max() - v[inside].min()) / 2)
 
 
+# harmonics
+
+def harmonic_phase_deg(t, v, harmonic=3, t_from=None, t_to=None):
+    """Phase of V_h against h times the phase of V_1, in degrees from 0 to 360.
+
+    A square-topped wave (V_3 opposing the fundamental's peaks) reads 180.
+    The Fourier integrals run over whole cycles between rising crossings, with v
+    taken as linear between samples.
+    """
+    start = t[0] if t_from is None else t_from
+    stop = t[-1] if t_to is None else t_to
+    edges = measure.crossings(t, v - np.mean(v[(t >= start) & (t <= stop)]), 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"fewer than two whole cycles from {start:g} s to {stop:g} s")
+    left, right = edges[0], edges[-1]
+    omega = 2 * math.pi * (edges.size - 1) / (right - left)
+
+    # integrate each linear piece exactly
+    inside = (t > left) & (t < right)
+    times = np.concatenate(([left], t[inside], [right]))
+    values = np.concatenate(([np.interp(left, t, v)], v[inside], [np.interp(right, t, v)]))
+    coefficients = []
+    for order in (1, harmonic):
+        w = order * omega
+        phase = np.exp(-1j * w * (times - left))
+        width = np.diff(times)
+        slope = np.diff(values) / width
+        # integral of (a + b s) exp(-j w s) over each piece, s from the piece start
+        e0, e1 = phase[:-1], phase[1:]
+        part = (values[:-1] * e0 - values[1:] * e1) / (1j * w) + slope * (e1 - e0) / (w * w)
+        coefficients.append(np.sum(part))
+    first, third = coefficients
+    if abs(first) == 0 or abs(third) < 1e-4 * abs(first):
+        raise ValueError(f"harmonic {harmonic} is below 1e-4 of the fundamental, "
+                         "so its phase is undefined")
+    angle = math.degrees(np.angle(third) - harmonic * np.angle(first))
+    return angle % 360.0
+
+
+def resonance_ratio(freq, z_re, z_im, carrier):
+    """Frequency of the largest impedance peak from 2 to 4.5 times the carrier, over the carrier."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.hypot(np.asarray(z_re, dtype=float), np.asarray(z_im, dtype=float))
+    if freq.size < 5 or magnitude.size != freq.size:
+        raise ValueError("the impedance sweep is too short or its columns differ in length")
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("the impedance sweep holds a NaN or an infinity")
+    if carrier <= 0:
+        raise ValueError(f"the carrier must be positive, not {carrier:g}")
+    if freq[0] > 2 * carrier or freq[-1] < 4.5 * carrier:
+        raise ValueError(f"the sweep ({freq[0]:g} to {freq[-1]:g} Hz) does not span 2 to 4.5 "
+                         "times the carrier")
+
+    # local maxima inside the span
+    inner = np.arange(1, freq.size - 1)
+    peaks = inner[(magnitude[inner] > magnitude[inner - 1])
+                  & (magnitude[inner] >= magnitude[inner + 1])]
+    peaks = peaks[(freq[peaks] > 2 * carrier) & (freq[peaks] < 4.5 * carrier)]
+    if peaks.size == 0:
+        raise ValueError("no impedance peak from 2 to 4.5 times the carrier")
+    top = peaks[np.argmax(magnitude[peaks])]
+
+    # refine on a parabola through the log magnitude
+    y0, y1, y2 = np.log(magnitude[top - 1:top + 2])
+    bend = y0 - 2 * y1 + y2
+    offset = 0.5 * (y0 - y2) / bend if bend < 0 else 0.0
+    step = freq[top + 1] - freq[top]
+    return float((freq[top] + offset * step) / carrier)
+
+
+# junction headroom
+
 def hbt_instances(path):
     """Names of the npn13G2 instances placed directly in a subcircuit file."""
     try:
@@ -136,14 +260,62 @@ def expected_vbc_columns(blocks=HBT_BLOCKS, root=ROOT):
     return columns
 
 
-def worst_vbc(data, columns):
-    """Largest forward V_BC over the given columns, and its column."""
+def worst_vbc(data, columns, t_from=None):
+    """Largest forward V_BC over the given columns from t_from on, and its column."""
     missing = [name for name in columns if name not in data]
     if missing:
         raise ValueError("no V_BC written for " + ", ".join(missing)
                          + "; add them to benches/dco.sp")
-    name = max(columns, key=lambda column: float(np.max(data[column])))
-    return float(np.max(data[name])), name
+    keep = np.ones(data["time"].size, dtype=bool)
+    if t_from is not None:
+        keep = data["time"] >= t_from
+    if not np.any(keep):
+        raise ValueError(f"no samples after {t_from:g} s")
+    name = max(columns, key=lambda column: float(np.max(data[column][keep])))
+    return float(np.max(data[name][keep])), name
+
+
+def tail_ratio(itail, idiode, ratio=MIRROR_RATIO):
+    """Mean tail current over the mirror ratio times the mean reference current."""
+    itail, idiode = np.asarray(itail, dtype=float), np.asarray(idiode, dtype=float)
+    if itail.size < 2 or np.ptp(itail) == 0:
+        raise ValueError("the tail current holds one value, so it was not saved as a waveform")
+    reference = float(np.mean(idiode))
+    if reference <= 0:
+        raise ValueError(f"the reference current is not positive ({reference:g} A)")
+    return float(np.mean(itail)) / (ratio * reference)
+
+
+def farthest_from_one(ratios):
+    """The (key, ratio) pair whose ratio lies farthest from 1, from a dict."""
+    if not ratios:
+        raise ValueError("no tail ratios to choose from")
+    key = max(ratios, key=lambda name: abs(ratios[name] - 1.0))
+    return key, ratios[key]
+
+
+def saturation_margin(vds, vdss):
+    """Least drain voltage above the saturation voltage, over a run."""
+    vds, vdss = np.asarray(vds, dtype=float), np.asarray(vdss, dtype=float)
+    if vds.size < 2 or vds.size != vdss.size:
+        raise ValueError("drain and saturation voltages differ in length or are too short")
+    if np.ptp(vdss) == 0:
+        raise ValueError("the saturation voltage holds one value, so it was not saved as a "
+                         "waveform")
+    return float(np.min(vds - vdss))
+
+
+# run files
+
+def start_file(folder):
+    """The start-up run's file and the (band, fine) code in its name."""
+    found = glob.glob(os.path.join(folder, "dco_start_c*_f*.txt"))
+    if len(found) != 1:
+        raise ValueError(f"expected one start-up run in {folder}, found {len(found)}")
+    match = re.search(r"dco_start_c(\d+)_f(\d+)\.txt$", found[0])
+    if not match:
+        raise ValueError(f"cannot read the code in {found[0]}")
+    return found[0], (int(match.group(1)), int(match.group(2)))
 
 
 def main():
@@ -151,15 +323,22 @@ def main():
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
     columns = expected_vbc_columns()
+    signals = ["vd", "idco", "vtail", "itail", "idiode", "vbuf_tail1", "vbuf_tail2",
+               "vdss_buf_tail1", "vdss_buf_tail2"]
 
-    # measure every run
-    print("reading 64 band runs", flush=True)
-    freqs, runs = {}, {}
+    # measure every band end
+    say("reading 64 band-end runs")
+    freqs, runs, drift = {}, {}, 0.0
     for band in range(BANDS):
         for fine in (0, FINE_TOP):
-            data = measure.read_wrdata(run_file(folder, band, fine), ["vd", "idco", "vtail"] + columns)
-            freqs[(band, fine)] = measure.frequency(data["time"], data["vd"])
+            data = measure.read_wrdata(run_file(folder, band, fine), signals + columns)
+            t = data["time"]
+            if t[-1] < T_RUN * (1 - 1e-6):
+                raise ValueError(f"band {band} fine {fine} ends at {t[-1]:g} s, before {T_RUN:g} s")
+            mean, early, late = window_frequencies(t, data["vd"], T_RUN - T_WINDOW, T_RUN)
+            freqs[(band, fine)] = mean
             runs[(band, fine)] = data
+            drift = max(drift, abs(late - early))
 
     # list the bands
     rows = band_table(freqs)
@@ -169,6 +348,8 @@ def main():
     print(f"fmin_ghz = {min(every) / 1e9:.4f}")
     print(f"fmax_ghz = {max(every) / 1e9:.4f}")
     print(f"overlap_pct = {overlap_pct(rows):.1f}")
+    print(f"largest frequency change within a run's window: {drift / 1e6:.2f} MHz")
+    print(f"settle_mhz = {drift / 1e6:.2f}")
 
     # find the fine gain near 5 GHz
     row = fine_band(rows)
@@ -177,34 +358,74 @@ def main():
     print(f"fine range of band {row[0]:02d} holds 5 GHz near fine code {code:.0f}")
     print(f"kfine_khz = {lsb / 1e3:.1f}")
 
-    # take the run nearest 5 GHz
-    key = nearest_run(freqs)
-    data = runs[key]
-    print(f"run nearest 5 GHz: band {key[0]:02d} fine {key[1]} at {freqs[key] / 1e9:.4f} GHz")
-    print(f"zeta = {measure.harmonic_ratio(data['time'], data['vd'], 3):.3f}")
-    print(f"idco_ma = {float(np.mean(data['idco'])) * 1e3:.2f}")
-
-    # check junction headroom
-    worst = None
-    for pick in (key, (0, 0), (BANDS - 1, FINE_TOP)):
-        value, name = worst_vbc(runs[pick], columns)
-        print(f"largest forward V_BC at band {pick[0]:02d} fine {pick[1]}: {value:.3f} V ({name})")
-        worst = value if worst is None else max(worst, value)
-    print(f"vbc_max_v = {worst:.3f}")
-
-    # tail headroom: the lowest drain voltage of the tail device over every run
-    lowest = min(runs, key=lambda pick: float(np.min(runs[pick]["vtail"])))
-    print(f"lowest tail drain voltage at band {lowest[0]:02d} fine {lowest[1]}")
-    print(f"tail_vds_min_v = {float(np.min(runs[lowest]['vtail'])):.3f}")
+    # check the code the deck held
+    path, picked = start_file(folder)
+    check_pick(freqs, picked)
+    print(f"band end nearest 5 GHz: band {picked[0]:02d} fine {picked[1]} "
+          f"at {freqs[picked] / 1e9:.4f} GHz in its own run")
 
     # time the start-up
-    print("reading the start-up run", flush=True)
-    data = measure.read_wrdata(os.path.join(folder, "dco_start.txt"), ["vd"])
-    off = swing_in(data["time"], data["vd"], *OFF_WINDOW)
-    print(f"off_mv = {off * 1e3:.3f}")
-    start, swing = start_time(data["time"], data["vd"], DCO_EN_RISE)
+    say("reading the start-up run")
+    start = measure.read_wrdata(path, signals + columns)
+    ts, vd = start["time"], start["vd"]
+    print(f"off_mv = {swing_in(ts, vd, *OFF_WINDOW) * 1e3:.3f}")
+    start_s, swing = start_time(ts, vd, DCO_EN_RISE)
     print(f"settled differential swing after start-up: {swing:.3f} V")
-    print(f"start_ns = {start * 1e9:.2f}")
+    print(f"start_ns = {start_s * 1e9:.2f}")
+
+    # read the steady state at that code
+    steady_from = ts[-1] - STEADY_WINDOW
+    if steady_from < DCO_EN_RISE + start_s:
+        raise ValueError("the start-up run ends before a steady window after its start")
+    steady = ts >= steady_from
+    carrier = measure.frequency(ts, vd, t_from=steady_from, t_to=ts[-1])
+    print(f"steady frequency: {carrier / 1e9:.4f} GHz")
+    print(f"zeta = {measure.harmonic_ratio(ts, vd, 3, t_from=steady_from, t_to=ts[-1]):.3f}")
+    print(f"psi_deg = {harmonic_phase_deg(ts, vd, 3, steady_from, ts[-1]):.1f}")
+    print(f"idco_ma = {float(np.mean(start['idco'][steady])) * 1e3:.2f}")
+    steady_ratio = tail_ratio(start["itail"][steady], start["idiode"][steady])
+    print(f"tail_ratio = {steady_ratio:.3f}")
+
+    # compare the tail with its mirror ratio at every band end
+    ratios = {"steady": steady_ratio}
+    for key, data in runs.items():
+        window = data["time"] >= T_RUN - T_WINDOW
+        ratios[key] = tail_ratio(data["itail"][window], data["idiode"][window])
+    key, worst_ratio = farthest_from_one(ratios)
+    where = "the steady window" if key == "steady" else f"band {key[0]:02d} fine {key[1]}"
+    print(f"tail current against its mirror ratio: {min(ratios.values()):.3f} to "
+          f"{max(ratios.values()):.3f}, farthest from 1 at {where}")
+    print(f"tail_ratio_worst = {worst_ratio:.3f}")
+
+    # find the second resonance
+    say("reading the AC run")
+    ac_path = os.path.join(folder, f"dco_ac_c{picked[0]}_f{picked[1]}.txt")
+    ac = measure.read_wrdata(ac_path, ["z_re", "z_im"])
+    scale = next(iter(ac))
+    print(f"res_ratio = {resonance_ratio(ac[scale], ac['z_re'], ac['z_im'], carrier):.3f}")
+
+    # check junction headroom over every transient
+    worst = max((worst_vbc(data, columns) + key for key, data in runs.items()),
+                key=lambda item: item[0])
+    worst_start = worst_vbc(start, columns)
+    print(f"largest forward V_BC in the band-end runs: {worst[0]:.3f} V ({worst[1]}) "
+          f"at band {worst[2]:02d} fine {worst[3]}")
+    print(f"largest forward V_BC in the start-up run: {worst_start[0]:.3f} V ({worst_start[1]})")
+    print(f"vbc_max_v = {max(worst[0], worst_start[0]):.3f}")
+
+    # check tail headroom
+    lowest = min(float(np.min(data["vtail"])) for data in runs.values())
+    lowest = min(lowest, float(np.min(start["vtail"][steady])))
+    print(f"tail_vds_min_v = {lowest:.3f}")
+    margins = []
+    for stage in ("1", "2"):
+        vds, vdss = "vbuf_tail" + stage, "vdss_buf_tail" + stage
+        each = [saturation_margin(data[vds], data[vdss]) for data in runs.values()]
+        each.append(saturation_margin(start[vds][steady], start[vdss][steady]))
+        margins.append(min(each))
+    print(f"outbuf tails' least drain voltage above saturation: stage 1 "
+          f"{margins[0]:.3f} V, stage 2 {margins[1]:.3f} V")
+    print(f"buf_tail_margin_v = {min(margins):.3f}")
 
 
 if __name__ == "__main__":

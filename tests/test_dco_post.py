@@ -1,5 +1,9 @@
 """DCO bench figure tests"""
 
+import math
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -23,10 +27,62 @@ def growing_sine(t_on, tau, final, t_end=30e-9, t_sat=12e-9):
     return t, envelope * np.sin(2 * np.pi * F_CARRIER * t + 0.3)
 
 
+def class_f(t, ratio, psi_deg, start=0.7, amplitude=0.5, freq=F_CARRIER):
+    """cos(theta) plus ratio times cos(3 theta + psi), theta starting at an arbitrary phase."""
+    theta = 2 * np.pi * freq * t + start
+    return amplitude * (np.cos(theta) + ratio * np.cos(3 * theta + np.radians(psi_deg)))
+
+
 def subckt_file(folder, body):
     path = folder / "block.sp"
     path.write_text("* block\n.subckt block a b vcc vss\n" + body + ".ends block\n")
     return str(path)
+
+
+def table_frequency(band, fine):
+    """A made-up band table, 25 MHz a band and 120 MHz of fine range."""
+    return 4.6e9 + 25e6 * band + 120e6 * fine / dco_post.FINE_TOP
+
+
+def band_run(band, fine, step=STEP):
+    """A band-end run from 1 ns to the run's end at the table's frequency."""
+    t = np.arange(1e-9, dco_post.T_RUN + step / 2, step)
+    return t, np.sin(2 * np.pi * table_frequency(band, fine) * t + 0.2 * band)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.12e")
+
+
+# band-end runs
+
+def test_window_frequencies_known_value():
+    t = np.arange(0.0, 3e-9, STEP)
+    v = np.sin(2 * np.pi * 4.8e9 * t + 0.4)
+    mean, early, late = dco_post.window_frequencies(t, v, 1e-9, 2e-9)
+    assert mean == pytest.approx(4.8e9, rel=2e-5)
+    assert early == pytest.approx(4.8e9, rel=1e-4)
+    assert late == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_window_frequencies_see_a_drift():
+    # frequency rising by 50 MHz a nanosecond
+    t = np.arange(0.0, 3e-9, 1e-12)
+    v = np.sin(2 * np.pi * (5e9 * t + 0.5 * 50e6 / 1e-9 * t**2))
+    _, early, late = dco_post.window_frequencies(t, v, 1e-9, 2e-9)
+    print(f"early {early / 1e9:.4f} GHz, late {late / 1e9:.4f} GHz")
+    assert late - early == pytest.approx(25e6, rel=0.3)
+
+
+def test_window_frequencies_fail_on_too_few_cycles():
+    t = np.arange(0.0, 3e-9, STEP)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        dco_post.window_frequencies(t, v, 1e-9, 2e-9)
 
 
 # bands and overlap
@@ -83,6 +139,17 @@ def test_nearest_run_in_both_orders():
     assert dco_post.nearest_run(high_first) == (3, 511)
     with pytest.raises(ValueError):
         dco_post.nearest_run({})
+
+
+def test_check_pick_within_and_beyond_tolerance():
+    freqs = {(15, 511): 5.0050e9, (16, 0): 4.9945e9, (17, 0): 5.0200e9}
+    dco_post.check_pick(freqs, (16, 0))
+    # 0.5 MHz further than the best, inside the tolerance
+    dco_post.check_pick(freqs, (15, 511))
+    with pytest.raises(ValueError, match="further from 5 GHz"):
+        dco_post.check_pick(freqs, (17, 0))
+    with pytest.raises(ValueError, match="runs lack"):
+        dco_post.check_pick(freqs, (9, 0))
 
 
 def test_fine_band_prefers_a_band_that_holds_the_target():
@@ -143,6 +210,126 @@ def test_swing_ignores_offset():
         dco_post.swing_in(t, v, 3e-9, 4e-9)
 
 
+# third-harmonic phase
+
+@pytest.mark.parametrize("psi", [180.0, 144.0, 216.0, 26.0, 334.0])
+def test_harmonic_phase_known_value(psi):
+    t = np.arange(0.0, 4e-9, STEP)
+    v = class_f(t, 0.2, psi)
+    found = dco_post.harmonic_phase_deg(t, v, 3, 0.5e-9, 3.9e-9)
+    print(f"psi {psi:.0f} deg, found {found:.2f} deg")
+    assert found == pytest.approx(psi, abs=0.5)
+
+
+def test_harmonic_phase_sees_a_swapped_sign():
+    t = np.arange(0.0, 4e-9, STEP)
+    lead = dco_post.harmonic_phase_deg(t, class_f(t, 0.2, 180 + 36), 3)
+    lag = dco_post.harmonic_phase_deg(t, class_f(t, 0.2, 180 - 36), 3)
+    assert lead == pytest.approx(216, abs=0.5)
+    assert lag == pytest.approx(144, abs=0.5)
+
+
+def test_harmonic_phase_ignores_start_phase_offset_and_grid():
+    # uneven steps, a DC offset and another start phase give the same answer
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(2e-12, 6e-12, 1000))
+    v = 1.2 + class_f(t, 0.15, 200.0, start=2.1)
+    assert dco_post.harmonic_phase_deg(t, v, 3) == pytest.approx(200.0, abs=0.7)
+
+
+def test_harmonic_phase_fails_without_cycles_or_harmonic():
+    t = np.arange(0.0, 0.3e-9, STEP)
+    with pytest.raises(ValueError):
+        dco_post.harmonic_phase_deg(t, class_f(t, 0.2, 180.0), 3)
+    t = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(ValueError, match="below 1e-4"):
+        dco_post.harmonic_phase_deg(t, np.sin(2 * np.pi * F_CARRIER * t + 0.1), 3)
+
+
+# second resonance
+
+def two_peaks(first, second, height_first=200.0, height_second=80.0, q=10.0):
+    """Impedance whose magnitude is the sum of two resonances' magnitudes, split into parts."""
+    freq = np.linspace(3e9, 24e9, 2101)
+    magnitude = np.zeros_like(freq)
+    for centre, height in ((first, height_first), (second, height_second)):
+        magnitude += height / np.abs(1 + 1j * q * (freq / centre - centre / freq))
+    angle = np.linspace(-1.0, 1.0, freq.size)
+    return freq, magnitude * np.cos(angle), magnitude * np.sin(angle)
+
+
+def test_resonance_ratio_known_value():
+    freq, re_part, im_part = two_peaks(5.0e9, 16.75e9)
+    ratio = dco_post.resonance_ratio(freq, re_part, im_part, 5.0e9)
+    print(f"ratio {ratio:.4f}, expected 3.35")
+    assert ratio == pytest.approx(3.35, rel=1e-3)
+    # against a carrier read 1 % low, the ratio reads 1 % high
+    assert dco_post.resonance_ratio(freq, re_part, im_part, 4.95e9) == pytest.approx(
+        3.35 / 0.99, rel=1e-3)
+
+
+def test_resonance_ratio_takes_the_larger_peak_in_both_orders():
+    freq = np.linspace(3e9, 24e9, 2101)
+
+    def peak(centre, height):
+        return height / np.abs(1 + 1j * 30 * (freq / centre - centre / freq))
+
+    first = peak(5e9, 200) + peak(15e9, 90) + peak(18e9, 60)
+    second = peak(5e9, 200) + peak(15e9, 60) + peak(18e9, 90)
+    zero = np.zeros_like(freq)
+    assert dco_post.resonance_ratio(freq, first, zero, 5e9) == pytest.approx(3.0, rel=1e-3)
+    assert dco_post.resonance_ratio(freq, second, zero, 5e9) == pytest.approx(3.6, rel=1e-3)
+
+
+def test_resonance_ratio_fails_without_a_peak_or_span():
+    freq, re_part, im_part = two_peaks(5.0e9, 23.5e9)
+    with pytest.raises(ValueError, match="no impedance peak"):
+        dco_post.resonance_ratio(freq, re_part, im_part, 5.0e9)
+    freq, re_part, im_part = two_peaks(5.0e9, 16e9)
+    with pytest.raises(ValueError, match="span"):
+        dco_post.resonance_ratio(freq, re_part, im_part, 5.5e9)
+    with pytest.raises(ValueError, match="span"):
+        dco_post.resonance_ratio(freq[800:], re_part[800:], im_part[800:], 5.0e9)
+    broken = re_part.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        dco_post.resonance_ratio(freq, broken, im_part, 5.0e9)
+
+
+# tail current and headroom
+
+def test_tail_ratio_known_value():
+    itail = 6e-3 + 1e-3 * np.sin(np.linspace(0, 20 * np.pi, 1000))
+    # 60 tail units against 4 reference units
+    assert dco_post.MIRROR_RATIO == 15
+    assert dco_post.tail_ratio(itail, np.full(1000, 400e-6)) == pytest.approx(1.0, rel=1e-3)
+    assert dco_post.tail_ratio(itail, np.full(1000, 380e-6)) == pytest.approx(1 / 0.95, rel=1e-3)
+    assert dco_post.tail_ratio(itail / 2, np.full(1000, 400e-6)) == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(ValueError):
+        dco_post.tail_ratio(itail, np.zeros(1000))
+    # a device parameter read once after the run, not a waveform
+    with pytest.raises(ValueError, match="one value"):
+        dco_post.tail_ratio(np.full(1000, 6e-3), np.full(1000, 400e-6))
+
+
+def test_farthest_from_one_in_both_orders():
+    assert dco_post.farthest_from_one({"a": 0.97, "b": 1.04, "c": 1.0}) == ("b", 1.04)
+    assert dco_post.farthest_from_one({"a": 0.96, "b": 1.03, "c": 1.0}) == ("a", 0.96)
+    with pytest.raises(ValueError):
+        dco_post.farthest_from_one({})
+
+
+def test_saturation_margin_in_both_orders():
+    vds = np.array([0.30, 0.20, 0.25])
+    assert dco_post.saturation_margin(vds, np.array([0.10, 0.15, 0.10])) == pytest.approx(0.05)
+    assert dco_post.saturation_margin(vds, np.array([0.25, 0.10, 0.10])) == pytest.approx(0.05)
+    assert dco_post.saturation_margin(vds, np.array([0.10, 0.25, 0.10])) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        dco_post.saturation_margin(vds, np.array([0.1, 0.1]))
+    with pytest.raises(ValueError, match="one value"):
+        dco_post.saturation_margin(vds, np.full(3, 0.1))
+
+
 # junction headroom
 
 def test_hbt_instances_read_from_subckt(tmp_path):
@@ -169,12 +356,153 @@ def test_expected_columns_cover_the_blocks():
 
 
 def test_worst_vbc_in_both_orders():
-    first = {"vbc_a": np.array([0.1, 0.32, 0.2]), "vbc_b": np.array([-0.5, 0.25])}
-    second = {"vbc_a": np.array([0.1, 0.25, 0.2]), "vbc_b": np.array([-0.5, 0.32])}
+    time = np.array([0.0, 1.0, 2.0])
+    first = {"time": time, "vbc_a": np.array([0.1, 0.32, 0.2]), "vbc_b": np.array([-0.5, 0.25, 0])}
+    second = {"time": time, "vbc_a": np.array([0.1, 0.25, 0.2]), "vbc_b": np.array([-0.5, 0.32, 0])}
     assert dco_post.worst_vbc(first, ["vbc_a", "vbc_b"]) == (pytest.approx(0.32), "vbc_a")
     assert dco_post.worst_vbc(second, ["vbc_a", "vbc_b"]) == (pytest.approx(0.32), "vbc_b")
 
 
+def test_worst_vbc_skips_the_kick_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    data = {"time": time, "vbc_a": np.array([0.9, 0.1, 0.3, 0.2])}
+    assert dco_post.worst_vbc(data, ["vbc_a"]) == (pytest.approx(0.9), "vbc_a")
+    assert dco_post.worst_vbc(data, ["vbc_a"], 1.0) == (pytest.approx(0.3), "vbc_a")
+    with pytest.raises(ValueError):
+        dco_post.worst_vbc(data, ["vbc_a"], 5.0)
+
+
 def test_worst_vbc_fails_on_missing_column():
+    data = {"time": np.array([0.0]), "vbc_a": np.array([0.1])}
     with pytest.raises(ValueError, match="vbc_b"):
-        dco_post.worst_vbc({"vbc_a": np.array([0.1])}, ["vbc_a", "vbc_b"])
+        dco_post.worst_vbc(data, ["vbc_a", "vbc_b"])
+
+
+# deck and run files
+
+def test_deck_timing_matches_the_script():
+    deck = open(os.path.join(dco_post.ROOT, "benches", "dco.sp"), encoding="ascii").read()
+    values = dict(re.findall(r"\b(trun|twin)=([0-9.]+)n\b", deck))
+    print("deck timing:", values)
+    assert float(values["trun"]) * 1e-9 == pytest.approx(dco_post.T_RUN)
+    assert float(values["twin"]) * 1e-9 == pytest.approx(dco_post.T_WINDOW)
+
+
+def test_deck_writes_every_junction():
+    deck = open(os.path.join(dco_post.ROOT, "benches", "dco.sp"), encoding="ascii").read()
+    lines = [line for line in deck.splitlines() if line.strip().startswith("wrdata dco_")
+             and "z_re" not in line]
+    assert len(lines) == 2
+    for line in lines:
+        for column in dco_post.expected_vbc_columns():
+            assert f" {column}" in line
+
+
+def test_start_file_fails_on_none_or_two(tmp_path):
+    with pytest.raises(ValueError, match="found 0"):
+        dco_post.start_file(str(tmp_path))
+    (tmp_path / "dco_start_c15_f511.txt").write_text("time vd\n")
+    assert dco_post.start_file(str(tmp_path))[1] == (15, 511)
+    (tmp_path / "dco_start_c16_f0.txt").write_text("time vd\n")
+    with pytest.raises(ValueError, match="found 2"):
+        dco_post.start_file(str(tmp_path))
+
+
+def synthetic_run(folder, psi=200.0, ratio=0.2, second=16.0e9):
+    """Sweep, start-up and AC files as the deck writes them, with known answers."""
+    columns = dco_post.expected_vbc_columns()
+    step = 5e-12
+
+    # band-end runs
+    for band in range(dco_post.BANDS):
+        for fine in (0, dco_post.FINE_TOP):
+            t, v = band_run(band, fine, step)
+            run = {"time": t, "vd": v, "idco": np.full(t.size, 7e-3), "vtail": 0.3 + 0.05 * v,
+                   "itail": 6e-3 + 1e-4 * v, "idiode": np.full(t.size, 0.4e-3),
+                   "vbuf_tail1": np.full(t.size, 0.25), "vbuf_tail2": np.full(t.size, 0.4),
+                   "vdss_buf_tail1": 0.12 + 0.01 * v ** 2,
+                   "vdss_buf_tail2": 0.11 + 0.01 * v ** 2}
+            for column in columns:
+                run[column] = np.full(t.size, -0.3)
+            if (band, fine) == (9, 0):
+                run[columns[0]][t.size // 2] = 0.31
+            write_wrdata(folder / f"dco_c{band}_f{fine}.txt", run)
+
+    # start-up at the band end nearest 5 GHz, 16 fine 0 at 5.0 GHz in this table
+    t = np.arange(0.0, 70e-9, step)
+    theta = 2 * np.pi * 5.0e9 * t
+    envelope = np.clip((t - 10e-9) / 10e-9, 0, 1) * 0.45
+    v = envelope * (np.cos(theta) + ratio * np.cos(3 * theta + np.radians(psi)))
+    start = {"time": t, "vd": v, "idco": np.full(t.size, 7e-3), "vtail": np.full(t.size, 0.28),
+             "itail": 5.7e-3 + 1e-4 * np.sin(theta), "idiode": np.full(t.size, 0.4e-3),
+             "vbuf_tail1": np.full(t.size, 0.25), "vbuf_tail2": np.full(t.size, 0.4),
+             "vdss_buf_tail1": 0.12 + 0.01 * np.sin(theta) ** 2,
+             "vdss_buf_tail2": 0.11 + 0.01 * np.sin(theta) ** 2}
+    for column in columns:
+        start[column] = np.full(t.size, -0.2)
+    write_wrdata(folder / "dco_start_c16_f0.txt", start)
+
+    # collector impedance
+    freq, re_part, im_part = two_peaks(5.0e9, second)
+    write_wrdata(folder / "dco_ac_c16_f0.txt", {"frequency": freq, "z_re": re_part,
+                                                "z_im": im_part})
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    dco_post.main()
+    output = capsys.readouterr().out
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    print("building a synthetic run")
+    synthetic_run(tmp_path)
+    figures = run_main(tmp_path, monkeypatch, capsys)
+    assert figures["fmin_ghz"] == pytest.approx(table_frequency(0, 0) / 1e9, abs=2e-4)
+    assert figures["fmax_ghz"] == pytest.approx(table_frequency(31, 511) / 1e9, abs=2e-4)
+    assert figures["overlap_pct"] == pytest.approx(79.2, abs=0.3)
+    assert figures["kfine_khz"] == pytest.approx(120e3 / 511, rel=0.01)
+    assert figures["zeta"] == pytest.approx(0.2, abs=0.002)
+    assert figures["psi_deg"] == pytest.approx(200.0, abs=0.5)
+    assert figures["res_ratio"] == pytest.approx(3.2, rel=2e-3)
+    assert figures["tail_ratio"] == pytest.approx(0.95, rel=1e-3)
+    # the band-end runs sit at 1.0, so the steady window is the worst
+    assert figures["tail_ratio_worst"] == pytest.approx(0.95, rel=1e-3)
+    assert figures["vbc_max_v"] == pytest.approx(0.31)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["buf_tail_margin_v"] == pytest.approx(0.12)
+    # the envelope reaches 90 % at 19 ns, 13 ns after dco_en rises
+    assert figures["start_ns"] == pytest.approx(13.0, abs=0.3)
+    assert figures["off_mv"] == pytest.approx(0.0)
+
+
+def test_main_fails_on_missing_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        dco_post.main()
+    synthetic_run(tmp_path)
+    os.remove(tmp_path / "dco_ac_c16_f0.txt")
+    with pytest.raises(ValueError, match="cannot read"):
+        dco_post.main()
+
+
+def test_main_fails_on_garbled_run(tmp_path, monkeypatch):
+    synthetic_run(tmp_path)
+    path = tmp_path / "dco_c12_f511.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="garbled"):
+        dco_post.main()
+
+
+def test_main_fails_on_a_short_run(tmp_path, monkeypatch):
+    synthetic_run(tmp_path)
+    path = tmp_path / "dco_c30_f0.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:200]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="ends at"):
+        dco_post.main()
