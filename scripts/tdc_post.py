@@ -23,7 +23,7 @@ PASSES = {"tdc_pass1": SWEEP, "tdc_pass2": 2 * ENDS + CODES - 1}
 # skews that stray further than this from it mean a broken stimulus or too
 # coarse a time step.
 SCATTER_LIMIT = 1.5e-12
-# the bench's first two cycles, before its stop edges start
+# the first two reference cycles, while the buffer and its divider start
 WARM_UP = 11.2e-9
 # The dither delay is read one cell into both start lines, because the loads
 # also slow the start edge, and that slope moves the first cells' delay as well.
