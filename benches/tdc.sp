@@ -1,283 +1,15 @@
 * tdc bench
 
-* supplies, split to read each block's current
-vdd vdd 0 {vdd}
-vdd_refbuf vdd_refbuf 0 {vdd}
-vdd_tdc vdd_tdc 0 {vdd}
-
-* reference
-* 156.25 MHz square of 1.2 V peak to peak through 50 ohm, rising through zero at
-* 1.6 ns + k 6.4 ns. It starts at its mean, so the coupling capacitor needs no settling.
-vsource source 0 pwl(0 0 1.55n 0 1.65n 0.6 4.75n 0.6 4.85n -0.6 7.95n -0.6 8.05n 0.6) r=1.65n
-rsource source ref_in 50
-xrefbuf ref_in ref clk78 vdd_refbuf 0 refbuf
-
-* retime clock input and logic clock input
-xretime_load retime_clock ref vdd 0 sg13g2_buf_2
-xlogic_load logic_clock clk78 vdd 0 sg13g2_buf_4
-
-* stop
-* One falling edge of the drive at 8 ns gives the offset between the stop and
-* reference paths. Each pass then replaces the drive with its own edges.
-vstop stop_drive 0 pwl(0 {vdd} 7.985n {vdd} 8.015n 0 11.185n 0 11.215n {vdd})
-* a kit inverter drives stop, as in the divider's output stage
-xstop_driver stop stop_drive vdd 0 sg13g2_inv_2
-
-* dither, from kit buffers as from the logic
-vdither1 dither1_drive 0 pwl(0 0 1n 0)
-vdither0 dither0_drive 0 pwl(0 0 1n 0)
-xdither1_driver dither1 dither1_drive vdd 0 sg13g2_buf_1
-xdither0_driver dither0 dither0_drive vdd 0 sg13g2_buf_1
-
-xtdc ref stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
-+ q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd_tdc 0 tdc
-
-* logic inputs
-xload24 load24 q24 vdd 0 sg13g2_inv_1
-xload23 load23 q23 vdd 0 sg13g2_inv_1
-xload22 load22 q22 vdd 0 sg13g2_inv_1
-xload21 load21 q21 vdd 0 sg13g2_inv_1
-xload20 load20 q20 vdd 0 sg13g2_inv_1
-xload19 load19 q19 vdd 0 sg13g2_inv_1
-xload18 load18 q18 vdd 0 sg13g2_inv_1
-xload17 load17 q17 vdd 0 sg13g2_inv_1
-xload16 load16 q16 vdd 0 sg13g2_inv_1
-xload15 load15 q15 vdd 0 sg13g2_inv_1
-xload14 load14 q14 vdd 0 sg13g2_inv_1
-xload13 load13 q13 vdd 0 sg13g2_inv_1
-xload12 load12 q12 vdd 0 sg13g2_inv_1
-xload11 load11 q11 vdd 0 sg13g2_inv_1
-xload10 load10 q10 vdd 0 sg13g2_inv_1
-xload9 load9 q9 vdd 0 sg13g2_inv_1
-xload8 load8 q8 vdd 0 sg13g2_inv_1
-xload7 load7 q7 vdd 0 sg13g2_inv_1
-xload6 load6 q6 vdd 0 sg13g2_inv_1
-xload5 load5 q5 vdd 0 sg13g2_inv_1
-xload4 load4 q4 vdd 0 sg13g2_inv_1
-xload3 load3 q3 vdd 0 sg13g2_inv_1
-xload2 load2 q2 vdd 0 sg13g2_inv_1
-xload1 load1 q1 vdd 0 sg13g2_inv_1
-xload0 load0 q0 vdd 0 sg13g2_inv_1
-
-* wire load estimate
-cw_ref ref 0 6f
-cw_stop stop 0 4f
-cw_clk78 clk78 0 10f
-cw_dither1 dither1 0 2f
-cw_dither0 dither0 0 2f
-cw_q24 q24 0 5f
-cw_q23 q23 0 5f
-cw_q22 q22 0 5f
-cw_q21 q21 0 5f
-cw_q20 q20 0 5f
-cw_q19 q19 0 5f
-cw_q18 q18 0 5f
-cw_q17 q17 0 5f
-cw_q16 q16 0 5f
-cw_q15 q15 0 5f
-cw_q14 q14 0 5f
-cw_q13 q13 0 5f
-cw_q12 q12 0 5f
-cw_q11 q11 0 5f
-cw_q10 q10 0 5f
-cw_q9 q9 0 5f
-cw_q8 q8 0 5f
-cw_q7 q7 0 5f
-cw_q6 q6 0 5f
-cw_q5 q5 0 5f
-cw_q4 q4 0 5f
-cw_q3 q3 0 5f
-cw_q2 q2 0 5f
-cw_q1 q1 0 5f
-cw_q0 q0 0 5f
-
-* The default time-step control reads a 12-cell line 17% slow, and its scatter of
-* a few picoseconds from edge to edge reorders neighbouring points of the sweep.
-* reltol=1e-4 holds the line within about 1% and the scatter near 0.5 ps at the
-* slow corner, where trtol=1 still left single codes out of order.
-.options method=trap reltol=1e-4
-
+* plan
+* Three sweep points plan the ends and give the zero code. Four conversions
+* 0.8 steps apart straddle each end, which covers a fit that is 1.2 steps out.
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0) v(xtdc.stop0)
-+ v(xtdc.start_fast1) v(xtdc.start_slow1) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18)
-+ v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
-+ v(q3) v(q2) v(q1) v(q0) vdd_tdc#branch vdd_refbuf#branch
-
-* Vectors made before the first analysis live in the constant plot and are seen
-* from every later plot, so whatever one pass hands to the next is made here.
-* vector(n) counts from 0 to n - 1, so each plan starts from vector(n)*0.
-let period = 6.4n
-let sweep = 13
-let ends = 6
-let codes = 4
-let skew = vector(2*ends + codes - 1)*0
-let dither = vector(2*ends + codes - 1)*0
-let offset = vector(2)*0
-let first = vector(2)*0
-let fit = vector(2)*0
-let count = vector(2)*0
-let pass = 1
-
-* measure the path offset and the converting edges
-tran 20p 8.6n 0 200p
-let half = v(vdd)[0]/2
-meas tran ref_edge when v(ref)=$&half rise=1 td=7.5n
-meas tran stop_edge when v(stop)=$&half rise=1 td=7.5n
-meas tran clk78_level find v(clk78) at=$&ref_edge
-let offset[0] = ref_edge - stop_edge
-let first[0] = 2
-if clk78_level < half
-  let first[0] = 3
-end
-let offset_ps = offset[0]*1e12
-let first_edge = first[0]
-echo tdc bench: stop path offset $&offset_ps ps, first conversion at reference edge $&first_edge
-
-* plan pass 1: 13 conversions from -40 to +40 ps
-let k = 0
-while k < sweep
-  let skew[k] = -40p + k*80p/(sweep - 1)
-  let k = k + 1
-end
-let count[0] = sweep
-
-while pass <= 2
-
-  * build the stop and dither drives
-  * Edges before the first conversion and between conversions take the skew of
-  * the next conversion, so stop keeps the divider's 6.4 ns rhythm.
-  let edges = first[0] + 2*count[0] - 1
-  let stop_pwl = vector(8*edges + 2)*0
-  let dither1_pwl = vector(4*count[0] + 2)*0
-  let dither0_pwl = vector(4*count[0] + 2)*0
-  let stop_pwl[1] = v(vdd)[0]
-  let j = 0
-  while j < edges
-    let n = floor((j - first[0] + 1)/2)
-    if n < 0
-      let n = 0
-    end
-    let fall = 1.6n + j*period + skew[n] + offset[0]
-    let stop_pwl[8*j + 2] = fall - 15p
-    let stop_pwl[8*j + 3] = v(vdd)[0]
-    let stop_pwl[8*j + 4] = fall + 15p
-    let stop_pwl[8*j + 5] = 0
-    let stop_pwl[8*j + 6] = fall + period/2 - 15p
-    let stop_pwl[8*j + 7] = 0
-    let stop_pwl[8*j + 8] = fall + period/2 + 15p
-    let stop_pwl[8*j + 9] = v(vdd)[0]
-    let j = j + 1
-  end
-  let n = 0
-  while n < count[0]
-    let change = 1.6n + (first[0] + 2*n)*period - 0.75*period
-    let bit1 = floor(dither[n]/2)
-    let bit0 = dither[n] - 2*bit1
-    let dither1_pwl[4*n + 2] = change - 15p
-    let dither1_pwl[4*n + 3] = dither1_pwl[4*n + 1]
-    let dither1_pwl[4*n + 4] = change + 15p
-    let dither1_pwl[4*n + 5] = bit1*v(vdd)[0]
-    let dither0_pwl[4*n + 2] = change - 15p
-    let dither0_pwl[4*n + 3] = dither0_pwl[4*n + 1]
-    let dither0_pwl[4*n + 4] = change + 15p
-    let dither0_pwl[4*n + 5] = bit0*v(vdd)[0]
-    let n = n + 1
-  end
-  alter @vstop[pwl] = stop_pwl
-  alter @vdither1[pwl] = dither1_pwl
-  alter @vdither0[pwl] = dither0_pwl
-
-  * run up to the reference edge after the last conversion
-  let tstop = 1.6n + (first[0] + 2*count[0] - 1)*period + 0.5n
-  let conversions = count[0]
-  echo tdc bench: pass $&pass, $&conversions conversions up to $&tstop s
-  tran 20p $&tstop 0 200p
-  if pass = 1
-    set wave = tdc_pass1
-  else
-    set wave = tdc_pass2
-  end
-  wrdata $wave v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0)
-+ v(xtdc.stop0) v(xtdc.start_fast1) v(xtdc.start_slow1) v(q24) v(q23) v(q22) v(q21) v(q20)
-+ v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7)
-+ v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdd_tdc) i(vdd_refbuf)
-
-  if pass = 1
-    * count the ones of each conversion in the middle of its hold
-    let half = v(vdd)[0]/2
-    let ones = (v(q24) gt half) + (v(q23) gt half) + (v(q22) gt half) + (v(q21) gt half)
-    let ones = ones + (v(q20) gt half) + (v(q19) gt half) + (v(q18) gt half) + (v(q17) gt half)
-    let ones = ones + (v(q16) gt half) + (v(q15) gt half) + (v(q14) gt half) + (v(q13) gt half)
-    let ones = ones + (v(q12) gt half) + (v(q11) gt half) + (v(q10) gt half) + (v(q9) gt half)
-    let ones = ones + (v(q8) gt half) + (v(q7) gt half) + (v(q6) gt half) + (v(q5) gt half)
-    let ones = ones + (v(q4) gt half) + (v(q3) gt half) + (v(q2) gt half) + (v(q1) gt half)
-    let ones = ones + (v(q0) gt half)
-
-    * fit ones against skew over the unsaturated words
-    let points = 0
-    let sx = 0
-    let sy = 0
-    let sxx = 0
-    let sxy = 0
-    let n = 0
-    while n < sweep
-      let sample = 1.6n + (first[0] + 2*n)*period + 0.75*period
-      meas tran word find ones at=$&sample
-      if word > 0
-        if word < 25
-          let x = skew[n]*1e12
-          let points = points + 1
-          let sx = sx + x
-          let sy = sy + word
-          let sxx = sxx + x*x
-          let sxy = sxy + x*word
-        end
-      end
-      let n = n + 1
-    end
-
-    * Too few unsaturated words leave the plan at a step of 7.4 ps, and the
-    * post script fails the run if the ends are then missed.
-    let fit[0] = 1/7.4
-    let fit[1] = 12.5
-    if points >= 3
-      let slope = (points*sxy - sx*sy)/(points*sxx - sx*sx)
-      if slope > 0
-        let fit[0] = slope
-        let fit[1] = (sy - slope*sx)/points
-      end
-    end
-    let slope = fit[0]
-    let intercept = fit[1]
-    echo tdc bench: $&points unsaturated words, ones = $&intercept + $&slope per ps
-
-    * plan pass 2
-    * Six conversions 0.6 steps apart straddle each end, where the fit puts the
-    * first and the last threshold. Dither codes 1 to 3 follow at the skew of
-    * the last one, which serves as code 0. There stop trails start by more
-    * than the range, so only the start edge moves.
-    let low = (0.5 - fit[1])/fit[0]
-    let high = (24.5 - fit[1])/fit[0]
-    let spacing = 0.6/fit[0]
-    let k = 0
-    while k < ends
-      let skew[k] = (low + (k - 2.5)*spacing)*1p
-      let skew[k + ends] = (high + (k - 2.5)*spacing)*1p
-      let k = k + 1
-    end
-    let k = 1
-    while k < codes
-      let skew[2*ends + k - 1] = skew[2*ends - 1]
-      let dither[2*ends + k - 1] = k
-      let k = k + 1
-    end
-    let count[0] = 2*ends + codes - 1
-    echo tdc bench: ends planned near $&low ps and $&high ps
-  end
-  let pass = pass + 1
-end
+let sweep = 3
+let codes = 0
+let dither_skew = 0
+let ends = 4
+let spacing = 0.8
 .endc
+
+.include $ROOT/benches/tdc_bench.inc
 .end

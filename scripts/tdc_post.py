@@ -12,13 +12,17 @@ import postlib  # noqa: E402
 
 REF_PERIOD = 6.4e-9
 BITS = 25
-SWEEP = 13
 CODES = 4
-ENDS = 6
-# Conversions of each pass, in the bench's order: the sweep around zero; the
-# low end, the high end, then dither codes 1 to 3 at the skew of the last
-# conversion, which serves as code 0.
-PASSES = {"tdc_pass1": SWEEP, "tdc_pass2": 2 * ENDS + CODES - 1}
+# Conversions of each pass, in the deck's order. The tdc bench runs a short
+# sweep around zero, then the low end and the high end. The tdc_dither bench
+# runs a long sweep, then dither codes 0 to 3 past the high end.
+TRANSFER_SWEEP = 3
+ENDS = 4
+DITHER_SWEEP = 13
+PASSES = {
+    "transfer": {"tdc_pass1": TRANSFER_SWEEP, "tdc_pass2": 2 * ENDS},
+    "dither": {"tdc_pass1": DITHER_SWEEP + CODES},
+}
 # Each group of conversions is planned on a straight line of skews. Measured
 # skews that stray further than this from it mean a broken stimulus or too
 # coarse a time step.
@@ -97,6 +101,81 @@ def dither_figures(codes, delays, step_ps):
     return {"dither_step_ps": slope, "dither_ratio": slope / (step_ps / 4)}
 
 
+def end_thresholds(skews, ones, groups):
+    """Low and high end of the transfer curve, and the skew gap around each.
+
+    The first and the last threshold are placed inside the pair of conversions
+    that straddles them, spread evenly when the count jumps by more than one,
+    as for the whole curve. An end straddled by two conversions of different
+    planned groups lies between the plans, so its gap is wide.
+    """
+    skews = np.asarray(skews, dtype=float)
+    ones = np.asarray(ones, dtype=float)
+    if skews.shape != ones.shape or skews.ndim != 1 or len(groups) != skews.size:
+        raise ValueError("skews, counts and groups differ in length")
+    if skews.size < 2:
+        raise ValueError("the ends need at least two conversions")
+    if not np.all(np.isfinite(skews)):
+        raise ValueError("a skew is not finite")
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("skews do not rise strictly")
+    if np.any(ones != np.round(ones)) or ones.min() < 0 or ones.max() > BITS:
+        raise ValueError(f"a count of ones is not a whole number from 0 to {BITS}")
+    falls = np.flatnonzero(np.diff(ones) < 0)
+    if falls.size:
+        raise ValueError(f"the count of ones falls after {skews[falls[0]] * 1e12:.3f} ps")
+    if ones[0] != 0 or ones[-1] != BITS:
+        raise ValueError(f"the conversions read from {ones[0]:.0f} to {ones[-1]:.0f} ones "
+                         f"and do not reach 0 and {BITS}")
+
+    # straddle the first threshold
+    below = int(np.flatnonzero(ones == 0)[-1])
+    jump = ones[below + 1]
+    gap_low = skews[below + 1] - skews[below]
+    low = skews[below] + gap_low * 0.5 / jump
+
+    # straddle the last threshold
+    above = int(np.flatnonzero(ones == BITS)[0])
+    jump = BITS - ones[above - 1]
+    gap_high = skews[above] - skews[above - 1]
+    high = skews[above - 1] + gap_high * (jump - 0.5) / jump
+
+    return {
+        "low": float(low),
+        "high": float(high),
+        "gap_low": float(gap_low),
+        "gap_high": float(gap_high),
+        "split_low": groups[below] != groups[below + 1],
+        "split_high": groups[above - 1] != groups[above],
+    }
+
+
+def transfer_figures(skews, ones, groups):
+    """Step, signed range, zero code and end gaps of the transfer curve."""
+    ends = end_thresholds(skews, ones, groups)
+    step = (ends["high"] - ends["low"]) / (BITS - 1)
+    if step <= 0:
+        raise ValueError("the high end does not lie above the low end")
+
+    # read the code nearest zero skew
+    skews = np.asarray(skews, dtype=float)
+    if not skews[0] <= 0 <= skews[-1]:
+        raise ValueError("the conversions do not span zero skew")
+    distance = np.abs(skews)
+    nearest = np.flatnonzero(distance == distance.min())
+    zero_ones = float(np.mean(np.asarray(ones, dtype=float)[nearest]))
+
+    return {
+        "step_ps": step * 1e12,
+        "range_neg_ps": ends["low"] * 1e12,
+        "range_pos_ps": ends["high"] * 1e12,
+        "range_ps": min(-ends["low"], ends["high"]) * 1e12,
+        "zero_code": zero_ones - BITS / 2,
+        "end_gap_steps": max(ends["gap_low"], ends["gap_high"]) / step,
+        "split": ends["split_low"] or ends["split_high"],
+    }
+
+
 def read_pass(path, expected):
     """Skew, word, dither code and start-edge delay of each conversion of one pass."""
     print(f"reading {path}")
@@ -150,58 +229,42 @@ def read_pass(path, expected):
     return wave, rows
 
 
-def main():
-    folder = postlib.run_folder("tdc_post")
-
-    # read both passes
-    waves, rows = {}, {}
-    for name, expected in PASSES.items():
-        waves[name], rows[name] = read_pass(os.path.join(folder, name), expected)
-    sweep = rows["tdc_pass1"]
-    low_end = rows["tdc_pass2"][:ENDS]
-    high_end = rows["tdc_pass2"][ENDS:2 * ENDS]
-    dither = rows["tdc_pass2"][2 * ENDS - 1:]
-    print(f"found {SWEEP} sweep, {CODES} dither and {2 * ENDS} end conversions")
-
-    # check each group against its planned line
+def check_groups(groups):
+    """Fail on a group whose skews stray from their line; return the worst stray."""
     scatter = 0.0
-    for label, group in (("sweep", sweep), ("low end", low_end), ("high end", high_end),
-                         ("dither", dither)):
+    for label, group in groups:
         spread = line_scatter([row["skew"] for row in group])
         if spread > SCATTER_LIMIT:
             raise ValueError(f"{label} skews stray {spread * 1e12:.2f} ps from a straight "
                              f"line, more than {SCATTER_LIMIT * 1e12:.1f} ps")
         scatter = max(scatter, spread)
-    for row in sweep + low_end + high_end:
+    return scatter
+
+
+def check_code_zero(rows):
+    for row in rows:
         if row["code"] != 0:
             raise ValueError(f"dither code {row['code']} on the conversion at "
                              f"{row['start'] * 1e9:.2f} ns, the transfer needs code 0")
 
-    # fit the transfer curve
-    curve = sorted(sweep + low_end + high_end, key=lambda row: row["skew"])
-    skews = np.array([row["skew"] for row in curve])
-    ones = np.array([row["ones"] for row in curve])
-    transfer = measure.tdc_transfer(skews, ones)
 
-    # read the dither step from the inner start edge
-    figures = dither_figures([row["code"] for row in dither],
-                             [row["delay"] for row in dither], transfer["step_ps"])
-
-    # check the words
+def word_figures(curve, wave, sweep):
+    """Bubbles, settle time and supply currents over the sweep."""
     bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in curve)
     changes = [row["settle"] - row["start"] for row in curve if row["settle"] is not None]
     if not changes:
         raise ValueError("no bit changed during the sweep")
-    settle = max(changes)
-
-    # average the supply currents over the sweep
-    wave = waves["tdc_pass1"]
     t = wave["time"]
     first, last = sweep[0]["start"], sweep[-1]["end"]
-    current_tdc = mean_current(t, wave["i(vdd_tdc)"], first, last)
-    current_refbuf = mean_current(t, wave["i(vdd_refbuf)"], first, last)
+    return {
+        "settle_ns": max(changes) * 1e9,
+        "bubbles": bubbles,
+        "current_tdc_ua": mean_current(t, wave["i(vdd_tdc)"], first, last) * 1e6,
+        "current_refbuf_ua": mean_current(t, wave["i(vdd_refbuf)"], first, last) * 1e6,
+    }
 
-    # write the transfer curve
+
+def write_curve(folder, curve):
     table = os.path.join(folder, "tdc_transfer.txt")
     with open(table, "w", encoding="ascii") as handle:
         handle.write("skew_ps ones word_q24_to_q0\n")
@@ -213,27 +276,101 @@ def main():
     for row in curve:
         word = "".join(str(bit) for bit in row["word"][::-1])
         print(f"  {row['skew'] * 1e12:9.2f}  {row['ones']:4d}  {word}")
-    print("  dither code  start-edge delay (ps)")
-    for row in dither:
-        print(f"  {row['code']:11d}  {row['delay'] * 1e12:.3f}")
 
-    # print the figures
-    print(f"step_ps = {transfer['step_ps']:.3f}")
-    print(f"range_ps = {transfer['range_ps']:.2f}")
-    print(f"range_neg_ps = {transfer['range_neg_ps']:.2f}")
-    print(f"range_pos_ps = {transfer['range_pos_ps']:.2f}")
-    print(f"zero_code = {transfer['zero_code']:.1f}")
+
+def transfer(folder):
+    """Figures of the tdc bench: step, range and zero code."""
+    waves, rows = {}, {}
+    for name, expected in PASSES["transfer"].items():
+        waves[name], rows[name] = read_pass(os.path.join(folder, name), expected)
+    sweep = rows["tdc_pass1"]
+    low_end = rows["tdc_pass2"][:ENDS]
+    high_end = rows["tdc_pass2"][ENDS:]
+    print(f"found {TRANSFER_SWEEP} sweep and {2 * ENDS} end conversions")
+
+    # check the plan
+    scatter = check_groups((("sweep", sweep), ("low end", low_end), ("high end", high_end)))
+    check_code_zero(sweep + low_end + high_end)
+
+    # place the ends
+    labelled = [(row, "sweep") for row in sweep] + [(row, "low end") for row in low_end]
+    labelled += [(row, "high end") for row in high_end]
+    labelled.sort(key=lambda pair: pair[0]["skew"])
+    curve = [row for row, _ in labelled]
+    figures = transfer_figures([row["skew"] for row in curve], [row["ones"] for row in curve],
+                               [label for _, label in labelled])
+    if figures["split"]:
+        print("note: an end lies outside the conversions planned for it, so its gap is wide")
+    words = word_figures(curve, waves["tdc_pass1"], sweep)
+
+    write_curve(folder, curve)
+    print(f"step_ps = {figures['step_ps']:.3f}")
+    print(f"range_ps = {figures['range_ps']:.2f}")
+    print(f"range_neg_ps = {figures['range_neg_ps']:.2f}")
+    print(f"range_pos_ps = {figures['range_pos_ps']:.2f}")
+    print(f"zero_code = {figures['zero_code']:.1f}")
+    print(f"end_gap_steps = {figures['end_gap_steps']:.2f}")
+    print(f"settle_ns = {words['settle_ns']:.3f}")
+    print(f"bubbles = {words['bubbles']}")
+    print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
+    print(f"current_tdc_ua = {words['current_tdc_ua']:.1f}")
+    print(f"current_refbuf_ua = {words['current_refbuf_ua']:.1f}")
+
+
+def dither(folder):
+    """Figures of the tdc_dither bench: step near zero skew and the dither step."""
+    wave, rows = read_pass(os.path.join(folder, "tdc_pass1"), PASSES["dither"]["tdc_pass1"])
+    sweep = rows[:DITHER_SWEEP]
+    codes = rows[DITHER_SWEEP:]
+    print(f"found {DITHER_SWEEP} sweep and {CODES} dither conversions")
+
+    # check the plan
+    scatter = check_groups((("sweep", sweep), ("dither", codes)))
+    check_code_zero(sweep)
+    for row in codes:
+        if row["ones"] != BITS:
+            raise ValueError(f"the dither conversion at {row['start'] * 1e9:.2f} ns reads "
+                             f"{row['ones']} ones, so stop does not trail past the high end")
+
+    # fit the step over the unsaturated sweep words
+    curve = sorted(sweep, key=lambda row: row["skew"])
+    step = measure.tdc_step_fit([row["skew"] for row in curve],
+                                [row["ones"] for row in curve]) * 1e12
+
+    # read the dither step from the inner start edge
+    figures = dither_figures([row["code"] for row in codes],
+                             [row["delay"] for row in codes], step)
+    words = word_figures(curve, wave, sweep)
+
+    write_curve(folder, curve)
+    print("  dither code  start-edge delay (ps)")
+    for row in codes:
+        print(f"  {row['code']:11d}  {row['delay'] * 1e12:.3f}")
+    print(f"sweep_step_ps = {step:.3f}")
     print(f"dither_step_ps = {figures['dither_step_ps']:.3f}")
     print(f"dither_ratio = {figures['dither_ratio']:.3f}")
-    print(f"settle_ns = {settle * 1e9:.3f}")
-    print(f"bubbles = {bubbles}")
+    print(f"settle_ns = {words['settle_ns']:.3f}")
+    print(f"bubbles = {words['bubbles']}")
     print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
-    print(f"current_tdc_ua = {current_tdc * 1e6:.1f}")
-    print(f"current_refbuf_ua = {current_refbuf * 1e6:.1f}")
+    print(f"current_tdc_ua = {words['current_tdc_ua']:.1f}")
+    print(f"current_refbuf_ua = {words['current_refbuf_ua']:.1f}")
+
+
+def main(argv):
+    # pick the bench
+    if len(argv) < 2 or argv[1] not in PASSES:
+        fail(f"give the bench as the first argument, one of {', '.join(PASSES)}")
+    mode = argv[1]
+    folder = postlib.run_folder("tdc_post", [argv[0]] + argv[2:])
+    print(f"tdc_post: {mode} figures from {folder}")
+    if mode == "transfer":
+        transfer(folder)
+    else:
+        dither(folder)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except ValueError as error:
         fail(str(error))

@@ -31,12 +31,14 @@ def ramp_points(edges, levels, start_level):
     return np.array(times), np.array(values)
 
 
-def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2):
+def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2,
+                   thresholds=None):
     """Columns of one bench pass from an ideal TDC.
 
     Threshold i sits at offset + (i - 12) step, the dither code delays the
     inner start edge by code * dither_step, and the word counts the thresholds
-    below the skew less that delay. A sign of -1 turns the curve round.
+    below the skew less that delay. A sign of -1 turns the curve round, and
+    thresholds given in seconds replace the evenly spaced ones.
     """
     count = len(skews)
     last = first + 2 * count - 1
@@ -69,7 +71,8 @@ def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2):
     signals["v(xtdc.start_fast1)"] = ramp_points(inner, np.tile([VDD, 0.0], count), 0.0)
 
     # words settle 1 ns after each conversion and hold until the next one
-    thresholds = offset + (np.arange(25) - 12) * step
+    if thresholds is None:
+        thresholds = offset + (np.arange(25) - 12) * step
     words = []
     for skew, code in zip(skews, codes):
         ones = int(np.sum(thresholds < sign * (skew - code * dither_step)))
@@ -97,27 +100,39 @@ def write_wrdata(path, columns):
     np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
 
 
-def plan(step, offset):
-    """The bench's plan: 13 around zero; six at each end, then dither codes 1 to 3."""
-    sweep = list(-40e-12 + np.arange(13) * 80e-12 / 12)
-    low = offset - 12.5 * step
-    high = offset + 12.5 * step
-    ends = [low + (k - 2.5) * 0.6 * step for k in range(6)]
-    ends += [high + (k - 2.5) * 0.6 * step for k in range(6)]
-    return sweep, [0] * 13, ends + [ends[-1]] * 3, [0] * 12 + [1, 2, 3]
+def transfer_plan(step, offset, miss=0.0):
+    """The tdc bench's plan: three around zero, then four 0.8 steps apart at each end.
+
+    A miss in steps moves both end groups outward from the true ends.
+    """
+    sweep = [-40e-12, 0.0, 40e-12]
+    low = offset - (12 + miss) * step
+    high = offset + (12 + miss) * step
+    ends = [low + (k - 1.5) * 0.8 * step for k in range(4)]
+    ends += [high + (k - 1.5) * 0.8 * step for k in range(4)]
+    return sweep, ends
 
 
-def write_run(folder, step=7.6e-12, offset=0.0, dither_step=1.9e-12, sign=1):
-    skews1, codes1, skews2, codes2 = plan(step, offset)
+def write_transfer_run(folder, step=7.6e-12, offset=0.0, sign=1, miss=0.0, thresholds=None):
+    sweep, ends = transfer_plan(step, offset, miss)
     write_wrdata(folder / "tdc_pass1",
-                 synthetic_pass(skews1, codes1, step, offset, dither_step, sign))
+                 synthetic_pass(sweep, [0] * 3, step, offset, 0.0, sign, thresholds=thresholds))
     write_wrdata(folder / "tdc_pass2",
-                 synthetic_pass(skews2, codes2, step, offset, dither_step, sign, first=3))
+                 synthetic_pass(ends, [0] * 8, step, offset, 0.0, sign, first=3,
+                                thresholds=thresholds))
 
 
-def run_post(folder):
+def write_dither_run(folder, step=7.6e-12, offset=0.0, dither_step=1.9e-12, dither_skew=250e-12):
+    sweep = list(-40e-12 + np.arange(13) * 80e-12 / 12)
+    write_wrdata(folder / "tdc_pass1",
+                 synthetic_pass(sweep + [dither_skew] * 4, [0] * 13 + [0, 1, 2, 3],
+                                step, offset, dither_step))
+
+
+def run_post(folder, mode):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    command = [sys.executable, SCRIPT] + ([mode] if mode else [])
+    return subprocess.run(command, env=env, capture_output=True, text=True)
 
 
 def figures(output):
@@ -125,89 +140,202 @@ def figures(output):
             for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
 
 
-# whole runs
+# tdc bench runs
 
 @pytest.mark.parametrize("step", [5e-12, 10e-12])
 def test_known_step_and_range(tmp_path, step):
-    write_run(tmp_path, step=step, dither_step=step / 4)
-    result = run_post(tmp_path)
+    write_transfer_run(tmp_path, step=step)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
 
-    # The ends are read to within 0.3 steps, the step to about 2%.
-    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.03)
-    assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.35 * step * 1e12)
+    # Each end is read to within 0.4 steps, so the step to within 0.8/24.
+    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.035)
+    assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.4 * step * 1e12)
     assert found["range_neg_ps"] < 0 < found["range_pos_ps"]
-    assert abs(found["zero_code"]) == 0.5
-    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
-    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.03)
+    assert found["zero_code"] == -0.5
+    assert found["end_gap_steps"] == pytest.approx(0.8, rel=0.05)
     assert found["bubbles"] == 0
     assert found["current_tdc_ua"] == pytest.approx(300, rel=1e-6)
+    assert "dither_ratio" not in found
+    assert "note:" not in result.stdout
     assert (tmp_path / "tdc_transfer.txt").exists()
-
-
-def test_known_dither_step(tmp_path):
-    write_run(tmp_path, step=8e-12, dither_step=2.6e-12)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
-    assert found["dither_ratio"] == pytest.approx(2.6 / 2.0, rel=0.03)
 
 
 @pytest.mark.parametrize("offset", [15e-12, -15e-12])
 def test_range_takes_the_smaller_end(tmp_path, offset):
     step = 7.5e-12
-    write_run(tmp_path, step=step, offset=offset)
-    result = run_post(tmp_path)
+    write_transfer_run(tmp_path, step=step, offset=offset)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     expected = (12 * step - abs(offset)) * 1e12
-    assert found["range_ps"] == pytest.approx(expected, abs=0.35 * step * 1e12)
+    assert found["range_ps"] == pytest.approx(expected, abs=0.4 * step * 1e12)
     assert found["range_ps"] == min(-found["range_neg_ps"], found["range_pos_ps"])
     assert found["zero_code"] == pytest.approx(-offset / step, abs=1.0)
+    assert np.sign(found["zero_code"]) == -np.sign(offset)
+
+
+def test_missed_ends_widen_the_gap(tmp_path):
+    # Both end groups 2 steps outside the true ends read only 0 and 25 ones.
+    write_transfer_run(tmp_path, step=8e-12, miss=2.0)
+    result = run_post(tmp_path, "transfer")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["end_gap_steps"] > 4
+    assert "note:" in result.stdout
+
+
+def test_missing_negative_half_reads_a_short_range(tmp_path):
+    # The fault patch's curve: all 25 thresholds at positive skew, from 2 ps up.
+    step = 8e-12
+    thresholds = 2e-12 + np.sort(np.concatenate([np.arange(12), np.arange(13)])) * step
+    write_transfer_run(tmp_path, step=step, thresholds=thresholds)
+    result = run_post(tmp_path, "transfer")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["range_ps"] < 40
+    assert found["range_neg_ps"] > 0
+    assert found["zero_code"] == -12.5
 
 
 def test_swapped_sign_fails(tmp_path):
-    write_run(tmp_path, sign=-1)
-    result = run_post(tmp_path)
+    write_transfer_run(tmp_path, sign=-1)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
 def test_missing_pass_fails(tmp_path):
-    write_run(tmp_path)
+    write_transfer_run(tmp_path)
     (tmp_path / "tdc_pass2").unlink()
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
-def test_missing_folder_contents_fail(tmp_path):
-    result = run_post(tmp_path)
+@pytest.mark.parametrize("mode", ["transfer", "dither"])
+def test_missing_folder_contents_fail(tmp_path, mode):
+    result = run_post(tmp_path, mode)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("mode", [None, "ends"])
+def test_unknown_mode_fails(tmp_path, mode):
+    write_transfer_run(tmp_path)
+    result = run_post(tmp_path, mode)
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
 def test_garbled_pass_fails(tmp_path):
-    write_run(tmp_path)
+    write_transfer_run(tmp_path)
     with open(tmp_path / "tdc_pass1", "a", encoding="ascii") as handle:
         handle.write("1 2 garbage\n")
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
 def test_short_pass_fails(tmp_path):
-    write_run(tmp_path)
-    columns = synthetic_pass([0.0] * 5, [0] * 5, 7.6e-12, 0.0, 1.9e-12)
+    write_transfer_run(tmp_path)
+    columns = synthetic_pass([0.0] * 5, [0] * 5, 7.6e-12, 0.0, 0.0)
     write_wrdata(tmp_path / "tdc_pass2", columns)
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, "transfer")
     assert result.returncode != 0
     assert "conversions" in result.stderr
 
 
+# tdc_dither bench runs
+
+@pytest.mark.parametrize("step", [5e-12, 10e-12])
+def test_known_sweep_step(tmp_path, step):
+    write_dither_run(tmp_path, step=step, dither_step=step / 4)
+    result = run_post(tmp_path, "dither")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["sweep_step_ps"] == pytest.approx(step * 1e12, rel=0.05)
+    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.05)
+    assert found["bubbles"] == 0
+    assert "range_ps" not in found
+
+
+def test_known_dither_step(tmp_path):
+    write_dither_run(tmp_path, step=8e-12, dither_step=2.6e-12)
+    result = run_post(tmp_path, "dither")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(2.6 / 2.0, rel=0.05)
+
+
+def test_dither_inside_the_range_fails(tmp_path):
+    write_dither_run(tmp_path, step=8e-12, dither_skew=60e-12)
+    result = run_post(tmp_path, "dither")
+    assert result.returncode != 0
+    assert "trail" in result.stderr
+    assert "dither_ratio =" not in result.stdout
+
+
+def test_dither_run_under_transfer_fails(tmp_path):
+    write_dither_run(tmp_path)
+    result = run_post(tmp_path, "transfer")
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
 # figure helpers
+
+def test_end_thresholds_known_answer():
+    groups = ["low"] * 2 + ["sweep"] * 3 + ["high"] * 2
+    skews = np.array([-100, -90, -40, 0, 40, 90, 100]) * 1e-12
+    ones = [0, 1, 8, 12, 17, 24, 25]
+    ends = tdc_post.end_thresholds(skews, ones, groups)
+    assert ends["low"] == pytest.approx(-95e-12)
+    assert ends["high"] == pytest.approx(95e-12)
+    assert ends["gap_low"] == pytest.approx(10e-12)
+    assert not ends["split_low"] and not ends["split_high"]
+
+    # a jump of two places the first threshold a quarter into the gap
+    ends = tdc_post.end_thresholds(skews, [0, 2, 8, 12, 17, 23, 25], groups)
+    assert ends["low"] == pytest.approx(-97.5e-12)
+    assert ends["high"] == pytest.approx(97.5e-12)
+
+    # an end between two groups is flagged
+    ends = tdc_post.end_thresholds(skews, [0, 0, 8, 12, 17, 24, 25], groups)
+    assert ends["split_low"] and not ends["split_high"]
+    assert ends["gap_low"] == pytest.approx(50e-12)
+
+
+def test_transfer_figures_take_the_smaller_end():
+    groups = ["low"] * 2 + ["sweep"] * 3 + ["high"] * 2
+    near = tdc_post.transfer_figures(np.array([-60, -50, -40, 0, 40, 90, 100]) * 1e-12,
+                                     [0, 1, 3, 13, 17, 24, 25], groups)
+    far = tdc_post.transfer_figures(np.array([-100, -90, -40, 0, 40, 50, 60]) * 1e-12,
+                                    [0, 1, 8, 13, 22, 24, 25], groups)
+    assert near["range_ps"] == pytest.approx(55.0)
+    assert far["range_ps"] == pytest.approx(55.0)
+    assert near["range_neg_ps"] == pytest.approx(-55.0)
+    assert far["range_pos_ps"] == pytest.approx(55.0)
+    assert near["step_ps"] == pytest.approx(150.0 / 24)
+    assert near["zero_code"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("skews, ones, why", [
+    ([-10, 0, 10], [0, 13, 24], "do not reach"),
+    ([-10, 0, 10], [1, 13, 25], "do not reach"),
+    ([-10, 0, 10], [0, 14, 13], "falls"),
+    ([-10, 10, 0], [0, 13, 25], "rise strictly"),
+    ([-10, 0, 10], [0, 12.5, 25], "whole number"),
+    ([-10, 0, 10], [0, 26, 25], "whole number"),
+    ([-10, float("nan"), 10], [0, 13, 25], "not finite"),
+])
+def test_end_thresholds_reject_bad_input(skews, ones, why):
+    with pytest.raises(ValueError, match=why):
+        tdc_post.end_thresholds(np.array(skews) * 1e-12, ones, ["sweep"] * 3)
+
 
 def test_dither_figures_known_answer():
     result = tdc_post.dither_figures([0, 1, 2, 3], [190e-12, 192e-12, 194e-12, 196e-12], 8.0)
