@@ -4,7 +4,7 @@ dco bench
 * Each band end runs from its operating point for trun and is read over its
 * last twin. The start-up run at the code nearest 5 GHz goes on to a steady state.
 .param coarse=0 fine=0 startmode=0
-.param trun=2.5n twin=1n tstart=30n
+.param trun=2.5n twin=1n tstart=45n
 .param tkick=10p kick=25m ton=6n kickon=50u
 .csparam trun={trun}
 .csparam twin={twin}
