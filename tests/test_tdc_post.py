@@ -101,15 +101,15 @@ def write_wrdata(path, columns):
 
 
 def transfer_plan(step, offset, miss=0.0):
-    """The tdc bench's plan: three around zero, then four 0.8 steps apart at each end.
+    """The tdc bench's plan: three around zero, then four one step apart at each end.
 
     A miss in steps moves both end groups outward from the true ends.
     """
     sweep = [-40e-12, 0.0, 40e-12]
     low = offset - (12 + miss) * step
     high = offset + (12 + miss) * step
-    ends = [low + (k - 1.5) * 0.8 * step for k in range(4)]
-    ends += [high + (k - 1.5) * 0.8 * step for k in range(4)]
+    ends = [low + (k - 1.5) * step for k in range(4)]
+    ends += [high + (k - 1.5) * step for k in range(4)]
     return sweep, ends
 
 
@@ -149,12 +149,12 @@ def test_known_step_and_range(tmp_path, step):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
 
-    # Each end is read to within 0.4 steps, so the step to within 0.8/24.
-    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.035)
-    assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.4 * step * 1e12)
+    # Each end is read to within half a step, so the step to within 1/24.
+    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.042)
+    assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.5 * step * 1e12)
     assert found["range_neg_ps"] < 0 < found["range_pos_ps"]
     assert found["zero_code"] == -0.5
-    assert found["end_gap_steps"] == pytest.approx(0.8, rel=0.05)
+    assert found["end_gap_steps"] == pytest.approx(1.0, rel=0.05)
     assert found["bubbles"] == 0
     assert found["current_tdc_ua"] == pytest.approx(300, rel=1e-6)
     assert "dither_ratio" not in found
@@ -170,7 +170,7 @@ def test_range_takes_the_smaller_end(tmp_path, offset):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     expected = (12 * step - abs(offset)) * 1e12
-    assert found["range_ps"] == pytest.approx(expected, abs=0.4 * step * 1e12)
+    assert found["range_ps"] == pytest.approx(expected, abs=0.5 * step * 1e12)
     assert found["range_ps"] == min(-found["range_neg_ps"], found["range_pos_ps"])
     assert found["zero_code"] == pytest.approx(-offset / step, abs=1.0)
     assert np.sign(found["zero_code"]) == -np.sign(offset)
