@@ -20,13 +20,13 @@ xm_tail tail tail_g vss vss sg13_lv_nmos w=20.48u l=1u ng=4 m=60
 * current and the swing hold over temperature.
 * Nx=1, as the multiplier transistor in bias
 xq_ref ref_c vb ref_e vss npn13G2 Nx=1
-* 70 uA at typical, 4.1 kohm
-xr_ref ref_e vss vss rppd w=1u l=15.6u b=0
+* 67 uA at typical, 4.3 kohm
+xr_ref ref_e vss vss rppd w=1u l=16.4u b=0
 * The lower bands have a lower tank resistance. coarse4 low adds 40 % to the
 * reference and coarse3 low adds 20 %, which holds the swing across the bands.
-xr_lev4 ref_e lev4 vss rppd w=1u l=39u b=0
+xr_lev4 ref_e lev4 vss rppd w=1u l=41u b=0
 xm_lev4 lev4 cg4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xr_lev3 ref_e lev3 vss rppd w=1u l=78u b=0
+xr_lev3 ref_e lev3 vss rppd w=1u l=82u b=0
 xm_lev3 lev3 cg3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * wide, for a small gate drive that keeps xq_ref out of saturation
 xm_refp ref_c ref_c vcc vcc sg13_lv_pmos w=48u l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
