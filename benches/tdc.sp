@@ -12,5 +12,7 @@ let ends = 4
 let spacing = 1
 .endc
 
+* signoff expands $ROOT and inlines the file, so both benches run one circuit
+* and one pass program
 .include $ROOT/benches/tdc_bench.inc
 .end

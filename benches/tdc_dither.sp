@@ -11,5 +11,7 @@ let ends = 0
 let spacing = 0
 .endc
 
+* signoff expands $ROOT and inlines the file, so both benches run one circuit
+* and one pass program
 .include $ROOT/benches/tdc_bench.inc
 .end
