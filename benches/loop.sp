@@ -14,7 +14,10 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * reference, 156.25 MHz with 40 ps edges through 50 ohm, delayed to place the first error
-vref ref_src 0 pulse(0 {vdd} {ref_delay} 40p 40p {t_ref/2-40p} {t_ref})
+* A delay past half a period starts the source high and falls first, so the
+* source never holds a level longer than its half period and the coupling
+* capacitor stays at its steady state.
+vref ref_src 0 pulse({ref_first} {ref_second} {ref_wait} 40p 40p {t_ref/2-40p} {t_ref})
 rref ref_src ref_in 50
 
 * analog top level
@@ -51,7 +54,7 @@ xcl_n clk_out_n 0 cap_cmim w=3.6u l=3.6u
 * input's self-bias less the source mean). From the operating point with the
 * source low, the buffer's edges drift about 1 ps a cycle for well over 100 ns,
 * which the loop reads as a frequency error.
-.ic v(xtop.xrefbuf.in)={refbuf_bias-vdd/2}
+.ic v(xtop.xrefbuf.in)={refbuf_bias-vdd/2+ref_first}
 
 * trap at 50 points a 5 GHz cycle
 * 1 Gohm from every node gives the dynamic TSPC nodes a DC path

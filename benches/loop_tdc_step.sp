@@ -15,11 +15,22 @@ vref ref_src 0 pulse(0 {vdd} 0 40p 40p {t_ref/2-40p} {t_ref})
 rref ref_src ref_in 50
 xrefbuf ref_in ref clk78 vdd 0 refbuf
 
-* stop, two kit inverters after a stepped-skew PWL through 50 ohm
+* stop, a stepped-skew PWL through 50 ohm
 .include tdc_step_run.inc
 rstop stop_src stop_in 50
-xstop1 stop_b stop_in vdd 0 sg13g2_inv_2
-xstop2 stop stop_b vdd 0 sg13g2_inv_2
+xstop1 stop_b stop_in vdd 0 sg13g2_inv_1
+
+* stop driver and wires as div16's output in the top level
+* The TDC's arbiters switch away from half supply, so a stop edge with another
+* slope reads another zero. The whole deck read about a step higher than this
+* deck did with two kit inv_2 on stop.
+xmp_stop stop stop_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_stop stop stop_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+cw_stop stop 0 7f
+
+* reference loads of the top level: retime's clock input and the wire
+xload_retime ref_r ref vdd 0 sg13g2_inv_1
+cw_ref ref 0 6f
 
 * TDC with the dither off, and one inverter on every output bit
 xtdc ref stop clk78 0 0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7

@@ -544,12 +544,28 @@ def logic_lines(folder, name, coarse, fine, release, integ=None, trace=False):
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
 
-def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias):
+def reference_source(delay, vdd):
+    """First level, second level and wait of the reference pulse for a delay.
+
+    A delay of half a period or more starts the source high, with its first
+    fall half a period before the delayed rise, so no level is held longer
+    than a half period.
+    """
+    if not 0 <= delay < T_REF:
+        raise BenchError(f"reference delay {delay * 1e12:.1f} ps is outside one period")
+    if delay < T_REF / 2:
+        return 0.0, vdd, delay
+    return vdd, 0.0, delay - T_REF / 2
+
+
+def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias, vdd):
     (folder / "loop_logic.inc").write_text(logic)
+    first, second, wait = reference_source(ref_delay, vdd)
 
     def write_solver(choice):
-        lines = ["* length, reference delay, reference coupling and solver of this run",
-                 f".param tstop={tstop:.6e}", f".param ref_delay={ref_delay:.6e}",
+        lines = ["* length, reference source, reference coupling and solver of this run",
+                 f".param tstop={tstop:.6e}", f".param ref_first={first:g}",
+                 f".param ref_second={second:g}", f".param ref_wait={wait:.6e}",
                  f".param refbuf_bias={bias:.6f}", f".options {choice}"]
         (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
@@ -599,20 +615,24 @@ def preset_from(data, fine, slope, vdd):
 
 
 def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_start=T_START):
-    """Reference delay that makes the first conversion after t_start see the skew.
+    """Reference delay and logic release that make the first update see the skew.
 
     ref_edges, clk_edges and div_edges come from a run with no reference delay
-    at the preset run's code, and a delay moves the first two alike. Delays up
-    to two reference periods reach both clk78 phases. The loop run holds a code
-    shift_hz faster from time zero, so its divider edges come earlier by that
-    share of their time. The first conversion is the reference edge before the
-    first clk78 rise after t_start. Returns the delay, the planned conversion
-    time and the divider edge it is read against.
+    at the preset run's code, and a delay of less than one period moves the
+    first two alike. A delay of half a period or more starts the source high
+    (reference_source), and its extra first fall toggles clk78 once more, so
+    clk78 then rises a reference period off the moved edges and the other
+    reference edges convert. The loop run holds a code shift_hz faster from
+    time zero, so its divider edges come earlier by that share of their time.
 
     The divider leaves its operating point in no valid state and fires a few
     early edges. The TDC is armed half a reference period before it converts,
     and a divider edge in that half period reads as a full negative error, so
-    a conversion with any other divider edge there is refused.
+    a conversion with any other divider edge there is refused. The logic is
+    released a reference period before the sample of the earliest clean
+    conversion after t_start, so that conversion is its first reading.
+    Returns the delay, the conversion time, the divider edge it is read
+    against and the release time.
     """
     if len(div_edges) == 0 or len(ref_edges) == 0 or len(clk_edges) == 0:
         raise BenchError("no divider, reference or clk78 edge to plan the start from")
@@ -626,21 +646,28 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
         for reference in ref_extended:
             delay = divider - skew - reference
             conversion = reference + delay
-            if not 0 <= delay < 2 * T_REF or conversion < t_start:
+            if not 0 <= delay < T_REF or conversion < t_start:
                 continue
-            samples = clk_extended + delay
-            samples = samples[samples > t_start]
+
+            # the sample that reads this edge, if the edge converts
+            clocks = clk_extended
+            if delay >= T_REF / 2:
+                clocks = np.concatenate([[clk_extended[0] - T_REF], clk_extended + T_REF])
+            samples = clocks + delay
+            samples = samples[samples > conversion]
             if len(samples) == 0:
                 continue
             converting = ref_extended + delay
             converting = converting[converting < samples[0]]
             if len(converting) == 0 or not math.isclose(converting[-1], conversion, abs_tol=1e-13):
                 continue
+
             armed = (moved > conversion - T_REF / 2 - ARM_MARGIN) & (moved < divider - 1e-12)
             if armed.any():
                 continue
             if best is None or conversion < best[1]:
-                best = (delay, conversion, divider)
+                release = max(t_start, samples[0] - T_REF)
+                best = (delay, conversion, divider, release)
     if best is None:
         raise BenchError("no reference delay places the first conversion")
     return best
@@ -838,7 +865,7 @@ def main(argv=None):
         shutil.copy(seeds, folder / "loop_nodesets.inc")
         logic = logic_lines(folder, "logic_open", coarse, fine, 1e-6)
         log = whole_deck(folder, "preset", "preset", logic, T_START + PRESET_AFTER_START,
-                                 0.0, bias)
+                         0.0, bias, vdd)
         check_open_log(log)
 
         # the loop run starts from every node of the preset run's start
@@ -858,26 +885,27 @@ def main(argv=None):
         f"at {integ:.3f} and the code at {held}")
     t = data["time"]
     skew = zero + args.phase_steps * step
-    delay, conversion, divider = plan_start(
+    delay, conversion, divider, release = plan_start(
         rising(t, data["v(xtop.ref)"], vdd / 2), rising(t, data["v(clk78)"], vdd / 2),
         rising(t, data["v(xtop.divout)"], vdd / 2), frequency, (held - fine) * slope, skew)
     say(f"reference delay {delay * 1e12:.1f} ps: first conversion at {conversion * 1e9:.3f} ns "
-        f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps")
+        f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps; "
+        f"logic released at {release * 1e9:.3f} ns")
 
     # the first conversion can precede the handover, so check the swing there too
-    ratio = swing(t, data["dcol"], conversion) / swing(t, data["dcol"], t[-1])
+    ratio = swing(t, data["dcol"], min(conversion, t[-1])) / swing(t, data["dcol"], t[-1])
     say(f"DCO at {ratio:.0%} of its swing at the first conversion")
     if ratio < FULL_SWING:
         raise BenchError(f"the DCO is at {ratio:.0%} of its swing at the first conversion")
 
     # closed loop
-    logic = logic_lines(folder, "logic", coarse, held, T_START, integ=integ, trace=True)
+    logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True)
     preset = json.loads((folder / "logic" / "txclock.json").read_text())["integrator"]
     t_stop = conversion + args.cycles * T_REF + 0.5e-9
-    log = whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias)
+    log = whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias, vdd)
     cosim.check_log(log)
     data = measure.read_wrdata(folder / "loop_loop.txt")
-    samples, conversions, errors, codes = decode_updates(data, vdd)
+    samples, conversions, errors, codes = decode_updates(data, vdd, t_start=release)
     updates = traced_updates(log)
     say("update  conversion_ns  error  fine")
     for index, (when, error, code) in enumerate(zip(conversions, errors, codes)):
@@ -892,7 +920,7 @@ def main(argv=None):
         raise BenchError(f"the logic read {updates[0]['tdc']:g} steps first, the TDC word {first:g}")
 
     # figures
-    counts = cycle_counts(data, vdd)
+    counts = cycle_counts(data, vdd, t_start=release)
     worst = worst_count(counts)
     settled_lsb, first_acted = settled(conversions, errors)
     t_from, t_to = spur_window(t_stop)

@@ -193,15 +193,44 @@ def test_plan_start_places_the_conversion_on_the_skew():
     clks = refs[1::2] + T_REF / 2
     divs = np.array([k * T_REF + 2.3e-9 for k in range(3)])
     skew = 11e-12
-    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
-    assert 0 <= delay < T_REF
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
+    assert 0 <= delay < T_REF / 2
     assert divider - conversion == pytest.approx(skew, abs=1e-15)
 
-    # the conversion is the last reference edge before the first sample after the start
+    # the conversion is the last reference edge before the first sample after the release
     samples = np.concatenate([clks, clks[-1] + T_UPDATE * np.arange(1, 4)]) + delay
-    first_sample = samples[samples > loop_bench.T_START][0]
+    first_sample = samples[samples > release][0]
     edges = np.concatenate([refs, refs[-1] + T_REF * np.arange(1, 6)]) + delay
     assert edges[edges < first_sample][-1] == pytest.approx(conversion)
+    assert release >= loop_bench.T_START
+
+
+def test_plan_start_past_half_a_period_reads_the_other_edges():
+    """A divider 5 ns after the reference needs a delay past half a period, which
+    starts the source high: clk78 then rises a reference period off the moved edges."""
+    refs = np.array([k * T_REF + 0.15e-9 for k in range(3)])
+    clks = refs[1::2] + T_REF / 2
+    divs = np.array([k * T_REF + 5.15e-9 for k in range(3)])
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
+    assert T_REF / 2 <= delay < T_REF
+    assert divider == pytest.approx(conversion)
+
+    # the flipped clk78 rises at the moved rises less one period, then every update
+    flipped = np.concatenate([[clks[0] - T_REF], clks + T_REF, clks + 3 * T_REF]) + delay
+    first_sample = flipped[flipped > release][0]
+    edges = np.concatenate([refs, refs[-1] + T_REF * np.arange(1, 6)]) + delay
+    assert edges[edges < first_sample][-1] == pytest.approx(conversion)
+    assert release < first_sample < release + T_UPDATE
+
+
+def test_reference_source_never_holds_a_level_past_half_a_period():
+    assert loop_bench.reference_source(1e-9, VDD) == (0.0, VDD, 1e-9)
+    first, second, wait = loop_bench.reference_source(5e-9, VDD)
+    assert (first, second) == (VDD, 0.0)
+    assert wait == pytest.approx(5e-9 - T_REF / 2)
+    for delay in (-1e-12, T_REF, 7.1e-9):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.reference_source(delay, VDD)
 
 
 def test_plan_start_moves_the_divider_with_the_code():
@@ -210,6 +239,7 @@ def test_plan_start_moves_the_divider_with_the_code():
     divs = np.array([k * T_REF + 2.3e-9 for k in range(3)])
     base = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
     faster = loop_bench.plan_start(refs, clks, divs, 5e9, 1e6, 0.0)
+    assert base[2] == pytest.approx(faster[2], abs=1e-10)
     # a DCO 1 MHz faster reaches a divider edge near 8.7 ns about 1.7 ps earlier
     assert base[2] - faster[2] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
     assert base[0] - faster[0] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
@@ -442,15 +472,20 @@ def test_initial_solution_becomes_the_loop_nodesets(tmp_path):
 
 def test_plan_start_refuses_a_stray_divider_edge_before_the_conversion():
     """The preset run of the typical corner: the divider fires at 4.40 ns, 7.20 ns and
-    then every 6.4 ns, so a conversion at 7.19 ns would read the 4.40 ns edge."""
+    then every 6.4 ns, so a conversion at 7.19 ns would read the 4.40 ns edge. The
+    edge at 13.59 ns does not convert at this delay, so the one at 19.99 ns is taken
+    and the logic is released after the sample of 7.19 ns."""
     refs = np.array([0.083e-9, 6.482e-9, 12.882e-9])
     clks = np.array([9.944e-9])
     divs = np.array([1.583e-9, 2.391e-9, 3.192e-9, 4.396e-9, 7.198e-9, 13.597e-9])
     skew = 7.2e-12
-    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
-    assert divider == pytest.approx(13.597e-9)
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
+    assert divider == pytest.approx(19.997e-9)
     assert divider - conversion == pytest.approx(skew, abs=1e-15)
+    assert 9.944e-9 + delay < release < conversion
 
-    # with the stray edge gone, the earlier divider edge is taken
-    delay, conversion, divider = loop_bench.plan_start(refs, clks, divs[4:], 5e9, 0.0, skew)
+    # with the stray edge gone, the earlier divider edge is taken from the start
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs[4:], 5e9, 0.0,
+                                                                skew)
     assert divider == pytest.approx(7.198e-9)
+    assert release == pytest.approx(loop_bench.T_START)
