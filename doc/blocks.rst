@@ -12,7 +12,7 @@ common ground. The coil models of ``xfmr`` take the global parameter
 Block       Ports
 ==========  ============================================================================
 refbuf      ref_in ref clk78 vdd vss
-tdc         start stop clk78 q24 ... q0 vdd vss
+tdc         start stop clk78 dither1 dither0 q24 ... q0 vdd vss
 dco_core    col_p col_n base_p base_n vb en coarse4 ... coarse0 fine8 ... fine0 vcc vdd vss
 xfmr        p_p p_n p_ct s_p s_n s_ct
 div2        in_p in_n out_p out_n ib vin en vcc vdd vss
@@ -38,13 +38,18 @@ The TDC compares the rising edge of ``stop`` (the divider output) with the
 rising edge of ``start`` (the reference). With skew ``s = t_stop - t_start``,
 arbiter ``q[k]`` reads 1 when ``s > (k - 12)·Δ``. A late divider, and so a slow
 DCO, gives more ones. The logic decodes the word as ``e = ones - 12.5`` steps
-and raises the fine code for a positive ``e``.
+and raises the fine code for a positive ``e``. ``dither1`` and ``dither0``
+delay the start edge inside the TDC by their code times a quarter of Δ, so a
+dither code ``d`` lowers the reading by ``d/4`` steps on average. The logic
+must add it back.
 
 ``dcc_code`` is offset binary. Code 32 is zero trim, 63 is the largest
 positive trim (31 LSB) and 0 the largest negative trim (32 LSB). A larger code
 gives a larger duty cycle at ``clk_out_p``, measured as the share of the period
-for which ``clk_out_p`` is above ``clk_out_n``. The DAC converts the code to
-sign and magnitude inside the block.
+for which ``clk_out_p`` is above ``clk_out_n``. Each code bit steers its binary
+current cell to ``trim_p`` when set and to ``trim_n`` when clear, and one
+half-step cell always feeds ``trim_n``. The differential trim is therefore
+``2·code − 64`` unit cells, monotonic over all 64 codes.
 
 ``dcc_cmp`` reads 1 when ``inp`` is above ``inn`` with ``swap`` low, and when
 ``inn`` is above ``inp`` with ``swap`` high.
@@ -55,9 +60,11 @@ Bias currents
 Each ``ib_*`` output of ``bias`` sources 100 µA from ``vcc`` into a
 diode-connected device (npn13G2 or nMOS) inside the block that it feeds, which
 scales it by its own mirror ratio. The node sits between 0.6 V and 1.0 V.
-``vin_div`` and ``vin_buf`` are bias voltages at a Vbe replica plus about
-0.15 V for the AC-coupled inputs of ``div2`` and ``outbuf``, which draw only
-base current from them through rppd resistors. ``vb`` biases the DCO bases
+``vin_buf`` is a bias voltage at a Vbe replica plus about 0.25 V for the
+AC-coupled input of ``outbuf``, which draws only base current from it through
+rppd resistors. ``div2`` keeps its ``vin`` port, but its nMOS clock pair is
+biased inside the block from its tail mirror's reference, so ``vin_div`` feeds
+nothing. ``vb`` biases the DCO bases
 through the centre tap of the transformer secondary.
 
 Logic outputs and blocks

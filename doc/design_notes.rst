@@ -159,6 +159,69 @@ and the same HBT named. The reference edges lay on the 4 ps grid (2 ns plus
 whole periods of 6.4 ns). Moved 1.3 ps off the grid, the slow run completes
 (count 32, signoff sim of the div bench at slow).
 
+**div2's clock pair forward-biased at the cold end.** At 1.425 V and −40 °C
+the data pair's Vbe left the clock pair's collectors at 0.55 V, so any bias
+that gave the tail 0.1 V put 0.46 V of forward V_BC on the clock pair, and the
+divider stopped. Three transistor levels do not fit that supply. The clock
+pair is now nMOS, biased from the tail mirror's reference, and the tails sit
+at 0.18 to 0.31 V over every corner and crossing (div bench).
+
+**CML swing rose with temperature.** rppd loads turned the bias current, which
+rises with temperature, into 0.17 V of swing at −40 °C and 0.45 V at 125 °C.
+rhigh loads, whose resistance falls with temperature, hold the swing at about
+0.25 to 0.36 V in div2 and cml2cmos.
+
+**cml2cmos stuck at slow and cold.** The self-biased inverters had less than
+unity gain at 2.35 GHz with 0.2 V in. An nMOS gain stage with rhigh loads now
+lifts the signal to about 0.5 V first.
+
+**No operating point at fast, hot and low supply.** With the divider enabled
+its floating dynamic nodes stopped the operating point from converging. The
+div bench now raises div_en 0.3 ns after the start, as the sequencer does.
+
+**Pulse edges stopped the slow runs.** The reference pulse's corners force
+time-step breakpoints, and slow runs failed to converge on the edge at 34 ns.
+The div bench drives refbuf from a sine, which sets none.
+
+**The retime sample sat next to a transition.** With five inverters of delay
+the slow sample landed 10 ps before the next state change. Three inverters
+and a separate buffer for div16's output leave at least 122 ps either side
+(div bench at every corner and crossing). One inverter delay spans about 125
+to 230 ps over the corners, so the plan's 200 ps either side cannot be held
+with an inverter chain.
+
+TDC
+---
+
+**A bare step capacitor did not track switched dither loads.** With a plain
+cap_cmim in the slow cell and the dither capacitors behind a transmission
+gate, the dither step over Δ/4 fell about 10% from typical to slow and cold
+and rose 6% at fast, because the gate follows the MOS corners and the
+capacitor the MIM corner. The slow cell now reaches its cap_cmim through the
+same gate, switched on, and the ratio stays within 1.017 to 1.051.
+
+**start0 missed part of the dither.** The dither loads also slow the start
+edge, which adds delay in the first line cells, so the shift read at start0
+was about a fifth smaller than at the first taps. The dither stage was
+enlarged from 2.2 to 2.6 times the first inverter, and the bench reads the
+step at the first fast and slow taps.
+
+**A bottom-plate switch was rejected.** With the capacitor on the node and an
+nMOS from its bottom plate to vss, the dither ratio was 0.42 at typical and
+18% higher at slow and cold, because the floating plate's junction
+capacitance sets the off-state load.
+
+**The gate in every slow cell raised Δ by about 15%.** Δ is 8.6 ps at typical
+and 12.4 ps at slow, still inside 15 ps, and the loop bench takes its gain
+from its own step run.
+
+**The tdc bench was too long for a fault.** Two passes with 31 conversions cost
+10 to 13 CPU-minutes a corner, because one conversion cycle costs 21 to 25 s
+on a loaded machine. The bench that holds step, range and zero code now runs
+three sweep points and four conversions one step apart around each end that
+the sweep predicts (about 5 CPU-minutes), and a second bench takes the
+13-point sweep and the dither codes.
+
 Loop bench
 ----------
 
@@ -221,13 +284,43 @@ integrator preset from the frequency of the closed loop's own deck at the held
 code, and starts the coupling capacitor at its steady state (the input at its
 self-bias less vdd/2), which leaves the period within 0.07 ps.
 
-**The placement lands one bin off at the slow corner.** The loop bench moves
-the reference by whole TDC steps from the first reading, with the step fitted
-within 50 ps of zero on the TDC step deck. At slow that fit gave 14.4 ps,
-while three placement runs in the whole deck read +3.5 at 26.4 ps, +0.5 at
-−2.3 ps and +2.5 at 12.1 ps of skew, bins of about 9.6 ps. The third run is
-the last, so the slow run started at +2.5 steps for a planned +1.5 (CI run of
-commit 400e195). The stop edge reaches the TDC from two kit inverters in the
-step deck and from the TSPC divider in the whole deck, which may explain the
-difference; it was not simulated. Planned fix, not made yet: take the bin
-width from the placement runs' own readings once two of them differ.
+**The placement lands one bin off at the slow corner.** The first loop bench
+moved the reference by whole TDC steps from the first reading, with the step
+fitted on the TDC step deck. At slow that fit gave 14.4 ps, while three
+placement runs in the whole deck read bins of about 9.6 ps, so the slow run
+started at +2.5 steps for a planned +1.5 (CI run of commit 400e195). The
+placement runs are gone: the first error is now placed from the preset run's
+edges, and the loop bench fails when its first reading lies more than one
+step from the plan or has the other sign.
+
+**Stepped codes in one oscillator run drift.** A step of either code shifts
+the bases' bias, which then settles over tens of nanoseconds, so fine codes
+511, 255 and 511 in one run read 5.058 and then 5.035 GHz. Each code now runs
+7 ns from its own operating point, at most six runs, and the fine gains come
+from a quadratic through codes 0, 256 and 511.
+
+**The whole deck's operating point failed with KLU.** From the oscillator
+deck's node voltages KLU found a singular matrix. The preset run falls back
+to the sparse solver, and the loop run starts from the preset run's initial
+solution, which then converges with KLU.
+
+**Stray divider edges read as a saturated error.** The divider leaves its
+operating point in no valid state and fires stray edges up to 4.4 ns after the
+start. One that falls while the TDC is armed reads −12.5. The start planning
+refuses such a conversion.
+
+**A held reference level moved the first edge.** To choose which reference
+edges convert, the first loop bench delayed the reference by up to two
+periods and held the source low until then. Over 7.1 ns the AC-coupled input
+drifted off its steady state, and the first edge came 7 ps early, so the
+typical run read +3.5 for a planned +1.5 (loop bench at typical, commit
+5e0f269). The delay now stays within one period, and a delay past half a
+period starts the source high, so no level is held longer than its half
+period. The logic is released just before the first clean conversion
+instead.
+
+**The TDC step deck read a step low against the whole deck.** Two kit inv_2
+drove its stop, where div16's own output stage drives the TDC in the top
+level, and the arbiters switch away from half supply, so the slower edge
+reads another zero. The step deck now drives stop with div16's output stage
+sizes and the top level's wire loads.

@@ -8,8 +8,9 @@ the test or run that covers it. A finding whose cover belongs to a later stage
 is marked *not yet covered*, with that stage, and its part stands in
 ``signoff/pending``.
 
-The stages are: first closed loop at typical (this release), logic and model,
-every corner, drawn DCO core, duty-cycle corrector and datasheet.
+The stages are: first closed loop at typical, loop repairs with the bench
+budget and the crossings (this release), logic and model at every corner,
+drawn DCO core, duty-cycle corrector and datasheet.
 
 First review of the plan
 ------------------------
@@ -318,3 +319,175 @@ to a fresh review, which found the following.
        runs a few MHz faster in the whole deck than alone (the TDC's edges
        shorten the time step and change the trapezoidal frequency error).
      - CI wall time in the README
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop, its benches and CI's run time were given with the
+specification to a fresh review, which found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CI run started at 1.5 steps against a limit of 2, and
+       ``settled_lsb`` took updates that the first correction had not yet
+       reached, so a loop that does nothing read 1.5.
+     - serious
+     - The specification's two-run form at every corner. The transistor run
+       is 16 reference cycles started in lock at 1.5 steps, ``settled_lsb``
+       is taken only over updates after the first correction acts, and the
+       bench fails when its first reading has the other sign or lies more
+       than one step from the planned one. ``make loop`` records a 40-cycle
+       pull-in from 2.5 steps at typical.
+     - ``tests/test_loop_bench.py`` (settled window after the correction, first
+       error check); loop bench at every corner (rows ``lock_tt``,
+       ``lock_count``, ``lock_correction``); ``make loop`` recorded in the
+       README
+   * - L2
+     - ``count`` was the rounded DCO phase advance a reference cycle, so a
+       loop running at 32.02 cycles printed 32.
+     - serious
+     - Whole DCO rising edges between successive reference edges, on every
+       reference cycle.
+     - ``tests/test_loop_bench.py``: a DCO 1% fast prints 33; loop bench
+       ``count`` (row ``lock_count``)
+   * - L3
+     - ``correction_lsb`` was the code change without the sign of the first
+       error, so logic with a swapped sign could print +1.
+     - serious
+     - The filter's unquantized output y at the second update, less its
+       preset, signed by the first error (see P3).
+     - ``tests/test_loop_bench.py`` (traced y, swapped sign prints a negative
+       correction), ``tests/test_rtl.py`` (the wrapper traces y); loop bench
+       ``correction_lsb`` (row ``lock_correction``)
+   * - L4
+     - The spurs were read over four updates with one or two code moves, not
+       in lock.
+     - serious
+     - The 8 in-lock updates of the 16-cycle run, with the window printed.
+     - ``tests/test_loop_bench.py`` (spur known answer inside its window, the
+       window is the last eight updates); loop bench ``spur_from_ns`` and
+       ``spur_to_ns``
+   * - L5
+     - The base-side tank (0.14 nH against 6.4 pF, about 4.7 Ω) is too low in
+       impedance for its leads: 5 pH a side moves the top band at slow by
+       −126 MHz.
+     - serious
+     - Raise the impedance level of both windings together and carry
+       estimated lead L and R until the drawn geometry replaces them.
+     - *not yet covered* (drawn DCO core)
+   * - L6
+     - The second resonance sits at 3.2 to 3.5 f0 at the 5 GHz code, and the
+       ζ row reads only \|V3\|/\|V1\|, so it passes at any phase.
+     - serious
+     - Bring the ratio to 3 within 5% with the drawn core's tank. The dco
+       bench prints ψ and the ratio now.
+     - dco bench ``psi_deg`` and ``res_ratio`` printed at every corner; the
+       alignment itself *not yet covered* (drawn DCO core)
+   * - L7
+     - The DCO tail had 110 to 170 Ω of output resistance and delivered 80 to
+       87% of its mirror ratio at fast.
+     - serious
+     - Lengthen the tail and its diode and match their drain voltages.
+     - dco bench ``tail_ratio_worst`` (rows ``dco_tail_ratio_min`` and
+       ``dco_tail_ratio_max``); the slow corner reads 0.947 and is listed in
+       ``signoff/pending``
+   * - L8
+     - A thin-oxide pMOS in bias held full vcc across its oxide when the
+       block was disabled.
+     - serious
+     - A thick-oxide device.
+     - ``circuits/bias.sp`` (sg13_hv_pmos pull-up); dco bench ``start_ns``
+       from rest at every corner (row ``dco_start``)
+   * - L9
+     - CI took 6935 s of its 7200 s.
+     - serious
+     - The plan's bench budget, the longest benches' rows first, the fault
+       on a bench of at most 6 minutes a corner.
+     - CI wall time and each bench's CPU minutes in the README; the TDC fault
+       on the 5-minute ``tdc`` bench
+   * - L10
+     - ``vbc_max_v`` read 3 of the 64 oscillator runs, the retime sample
+       landed about 110 ps before the next Johnson transition at slow, the
+       div2 and outbuf tails ran in triode at fast, and the blocks document
+       misdescribed the DAC code.
+     - minor
+     - ``vbc_max_v`` over every oscillator run, the retime margin printed and
+       held, the tails given headroom, the document corrected.
+     - dco bench ``vbc_max_v`` over every run (row ``dco_vbc``); div bench
+       ``retime_margin_ps`` (row ``div_retime_margin``) and ``tail_min_v``
+       (row ``div_tail``); dco bench ``buf_tail_margin_v`` (row
+       ``outbuf_tail_margin``, 0.047 V short at slow, listed in
+       ``signoff/pending``); ``doc/blocks.rst``
+   * - L11
+     - At slow and cold the divider chain stopped dividing with 0.464 V of
+       forward V_BC in div2's clock pair. At fast, hot and low supply the DCO
+       pair reached 0.563 V with 10.9 mA and the div deck found no operating
+       point.
+     - serious
+     - div2's bias and clock level mended for the cold end, the DCO tail for
+       the hot end, each case kept as a row at its crossing.
+     - rows ``div_count_cold``, ``div_vbc_cold``, ``div_count_hot_low``,
+       ``div_vbc_hot_low``, ``dco_vbc_cold`` and ``dco_vbc_hot_low``; the
+       dco, div and tdc benches run once at the crossings (README)
+
+Review of the changed plan
+--------------------------
+
+The plan after the first closed loop (two-run form, bench budget, tank
+impedance level, dither loads) was given with the specification to a fresh
+review, which found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A settle run with a 4 LSB fine-code offset still read 4.1 to 4.6 steps
+       at update 70 at slow and settled only after 240 to 290 updates.
+     - serious
+     - Start from 6 steps with the fitted preset and no offset, at most 60
+       updates. The offset run is a make target outside CI.
+     - *not yet covered* (logic and model: settle bench)
+   * - P2
+     - A 24-cycle transistor run from 3.5 steps never locks at typical, so
+       its spur window had no in-lock data.
+     - serious
+     - 16 cycles started in lock at 1.5 steps at every corner. Pull-in is
+       shown by the settle bench and the recorded ``make loop``.
+     - loop bench at every corner, 16 cycles from 1.5 steps; ``make loop``
+       from 2.5 steps
+   * - P3
+     - The fine code two updates after the first reads zero or the wrong sign
+       in 83 to 89% of dither seeds on a sound loop.
+     - serious
+     - The unquantized filter output y through the co-simulation wrapper.
+     - ``tests/test_loop_bench.py`` and ``tests/test_rtl.py``; loop bench
+       ``correction_lsb``
+   * - P4
+     - Raising only the secondary forward-biases the pair (0.7 to 0.8 V of
+       V_BC with an 8× secondary).
+     - serious
+     - Scale both windings. The tail current falls by the same factor.
+     - *not yet covered* (drawn DCO core)
+   * - P5
+     - A dither step 20% off Δ/4 lifts the bandwidth at 1 ps from 1.6 to
+       2.0 MHz at fast.
+     - serious
+     - Dither loads from the same cap_cmim cell that sets Δ, the step held
+       to Δ/4 ± 10%.
+     - ``circuits/tdc.sp`` (dither loads through the step's own gate and
+       cap_cmim); tdc_dither bench ``dither_ratio`` at every corner (row
+       ``tdc_dither``)
