@@ -123,6 +123,44 @@ few nanoseconds, so the frequency drifts by 0.5 to 1 MHz a nanosecond and
 short runs read a few MHz low. The fine gain and overlap figures are hardly
 affected, and the loop bench refines its fine code on a longer run.
 
+**The PTAT tail reference overdrove the pair when hot.** It gave 1.7 times
+the swing at 125 °C that it gave at −40 °C, and the pair reached 0.49 to
+0.56 V of forward V_BC fast and hot at low supply. vb now comes from a
+1.23·Vbe multiplier plus about 50 mV of PTAT drop, so the reference rises only
+about 9% over temperature, and the reference current is 5% lower. That
+crossing now reads 0.369 V (dco bench on 22873ee).
+
+**The tail missed its mirror ratio at equal drain voltage.** A 96-finger tail
+against a 2-finger diode delivered 7.5% above its ratio, because the finger
+counts differ. The tail is now 60 copies of a 4-finger unit at L = 1 µm
+against a reference of 4 units (ratio 15), with a 0.3 kΩ drop that brings the
+reference's drain near the tail's. The ratio still falls to 0.947 at the slow
+corner's lowest band, where the tail's drain sits lowest, and to 0.940 at slow
+and cold (listed in ``signoff/pending``).
+
+**The tail gate slowed the start.** The 10 pF tail gate, fed from a reference
+of one unit, settled in about 15 ns and stretched the start from rest to
+36 ns. A reference branch four times larger brings it to 11 ns at typical.
+
+**Stepped codes in one dco transient did not settle.** Each bank step pulls vb
+down by 0.16 V and the swing needs more than 15 ns to recover, so 2 ns
+segments read band 16 at 4.57 GHz where separate runs read about 4.91 GHz.
+With 30 ps code edges the sweep also stopped once on a 5e-24 s time step. The
+band ends come from separate 2.5 ns runs, each from its own operating point,
+and agree with the former 3.5 ns runs within 0.7 MHz at typical.
+
+**A device current was written as one constant.** In ngspice ``reset`` clears
+the save list, and a ``+`` continuation is not read inside ``.control``, so
+the tail currents were first written as a constant. The save is repeated after
+every reset, and the dco post script fails on a constant current or
+saturation voltage.
+
+**Raising vin_buf moved the triode region to the second stage.** vin_buf at
+Vbe plus 0.15 V left outbuf's first tail at 0.11 V at fast, under its 0.14 V
+saturation voltage. At Vbe plus 0.25 V the first tail holds at every corner,
+but the larger first-stage current pushes the second tail into triode at slow
+(0.047 V short) and at two crossings (listed in ``signoff/pending``).
+
 Dividers
 --------
 
@@ -324,3 +362,16 @@ drove its stop, where div16's own output stage drives the TDC in the top
 level, and the arbiters switch away from half supply, so the slower edge
 reads another zero. The step deck now drives stop with div16's output stage
 sizes and the top level's wire loads.
+
+**clk78 came up in the other phase at slow.** The loop run at slow planned its
+first conversion at 20.7 ns from the preset run's clk78 edges, and the TDC
+converted at 14.3 ns and every 12.8 ns after it instead, so refbuf's divider
+settled in the other state from the same nodesets. The divider meets every
+reference edge at the same skew in lock, so the first error still read the
+planned +1.5 (loop bench at slow, commit 49ef87f).
+
+**The loop's operating point fails with KLU at typical.** From the preset run's
+initial solution, and from the oscillator deck's, KLU reaches a singular
+matrix at a varactor's internal node after gmin and source stepping, and the
+16-cycle run falls back to the sparse solver, which cost 40.3 CPU minutes
+against 28.8 at slow (loop bench on 49ef87f). Not mended yet.

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dco_post  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,18 +26,19 @@ def tuning_curves(dco_folder, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # read each band end over the dco bench's own window
     rows = []
     for band in range(BANDS):
-        for fine in (0, 511):
-            path = Path(dco_folder) / f"dco_c{band}_f{fine}.txt"
-            data = measure.read_wrdata(path, ["vd"])
-            t = data["time"]
-            rows.append((band, fine, measure.frequency(t, data["vd"], t_from=t[0], t_to=t[-1])))
+        for fine in (0, dco_post.FINE_TOP):
+            data = measure.read_wrdata(dco_post.run_file(dco_folder, band, fine), ["vd"])
+            mean, _, _ = dco_post.window_frequencies(
+                data["time"], data["vd"], dco_post.T_RUN - dco_post.T_WINDOW, dco_post.T_RUN)
+            rows.append((band, fine, mean))
     table = np.array(rows)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
     for band in range(BANDS):
         low, high = table[(table[:, 0] == band)][:, 2] / 1e9
-        axes.plot([0, 511], [low, high], color="tab:blue", linewidth=0.9)
+        axes.plot([0, dco_post.FINE_TOP], [low, high], color="tab:blue", linewidth=0.9)
     axes.axhspan(4.90, 5.10, color="tab:green", alpha=0.12, label="4.90 to 5.10 GHz")
     axes.set_xlabel("fine code")
     axes.set_ylabel("frequency (GHz)")

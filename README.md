@@ -5,15 +5,17 @@ half-rate clock of a 10 Gb/s serial-link transmitter from a 156.25 MHz
 reference (N = 32). A Class-F3 HBT DCO, whose transformer tank puts a second
 impedance peak at three times the carrier, is locked by a vernier TDC and a
 digital PI filter with a first-order sigma-delta on its fine code, updating at
-78.125 MHz. A CML output buffer with a current-steering trim DAC is to deliver
-the clock at 50% duty; the duty calibration is not built or measured yet.
+78.125 MHz. The TDC has a two-bit start-edge dither input in quarter steps,
+which the logic does not drive yet. A CML output buffer with a current-steering
+trim DAC is to deliver the clock at 50% duty; the duty calibration is not built
+or measured yet.
 
 ```
  ref_in ─▶ refbuf ─ref─┬───────────────▶ tdc (vernier) ──q[24:0]──▶ ┌─────────────┐
- 156.25M   (÷2: clk78) ├─clk78─┬───────────────────────────────────▶│ logic       │
+ 156.25M   (÷2: clk78) ├─clk78─┬──────────────── dither[1:0] ◀──────│ logic       │
                        └──────▶ retime ◀─state[7:0]─┐                │ 78.125 MHz  │
                                │ rstate[7:0]────────┼───────────────▶│ PI, ΣΔ      │
- bias (constant-gm) ──▶ tails, vb, vin             │                └─┬──────┬────┘
+ bias (constant-gm) ──▶ tails, vb, vin_buf         │                └─┬──────┬────┘
  xfmr (coils) ◀──▶ dco_core ──5 GHz──▶ div2 ─▶ cml2cmos ─▶ div16 ─────┘ coarse│fine
                       │                                  (stop)            dcc_code
                       └──5 GHz──▶ outbuf ◀── dcc_dac ◀───────────────────────┘
@@ -22,142 +24,185 @@ the clock at 50% duty; the duty calibration is not built or measured yet.
 
 Each analog block is a hand-written SPICE subcircuit in `circuits/`, with the
 top level in `circuits/txclock.sp`. The logic is synthesisable SystemVerilog in
-`rtl/`. The benches are plain ngspice decks in `benches/` and command benches
-in `scripts/`. Ports and signal conventions are in `doc/blocks.rst`, the design
-review in `doc/design_review.rst` and the failures met on the way in
-`doc/design_notes.rst`.
+`rtl/`. The benches are plain ngspice decks in `benches/`, and the loop bench's
+script in `scripts/loop_bench.py` runs its own decks from `benches/` (the
+oscillator, TDC step and whole-loop decks). Ports and signal conventions are in
+`doc/blocks.rst`, the design review in `doc/design_review.rst` and the failures
+met on the way in `doc/design_notes.rst`.
 
 ## Results
 
 Every figure below comes from transistors on the schematic netlists (no layout
-is extracted yet) and names the run that made it. "CI run" is `.ci/run` (the
-whole `signoff run signoff/txclock.toml`) on commit 400e195, run on this
-machine in a clean clone with an empty HOME.
+is extracted yet) and names the run that made it. A run named "bench, commit"
+is `signoff sim signoff/txclock.toml BENCH --corner CORNER` on that commit, one
+ngspice thread a run, on this 8-core machine with other runs sharing the cores.
 
-| Figure | Limit | tt | slow | fast | Run |
+### DCO
+
+dco bench on commit 22873ee (the circuits of every later commit).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Lowest frequency, all codes (GHz) | ≤ 4.90 | 4.5812 | 4.3294 | 4.8651 |
+| Highest frequency, all codes (GHz) | ≥ 5.10 | 5.5040 | 5.1990 | 5.8423 |
+| Least overlap of adjacent bands (%) | ≥ 25 | 78.7 | 74.2 | 82.6 |
+| Collector ζ = V3/V1 near 5 GHz | ≥ 0.15 | 0.256 | 0.160 | 0.281 |
+| Phase ψ of V3 against 3·V1 (°) | | 114.4 | 87.3 | 135.4 |
+| Second resonance over the carrier | | 3.344 | 3.191 | 3.525 |
+| Start-up from rest (ns) | ≤ 500 | 11.38 | 22.37 | 8.17 |
+| Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.329 | 0.358 | 0.284 |
+| Tail current over its mirror ratio, worst run | 0.95 to 1.05 | 0.981 | **0.947** | 1.028 |
+| Least outbuf tail margin above saturation (V) | ≥ 0 | 0.043 | **−0.047** | 0.032 |
+
+ψ is 180° when the third harmonic squares the collector wave. The tank is
+reworked with the drawn core, so ψ and the resonance ratio have no row yet.
+The two figures in bold are listed in `signoff/pending`.
+
+### TDC
+
+tdc bench on commit aa2ef91 at tt and slow, the two-pass bench of commit
+644addd at fast; tdc_dither bench on commit a354731 at tt and aa2ef91 at slow,
+644addd at fast (the circuit is the same in all three).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Step (ps) | ≤ 15 | 8.592 | 12.42 | 6.147 |
+| Signed range, smaller end (ps) | ≥ 40 | 100.85 | 147.78 | 72.13 |
+| Code at zero skew | ±0.5 | +0.5 | +0.5 | +0.5 |
+| Widest gap around an end (steps) | ≤ 2 | 1.08 | 0.93 | |
+| Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.051 |
+
+### Divider
+
+div bench on commit 3672a38.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DCO cycles per divider cycle | 32 | 32 | 32 | 32 |
+| Largest forward V_BC in div2 (V) | ≤ 0.4 | 0.313 | 0.357 | 0.242 |
+| Lowest div2 tail voltage (V) | ≥ 0.15 | 0.249 | 0.308 | 0.178 |
+| Illegal retimed states | 0 | 0 | 0 | 0 |
+| Retime margin to a state change (ps) | ≥ 100 | 170.1 | 124.1 | 127.2 |
+
+### Crossings
+
+Each block's bench was run once at the crossings of the specification's
+ranges (`benches/crossings.toml`): slow and cold (ss, 1.14 V, vcc 1.425 V,
+−40 °C), fast and hot at low supply (ff, 1.14 V, vcc 1.425 V, 125 °C), and
+passives against transistors (ss HBT and MOS with bcs passives at 125 °C, ff
+with wcs passives at −40 °C). The first two are also rows of the sign-off run.
+
+| Figure | Limit | slow, cold | fast, hot, low | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 4.90 | 4.5626 | 4.3216 | 4.8367 | dco bench, CI run |
-| DCO highest frequency (GHz) | ≥ 5.10 | 5.4765 | 5.1855 | 5.8027 | dco bench, CI run |
-| Least band overlap (%) | ≥ 25 | 78.8 | 74.1 | 82.6 | dco bench, CI run |
-| Collector ζ = V3/V1 at 5.0 GHz | ≥ 0.15 | 0.217 | 0.206 | 0.198 | dco bench, CI run |
-| Fine LSB (kHz) | | 237.9 | 226.2 | 250.2 | dco bench, CI run |
-| Start-up from rest (ns) | ≤ 500 | 8.72 | 11.74 | 7.73 | dco bench, CI run |
-| Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.349 | 0.345 | 0.348 | dco bench, CI run |
-| DCO core current (mA) | | 7.09 | 6.04 | 7.21 | dco bench, CI run |
-| Lowest DCO tail drain voltage (V) | | 0.175 | 0.202 | 0.147 | dco bench, CI run |
-| DCO cycles per divider cycle | 32 | 32 | 32 | 32 | div bench, CI run |
-| div2 clock-pair forward V_BC (V) | ≤ 0.4 | 0.306 | 0.232 | 0.308 | div bench, CI run |
-| Illegal retimed states | 0 | 0 | 0 | 0 | div bench, CI run |
-| TDC step (ps) | ≤ 15 | 7.435 | 11.862 | 4.742 | tdc bench, CI run |
-| TDC signed range, smaller end (ps) | ≥ 40 | 88.94 | 142.25 | 55.64 | tdc bench, CI run |
-| TDC code at zero skew | ±0.5 | −0.5 | −0.5 | +0.5 | tdc bench, CI run |
-| TDC word settling after the conversion (ns) | | 1.18 | 1.72 | 1.00 | tdc bench, CI run |
+| DCO lowest / highest frequency (GHz) | ≤ 4.90 / ≥ 5.10 | 4.3349 / 5.2178 | 4.8653 / 5.8202 | 4.8556 / 5.7973 | 4.3400 / 5.2389 |
+| DCO least band overlap (%) | ≥ 25 | 75.5 | 81.4 | 79.4 | 78.0 |
+| DCO ζ | ≥ 0.15 | 0.210 | 0.258 | 0.190 | 0.269 |
+| Largest forward V_BC, DCO, div2, outbuf (V) | ≤ 0.4 | 0.285 | 0.369 | 0.315 | 0.342 |
+| DCO tail over its mirror ratio, worst run | 0.95 to 1.05 | **0.938** | 1.049 | 0.955 | 1.011 |
+| Least outbuf tail margin (V) | ≥ 0 | 0.036 | **−0.091** | **−0.074** | 0.040 |
+| DCO cycles per divider cycle | 32 | 32 | 32 | 32 | 32 |
+| Largest forward V_BC in div2 (V) | ≤ 0.4 | 0.257 | 0.307 | 0.275 | 0.310 |
+| Retime margin (ps) | ≥ 100 | 127.6 | 158.1 | 122.1 | 126.1 |
+| TDC step / range (ps) | ≤ 15 / ≥ 40 | 11.839 / 141.99 | 7.784 / 93.02 | not run | not run |
+| TDC dither step over Δ/4 | 0.9 to 1.1 | 1.032 | 1.051 | not run | not run |
 
-The closed loop runs with every block as transistors on the schematic netlists
-(no extracted layout, no model) and the logic in d_cosim through Icarus. The loop bench in CI runs ten reference cycles (five
-updates), started in lock at a first TDC error of +1.5 steps; `make loop`
-runs 40 cycles. "CI run" is the run above; "make loop" is `make loop CORNER=tt` on commit 21804e5
-(before the placement check, so it started one bin short of its planned
-+3.5 steps).
+dco bench on commit 22873ee, div bench on 3672a38, the two-pass tdc bench on
+644addd. The misses in bold are listed in `signoff/pending`.
 
-| Figure | Limit | tt | slow | fast | tt, 40 cycles | Run |
-|---|---|---|---|---|---|---|
-| DCO cycles in each reference cycle | 32 | 32 | 32 | 32 | 32 | CI run; make loop |
-| TDC error at the updates (steps) | | +1.5 +1.5 +1.5 +0.5 +0.5 | +2.5 +2.5 +2.5 +1.5 +1.5 | +1.5 +1.5 +1.5 +0.5 +0.5 | +2.5, +1.5 from update 4, +0.5 from update 10 | |
-| First fine-code correction (LSB) | ≥ 1 | 1 | 1 | 1 | 1 | read two updates later, against the integrator preset |
-| Largest \|error\| over the last updates (steps) | ≤ 2 at tt | 1.5 | 2.5 | 1.5 | 0.5 | last 4 updates (CI), last 8 (make loop) |
-| Fine-code ripple (LSB) | | 1 | 2 | 0 | 1 | same updates |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −106.1 | −85.2 | −140.9 | −148.7 | fine-bank control voltages, same updates |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −112.0 | −90.7 | −151.8 | −150.9 | same |
-| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.64 | 26.40 | 28.32 | 26.63 | logic 0.84 mW from OpenSTA at 10% activity |
-| Preset band and fine code | | 17, 264 | 27, 247 | 5, 232 | 17, 264 | |
-| DCO at the preset code, whole deck (GHz) | | 5.000018 | 4.999994 | 5.000175 | 5.000022 | placement run |
-| TDC step near zero, step deck (ps) | | 7.40 | 14.37 | 5.88 | 9.10 | the 40-cycle run fitted a sample beyond the range |
+### Closed loop
 
-The slow run started at +2.5 steps for a planned +1.5: its placement moves by
-the step of the TDC step deck, which at slow is wider than the whole deck's
-bins (`doc/design_notes.rst`, listed in `signoff/pending`). The spur figures
-come from a few updates in which the code moved once or twice; the fine bank's
-control voltages change only at the updates, so a clean code step puts
-almost nothing at the update rate itself, and these figures do not stand for
-the in-lock spur of a long run with its ΣΔ pattern. The settle run and the
-model take that over when they are built.
+The closed loop runs with every block as transistors and the logic in d_cosim
+through Icarus. CI follows the specification's two-run form: the transistor
+run is 16 reference cycles (8 updates) started in lock at a first TDC error of
+1.5 steps, and the pull-in from a larger error is the settle bench's, which is
+not built yet. Before the run the loop bench measures its own block gains on
+the corner (four to six 7 ns oscillator runs, one TDC step run) and takes the
+integrator preset from one 19.4 ns run of the whole deck with the loop open.
+Loop bench on commit 49ef87f (the circuits and script of every later commit).
 
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DCO rising edges in each reference cycle, farthest from 32 | 32 | 32 | 32 | 32 |
+| First TDC error (steps), planned +1.5 | | +1.5 | +1.5 | +1.5 |
+| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1309 | 1.1308 | 1.1309 |
+| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 1.5 |
+| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 2 |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −81.56 | −82.02 | −74.45 |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −90.28 | −90.65 | −83.82 |
+| Spur window (ns) | | 20.44 to 122.84 | 21.21 to 123.61 | 20.32 to 122.72 |
+| Power, both supplies and the logic (mW) | ≤ 90 at tt | 25.94 | 24.65 | 29.64 |
+| Band and held fine code | | 16, 272 | 27, 195 | 3, 278 |
+| Fine LSB (kHz) | | 240.8 | 228.6 | 251.2 |
+| TDC step near zero, step deck (ps) | | 7.21 | 9.53 | 4.76 |
+
+The TDC read +1.5 at all 8 updates at every corner. One fine LSB moves the
+phase by about 0.6 ps an update, so the proportional correction of about 1.1
+LSB moves it by less than one TDC step over the run. The figures show the right
+count and a correction of the right sign, and that the loop holds its lock.
+The spurs come from the fine bank's control voltages over the 8 updates,
+weighted by the per-bit gains, and are not the in-lock spurs of a long run
+with its ΣΔ pattern.
+
+@MAKELOOP@
 ![DCO bands at tt](doc/dco_tuning.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 Both plots are made by `scripts/plots.py`: the tuning curves from the dco
-bench's run folder of the CI run of 6cce119 (one line a coarse band, from fine
-code 0 to 511), the lock transient from `loop_summary.json` of the 40-cycle
-`make loop` run above.
+bench's run folder at tt of the CI run below (one line a coarse band, from fine
+code 0 to 511, each end read over the last nanosecond of its 2.5 ns run),
+@LOCKPLOT@
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
 loop model, and the duty-cycle row needs the duty-cycle bench; neither is
 built yet.
 
-
 ## Set-up
 
-The project needs the tools of the `chip` machine image: ngspice 45 with
-`ivlng.so`, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), the
-IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-On a fresh machine of that image, these two commands do the rest of the
-set-up:
+The project needs these tools on the PATH: ngspice 45 with its `ivlng.so`
+(for d_cosim), Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`),
+Python 3 with pip, GNU make, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. On a fresh clone, two commands do the rest:
 
 ```
-apt-get update && apt-get install -y patch make rsync
-python3 -m pip install -r requirements.txt
+make loop      # the transistor loop, 40 reference cycles at CORNER=tt (about two hours)
+make test      # the measurement and logic tests
 ```
 
-Run the closed transistor loop at a corner (40 reference cycles, long):
-
-```
-make loop CORNER=tt
-```
-
-Run the tests:
-
-```
-python3 -m pytest -q tests
-```
+Each first runs `make setup`, which installs the Debian packages `patch` and
+`rsync` and the Python packages of `requirements.txt`, once a clone.
 
 `make bench BLOCK=dco|tdc|div CORNER=tt|slow|fast` runs one block bench, and
-`make signoff` runs `signoff run signoff/txclock.toml` over every corner.
-CI (`.ci/run`) installs what it uses, runs the tests and the whole sign-off
-run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, each row
-with its reason.
+`make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives`
+runs it at a crossing of the specification's ranges (`benches/crossings.toml`).
+`make signoff` runs `signoff run signoff/txclock.toml` over every corner. CI
+(`.ci/run`) runs `make setup`, `make test` and the whole sign-off run. Only a
+run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, each row with its
+reason.
 
 ## Run times
 
-Measured on this 8-core machine, one ngspice thread a run, with other runs
-sharing the cores. The whole transistor deck holds about 1,300 transistors,
-744 of them in the TDC, and costs about 0.07 s a time point with the kit's
-PSP103 models through OSDI. At 50 points a 5 GHz cycle, 40 reference cycles
-take well over an hour a corner, so CI runs ten (the specification's fallback
-for a run over 30 minutes) and `make loop` runs the 40.
+CPU minutes of one run of each bench, each on one ngspice thread with other
+runs sharing the cores (load average 5 to 8 of 8). The plan's budget is in its
+Verification table.
 
-| Bench | tt | slow | fast | Run |
-|---|---|---|---|---|
-| dco (64 oscillator runs and a start-up run) | 12.0 min | 13.5 min | 14.7 min | CI run |
-| div | 4.2 min | 4.1 min | 4.1 min | CI run |
-| tdc (75 conversions) | 23.2 min | 22.2 min | 24.4 min | CI run |
-| loop, ten reference cycles | 68.5 min | 61.6 min | 81.6 min | CI run |
-| loop_long (`make loop`), 40 reference cycles | about 120 min | not run | not run | make loop, sharing the cores with CI |
+| Bench | Runs a corner | tt | slow | fast | Budget | Run |
+|---|---|---|---|---|---|---|
+| loop | 4 to 6 oscillator runs, 1 TDC step run, 1 preset run, 16 cycles closed | 52.6 | 43.9 | 65.6 | 27 tt, 33 | loop, 49ef87f |
+| dco | 64 band-end runs of 2.5 ns, a 45 ns start-up run, an AC run | 11.0 | 12.2 | 12.9 | 8 | dco, 22873ee |
+| tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | @TDCFAST@ | 6 | tdc, aa2ef91 |
+| tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | @DITHFAST@ | | tdc_dither, a354731 and aa2ef91 |
+| div | 36 ns from the DCO collectors | 3.7 | 3.7 | 4.1 | 3 | div, 3672a38 |
 
-The CI run's benches shared the 8 cores, up to twelve ngspice runs at once.
-Its spec group took 5616 s and its fault group 1307 s; the whole CI run took
-6935 s and ended SIGNOFF OPEN (exit 0).
+The loop bench is over its budget at every corner. Its closed-loop run alone
+took 40.3, 28.8 and 49.7 CPU minutes, about 20 to 29 s a simulated
+nanosecond on the loaded machine against the plan's 15 s. At tt the whole
+deck's operating point fails with KLU and the run falls back to the sparse
+solver. The first conversion lies near 20 ns, because a stray divider edge
+after the operating point and the clk78 phase rule out the conversions at 7
+and 13 ns. The dco bench keeps 64 separate band-end runs, because a stepped
+code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
-Alone at typical (`signoff sim` of the loop bench on commit 21804e5), the loop
-bench spent 8.5 minutes on the oscillator runs, 44 s on the whole deck's
-operating point, 476 s on the open-loop refinement run, 42 s on the TDC step,
-494 s on the placement run and 1429 s on the closed loop; the placement check
-added since runs one or two more open-loop runs of that length. The CI run
-before this one on record (commit 98ee650) failed after 4213 s: its loop
-bench stopped on an operating point at typical and its div bench on a time
-step at slow, both fixed since (see `doc/design_notes.rst`). Each bench's
-`minutes` is set from the CI run's times with margin: dco 30, div 15, tdc 50,
-loop 150 and loop_long 240.
+@CI@
