@@ -143,7 +143,17 @@ The spurs come from the fine bank's control voltages over the 8 updates,
 weighted by the per-bit gains, and are not the in-lock spurs of a long run
 with its ΣΔ pattern.
 
-@MAKELOOP@
+`make loop` runs the specification's 40 reference cycles from a first error
+of 2.5 steps, outside the lock row's limit and outside CI. At tt on commit
+49ef87f it took 99.9 CPU minutes (87.5 of them the closed loop, on the sparse
+solver). The count was 32 in all 40 reference cycles, the first correction
++1.8848 LSB, and the TDC read +2.5 for 8 updates and +1.5 from update 9 to 20,
+so settled_lsb, taken over every update after the first correction, is 2.5.
+The proportional path moves the phase by about 1 ps an update, and the bins
+near zero are wider than the mean step, so the pull-in from 2.5 steps takes
+longer than 20 updates at tt. The fine code held 273 over the last 8 updates,
+so its spur figures (−176.7 and −175.7 dBc) only say that no code moved
+there. Power read 25.94 mW.
 ![DCO bands at tt](doc/dco_tuning.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -151,7 +161,8 @@ with its ΣΔ pattern.
 Both plots are made by `scripts/plots.py`: the tuning curves from the dco
 bench's run folder at tt of the CI run below (one line a coarse band, from fine
 code 0 to 511, each end read over the last nanosecond of its 2.5 ns run),
-@LOCKPLOT@
+and the lock transient from `loop_summary.json` of the 40-cycle `make loop` run
+above.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
@@ -195,6 +206,7 @@ Verification table.
 | tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | @TDCFAST@ | 6 | tdc, aa2ef91 |
 | tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | @DITHFAST@ | | tdc_dither, a354731 and aa2ef91 |
 | div | 36 ns from the DCO collectors | 3.7 | 3.7 | 4.1 | 3 | div, 3672a38 |
+| loop_long (`make loop`) | as loop, 40 cycles closed | 99.9 | not run | not run | outside CI | loop_long, 49ef87f |
 
 The loop bench is over its budget at every corner. Its closed-loop run alone
 took 40.3, 28.8 and 49.7 CPU minutes, about 20 to 29 s a simulated
