@@ -412,7 +412,9 @@ specification to a fresh review, which found the following.
      - The plan's bench budget, the longest benches' rows first, the fault
        on a bench of at most 6 minutes a corner.
      - CI wall time and each bench's CPU minutes in the README; the TDC fault
-       on the 5-minute ``tdc`` bench
+       on the 5-minute ``tdc`` bench. The CI run of 52e7d75 took 4227 s, over
+       60 minutes, because the loop bench costs 42.7 to 62.6 CPU minutes a
+       corner (listed in ``signoff/pending``)
    * - L10
      - ``vbc_max_v`` read 3 of the 64 oscillator runs, the retime sample
        landed about 110 ps before the next Johnson transition at slow, the

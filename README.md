@@ -60,17 +60,17 @@ The two figures in bold are listed in `signoff/pending`.
 
 ### TDC
 
-tdc bench on commit aa2ef91 at tt and slow, the two-pass bench of commit
-644addd at fast; tdc_dither bench on commit a354731 at tt and aa2ef91 at slow,
-644addd at fast (the circuit is the same in all three).
+tdc bench on commit aa2ef91 at tt and slow and in the CI run below (commit
+52e7d75) at fast; tdc_dither bench on commit a354731 at tt, aa2ef91 at slow and
+the CI run at fast (the circuit and benches are the same in all three).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Step (ps) | ≤ 15 | 8.592 | 12.42 | 6.147 |
-| Signed range, smaller end (ps) | ≥ 40 | 100.85 | 147.78 | 72.13 |
+| Step (ps) | ≤ 15 | 8.592 | 12.42 | 6.164 |
+| Signed range, smaller end (ps) | ≥ 40 | 100.85 | 147.78 | 73.36 |
 | Code at zero skew | ±0.5 | +0.5 | +0.5 | +0.5 |
-| Widest gap around an end (steps) | ≤ 2 | 1.08 | 0.93 | |
-| Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.051 |
+| Widest gap around an end (steps) | ≤ 2 | 1.08 | 0.93 | 1.00 |
+| Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.047 |
 
 ### Divider
 
@@ -203,8 +203,8 @@ Verification table.
 |---|---|---|---|---|---|---|
 | loop | 4 to 6 oscillator runs, 1 TDC step run, 1 preset run, 16 cycles closed | 52.6 | 43.9 | 65.6 | 27 tt, 33 | loop, 49ef87f |
 | dco | 64 band-end runs of 2.5 ns, a 45 ns start-up run, an AC run | 11.0 | 12.2 | 12.9 | 8 | dco, 22873ee |
-| tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | @TDCFAST@ | 6 | tdc, aa2ef91 |
-| tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | @DITHFAST@ | | tdc_dither, a354731 and aa2ef91 |
+| tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | not measured alone | 6 | tdc, aa2ef91 |
+| tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | not measured alone | | tdc_dither, a354731 and aa2ef91 |
 | div | 36 ns from the DCO collectors | 3.7 | 3.7 | 4.1 | 3 | div, 3672a38 |
 | loop_long (`make loop`) | as loop, 40 cycles closed | 99.9 | not run | not run | outside CI | loop_long, 49ef87f |
 
@@ -217,4 +217,15 @@ after the operating point and the clk78 phase rule out the conversions at 7
 and 13 ns. The dco bench keeps 64 separate band-end runs, because a stepped
 code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
-@CI@
+The CI run is `.ci/run` on commit 52e7d75, run on this machine in a clean
+clone under /tmp with an empty HOME, while `make loop` shared the cores for its
+first 48 minutes. It ended SIGNOFF OPEN (exit 0) after 4227 s of wall time:
+pytest passed 230 tests, the spec group took 3927 s (29 of 47 items passed,
+every other one listed in `signoff/pending`) and the faults group 257 s
+(`tdc_copied_half` caught on the tdc bench). Its loop bench took 50.8, 42.7
+and 62.6 CPU minutes at tt, slow and fast. The lock check read N/A there,
+because a clone under /tmp has no copy of the lock beside it. 4227 s is over
+the 60 minutes that CI must stay within, and the fast loop run alone sets it,
+so the wall time is listed in `signoff/pending`. Each bench's `minutes` is
+set from these runs with margin: loop 90, dco 30, tdc 20, tdc_dither 30 and
+div 10.
