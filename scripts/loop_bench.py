@@ -892,11 +892,15 @@ def main(argv=None):
         f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps; "
         f"logic released at {release * 1e9:.3f} ns")
 
-    # the first conversion can precede the handover, so check the swing there too
-    ratio = swing(t, data["dcol"], min(conversion, t[-1])) / swing(t, data["dcol"], t[-1])
-    say(f"DCO at {ratio:.0%} of its swing at the first conversion")
+    # check the swing at the first conversion
+    # The preset run can end before it, and the swing is then read at the run's
+    # last point, the latest the bench has.
+    checked = min(conversion, t[-1])
+    ratio = swing(t, data["dcol"], checked) / swing(t, data["dcol"], t[-1])
+    say(f"DCO at {ratio:.0%} of its swing at {checked * 1e9:.2f} ns "
+        f"(first conversion at {conversion * 1e9:.2f} ns)")
     if ratio < FULL_SWING:
-        raise BenchError(f"the DCO is at {ratio:.0%} of its swing at the first conversion")
+        raise BenchError(f"the DCO is at {ratio:.0%} of its swing at {checked * 1e9:.2f} ns")
 
     # closed loop
     logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True)
