@@ -17,6 +17,8 @@ help:
 	@echo "make loop [CORNER=tt|slow|fast]     40 reference cycles of the transistor loop, logic in d_cosim"
 	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
 	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
+	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
+	@echo "make logic                          logic bench around the loop model, reset test and synthesis"
 	@echo "make test                           measurement and logic tests"
 	@echo "make signoff                        signoff run on $(CONFIG), every corner"
 	@echo "make plots                          tuning curves and lock transient from the last runs"
@@ -61,6 +63,12 @@ signoff: setup
 plots:
 	$(PYTHON) scripts/plots.py
 
+isf: setup
+	signoff sim $(CONFIG) isf --corner tt --out build/isf
+
+logic: setup
+	$(PYTHON) scripts/logic_bench.py
+
 # not built yet
-isf model budget layout extract logic datasheet:
+model budget layout extract datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

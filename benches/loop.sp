@@ -8,6 +8,7 @@
 .include corner.inc
 .include loop_run.inc
 .param t_ref=6.4n
+.param t_div_en=0.3n
 
 * supplies
 vcc vcc 0 {vcc}
@@ -25,8 +26,16 @@ xtop ref_in clk_out_p clk_out_n clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q1
 + q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rstate7 rstate6 rstate5 rstate4 rstate3
 + rstate2 rstate1 rstate0 dcc_out coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 dcc_code5 dcc_code4 dcc_code3 dcc_code2
-+ dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en buf_en dither1 dither0 vcc vdd 0
++ dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en_top buf_en dither1 dither0 vcc vdd 0
 + txclock_analog
+
+* hold the divider clear until t_div_en
+* Enabled at time zero, the divider leaves its operating point in no valid
+* state and fires stray edges that block the first conversions. From its clear
+* state its first edge comes near 6.1 ns. On the chip the sequencer's 0.5 us
+* wait covers this start.
+vdiv_gate div_gate 0 pwl(0 0 {t_div_en} 0 {t_div_en+50p} 1)
+bdiv_en div_en_top 0 v=v(div_en)*v(div_gate)
 
 * TDC dither held at zero
 vdither1 dither1 0 0
@@ -56,12 +65,21 @@ xcl_n clk_out_n 0 cap_cmim w=3.6u l=3.6u
 * which the loop reads as a frequency error.
 .ic v(xtop.xrefbuf.in)={refbuf_bias-vdd/2+ref_first}
 
+* start clk78 high
+* The divide-by-two flop in refbuf has no preferred state at the operating
+* point, and its state picks which reference edges convert. Its slave node is
+* clk78.
+.ic v(xtop.xrefbuf.xdiv.net5)={vdd}
+
 * trap at 50 points a 5 GHz cycle
 * 1 Gohm from every node gives the dynamic TSPC nodes a DC path
 .options method=trap rshunt=1e9
 .tran 4p {tstop} 0 4p
 
 .control
+* keep trtol at 7 like the oscillator and TDC decks
+* ngspice drops it to 1 in a deck with XSPICE devices unless xtrtol is set.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -345,7 +345,24 @@ solution, which then converges with KLU.
 **Stray divider edges read as a saturated error.** The divider leaves its
 operating point in no valid state and fires stray edges up to 4.4 ns after the
 start. One that falls while the TDC is armed reads −12.5. The start planning
-refuses such a conversion.
+refuses such a conversion, and with the clk78 phase it pushed the first clean
+conversion out to about 20 ns at every corner (CI run of commit 52e7d75), so
+each loop run simulated 13 ns more than it needed. The loop deck now holds the
+top level's div_en low until 0.3 ns, as the div bench does, and the divider
+counts from its clear state: div2 and cml2cmos start about 2.7 ns later and
+the first divider edge follows near 6.1 ns with no stray edge before it (open
+runs of the whole deck at tt, slow and fast). The first conversion now lies
+near 6.2 ns. On the chip the sequencer's 0.5 µs wait after the enables covers
+the same start.
+
+**XSPICE devices cut the whole deck's time step.** ngspice lowers trtol from
+7 to 1 in any deck that holds an XSPICE 'A' device (d_cosim, the bridges or a
+lone d_pullup) unless ``xtrtol`` is set. The whole deck then took about 40%
+more steps than the oscillator deck at the fast corner, nearly all of them at
+the DCO's peaks, and it ran 2.5 MHz faster than the oscillator deck at the
+same code, which the preset had to allow for. The loop deck sets xtrtol to 7,
+as the oscillator and TDC decks run, and the two decks then agree within
+0.01 MHz at fast (loop bench at fast, below).
 
 **A held reference level moved the first edge.** To choose which reference
 edges convert, the first loop bench delayed the reference by up to two
@@ -363,12 +380,15 @@ level, and the arbiters switch away from half supply, so the slower edge
 reads another zero. The step deck now drives stop with div16's output stage
 sizes and the top level's wire loads.
 
-**clk78 came up in the other phase at slow.** The loop run at slow planned its
+**clk78 came up in the other phase.** The loop run at slow planned its
 first conversion at 20.7 ns from the preset run's clk78 edges, and the TDC
-converted at 14.3 ns and every 12.8 ns after it instead, so refbuf's divider
-settled in the other state from the same nodesets. The divider meets every
-reference edge at the same skew in lock, so the first error still read the
-planned +1.5 (loop bench at slow, commit 49ef87f).
+converted at 14.3 ns and every 12.8 ns after it instead (loop bench at slow,
+commit 49ef87f). The same happened at fast once the first conversion moved to
+6.2 ns: it came at 12.6 ns. refbuf's divide-by-two flop has no preferred state
+at the operating point, and it settled high in one run and low in the other,
+which picks the other reference edges. The divider meets every reference edge
+at the same skew in lock, so the first error still read as planned. The loop
+deck now starts the flop's slave node, which is clk78, high in every run.
 
 **The loop's operating point fails with KLU at typical.** From the preset run's
 initial solution, and from the oscillator deck's, KLU reaches a singular

@@ -10,7 +10,8 @@ module txclock_detector (
     output logic signed [5:0]  tdc_error,
     output logic               in_zero_count,
     output logic signed [4:0]  pull,
-    output logic signed [7:0]  phase_next
+    output logic signed [7:0]  phase_next,
+    output logic        [3:0]  state_index
 );
 
     // Fold one reference cycle back from this many counts
@@ -28,30 +29,17 @@ module txclock_detector (
     logic signed [7:0]  pull_raw;
     logic               pull_fits;
 
-    // Add bit counts in a balanced tree
-    function automatic logic [4:0] count_ones(input logic [31:0] bits);
-        logic [1:0] pairs [16];
-        logic [2:0] quads [8];
-        logic [3:0] octets [4];
-        for (int k = 0; k < 16; k++)
-            pairs[k] = 2'(bits[2 * k]) + 2'(bits[2 * k + 1]);
-        for (int k = 0; k < 8; k++)
-            quads[k] = 3'(pairs[2 * k]) + 3'(pairs[2 * k + 1]);
-        for (int k = 0; k < 4; k++)
-            octets[k] = 4'(quads[2 * k]) + 4'(quads[2 * k + 1]);
-        return (5'(octets[0]) + 5'(octets[1])) + (5'(octets[2]) + 5'(octets[3]));
-    endfunction
-
     // Count ones so that a bubble moves the code by one step at most
-    assign tdc_ones  = count_ones(32'(tdc_word));
+    assign tdc_ones  = 5'($countones(tdc_word));
     assign tdc_error = 6'(signed'({1'b0, tdc_ones, 1'b0}) - 7'sd25);
 
     // Decode the Johnson state
     // The top bit picks the half and the count of ones the place in it, so
     // an illegal state maps to the legal index in that half with the same
     // count of ones.
-    assign state_ones = 4'(count_ones(32'(johnson_state)));
-    assign index      = johnson_state[7] ? 4'd0 - state_ones : state_ones;
+    assign state_ones  = 4'($countones(johnson_state));
+    assign index       = johnson_state[7] ? 4'd0 - state_ones : state_ones;
+    assign state_index = index;
 
     // Unwrap the advance since the last update
     // The advance wraps into -8..7, so it is the step (index + 8 - last)
@@ -64,9 +52,9 @@ module txclock_detector (
     // phase congruent with the sampled index. It is decided on the stored
     // phase so that it adds no delay after the advance.
     always_comb begin
-        if (phase >= FOLD_LIMIT)
+        if (phase >= 8'(FOLD_LIMIT))
             phase_base = phase - 8'sd16;
-        else if (phase <= -FOLD_LIMIT)
+        else if (phase <= -8'(FOLD_LIMIT))
             phase_base = phase + 8'sd16;
         else
             phase_base = phase;

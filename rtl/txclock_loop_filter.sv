@@ -7,7 +7,7 @@ module txclock_loop_filter (
     input  logic       [8:0]  load_code,
     input  logic              update,
     input  logic              in_zero_count,
-    input  logic signed [5:0] tdc_error,
+    input  logic signed [6:0] tdc_quarters,
     input  logic signed [4:0] pull,
     input  logic       [7:0]  count_gain,
     input  logic       [3:0]  alpha_quarters,
@@ -17,13 +17,16 @@ module txclock_loop_filter (
 );
 
     // Fixed point: 9 integer and 10 fractional bits of a fine LSB
-    // Errors are in half steps. alpha/4 LSB a step is alpha * error * 2^7
-    // and 2^-shift LSB a step is error * 2^(9 - shift), both in 2^-10 LSB.
-    // Shifts above 9 round the integral step toward minus infinity.
+    // Errors are in quarter steps, so the dither adds in without rounding.
+    // alpha/4 LSB a step is alpha * error * 2^6 and 2^-shift LSB a step is
+    // error * 2^(8 - shift), both in 2^-10 LSB. Shifts above 8 round the
+    // integral step toward minus infinity. The proportional term of the
+    // count path is formed in whole steps, because it never carries the
+    // dither.
     localparam int ERROR_OFFSET = 25;
 
-    logic signed [13:0] count_error;
-    logic signed [13:0] error;
+    logic signed [15:0] count_error;
+    logic signed [15:0] error;
     logic signed [25:0] integral_step;
     logic signed [25:0] held_step;
     logic        [18:0] held_integrator;
@@ -44,14 +47,14 @@ module txclock_loop_filter (
     // Form the composite error
     // Outside the zero count the error is 12.5 steps plus the count gain
     // for every count of pull, with the sign of the pull.
-    assign count_error = 14'(signed'({1'b0, count_gain})) * 14'(pull) * 14'sd2
-                       + (pull[4] ? -14'(ERROR_OFFSET) : 14'(ERROR_OFFSET));
-    assign error       = in_zero_count ? 14'(tdc_error) : count_error;
+    assign count_error = 16'(signed'({1'b0, count_gain})) * 16'(pull) * 16'sd4
+                       + (pull[4] ? -16'(2 * ERROR_OFFSET) : 16'(2 * ERROR_OFFSET));
+    assign error       = in_zero_count ? 16'(tdc_quarters) : count_error;
 
     // Hold the integral step for one clock
     // The integrator is the held value plus the held step, so the step is
     // added from registers while the next error is formed.
-    assign integral_step  = (26'(error) <<< 9) >>> beta_shift;
+    assign integral_step  = (26'(error) <<< 8) >>> beta_shift;
     assign integrator_sum = signed'({7'b0, held_integrator}) + held_step;
 
     assign integrator = integrator_sum[25]       ? '0 :
@@ -66,7 +69,7 @@ module txclock_loop_filter (
     assign modulator_base = signed'({7'b0, integrator}) + signed'({16'b0, modulator});
     assign count_offset   = pull[4] ? -offset_term : offset_term;
 
-    assign tdc_sum   = modulator_base + signed'({1'b0, alpha_quarters, 7'b0}) * tdc_error;
+    assign tdc_sum   = modulator_base + signed'({1'b0, alpha_quarters, 6'b0}) * tdc_quarters;
     assign count_sum = modulator_base + count_offset + signed'({1'b0, alpha_gain, 8'b0}) * pull;
 
     // Clamp the code and quantise the fraction

@@ -31,9 +31,13 @@ COARSE_BITS = 5
 TDC_BITS = 25
 FINE_TOP = (1 << FINE_BITS) - 1
 
-# The handover to the loop. The DCO and the divider must be at full swing by
-# then, which the preset run checks.
-T_START = 6.4e-9
+# The divider's enable time in benches/loop.sp (.param t_div_en).
+T_DIV_EN = 0.3e-9
+
+# The earliest first conversion. The deck enables the divider at 0.3 ns from its
+# clear state, and its first edge follows near 6.1 ns. The DCO must be at full
+# swing by T_START, which the preset run checks.
+T_START = 5.2e-9
 FULL_SWING = 0.9
 
 # A code takes effect 1.25 updates after its TDC sample.
@@ -49,18 +53,13 @@ OP_FIRST_CODES = [15, 16, 14, 17]
 COARSE_RUNS = 4
 BAND_STEP = 25e6
 
-# The preset run goes two reference cycles past the start, so that it shows two
-# divider edges after it. The divider leaves its operating point in no valid
-# state and settles within the first 5 ns.
-PRESET_AFTER_START = 2 * T_REF + 0.2e-9
+# The preset run goes a reference cycle and 1.4 ns past the start, so that it
+# shows the divider's first two edges and the first clk78 edge.
+PRESET_AFTER_START = T_REF + 1.4e-9
 
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9
 
-# The whole deck runs about 2.5 MHz faster than the oscillator deck at the same
-# code, because the TDC's edges force shorter steps. The preset run's code
-# allows for it, so the loop's code differs little from it.
-WHOLE_DECK_OFFSET = 2.5e6
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -169,19 +168,25 @@ def run_ngspice(folder, deck, name, stage, outputs):
     return log_text
 
 
-def run_with_fallback(folder, deck, name, stage, outputs, write_solver):
-    """Run with KLU; where it finds no operating point, once more with the sparse solver."""
-    write_solver("klu")
+SOLVER_NAMES = {"klu": "KLU", "sparse": "the sparse solver"}
+
+
+def run_with_fallback(folder, deck, name, stage, outputs, write_solver,
+                      solvers=("klu", "sparse")):
+    """Run with the first solver; where it finds no operating point, once more with the second."""
+    first, second = solvers
+    write_solver(first)
     try:
-        return run_ngspice(folder, deck, name, stage, outputs), "klu"
+        return run_ngspice(folder, deck, name, stage, outputs), first
     except BenchError:
         log = (folder / f"{name}.log").read_text(errors="replace")
         if "could not be simulated" not in log and "singular" not in log.lower():
             raise
-    (folder / f"{name}.log").rename(folder / f"{name}_klu.log")
-    say(f"{name}: no operating point with KLU, so again with the sparse solver")
-    write_solver("sparse")
-    return run_ngspice(folder, deck, name, stage, outputs), "sparse"
+    (folder / f"{name}.log").rename(folder / f"{name}_{first}.log")
+    say(f"{name}: no operating point with {SOLVER_NAMES[first]}, so again with "
+        f"{SOLVER_NAMES[second]}")
+    write_solver(second)
+    return run_ngspice(folder, deck, name, stage, outputs), second
 
 
 # codes and operating points
@@ -386,26 +391,35 @@ class FineCurve:
 class Oscillator:
     """Short runs of the oscillator deck, one code each."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, length=OSC_RUN, stimulus="", solvers=("klu", "sparse")):
         self.folder = folder
+        self.length = length
+        self.stimulus = stimulus
+        self.solvers = solvers
         self.nodesets = None
         self.voltages = None
         self.coarse = {}
 
     def run(self, name, coarse, fine, nodesets_text):
+        """One run in its own folder under the bench's, so that two can run at once."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        for shared in [".spiceinit", "corner.inc"]:
+            shutil.copy(self.folder / shared, folder / shared)
         lines = ["* codes of this run"] + code_sources("coarse", COARSE_BITS, coarse) \
             + code_sources("fine", FINE_BITS, fine)
-        (self.folder / "osc_codes.inc").write_text("\n".join(lines) + "\n")
-        (self.folder / "osc_nodesets.inc").write_text(nodesets_text)
+        (folder / "osc_codes.inc").write_text("\n".join(lines) + "\n")
+        (folder / "osc_nodesets.inc").write_text(nodesets_text + self.stimulus)
 
         def write_solver(solver):
-            (self.folder / "osc_run.inc").write_text(
-                f"* length and solver of this run\n.param tstop={OSC_RUN:.6e}\n.options {solver}\n")
+            (folder / "osc_run.inc").write_text(f"* length and solver of this run\n"
+                                                f".param tstop={self.length:.6e}\n"
+                                                f".options {solver}\n")
 
-        run_with_fallback(self.folder, "loop_osc.sp", name, "oscillator",
-                          ["osc.txt", "osc_op.txt"], write_solver)
-        data = measure.read_wrdata(self.folder / f"{name}_osc.txt")
-        return data, self.folder / f"{name}_osc_op.txt"
+        run_with_fallback(folder, "loop_osc.sp", name, "oscillator",
+                          ["osc.txt", "osc_op.txt"], write_solver, self.solvers)
+        data = measure.read_wrdata(folder / f"{name}_osc.txt")
+        return data, folder / f"{name}_osc_op.txt"
 
     def coarse_run(self, coarse):
         """One coarse code at mid-scale fine; the first run keeps its operating point."""
@@ -443,18 +457,32 @@ class Oscillator:
         return pick_coarse(self.coarse)
 
     def fine_run(self, coarse):
-        """Runs at fine codes 0 and 511 of the chosen band, with its run at 256."""
+        """Runs at fine codes 0 and 511 of the chosen band, side by side, with its run at 256."""
+        results = {}
+
+        def job(code):
+            try:
+                data, _ = self.run(f"osc_c{coarse:02d}_f{code:03d}", coarse, code, self.nodesets)
+                results[code] = oscillator_reading(data)
+            except (BenchError, ValueError, OSError) as error:
+                results[code] = error
+
+        threads = [threading.Thread(target=job, args=(code,)) for code in (0, FINE_TOP)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
         frequencies = []
-        fctl = {}
         for code in FineCurve.CODES:
             if code == 256:
                 frequencies.append(self.coarse[coarse])
                 continue
-            data, _ = self.run(f"osc_c{coarse:02d}_f{code:03d}", coarse, code, self.nodesets)
-            frequency, fctl[code] = oscillator_reading(data)
+            if isinstance(results[code], Exception):
+                raise results[code]
+            frequency = results[code][0]
             frequencies.append(frequency)
             say(f"coarse {coarse:2d} fine {code:3d}: {frequency / 1e9:.5f} GHz")
-        return FineCurve(frequencies, fctl[0], fctl[FINE_TOP])
+        return FineCurve(frequencies, results[0][1], results[FINE_TOP][1])
 
 
 def refbuf_delay(data, vdd):
@@ -622,13 +650,15 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
     first two alike. A delay of half a period or more starts the source high
     (reference_source), and its extra first fall toggles clk78 once more, so
     clk78 then rises a reference period off the moved edges and the other
-    reference edges convert. The loop run holds a code shift_hz faster from
+    reference edges convert. The deck starts clk78 high in both runs, since
+    the flop's state at the operating point is otherwise arbitrary. The loop run holds a code shift_hz faster from
     time zero, so its divider edges come earlier by that share of their time.
 
-    The divider leaves its operating point in no valid state and fires a few
-    early edges. The TDC is armed half a reference period before it converts,
-    and a divider edge in that half period reads as a full negative error, so
-    a conversion with any other divider edge there is refused. The logic is
+    The deck holds the divider in its clear state until T_DIV_EN, so its edges
+    scale with the time since then. The TDC is armed half a reference period
+    before it converts, and a divider edge in that half period reads as a full
+    negative error, so a conversion with any other divider edge there is
+    refused. The logic is
     released a reference period before the sample of the earliest clean
     conversion after t_start, so that conversion is its first reading.
     Returns the delay, the conversion time, the divider edge it is read
@@ -638,7 +668,7 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
         raise BenchError("no divider, reference or clk78 edge to plan the start from")
     div_period = N_DIV / frequency
     extended = np.concatenate([div_edges, div_edges[-1] + div_period * np.arange(1, 6)])
-    moved = extended - extended * shift_hz / F_TARGET
+    moved = extended - (extended - T_DIV_EN) * shift_hz / F_TARGET
     clk_extended = np.concatenate([clk_edges, clk_edges[-1] + T_UPDATE * np.arange(1, 5)])
     ref_extended = np.concatenate([ref_edges, ref_edges[-1] + T_REF * np.arange(1, 8)])
     best = None
@@ -855,7 +885,7 @@ def main(argv=None):
         coarse = osc.search()
         say(f"coarse {coarse} after {len(osc.coarse)} runs")
         curve = osc.fine_run(coarse)
-        fine = curve.code_for(F_TARGET - WHOLE_DECK_OFFSET)
+        fine = curve.code_for(F_TARGET)
         slope = curve.step(fine)
         say(f"fine {fine}: {curve.frequency(fine) / 1e9:.5f} GHz on the oscillator deck, "
             f"{slope / 1e3:.1f} kHz a code")
@@ -927,7 +957,7 @@ def main(argv=None):
     counts = cycle_counts(data, vdd, t_start=release)
     worst = worst_count(counts)
     settled_lsb, first_acted = settled(conversions, errors)
-    t_from, t_to = spur_window(t_stop)
+    t_from, t_to = spur_window(data["time"][-1])
     gains_hz_per_v = curve.gains_hz_per_v(held)
     spur_78, spur_156 = spurs(data, gains_hz_per_v, t_from, t_to)
     power = supply_power(data, t_from, t_to) * 1e3 + logic_power(folder)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -240,9 +241,19 @@ def test_plan_start_moves_the_divider_with_the_code():
     base = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
     faster = loop_bench.plan_start(refs, clks, divs, 5e9, 1e6, 0.0)
     assert base[2] == pytest.approx(faster[2], abs=1e-10)
-    # a DCO 1 MHz faster reaches a divider edge near 8.7 ns about 1.7 ps earlier
-    assert base[2] - faster[2] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
-    assert base[0] - faster[0] == pytest.approx(base[2] * 1e6 / 5e9, rel=1e-6)
+    # a DCO 1 MHz faster reaches a divider edge near 8.7 ns, counted from the
+    # divider's enable at 0.3 ns, about 1.7 ps earlier
+    shift = (base[2] - loop_bench.T_DIV_EN) * 1e6 / 5e9
+    assert base[2] - faster[2] == pytest.approx(shift, rel=1e-6)
+    assert base[0] - faster[0] == pytest.approx(shift, rel=1e-6)
+
+
+def test_divider_enable_matches_the_deck():
+    deck = (loop_bench.BENCHES / "loop.sp").read_text()
+    match = re.search(r"^\.param t_div_en=([0-9.]+)n$", deck, re.M)
+    assert match, "benches/loop.sp sets no t_div_en"
+    assert float(match.group(1)) * 1e-9 == pytest.approx(loop_bench.T_DIV_EN)
+    assert loop_bench.T_DIV_EN < loop_bench.T_START
 
 
 # loop run

@@ -32,8 +32,10 @@ module logic_known_answers;
     logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
     logic [15:0] reg_rdata;
 
+    logic [1:0]  dither;
+
     txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out(1'b0), .coarse, .fine,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock,
+                       .dither, .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock,
                        .lol, .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     always #6.4 clk = !clk;
@@ -95,7 +97,7 @@ module logic_known_answers;
 
     initial begin
         repeat (2) @(negedge clk);
-        check("enables in reset", {bias_en, dco_en, div_en, buf_en}, 4'b1111);
+        check("enables in reset", {bias_en, dco_en, div_en, buf_en}, 4'b0000);
         check("fine in reset", fine, 256);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
@@ -108,23 +110,23 @@ module logic_known_answers;
         present(word(25), johnson(8));
         @(negedge clk);
         reg_addr = 4'd7;
-        #1 check("all ones, half steps", $signed(reg_rdata), 25);
+        #1 check("all ones, quarter steps", $signed(reg_rdata), 50);
         present(word(0), johnson(8));
         @(negedge clk);
-        #1 check("all zeros, half steps", $signed(reg_rdata), -25);
+        #1 check("all zeros, quarter steps", $signed(reg_rdata), -50);
         present(word(13), johnson(8));
         @(negedge clk);
-        #1 check("13 ones, half steps", $signed(reg_rdata), 1);
+        #1 check("13 ones, quarter steps", $signed(reg_rdata), 2);
         present(word(14) & ~25'b1_0000_0000_0000, johnson(8));
         @(negedge clk);
-        #1 check("13 ones with a bubble, half steps", $signed(reg_rdata), 1);
+        #1 check("13 ones with a bubble, quarter steps", $signed(reg_rdata), 2);
 
         // First update and its latency
         write_register(4'd0, 16'b110);
         release_loop(word(15), johnson(8));
         check("fine before the first sample", fine, 300);
         present(word(15), johnson(8));
-        check("tdc error of 15 ones, half steps", dut.loop_filter.error, 5);
+        check("tdc error of 15 ones, quarter steps", dut.loop_filter.error, 10);
         check("fine at the sampling edge", fine, 300);
         @(posedge clk);
         #1 check_range("fine one update later", fine, 301, 302);
@@ -136,13 +138,13 @@ module logic_known_answers;
         check("phase at the lock point", dut.phase_next, 0);
         present(word(25), johnson(9));
         check("phase after +1 count", dut.phase_next, 1);
-        check("error at +1 count, half steps", dut.loop_filter.error, -121);
+        check("error at +1 count, quarter steps", dut.loop_filter.error, -242);
         @(posedge clk);
         #1 check_range("fine falls at +1 count", fine, 0, 299);
         @(negedge clk);
         present(word(25), johnson(10));
         check("phase after a second count", dut.phase_next, 2);
-        check("error at +2 counts, half steps", dut.loop_filter.error, -217);
+        check("error at +2 counts, quarter steps", dut.loop_filter.error, -434);
         present(word(25), johnson(10));
         check("phase held", dut.phase_next, 2);
 
@@ -151,12 +153,12 @@ module logic_known_answers;
         present(word(0), johnson(8));
         present(word(0), johnson(7));
         check("phase after -1 count", dut.phase_next, -1);
-        check("error at -1 count, half steps", dut.loop_filter.error, 121);
+        check("error at -1 count, quarter steps", dut.loop_filter.error, 242);
 
         // Large pulls and gains
         present(word(0), johnson(0));
         check("phase after a further -7 counts", dut.phase_next, -8);
-        check("error at -8 counts, half steps", dut.loop_filter.error, 25 + 2 * 48 * 8);
+        check("error at -8 counts, quarter steps", dut.loop_filter.error, 50 + 4 * 48 * 8);
         write_register(4'd4, {8'd255, 4'd8, 4'd15});
         write_register(4'd0, 16'b110);
         release_loop(word(25), johnson(8));
@@ -164,10 +166,10 @@ module logic_known_answers;
         present(word(25), johnson(15));
         present(word(25), johnson(6));
         check("phase after two advances of +7", dut.phase_next, 14);
-        check("error at +14 counts, half steps", dut.loop_filter.error, -(25 + 2 * 255 * 14));
+        check("error at +14 counts, quarter steps", dut.loop_filter.error, -(50 + 4 * 255 * 14));
         present(word(25), johnson(13));
         check("phase after three advances of +7", dut.phase_next, 21);
-        check("error saturated at 16 counts, half steps", dut.loop_filter.error, -(25 + 2 * 255 * 16));
+        check("error saturated at 16 counts, quarter steps", dut.loop_filter.error, -(50 + 4 * 255 * 16));
         @(posedge clk);
         #1 check("fine at the bottom", fine, 0);
         write_register(4'd4, {8'd100, 4'd8, 4'd3});
@@ -214,12 +216,12 @@ module filter_known_answers;
     logic              clk = 1'b0;
     logic              load = 1'b1;
     logic              update = 1'b0;
-    logic signed [5:0] tdc_error = '0;
+    logic signed [6:0] tdc_quarters = '0;
     logic [8:0]        fine;
     logic [18:0]       integrator;
 
     txclock_loop_filter dut (.clk, .rst_n(1'b1), .load, .load_code(9'd300), .update,
-                             .in_zero_count(1'b1), .tdc_error, .pull(5'sd0),
+                             .in_zero_count(1'b1), .tdc_quarters, .pull(5'sd0),
                              .count_gain(8'd48), .alpha_quarters(4'd3), .beta_shift(4'd8),
                              .fine, .integrator);
 
@@ -228,28 +230,37 @@ module filter_known_answers;
     int checks = 0;
     int expected;
 
+    // Every decoded word plus every dither value, in quarter steps
     initial begin
-        for (int half_steps = -25; half_steps <= 25; half_steps++) begin
+        for (int quarters = -50; quarters <= 53; quarters++) begin
             load = 1'b1;
             update = 1'b0;
             repeat (2) @(posedge clk);
             #1 load = 1'b0;
             update = 1'b1;
-            tdc_error = 6'(half_steps);
+            tdc_quarters = 7'(quarters);
             @(posedge clk);
             #1 update = 1'b0;
             checks++;
-            expected = (300 * 1024 + 384 * half_steps) >>> 10;
-            if (fine == expected && (half_steps <= 0 || fine >= 300) && (half_steps >= 0 || fine < 300))
-                $display("PASS e=%0d half steps: fine %0d", half_steps, fine);
+            expected = (300 * 1024 + 192 * quarters) >>> 10;
+            if (fine == expected && (quarters <= 0 || fine >= 300) && (quarters >= 0 || fine < 300))
+                $display("PASS e=%0d quarter steps: fine %0d", quarters, fine);
             else
-                $display("FAIL e=%0d half steps: fine %0d, want %0d", half_steps, fine, expected);
-            if (half_steps == 6 || half_steps == -6) begin
+                $display("FAIL e=%0d quarter steps: fine %0d, want %0d", quarters, fine, expected);
+
+            // beta = 2^-8 LSB a step is one 2^-10 LSB a quarter step
+            checks++;
+            if (integrator == 300 * 1024 + quarters)
+                $display("PASS e=%0d quarter steps: integrator %0d", quarters, integrator);
+            else
+                $display("FAIL e=%0d quarter steps: integrator %0d, want %0d", quarters, integrator,
+                         300 * 1024 + quarters);
+            if (quarters == 12 || quarters == -12) begin
                 checks++;
-                if (half_steps > 0 ? (fine == 302 || fine == 303) : (fine == 297 || fine == 298))
-                    $display("PASS e=%0d steps: fine %0d", half_steps / 2, fine);
+                if (quarters > 0 ? (fine == 302 || fine == 303) : (fine == 297 || fine == 298))
+                    $display("PASS e=%0d steps: fine %0d", quarters / 4, fine);
                 else
-                    $display("FAIL e=%0d steps: fine %0d", half_steps / 2, fine);
+                    $display("FAIL e=%0d steps: fine %0d", quarters / 4, fine);
             end
         end
         $display("DONE %0d checks", checks);
@@ -309,7 +320,7 @@ def test_logic_known_answers(tmp_path):
 
 
 def test_filter_first_update(tmp_path):
-    run_bench(tmp_path, "filter_known_answers", FILTER_BENCH, 53)
+    run_bench(tmp_path, "filter_known_answers", FILTER_BENCH, 210)
 
 
 def test_cosim_build_and_hookup(tmp_path):

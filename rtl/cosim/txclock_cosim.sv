@@ -28,6 +28,7 @@ module txclock_cosim (
 
     logic        logic_clock;
     logic [27:0] logic_codes;
+    logic [1:0]  logic_dither;
 
     real         traced_tdc;
     real         traced_error;
@@ -48,6 +49,7 @@ module txclock_cosim (
         .dcc_out   (dcc_out),
         .coarse    (logic_codes[27:23]),
         .fine      (logic_codes[22:14]),
+        .dither    (logic_dither),
         .dcc_code  (logic_codes[13:8]),
         .dcc_swap  (logic_codes[7]),
         .bias_en   (logic_codes[6]),
@@ -84,7 +86,10 @@ module txclock_cosim (
 
     // Preset on the private clock
     // The writes finish before the handover, so the loop sees clk78 alone
-    // and its first update uses the first TDC word sampled after it.
+    // and its first update uses the first TDC word sampled after it. The
+    // control word sets manual mode with the dither, relock and duty
+    // calibration off. The deck holds the TDC dither at zero, and a duty
+    // search would move the DAC code under the loop.
     initial begin
         tick();
         tick();
@@ -126,16 +131,16 @@ module txclock_cosim (
     // it is I + alpha * e with its fractional bits. It is read at the edge,
     // before the registers take the update, and the new code 1 ps later.
     always @(posedge logic_clock) begin
-        if (PRESET_TRACE && handover && dut.run && dut.sample_valid) begin
+        if (PRESET_TRACE && handover && dut.loop_update) begin
             traced_tdc   = real'(dut.tdc_error) / 2.0;
-            traced_error = real'(dut.loop_filter.error) / 2.0;
+            traced_error = real'(dut.loop_filter.error) / 4.0;
             traced_phase = int'(dut.phase_next);
             if (dut.in_zero_count)
                 traced_y = real'(dut.loop_filter.tdc_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
             else
                 traced_y = real'(dut.loop_filter.count_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
             #1;
-            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.1f phase %0d fine %0d integrator %0.4f y %0.4f",
+            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.2f phase %0d fine %0d integrator %0.4f y %0.4f",
                      $time - 1, traced_tdc, traced_error, traced_phase, dut.fine,
                      real'(dut.integrator) / 1024.0, traced_y);
         end

@@ -1,0 +1,236 @@
+"""Loop model figures on synthetic responses"""
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_run  # noqa: E402
+
+T = model_run.T_UPDATE
+PARAMS = os.path.join(ROOT, "model", "params")
+
+
+def first_order(f, corner):
+    return 1 / (1 + 1j * f / corner)
+
+
+def second_order(f, natural, damping):
+    """Type-II loop: (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    s = 2j * np.pi * np.asarray(f)
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn**2) / (s**2 + 2 * damping * wn * s + wn**2)
+
+
+def dense_figures(response):
+    f = np.logspace(4, 8, 200001)
+    gain = np.abs(response(f))
+    below = np.flatnonzero(20 * np.log10(gain) < -3)[0]
+    return f[below], 20 * np.log10(gain.max())
+
+
+# tone response
+
+def test_tone_response_reads_gain_and_phase():
+    print("tone: gain 0.7 at -40 degrees under noise")
+    rng = np.random.default_rng(5)
+    n = 8192
+    f = model_run.coherent(0.9e6)
+    t = np.arange(n) * T
+    stimulus = 4.0 * np.sin(2 * np.pi * f * t)
+    response = 2.8 * np.sin(2 * np.pi * f * t - math.radians(40)) + 3.0 + rng.normal(0, 0.5, n)
+    h = model_run.tone_response(stimulus, response, f)
+    assert abs(h) == pytest.approx(0.7, rel=0.01)
+    assert math.degrees(np.angle(h)) == pytest.approx(-40, abs=1)
+
+    # the other way round reads the inverse, so a swapped pair shows
+    h_back = model_run.tone_response(response, stimulus, f)
+    assert abs(h_back) == pytest.approx(1 / 0.7, rel=0.02)
+
+
+def test_tone_response_needs_a_stimulus_at_the_offset():
+    n = 1024
+    f = model_run.coherent(1e6, window=n)
+    t = np.arange(n) * T
+    tone = np.sin(2 * np.pi * f * t)
+    other = np.sin(2 * np.pi * 3 * f * t)
+    for stimulus, response in [(np.zeros(n), tone), (other, tone)]:
+        with pytest.raises(model_run.ModelError):
+            model_run.tone_response(stimulus, response, f)
+    with pytest.raises(model_run.ModelError):
+        model_run.tone_response(tone, tone[:-1], f)
+    bad = tone.copy()
+    bad[7] = np.nan
+    with pytest.raises(model_run.ModelError):
+        model_run.tone_response(tone, bad, f)
+    with pytest.raises(model_run.ModelError):
+        model_run.tone_response(tone, tone, 0.6 / T)
+
+
+def test_coherent_offsets_hold_whole_cycles():
+    for f in model_run.OFFSETS_HZ:
+        moved = model_run.coherent(f)
+        cycles = moved * model_run.WINDOW_UPDATES * T
+        assert cycles == pytest.approx(round(cycles), abs=1e-9)
+        assert moved == pytest.approx(f, rel=0.05)
+
+
+# bandwidth and peaking
+
+@pytest.mark.parametrize("corner", [0.5e6, 1.0e6, 2.0e6])
+def test_first_order_bandwidth(corner):
+    print(f"first order, corner {corner / 1e6} MHz")
+    offsets = np.array(model_run.OFFSETS_HZ) * (corner / 1e6)
+    bandwidth, peaking = model_run.bandwidth_and_peaking(offsets, np.abs(first_order(offsets, corner)))
+    assert bandwidth == pytest.approx(corner, rel=0.03)
+    assert peaking == 0.0
+
+
+@pytest.mark.parametrize("natural, damping", [(0.35e6, 0.7), (0.5e6, 1.7), (0.8e6, 0.5)])
+def test_second_order_bandwidth_and_peaking(natural, damping):
+    bandwidth, peaking = dense_figures(lambda f: second_order(f, natural, damping))
+    print(f"second order: wn {natural / 1e6} MHz, zeta {damping}: "
+          f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB")
+    offsets = np.logspace(np.log10(bandwidth / 20), np.log10(bandwidth * 5), 60)
+    measured = model_run.bandwidth_and_peaking(offsets, np.abs(second_order(offsets, natural, damping)))
+    assert measured[0] == pytest.approx(bandwidth, rel=0.01)
+    assert measured[1] == pytest.approx(peaking, abs=0.03)
+
+    # the dozen offsets of the bench
+    scale = bandwidth / 1e6
+    offsets = np.array(model_run.OFFSETS_HZ) * scale
+    coarse = model_run.bandwidth_and_peaking(offsets, np.abs(second_order(offsets, natural, damping)))
+    assert coarse[0] == pytest.approx(bandwidth, rel=0.06)
+    assert coarse[1] == pytest.approx(peaking, abs=0.25)
+
+
+def test_bandwidth_sees_a_factor_of_two():
+    offsets = np.array(model_run.OFFSETS_HZ)
+    low = model_run.bandwidth_and_peaking(offsets, np.abs(second_order(offsets, 0.4e6, 1.0)))[0]
+    high = model_run.bandwidth_and_peaking(offsets, np.abs(second_order(offsets, 0.8e6, 1.0)))[0]
+    assert high / low == pytest.approx(2.0, rel=0.05)
+
+
+def test_bandwidth_rejects_what_it_cannot_read():
+    offsets = np.array(model_run.OFFSETS_HZ)
+    gains = np.abs(first_order(offsets, 1e6))
+    cases = [
+        (offsets[:3], gains[:3]),
+        (offsets, gains[:-1]),
+        (offsets, np.abs(first_order(offsets, 0.02e6))),
+        (offsets, np.abs(first_order(offsets, 50e6))),
+        (offsets, np.where(np.arange(gains.size) == 4, np.nan, gains)),
+        (offsets, -gains),
+        (np.where(np.arange(offsets.size) == 3, offsets[2], offsets), gains),
+    ]
+    for frequencies, magnitudes in cases:
+        with pytest.raises(model_run.ModelError):
+            model_run.bandwidth_and_peaking(frequencies, magnitudes)
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert model_run.worst_bandwidth([0.5e6, 1.9e6]) == 1.9e6
+    assert model_run.worst_bandwidth([1.9e6, 0.5e6]) == 1.9e6
+    assert model_run.worst_bandwidth([0.45e6, 1.5e6]) == 0.45e6
+    assert model_run.worst_bandwidth([1.5e6, 0.45e6]) == 0.45e6
+    assert model_run.worst_bandwidth([2.4e6, 0.9e6]) == 2.4e6
+    for bad in ([], [0.0, 1e6], [math.nan]):
+        with pytest.raises(model_run.ModelError):
+            model_run.worst_bandwidth(bad)
+
+
+# lock time
+
+def test_worst_lock_in_both_orders():
+    assert model_run.worst_lock([("a", 12.5), ("b", 15.25)]) == ("b", 15.25)
+    assert model_run.worst_lock([("b", 15.25), ("a", 12.5)]) == ("b", 15.25)
+    assert model_run.worst_lock([("a", 12.5), ("never", -1.0), ("b", 15.0)]) == ("never", math.inf)
+    with pytest.raises(model_run.ModelError):
+        model_run.worst_lock([])
+
+
+def test_lock_cases_cover_the_residual_and_phase():
+    parameters = model_run.load_parameters(os.path.join(PARAMS, "tt.json"))
+    cases = model_run.lock_cases(parameters)
+    residuals = sorted({round(residual) for residual, _, _ in cases})
+    phases = sorted({phase for _, phase, _ in cases})
+    reach = model_run.band_step_near_target(parameters) / 2 + model_run.F_COUNT
+    print(f"residual reach {reach / 1e6:.2f} MHz, {len(cases)} starts")
+    assert reach == pytest.approx(12.7e6 + 4.88e6, rel=0.02)
+    assert residuals[0] == pytest.approx(-reach, abs=1) and residuals[-1] == pytest.approx(reach, abs=1)
+    assert min(phases) == -8 and max(phases) >= 7
+    bands = np.array(parameters["band_hz"])
+    for residual, _, case in cases:
+        shifted = bands + case["band_shift_hz"]
+        nearest = shifted[np.argmin(np.abs(shifted - 5e9 - residual))]
+        assert nearest - 5e9 == pytest.approx(residual, abs=1e3)
+
+
+# outputs after reset
+
+def trace_pair(n=20):
+    columns = {name: np.zeros(n) for name in model_run.LOGIC_COLUMNS}
+    columns["update"] = np.arange(n, dtype=float)
+    return columns, {name: column.copy() for name, column in columns.items()}
+
+
+def test_x_sensitive_counts_only_after_reset():
+    first, second = trace_pair()
+    assert model_run.x_sensitive(first, second) == 0
+    second["fine"][1] = 300
+    assert model_run.x_sensitive(first, second) == 0
+    second["lock"][10] = 1
+    second["dither"][12] = 2
+    second["fine"][12] = 2
+    assert model_run.x_sensitive(first, second) == 2
+    del second["lol"]
+    with pytest.raises(model_run.ModelError):
+        model_run.x_sensitive(first, second)
+    first, second = trace_pair()
+    with pytest.raises(model_run.ModelError):
+        model_run.x_sensitive(first, {name: column[:-1] for name, column in second.items()})
+
+
+# parameters
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_corner_files_load(corner):
+    parameters = model_run.load_parameters(os.path.join(PARAMS, f"{corner}.json"))
+    step = model_run.band_step_near_target(parameters)
+    lsb = parameters["fine_bit_hz"][0]
+    print(f"{corner}: band step {step / 1e6:.1f} MHz, fine LSB {lsb / 1e3:.1f} kHz")
+    assert 20e6 < step < 31e6
+    assert abs(model_run.nominal_residual(parameters)) < step / 2
+    assert parameters["fine_bit_hz"][8] == pytest.approx(256 * lsb)
+    assert parameters["tdc_threshold_ps"][12] == 0.0
+
+
+def test_parameters_fail_when_missing_or_garbled(tmp_path):
+    good = json.loads(open(os.path.join(PARAMS, "tt.json")).read())
+    edits = [
+        lambda d: d.pop("band_hz"),
+        lambda d: d.__setitem__("fine_bit_hz", d["fine_bit_hz"][:8]),
+        lambda d: d.__setitem__("band_hz", d["band_hz"][::-1]),
+        lambda d: d.__setitem__("tdc_step_ps", "7.2"),
+        lambda d: d.__setitem__("dither_step_ps", float("nan")),
+        lambda d: d.__setitem__("tdc_threshold_ps", [0.0] * 25),
+        lambda d: d.__setitem__("dco_noise_ps", -0.1),
+    ]
+    for index, edit in enumerate(edits):
+        data = json.loads(json.dumps(good))
+        edit(data)
+        path = tmp_path / f"bad{index}.json"
+        path.write_text(json.dumps(data))
+        with pytest.raises(model_run.ModelError):
+            model_run.load_parameters(path)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"band_hz": [1, 2,')
+    with pytest.raises(model_run.ModelError):
+        model_run.load_parameters(garbled)
+    with pytest.raises(OSError):
+        model_run.load_parameters(tmp_path / "missing.json")
