@@ -19,6 +19,8 @@ help:
 	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
 	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
 	@echo "make logic                          logic bench around the loop model, reset test and synthesis"
+	@echo "make model [CORNER=tt|slow|fast]    loop model with its parameters measured at the corner"
+	@echo "make budget [CORNER=...]            the model bench, then its phase noise plot into doc/"
 	@echo "make test                           measurement and logic tests"
 	@echo "make signoff                        signoff run on $(CONFIG), every corner"
 	@echo "make plots                          tuning curves and lock transient from the last runs"
@@ -69,6 +71,12 @@ isf: setup
 logic: setup
 	$(PYTHON) scripts/logic_bench.py
 
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_bench/$(CORNER)
+
+budget: model
+	cp build/model_bench/$(CORNER)/spec/model/$(CORNER)/phase_noise.png doc/phase_noise.png
+
 # not built yet
-model budget layout extract datasheet:
+layout extract datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

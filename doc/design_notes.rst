@@ -361,8 +361,11 @@ lone d_pullup) unless ``xtrtol`` is set. The whole deck then took about 40%
 more steps than the oscillator deck at the fast corner, nearly all of them at
 the DCO's peaks, and it ran 2.5 MHz faster than the oscillator deck at the
 same code, which the preset had to allow for. The loop deck sets xtrtol to 7,
-as the oscillator and TDC decks run, and the two decks then agree within
-0.01 MHz at fast (loop bench at fast, below).
+as the oscillator and TDC decks run. The two decks then agree within
+0.01 MHz at fast and 0.6 MHz at tt, while at slow the whole deck still runs
+5.3 MHz faster (loop bench on commit 725c1fa and its successor). The preset
+comes from the whole deck's own frequency, so the loop starts on it at every
+corner.
 
 **A held reference level moved the first edge.** To choose which reference
 edges convert, the first loop bench delayed the reference by up to two

@@ -42,15 +42,15 @@ First review of the plan
        state retimed 200 ps after the reference so the zero count is centred
        on the TDC zero, lol armed only after lock.
      - detector in ``rtl/txclock_detector.sv``, checked by ``tests/test_rtl.py``;
-       sweeps of start phase and band residual *not yet covered* (logic and
-       model)
+       logic bench case ``starts`` (90 starts over band residual and start
+       phase at three corners, no lol before lock; row ``logic_bench``)
    * - R3
      - Bands 21 to 28 MHz apart put 5.000 GHz up to 2.8 counts from the
        nearest band, so "within one count" set cal_fail for 31 to 46% of
        parts.
      - serious
      - Keep the better band of the final bracket, accept it within 4 counts.
-     - *not yet covered* (logic and model: logic bench band-table cases)
+     - logic bench cases ``midway`` and ``no_band`` (row ``logic_bench``)
    * - R4
      - A code held for whole updates has no tone at 78.125 or 156.25 MHz, so
        spurs taken from the code read minus infinity. 20 updates from a
@@ -66,7 +66,9 @@ First review of the plan
      - serious
      - Two whole searches, swap low then high, rounded mean, cal_fail when
        either pins at an end.
-     - *not yet covered* (duty-cycle corrector stage)
+     - logic bench case ``duty_comparator`` (offsets of both signs, stuck at
+       0 and 1, row ``logic_bench``); the dcc bench on transistors *not yet
+       covered* (duty-cycle corrector stage)
    * - R6
      - A kit flop as arbiter needs D to lead by 56 to 112 ps, so zero skew
        reads 7 to 14 codes off.
@@ -79,14 +81,14 @@ First review of the plan
      - serious
      - Arbiter threshold at zero error, 10 fractional bits, first-order
        sigma-delta on the fine fraction.
-     - sigma-delta in ``rtl/``; in-lock jitter term *not yet covered* (logic
-       and model)
+     - sigma-delta in ``rtl/``; its term in the noise budget of the model
+       bench (``jitter_sigma_delta_ps``, row ``jitter``)
    * - R8
      - α = 1, β = 2⁻⁷ give 2.10 to 2.48 MHz bandwidth at the fast corner.
      - serious
      - α = 3/4, β = 2⁻⁸, with the 1.25-update latency in the loop formulas.
-     - defaults in ``rtl/``; bandwidth rows *not yet covered* (logic and
-       model)
+     - defaults in ``rtl/``; model bench at every corner (rows
+       ``bandwidth_min``, ``bandwidth_max``, ``peaking``)
    * - R9
      - A 6 µs transistor settle run converting on every edge cost about
        56 minutes a corner.
@@ -116,13 +118,13 @@ First review of the plan
      - An 8-bit fine bank leaves 19 MHz against a 27 MHz half-span at slow.
      - minor
      - 9-bit fine bank.
-     - dco bench ``overlap_pct`` at every corner; drift case *not yet
-       covered* (logic and model)
+     - dco bench ``overlap_pct`` at every corner; logic bench case
+       ``drift`` (35 MHz either way while locked)
    * - M4
      - A 20 ps bandwidth stimulus is 1.7Δ at slow.
      - minor
      - Stimulus of 4Δ (see also S1).
-     - *not yet covered* (logic and model)
+     - model bench, both amplitudes held to the bandwidth and peaking rows
    * - M5
      - vb near 0.82 V at 125 °C, not 0.9 V.
      - minor
@@ -138,7 +140,8 @@ First review of the plan
      - The model bench's own block benches take 8 minutes.
      - minor
      - Estimate raised to 12 minutes.
-     - *not yet covered* (logic and model)
+     - model bench measured at 4.8 to 8.0 CPU minutes a corner (README run
+       times)
 
 Second review of the plan
 -------------------------
@@ -161,7 +164,8 @@ Second review of the plan
      - Bandwidth and peaking measured at 1 ps as well as 4Δ with in-lock
        noise present. A 2-bit subtractive start-edge dither in the TDC,
        driven and subtracted by the logic, keeps the detector linear.
-     - *not yet covered* (logic and model)
+     - model bench at 1 ps and 4Δ with the dither on; the transistor loop
+       still runs with the dither off (``signoff/pending``)
    * - S2
      - A pair with no tail and a fixed vb has at most 15 mS at 125 °C against
        about 18 mS needed, so it cannot start from noise, while every bench
@@ -177,7 +181,8 @@ Second review of the plan
      - serious
      - Wait 0.5 µs after the enables before counting, re-measure the chosen
        band, cal_fail at any final error beyond 4 counts.
-     - *not yet covered* (logic and model)
+     - logic bench cases ``lock_tt``, ``lock_slow``, ``lock_fast`` (the waits),
+       ``free_divider`` and ``wrong_band``
    * - S4
      - A binary mean of sign-magnitude codes reads +3 and −5 LSB as +20 LSB.
      - serious

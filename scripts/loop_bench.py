@@ -53,9 +53,10 @@ OP_FIRST_CODES = [15, 16, 14, 17]
 COARSE_RUNS = 4
 BAND_STEP = 25e6
 
-# The preset run goes a reference cycle and 1.4 ns past the start, so that it
-# shows the divider's first two edges and the first clk78 edge.
-PRESET_AFTER_START = T_REF + 1.4e-9
+# The preset run goes a reference cycle and 3 ns past the start, so that it
+# shows the divider's first two edges and the first clk78 edge. The first
+# divider edge came at 6.2 ns at fast and 7.1 ns at slow.
+PRESET_AFTER_START = T_REF + 3.0e-9
 
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9

@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+# loop model bench
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_bench  # noqa: E402
+import measure  # noqa: E402
+import model_run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params"
+F_TARGET = loop_bench.F_TARGET
+BANDS = 1 << loop_bench.COARSE_BITS
+FINE_BITS = loop_bench.FINE_BITS
+FINE_MID = 256
+TDC_BITS = loop_bench.TDC_BITS
+TDC_MIDDLE = TDC_BITS // 2
+
+# oscillator runs
+# The oscillator deck's 10 mV split on the collectors takes over 4 ns to reach
+# full swing, and the frequency rises with the swing. Every run therefore adds
+# the dco bench's 25 mA charge kick across the collectors, after which the
+# window from 1.5 to 2.5 ns read 0.5 MHz below the settled frequency at tt.
+KICK = """* start kick across the collectors
+ikick col_p col_n pwl(0 0 10p 0 20p 25m 40p 25m 50p 0)
+"""
+SHORT_RUN = 2.5e-9
+WINDOW = (1.5e-9, 2.5e-9)
+SETTLED_WINDOW = (loop_bench.OSC_RUN - 1e-9, loop_bench.OSC_RUN)
+FIRST_CODE = 16
+
+# Runs start on the sparse solver and fall back to KLU. KLU found no operating
+# point at three of seven codes at tt, and each failed attempt cost a run.
+SOLVERS = ("sparse", "klu")
+BAND_CODES = [0, 8, 16, 24, 31]
+
+# A run that the fit of the other runs misses by more than this share of the
+# mean band step is refused, because an end code would otherwise pull the fit
+# to itself and leave a small residual.
+FIT_TOLERANCE = 0.5
+FIT_TERMS = 3
+
+JOBS = 2
+AMPLITUDES = [("1ps", None), ("4step", 4)]
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model_bench: {text}", flush=True)
+
+
+# readings
+
+def oscillator_reading(data, window=WINDOW):
+    """Frequency and mean fine control voltages of one run over a window."""
+    t = data.get("time")
+    if t is None or "dcol" not in data:
+        raise BenchError("the run has no time or dcol column")
+    if t[-1] < window[1] - 1e-12:
+        raise BenchError(f"the run ends at {t[-1] * 1e9:.2f} ns, before its window")
+    frequency = measure.frequency(t, data["dcol"], t_from=window[0], t_to=window[1])
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise BenchError(f"the run reads {frequency:g} Hz")
+    inside = (t >= window[0]) & (t <= window[1])
+    fctl = []
+    for bit in range(FINE_BITS):
+        name = f"v(xcore.fctl{bit})"
+        if name not in data:
+            raise BenchError(f"the run has no {name}")
+        fctl.append(float(np.mean(data[name][inside])))
+    return frequency, fctl
+
+
+# band table
+
+def inverse_square_fit(codes, frequencies):
+    """Band frequencies at every code from 1/f^2 quadratic in the code."""
+    scale = frequencies[0]
+    poly = np.polyfit(codes, (scale / np.asarray(frequencies)) ** 2, FIT_TERMS - 1)
+    with np.errstate(invalid="ignore"):
+        return scale / np.sqrt(np.polyval(poly, np.arange(BANDS)))
+
+
+def band_fit(measured, tolerance=FIT_TOLERANCE):
+    """Frequency of every coarse code at fine mid-scale from a few measured codes.
+
+    The tank capacitance is taken as a quadratic in the code, so 1/f^2 is
+    fitted as a + b*code + c*code^2 by least squares. Each run is also checked
+    against the fit of the others. Returns the table, the residual of each
+    measured code in Hz, the leave-one-out residuals and the mean band step.
+    """
+    if len(measured) < FIT_TERMS + 1:
+        raise BenchError(f"{len(measured)} coarse codes measured, at least {FIT_TERMS + 1} needed")
+    codes = sorted(measured)
+    for code in codes:
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < BANDS:
+            raise BenchError(f"coarse code {code!r} is outside 0 to {BANDS - 1}")
+    frequencies = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise BenchError("a measured band frequency is not a positive number")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the bands do not rise with the coarse code: " + ", ".join(
+            f"{code} {measured[code] / 1e9:.5f} GHz" for code in codes))
+    fitted = inverse_square_fit(codes, frequencies)
+    if not np.all(np.isfinite(fitted)) or np.any(np.diff(fitted) <= 0):
+        raise BenchError("the fitted band table does not rise with the coarse code")
+    residuals = {code: float(measured[code] - fitted[code]) for code in codes}
+    step = float((fitted[-1] - fitted[0]) / (BANDS - 1))
+
+    # each run against the others' fit
+    left_out = {}
+    for index, code in enumerate(codes):
+        others = [k for k in range(len(codes)) if k != index]
+        predicted = inverse_square_fit([codes[k] for k in others], frequencies[others])[code]
+        left_out[code] = float(measured[code] - predicted) if math.isfinite(predicted) else math.inf
+    worst = max(left_out, key=lambda code: abs(left_out[code]))
+    if abs(left_out[worst]) > tolerance * step:
+        raise BenchError(f"the fit of the other runs misses coarse {worst} by "
+                         f"{left_out[worst] / 1e6:+.2f} MHz, over {tolerance:g} of the "
+                         f"{step / 1e6:.2f} MHz band step")
+    return [float(f) for f in fitted], residuals, left_out, step
+
+
+def nearest_band(table, target=F_TARGET):
+    return int(np.argmin(np.abs(np.asarray(table) - target)))
+
+
+# fine bank
+
+def fine_gains(frequencies, fctl_low, fctl_high, target=F_TARGET):
+    """Fine code nearest the target and each bit's gain in Hz there.
+
+    The runs at codes 0, 256 and 511 give loop_bench.FineCurve's quadratic,
+    and bit k is 2^k times its local step, as the loop bench takes them.
+    """
+    try:
+        curve = loop_bench.FineCurve(list(frequencies), fctl_low, fctl_high)
+        code = curve.code_for(target)
+        step = curve.step(code)
+    except loop_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    return curve, code, [float(step * (1 << bit)) for bit in range(FINE_BITS)]
+
+
+# TDC
+
+def tdc_thresholds(step, zero):
+    """Arbiter thresholds in seconds: arbiter 12 switches at the measured zero."""
+    if not (math.isfinite(step) and math.isfinite(zero)) or step <= 0:
+        raise BenchError(f"TDC step {step:g} s and zero {zero:g} s are no TDC")
+    return [zero + (k - TDC_MIDDLE) * step for k in range(TDC_BITS)]
+
+
+# parameter file
+
+def typed_parameters(corner, folder=PARAMS):
+    path = Path(folder) / f"{corner}.json"
+    if not path.is_file():
+        raise BenchError(f"no typed parameters for corner {corner} ({path})")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} is not JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("sources"), dict):
+        raise BenchError(f"{path} holds no parameter table with sources")
+    return data
+
+
+def corner_parameters(typed, corner, bands, band_source, gains, gain_source, step, zero,
+                      tdc_source):
+    """The typed parameters with the measured ones in their place, and their sources."""
+    if typed.get("tdc_step_ps", 0) <= 0 or typed.get("dither_step_ps", 0) <= 0:
+        raise BenchError("the typed parameters hold no TDC step or dither step")
+    dither_ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)
+    data = dict(typed)
+    sources = dict(typed["sources"])
+    data["corner"] = corner
+    data["band_hz"] = [round(f, 1) for f in bands]
+    data["fine_bit_hz"] = [round(g, 2) for g in gains]
+    data["tdc_step_ps"] = round(step * 1e12, 4)
+    data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(step, zero)]
+    data["dither_step_ps"] = round(step * 1e12 / 4 * dither_ratio, 4)
+    sources["band_hz"] = band_source
+    sources["fine_bit_hz"] = gain_source
+    sources["tdc_step_ps"] = tdc_source
+    sources["tdc_threshold_ps"] = (
+        f"Arbiter k switches at the measured zero plus (k - 12) steps, {zero * 1e12:+.2f} ps "
+        "and the step from the same TDC step run. The word saturates 12.5 steps either side.")
+    sources["dither_step_ps"] = (
+        f"A quarter of the measured TDC step times {dither_ratio:.3f}, the dither step over a "
+        "quarter step from the tdc_dither bench (TDC table under Results).")
+    data["sources"] = sources
+    return data
+
+
+# figures
+
+def bandwidth_figures(figures, low=model_run.BANDWIDTH_LOW, high=model_run.BANDWIDTH_HIGH):
+    """Lines of the bandwidth and peaking figures of every amplitude.
+
+    figures maps an amplitude's label to (bandwidth in Hz, peaking in dB).
+    bandwidth_mhz and peaking_db are printed once for each amplitude, so that
+    the rows hold both. The label of the amplitude nearest either bandwidth
+    limit by ratio is returned with the lines.
+    """
+    if not figures:
+        raise BenchError("no amplitude has a bandwidth")
+    lines = []
+    for label, (bandwidth, peaking) in figures.items():
+        if not (math.isfinite(bandwidth) and bandwidth > 0 and math.isfinite(peaking)):
+            raise BenchError(f"the {label} run has no finite bandwidth or peaking")
+        lines.append(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.3f}")
+        lines.append(f"peaking_{label}_db = {peaking:.2f}")
+    bandwidths = {label: value[0] for label, value in figures.items()}
+    worst = model_run.worst_bandwidth(list(bandwidths.values()), low, high)
+    chosen = next(label for label, value in bandwidths.items() if value == worst)
+    lines.append(f"bandwidth_lowest_mhz = {min(bandwidths.values()) / 1e6:.3f}")
+    lines.append(f"bandwidth_highest_mhz = {max(bandwidths.values()) / 1e6:.3f}")
+    for bandwidth, peaking in figures.values():
+        lines.append(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        lines.append(f"peaking_db = {peaking:.2f}")
+    return lines, chosen
+
+
+def lock_figure(results):
+    """The slowest start's lock time; a start that never locked leaves no figure."""
+    label, value = model_run.worst_lock(results)
+    if not math.isfinite(value):
+        raise BenchError(f"the start with {label} never locked")
+    return label, value
+
+
+# transistor runs
+
+def measure_corner(folder, vdd):
+    """Band table, fine gains and TDC step of the corner from oscillator and TDC runs."""
+    first = loop_bench.Oscillator(folder, stimulus=KICK, solvers=SOLVERS)
+    data, _ = first.coarse_run(FIRST_CODE)
+    first_code = next(iter(first.coarse))
+    runs = {first_code: f"osc_c{first_code:02d}"}
+    measured = {first_code: oscillator_reading(data)[0]}
+    settled = measure.frequency(data["time"], data["dcol"], t_from=SETTLED_WINDOW[0],
+                                t_to=SETTLED_WINDOW[1])
+    say(f"coarse {first_code} fine {FINE_MID}: {measured[first_code] / 1e9:.5f} GHz over "
+        f"{WINDOW[0] * 1e9:.1f} to {WINDOW[1] * 1e9:.1f} ns, {settled / 1e9:.5f} GHz settled")
+    delay = loop_bench.refbuf_delay(data, vdd)
+    if "xrefbuf.in" not in first.voltages:
+        raise BenchError("the oscillator operating point has no node xrefbuf.in")
+    bias = first.voltages["xrefbuf.in"]
+    say(f"reference buffer delay {delay * 1e12:.0f} ps, input self-bias {bias:.4f} V")
+
+    short = loop_bench.Oscillator(folder, length=SHORT_RUN, stimulus=KICK, solvers=SOLVERS)
+    short.nodesets = first.nodesets
+
+    def band_run(code, fine=FINE_MID):
+        name = f"band_c{code:02d}" if fine == FINE_MID else f"fine_c{code:02d}_f{fine:03d}"
+        data, _ = short.run(name, code, fine, short.nodesets)
+        frequency, fctl = oscillator_reading(data)
+        say(f"coarse {code:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz")
+        return name, frequency, fctl
+
+    pool = ThreadPoolExecutor(max_workers=JOBS)
+    try:
+        # TDC step beside the band runs
+        tdc = pool.submit(loop_bench.tdc_step_run, folder, vdd, delay, bias)
+        bands = {code: pool.submit(band_run, code) for code in BAND_CODES if code != first_code}
+        for code, job in bands.items():
+            runs[code], measured[code], _ = job.result()
+        table, residuals, left_out, band_step = band_fit(measured)
+        coarse = nearest_band(table)
+
+        # band nearest 5 GHz at fine 0, 256 and 511
+        codes = [0, loop_bench.FINE_TOP] + ([] if coarse in measured else [FINE_MID])
+        fine_jobs = {code: pool.submit(band_run, coarse, code) for code in codes}
+        fine_runs = {code: job.result() for code, job in fine_jobs.items()}
+        if FINE_MID in fine_runs:
+            runs[coarse], measured[coarse], _ = fine_runs[FINE_MID]
+            table, residuals, left_out, band_step = band_fit(measured)
+            if nearest_band(table) != coarse:
+                raise BenchError(f"the band nearest 5 GHz moved from {coarse} to "
+                                 f"{nearest_band(table)} with its own run")
+        step, zero = tdc.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    for code in sorted(residuals):
+        say(f"band fit at coarse {code:2d}: {residuals[code] / 1e6:+.3f} MHz, "
+            f"{left_out[code] / 1e6:+.3f} MHz from the others")
+    say(f"band step {band_step / 1e6:.2f} MHz, band nearest 5 GHz {coarse} at "
+        f"{table[coarse] / 1e9:.5f} GHz")
+    low, high = fine_runs[0], fine_runs[loop_bench.FINE_TOP]
+    _, code, gains = fine_gains([low[1], measured[coarse], high[1]], low[2], high[2])
+    say(f"fine {code} nearest 5 GHz in band {coarse}, {gains[0] / 1e3:.1f} kHz a code")
+    say(f"TDC step {step * 1e12:.2f} ps, zero at {zero * 1e12:.1f} ps of skew")
+
+    run_list = ", ".join(runs[c] for c in sorted(runs))
+    worst = max(residuals, key=lambda c: abs(residuals[c]))
+    band_source = (
+        f"Frequency at fine code 256 from 1/f^2 = a + b*code + c*code^2 fitted by least squares "
+        f"to the oscillator-deck runs at coarse {', '.join(str(c) for c in sorted(measured))} "
+        f"({run_list} in this run folder), each read from {WINDOW[0] * 1e9:.1f} to "
+        f"{WINDOW[1] * 1e9:.1f} ns after a 25 mA charge kick. The largest residual is "
+        f"{residuals[worst] / 1e6:+.3f} MHz at coarse {worst}, the fit of the other runs misses "
+        f"each by at most {max(abs(v) for v in left_out.values()) / 1e6:.3f} MHz, and "
+        f"{runs[first_code]} read "
+        f"{(settled - measured[first_code]) / 1e6:+.3f} MHz more over its last nanosecond.")
+    gain_source = (
+        f"Bit k is 2^k times the local step at fine {code} of band {coarse}, the code nearest "
+        f"5 GHz, from a quadratic through the runs at fine 0, 256 and 511 ({low[0]}, "
+        f"{runs[coarse]}, {high[0]}).")
+    tdc_source = (
+        "TDC step from the loop bench's TDC step deck (run tdc_step), the inverse slope of a "
+        "least-squares line through the conversions within 50 ps of zero skew that read "
+        "neither 0 nor 25 ones. The same line gives the zero, the skew that reads 12.5 ones.")
+    return {"bands": table, "band_source": band_source, "gains": gains,
+            "gain_source": gain_source, "step": step, "zero": zero, "tdc_source": tdc_source,
+            "coarse": coarse, "fine": code, "band_step": band_step, "residuals": residuals,
+            "left_out": left_out}
+
+
+# model runs
+
+def build_model(folder):
+    """Build the model into the run folder and point model_run at it.
+
+    Every corner builds its own binary, because the corners run side by side
+    and one shared build folder would be written by all of them at once.
+    """
+    started = time.time()
+    objects = Path(folder) / "obj"
+    result = subprocess.run(["make", "-C", str(model_run.MODEL), "build", f"OBJ={objects}"],
+                            capture_output=True, text=True)
+    (Path(folder) / "build.log").write_text(result.stdout + result.stderr)
+    binary = objects / "txclock_model"
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"the Verilator build failed, see {Path(folder) / 'build.log'}")
+    model_run.BINARY = binary
+    say(f"model built in {time.time() - started:.0f} s")
+
+
+def model_figures(parameters, folder):
+    """Lock sweep and both bandwidth sweeps; returns the figure lines and the failures."""
+    lines, failures = [], []
+    build_model(folder)
+
+    # lock from reset over the starts
+    try:
+        results = model_run.lock_sweep(parameters, folder, JOBS)
+        for label, lock_time in results:
+            say(f"lock {lock_time:8.3f} us: {label}")
+        label, lock_time = lock_figure(results)
+        say(f"slowest start: {label}")
+        lines.append(f"lock_time_us = {lock_time:.3f}")
+    except (model_run.ModelError, BenchError) as error:
+        failures.append(f"lock sweep: {error}")
+
+    # bandwidth and peaking at both amplitudes
+    offsets = [model_run.coherent(f) for f in model_run.OFFSETS_HZ]
+    figures = {}
+    for label, steps in AMPLITUDES:
+        amplitude = 1.0 if steps is None else steps * parameters["tdc_step_ps"][0]
+        try:
+            transfer = model_run.sweep_transfer(parameters, folder, offsets, amplitude,
+                                                f"bw_{label}", JOBS)
+            gains = np.abs(transfer)
+            say(f"transfer at {amplitude:.2f} ps: " + ", ".join(
+                f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets, gains)))
+            figures[label] = model_run.bandwidth_and_peaking(offsets, gains)
+        except model_run.ModelError as error:
+            failures.append(f"bandwidth at {amplitude:.2f} ps: {error}")
+    if len(figures) == len(AMPLITUDES):
+        bandwidth_lines, chosen = bandwidth_figures(figures)
+        say(f"bandwidth_mhz and peaking_db are printed for each amplitude; the {chosen} run's "
+            f"bandwidth lies nearest a limit ({model_run.BANDWIDTH_LOW / 1e6:g} to "
+            f"{model_run.BANDWIDTH_HIGH / 1e6:g} MHz)")
+        lines = bandwidth_lines + lines
+    return lines, failures
+
+
+def noise_budget(env, folder, params_path):
+    """Run the noise budget at the corner on the measured parameters and the built model.
+
+    Returns its figure lines and a failure, if any. The plot goes into the run
+    folder; make budget draws the committed one.
+    """
+    run_env = dict(os.environ)
+    run_env.update(env)
+    run_env["SIGNOFF_DIR"] = str(folder / "budget")
+    command = [sys.executable, str(ROOT / "scripts" / "budget.py"), "--params", str(params_path),
+               "--model-binary", str(model_run.BINARY), "--plot", str(folder / "phase_noise.png")]
+    say("running the noise budget")
+    result = subprocess.run(command, capture_output=True, text=True, env=run_env, cwd=ROOT)
+    (folder / "budget.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        return [], f"the noise budget failed, see {folder / 'budget.log'}"
+    lines = [line for line in result.stdout.splitlines()
+             if re.match(r"^(jitter\w*_ps|dco_phase_noise_1mhz_dbc|dco_fom_db|loop_fom_db|"
+                         r"dco_power_mw|gamma_rms|qmax_fc|zeta|least_ref_slew_mv_per_ns) = ", line)]
+    if not any(line.startswith("jitter_ps = ") for line in lines):
+        return lines, "the noise budget printed no jitter_ps"
+    return lines, None
+
+
+# bench
+
+def main():
+    try:
+        env = loop_bench.environment()
+    except loop_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    typed = typed_parameters(corner)
+    loop_bench.write_spiceinit(folder)
+    loop_bench.write_corner(folder, env)
+    vdd = float(env["SIGNOFF_VDD"])
+    say(f"corner {corner}, run folder {folder}")
+    started = os.times()
+
+    # block parameters on transistors
+    result = measure_corner(folder, vdd)
+    loop_bench.LEDGER.report()
+    ngspice_cpu = sum(loop_bench.LEDGER.seconds.values())
+
+    # parameter file of the corner
+    data = corner_parameters(typed, corner, result["bands"], result["band_source"],
+                             result["gains"], result["gain_source"], result["step"],
+                             result["zero"], result["tdc_source"])
+    params_path = folder / f"model_{corner}.json"
+    params_path.write_text(json.dumps(data, indent=1) + "\n")
+    parameters = model_run.load_parameters(params_path)
+    say(f"parameters written to {params_path}")
+
+    # model runs
+    before = os.times()
+    lines, failures = model_figures(parameters, folder / "model")
+    finished = os.times()
+    model_cpu = (finished.children_user + finished.children_system
+                 - before.children_user - before.children_system)
+    total_cpu = (finished.children_user + finished.children_system
+                 - started.children_user - started.children_system)
+    say(f"cpu: ngspice {ngspice_cpu / 60:.1f} min, model {model_cpu / 60:.1f} min, "
+        f"all {total_cpu / 60:.1f} min")
+
+    # noise budget on the measured parameters
+    budget_lines, budget_failure = noise_budget(env, folder, params_path)
+    if budget_failure:
+        failures.append(budget_failure)
+
+    print(f"band_5ghz = {result['coarse']}")
+    print(f"band_step_mhz = {result['band_step'] / 1e6:.3f}")
+    print(f"band_fit_residual_mhz = {max(abs(v) for v in result['residuals'].values()) / 1e6:.3f}")
+    print(f"band_fit_left_out_mhz = {max(abs(v) for v in result['left_out'].values()) / 1e6:.3f}")
+    print(f"fine_lsb_khz = {result['gains'][0] / 1e3:.2f}")
+    print(f"tdc_step_ps = {result['step'] * 1e12:.3f}")
+    print(f"tdc_zero_ps = {result['zero'] * 1e12:.2f}")
+    for line in lines + budget_lines:
+        print(line)
+    print(f"ngspice_cpu_min = {ngspice_cpu / 60:.2f}")
+    print(f"model_cpu_min = {model_cpu / 60:.2f}")
+    for failure in failures:
+        print(f"model_bench: failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    started = time.time()
+    try:
+        status = main()
+    except (BenchError, loop_bench.BenchError, model_run.ModelError, ValueError, OSError,
+            RuntimeError) as error:
+        print(f"model_bench: failed: {error}", file=sys.stderr)
+        status = 1
+    say(f"ended after {time.time() - started:.0f} s")
+    sys.exit(status)

@@ -1,0 +1,296 @@
+"""Model bench fits and parameter file on synthetic runs"""
+
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import loop_bench  # noqa: E402
+import model_bench  # noqa: E402
+import model_run  # noqa: E402
+
+CODES = [0, 8, 16, 24, 31]
+
+
+def tank_bands(f0=4.6e9, slope=0.0107, curve=-4e-5):
+    """Bands of a tank whose capacitance is quadratic in the code."""
+    code = np.arange(32)
+    return f0 / np.sqrt(1 - slope * code - curve * code**2)
+
+
+def run_data(frequency, t_end=2.5e-9, fctl=None):
+    t = np.arange(0, t_end + 1e-15, 4e-12)
+    data = {"time": t, "dcol": 0.7 * np.sin(2 * np.pi * frequency * t + 0.3)}
+    for bit in range(9):
+        data[f"v(xcore.fctl{bit})"] = np.full(t.size, 0.1 if fctl is None else fctl[bit])
+    return data
+
+
+# band table
+
+def test_band_fit_recovers_a_quadratic_capacitance():
+    print("band fit: five codes of a known tank, every code back within 20 kHz")
+    truth = tank_bands()
+    table, residuals, left_out, step = model_bench.band_fit({c: truth[c] for c in CODES})
+    assert np.max(np.abs(np.array(table) - truth)) < 20e3
+    assert max(abs(v) for v in residuals.values()) < 1e3
+    assert max(abs(v) for v in left_out.values()) < 50e3
+    assert step == pytest.approx((truth[-1] - truth[0]) / 31, rel=1e-6)
+    assert model_bench.nearest_band(table) == int(np.argmin(np.abs(truth - 5e9)))
+
+
+def test_band_fit_reads_another_tank():
+    print("band fit: a tank with half the slope reads its own, smaller band step")
+    truth = tank_bands(slope=0.00535, curve=-2e-5)
+    table, _, _, step = model_bench.band_fit({c: truth[c] for c in CODES})
+    assert step == pytest.approx((truth[-1] - truth[0]) / 31, rel=1e-6)
+    assert step < 0.55 * model_bench.band_fit({c: tank_bands()[c] for c in CODES})[3]
+    assert np.max(np.abs(np.array(table) - truth)) < 20e3
+
+
+@pytest.mark.parametrize("code", CODES)
+def test_band_fit_refuses_a_run_off_the_curve(code):
+    print(f"band fit: coarse {code} 1 MHz off passes, 16 MHz off fails")
+    truth = tank_bands()
+    measured = {c: truth[c] for c in CODES}
+    measured[code] += 1e6
+    model_bench.band_fit(measured)
+    measured[code] += 15e6
+    with pytest.raises(model_bench.BenchError, match="misses coarse"):
+        model_bench.band_fit(measured)
+
+
+def test_band_fit_refuses_garbled_input():
+    print("band fit: too few codes, swapped, not finite, outside the code range")
+    truth = tank_bands()
+    with pytest.raises(model_bench.BenchError, match="at least 4"):
+        model_bench.band_fit({c: truth[c] for c in [0, 16, 31]})
+    swapped = {c: truth[c] for c in CODES}
+    swapped[8], swapped[16] = swapped[16], swapped[8]
+    with pytest.raises(model_bench.BenchError, match="do not rise"):
+        model_bench.band_fit(swapped)
+    broken = {c: truth[c] for c in CODES}
+    broken[24] = math.nan
+    with pytest.raises(model_bench.BenchError, match="positive"):
+        model_bench.band_fit(broken)
+    outside = {c: truth[c] for c in CODES}
+    outside[32] = outside.pop(31)
+    with pytest.raises(model_bench.BenchError, match="outside"):
+        model_bench.band_fit(outside)
+
+
+# fine bank
+
+def test_fine_gains_from_three_runs():
+    print("fine gains: quadratic 240 kHz a code at 256, bit k is 2^k times the step there")
+    base, slope, bend = 4.96e9, 240e3, 50.0
+
+    def f(code):
+        return base + slope * (code - 256) + bend * (code - 256) ** 2
+
+    target = f(272)
+    low, high = [0.0] * 9, [1.2] * 9
+    curve, code, gains = model_bench.fine_gains([f(0), f(256), f(511)], low, high, target)
+    assert code == 272
+    local = slope + 2 * bend * 16
+    assert gains[0] == pytest.approx(local, rel=1e-6)
+    assert gains[8] == pytest.approx(256 * local, rel=1e-6)
+    assert gains[3] / gains[2] == pytest.approx(2)
+
+
+def test_fine_gains_refuse_bad_runs():
+    print("fine gains: swapped runs, a dead bit, a missing node")
+    good = [4.93e9, 4.99e9, 5.05e9]
+    low, high = [0.0] * 9, [1.2] * 9
+    with pytest.raises(model_bench.BenchError, match="does not rise"):
+        model_bench.fine_gains([good[2], good[1], good[0]], low, high)
+    dead = list(high)
+    dead[4] = 0.1
+    with pytest.raises(model_bench.BenchError, match="fine bit 4"):
+        model_bench.fine_gains(good, low, dead)
+    with pytest.raises(model_bench.BenchError, match="8 control nodes"):
+        model_bench.fine_gains(good, low[:8], high[:8])
+
+
+# oscillator readings
+
+def test_reading_of_a_short_run():
+    print("reading: 5.0123 GHz over 1.5 to 2.5 ns, fine nodes averaged")
+    fctl = [0.01 * k for k in range(9)]
+    frequency, levels = model_bench.oscillator_reading(run_data(5.0123e9, fctl=fctl))
+    assert frequency == pytest.approx(5.0123e9, abs=0.2e6)
+    assert levels == pytest.approx(fctl)
+
+
+def test_reading_refuses_a_short_or_garbled_run():
+    print("reading: a run that ends early, a missing fine node, no dcol")
+    with pytest.raises(model_bench.BenchError, match="ends at"):
+        model_bench.oscillator_reading(run_data(5e9, t_end=2.0e-9))
+    data = run_data(5e9)
+    del data["v(xcore.fctl7)"]
+    with pytest.raises(model_bench.BenchError, match="fctl7"):
+        model_bench.oscillator_reading(data)
+    data = run_data(5e9)
+    del data["dcol"]
+    with pytest.raises(model_bench.BenchError, match="dcol"):
+        model_bench.oscillator_reading(data)
+
+
+def test_short_kicked_run_starts_on_the_sparse_solver(tmp_path, monkeypatch):
+    print("oscillator: a 2.5 ns kicked run on sparse, then KLU after a singular matrix")
+    (tmp_path / ".spiceinit").write_text("")
+    (tmp_path / "corner.inc").write_text("")
+    calls = []
+
+    def fake_ngspice(folder, deck, name, stage, outputs):
+        calls.append((folder / "osc_run.inc").read_text())
+        if len(calls) == 1:
+            (folder / f"{name}.log").write_text("Warning: singular matrix\n")
+            raise loop_bench.BenchError("ngspice failed")
+        data = run_data(5.0e9)
+        names = ["time", "dcol"] + [f"v(xcore.fctl{k})" for k in range(9)]
+        rows = np.column_stack([data[n] for n in names])
+        np.savetxt(folder / f"{name}_osc.txt", rows, header=" ".join(names), comments="")
+        return ""
+
+    monkeypatch.setattr(loop_bench, "run_ngspice", fake_ngspice)
+    oscillator = loop_bench.Oscillator(tmp_path, length=model_bench.SHORT_RUN,
+                                       stimulus=model_bench.KICK, solvers=model_bench.SOLVERS)
+    data, _ = oscillator.run("band_c08", 8, 256, "* saved nodesets\n")
+    assert ".param tstop=2.500000e-09" in calls[0] and ".options sparse" in calls[0]
+    assert ".options klu" in calls[1]
+    assert "ikick col_p col_n" in (tmp_path / "band_c08" / "osc_nodesets.inc").read_text()
+    assert (tmp_path / "band_c08" / "band_c08_sparse.log").is_file()
+    assert model_bench.oscillator_reading(data)[0] == pytest.approx(5.0e9, abs=0.2e6)
+
+
+def test_oscillator_defaults_are_the_loop_bench_runs(tmp_path, monkeypatch):
+    print("oscillator: with no options a run is 7 ns on KLU with no kick")
+    (tmp_path / ".spiceinit").write_text("")
+    (tmp_path / "corner.inc").write_text("")
+    seen = []
+
+    def fake_ngspice(folder, deck, name, stage, outputs):
+        seen.append((folder / "osc_run.inc").read_text())
+        raise loop_bench.BenchError("stop here")
+
+    monkeypatch.setattr(loop_bench, "run_ngspice", fake_ngspice)
+    (tmp_path / "osc_c16").mkdir()
+    (tmp_path / "osc_c16" / "osc_c16.log").write_text("no convergence\n")
+    with pytest.raises(loop_bench.BenchError, match="stop here"):
+        loop_bench.Oscillator(tmp_path).run("osc_c16", 16, 256, "* nodesets\n")
+    assert ".param tstop=7.000000e-09" in seen[0] and ".options klu" in seen[0]
+    assert "ikick" not in (tmp_path / "osc_c16" / "osc_nodesets.inc").read_text()
+
+
+# TDC and the parameter file
+
+def test_thresholds_place_the_zero_at_arbiter_12():
+    print("TDC: 7.2 ps step, zero at -3.4 ps")
+    thresholds = model_bench.tdc_thresholds(7.2e-12, -3.4e-12)
+    assert len(thresholds) == 25
+    assert thresholds[12] == pytest.approx(-3.4e-12)
+    assert thresholds[13] - thresholds[12] == pytest.approx(7.2e-12)
+    assert thresholds[0] == pytest.approx(-3.4e-12 - 12 * 7.2e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tdc_thresholds(-7.2e-12, 0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tdc_thresholds(math.nan, 0.0)
+
+
+def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
+    print("parameter file: measured values in place, sources named, the model reads it")
+    typed = model_bench.typed_parameters("tt")
+    bands = list(tank_bands())
+    gains = [240e3 * (1 << k) for k in range(9)]
+    data = model_bench.corner_parameters(typed, "tt", bands, "band runs", gains, "fine runs",
+                                         9.0e-12, 1.5e-12, "tdc run")
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(data))
+    parameters = model_run.load_parameters(path)
+    assert parameters["tdc_step_ps"] == [9.0]
+    assert parameters["tdc_threshold_ps"][12] == pytest.approx(1.5)
+    assert parameters["band_hz"][16] == pytest.approx(bands[16], abs=1)
+    assert parameters["fine_bit_hz"][8] == pytest.approx(256 * 240e3)
+    ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)
+    assert parameters["dither_step_ps"][0] == pytest.approx(9.0 / 4 * ratio, rel=1e-3)
+    assert parameters["dco_start_ns"] == [typed["dco_start_ns"]]
+    assert data["sources"]["band_hz"] == "band runs"
+    assert data["sources"]["tdc_step_ps"] == "tdc run"
+
+
+def test_parameter_file_needs_a_typed_corner(tmp_path):
+    print("parameter file: a corner with no typed file fails")
+    with pytest.raises(model_bench.BenchError, match="no typed parameters"):
+        model_bench.typed_parameters("nokit")
+    (tmp_path / "tt.json").write_text("{not json")
+    with pytest.raises(model_bench.BenchError, match="not JSON"):
+        model_bench.typed_parameters("tt", folder=tmp_path)
+
+
+# model build
+
+def test_model_builds_into_the_run_folder(tmp_path, monkeypatch):
+    print("build: the binary lands in the run folder, and a failed build fails")
+    source = tmp_path / "model"
+    source.mkdir()
+    (source / "Makefile").write_text("build:\n\tmkdir -p $(OBJ) && touch $(OBJ)/txclock_model\n")
+    monkeypatch.setattr(model_run, "MODEL", source)
+    monkeypatch.setattr(model_run, "BINARY", tmp_path / "shared" / "txclock_model")
+    run = tmp_path / "run"
+    run.mkdir()
+    model_bench.build_model(run)
+    assert model_run.BINARY == run / "obj" / "txclock_model"
+    (source / "Makefile").write_text("build:\n\tfalse\n")
+    failed = tmp_path / "failed"
+    failed.mkdir()
+    with pytest.raises(model_bench.BenchError, match="build failed"):
+        model_bench.build_model(failed)
+
+
+# figures
+
+def test_bandwidth_figures_print_every_amplitude_and_name_the_worst():
+    print("figures: each amplitude, both orders, every amplitude under bandwidth_mhz")
+    for first, second, chosen in [((0.5e6, 0.8), (1.9e6, 1.2), "4step"),
+                                  ((1.9e6, 1.2), (0.5e6, 0.8), "1ps"),
+                                  ((0.45e6, 0.3), (1.0e6, 1.7), "1ps")]:
+        lines, label = model_bench.bandwidth_figures({"1ps": first, "4step": second})
+        pairs = [line.split(" = ") for line in lines]
+        values = dict(pairs)
+        assert label == chosen
+        bandwidths = sorted(float(v) for k, v in pairs if k == "bandwidth_mhz")
+        assert bandwidths == pytest.approx(sorted([first[0] / 1e6, second[0] / 1e6]))
+        peakings = sorted(float(v) for k, v in pairs if k == "peaking_db")
+        assert peakings == pytest.approx(sorted([first[1], second[1]]))
+        lowest, highest = sorted([first[0], second[0]])
+        assert float(values["bandwidth_lowest_mhz"]) == pytest.approx(lowest / 1e6)
+        assert float(values["bandwidth_highest_mhz"]) == pytest.approx(highest / 1e6)
+        assert float(values["bandwidth_1ps_mhz"]) == pytest.approx(first[0] / 1e6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bandwidth_figures({})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bandwidth_figures({"1ps": (math.nan, 0.5)})
+
+
+def test_lock_figure_takes_the_slowest_and_refuses_a_start_that_never_locked():
+    print("figures: slowest lock in both orders, a start that never locked fails")
+    assert model_bench.lock_figure([("a", 3.0), ("b", 7.5)]) == ("b", 7.5)
+    assert model_bench.lock_figure([("b", 7.5), ("a", 3.0)]) == ("b", 7.5)
+    with pytest.raises(model_bench.BenchError, match="never locked"):
+        model_bench.lock_figure([("a", 3.0), ("b", -1.0)])
+
+
+def test_bench_fails_without_its_environment():
+    print("bench: no SIGNOFF_* variables, so it exits non-zero")
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_bench.py")],
+                            env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in result.stderr

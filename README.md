@@ -5,10 +5,11 @@ half-rate clock of a 10 Gb/s serial-link transmitter from a 156.25 MHz
 reference (N = 32). A Class-F3 HBT DCO, whose transformer tank puts a second
 impedance peak at three times the carrier, is locked by a vernier TDC and a
 digital PI filter with a first-order sigma-delta on its fine code, updating at
-78.125 MHz. The TDC has a two-bit start-edge dither input in quarter steps,
-which the logic does not drive yet. A CML output buffer with a current-steering
-trim DAC is to deliver the clock at 50% duty; the duty calibration is not built
-or measured yet.
+78.125 MHz. The logic sequences the start-up, searches the coarse band,
+dithers the TDC's start edge in quarter steps from a PRBS, detects lock and
+loss of lock, and calibrates the duty cycle. A CML output buffer with a
+current-steering trim DAC is to deliver the clock at 50% duty; its duty bench
+is not built yet, so no duty figure is measured.
 
 ```
  ref_in ─▶ refbuf ─ref─┬───────────────▶ tdc (vernier) ──q[24:0]──▶ ┌─────────────┐
@@ -169,10 +170,114 @@ Rows that are not met, and parts not built yet, are listed in
 loop model, and the duty-cycle row needs the duty-cycle bench; neither is
 built yet.
 
+### Logic
+
+The logic bench (`make logic`, `scripts/logic_bench.py`) runs the Icarus
+reset test, six Icarus unit benches of the logic blocks, a Yosys synthesis
+that must infer no latch, and the loop cases closed around the Verilator
+model of the loop (`model/`), each case with its own checks. The model's
+parameters at each corner are typed in from the loop and dco bench runs
+named in `model/params/`. Logic bench on commit 725c1fa: 13 cases, 430 checks,
+no failure, no unknown output after reset, 3097 cells and no latch.
+
+| Case | What it shows |
+|---|---|
+| reset | every output is known from the fourth clock after reset, with X and then seeded random inputs (Icarus) |
+| lock_tt, lock_slow, lock_fast | the enables 78 updates after the bias, the search 39 updates later, and lock in 10.7, 13.5 and 13.3 µs with no lol or cal_fail |
+| starts | 90 starts (band residual over ±(half a band + one count), start phase over ±8 counts, three corners), all locked with no lol before lock; slowest 15.1 µs |
+| midway | 5.000 GHz halfway between two bands at slow locks with no cal_fail |
+| no_band | a band table wholly above or wholly below 5 GHz ends in cal_fail at band 0 or 31, and lock never rises |
+| free_divider | a divider that free-runs for 450 ns after its enable still locks on the same band; one that free-runs past the wait ends in cal_fail |
+| wrong_band | a band table that moves by 60 MHz during the re-measure sets cal_fail, and the loop is never released |
+| relock | reference phase steps of +150, +1000 and −1000 ps raise lol within 9 updates, and auto-relock locks again within 11.2 µs |
+| drift | the band table drifting 35 MHz either way while locked (hot and cold) is tracked by the fine code with no lol |
+| register_writes | manual codes, the lock window and the proportional gain written through the register port act as written |
+| duty_comparator | comparator offsets of +1.5% and −1.5% trim to the same code; a comparator stuck at 0 or 1 ends in cal_fail with lock held |
+
+The drift case moves the typical table by the architecture's 35 MHz tracking
+margin. Moving it to the slow or fast corner's table would move band 16 by
+about 280 MHz, which no locked loop tracks without a new search.
+
+The fault `logic_stale_verify` makes the band search's re-measure test the
+error kept from the search, and the logic bench then fails its wrong_band
+case.
+
+### Loop model and noise budget
+
+The model bench (`make model`, `scripts/model_bench.py`) measures the loop's
+block parameters at the corner on transistors: the band table from 2.5 ns
+oscillator runs at five to six coarse codes (a quadratic fit in 1/f² over the
+32 codes), the fine gains from fine codes 0 and 511 in the band nearest
+5 GHz, and the TDC step and zero from the TDC step deck. It writes them into
+the corner's parameter file and runs the Verilator model (`model/`) around the
+synthesisable logic. Bandwidth and peaking come from sinusoidal reference
+phase modulation at 1 ps and at 4 TDC steps with seeded in-lock noise, and
+both amplitudes are held to the rows. The lock time is the slowest of 30
+starts from reset release (band residual over ±(half a band + one count),
+start phase over ±8 counts), with the sequencer's waits and the band search.
+The noise budget (`scripts/budget.py`) then takes the device noise of the DCO
+pair and tail from `.noise` at eight points of the cycle, the reference
+buffer's from `.noise` at its switching point, and shapes every source by the
+model's loop transfer. Every jitter and phase-noise figure is an estimate,
+because ngspice has no periodic noise analysis. Model bench on commit
+725c1fa's successor (the model and circuits of this release), model figures.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Bandwidth at 1 ps / at 4Δ (MHz) | 0.4 to 2.0 | 1.102 / 0.963 | 0.998 / 0.682 | 1.605 / 1.620 |
+| Peaking at 1 ps / at 4Δ (dB) | ≤ 1.5 | 0.53 / 0.48 | 0.40 / 0.61 | 0.46 / 0.34 |
+| Lock time from reset release, slowest start (µs) | ≤ 20 | 15.03 | 15.19 | 14.84 |
+| Integrated jitter, 10 kHz to 78 MHz (ps, estimate) | ≤ 1.5 | 0.517 | 0.636 | 0.455 |
+| TDC quantization term (ps) | | 0.418 | 0.515 | 0.344 |
+| Reference buffer term (ps) | | 0.254 | 0.333 | 0.243 |
+| Sigma-delta term (ps) | | 0.148 | 0.139 | 0.159 |
+| DCO terms, pair, tail and tank (ps) | | 0.042, 0.026, 0.027 | 0.062, 0.031, 0.041 | 0.022, 0.019, 0.016 |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | −120.0 | −116.9 | −124.0 |
+| DCO figure of merit at 1 MHz (dB, stretch) | ≤ −172 | −185.0 | −183.2 | −187.2 |
+| Loop jitter-power figure of merit (dB, stretch) | ≤ −220 | −230.2 | −228.4 | −231.3 |
+| Γrms, closed form at the simulated ζ | | 0.507 | 0.530 | 0.502 |
+| Least reference slew that keeps the jitter row (mV/ns) | | 17.4 | 23.3 | 16.5 |
+| Band nearest 5 GHz, fine LSB (kHz), TDC step (ps) | | 16, 239.7, 7.21 | 26, 225.9, 9.53 | 3, 252.1, 4.76 |
+
+The budget assumes the reference input that the benches drive: a 0.1 V-peak
+sine at 156.25 MHz through 50 Ω, which has about 98 mV/ns of slew at the
+buffer's switching point. The reference buffer's term grows as the slew falls,
+and the jitter row holds down to the least slew in the table. The TDC and
+divider thermal terms use a stated switching-noise model (node count,
+capacitance and slew), not a simulation. Flicker upconversion and the bias
+cell's noise on vb are left out. The loop figure of merit takes the 36.1 mW
+of the architecture's power budget.
+
+The budget uses Γrms from the closed form at each corner's ζ, as the plan
+intends once the isf bench has validated the closed form. It has not yet (see
+below): the isf bench read Γrms of 0.784 at tt, and the tt budget with that
+value gives 0.520 ps and a DCO figure of merit of −181.2 dB (budget run
+outside CI), so the DCO terms are too small to move the total.
+![Phase noise by source at tt](doc/phase_noise.png)
+
+`doc/phase_noise.png` is drawn by `scripts/budget.py` (`make budget`) from the
+model bench's run at tt.
+
+### Impulse sensitivity
+
+The isf bench (`make isf`, `scripts/isf.py`) kicks the DCO at the code
+nearest 5 GHz with 11.4 fC, 1% of the tank's charge swing, at 64 instants a
+cycle. It runs four runs of 16 kicks, about 4.3 cycles apart, at 200 points a
+cycle, with an unkicked reference. The same code recovers Γ = −sin θ from an
+ideal LC tank with a correlation of 1.0000 and Γrms of 0.705
+(`tests/cases/isf_lc.sp`). At tt (isf bench run outside CI on the circuits of
+commit 725c1fa, coarse 16, fine 279) the signed ISF correlates 0.744 with the
+closed form at the simulated ζ of 0.235 and ψ of 117°, against a row minimum
+of 0.9, and its Γrms is 0.784 against the closed form's 0.507. The ISF has the
+right sign, with lobes of −1.06 at 96° and +1.08 at 275°, but it runs about
+20° late against −sin θ and is larger than an LC tank's. The third harmonic is
+63° from the squaring phase, so it does not square the wave, and the tank is
+to be reworked with the drawn core (`signoff/pending`).
+
 ## Set-up
 
 The project needs these tools on the PATH: ngspice 45 with its `ivlng.so`
-(for d_cosim), Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`),
+(for d_cosim), Icarus Verilog, Verilator, Yosys with `read_slang`, OpenSTA (`sta`),
 Python 3 with pip, GNU make, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`,
 the project's sign-off command. On a fresh clone, two commands do the rest:
 
