@@ -220,7 +220,7 @@ pair and tail from `.noise` at eight points of the cycle, the reference
 buffer's from `.noise` at its switching point, and shapes every source by the
 model's loop transfer. Every jitter and phase-noise figure is an estimate,
 because ngspice has no periodic noise analysis. Model bench on commit
-725c1fa's successor (the model and circuits of this release), model figures.
+7a5e03c, model figures.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
