@@ -397,4 +397,7 @@ deck now starts the flop's slave node, which is clk78, high in every run.
 initial solution, and from the oscillator deck's, KLU reaches a singular
 matrix at a varactor's internal node after gmin and source stepping, and the
 16-cycle run falls back to the sparse solver, which cost 40.3 CPU minutes
-against 28.8 at slow (loop bench on 49ef87f). Not mended yet.
+against 28.8 at slow (loop bench on 49ef87f). With the divider held clear,
+clk78 started high and trtol at 7, the tt run's operating point converged with
+KLU and its closed loop took 29.5 CPU minutes (loop bench on 7a5e03c). No
+single change was shown to be the cure, so the fallback stays.

@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+# loop settling bench
+
+import argparse
+import json
+import math
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_bench as loop  # noqa: E402
+import measure  # noqa: E402
+
+BenchError = loop.BenchError
+
+T_REF = loop.T_REF
+T_UPDATE = loop.T_UPDATE
+F_TARGET = loop.F_TARGET
+N_DIV = loop.N_DIV
+FINE_BITS = loop.FINE_BITS
+FINE_TOP = loop.FINE_TOP
+TDC_BITS = loop.TDC_BITS
+
+# The divider's d_osc output changes 1 ps after its event and the stop source
+# then ramps over 40 ps like the TDC step deck's, so its mid-edge comes 21 ps
+# after the event.
+EDGE_DELAY = 1e-12 + 20e-12
+
+# In lock the retime samples one DCO cycle after the divider's event, the
+# middle of the two-cycle Johnson state.
+RETIME_SAMPLE_CYCLES = 1.0
+
+# clk78 starts high, so reference edges 1, 3, 5 and on convert. The logic,
+# released while clk78 is high, samples edge 1's word at the next clk78 edge
+# and acts on it one update later.
+FIRST_CONVERSION_EDGE = 1
+RELEASE = T_REF / 4
+
+# settling
+SETTLE_BOUND = 1.0
+SETTLE_UPDATES = 8
+MAX_UPDATES = 60
+STOP_MARGIN = 10
+
+# filter defaults of the logic
+ALPHA = 0.75
+BETA = 2.0 ** -8
+FRACTION_BITS = 10
+
+
+def say(text):
+    print(f"settle: {text}", flush=True)
+
+
+# fitted DCO
+
+class DcoTable:
+    """Linear DCO model around one fine code: band frequency at code 0 and each bit's gain.
+
+    The fine bank repeats one varactor unit 2^k times for bit k, so every
+    bit's gain is 2^k times the local step of one code.
+    """
+
+    def __init__(self, frequency, code, step):
+        if not all(math.isfinite(value) for value in (frequency, code, step)):
+            raise BenchError(f"the DCO table has a non-finite input: {frequency}, {code}, {step}")
+        if step <= 0:
+            raise BenchError(f"the fine step is {step:g} Hz, not positive")
+        if not 0 <= code <= FINE_TOP:
+            raise BenchError(f"fine code {code} is outside 0..{FINE_TOP}")
+        self.step = float(step)
+        self.band = float(frequency) - self.step * code
+        self.gains = [self.step * (1 << bit) for bit in range(FINE_BITS)]
+
+    @classmethod
+    def from_curve(cls, curve, code):
+        return cls(curve.frequency(code), code, curve.step(code))
+
+    def frequency(self, code):
+        if not 0 <= code <= FINE_TOP:
+            raise BenchError(f"fine code {code} is outside 0..{FINE_TOP}")
+        return self.band + sum(gain for bit, gain in enumerate(self.gains) if (int(code) >> bit) & 1)
+
+    def integrator_for(self, target):
+        """Fine code, with its fraction, at which the table runs at the target."""
+        integ = (target - self.band) / self.step
+        if not 0 <= integ <= FINE_TOP:
+            raise BenchError(f"the table reaches {target / 1e9:.4f} GHz at code {integ:.2f}, "
+                             "outside the fine range")
+        return integ
+
+    def parameters(self):
+        lines = [f".param f_band={self.band:.9e}"]
+        lines += [f".param g_fine{bit}={gain:.9e}" for bit, gain in enumerate(self.gains)]
+        return lines
+
+
+# phase and edges
+
+def start_phase(t_edge, frequency):
+    """Divider start phase in degrees that puts a stop source mid-edge at t_edge.
+
+    The divider runs at the DCO frequency over 32 and rises as its phase
+    passes half a cycle.
+    """
+    if not (frequency > 0 and math.isfinite(frequency) and math.isfinite(t_edge)):
+        raise BenchError(f"no start phase for an edge at {t_edge} s and {frequency} Hz")
+    cycles = 0.5 - frequency / N_DIV * (t_edge - EDGE_DELAY)
+    return float(360.0 * (cycles % 1.0))
+
+
+def divider_edges(phase, frequency, t_to):
+    """Stop source mid-edges from a start phase in degrees at a fixed frequency, up to t_to."""
+    if not (frequency > 0 and math.isfinite(frequency) and math.isfinite(phase)):
+        raise BenchError(f"no divider edges from {phase} degrees at {frequency} Hz")
+    rate = frequency / N_DIV
+    start = phase / 360.0
+    first = math.ceil(start - 0.5 + rate * (-EDGE_DELAY))
+    last = math.floor(start - 0.5 + rate * (t_to - EDGE_DELAY))
+    edges = [(m + 0.5 - start) / rate + EDGE_DELAY for m in range(first, last + 1)]
+    return np.array([edge for edge in edges if 0 <= edge <= t_to])
+
+
+# delays of the reference and stop paths
+
+def reference_delay(t, ref, vdd, t_from=0.0):
+    """Mean delay from the reference source's rising edges (at whole periods) to ref."""
+    edges = loop.rising(t, ref, vdd / 2)
+    edges = edges[edges > t_from]
+    if len(edges) == 0:
+        raise BenchError("no reference edge to time")
+    delays = edges - np.floor(edges / T_REF) * T_REF
+    if np.ptp(delays) > 20e-12:
+        raise BenchError(f"the reference delay spreads by {np.ptp(delays) * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+def stop_delay(t, stop, mids, vdd, limit=300e-12):
+    """Mean delay from each stop source's mid-edge to the next rising stop edge."""
+    edges = loop.rising(t, stop, vdd / 2)
+    if len(mids) == 0:
+        raise BenchError("no stop source edge to time")
+    delays = []
+    for mid in mids:
+        after = edges[edges > mid]
+        if len(after) == 0 or after[0] - mid > limit:
+            raise BenchError(f"no stop edge within {limit * 1e12:.0f} ps of the source at "
+                             f"{mid * 1e9:.3f} ns")
+        delays.append(after[0] - mid)
+    return float(np.mean(delays))
+
+
+def step_run_mids(delay):
+    """Mid-edges of the stop source in the TDC step run."""
+    skews = []
+    for skew in loop.TDC_SKEWS:
+        skews += [skew, skew]
+    return np.array([(loop.TDC_WARM_UP + index) * T_REF + delay + skew
+                     for index, skew in enumerate(skews)])
+
+
+def update_skews(t, stop, vdd, conversions):
+    """Stop edge less reference edge at each conversion, from the nearest stop edge."""
+    edges = loop.rising(t, stop, vdd / 2)
+    if len(edges) == 0:
+        raise BenchError("no stop edge in the run")
+    skews = []
+    for conversion in conversions:
+        nearest = edges[np.argmin(np.abs(edges - conversion))]
+        if abs(nearest - conversion) > T_REF / 2:
+            raise BenchError(f"no stop edge near the conversion at {conversion * 1e9:.3f} ns")
+        skews.append(nearest - conversion)
+    return np.array(skews)
+
+
+# settling
+
+def settling(errors, bound=SETTLE_BOUND, window=SETTLE_UPDATES):
+    """Largest |error| over the last window updates, and the update from which |error| <= bound.
+
+    The second value is a 0-based index, or None when the last error is
+    outside the bound.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < window:
+        raise BenchError(f"{errors.size} updates, at least {window} needed")
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("an update's error is not a number")
+    settled_lsb = float(np.max(np.abs(errors[-window:])))
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    if len(outside) == 0:
+        return settled_lsb, 0
+    if outside[-1] == len(errors) - 1:
+        return settled_lsb, None
+    return settled_lsb, int(outside[-1] + 1)
+
+
+def tdc_reading(error):
+    """Mid-rise TDC reading of a phase error in steps, saturated at the ends."""
+    return float(np.clip(math.floor(error) + 0.5, -TDC_BITS / 2, TDC_BITS / 2))
+
+
+def predict_errors(first_error, epsilon, updates, alpha=ALPHA, beta=BETA):
+    """TDC readings of a phase-domain model of the loop from a first error in steps.
+
+    epsilon is the phase error change per update for one fine code. A word
+    is sampled a quarter update after its conversion and its code comes out
+    one update later, so that code runs for the last three quarters of the
+    second update after the conversion and the one before it for the first
+    quarter.
+    """
+    if not (epsilon > 0 and math.isfinite(epsilon)):
+        raise BenchError(f"the loop gain {epsilon:g} is not positive")
+    scale = 1 << FRACTION_BITS
+    error = float(first_error)
+    integrator = 0.0
+    residue = 0.0
+    codes = [0, 0]
+    readings = []
+    for _ in range(updates):
+        reading = tdc_reading(error)
+        readings.append(reading)
+        y = math.floor((integrator + alpha * reading) * scale) / scale
+        integrator += beta * reading
+        total = y + residue
+        codes.append(math.floor(total))
+        residue = total - codes[-1]
+        error -= epsilon * (0.25 * codes[-3] + 0.75 * codes[-2])
+    return readings
+
+
+def planned_updates(first_error, epsilon):
+    """Updates to run: the model's settling update, the settled window and a margin."""
+    readings = predict_errors(first_error, epsilon, MAX_UPDATES)
+    _, settled_from = settling(readings)
+    if settled_from is None:
+        return MAX_UPDATES, None
+    return min(MAX_UPDATES, settled_from + SETTLE_UPDATES + STOP_MARGIN), settled_from
+
+
+def misread_updates(errors, traced):
+    """Updates, counted from 1, at which the logic's traced reading differs from the TDC word."""
+    if len(traced) < len(errors) - 1:
+        raise BenchError(f"{len(traced)} traced updates for {len(errors)} TDC words")
+    return [index + 1 for index, (error, update) in enumerate(zip(errors, traced))
+            if update["tdc"] != error]
+
+
+# deck
+
+def write_run(folder, lines):
+    def write_solver(solver):
+        (folder / "settle_run.inc").write_text("\n".join(lines + [f".options {solver}"]) + "\n")
+    return write_solver
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="loop settling with a phase-domain DCO")
+    parser.add_argument("--phase-steps", type=float, default=6.0,
+                        help="planned TDC error at the first update, in steps")
+    args = parser.parse_args(argv)
+    if not 0 < abs(args.phase_steps) < TDC_BITS / 2 - 1:
+        raise BenchError(f"--phase-steps {args.phase_steps:g} is outside the TDC range")
+    return args
+
+
+def main(argv=None):
+    args = parse(argv)
+    env = loop.environment()
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    loop.write_spiceinit(folder)
+    loop.write_corner(folder, env)
+    vdd = float(env["SIGNOFF_VDD"])
+    started = time.time()
+    say(f"corner {env['SIGNOFF_CORNER']}, run folder {folder}")
+
+    # report the reused loop bench steps under this bench's name
+    loop.say = say
+
+    # first band, with the operating point and the reference buffer
+    osc = loop.Oscillator(folder)
+    first_data, _ = osc.coarse_run(loop.OP_FIRST_CODES[0])
+    delay_estimate = loop.refbuf_delay(first_data, vdd)
+    if "xrefbuf.in" not in osc.voltages:
+        raise BenchError("the oscillator operating point has no node xrefbuf.in")
+    bias = osc.voltages["xrefbuf.in"]
+    say(f"reference buffer delay {delay_estimate * 1e12:.0f} ps, input self-bias {bias:.4f} V")
+
+    # step the TDC alongside the band search
+    tdc_result = {}
+
+    def tdc_job():
+        try:
+            tdc_result["value"] = loop.tdc_step_run(folder, vdd, delay_estimate, bias)
+        except (BenchError, ValueError, OSError) as error:
+            tdc_result["error"] = error
+
+    tdc_thread = threading.Thread(target=tdc_job)
+    tdc_thread.start()
+    try:
+        coarse = osc.search()
+    finally:
+        tdc_thread.join()
+    if "error" in tdc_result:
+        raise tdc_result["error"]
+    step, zero = tdc_result["value"]
+    say(f"coarse {coarse} after {len(osc.coarse)} runs; TDC step {step * 1e12:.2f} ps, "
+        f"zero at {zero * 1e12:.1f} ps of skew")
+
+    # delays of the reference and stop paths in the TDC step deck
+    steps = measure.read_wrdata(folder / "tdc_step_tdc_step.txt")
+    t_warm = (loop.TDC_WARM_UP - 0.5) * T_REF
+    ref_delay = reference_delay(steps["time"], steps["v(ref)"], vdd, t_from=t_warm)
+    stop_path = stop_delay(steps["time"], steps["v(stop)"], step_run_mids(delay_estimate), vdd)
+    say(f"reference path {ref_delay * 1e12:.1f} ps, stop path {stop_path * 1e12:.1f} ps")
+
+    # fitted DCO table and preset
+    curve = osc.fine_run(coarse)
+    fine = curve.code_for(F_TARGET)
+    table = DcoTable.from_curve(curve, fine)
+    integ = table.integrator_for(F_TARGET)
+    held = int(round(integ))
+    frequency = table.frequency(held)
+    say(f"table: {table.band / 1e9:.6f} GHz at code 0, {table.step / 1e3:.1f} kHz a code; "
+        f"integrator {integ:.3f}, code {held} at {frequency / 1e9:.6f} GHz")
+
+    # place the first conversion at the planned error
+    conversion = FIRST_CONVERSION_EDGE * T_REF + ref_delay
+    source_edge = conversion + zero + args.phase_steps * step - stop_path
+    phase = start_phase(source_edge, frequency)
+    retime = zero - stop_path - EDGE_DELAY + RETIME_SAMPLE_CYCLES / F_TARGET
+    if not 0 < retime < T_REF / 4:
+        raise BenchError(f"the retime delay comes out at {retime * 1e12:.1f} ps")
+
+    # run length from the model
+    epsilon = table.step * T_UPDATE / (F_TARGET * step)
+    updates, predicted = planned_updates(args.phase_steps, epsilon)
+    tstop = conversion + (updates - 1) * T_UPDATE + T_REF / 2 + 0.6e-9
+    say(f"first conversion at {conversion * 1e9:.3f} ns, divider start phase {phase:.4f} degrees, "
+        f"retime {retime * 1e12:.1f} ps after ref")
+    say(f"loop gain {epsilon:.4f} steps a code; the model settles from update "
+        f"{'none' if predicted is None else predicted + 1}, so {updates} updates to "
+        f"{tstop * 1e9:.1f} ns")
+
+    # closed loop
+    logic = loop.logic_lines(folder, "settle_logic", coarse, held, RELEASE, integ=integ,
+                             trace=True)
+    (folder / "settle_logic.inc").write_text(logic)
+    preset = json.loads((folder / "settle_logic" / "txclock.json").read_text())["integrator"]
+    lines = ["* length, reference coupling, start phase, DCO table, retime and solver of this run",
+             f".param tstop={tstop:.6e}", f".param refbuf_bias={bias:.6f}",
+             f".param phase_start={phase:.9f}",
+             f".param t_retime={retime:.6e}"] + table.parameters()
+    log, _ = loop.run_with_fallback(folder, "settle.sp", "settle", "settling", ["settle.txt"],
+                                    write_run(folder, lines))
+    loop.cosim.check_log(log)
+    data = measure.read_wrdata(folder / "settle_settle.txt")
+    data["v(xtop.ref)"] = data["v(ref)"]
+    samples, conversions, errors, codes = loop.decode_updates(data, vdd, t_start=RELEASE)
+    if len(errors) < updates:
+        raise BenchError(f"{len(errors)} updates in the run, {updates} planned")
+    samples, conversions = samples[:updates], conversions[:updates]
+    errors, codes = errors[:updates], codes[:updates]
+    if abs(conversions[0] - conversion) > 0.2e-9:
+        raise BenchError(f"the first conversion came at {conversions[0] * 1e9:.3f} ns, "
+                         f"planned {conversion * 1e9:.3f} ns")
+    skews = (update_skews(data["time"], data["v(stop)"], vdd, conversions) - zero) / step
+    traced = loop.traced_updates(log)
+
+    say("update  conversion_ns  error  skew_steps  fine")
+    for index, (when, error, skew, code) in enumerate(zip(conversions, errors, skews, codes)):
+        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {skew:11.2f} {code:5d}")
+
+    # check the first reading against the plan and every reading against the logic's
+    first = float(errors[0])
+    loop.check_first_error(first, args.phase_steps)
+    misread = misread_updates(errors, traced)
+    if misread:
+        raise BenchError(f"the logic and the TDC word disagree at updates {misread[:5]}")
+
+    # figures
+    settled_lsb, settled_from = settling(errors)
+    if settled_from is None or len(errors) - settled_from < SETTLE_UPDATES:
+        say(f"the error is within +-{SETTLE_BOUND:g} step for fewer than {SETTLE_UPDATES} "
+            "updates at the end of the run")
+    loop.LEDGER.report()
+    say(f"wall time {(time.time() - started) / 60:.1f} min")
+
+    print(f"settled_lsb = {settled_lsb:g}")
+    print(f"updates = {len(errors):d}")
+    print(f"first_error_lsb = {first:g}")
+    print(f"settled_update = {-1 if settled_from is None else settled_from + 1:d}")
+    print(f"model_settled_update = {-1 if predicted is None else predicted + 1:d}")
+    print(f"tdc_step_ps = {step * 1e12:.2f}")
+    print(f"fine_lsb_khz = {table.step / 1e3:.1f}")
+    (folder / "settle_summary.json").write_text(json.dumps({
+        "corner": env["SIGNOFF_CORNER"], "phase_steps": args.phase_steps, "coarse": coarse,
+        "fine": held, "integ": preset, "band_hz": table.band, "gains_hz": table.gains,
+        "fine_hz": curve.frequencies, "tdc_step_s": step, "tdc_zero_s": zero,
+        "ref_delay_s": ref_delay, "stop_delay_s": stop_path, "start_phase": phase,
+        "retime_s": retime, "epsilon": epsilon, "errors": errors.tolist(),
+        "codes": codes.tolist(), "skews_steps": skews.tolist(),
+        "conversions": conversions.tolist(), "y": [u["y"] for u in traced],
+        "cpu_s": loop.LEDGER.seconds}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, RuntimeError) as error:
+        print(f"settle: failed: {error}", file=sys.stderr)
+        sys.exit(1)

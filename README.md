@@ -115,46 +115,76 @@ dco bench on commit 22873ee, div bench on 3672a38, the two-pass tdc bench on
 The closed loop runs with every block as transistors and the logic in d_cosim
 through Icarus. CI follows the specification's two-run form: the transistor
 run is 16 reference cycles (8 updates) started in lock at a first TDC error of
-1.5 steps, and the pull-in from a larger error is the settle bench's, which is
-not built yet. Before the run the loop bench measures its own block gains on
-the corner (four to six 7 ns oscillator runs, one TDC step run) and takes the
-integrator preset from one 19.4 ns run of the whole deck with the loop open.
-Loop bench on commit 49ef87f (the circuits and script of every later commit).
+1.5 steps, and the pull-in from a larger error is the settle bench's. Before
+the run the loop bench measures its own block gains on the corner (four to
+six 7 ns oscillator runs, one TDC step run) and takes the integrator preset
+from one 14.6 ns run of the whole deck with the loop open. The deck holds the
+divider clear until 0.3 ns, so its first edge comes near 6.2 ns (7.1 ns at
+slow) and the first conversion is read there. Loop bench on commit 7a5e03c
+(`signoff sim` of the loop bench at each corner; the fast run on 725c1fa,
+whose preset run was 1.6 ns shorter).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | DCO rising edges in each reference cycle, farthest from 32 | 32 | 32 | 32 | 32 |
 | First TDC error (steps), planned +1.5 | | +1.5 | +1.5 | +1.5 |
-| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1309 | 1.1308 | 1.1309 |
-| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 1.5 |
-| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 2 |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −81.56 | −82.02 | −74.45 |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −90.28 | −90.65 | −83.82 |
-| Spur window (ns) | | 20.44 to 122.84 | 21.21 to 123.61 | 20.32 to 122.72 |
-| Power, both supplies and the logic (mW) | ≤ 90 at tt | 25.94 | 24.65 | 29.64 |
-| Band and held fine code | | 16, 272 | 27, 195 | 3, 278 |
-| Fine LSB (kHz) | | 240.8 | 228.6 | 251.2 |
+| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1308 | 1.1308 | 1.1309 |
+| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 0.5 |
+| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 1 |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −118.36 | −111.68 | −81.23 |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −131.41 | −123.89 | −89.96 |
+| Spur window (ns) | | 6.65 to 109.05 | 7.61 to 110.01 | 6.73 to 109.13 |
+| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.71 | 25.43 | 30.41 |
+| Band and held fine code | | 16, 276 | 27, 196 | 3, 289 |
+| Fine LSB (kHz) | | 241.0 | 228.6 | 251.6 |
 | TDC step near zero, step deck (ps) | | 7.21 | 9.53 | 4.76 |
 
-The TDC read +1.5 at all 8 updates at every corner. One fine LSB moves the
-phase by about 0.6 ps an update, so the proportional correction of about 1.1
-LSB moves it by less than one TDC step over the run. The figures show the right
-count and a correction of the right sign, and that the loop holds its lock.
-The spurs come from the fine bank's control voltages over the 8 updates,
-weighted by the per-bit gains, and are not the in-lock spurs of a long run
-with its ΣΔ pattern.
+The count was 32 in all 16 reference cycles at every corner. The TDC read
++1.5 for five updates at tt and slow and then +0.5, and +1.5 for two updates
+at fast and then +0.5, so the proportional path pulls the phase in by one step
+within the run. The figures show the right count and a correction of the
+right sign, and that the loop holds its lock. The spurs come from the fine
+bank's control voltages over the 8 updates, weighted by the per-bit gains, and
+are not the in-lock spurs of a long run with its ΣΔ pattern. They read lower
+than on commit 49ef87f (−81.56 and −90.28 dBc at tt) because the window now
+starts before the first update and the code moved once or twice within it.
+The logic's power term is 1.64 mW, from the synthesised netlist at a flat 10%
+activity (`scripts/logic_power.sh`).
+
+The settle bench (`scripts/settle_bench.py`, `benches/settle.sp`) shows the
+pull-in. Its DCO and dividers are a phase-domain model fitted at the corner
+(band frequency and per-bit fine gains from the bench's own oscillator runs,
+XSPICE oscillators at f/32 for the divider edge and the Johnson state, no
+5 GHz node), while refbuf and the TDC are transistors and the logic runs in
+d_cosim. It starts at 6 steps from the fitted preset and stops 18 updates
+after the settling that a phase-domain model of the loop predicts, at most 60
+updates. Settle bench runs outside CI on this release's bench:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| First TDC error (steps), planned 6 | | 6.5 | 5.5 | 5.5 |
+| Update from which \|error\| stays within one step (model's) | | 30 (25) | 36 (33) | 15 (16), to the stop |
+| Largest \|error\| over the last 8 updates (steps) | ≤ 2 | 0.5 | 0.5 | none |
+| Updates run | ≤ 60 | 42 | 50 | 30 of 33 |
+
+At fast ngspice stopped on a 2.5e-22 s time step at 403.7 ns of its 420 ns,
+after the error had settled to ±0.5 steps, so the run printed no figure; it is
+listed in `signoff/pending`. The fast run also read 2.5 steps at update 8 and
+4.5 at update 9, a jump that the loop's phase cannot make in one update; its
+cause has not been examined yet.
 
 `make loop` runs the specification's 40 reference cycles from a first error
 of 2.5 steps, outside the lock row's limit and outside CI. At tt on commit
-49ef87f it took 99.9 CPU minutes (87.5 of them the closed loop, on the sparse
-solver). The count was 32 in all 40 reference cycles, the first correction
-+1.8848 LSB, and the TDC read +2.5 for 8 updates and +1.5 from update 9 to 20,
-so settled_lsb, taken over every update after the first correction, is 2.5.
-The proportional path moves the phase by about 1 ps an update, and the bins
-near zero are wider than the mean step, so the pull-in from 2.5 steps takes
-longer than 20 updates at tt. The fine code held 273 over the last 8 updates,
-so its spur figures (−176.7 and −175.7 dBc) only say that no code moved
-there. Power read 25.94 mW.
+49ef87f (the earlier logic and loop start) it took 99.9 CPU minutes (87.5 of
+them the closed loop, on the sparse solver). The count was 32 in all 40
+reference cycles, the first correction +1.8848 LSB, and the TDC read +2.5 for
+8 updates and +1.5 from update 9 to 20, so settled_lsb, taken over every
+update after the first correction, is 2.5. The proportional path moves the
+phase by about 1 ps an update, and the bins near zero are wider than the mean
+step, so the pull-in from 2.5 steps takes longer than 20 updates at tt. The
+fine code held 273 over the last 8 updates, so its spur figures (−176.7 and
+−175.7 dBc) only say that no code moved there. Power read 25.94 mW. It has not
+been run on this release.
 ![DCO bands at tt](doc/dco_tuning.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -306,21 +336,28 @@ Verification table.
 
 | Bench | Runs a corner | tt | slow | fast | Budget | Run |
 |---|---|---|---|---|---|---|
-| loop | 4 to 6 oscillator runs, 1 TDC step run, 1 preset run, 16 cycles closed | 52.6 | 43.9 | 65.6 | 27 tt, 33 | loop, 49ef87f |
+| loop | 3 to 5 oscillator runs, 1 TDC step run, 1 preset run, 16 cycles closed | 39.5 | 38.7 | 46.3 | 27 tt, 33 | loop, 7a5e03c (fast on 725c1fa) |
+| loop, closed-loop run alone | 103 to 104 ns | 29.5 | 28.4 | 35.5 | | as above |
+| settle | 4 oscillator runs, 1 TDC step run, up to 60 updates | 12.8 | 13.6 | stopped at 403.7 ns | 13 | settle, runs outside CI on this release's bench |
+| model | 6 to 7 oscillator runs, 1 TDC step run and the model; the noise budget adds about 1 | 4.8 | 8.1 | 5.9 | 5 | model, 7a5e03c |
+| isf | 64 kicks in 4 runs, 1 reference, 1 probe, 1 run at twice the charge | 14.2 | not run | not run | 10 | isf, run outside CI on 725c1fa's bench |
+| logic | Icarus benches, synthesis, 13 model cases | 0.9 | no corners | no corners | 1 | logic, 725c1fa |
 | dco | 64 band-end runs of 2.5 ns, a 45 ns start-up run, an AC run | 11.0 | 12.2 | 12.9 | 8 | dco, 22873ee |
 | tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | not measured alone | 6 | tdc, aa2ef91 |
 | tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | not measured alone | | tdc_dither, a354731 and aa2ef91 |
 | div | 36 ns from the DCO collectors | 3.7 | 3.7 | 4.1 | 3 | div, 3672a38 |
 | loop_long (`make loop`) | as loop, 40 cycles closed | 99.9 | not run | not run | outside CI | loop_long, 49ef87f |
 
-The loop bench is over its budget at every corner. Its closed-loop run alone
-took 40.3, 28.8 and 49.7 CPU minutes, about 20 to 29 s a simulated
-nanosecond on the loaded machine against the plan's 15 s. At tt the whole
-deck's operating point fails with KLU and the run falls back to the sparse
-solver. The first conversion lies near 20 ns, because a stray divider edge
-after the operating point and the clk78 phase rule out the conversions at 7
-and 13 ns. The dco bench keeps 64 separate band-end runs, because a stepped
-code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
+The loop bench is still over its budget at every corner. Its closed-loop run
+costs about 17 to 21 s a simulated nanosecond with other runs sharing the
+cores, against the plan's 15 s. The TDC takes about two thirds of each time
+step (a 3 ns run at fast took 100 s with the TDC and 35 s without it). The
+first conversion now comes at 6.1 to 7.1 ns instead of about 20 ns, and the
+deck keeps trtol at 7 where ngspice had lowered it to 1 for the XSPICE
+devices, which together cut the fast corner's closed loop from 46.8 to about
+28 to 35 CPU minutes. The dco bench keeps 64 separate band-end runs, because
+a stepped code pulls vb down by 0.16 V and the swing takes over 15 ns to
+recover.
 
 The CI run is `.ci/run` on commit 52e7d75, run on this machine in a clean
 clone under /tmp with an empty HOME, while `make loop` shared the cores for its
