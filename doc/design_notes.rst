@@ -38,6 +38,18 @@ which the flow stage must close.
 transition densities above one a cycle in the XOR trees. ``scripts/logic_power.sh``
 states a global activity of 10% instead.
 
+**The duty calibration searched the wrong way.** The first state machine kept
+a trial bit when the comparator read the duty as high, so both searches pinned
+at an end and set cal_fail on a sound buffer in the model. A higher dcc_code
+widens clk_out_p's high time and dcc_out high means a high duty, so a trial
+bit is now kept when dcc_out XOR dcc_swap is low. The logic bench's
+duty_comparator case and the lock cases' trim to 50.05% cover it.
+
+**A duty failure is not a band failure.** The model first asserted that lock
+never rises with cal_fail, which a stuck comparator broke after lock, by
+design. The assertion now holds lock against the band-search failure (status
+bit 3) alone, and status bit 4 flags the duty failure.
+
 Output buffer and duty-cycle corrector
 --------------------------------------
 
@@ -401,3 +413,36 @@ against 28.8 at slow (loop bench on 49ef87f). With the divider held clear,
 clk78 started high and trtol at 7, the tt run's operating point converged with
 KLU and its closed loop took 29.5 CPU minutes (loop bench on 7a5e03c). No
 single change was shown to be the cure, so the fallback stays.
+
+Model, isf and settle benches
+-----------------------------
+
+**One kick a run cost 25 CPU minutes.** The isf bench's 64 kicks at 200 points
+a cycle, each in its own run, would take about 64 × 2.5 ns of the oscillator
+deck. Four runs of 16 kicks, about 4.3 cycles apart and stepping a third of a
+cycle each time, give the same ISF: on the ideal LC tank the two forms differ
+by at most 0.013 at the same phase, and three single-kick runs on the DCO read
+0.590 to 0.597 where the 16-kick run reads 0.588 (isf bench at tt). The
+bench fits each kick's phase step with a decaying drift, because the phase
+keeps moving for about three cycles while the swing recovers.
+
+**The model bench's short runs read the band low.** With the loop deck's
+10 mV start, a 2.5 ns oscillator run read 17 MHz low, because the swing was
+still growing. The model bench kicks its oscillator runs with the dco bench's
+25 mA charge and then reads within 0.5 to 0.6 MHz of the settled frequency.
+It also starts on the sparse solver, because KLU found no operating point at
+3 of 7 codes at tt and each failed try cost a whole run.
+
+**An edge from a B-source missed the TDC's step.** The settle bench first made
+the divider edge with a B-source on the accumulated phase. A B-source sets no
+breakpoint, so with a 200 ps step limit the edge landed up to 8 ps off, about
+one TDC step, and at 25 ps steps the run was too slow. XSPICE oscillators at
+f/32 schedule their own edges, and the deck keeps the TDC step deck's 200 ps
+limit.
+
+**The settle bench read the first word one update late.** The logic acts on a
+word one update after it samples it, and the first decode paired each
+reading with the wrong conversion, so a run planned at 6 steps read 7.5 and
+failed its first-error check. The bench now checks every reading against the
+logic's own trace.
+

@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import sys
-import threading
 import tomllib
 from pathlib import Path
 
@@ -64,8 +63,6 @@ DIVIDER_NODES = (6, 10e-15, 10e9)
 
 # total power when no loop run gives it: the architecture's power budget
 TOTAL_POWER_MW = 36.1
-
-LOCK = threading.Lock()
 
 
 def say(text):
@@ -310,29 +307,7 @@ def prepare(base, name):
 
 def in_pairs(jobs):
     """Run the jobs two at a time, so that at most two ngspice processes run at once."""
-    results = [None] * len(jobs)
-    pending = list(enumerate(jobs))
-
-    def worker():
-        while True:
-            with LOCK:
-                if not pending:
-                    return
-                index, job = pending.pop(0)
-            try:
-                results[index] = job()
-            except (BenchError, ValueError, OSError) as error:
-                results[index] = error
-
-    threads = [threading.Thread(target=worker) for _ in range(min(2, len(jobs)))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for result in results:
-        if isinstance(result, Exception):
-            raise result
-    return results
+    return loop_bench.in_parallel(jobs, 2)
 
 
 def code_lines(code):
@@ -463,10 +438,7 @@ def main(argv=None):
     started = os.times()
     env = loop_bench.environment()
     corner = env["SIGNOFF_CORNER"]
-    base = Path(env["SIGNOFF_DIR"]).resolve()
-    base.mkdir(parents=True, exist_ok=True)
-    loop_bench.write_spiceinit(base)
-    isf.write_corner(base, env)
+    base = loop_bench.run_folder(env, isf.write_corner)
     temperature = header_temperature(env["SIGNOFF_HEADER"])
     vcc = float(env["SIGNOFF_VCC"])
     say(f"corner {corner} ({temperature:g} C, vcc {vcc:g} V), run folder {base}")

@@ -4,11 +4,9 @@
 import argparse
 import math
 import os
-import queue
 import shutil
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -376,31 +374,7 @@ def read_run(path, tstop, columns=("dcol",)):
 
 def in_parallel(jobs, slots=SLOTS):
     """Run callables at most slots at a time; return their results in order."""
-    results = [None] * len(jobs)
-    pending = queue.Queue()
-    for index, job in enumerate(jobs):
-        pending.put((index, job))
-
-    def worker():
-        while True:
-            try:
-                index, job = pending.get_nowait()
-            except queue.Empty:
-                return
-            try:
-                results[index] = job()
-            except (BenchError, ValueError, OSError) as error:
-                results[index] = error
-
-    threads = [threading.Thread(target=worker) for _ in range(min(slots, len(jobs)))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for result in results:
-        if isinstance(result, Exception):
-            raise result
-    return results
+    return loop_bench.in_parallel(jobs, slots)
 
 
 def search_code(folder, deck):
@@ -492,10 +466,7 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     env = loop_bench.environment()
-    folder = Path(env["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    loop_bench.write_spiceinit(folder)
-    write_corner(folder, env)
+    folder = loop_bench.run_folder(env, write_corner)
     say(f"corner {env['SIGNOFF_CORNER']}, deck {args.deck}, run folder {folder}")
 
     # code nearest 5 GHz

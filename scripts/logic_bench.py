@@ -117,7 +117,8 @@ def run_bench(name, workdir, rtl_dir=RTL):
     workdir.mkdir(parents=True, exist_ok=True)
     model = workdir / f"{name}.vvp"
     sources = rtl_sources(rtl_dir) + [BENCH_DIR / PLANT, BENCH_DIR / f"{module}.sv"]
-    command = [tool("iverilog"), "-g2012", "-s", module, "-o", str(model)] + [str(s) for s in sources]
+    command = [tool("iverilog"), "-g2012", "-I", str(BENCH_DIR), "-s", module, "-o", str(model)]
+    command += [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
@@ -231,6 +232,10 @@ class ModelBench:
 
     def centred(self, corner):
         return -model_run.nominal_residual(self.parameters[corner])
+
+    def corner(self, corner):
+        """The corner's parameters and the band shift that centres its table."""
+        return self.parameters[corner], self.centred(corner)
 
 
 def quiet_case(shift_hz, control=CONTROL_NO_DUTY, **extra):
@@ -351,8 +356,7 @@ FREE_PAST_NS = 1500.0
 
 def check_free_divider(bench):
     """div2 free-running until the DCO swing is full."""
-    parameters = bench.parameters["tt"]
-    shift = bench.centred("tt")
+    parameters, shift = bench.corner("tt")
     clean, _ = bench.run(parameters, quiet_case(shift, stop_after_lock=256), "clean", trace=False)
 
     case = quiet_case(shift, stop_after_lock=256, div_free_ns=FREE_INSIDE_NS, div_free_hz=FREE_HZ)
@@ -383,8 +387,7 @@ WRONG_BAND_DELAY = 8
 
 def check_wrong_band(bench):
     """The band table moves after the search, so the re-measure fails."""
-    parameters = bench.parameters["tt"]
-    shift = bench.centred("tt")
+    parameters, shift = bench.corner("tt")
     clean, trace = bench.run(parameters, quiet_case(shift, stop_after_lock=16), "clean")
     chosen_at = last_change(trace, "coarse", clean["first_lock_update"])
     if not bench.check(chosen_at is not None and clean["first_lock_update"] > 0,
@@ -414,8 +417,7 @@ LOL_LIMIT_UPDATES = 16
 
 def check_relock(bench):
     """Loss of lock after a reference phase step, and relock by a new search."""
-    parameters = bench.parameters["tt"]
-    shift = bench.centred("tt")
+    parameters, shift = bench.corner("tt")
     tdc_range = max(abs(parameters["tdc_threshold_ps"][0]), abs(parameters["tdc_threshold_ps"][-1]))
     for step in REF_STEPS_PS:
         case = quiet_case(shift, updates=RELEASE + REF_STEP_AFTER_LOCK + 3000, ref_step_ps=step,
@@ -500,8 +502,7 @@ ALPHA_AFTER_LOCK = 400
 
 def check_registers(bench):
     """Manual codes, the lock window and the proportional gain by register."""
-    parameters = bench.parameters["tt"]
-    shift = bench.centred("tt")
+    parameters, shift = bench.corner("tt")
     low, high = bracket([band + shift for band in parameters["band_hz"]])
     band = low if abs(parameters["band_hz"][low] + shift - TARGET_HZ) \
         < abs(parameters["band_hz"][high] + shift - TARGET_HZ) else high
@@ -568,8 +569,7 @@ DUTY_ADDRESS = 6
 
 def check_duty(bench):
     """Comparator offsets of both signs, and a comparator stuck at 0 and at 1."""
-    parameters = bench.parameters["tt"]
-    shift = bench.centred("tt")
+    parameters, shift = bench.corner("tt")
     lsb = parameters["dac_lsb_pct"][0]
     codes = {}
     for offset in (0.0, DUTY_OFFSET_PCT, -DUTY_OFFSET_PCT):

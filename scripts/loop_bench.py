@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
@@ -119,6 +120,15 @@ def write_corner(folder, env):
     (folder / "corner.inc").write_text("\n".join(lines) + "\n")
 
 
+def run_folder(env, corner=None):
+    """SIGNOFF_DIR, made if missing, with its .spiceinit and the corner include of corner(folder, env)."""
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (corner or write_corner)(folder, env)
+    return folder
+
+
 # running decks
 
 class CpuLedger:
@@ -139,6 +149,62 @@ class CpuLedger:
 
 
 LEDGER = CpuLedger()
+
+
+class Background:
+    """One job in its own thread; result() raises the job's bench error after join()."""
+
+    def __init__(self, job, *args):
+        self.outcome = {}
+        self.thread = threading.Thread(target=self._run, args=(job, args))
+        self.thread.start()
+
+    def _run(self, job, args):
+        try:
+            self.outcome["value"] = job(*args)
+        except (BenchError, ValueError, OSError) as error:
+            self.outcome["error"] = error
+
+    def join(self):
+        self.thread.join()
+
+    def result(self):
+        if "error" in self.outcome:
+            raise self.outcome["error"]
+        return self.outcome["value"]
+
+
+def in_parallel(jobs, slots):
+    """Run callables at most slots at a time; return their results in order.
+
+    Every job runs even when one fails, and the first failure in job order is
+    raised at the end.
+    """
+    results = [None] * len(jobs)
+    pending = queue.Queue()
+    for index, job in enumerate(jobs):
+        pending.put((index, job))
+
+    def worker():
+        while True:
+            try:
+                index, job = pending.get_nowait()
+            except queue.Empty:
+                return
+            try:
+                results[index] = job()
+            except (BenchError, ValueError, OSError) as error:
+                results[index] = error
+
+    threads = [threading.Thread(target=worker) for _ in range(min(slots, len(jobs)))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for result in results:
+        if isinstance(result, Exception):
+            raise result
+    return results
 
 
 def run_ngspice(folder, deck, name, stage, outputs):
@@ -497,6 +563,18 @@ def refbuf_delay(data, vdd):
     return float(np.mean(edges - sources))
 
 
+def first_band(folder, vdd):
+    """Oscillator after its first band run, the reference buffer delay and its input bias."""
+    osc = Oscillator(folder)
+    first_data, _ = osc.coarse_run(OP_FIRST_CODES[0])
+    delay_estimate = refbuf_delay(first_data, vdd)
+    if "xrefbuf.in" not in osc.voltages:
+        raise BenchError("the oscillator operating point has no node xrefbuf.in")
+    bias = osc.voltages["xrefbuf.in"]
+    say(f"reference buffer delay {delay_estimate * 1e12:.0f} ps, input self-bias {bias:.4f} V")
+    return osc, delay_estimate, bias
+
+
 # TDC step
 
 # Skews about the expected zero, each at two reference edges after the
@@ -853,33 +931,15 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    write_corner(folder, env)
+    folder = run_folder(env)
     vdd = float(env["SIGNOFF_VDD"])
     say(f"corner {env['SIGNOFF_CORNER']}, run folder {folder}")
 
     # first band, with the operating point and the reference buffer
-    osc = Oscillator(folder)
-    first_data, _ = osc.coarse_run(OP_FIRST_CODES[0])
-    delay_estimate = refbuf_delay(first_data, vdd)
-    if "xrefbuf.in" not in osc.voltages:
-        raise BenchError("the oscillator operating point has no node xrefbuf.in")
-    bias = osc.voltages["xrefbuf.in"]
-    say(f"reference buffer delay {delay_estimate * 1e12:.0f} ps, input self-bias {bias:.4f} V")
+    osc, delay_estimate, bias = first_band(folder, vdd)
 
     # step the TDC alongside the fine gains and the preset run
-    tdc_result = {}
-
-    def tdc_job():
-        try:
-            tdc_result["value"] = tdc_step_run(folder, vdd, delay_estimate, bias)
-        except (BenchError, ValueError, OSError) as error:
-            tdc_result["error"] = error
-
-    tdc_thread = threading.Thread(target=tdc_job)
-    tdc_thread.start()
+    tdc = Background(tdc_step_run, folder, vdd, delay_estimate, bias)
 
     # find the band, then measure the fine bits
     try:
@@ -902,10 +962,8 @@ def main(argv=None):
         # the loop run starts from every node of the preset run's start
         write_nodesets(folder / "loop_nodesets.inc", initial_solution(log))
     finally:
-        tdc_thread.join()
-    if "error" in tdc_result:
-        raise tdc_result["error"]
-    step, zero = tdc_result["value"]
+        tdc.join()
+    step, zero = tdc.result()
     say(f"TDC step {step * 1e12:.2f} ps, zero at {zero * 1e12:.1f} ps of skew")
 
     # preset and first error from the preset run

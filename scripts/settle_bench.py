@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -271,10 +270,7 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     env = loop.environment()
-    folder = Path(env["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    loop.write_spiceinit(folder)
-    loop.write_corner(folder, env)
+    folder = loop.run_folder(env)
     vdd = float(env["SIGNOFF_VDD"])
     started = time.time()
     say(f"corner {env['SIGNOFF_CORNER']}, run folder {folder}")
@@ -283,32 +279,15 @@ def main(argv=None):
     loop.say = say
 
     # first band, with the operating point and the reference buffer
-    osc = loop.Oscillator(folder)
-    first_data, _ = osc.coarse_run(loop.OP_FIRST_CODES[0])
-    delay_estimate = loop.refbuf_delay(first_data, vdd)
-    if "xrefbuf.in" not in osc.voltages:
-        raise BenchError("the oscillator operating point has no node xrefbuf.in")
-    bias = osc.voltages["xrefbuf.in"]
-    say(f"reference buffer delay {delay_estimate * 1e12:.0f} ps, input self-bias {bias:.4f} V")
+    osc, delay_estimate, bias = loop.first_band(folder, vdd)
 
     # step the TDC alongside the band search
-    tdc_result = {}
-
-    def tdc_job():
-        try:
-            tdc_result["value"] = loop.tdc_step_run(folder, vdd, delay_estimate, bias)
-        except (BenchError, ValueError, OSError) as error:
-            tdc_result["error"] = error
-
-    tdc_thread = threading.Thread(target=tdc_job)
-    tdc_thread.start()
+    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias)
     try:
         coarse = osc.search()
     finally:
-        tdc_thread.join()
-    if "error" in tdc_result:
-        raise tdc_result["error"]
-    step, zero = tdc_result["value"]
+        tdc.join()
+    step, zero = tdc.result()
     say(f"coarse {coarse} after {len(osc.coarse)} runs; TDC step {step * 1e12:.2f} ps, "
         f"zero at {zero * 1e12:.1f} ps of skew")
 

@@ -500,3 +500,61 @@ def test_plan_start_refuses_a_stray_divider_edge_before_the_conversion():
                                                                 skew)
     assert divider == pytest.approx(7.198e-9)
     assert release == pytest.approx(loop_bench.T_START)
+
+
+# job helpers
+
+def test_in_parallel_keeps_the_order_and_the_slots():
+    import threading
+    import time
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def job(value, pause):
+        def run():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(pause)
+            with lock:
+                running[0] -= 1
+            return value
+        return run
+
+    results = loop_bench.in_parallel([job(1, 0.05), job(2, 0.01), job(3, 0.03)], slots=2)
+    assert results == [1, 2, 3]
+    assert most[0] == 2
+
+
+def test_in_parallel_runs_every_job_and_raises_the_first_failure():
+    ran = []
+
+    def good(value):
+        def run():
+            ran.append(value)
+            return value
+        return run
+
+    def bad(text):
+        def run():
+            ran.append(text)
+            raise loop_bench.BenchError(text)
+        return run
+
+    with pytest.raises(loop_bench.BenchError, match="first"):
+        loop_bench.in_parallel([good(1), bad("first"), bad("second"), good(4)], slots=1)
+    assert sorted(map(str, ran)) == ["1", "4", "first", "second"]
+
+
+def test_background_returns_the_value_or_raises_the_error():
+    job = loop_bench.Background(lambda a, b: a * b, 6, 7)
+    job.join()
+    assert job.result() == 42
+
+    def fails():
+        raise loop_bench.BenchError("no run")
+
+    job = loop_bench.Background(fails)
+    job.join()
+    with pytest.raises(loop_bench.BenchError, match="no run"):
+        job.result()

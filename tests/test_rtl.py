@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH_DIR = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import cosim  # noqa: E402
@@ -19,44 +20,11 @@ LOGIC_BENCH = r"""
 
 module logic_known_answers;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
     logic [24:0] tdc_q = '0;
     logic [7:0]  div_state = '0;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
+    logic        dcc_out = 1'b0;
 
-    logic [1:0]  dither;
-
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out(1'b0), .coarse, .fine,
-                       .dither, .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock,
-                       .lol, .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-
-    always #6.4 clk = !clk;
-
-    int checks = 0;
-
-    task automatic check(string name, int got, int want);
-        checks++;
-        if (got === want)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d", name, got, want);
-    endtask
-
-    task automatic check_range(string name, int got, int low, int high);
-        checks++;
-        if (got >= low && got <= high)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d..%0d", name, got, low, high);
-    endtask
+    `include "logic_harness.svh"
 
     function automatic logic [7:0] johnson(int index);
         for (int k = 0; k < 8; k++)
@@ -68,15 +36,6 @@ module logic_known_answers;
         for (int k = 0; k < ones; k++)
             word[k] = 1'b1;
     endfunction
-
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
 
     // Release the loop from code 300 with the given inputs in place
     task automatic release_loop(input logic [24:0] tdc, input logic [7:0] state);
@@ -288,7 +247,8 @@ def run_bench(tmp_path, name, text, expected_checks):
     bench = tmp_path / f"{name}.sv"
     bench.write_text(text)
     model = tmp_path / f"{name}.vvp"
-    result, log = run([tool("iverilog"), "-g2012", "-s", name, "-o", model, bench, *RTL], tmp_path)
+    result, log = run([tool("iverilog"), "-g2012", "-I", BENCH_DIR, "-s", name, "-o", model, bench, *RTL],
+                      tmp_path)
     assert result.returncode == 0, log
     result, log = run([tool("vvp"), "-n", model], tmp_path)
     print(log)

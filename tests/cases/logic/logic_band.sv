@@ -4,29 +4,14 @@
 
 module logic_band;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
     logic [24:0] tdc_q;
     logic [7:0]  div_state;
     logic        dcc_out;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [1:0]  dither;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out, .coarse, .fine, .dither,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
-                       .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    `include "logic_harness.svh"
 
     logic_plant plant (.clk, .coarse, .fine, .dither, .running(dco_en && div_en), .tdc_q,
                        .div_state);
-
-    always #6.4 clk = !clk;
 
     // Comparator on a duty that code 33 trims, reading high when the duty is high
     assign dcc_out = dcc_swap ? dcc_code < 6'd33 : dcc_code > 6'd33;
@@ -34,37 +19,11 @@ module logic_band;
     // 20 us from reset release
     localparam int LOCK_LIMIT = 1562;
 
-    int checks = 0;
     int lock_cycle;
     int fail_cycle;
     int lol_before_lock;
     int lol_seen;
     int worst_lock;
-
-    task automatic check(string name, int got, int want);
-        checks++;
-        if (got === want)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d", name, got, want);
-    endtask
-
-    task automatic check_range(string name, int got, int low, int high);
-        checks++;
-        if (got >= low && got <= high)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d..%0d", name, got, low, high);
-    endtask
-
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
 
     task automatic set_plant(input real bottom_hz, input real spacing_hz, input real fine_hz,
                              input real step_ps);

@@ -4,26 +4,11 @@
 
 module logic_duty;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
     logic [24:0] tdc_q = 25'h1fff;
     logic [7:0]  div_state = 8'hff;
     logic        dcc_out;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [1:0]  dither;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out, .coarse, .fine, .dither,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
-                       .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-
-    always #6.4 clk = !clk;
+    `include "logic_harness.svh"
 
     // Manual mode with the duty calibration on, dither and relock off
     localparam logic [15:0] HOLD = 16'b01_0110;
@@ -56,25 +41,6 @@ module logic_duty;
         else
             dcc_out = (dcc_swap ? -signal : signal) + offset > 0.0;
     end
-
-    int checks = 0;
-
-    task automatic check(string name, int got, int want);
-        checks++;
-        if (got === want)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d", name, got, want);
-    endtask
-
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
 
     int low_result;
     int high_result;

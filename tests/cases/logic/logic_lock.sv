@@ -4,39 +4,15 @@
 
 module logic_lock;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
     logic [24:0] tdc_q = '0;
     logic [7:0]  div_state = '0;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [1:0]  dither;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
+    logic        dcc_out = 1'b0;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out(1'b0), .coarse, .fine, .dither,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
-                       .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-
-    always #6.4 clk = !clk;
+    `include "logic_harness.svh"
 
     // Manual mode, dither, relock and duty calibration off
     localparam logic [15:0] HOLD = 16'b00_0110;
     localparam logic [15:0] RUN  = 16'b00_0111;
-
-    int checks = 0;
-
-    task automatic check(string name, int got, int want);
-        checks++;
-        if (got === want)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d", name, got, want);
-    endtask
 
     function automatic logic [7:0] johnson(int index);
         return index < 8 ? ~(8'hff << index) : 8'hff << (index - 8);
@@ -45,15 +21,6 @@ module logic_lock;
     function automatic logic [24:0] word(int ones);
         return ~(25'h1ff_ffff << ones);
     endfunction
-
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
 
     // Present one sample a clock
     // After the clock that samples it, lock and lol show the updates of

@@ -4,32 +4,18 @@
 
 module logic_reset;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'bx;
     logic [24:0] tdc_q = 'x;
     logic [7:0]  div_state = 'x;
     logic        dcc_out = 1'bx;
-    logic [3:0]  reg_addr = 'x;
-    logic [15:0] reg_wdata = 'x;
-    logic        reg_we = 1'bx;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [1:0]  dither;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out, .coarse, .fine, .dither,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
-                       .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-
-    always #6.4 clk = !clk;
+    // Power up with every input unknown
+    `define LOGIC_START 'x
+    `include "logic_harness.svh"
 
     // Clocks after release before every output must be known
     localparam int SETTLE = 4;
     localparam int CYCLES = 3000;
 
-    int checks = 0;
     int seed = 7;
     int unknown_outputs = 0;
 

@@ -4,27 +4,12 @@
 
 module logic_sequencer;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
     logic [24:0] tdc_q = 25'h1fff;
     logic [7:0]  div_state = 8'hff;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic [4:0]  coarse;
-    logic [8:0]  fine;
-    logic [1:0]  dither;
-    logic [5:0]  dcc_code;
-    logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
-    logic [15:0] reg_rdata;
+    logic        dcc_out = 1'b0;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out(1'b0), .coarse, .fine, .dither,
-                       .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
-                       .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    `include "logic_harness.svh"
 
-    always #6.4 clk = !clk;
-
-    int checks = 0;
     int cycle;
     int bias_cycle;
     int dco_cycle;
@@ -32,23 +17,6 @@ module logic_sequencer;
     int buf_cycle;
     int count_cycle;
     int codes_moved;
-
-    task automatic check(string name, int got, int want);
-        checks++;
-        if (got === want)
-            $display("PASS %s = %0d", name, got);
-        else
-            $display("FAIL %s = %0d, want %0d", name, got, want);
-    endtask
-
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
 
     // Record the clock of every first rise up to the first count
     task automatic record(input int limit);

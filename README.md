@@ -120,9 +120,8 @@ the run the loop bench measures its own block gains on the corner (four to
 six 7 ns oscillator runs, one TDC step run) and takes the integrator preset
 from one 14.6 ns run of the whole deck with the loop open. The deck holds the
 divider clear until 0.3 ns, so its first edge comes near 6.2 ns (7.1 ns at
-slow) and the first conversion is read there. Loop bench on commit 7a5e03c
-(`signoff sim` of the loop bench at each corner; the fast run on 725c1fa,
-whose preset run was 1.6 ns shorter).
+slow) and the first conversion is read there. Loop bench in the CI run of
+commit 5b85287 (see Run times).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -131,8 +130,8 @@ whose preset run was 1.6 ns shorter).
 | First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1308 | 1.1308 | 1.1309 |
 | Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 0.5 |
 | Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 1 |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −118.36 | −111.68 | −81.23 |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −131.41 | −123.89 | −89.96 |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −118.36 | −111.68 | −118.67 |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −131.39 | −123.89 | −129.59 |
 | Spur window (ns) | | 6.65 to 109.05 | 7.61 to 110.01 | 6.73 to 109.13 |
 | Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.71 | 25.43 | 30.41 |
 | Band and held fine code | | 16, 276 | 27, 196 | 3, 289 |
@@ -145,9 +144,12 @@ at fast and then +0.5, so the proportional path pulls the phase in by one step
 within the run. The figures show the right count and a correction of the
 right sign, and that the loop holds its lock. The spurs come from the fine
 bank's control voltages over the 8 updates, weighted by the per-bit gains, and
-are not the in-lock spurs of a long run with its ΣΔ pattern. They read lower
-than on commit 49ef87f (−81.56 and −90.28 dBc at tt) because the window now
-starts before the first update and the code moved once or twice within it.
+are not the in-lock spurs of a long run with its ΣΔ pattern. They read 30 to
+40 dB lower than on commit 49ef87f (−81.56 and −90.28 dBc at tt). A fast run on
+commit 725c1fa, whose preset run was 1.6 ns shorter, read −81.23 and
+−89.96 dBc with the same TDC errors, so the figure moves by about 37 dB
+between two starts of the same loop. The cause has not been examined, and it
+is listed in `signoff/pending`; both readings meet the row.
 The logic's power term is 1.64 mW, from the synthesised netlist at a flat 10%
 activity (`scripts/logic_power.sh`).
 
@@ -196,9 +198,9 @@ and the lock transient from `loop_summary.json` of the 40-cycle `make loop` run
 above.
 
 Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`. The jitter, bandwidth, peaking and lock-time rows need the
-loop model, and the duty-cycle row needs the duty-cycle bench; neither is
-built yet.
+`signoff/pending`. The duty-cycle row needs the duty-cycle bench, the flow
+rows the OpenROAD flow of the logic, and the agreement row a model run from
+the loop bench's own start; none of these is built yet.
 
 ### Logic
 
@@ -322,6 +324,9 @@ Each first runs `make setup`, which installs the Debian packages `patch` and
 `make bench BLOCK=dco|tdc|div CORNER=tt|slow|fast` runs one block bench, and
 `make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives`
 runs it at a crossing of the specification's ranges (`benches/crossings.toml`).
+`make logic` runs the logic bench, `make model CORNER=...` the model bench with
+its noise budget, `make budget CORNER=...` the same and then copies its phase
+noise plot into `doc/`, and `make isf` the isf bench at tt.
 `make signoff` runs `signoff run signoff/txclock.toml` over every corner. CI
 (`.ci/run`) runs `make setup`, `make test` and the whole sign-off run. Only a
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -336,12 +341,12 @@ Verification table.
 
 | Bench | Runs a corner | tt | slow | fast | Budget | Run |
 |---|---|---|---|---|---|---|
-| loop | 3 to 5 oscillator runs, 1 TDC step run, 1 preset run, 16 cycles closed | 39.5 | 38.7 | 46.3 | 27 tt, 33 | loop, 7a5e03c (fast on 725c1fa) |
-| loop, closed-loop run alone | 103 to 104 ns | 29.5 | 28.4 | 35.5 | | as above |
-| settle | 4 oscillator runs, 1 TDC step run, up to 60 updates | 12.8 | 13.6 | stopped at 403.7 ns | 13 | settle, runs outside CI on this release's bench |
-| model | 6 to 7 oscillator runs, 1 TDC step run and the model; the noise budget adds about 1 | 4.8 | 8.1 | 5.9 | 5 | model, 7a5e03c |
-| isf | 64 kicks in 4 runs, 1 reference, 1 probe, 1 run at twice the charge | 14.2 | not run | not run | 10 | isf, run outside CI on 725c1fa's bench |
-| logic | Icarus benches, synthesis, 13 model cases | 0.9 | no corners | no corners | 1 | logic, 725c1fa |
+| loop | 2 to 3 band runs, 2 fine runs, 1 TDC step run, 1 preset run, 16 cycles closed | 38.3 | 37.6 | 44.1 | 27 tt, 33 | CI run of 5b85287 |
+| loop, closed-loop run alone | 103 to 104 ns | 27.8 | 26.8 | 31.6 | | CI run of 5b85287 |
+| settle | 4 oscillator runs, 1 TDC step run, up to 60 updates | 12.5 | 14.4 | stopped at 403.7 ns | 13 | CI run of 5b85287 |
+| model | 6 to 7 oscillator runs, 1 TDC step run, the model, then the noise budget (about 1 more) | 5.4 | 8.5 | 5.9 | 5 | CI run of 5b85287 |
+| isf | 64 kicks in 4 runs, 1 reference, 1 probe, 1 run at twice the charge | 14.5 | not run | not run | 10 | CI run of 5b85287 |
+| logic | Icarus benches, synthesis, 13 model cases | 0.8 | no corners | no corners | 1 | CI run of 5b85287 |
 | dco | 64 band-end runs of 2.5 ns, a 45 ns start-up run, an AC run | 11.0 | 12.2 | 12.9 | 8 | dco, 22873ee |
 | tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | not measured alone | 6 | tdc, aa2ef91 |
 | tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | not measured alone | | tdc_dither, a354731 and aa2ef91 |
@@ -349,25 +354,24 @@ Verification table.
 | loop_long (`make loop`) | as loop, 40 cycles closed | 99.9 | not run | not run | outside CI | loop_long, 49ef87f |
 
 The loop bench is still over its budget at every corner. Its closed-loop run
-costs about 17 to 21 s a simulated nanosecond with other runs sharing the
-cores, against the plan's 15 s. The TDC takes about two thirds of each time
-step (a 3 ns run at fast took 100 s with the TDC and 35 s without it). The
-first conversion now comes at 6.1 to 7.1 ns instead of about 20 ns, and the
-deck keeps trtol at 7 where ngspice had lowered it to 1 for the XSPICE
-devices, which together cut the fast corner's closed loop from 46.8 to about
-28 to 35 CPU minutes. The dco bench keeps 64 separate band-end runs, because
-a stepped code pulls vb down by 0.16 V and the swing takes over 15 ns to
-recover.
+costs about 16 to 18 s a simulated nanosecond with the CI run's other benches
+sharing the cores, against the plan's 15 s. The TDC takes about two thirds of
+each time step (a 3 ns run at fast took 100 s with the TDC and 35 s without
+it). The first conversion now comes at 6.1 to 7.1 ns instead of about 20 ns,
+and the deck keeps trtol at 7 where ngspice had lowered it to 1 for the XSPICE
+devices, which together cut the fast corner's closed loop from 46.8 to 31.6
+CPU minutes. The dco bench keeps 64 separate band-end runs, because a stepped
+code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
-The CI run is `.ci/run` on commit 52e7d75, run on this machine in a clean
-clone under /tmp with an empty HOME, while `make loop` shared the cores for its
-first 48 minutes. It ended SIGNOFF OPEN (exit 0) after 4227 s of wall time:
-pytest passed 230 tests, the spec group took 3927 s (29 of 47 items passed,
-every other one listed in `signoff/pending`) and the faults group 257 s
-(`tdc_copied_half` caught on the tdc bench). Its loop bench took 50.8, 42.7
-and 62.6 CPU minutes at tt, slow and fast. The lock check read N/A there,
-because a clone under /tmp has no copy of the lock beside it. 4227 s is over
-the 60 minutes that CI must stay within, and the fast loop run alone sets it,
-so the wall time is listed in `signoff/pending`. Each bench's `minutes` is
-set from these runs with margin: loop 90, dco 30, tdc 20, tdc_dither 30 and
-div 10.
+The CI run is `.ci/run` on commit 5b85287, run on this machine in a clean
+clone beside the lock, with an empty HOME and, for part of the run, one
+single-threaded edit-and-test job on the cores. It
+ended SIGNOFF OPEN (exit 0) after 3310 s of wall time, inside the 60 minutes
+that CI must stay within: pytest passed 387 tests in 134 s, the lock check
+passed, the spec group took 2819 s (37 of 47 items passed, every other one
+listed in `signoff/pending`) and the faults group 345 s (`tdc_copied_half`
+caught on the tdc bench, `logic_stale_verify` on the logic bench). The fast
+loop run sets the wall time. Each bench's `minutes` is set from the measured
+runs with margin: loop 75, settle 30, isf 30, model 20, dco 30, tdc 20,
+tdc_dither 30, div 10 and logic 10.
+
