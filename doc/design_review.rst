@@ -9,8 +9,8 @@ is marked *not yet covered*, with that stage, and its part stands in
 ``signoff/pending``.
 
 The stages are: first closed loop at typical, loop repairs with the bench
-budget and the crossings (this release), logic and model at every corner,
-drawn DCO core, duty-cycle corrector and datasheet.
+budget and the crossings, logic and model at every corner (this release, in
+part), drawn DCO core, duty-cycle corrector and datasheet.
 
 First review of the plan
 ------------------------
@@ -227,7 +227,9 @@ and above 4 MHz without the dither. It found the following.
        phase error. The model covers the integrator's slow settling and is
        tied to the transistors by the agreement row. Its cost is measured
        before its minutes are set.
-     - *not yet covered* (every corner: settle bench)
+     - settle bench at every corner (row ``settle``), from the fitted preset
+       with the 6-step phase error; the fast run stops on a time step
+       (``signoff/pending``)
    * - T3
      - div2's clock pair sits one Vbe under the data pairs, so its V_BC is
        2Vbe + 0.35 V − vcc: 0.69 V forward at −40 °C on a 1.425 V supply.
@@ -467,7 +469,9 @@ review, which found the following.
      - serious
      - Start from 6 steps with the fitted preset and no offset, at most 60
        updates. The offset run is a make target outside CI.
-     - *not yet covered* (logic and model: settle bench)
+     - settle bench from 6 steps at every corner (row ``settle``: 0.5 steps
+       at tt and slow after 42 and 50 updates; the fast run stops on a time
+       step, ``signoff/pending``); the offset run *not yet covered*
    * - P2
      - A 24-cycle transistor run from 3.5 steps never locks at typical, so
        its spur window had no in-lock data.

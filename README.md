@@ -363,15 +363,17 @@ devices, which together cut the fast corner's closed loop from 46.8 to 31.6
 CPU minutes. The dco bench keeps 64 separate band-end runs, because a stepped
 code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
-The CI run is `.ci/run` on commit 5b85287, run on this machine in a clean
-clone beside the lock, with an empty HOME and, for part of the run, one
-single-threaded edit-and-test job on the cores. It
-ended SIGNOFF OPEN (exit 0) after 3310 s of wall time, inside the 60 minutes
-that CI must stay within: pytest passed 387 tests in 134 s, the lock check
-passed, the spec group took 2819 s (37 of 47 items passed, every other one
-listed in `signoff/pending`) and the faults group 345 s (`tdc_copied_half`
-caught on the tdc bench, `logic_stale_verify` on the logic bench). The fast
-loop run sets the wall time. Each bench's `minutes` is set from the measured
-runs with margin: loop 75, settle 30, isf 30, model 20, dco 30, tdc 20,
-tdc_dither 30, div 10 and logic 10.
+The CI run is `.ci/run` on commit 207d518, run on this machine in a clean
+clone beside the lock, with an empty HOME and no other job on the cores. It
+ended SIGNOFF OPEN (exit 0) after 3086 s of wall time, inside the 60 minutes
+that CI must stay within: pytest passed 390 tests in 136 s, the lock check
+passed, the spec group took 2670 s (37 of 47 items passed, every other one
+listed in `signoff/pending`) and the faults group 268 s (`tdc_copied_half`
+caught on the tdc bench, `logic_stale_verify` on the logic bench). Its loop
+bench took 36.1, 36.1 and 41.9 CPU minutes at tt, slow and fast, and printed
+the same figures as the run of commit 5b85287 in the table above, which took
+3310 s with one single-threaded edit-and-test job sharing the cores for part
+of it. The fast loop run sets the wall time. Each bench's `minutes` is set
+from the measured runs with margin: loop 75, settle 30, isf 30, model 20,
+dco 30, tdc 20, tdc_dither 30, div 10 and logic 10.
 
