@@ -525,31 +525,14 @@ class Oscillator:
 
     def fine_run(self, coarse):
         """Runs at fine codes 0 and 511 of the chosen band, side by side, with its run at 256."""
-        results = {}
-
         def job(code):
-            try:
-                data, _ = self.run(f"osc_c{coarse:02d}_f{code:03d}", coarse, code, self.nodesets)
-                results[code] = oscillator_reading(data)
-            except (BenchError, ValueError, OSError) as error:
-                results[code] = error
+            return lambda: oscillator_reading(
+                self.run(f"osc_c{coarse:02d}_f{code:03d}", coarse, code, self.nodesets)[0])
 
-        threads = [threading.Thread(target=job, args=(code,)) for code in (0, FINE_TOP)]
-        for thread in threads:
-            thread.start()
-        for thread in threads:
-            thread.join()
-        frequencies = []
-        for code in FineCurve.CODES:
-            if code == 256:
-                frequencies.append(self.coarse[coarse])
-                continue
-            if isinstance(results[code], Exception):
-                raise results[code]
-            frequency = results[code][0]
-            frequencies.append(frequency)
-            say(f"coarse {coarse:2d} fine {code:3d}: {frequency / 1e9:.5f} GHz")
-        return FineCurve(frequencies, results[0][1], results[FINE_TOP][1])
+        low, high = in_parallel([job(0), job(FINE_TOP)], 2)
+        for code, reading in [(0, low), (FINE_TOP, high)]:
+            say(f"coarse {coarse:2d} fine {code:3d}: {reading[0] / 1e9:.5f} GHz")
+        return FineCurve([low[0], self.coarse[coarse], high[0]], low[1], high[1])
 
 
 def refbuf_delay(data, vdd):

@@ -33,8 +33,11 @@ met on the way in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from transistors on the schematic netlists (no layout
-is extracted yet) and names the run that made it. A run named "bench, commit"
+Every figure below names the run that made it. The transistor figures come
+from the schematic netlists (no layout is extracted yet). The settle bench's
+figures come from a phase-domain DCO and dividers with the schematic's refbuf
+and TDC, and the logic bench's and model bench's figures come from the model,
+with its block parameters measured on the schematic. A run named "bench, commit"
 is `signoff sim signoff/txclock.toml BENCH --corner CORNER` on that commit, one
 ngspice thread a run, on this 8-core machine with other runs sharing the cores.
 
