@@ -20,6 +20,11 @@ namespace {
 const double T_UPDATE_PS = 12800.0;
 const int TDC_BITS = 25;
 
+// Control words of a start in lock: manual mode with the dither, relock and
+// duty calibration off, first held and then running
+const unsigned CONTROL_HELD = 0b000110;
+const unsigned CONTROL_RUN = 0b000111;
+
 std::map<std::string, std::vector<double>> parameters;
 
 [[noreturn]] void fail(const std::string& text) {
@@ -99,6 +104,36 @@ std::vector<RegisterWrite> register_writes() {
     return writes;
 }
 
+// Preset the logic for a start in lock, as the co-simulation wrapper does
+// The writes follow the two-clock reset synchroniser, and the loop starts
+// with the write at lock_update, so that its first update reads that
+// update's conversion.
+void add_lock_writes(std::vector<RegisterWrite>& writes, long release, long lock_update) {
+    if (!writes.empty()) fail("a start in lock takes no other register writes");
+    if (lock_update < release + 6) fail("lock_update must be at least release + 6");
+    double coarse = scalar("lock_coarse");
+    double fine = scalar("lock_fine");
+    if (coarse < 0 || coarse > 31 || coarse != std::floor(coarse)) fail("lock_coarse must be a code 0 to 31");
+    if (fine < 0 || fine > 511 || fine != std::floor(fine)) fail("lock_fine must be a code 0 to 511");
+    double integrator = scalar("lock_integrator");
+    if (integrator < 0 || integrator >= 512) fail("lock_integrator must lie in 0 to 511.999");
+
+    auto found = parameters.find("lock_gains");
+    if (found == parameters.end() || found->second.size() != 3)
+        fail("lock_gains takes alpha_quarters,beta_shift,count_gain");
+    const std::vector<double>& gains = found->second;
+    if (gains[0] < 0 || gains[0] > 15 || gains[1] < 0 || gains[1] > 15 || gains[2] < 0 || gains[2] > 255)
+        fail("lock_gains is outside the register's fields");
+    unsigned word = (static_cast<unsigned>(gains[2]) << 8) | (static_cast<unsigned>(gains[1]) << 4) |
+                    static_cast<unsigned>(gains[0]);
+
+    writes.push_back({release + 2, 4, word});
+    writes.push_back({release + 3, 2, static_cast<unsigned>(coarse)});
+    writes.push_back({release + 4, 3, static_cast<unsigned>(fine)});
+    writes.push_back({release + 5, 0, CONTROL_HELD});
+    writes.push_back({lock_update, 0, CONTROL_RUN});
+}
+
 }  // namespace
 
 // Parameter look-up for the SystemVerilog blocks
@@ -118,8 +153,10 @@ int main(int argc, char** argv) {
 
     // Start each case from no modulation, the table as read and fixed seeds
     for (const char* name : {"ref_mod_ps", "ref_mod_hz", "dco_mod_ps", "dco_mod_hz", "band_shift_hz",
-                             "start_phase_counts", "ref_step_ps", "div_free_ns", "div_free_hz"})
+                             "start_phase_counts", "ref_step_ps", "div_free_ns", "div_free_hz",
+                             "lock_skew_ps", "lock_integrator"})
         parameters[name] = {0.0};
+    parameters["lock_update"] = {-1.0};
     parameters["ref_seed"] = {1.0};
     parameters["dco_seed"] = {2.0};
     parameters["comparator_stuck"] = {-1.0};
@@ -160,6 +197,11 @@ int main(int argc, char** argv) {
     if (drift_updates < 0) fail("drift_updates must not be negative");
     std::vector<RegisterWrite> writes = register_writes();
     if (updates <= release) fail("updates must exceed release");
+    long lock_update = static_cast<long>(scalar("lock_update"));
+    if (lock_update >= 0) {
+        add_lock_writes(writes, release, lock_update);
+        if (updates <= lock_update) fail("updates must exceed lock_update");
+    }
 
     FILE* trace = nullptr;
     if (!trace_path.empty()) {

@@ -32,6 +32,8 @@ module model_divider (
     real  free_hz;
     real  free_from;
     real  retime_s;
+    int   anchor_update;
+    real  anchor_skew;
 
     initial begin
         start_counts = model_param("start_phase_counts", 0);
@@ -46,6 +48,9 @@ module model_divider (
         skew_s       = NO_EDGE_S;
         output_s     = 0.0;
         state        = johnson_state(int'($floor(start_counts - 16.0 * $floor(start_counts / 16.0))));
+
+        anchor_update = int'(model_param("lock_update", 0));
+        anchor_skew   = model_param("lock_skew_ps", 0) * 1e-12;
     end
 
     // Count one state every second DCO cycle from the enable
@@ -89,6 +94,14 @@ module model_divider (
                 held_counts  = free_counts(t_update);
                 origin       = phase_update;
                 free_running = 1'b0;
+            end
+
+            // Place the divider edge of a start in lock at its skew
+            if (update == anchor_update) begin
+                if (!(dividing && oscillating && !free_running && frequency > 0.0))
+                    $fatal(1, "the divider is not dividing at the start in lock, update %0d", update);
+                held_counts = LOCK_INDEX - anchor_skew * frequency / 2.0;
+                origin      = phase_conversion;
             end
 
             if (free_running) begin

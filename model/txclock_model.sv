@@ -136,6 +136,26 @@ module txclock_model (
         .reg_rdata (reg_rdata)
     );
 
+    // Preset the integrator of a start in lock
+    // The logic loads it from the fine register on the clk78 rise that
+    // starts the loop, as in the co-simulation wrapper, so the preset is
+    // forced on the next clk78 fall and held until the fall before the
+    // first update.
+    int  lock_update;
+    real lock_integrator;
+
+    initial begin
+        lock_update     = int'(model_param("lock_update", 0));
+        lock_integrator = model_param("lock_integrator", 0);
+    end
+
+    always @(negedge clk78) begin
+        if (lock_update >= 0 && update == lock_update)
+            force logic_block.loop_filter.held_integrator = 19'($rtoi(lock_integrator * 1024.0 + 0.5));
+        else if (lock_update >= 0 && update == lock_update + 1)
+            release logic_block.loop_filter.held_integrator;
+    end
+
     // Checks on every update after reset
     logic       locked_once = 1'b0;
     logic       was_locked = 1'b0;

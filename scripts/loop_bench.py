@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import agreement  # noqa: E402
 import cosim  # noqa: E402
 import measure  # noqa: E402
 
@@ -897,11 +898,20 @@ def logic_power(folder):
 
 def parse(argv):
     parser = argparse.ArgumentParser(description="closed-loop bench on transistors")
-    parser.add_argument("--cycles", type=int, required=True,
+    parser.add_argument("--cycles", type=int,
                         help="reference cycles of the closed-loop run")
-    parser.add_argument("--phase-steps", type=float, required=True,
+    parser.add_argument("--phase-steps", type=float,
                         help="TDC error at the first update, in steps (a whole number and a half)")
+    parser.add_argument("--analyse", type=Path, metavar="FOLDER",
+                        help="redo the figures from the closed-loop run in FOLDER, a writable copy "
+                             "of a run folder, without simulating")
     args = parser.parse_args(argv)
+    if args.analyse is not None:
+        if args.cycles is not None or args.phase_steps is not None:
+            raise BenchError("--analyse takes the cycles and first error from the run's summary")
+        return args
+    if args.cycles is None or args.phase_steps is None:
+        raise BenchError("a run needs --cycles and --phase-steps")
     if args.cycles < 2 * SPUR_UPDATES or args.cycles % 2:
         raise BenchError(f"--cycles {args.cycles} is not an even count of at least "
                          f"{2 * SPUR_UPDATES}")
@@ -911,8 +921,107 @@ def parse(argv):
     return args
 
 
+# the start of a run, as the summary keeps it
+RUN_KEYS = ["corner", "cycles", "phase_steps", "coarse", "fine", "integ", "fine_hz",
+            "gains_hz_per_v", "tdc_step_s", "tdc_zero_s", "ref_delay_s", "cpu_s"]
+
+
+def analyse(folder, run, vdd):
+    """Print the figures of the closed-loop run in folder and write its summary.
+
+    run holds the start of the run under RUN_KEYS. Everything else comes from
+    the run's log, waveform and logic build in folder.
+    """
+    log = (folder / "loop.log").read_text(errors="replace")
+    cosim.check_log(log)
+    data = measure.read_wrdata(folder / "loop_loop.txt")
+    release = agreement.handover(folder, "logic")
+    samples, conversions, errors, codes = decode_updates(data, vdd, t_start=release)
+    updates = traced_updates(log)
+    say("update  conversion_ns  error  fine")
+    for index, (when, error, code) in enumerate(zip(conversions, errors, codes)):
+        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {code:5d}")
+    say("logic updates " + "; ".join(f"{u['time'] * 1e9:.2f} ns tdc {u['tdc']:g} y {u['y']:.4f}"
+                                     for u in updates))
+
+    # check the first reading against the plan and the logic's own
+    first = float(errors[0])
+    check_first_error(first, run["phase_steps"])
+    if updates[0]["tdc"] != first:
+        raise BenchError(f"the logic read {updates[0]['tdc']:g} steps first, the TDC word {first:g}")
+
+    # figures
+    counts = cycle_counts(data, vdd, t_start=release)
+    worst = worst_count(counts)
+    settled_lsb, first_acted = settled(conversions, errors)
+    t_from, t_to = spur_window(data["time"][-1])
+    spur_78, spur_156 = spurs(data, run["gains_hz_per_v"], t_from, t_to)
+    power = supply_power(data, t_from, t_to) * 1e3 + logic_power(folder)
+    say("cycle counts " + " ".join(str(count) for count in counts))
+    say(f"settled_lsb from update {first_acted + 1}; spurs, ripple and power over "
+        f"{t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
+
+    # model from the same start and codes against the divider edges
+    # A model that cannot run leaves the other figures printed and fails the bench.
+    divider = rising(data["time"], data["v(xtop.divout)"], vdd / 2)
+    try:
+        start = agreement.loop_start(run, agreement.preset_gains(folder / "logic"))
+        skews = agreement.update_skews(conversions, divider)
+        result = agreement.compare(start, skews, folder / "agreement", first_reading=first)
+        agreement.report(result, start)
+        failure = None
+    except agreement.AgreementError as error:
+        result, failure = None, error
+
+    print(f"count = {worst:d}")
+    print(f"first_error_lsb = {first:g}")
+    print(f"correction_lsb = {correction(updates, run['integ'], first):.4f}")
+    print(f"settled_lsb = {settled_lsb:g}")
+    print(f"ripple = {ripple(samples, codes, t_from, t_to):d}")
+    print(f"spur_78_dbc = {spur_78:.2f}")
+    print(f"spur_156_dbc = {spur_156:.2f}")
+    print(f"spur_from_ns = {t_from * 1e9:.3f}")
+    print(f"spur_to_ns = {t_to * 1e9:.3f}")
+    print(f"power_mw = {power:.2f}")
+    print(f"fine_lsb_khz = {agreement.fine_step(run['fine_hz'], run['fine']) / 1e3:.1f}")
+    print(f"tdc_step_ps = {run['tdc_step_s'] * 1e12:.2f}")
+    if result is not None:
+        print(f"agreement_pct = {result.pct:.2f}")
+    summary = {key: run[key] for key in RUN_KEYS}
+    summary.update({
+        "errors": errors.tolist(), "codes": codes.tolist(), "counts": counts.tolist(),
+        "samples": samples.tolist(), "conversions": conversions.tolist(),
+        "y": [u["y"] for u in updates]})
+    if result is not None:
+        summary.update({"skews_s": result.transistor_s.tolist(),
+                        "model_skews_s": result.model_s.tolist(),
+                        "agreement_pct": result.pct})
+    (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+    if failure is not None:
+        raise BenchError(f"no agreement_pct: {failure}")
+    return 0
+
+
+def analyse_saved(folder):
+    """Redo the figures of a saved run folder."""
+    folder = folder.resolve()
+    try:
+        saved = json.loads((folder / "loop_summary.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"cannot read the run's summary: {error}") from None
+    missing = [key for key in RUN_KEYS if key not in saved]
+    if missing:
+        raise BenchError(f"the run's summary has no {', '.join(missing)}")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    vdd = float(vdd) if vdd else agreement.folder_vdd(folder)
+    say(f"corner {saved['corner']}, saved run in {folder}, vdd {vdd:g} V")
+    return analyse(folder, {key: saved[key] for key in RUN_KEYS}, vdd)
+
+
 def main(argv=None):
     args = parse(argv)
+    if args.analyse is not None:
+        return analyse_saved(args.analyse)
     env = environment()
     folder = run_folder(env)
     vdd = float(env["SIGNOFF_VDD"])
@@ -978,57 +1087,14 @@ def main(argv=None):
     logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True)
     preset = json.loads((folder / "logic" / "txclock.json").read_text())["integrator"]
     t_stop = conversion + args.cycles * T_REF + 0.5e-9
-    log = whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias, vdd)
-    cosim.check_log(log)
-    data = measure.read_wrdata(folder / "loop_loop.txt")
-    samples, conversions, errors, codes = decode_updates(data, vdd, t_start=release)
-    updates = traced_updates(log)
-    say("update  conversion_ns  error  fine")
-    for index, (when, error, code) in enumerate(zip(conversions, errors, codes)):
-        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {code:5d}")
-    say("logic updates " + "; ".join(f"{u['time'] * 1e9:.2f} ns tdc {u['tdc']:g} y {u['y']:.4f}"
-                                     for u in updates))
-
-    # check the first reading against the plan and the logic's own
-    first = float(errors[0])
-    check_first_error(first, args.phase_steps)
-    if updates[0]["tdc"] != first:
-        raise BenchError(f"the logic read {updates[0]['tdc']:g} steps first, the TDC word {first:g}")
-
-    # figures
-    counts = cycle_counts(data, vdd, t_start=release)
-    worst = worst_count(counts)
-    settled_lsb, first_acted = settled(conversions, errors)
-    t_from, t_to = spur_window(data["time"][-1])
-    gains_hz_per_v = curve.gains_hz_per_v(held)
-    spur_78, spur_156 = spurs(data, gains_hz_per_v, t_from, t_to)
-    power = supply_power(data, t_from, t_to) * 1e3 + logic_power(folder)
-    say("cycle counts " + " ".join(str(count) for count in counts))
-    say(f"settled_lsb from update {first_acted + 1}; spurs, ripple and power over "
-        f"{t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
+    whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias, vdd)
     LEDGER.report()
 
-    print(f"count = {worst:d}")
-    print(f"first_error_lsb = {first:g}")
-    print(f"correction_lsb = {correction(updates, preset, first):.4f}")
-    print(f"settled_lsb = {settled_lsb:g}")
-    print(f"ripple = {ripple(samples, codes, t_from, t_to):d}")
-    print(f"spur_78_dbc = {spur_78:.2f}")
-    print(f"spur_156_dbc = {spur_156:.2f}")
-    print(f"spur_from_ns = {t_from * 1e9:.3f}")
-    print(f"spur_to_ns = {t_to * 1e9:.3f}")
-    print(f"power_mw = {power:.2f}")
-    print(f"fine_lsb_khz = {curve.step(held) / 1e3:.1f}")
-    print(f"tdc_step_ps = {step * 1e12:.2f}")
-    (folder / "loop_summary.json").write_text(json.dumps({
+    return analyse(folder, {
         "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
         "coarse": coarse, "fine": held, "integ": preset, "fine_hz": curve.frequencies,
-        "gains_hz_per_v": gains_hz_per_v, "tdc_step_s": step, "tdc_zero_s": zero,
-        "ref_delay_s": delay, "errors": errors.tolist(), "codes": codes.tolist(),
-        "counts": counts.tolist(), "samples": samples.tolist(),
-        "conversions": conversions.tolist(), "y": [u["y"] for u in updates],
-        "cpu_s": LEDGER.seconds}, indent=1))
-    return 0
+        "gains_hz_per_v": curve.gains_hz_per_v(held), "tdc_step_s": step, "tdc_zero_s": zero,
+        "ref_delay_s": delay, "cpu_s": LEDGER.seconds}, vdd)
 
 
 if __name__ == "__main__":
