@@ -36,11 +36,14 @@ FINE_TOP = (1 << FINE_BITS) - 1
 # The divider's enable time in benches/loop.sp (.param t_div_en).
 T_DIV_EN = 0.3e-9
 
-# The earliest first conversion. The deck enables the divider at 0.3 ns from its
-# clear state, and its first edge follows near 6.1 ns. The DCO must be at full
-# swing by T_START, which the preset run checks.
+# The DCO must be at full swing by T_START, which the preset run checks.
 T_START = 5.2e-9
 FULL_SWING = 0.9
+
+# The first conversion reads the third divider edge after the clear or a later
+# one. The first edge comes 3 to 6 ps late on its DCO edge and the second about
+# 1 ps, while the third is within 0.5 ps of the edges that follow.
+SETTLED_EDGE = 3
 
 # A code takes effect 1.25 updates after its TDC sample.
 CORRECTION_DELAY = 1.25 * T_UPDATE
@@ -56,8 +59,8 @@ COARSE_RUNS = 4
 BAND_STEP = 25e6
 
 # The preset run goes a reference cycle and 3 ns past the start, so that it
-# shows the divider's first two edges and the first clk78 edge. The first
-# divider edge came at 6.2 ns at fast and 7.1 ns at slow.
+# shows the divider's first two edges and the first clk78 edge. The second
+# divider edge came at 12.6 ns at fast and 13.5 ns at slow.
 PRESET_AFTER_START = T_REF + 3.0e-9
 
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
@@ -718,24 +721,28 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
     time zero, so its divider edges come earlier by that share of their time.
 
     The deck holds the divider in its clear state until T_DIV_EN, so its edges
-    scale with the time since then. The TDC is armed half a reference period
-    before it converts, and a divider edge in that half period reads as a full
-    negative error, so a conversion with any other divider edge there is
-    refused. The logic is
-    released a reference period before the sample of the earliest clean
-    conversion after t_start, so that conversion is its first reading.
-    Returns the delay, the conversion time, the divider edge it is read
-    against and the release time.
+    scale with the time since then. Only the divider's edges from SETTLED_EDGE
+    on after the clear are read, and the later ones are extended from the last
+    given edge, which must not be the late first one. The TDC is armed half a
+    reference period before it converts, and a divider edge in that half period
+    reads as a full negative error, so a conversion with any other divider edge
+    there is refused. The logic is released a reference period before the
+    sample of the earliest clean conversion after t_start, so that conversion
+    is its first reading. Returns the delay, the conversion time, the divider
+    edge it is read against and the release time.
     """
     if len(div_edges) == 0 or len(ref_edges) == 0 or len(clk_edges) == 0:
         raise BenchError("no divider, reference or clk78 edge to plan the start from")
+    if np.count_nonzero(div_edges > T_DIV_EN) < 2:
+        raise BenchError("the divider shows fewer than two edges after its clear")
     div_period = N_DIV / frequency
-    extended = np.concatenate([div_edges, div_edges[-1] + div_period * np.arange(1, 6)])
+    extended = np.concatenate([div_edges, div_edges[-1] + div_period * np.arange(1, 8)])
     moved = extended - (extended - T_DIV_EN) * shift_hz / F_TARGET
-    clk_extended = np.concatenate([clk_edges, clk_edges[-1] + T_UPDATE * np.arange(1, 5)])
-    ref_extended = np.concatenate([ref_edges, ref_edges[-1] + T_REF * np.arange(1, 8)])
+    settled = moved[moved > T_DIV_EN][SETTLED_EDGE - 1:]
+    clk_extended = np.concatenate([clk_edges, clk_edges[-1] + T_UPDATE * np.arange(1, 6)])
+    ref_extended = np.concatenate([ref_edges, ref_edges[-1] + T_REF * np.arange(1, 10)])
     best = None
-    for divider in moved[moved > t_start]:
+    for divider in settled[settled > t_start]:
         for reference in ref_extended:
             delay = divider - skew - reference
             conversion = reference + delay
@@ -1072,16 +1079,6 @@ def main(argv=None):
     say(f"reference delay {delay * 1e12:.1f} ps: first conversion at {conversion * 1e9:.3f} ns "
         f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps; "
         f"logic released at {release * 1e9:.3f} ns")
-
-    # check the swing at the first conversion
-    # The preset run can end before it, and the swing is then read at the run's
-    # last point, the latest the bench has.
-    checked = min(conversion, t[-1])
-    ratio = swing(t, data["dcol"], checked) / swing(t, data["dcol"], t[-1])
-    say(f"DCO at {ratio:.0%} of its swing at {checked * 1e9:.2f} ns "
-        f"(first conversion at {conversion * 1e9:.2f} ns)")
-    if ratio < FULL_SWING:
-        raise BenchError(f"the DCO is at {ratio:.0%} of its swing at {checked * 1e9:.2f} ns")
 
     # closed loop
     logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True)

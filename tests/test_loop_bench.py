@@ -190,12 +190,15 @@ def test_tdc_step_and_zero_from_a_synthetic_sweep():
 # placement of the first error
 
 def test_plan_start_places_the_conversion_on_the_skew():
+    """The third divider edge, at 15.1 ns, does not convert at the delay of 2.139 ns
+    that places the skew, so the fifth, at 21.5 ns, is read."""
     refs = np.array([k * T_REF + 0.15e-9 for k in range(3)])
     clks = refs[1::2] + T_REF / 2
     divs = np.array([k * T_REF + 2.3e-9 for k in range(3)])
     skew = 11e-12
     delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
-    assert 0 <= delay < T_REF / 2
+    assert delay == pytest.approx(2.139e-9, abs=1e-15)
+    assert divider == pytest.approx(21.5e-9, abs=1e-15)
     assert divider - conversion == pytest.approx(skew, abs=1e-15)
 
     # the conversion is the last reference edge before the first sample after the release
@@ -213,7 +216,8 @@ def test_plan_start_past_half_a_period_reads_the_other_edges():
     clks = refs[1::2] + T_REF / 2
     divs = np.array([k * T_REF + 5.15e-9 for k in range(3)])
     delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
-    assert T_REF / 2 <= delay < T_REF
+    assert delay == pytest.approx(5.0e-9, abs=1e-15)
+    assert divider == pytest.approx(17.95e-9, abs=1e-15)
     assert divider == pytest.approx(conversion)
 
     # the flipped clk78 rises at the moved rises less one period, then every update
@@ -241,11 +245,42 @@ def test_plan_start_moves_the_divider_with_the_code():
     base = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, 0.0)
     faster = loop_bench.plan_start(refs, clks, divs, 5e9, 1e6, 0.0)
     assert base[2] == pytest.approx(faster[2], abs=1e-10)
-    # a DCO 1 MHz faster reaches a divider edge near 8.7 ns, counted from the
-    # divider's enable at 0.3 ns, about 1.7 ps earlier
+    # a DCO 1 MHz faster reaches the divider edge near 21.5 ns, counted from the
+    # divider's enable at 0.3 ns, about 4.2 ps earlier
     shift = (base[2] - loop_bench.T_DIV_EN) * 1e6 / 5e9
     assert base[2] - faster[2] == pytest.approx(shift, rel=1e-6)
     assert base[0] - faster[0] == pytest.approx(shift, rel=1e-6)
+
+
+def test_plan_start_reads_the_third_divider_edge_after_the_clear():
+    """The preset run of the typical corner: the divider's first two edges after the
+    clear at 6.153 ns and 12.547 ns, and a loop code two steps of 241 kHz below the
+    preset's. The first conversion reads the third edge, one divider period after the
+    second and moved by the code's shift since the enable."""
+    refs = np.array([0.0825e-9, 6.4825e-9, 12.8825e-9])
+    clks = np.array([9.6825e-9])
+    divs = np.array([6.153e-9, 12.547e-9])
+    frequency, shift, skew = 5.0005e9, -482e3, 6.5e-12
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, frequency,
+                                                                shift, skew)
+    third = 12.547e-9 + 32 / frequency
+    third -= (third - loop_bench.T_DIV_EN) * shift / 5e9
+    assert divider == pytest.approx(third, abs=1e-15)
+    assert divider == pytest.approx(18.9482e-9, abs=0.1e-12)
+    assert divider - conversion == pytest.approx(skew, abs=1e-15)
+    assert delay == pytest.approx(divider - skew - 12.8825e-9, abs=1e-15)
+    assert T_REF / 2 <= delay < T_REF
+    assert release == pytest.approx(conversion - T_REF / 2, abs=1e-15)
+
+    # edges before the clear ends are not counted
+    early = np.concatenate([[0.1e-9, 0.2e-9], divs])
+    assert loop_bench.plan_start(refs, clks, early, frequency, shift, skew)[2] == \
+        pytest.approx(divider, abs=1e-15)
+
+    # the third edge cannot be extended from the late first one alone
+    for few in (divs[:1], early[:3]):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.plan_start(refs, clks, few, frequency, shift, skew)
 
 
 def test_divider_enable_matches_the_deck():
@@ -495,11 +530,16 @@ def test_plan_start_refuses_a_stray_divider_edge_before_the_conversion():
     assert divider - conversion == pytest.approx(skew, abs=1e-15)
     assert 9.944e-9 + delay < release < conversion
 
-    # with the stray edge gone, the earlier divider edge is taken from the start
-    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs[4:], 5e9, 0.0,
-                                                                skew)
+    # with no edge in the armed half period, the edge at 7.20 ns is taken from the start
+    divs = np.array([0.798e-9, 1.598e-9, 7.198e-9, 13.597e-9])
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs, 5e9, 0.0, skew)
     assert divider == pytest.approx(7.198e-9)
     assert release == pytest.approx(loop_bench.T_START)
+
+    # with the first two gone, it is the second edge after the clear and is not read
+    delay, conversion, divider, release = loop_bench.plan_start(refs, clks, divs[2:], 5e9, 0.0,
+                                                                skew)
+    assert divider == pytest.approx(19.997e-9)
 
 
 # job helpers
