@@ -15,13 +15,16 @@ BITS = 25
 CODES = 4
 # Conversions of each pass, in the deck's order. The tdc bench runs a short
 # sweep around zero, then the low end and the high end. The tdc_dither bench
-# runs a long sweep, then dither codes 0 to 3 past the high end.
+# runs a long sweep, then dither codes 0 to 3 past the high end. The
+# tdc_mismatch bench runs one low conversion, one at zero skew, then dither
+# codes 0 to 3 high inside the range.
 TRANSFER_SWEEP = 3
 ENDS = 4
 DITHER_SWEEP = 13
 PASSES = {
     "transfer": {"tdc_pass1": TRANSFER_SWEEP, "tdc_pass2": 2 * ENDS},
     "dither": {"tdc_pass1": DITHER_SWEEP + CODES},
+    "mismatch": {"tdc_pass1": 2 + CODES},
 }
 # Each group of conversions is planned on a straight line of skews. Measured
 # skews that stray further than this from it mean a broken stimulus or too
@@ -29,6 +32,10 @@ PASSES = {
 SCATTER_LIMIT = 1.5e-12
 # the first two reference cycles, while the buffer and its divider start
 WARM_UP = 11.2e-9
+# The tdc_mismatch bench starts converting at the reference edge that its plan
+# file names, counted from the first rising edge.
+FIRST_REF_EDGE = 1.6e-9
+PLAN = "tdc_plan"
 # The dither delay is read one cell into both start lines, because the loads
 # also slow the start edge, and that slope moves the first cells' delay as well.
 # Each line sets the thresholds of one half, so the two delays are averaged.
@@ -41,10 +48,10 @@ def fail(message):
     postlib.fail("tdc_post", message)
 
 
-def conversions(t, ref, clk78, half):
+def conversions(t, ref, clk78, half, warm_up=WARM_UP):
     """Rising ref edges at which clk78 is low, after the warm-up."""
     edges = measure.crossings(t, ref, half, "rise")
-    edges = edges[edges > WARM_UP]
+    edges = edges[edges > warm_up]
     low = np.interp(edges, t, clk78) < half
     return edges[low]
 
@@ -99,6 +106,46 @@ def dither_figures(codes, delays, step_ps):
         raise ValueError(f"the TDC step {step_ps} ps is not positive")
     slope = float(np.polyfit(codes, delays, 1)[0]) * 1e12
     return {"dither_step_ps": slope, "dither_ratio": slope / (step_ps / 4)}
+
+
+def pair_step(low_skew, low_ones, high_skews, high_ones, codes, delays):
+    """TDC step in seconds from the low conversion and the dithered high group.
+
+    Each high conversion reads the transfer curve at its skew less its dither
+    delay over code 0's, so the four codes, a quarter step apart, place the high
+    end of the pair to about an eighth of a step. Their mean skew and mean
+    count make the high point.
+    """
+    high_skews = np.asarray(high_skews, dtype=float)
+    high_ones = np.asarray(high_ones, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if not high_skews.shape == high_ones.shape == codes.shape == delays.shape == (CODES,):
+        raise ValueError(f"the high group needs {CODES} skews, counts, codes and delays")
+    if sorted(codes.tolist()) != list(range(CODES)):
+        raise ValueError(f"high group codes {codes.tolist()} are not 0 to {CODES - 1}, once each")
+    values = np.concatenate([[low_skew, low_ones], high_skews, high_ones, delays])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a skew, count or delay of the pair is not finite")
+    counts = np.concatenate([[low_ones], high_ones])
+    if np.any(counts != np.round(counts)):
+        raise ValueError("a count of ones is not a whole number")
+    saturated = counts[(counts <= 0) | (counts >= BITS)]
+    if saturated.size:
+        raise ValueError(f"a conversion of the pair reads {saturated[0]:.0f} ones, "
+                         f"so it lies outside the range")
+
+    # move each high conversion by its dither delay
+    shifted = high_skews - (delays - delays[codes == 0][0])
+    if not low_skew < 0 < shifted.min():
+        raise ValueError(f"the pair at {low_skew * 1e12:.2f} ps and "
+                         f"{shifted.min() * 1e12:.2f} ps does not straddle zero skew")
+    gap = high_ones.mean() - low_ones
+    if gap <= 0:
+        raise ValueError(f"the high group reads {high_ones.mean():.2f} ones, no more "
+                         f"than the low conversion's {low_ones:.0f}")
+    return {"step": float((shifted.mean() - low_skew) / gap), "gap": float(gap),
+            "shifted": shifted}
 
 
 def end_thresholds(skews, ones, groups):
@@ -176,7 +223,7 @@ def transfer_figures(skews, ones, groups):
     }
 
 
-def read_pass(path, expected):
+def read_pass(path, expected, warm_up=WARM_UP):
     """Skew, word, dither code and start-edge delay of each conversion of one pass."""
     print(f"reading {path}")
     wave = measure.read_wrdata(path, NAMES)
@@ -185,7 +232,7 @@ def read_pass(path, expected):
     bits = [wave[f"v(q{k})"] for k in range(BITS)]
 
     # find the conversions
-    starts = conversions(t, wave["v(ref)"], wave["v(clk78)"], half)
+    starts = conversions(t, wave["v(ref)"], wave["v(clk78)"], half, warm_up)
     if starts.size != expected:
         raise ValueError(f"{path}: {starts.size} conversions after the warm-up, "
                          f"the pass has {expected}")
@@ -356,6 +403,60 @@ def dither(folder):
     print(f"current_refbuf_ua = {words['current_refbuf_ua']:.1f}")
 
 
+def read_plan(folder):
+    """First converting reference edge from the mismatch deck's plan file."""
+    path = os.path.join(folder, PLAN)
+    try:
+        with open(path, encoding="ascii") as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise ValueError(f"no plan file: {error}") from None
+    if len(fields) != 2 or fields[0] != "first_edge" or fields[1] not in ("1", "2", "3"):
+        raise ValueError(f"{path} does not read 'first_edge 1', 2 or 3")
+    return int(fields[1])
+
+
+def mismatch(folder):
+    """Figures of the tdc_mismatch bench: zero code, step and dither step of one sample."""
+    first = read_plan(folder)
+    warm_up = FIRST_REF_EDGE + (first - 0.5) * REF_PERIOD
+    wave, rows = read_pass(os.path.join(folder, "tdc_pass1"), PASSES["mismatch"]["tdc_pass1"],
+                           warm_up)
+    low, zero, high = rows[0], rows[1], rows[2:]
+    print(f"found 1 low, 1 zero-skew and {CODES} dither conversions from reference edge {first}")
+
+    # check the plan
+    scatter = check_groups((("high", high),))
+    check_code_zero([low, zero])
+    if [row["code"] for row in high] != list(range(CODES)):
+        raise ValueError(f"the high group runs dither codes {[row['code'] for row in high]}, "
+                         f"the plan has 0 to {CODES - 1}")
+    if abs(zero["skew"]) > SCATTER_LIMIT:
+        raise ValueError(f"the zero-skew conversion sits at {zero['skew'] * 1e12:.2f} ps, more "
+                         f"than {SCATTER_LIMIT * 1e12:.1f} ps from zero")
+
+    # step from the pair, then the dither step against it
+    pair = pair_step(low["skew"], low["ones"], [row["skew"] for row in high],
+                     [row["ones"] for row in high], [row["code"] for row in high],
+                     [row["delay"] for row in high])
+    step = pair["step"] * 1e12
+    figures = dither_figures([row["code"] for row in high], [row["delay"] for row in high], step)
+    bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in rows)
+
+    print("  conversion  code  skew (ps)  shifted (ps)  ones  start-edge delay (ps)")
+    shifted = [low["skew"], zero["skew"]] + list(pair["shifted"])
+    for label, row, moved in zip(["low", "zero"] + ["high"] * CODES, rows, shifted):
+        print(f"  {label:10s}  {row['code']:4d}  {row['skew'] * 1e12:9.2f}  {moved * 1e12:12.2f}"
+              f"  {row['ones']:4d}  {row['delay'] * 1e12:.3f}")
+    print(f"zero_code = {zero['ones'] - BITS / 2:.1f}")
+    print(f"step_ps = {step:.3f}")
+    print(f"pair_codes = {pair['gap']:.2f}")
+    print(f"dither_step_ps = {figures['dither_step_ps']:.3f}")
+    print(f"dither_ratio = {figures['dither_ratio']:.3f}")
+    print(f"bubbles = {bubbles}")
+    print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
+
+
 def main(argv):
     # pick the bench
     if len(argv) < 2 or argv[1] not in PASSES:
@@ -365,8 +466,10 @@ def main(argv):
     print(f"tdc_post: {mode} figures from {folder}")
     if mode == "transfer":
         transfer(folder)
-    else:
+    elif mode == "dither":
         dither(folder)
+    else:
+        mismatch(folder)
 
 
 if __name__ == "__main__":

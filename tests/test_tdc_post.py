@@ -129,6 +129,21 @@ def write_dither_run(folder, step=7.6e-12, offset=0.0, dither_step=1.9e-12, dith
                                 step, offset, dither_step))
 
 
+def write_mismatch_run(folder, step=8e-12, offset=-3e-12, dither_step=None, pair=None,
+                       first=1, plan=None, sign=1, zero_skew=0.0, codes=(0, 1, 2, 3)):
+    """The tdc_mismatch plan: -pair, zero skew, then four dither codes at +pair.
+
+    The pair defaults to 9.3 steps, inside the range and off the thresholds.
+    """
+    dither_step = step / 4 if dither_step is None else dither_step
+    pair = 9.3 * step if pair is None else pair
+    skews = [-pair, zero_skew] + [pair] * 4
+    write_wrdata(folder / "tdc_pass1",
+                 synthetic_pass(skews, [0, 0] + list(codes), step, offset, dither_step, sign,
+                                first=first))
+    (folder / "tdc_plan").write_text(f"first_edge {first}\n" if plan is None else plan)
+
+
 def run_post(folder, mode):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     command = [sys.executable, SCRIPT] + ([mode] if mode else [])
@@ -286,6 +301,110 @@ def test_dither_run_under_transfer_fails(tmp_path):
     assert "step_ps =" not in result.stdout
 
 
+# tdc_mismatch bench runs
+
+@pytest.mark.parametrize("step", [5e-12, 10e-12])
+@pytest.mark.parametrize("first", [1, 2])
+def test_mismatch_known_step(tmp_path, step, first):
+    write_mismatch_run(tmp_path, step=step, first=first)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+
+    # The low point is read to half a step and the high group to an eighth,
+    # over a pair about 18.6 steps apart.
+    assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.035)
+    assert found["pair_codes"] == pytest.approx(18.6, abs=0.65)
+    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.035)
+    assert found["zero_code"] == 0.5
+    assert found["bubbles"] == 0
+    assert "range_ps" not in found
+
+
+def test_mismatch_known_dither_step(tmp_path):
+    write_mismatch_run(tmp_path, step=8e-12, dither_step=2.6e-12)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.3, rel=0.035)
+    assert found["step_ps"] == pytest.approx(8.0, rel=0.035)
+
+
+@pytest.mark.parametrize("offset, code", [(3e-12, -0.5), (-3e-12, 0.5), (-11e-12, 1.5),
+                                          (13e-12, -1.5)])
+def test_mismatch_zero_code_follows_the_middle_threshold(tmp_path, offset, code):
+    write_mismatch_run(tmp_path, step=8e-12, offset=offset)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["zero_code"] == code
+
+
+def test_mismatch_swapped_sign_fails(tmp_path):
+    write_mismatch_run(tmp_path, sign=-1)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "step_ps =" not in result.stdout
+
+
+def test_mismatch_pair_outside_the_range_fails(tmp_path):
+    write_mismatch_run(tmp_path, step=8e-12, pair=110e-12)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "outside the range" in result.stderr
+    assert "dither_ratio =" not in result.stdout
+
+
+def test_mismatch_zero_conversion_off_zero_fails(tmp_path):
+    write_mismatch_run(tmp_path, zero_skew=4e-12)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "from zero" in result.stderr
+    assert "zero_code =" not in result.stdout
+
+
+def test_mismatch_codes_out_of_order_fail(tmp_path):
+    write_mismatch_run(tmp_path, codes=(1, 0, 2, 3))
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "dither codes" in result.stderr
+
+
+@pytest.mark.parametrize("plan", [None, "", "first_edge 4\n", "first_edge one\n", "first 1\n"])
+def test_mismatch_bad_plan_fails(tmp_path, plan):
+    write_mismatch_run(tmp_path, plan=plan or "")
+    if plan is None:
+        (tmp_path / "tdc_plan").unlink()
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_mismatch_plan_of_another_edge_fails(tmp_path):
+    # a plan from edge 2 leaves out the conversion at edge 1
+    write_mismatch_run(tmp_path, first=1, plan="first_edge 2\n")
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "conversions" in result.stderr
+
+
+def test_mismatch_garbled_pass_fails(tmp_path):
+    write_mismatch_run(tmp_path)
+    with open(tmp_path / "tdc_pass1", "a", encoding="ascii") as handle:
+        handle.write("1 2 garbage\n")
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_mismatch_run_under_dither_fails(tmp_path):
+    write_mismatch_run(tmp_path)
+    result = run_post(tmp_path, "dither")
+    assert result.returncode != 0
+    assert "dither_ratio =" not in result.stdout
+
+
 # figure helpers
 
 def test_end_thresholds_known_answer():
@@ -361,6 +480,41 @@ def test_dither_figures_reject_bad_input():
         tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, float("nan"), 3e-12], 8.0)
     with pytest.raises(ValueError):
         tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, 2e-12, 3e-12], 0.0)
+
+
+def test_pair_step_known_answer():
+    # high point: mean skew 80 - 3 = 77 ps at 21.5 ones; low point 3 ones at -80 ps
+    pair = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [22, 22, 21, 21], [0, 1, 2, 3],
+                              [200e-12, 202e-12, 204e-12, 206e-12])
+    assert pair["step"] == pytest.approx(157e-12 / 18.5)
+    assert pair["gap"] == pytest.approx(18.5)
+    assert pair["shifted"] * 1e12 == pytest.approx([80, 78, 76, 74])
+
+    # the same conversions in another code order
+    shuffled = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [21, 22, 21, 22], [3, 0, 2, 1],
+                                  [206e-12, 200e-12, 204e-12, 202e-12])
+    assert shuffled["step"] == pytest.approx(pair["step"])
+
+    # dither delays twice as long move the high point down by 3 ps more
+    doubled = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [22, 22, 21, 21], [0, 1, 2, 3],
+                                 [200e-12, 204e-12, 208e-12, 212e-12])
+    assert doubled["step"] == pytest.approx(154e-12 / 18.5)
+
+
+@pytest.mark.parametrize("low_skew, low_ones, high_ones, codes, why", [
+    (80e-12, 22, [3, 3, 3, 3], [0, 1, 2, 3], "straddle"),
+    (-80e-12, 22, [3, 3, 3, 3], [0, 1, 2, 3], "no more"),
+    (-80e-12, 0, [22, 22, 21, 21], [0, 1, 2, 3], "outside the range"),
+    (-80e-12, 3, [25, 22, 21, 21], [0, 1, 2, 3], "outside the range"),
+    (-80e-12, 3.5, [22, 22, 21, 21], [0, 1, 2, 3], "whole number"),
+    (-80e-12, 3, [22, 22, 21, 21], [0, 1, 1, 3], "once each"),
+    (-80e-12, 3, [22, 22, 21], [0, 1, 2], "needs 4"),
+    (float("nan"), 3, [22, 22, 21, 21], [0, 1, 2, 3], "not finite"),
+])
+def test_pair_step_rejects_bad_input(low_skew, low_ones, high_ones, codes, why):
+    delays = [200e-12 + 2e-12 * code for code in codes]
+    with pytest.raises(ValueError, match=why):
+        tdc_post.pair_step(low_skew, low_ones, [80e-12] * len(codes), high_ones, codes, delays)
 
 
 def test_line_scatter_known_answer():

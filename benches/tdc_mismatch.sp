@@ -1,0 +1,167 @@
+* tdc mismatch bench
+
+.include $ROOT/benches/tdc_circuit.inc
+
+* plan
+* One pass of six conversions: a low one at -pair, one at zero skew, and dither
+* codes 0 to 3 at +pair. The pair is 10 line steps, about 9 steps of the
+* transfer curve, so both ends of it stay inside the range at every corner. The
+* dither codes sit inside the range, where their words move by the dither delay
+* and read the high end of the pair to a quarter step. Stop still trails start
+* there by more than a cell delay, so the start-line taps have crossed before
+* stop arrives, as at the tdc_dither bench's 250 ps.
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0) v(xtdc.stop0)
++ v(xtdc.start_fast1) v(xtdc.start_slow1) v(xtdc.start_slow12) v(xtdc.start_fast12)
++ v(xtdc.stop_slow12) v(xtdc.stop_fast12) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18)
++ v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
++ v(q3) v(q2) v(q1) v(q0) vdd_tdc#branch vdd_refbuf#branch
+
+* Vectors made before the first analysis live in the constant plot and are seen
+* from every later plot, so whatever one run hands to the next is made here.
+let period = 6.4n
+let count = 6
+let line_steps = 10
+let dither = vector(count)*0
+let dither[3] = 1
+let dither[4] = 2
+let dither[5] = 3
+let offset = vector(2)*0
+let first = vector(2)*0
+
+* measure the path offset at the first reference edge after start-up
+tran 20p 10.4n 0 200p
+let half = v(vdd)[0]/2
+meas tran ref_edge when v(ref)=$&half rise=1 td=7.5n
+meas tran stop_edge when v(stop)=$&half rise=1 td=7.5n
+meas tran clk78_level find v(clk78) at=$&ref_edge
+meas tran start_level find v(xtdc.start0) at=$&ref_edge
+meas tran stop_level find v(xtdc.stop0) at=$&ref_edge
+let offset[0] = ref_edge - stop_edge
+
+* The first edge converts when clk78 is low and both lines start cleared, which
+* saves the tdc bench's extra warm-up cycle. A line still set from the
+* operating point is only cleared by the next edge with clk78 high.
+let first[0] = 1
+if clk78_level > half
+  let first[0] = 2
+else
+  if start_level > half
+    let first[0] = 3
+  end
+  if stop_level > half
+    let first[0] = 3
+  end
+end
+let edge = first[0]
+
+* Otherwise rerun up to the first converting edge, with stop keeping its
+* rhythm, and measure the offset again there. The start and stop inputs drive
+* gates whose other input is clk78, and an offset taken at an edge with clk78
+* high put the zero-skew conversion 1.5 to 2 ps off zero.
+if edge > 1
+  let stop_pwl = vector(8*edge + 2)*0
+  let stop_pwl[1] = v(vdd)[0]
+  let j = 0
+  while j < edge
+    let fall = 8n + j*period
+    let stop_pwl[8*j + 2] = fall - 15p
+    let stop_pwl[8*j + 3] = v(vdd)[0]
+    let stop_pwl[8*j + 4] = fall + 15p
+    let stop_pwl[8*j + 5] = 0
+    let stop_pwl[8*j + 6] = fall + period/2 - 15p
+    let stop_pwl[8*j + 7] = 0
+    let stop_pwl[8*j + 8] = fall + period/2 + 15p
+    let stop_pwl[8*j + 9] = v(vdd)[0]
+    let j = j + 1
+  end
+  alter @vstop[pwl] = stop_pwl
+  let tstop = 1.6n + edge*period + 2.4n
+  tran 20p $&tstop 0 200p
+  let half = v(vdd)[0]/2
+  let window = 1.6n + first[0]*period - 0.5n
+  meas tran ref_edge when v(ref)=$&half rise=1 td=$&window
+  meas tran stop_edge when v(stop)=$&half rise=1 td=$&window
+  let offset[0] = ref_edge - stop_edge
+end
+
+* read the line step from the ends of the four lines
+* The start and stop inputs cancel, so this needs no skew.
+let half = v(vdd)[0]/2
+let edge = first[0]
+let window = 1.6n + edge*period - 0.5n
+meas tran start_slow_end when v(xtdc.start_slow12)=$&half rise=1 td=$&window
+meas tran start_fast_end when v(xtdc.start_fast12)=$&half rise=1 td=$&window
+meas tran stop_slow_end when v(xtdc.stop_slow12)=$&half rise=1 td=$&window
+meas tran stop_fast_end when v(xtdc.stop_fast12)=$&half rise=1 td=$&window
+let line_step = (start_slow_end - start_fast_end + stop_slow_end - stop_fast_end)/24
+let pair = line_steps*line_step
+let offset_ps = offset[0]*1e12
+let line_step_ps = line_step*1e12
+let pair_ps = pair*1e12
+echo tdc mismatch bench: stop path offset $&offset_ps ps, first conversion at reference edge $&edge
+echo tdc mismatch bench: line step $&line_step_ps ps, pair at -+$&pair_ps ps
+echo first_edge $&edge > tdc_plan
+
+* plan the pass
+let skew = vector(count)*0 + pair
+let skew[0] = -pair
+let skew[1] = 0
+
+* build the stop and dither drives
+* Edges before the first conversion and between conversions take the skew of
+* the next conversion, so stop keeps the divider's 6.4 ns rhythm.
+let edges = edge + 2*count - 1
+let stop_pwl = vector(8*edges + 2)*0
+let dither1_pwl = vector(4*count + 2)*0
+let dither0_pwl = vector(4*count + 2)*0
+let stop_pwl[1] = v(vdd)[0]
+let j = 0
+while j < edges
+  let n = floor((j - edge + 1)/2)
+  if n < 0
+    let n = 0
+  end
+  let fall = 1.6n + j*period + skew[n] + offset[0]
+  let stop_pwl[8*j + 2] = fall - 15p
+  let stop_pwl[8*j + 3] = v(vdd)[0]
+  let stop_pwl[8*j + 4] = fall + 15p
+  let stop_pwl[8*j + 5] = 0
+  let stop_pwl[8*j + 6] = fall + period/2 - 15p
+  let stop_pwl[8*j + 7] = 0
+  let stop_pwl[8*j + 8] = fall + period/2 + 15p
+  let stop_pwl[8*j + 9] = v(vdd)[0]
+  let j = j + 1
+end
+let n = 0
+while n < count
+  let change = 1.6n + (edge + 2*n)*period - 0.75*period
+  let bit1 = floor(dither[n]/2)
+  let bit0 = dither[n] - 2*bit1
+  let dither1_pwl[4*n + 2] = change - 15p
+  let dither1_pwl[4*n + 3] = dither1_pwl[4*n + 1]
+  let dither1_pwl[4*n + 4] = change + 15p
+  let dither1_pwl[4*n + 5] = bit1*v(vdd)[0]
+  let dither0_pwl[4*n + 2] = change - 15p
+  let dither0_pwl[4*n + 3] = dither0_pwl[4*n + 1]
+  let dither0_pwl[4*n + 4] = change + 15p
+  let dither0_pwl[4*n + 5] = bit0*v(vdd)[0]
+  let n = n + 1
+end
+alter @vstop[pwl] = stop_pwl
+alter @vdither1[pwl] = dither1_pwl
+alter @vdither0[pwl] = dither0_pwl
+
+* run up to the reference edge after the last conversion
+let tstop = 1.6n + edges*period + 0.5n
+echo tdc mismatch bench: $&count conversions up to $&tstop s
+tran 20p $&tstop 0 200p
+wrdata tdc_pass1 v(vdd) v(ref) v(stop) v(clk78) v(dither1) v(dither0) v(xtdc.start0)
++ v(xtdc.stop0) v(xtdc.start_fast1) v(xtdc.start_slow1) v(q24) v(q23) v(q22) v(q21) v(q20)
++ v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7)
++ v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdd_tdc) i(vdd_refbuf)
+.endc
+.end
