@@ -446,3 +446,28 @@ reading with the wrong conversion, so a run planned at 6 steps read 7.5 and
 failed its first-error check. The bench now checks every reading against the
 logic's own trace.
 
+
+**The model disagreed with the transistor loop by 42 to 44%.** The loop bench
+read its first conversion on the divider's first edge after the clear, and
+that edge comes 5.5 ps (tt), 2.8 ps (slow) and 4.6 ps (fast) later after its
+DCO edge than the edges that follow. The transistor error then fell by up to
+a step in the first update, which the model, started at the same phase,
+cannot do, so agreement_pct read 41.83, 15.52 and 44.19% on the CI run of
+207d518. The first conversion now falls on the third divider edge, whose delay
+is within 0.3 ps of its final value, and the same runs read 6.03% at tt and
+9.75% at fast (loop bench outside CI on c408dbc). The free step had also made
+the fast corner's settled_lsb read 0.5 where the loop's own rate gives 1.5.
+
+**The loop's spur figure jumped by 37 dB between two starts.** The update
+period is exactly one period of 78.125 MHz, so every fine-code step inside the
+spur window adds in phase, and the figure follows the net code change across
+the window. A run that ends one code up reads about −81 dBc, and one that ends
+on its first code −112 to −119 dBc. A single synthetic step of the same size
+reads −80.4 dBc. Both meet the row by far, and the figure does not yet take
+out the net step (``signoff/pending``).
+
+**One TDC mismatch sample read +1.5 at zero skew.** In the fixed-seed
+mismatch run of the TDC, seed 2 places the middle arbiter's threshold about
+1.5 steps from zero skew at every corner, so that sample misses the
+zero-code row while its step and range hold. The arbiters are not yet sized
+against mismatch (``signoff/pending``).

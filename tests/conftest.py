@@ -30,3 +30,13 @@ def wrdata_file(tmp_path_factory):
     if run.returncode != 0 or not output.exists():
         pytest.fail(f"ngspice failed ({run.returncode}):\n{run.stdout}\n{run.stderr}")
     return output
+
+
+@pytest.fixture(scope="session")
+def binary():
+    # A missing Verilator fails the model tests rather than skipping them.
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    import model_run
+    print("building the model")
+    return model_run.build()

@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,15 +28,6 @@ LOOP_SUMMARY = {
     "integ": 275.892578125, "fine_hz": [4934416794.588238, 4994794918.253822, 5057198409.01765],
     "tdc_step_s": 7.209167315804248e-12, "tdc_zero_s": -4.3159919206326956e-12,
 }
-
-
-@pytest.fixture(scope="module")
-def binary():
-    # A missing Verilator fails the model tests rather than skipping them.
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH")
-    print("building the model")
-    return model_run.build()
 
 
 def linear_start(step_hz=240e3, integrator=260.25, fine=260):

@@ -1,7 +1,6 @@
 """Loop model in Verilator: lock, transfer and checks"""
 
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -12,15 +11,6 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model_run  # noqa: E402
 
 TT = os.path.join(ROOT, "model", "params", "tt.json")
-
-
-@pytest.fixture(scope="module")
-def binary():
-    # A missing Verilator fails the model tests rather than skipping them.
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH")
-    print("building the model")
-    return model_run.build()
 
 
 @pytest.fixture

@@ -76,6 +76,29 @@ the CI run at fast (the circuit and benches are the same in all three).
 | Widest gap around an end (steps) | ≤ 2 | 1.08 | 0.93 | 1.00 |
 | Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.047 |
 
+The tdc_mismatch bench runs the same circuit with fixed-seed mismatch, five
+samples a corner. Each sample makes one planning run and six conversions: one
+low in the range, one at zero skew and the four dither codes high in the
+range, about 18 steps from the low one. The step is the pair's mean step, and
+the dither step is compared with a quarter of it. tdc_mismatch bench outside
+CI on the circuits of commit c408dbc (zero code / step in ps / dither ratio):
+
+| Seed | tt | slow | fast |
+|---|---|---|---|
+| 1 | +0.5 / 8.825 / 0.975 | +0.5 / 13.041 / 0.938 | +0.5 / 6.262 / 0.994 |
+| 2 | **+1.5** / 8.200 / 1.088 | **+1.5** / 11.962 / 1.088 | **+1.5** / 5.866 / 1.078 |
+| 3 | −0.5 / 7.700 / **1.176** | −0.5 / 11.998 / 1.093 | −0.5 / 5.525 / **1.145** |
+| 4 | −0.5 / 8.178 / 1.095 | −0.5 / 12.197 / 1.055 | −0.5 / 5.782 / **1.131** |
+| 5 | −0.5 / 7.972 / **1.176** | −0.5 / 11.792 / **1.159** | −0.5 / 5.704 / **1.135** |
+
+The limits are those of the rows without mismatch: zero code within ±0.5,
+step at most 15 ps, dither ratio 0.9 to 1.1. The step holds in every sample.
+Seed 2 puts the middle arbiter's threshold about 1.5 steps from zero skew at
+every corner. The dither ratio is taken against the pair's mean step over
+about 18 steps, not the local step near zero that the tdc_dither bench fits,
+and without mismatch it reads 1.107 at fast against that bench's 1.047. The
+misses in bold are listed in `signoff/pending`.
+
 ### Divider
 
 div bench on commit 3672a38.
