@@ -8,13 +8,14 @@ STAMP := build/setup.stamp
 
 BENCHES := dco tdc div
 
-.PHONY: all setup loop bench crossing test signoff plots isf model budget layout extract logic datasheet help
+.PHONY: all setup loop settle_offset bench crossing test signoff plots isf model budget layout extract logic datasheet help
 
 all: test
 
 help:
 	@echo "make setup                          install the apt and Python packages the project uses"
 	@echo "make loop [CORNER=tt|slow|fast]     40 reference cycles of the transistor loop, logic in d_cosim"
+	@echo "make settle_offset [CORNER=...]     settle run with the integrator 4 LSB off, about 300 updates"
 	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
 	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
 	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
@@ -37,6 +38,9 @@ $(STAMP): requirements.txt
 
 loop: setup
 	signoff sim $(CONFIG) loop_long --corner $(CORNER) --out build/loop_long/$(CORNER)
+
+settle_offset: setup
+	signoff sim $(CONFIG) settle_offset --corner $(CORNER) --out build/settle_offset/$(CORNER)
 
 bench: setup
 ifeq ($(filter $(BLOCK),$(BENCHES)),)

@@ -139,6 +139,7 @@ rdcc_out dcc_out_src dcc_out 1k
 .ic v(xrefbuf.xdiv.net5)={vdd}
 
 * 1 Gohm from every node gives the dynamic nodes a DC path
+* settle_run.inc adds reltol, the same as in the TDC step run
 .options method=trap rshunt=1e9
 .tran 20p {tstop} 0 200p
 

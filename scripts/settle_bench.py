@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
 import loop_bench as loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -44,6 +45,21 @@ SETTLE_BOUND = 1.0
 SETTLE_UPDATES = 8
 MAX_UPDATES = 60
 STOP_MARGIN = 10
+
+# runs with an integrator offset
+# The integral path takes 250 to 300 updates to bring a 4 LSB offset within one
+# LSB, and the error reaches the two bins around zero some 150 updates later.
+ABSORB_BOUND = 1.0
+OFFSET_MAX_UPDATES = 480
+OFFSET_STOP_MARGIN = 40
+
+# The TDC step run and the settling run both hold reltol at 1e-4, as the tdc
+# bench does. At the default the time step reached 20 to 45 ps through a
+# conversion, so the arbiters' decisions followed the time points and the word
+# moved by up to two steps against a skew that changed by half a step. The
+# trapezoidal rule also rang on ref and clk78, and at fast the step then
+# collapsed during a conversion.
+SOLVER_OPTIONS = "reltol=1e-4"
 
 # filter defaults of the logic
 ALPHA = 0.75
@@ -124,6 +140,30 @@ def divider_edges(phase, frequency, t_to):
     return np.array([edge for edge in edges if 0 <= edge <= t_to])
 
 
+# TDC step
+
+def step_run_lines(delay, bias, vdd):
+    """Length, stop source, reference coupling and solver of the TDC step run."""
+    points = ["0 0"]
+    for mid in step_run_mids(delay):
+        points.append(f"{mid - 20e-12:.6e} 0 {mid + 20e-12:.6e} {vdd:g}")
+        points.append(f"{mid + T_REF / 2 - 20e-12:.6e} {vdd:g} {mid + T_REF / 2 + 20e-12:.6e} 0")
+    tstop = (loop.TDC_WARM_UP + 2 * len(loop.TDC_SKEWS) + 0.5) * T_REF
+    return ["* length, stop, reference coupling and solver of this run",
+            f".param tstop={tstop:.6e}",
+            f".param refbuf_bias={bias:.6f}",
+            ".ic v(xrefbuf.in)={refbuf_bias-vdd/2}",
+            f"vstop stop_src 0 pwl({' '.join(points)})",
+            f".options {SOLVER_OPTIONS}"]
+
+
+def tdc_step_run(folder, vdd, delay, bias):
+    """TDC step and zero skew from the loop bench's step deck at this bench's tolerance."""
+    (folder / "tdc_step_run.inc").write_text("\n".join(step_run_lines(delay, bias, vdd)) + "\n")
+    loop.run_ngspice(folder, "loop_tdc_step.sp", "tdc_step", "TDC step", ["tdc_step.txt"])
+    return loop.tdc_step_fit(measure.read_wrdata(folder / "tdc_step_tdc_step.txt"), vdd)
+
+
 # delays of the reference and stop paths
 
 def reference_delay(t, ref, vdd, t_from=0.0):
@@ -178,6 +218,21 @@ def update_skews(t, stop, vdd, conversions):
 
 # settling
 
+def stays_within(values, bound):
+    """0-based update from which |value| <= bound to the end, or None when the last is outside."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise BenchError("no update to judge")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("an update's value is not a number")
+    outside = np.flatnonzero(np.abs(values) > bound)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(values) - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
 def settling(errors, bound=SETTLE_BOUND, window=SETTLE_UPDATES):
     """Largest |error| over the last window updates, and the update from which |error| <= bound.
 
@@ -187,15 +242,8 @@ def settling(errors, bound=SETTLE_BOUND, window=SETTLE_UPDATES):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < window:
         raise BenchError(f"{errors.size} updates, at least {window} needed")
-    if not np.all(np.isfinite(errors)):
-        raise BenchError("an update's error is not a number")
-    settled_lsb = float(np.max(np.abs(errors[-window:])))
-    outside = np.flatnonzero(np.abs(errors) > bound)
-    if len(outside) == 0:
-        return settled_lsb, 0
-    if outside[-1] == len(errors) - 1:
-        return settled_lsb, None
-    return settled_lsb, int(outside[-1] + 1)
+    settled_from = stays_within(errors, bound)
+    return float(np.max(np.abs(errors[-window:]))), settled_from
 
 
 def tdc_reading(error):
@@ -203,42 +251,61 @@ def tdc_reading(error):
     return float(np.clip(math.floor(error) + 0.5, -TDC_BITS / 2, TDC_BITS / 2))
 
 
-def predict_errors(first_error, epsilon, updates, alpha=ALPHA, beta=BETA):
-    """TDC readings of a phase-domain model of the loop from a first error in steps.
+def loop_model(first_error, epsilon, updates, offset=0.0, alpha=ALPHA, beta=BETA):
+    """TDC readings and integrator of a phase-domain model of the loop from a first error in steps.
 
-    epsilon is the phase error change per update for one fine code. A word
-    is sampled a quarter update after its conversion and its code comes out
-    one update later, so that code runs for the last three quarters of the
-    second update after the conversion and the one before it for the first
-    quarter.
+    epsilon is the phase error change per update for one fine code. Codes
+    and the integrator count from the code that runs at the target, and the
+    integrator starts offset codes away from it with the nearest code held.
+    A word is sampled a quarter update after its conversion and its code
+    comes out one update later, so that code runs for the last three
+    quarters of the second update after the conversion and the one before it
+    for the first quarter.
     """
     if not (epsilon > 0 and math.isfinite(epsilon)):
         raise BenchError(f"the loop gain {epsilon:g} is not positive")
+    if not math.isfinite(offset):
+        raise BenchError(f"the integrator offset {offset} is not a number")
     scale = 1 << FRACTION_BITS
     error = float(first_error)
-    integrator = 0.0
+    integrator = float(offset)
     residue = 0.0
-    codes = [0, 0]
+    held = math.floor(offset + 0.5)
+    codes = [held, held]
     readings = []
+    integrators = []
     for _ in range(updates):
         reading = tdc_reading(error)
         readings.append(reading)
         y = math.floor((integrator + alpha * reading) * scale) / scale
         integrator += beta * reading
+        integrators.append(integrator)
         total = y + residue
         codes.append(math.floor(total))
         residue = total - codes[-1]
         error -= epsilon * (0.25 * codes[-3] + 0.75 * codes[-2])
-    return readings
+    return readings, integrators
 
 
-def planned_updates(first_error, epsilon):
-    """Updates to run: the model's settling update, the settled window and a margin."""
-    readings = predict_errors(first_error, epsilon, MAX_UPDATES)
+def predict_errors(first_error, epsilon, updates, alpha=ALPHA, beta=BETA):
+    """TDC readings of the loop model from a first error in steps, with no offset."""
+    return loop_model(first_error, epsilon, updates, alpha=alpha, beta=beta)[0]
+
+
+def planned_updates(first_error, epsilon, offset=0.0, limit=MAX_UPDATES, margin=STOP_MARGIN):
+    """Updates to run, and the model's updates from which the error settles and the offset is gone.
+
+    The run goes to the later of the two, then the settled window and a
+    margin, and at most to limit. Either update is None where the model
+    does not reach it within limit.
+    """
+    readings, integrators = loop_model(first_error, epsilon, limit, offset)
     _, settled_from = settling(readings)
-    if settled_from is None:
-        return MAX_UPDATES, None
-    return min(MAX_UPDATES, settled_from + SETTLE_UPDATES + STOP_MARGIN), settled_from
+    absorbed_from = stays_within(integrators, ABSORB_BOUND)
+    if settled_from is None or absorbed_from is None:
+        return limit, settled_from, absorbed_from
+    later = max(settled_from, absorbed_from)
+    return min(limit, later + SETTLE_UPDATES + margin), settled_from, absorbed_from
 
 
 def misread_updates(errors, traced):
@@ -249,11 +316,31 @@ def misread_updates(errors, traced):
             if update["tdc"] != error]
 
 
+def integrator_residues(traced, lock, updates):
+    """The logic's integrator less the fitted code for 5 GHz at each of the first updates.
+
+    The run can end just before the logic traces its last update, as in
+    misread_updates.
+    """
+    if len(traced) < updates - 1 or updates < 1:
+        raise BenchError(f"{len(traced)} traced updates for {updates} TDC words")
+    residues = np.array([update["integrator"] for update in traced[:updates]]) - lock
+    if not np.all(np.isfinite(residues)):
+        raise BenchError("a traced integrator is not a number")
+    return residues
+
+
+def update_name(index):
+    """An update counted from 1, or none."""
+    return "none" if index is None else str(index + 1)
+
+
 # deck
 
 def write_run(folder, lines):
     def write_solver(solver):
-        (folder / "settle_run.inc").write_text("\n".join(lines + [f".options {solver}"]) + "\n")
+        options = f".options {solver} {SOLVER_OPTIONS}"
+        (folder / "settle_run.inc").write_text("\n".join(lines + [options]) + "\n")
     return write_solver
 
 
@@ -261,9 +348,14 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="loop settling with a phase-domain DCO")
     parser.add_argument("--phase-steps", type=float, default=6.0,
                         help="planned TDC error at the first update, in steps")
+    parser.add_argument("--offset-lsb", type=float, default=0.0,
+                        help="integrator preset less the fitted code for 5 GHz, in fine LSB; "
+                             f"a run with an offset goes to at most {OFFSET_MAX_UPDATES} updates")
     args = parser.parse_args(argv)
     if not 0 < abs(args.phase_steps) < TDC_BITS / 2 - 1:
         raise BenchError(f"--phase-steps {args.phase_steps:g} is outside the TDC range")
+    if not math.isfinite(args.offset_lsb) or abs(args.offset_lsb) > FINE_TOP / 4:
+        raise BenchError(f"--offset-lsb {args.offset_lsb:g} is outside a quarter of the fine range")
     return args
 
 
@@ -282,7 +374,7 @@ def main(argv=None):
     osc, delay_estimate, bias = loop.first_band(folder, vdd)
 
     # step the TDC alongside the band search
-    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias)
+    tdc = loop.Background(tdc_step_run, folder, vdd, delay_estimate, bias)
     try:
         coarse = osc.search()
     finally:
@@ -302,11 +394,14 @@ def main(argv=None):
     curve = osc.fine_run(coarse)
     fine = curve.code_for(F_TARGET)
     table = DcoTable.from_curve(curve, fine)
-    integ = table.integrator_for(F_TARGET)
+    lock = table.integrator_for(F_TARGET)
+    integ = lock + args.offset_lsb
+    if not 0 <= integ <= FINE_TOP:
+        raise BenchError(f"the offset puts the integrator at {integ:.2f}, outside the fine range")
     held = int(round(integ))
     frequency = table.frequency(held)
     say(f"table: {table.band / 1e9:.6f} GHz at code 0, {table.step / 1e3:.1f} kHz a code; "
-        f"integrator {integ:.3f}, code {held} at {frequency / 1e9:.6f} GHz")
+        f"{lock:.3f} for 5 GHz, integrator {integ:.3f}, code {held} at {frequency / 1e9:.6f} GHz")
 
     # place the first conversion at the planned error
     conversion = FIRST_CONVERSION_EDGE * T_REF + ref_delay
@@ -318,13 +413,19 @@ def main(argv=None):
 
     # run length from the model
     epsilon = table.step * T_UPDATE / (F_TARGET * step)
-    updates, predicted = planned_updates(args.phase_steps, epsilon)
+    if args.offset_lsb:
+        updates, predicted, predicted_absorbed = planned_updates(
+            args.phase_steps, epsilon, args.offset_lsb, OFFSET_MAX_UPDATES, OFFSET_STOP_MARGIN)
+    else:
+        updates, predicted, predicted_absorbed = planned_updates(args.phase_steps, epsilon)
     tstop = conversion + (updates - 1) * T_UPDATE + T_REF / 2 + 0.6e-9
     say(f"first conversion at {conversion * 1e9:.3f} ns, divider start phase {phase:.4f} degrees, "
         f"retime {retime * 1e12:.1f} ps after ref")
+    absorbing = ""
+    if args.offset_lsb:
+        absorbing = f" and absorbs the offset from update {update_name(predicted_absorbed)}"
     say(f"loop gain {epsilon:.4f} steps a code; the model settles from update "
-        f"{'none' if predicted is None else predicted + 1}, so {updates} updates to "
-        f"{tstop * 1e9:.1f} ns")
+        f"{update_name(predicted)}{absorbing}, so {updates} updates to {tstop * 1e9:.1f} ns")
 
     # closed loop
     logic = loop.logic_lines(folder, "settle_logic", coarse, held, RELEASE, integ=integ,
@@ -367,6 +468,10 @@ def main(argv=None):
     if settled_from is None or len(errors) - settled_from < SETTLE_UPDATES:
         say(f"the error is within +-{SETTLE_BOUND:g} step for fewer than {SETTLE_UPDATES} "
             "updates at the end of the run")
+    residues = integrator_residues(traced, lock, updates)
+    absorbed_from = stays_within(residues, ABSORB_BOUND)
+    say(f"integrator {residues[-1]:+.3f} LSB from the fitted code for 5 GHz at the last update, "
+        f"within +-{ABSORB_BOUND:g} from update {update_name(absorbed_from)}")
     loop.LEDGER.report()
     say(f"wall time {(time.time() - started) / 60:.1f} min")
 
@@ -377,15 +482,32 @@ def main(argv=None):
     print(f"model_settled_update = {-1 if predicted is None else predicted + 1:d}")
     print(f"tdc_step_ps = {step * 1e12:.2f}")
     print(f"fine_lsb_khz = {table.step / 1e3:.1f}")
+    if args.offset_lsb:
+        print(f"offset_lsb = {args.offset_lsb:g}")
+        print(f"absorbed_update = {-1 if absorbed_from is None else absorbed_from + 1:d}")
+        print(f"model_absorbed_update = "
+              f"{-1 if predicted_absorbed is None else predicted_absorbed + 1:d}")
+        print(f"integrator_residue_lsb = {residues[-1]:.4f}")
     (folder / "settle_summary.json").write_text(json.dumps({
-        "corner": env["SIGNOFF_CORNER"], "phase_steps": args.phase_steps, "coarse": coarse,
-        "fine": held, "integ": preset, "band_hz": table.band, "gains_hz": table.gains,
+        "corner": env["SIGNOFF_CORNER"], "phase_steps": args.phase_steps,
+        "offset_lsb": args.offset_lsb, "solver": SOLVER_OPTIONS, "coarse": coarse,
+        "fine": held, "integ": preset, "lock_integ": lock, "band_hz": table.band,
+        "gains_hz": table.gains,
         "fine_hz": curve.frequencies, "tdc_step_s": step, "tdc_zero_s": zero,
         "ref_delay_s": ref_delay, "stop_delay_s": stop_path, "start_phase": phase,
         "retime_s": retime, "epsilon": epsilon, "errors": errors.tolist(),
         "codes": codes.tolist(), "skews_steps": skews.tolist(),
         "conversions": conversions.tolist(), "y": [u["y"] for u in traced],
+        "integrator": [u["integrator"] for u in traced],
         "cpu_s": loop.LEDGER.seconds}, indent=1))
+
+    # model from the same start, over the whole settling
+    try:
+        start, result = agreement.from_settle_folder(folder, vdd)
+    except agreement.AgreementError as error:
+        raise BenchError(f"agreement: {error}") from None
+    agreement.report(result, start)
+    print(f"agreement_pct = {result.pct:.2f}")
     return 0
 
 

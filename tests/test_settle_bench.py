@@ -224,10 +224,110 @@ def test_model_refuses_a_dead_or_reversed_loop():
 
 
 def test_planned_updates_stay_within_the_limit():
-    updates, settled_from = settle_bench.planned_updates(6.0, 0.08)
+    updates, settled_from, absorbed_from = settle_bench.planned_updates(6.0, 0.08)
+    assert absorbed_from == 0
     assert updates == settled_from + settle_bench.SETTLE_UPDATES + settle_bench.STOP_MARGIN
-    updates, _ = settle_bench.planned_updates(6.0, 0.01)
+    updates, _, _ = settle_bench.planned_updates(6.0, 0.01)
     assert updates == settle_bench.MAX_UPDATES
+
+
+# integrator offset
+
+def test_model_without_offset_is_unchanged():
+    readings, integrators = settle_bench.loop_model(6.0, 0.08, 60)
+    assert readings == settle_bench.predict_errors(6.0, 0.08, 60)
+    assert integrators[0] == pytest.approx(6.5 * settle_bench.BETA)
+    assert integrators[1] - integrators[0] == pytest.approx(readings[1] * settle_bench.BETA)
+
+
+def test_model_offset_drifts_the_phase_its_own_way():
+    print("4 codes fast pull 0.2 steps down by 0.32, 4 codes slow push it up by 0.32")
+    fast, fast_integrators = settle_bench.loop_model(0.2, 0.08, 3, offset=4.0)
+    slow, _ = settle_bench.loop_model(0.2, 0.08, 3, offset=-4.0)
+    assert fast[:2] == [0.5, -0.5]
+    assert slow[:2] == [0.5, 0.5]
+    assert fast_integrators[0] == pytest.approx(4.0 + 0.5 * settle_bench.BETA)
+
+
+def test_model_absorbs_an_offset_at_the_integral_rate():
+    print("4 LSB at beta 2^-8 takes about alpha/beta ln 4 = 266 updates, at 2^-7 half that")
+    for offset in [4.0, -4.0]:
+        _, integrators = settle_bench.loop_model(6.0, 0.08, 600, offset=offset)
+        absorbed = settle_bench.stays_within(integrators, settle_bench.ABSORB_BOUND)
+        assert 200 < absorbed < 340
+        assert abs(integrators[-1]) < 0.5
+        _, faster = settle_bench.loop_model(6.0, 0.08, 600, offset=offset, beta=2.0 ** -7)
+        faster_absorbed = settle_bench.stays_within(faster, settle_bench.ABSORB_BOUND)
+        assert 0.35 * absorbed < faster_absorbed < 0.65 * absorbed
+        print(f"offset {offset:+g}: within one LSB from update {absorbed + 1}, "
+              f"{faster_absorbed + 1} at twice the integral gain")
+
+
+def test_model_refuses_a_garbled_offset():
+    with pytest.raises(BenchError):
+        settle_bench.loop_model(6.0, 0.08, 60, offset=float("nan"))
+
+
+def test_planned_updates_with_an_offset_cover_the_absorption():
+    updates, settled_from, absorbed_from = settle_bench.planned_updates(
+        6.0, 0.08, 4.0, settle_bench.OFFSET_MAX_UPDATES, settle_bench.OFFSET_STOP_MARGIN)
+    assert 200 < absorbed_from < settled_from
+    planned = settled_from + settle_bench.SETTLE_UPDATES + settle_bench.OFFSET_STOP_MARGIN
+    assert updates == min(settle_bench.OFFSET_MAX_UPDATES, planned)
+    print(f"offset run: absorbed from update {absorbed_from + 1}, settled from "
+          f"{settled_from + 1}, {updates} updates")
+    updates, settled_from, absorbed_from = settle_bench.planned_updates(6.0, 0.08, 4.0)
+    assert updates == settle_bench.MAX_UPDATES
+    assert absorbed_from is None
+
+
+def test_stays_within_finds_the_last_excursion_in_either_order():
+    assert settle_bench.stays_within([4.0, 2.0, 1.5, 0.9, 0.2, -0.4], 1.0) == 3
+    assert settle_bench.stays_within([-4.0, -2.0, -1.5, -0.9, -0.2, 0.4], 1.0) == 3
+    assert settle_bench.stays_within([0.2, 1.5, 0.2, 0.3], 1.0) == 2
+    assert settle_bench.stays_within([0.2, 0.3, 0.2, 1.5], 1.0) is None
+    assert settle_bench.stays_within([0.2, -0.3], 1.0) == 0
+    with pytest.raises(BenchError):
+        settle_bench.stays_within([], 1.0)
+    with pytest.raises(BenchError):
+        settle_bench.stays_within([0.2, float("nan")], 1.0)
+
+
+def test_integrator_residues_count_from_the_fitted_code():
+    traced = [{"integrator": value} for value in [293.25, 292.5, 290.0, 289.75]]
+    residues = settle_bench.integrator_residues(traced, 289.125, 4)
+    assert residues == pytest.approx([4.125, 3.375, 0.875, 0.625])
+    assert settle_bench.stays_within(residues, settle_bench.ABSORB_BOUND) == 2
+    assert len(settle_bench.integrator_residues(traced, 289.125, 5)) == 4
+    with pytest.raises(BenchError):
+        settle_bench.integrator_residues(traced, 289.125, 6)
+    with pytest.raises(BenchError):
+        settle_bench.integrator_residues(traced + [{"integrator": float("nan")}], 289.125, 5)
+
+
+# solver
+
+def test_step_run_matches_the_loop_bench_but_for_the_solver(tmp_path, monkeypatch):
+    print("the loop bench's TDC step include against this bench's")
+    monkeypatch.setattr(loop_bench, "run_ngspice", lambda *args: "")
+    monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(loop_bench, "tdc_step_fit", lambda data, vdd: (5e-12, 0.0))
+    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67)
+    theirs = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
+    ours = settle_bench.step_run_lines(60e-12, 0.67, VDD)
+    assert ours[1:-1] == theirs[1:]
+    assert ours[-1] == f".options {settle_bench.SOLVER_OPTIONS}"
+
+
+def test_both_decks_run_at_one_tolerance(tmp_path):
+    settle_bench.write_run(tmp_path, [".param tstop=1e-9"])("klu")
+    options = (tmp_path / "settle_run.inc").read_text().splitlines()[-1].split()
+    assert options == [".options", "klu"] + settle_bench.SOLVER_OPTIONS.split()
+    assert "reltol=1e-4" in settle_bench.SOLVER_OPTIONS.split()
+    print("settle.sp keeps the step deck's trtol of 7, which ngspice would lower to 1")
+    deck = open(os.path.join(ROOT, "benches", "settle.sp")).read().lower()
+    assert "\nset xtrtol=7\n" in deck
+    assert not any(line.startswith(".options") and "reltol" in line for line in deck.splitlines())
 
 
 def test_misread_updates_name_each_disagreement():
@@ -246,6 +346,15 @@ def test_phase_steps_outside_the_range_fail():
     with pytest.raises(BenchError):
         settle_bench.parse(["--phase-steps", "0"])
     assert settle_bench.parse(["--phase-steps", "-6"]).phase_steps == -6.0
+
+
+def test_offset_option():
+    assert settle_bench.parse([]).offset_lsb == 0.0
+    assert settle_bench.parse(["--offset-lsb", "4"]).offset_lsb == 4.0
+    assert settle_bench.parse(["--offset-lsb", "-4"]).offset_lsb == -4.0
+    for garbled in ["nan", "inf", "200"]:
+        with pytest.raises(BenchError):
+            settle_bench.parse(["--offset-lsb", garbled])
 
 
 def test_missing_environment_fails(monkeypatch):

@@ -145,37 +145,57 @@ run is 16 reference cycles (8 updates) started in lock at a first TDC error of
 the run the loop bench measures its own block gains on the corner (four to
 six 7 ns oscillator runs, one TDC step run) and takes the integrator preset
 from one 14.6 ns run of the whole deck with the loop open. The deck holds the
-divider clear until 0.3 ns, so its first edge comes near 6.2 ns (7.1 ns at
-slow) and the first conversion is read there. Loop bench in the CI run of
-commit 5b85287 (see Run times).
+divider clear until 0.3 ns. Its first edge after the clear comes 3 to 6 ps
+late on its DCO edge and the second about 1 ps late, so the first conversion
+is read on the third edge, near 19 ns (about 20 ns at slow). Loop bench on
+commit c408dbc, run outside CI one corner at a time (see Run times).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | DCO rising edges in each reference cycle, farthest from 32 | 32 | 32 | 32 | 32 |
 | First TDC error (steps), planned +1.5 | | +1.5 | +1.5 | +1.5 |
-| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1308 | 1.1308 | 1.1309 |
-| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 0.5 |
-| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 1 |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −118.36 | −111.68 | −118.67 |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −131.39 | −123.89 | −129.59 |
-| Spur window (ns) | | 6.65 to 109.05 | 7.61 to 110.01 | 6.73 to 109.13 |
-| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.71 | 25.43 | 30.41 |
+| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1308 | 1.1308 | 1.1308 |
+| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 1.5 |
+| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 2 |
+| Spur at 78.125 MHz (dBc) | ≤ −42 | −81.61 | −121.15 | −81.35 |
+| Spur at 156.25 MHz (dBc) | ≤ −42 | −90.32 | −132.19 | −90.01 |
+| Spur window (ns) | | 19.44 to 121.84 | 20.40 to 122.80 | 19.52 to 121.92 |
+| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.73 | 25.45 | 30.43 |
+| Model against transistors, RMS over the updates, share of the first error (%) | ≤ 20 | 6.03 | 1.98 | 9.75 |
 | Band and held fine code | | 16, 276 | 27, 196 | 3, 289 |
 | Fine LSB (kHz) | | 241.0 | 228.6 | 251.6 |
 | TDC step near zero, step deck (ps) | | 7.21 | 9.53 | 4.76 |
 
 The count was 32 in all 16 reference cycles at every corner. The TDC read
-+1.5 for five updates at tt and slow and then +0.5, and +1.5 for two updates
-at fast and then +0.5, so the proportional path pulls the phase in by one step
-within the run. The figures show the right count and a correction of the
-right sign, and that the loop holds its lock. The spurs come from the fine
-bank's control voltages over the 8 updates, weighted by the per-bit gains, and
-are not the in-lock spurs of a long run with its ΣΔ pattern. They read 30 to
-40 dB lower than on commit 49ef87f (−81.56 and −90.28 dBc at tt). A fast run on
-commit 725c1fa, whose preset run was 1.6 ns shorter, read −81.23 and
-−89.96 dBc with the same TDC errors, so the figure moves by about 37 dB
-between two starts of the same loop. The cause has not been examined, and it
-is listed in `signoff/pending`; both readings meet the row.
++1.5 in every update at tt and slow, and at fast in all but the last, which
+read +0.5. The phase error taken from the analog reference and divider edges
+fell from 1.93 to 1.21 steps at tt and from 2.00 to 0.79 steps at fast over
+the 8 updates, so the proportional and integral paths pull the phase in at the
+loop's own rate. The figures show the right count and a correction of the
+right sign, and that the loop holds its lock.
+
+The agreement row runs the Verilator model from the transistor run's own
+start: its band, held fine code and integrator preset, the band frequency and
+per-bit fine gains and the TDC step and zero that the loop bench measured at
+the corner, and the logic's gains, with the dither off as on transistors and no
+model noise (`scripts/agreement.py`). The first model error is the transistor
+run's first error, and the figure is the RMS difference of the two errors over
+the 8 updates as a share of it. The difference that is left grows by about
+0.02 steps an update, because the fine code's step from 276 to 277 moved the
+transistor DCO by 277.5 kHz at tt against the 241 kHz of the fitted gain.
+`python3 scripts/loop_bench.py --cycles 16 --phase-steps 1.5 --analyse FOLDER`
+redoes the analysis, this figure included, on a writable copy of a run folder,
+and `python3 scripts/agreement.py loop FOLDER` prints the figure alone.
+
+The spurs come from the fine bank's control voltages over the 8 updates,
+weighted by the per-bit gains, and are not the in-lock spurs of a long run with
+its ΣΔ pattern. The update period is exactly one period of 78.125 MHz, so
+every code step inside the window adds in phase and the figure follows the net
+code change across the window: the tt and fast runs end one code above their
+first code and read about −81 dBc, and the slow run, whose first code comes
+back, reads −121 dBc. A single synthetic code step of the same size reads
+−80.4 dBc. Every reading meets the row, and the figure does not yet take out
+the net step (`signoff/pending`).
 The logic's power term is 1.64 mW, from the synthesised netlist at a flat 10%
 activity (`scripts/logic_power.sh`).
 
@@ -224,9 +244,8 @@ and the lock transient from `loop_summary.json` of the 40-cycle `make loop` run
 above.
 
 Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`. The duty-cycle row needs the duty-cycle bench, the flow
-rows the OpenROAD flow of the logic, and the agreement row a model run from
-the loop bench's own start; none of these is built yet.
+`signoff/pending`. The duty-cycle row needs the duty-cycle bench and the flow
+rows the OpenROAD flow of the logic, and neither is built yet.
 
 ### Logic
 
