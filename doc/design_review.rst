@@ -95,8 +95,8 @@ First review of the plan
      - serious
      - Start gated by clk78, NAND arbiters, a 4 µs settle run, bench minutes
        set from measured cost.
-     - measured bench times in the README; settle bench *not yet covered*
-       (every corner)
+     - measured bench times in the README; settle bench at every corner
+       (row ``settle``)
    * - R10
      - DAC current into the loads that the detector averages is nulled as an
        offset, so only about 40% of the duty error is removed.
@@ -469,9 +469,10 @@ review, which found the following.
      - serious
      - Start from 6 steps with the fitted preset and no offset, at most 60
        updates. The offset run is a make target outside CI.
-     - settle bench from 6 steps at every corner (row ``settle``: 0.5 steps
-       at tt and slow after 42 and 50 updates; the fast run stops on a time
-       step, ``signoff/pending``); the offset run *not yet covered*
+     - settle bench from 6 steps at every corner (row ``settle``) and its
+       agreement with the model over the settling (row
+       ``settle_agreement``); the offset run is ``make settle_offset``
+       (``signoff/pending`` until its first run has ended)
    * - P2
      - A 24-cycle transistor run from 3.5 steps never locks at typical, so
        its spur window had no in-lock data.
@@ -502,3 +503,50 @@ review, which found the following.
      - ``circuits/tdc.sp`` (dither loads through the step's own gate and
        cap_cmim); tdc_dither bench ``dither_ratio`` at every corner (row
        ``tdc_dither``)
+
+Findings of the logic, model and corner stage
+---------------------------------------------
+
+These were met while the agreement row, the settle bench at every corner and
+the TDC mismatch run were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The loop bench read its first conversion on the divider's first edge
+       after the clear, which comes 2.8 to 5.5 ps late, so the model
+       disagreed with the transistor loop by 41.83% at tt and 44.19% at fast.
+     - serious
+     - The first conversion falls on the third divider edge.
+     - ``tests/test_loop_bench.py`` (start plan known answers); loop bench
+       ``agreement_pct`` at every corner (row ``model_agreement``)
+   * - A2
+     - At fast the settle run stopped on a 2.5e-22 s time step, and its TDC
+       word jumped by two steps against half a step of skew, because the time
+       step reached 20 to 45 ps through a conversion at the default reltol.
+     - serious
+     - reltol 1e-4 in the settle bench's TDC step run and settling run, as in
+       the tdc bench.
+     - settle bench at fast (row ``settle``)
+   * - A3
+     - The spur figure follows the net fine-code change across its window, so
+       two starts of the same loop read −81 and −118 dBc.
+     - minor
+     - None yet. Both readings meet the row by far.
+     - *not yet covered* (``signoff/pending``)
+   * - A4
+     - With fixed-seed mismatch, one of five samples puts the TDC's zero code
+       at +1.5 at every corner, and the dither ratio against the pair's mean
+       step leaves 0.9 to 1.1 in 6 of 15 samples.
+     - serious
+     - None yet. The arbiters are not sized against mismatch.
+     - tdc_mismatch bench, three samples a corner (rows
+       ``tdc_zero_mismatch``, ``tdc_step_mismatch``,
+       ``tdc_dither_mismatch``); the misses are in ``signoff/pending``

@@ -77,7 +77,7 @@ the CI run at fast (the circuit and benches are the same in all three).
 | Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.047 |
 
 The tdc_mismatch bench runs the same circuit with fixed-seed mismatch, five
-samples a corner outside CI and three in CI. Each sample makes one planning
+samples a corner outside CI and three at tt in CI. Each sample makes one planning
 run and six conversions: one low in the range, one at zero skew and the four
 dither codes high in the range, about 18 steps from the low one. The step is the pair's mean step, and
 the dither step is compared with a quarter of it. tdc_mismatch bench outside
