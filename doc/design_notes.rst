@@ -471,3 +471,14 @@ mismatch run of the TDC, seed 2 places the middle arbiter's threshold about
 1.5 steps from zero skew at every corner, so that sample misses the
 zero-code row while its step and range hold. The arbiters are not yet sized
 against mismatch (``signoff/pending``).
+
+**The settle run's TDC read against its own skew.** At fast the settle run
+read 2.5 steps at update 8 and 4.5 at update 9 while the skew from its
+waveforms fell smoothly from 5.74 to 2.46 steps, and ngspice later stopped on
+a 2.5e-22 s time step during a conversion. At the default reltol the time step
+through a conversion was 22 ps median and 44 ps at most against a TDC step of
+about 5 ps, so each arbiter's decision followed where the time points fell,
+and the trapezoidal rule rang by 1.4 mV on ref. The settle bench's TDC step run
+and settling run now hold reltol at 1e-4, as the tdc bench does, and at fast
+the readings follow the skew (0.5 steps after 36 updates). The loop and model
+benches' decks still run at the default (``signoff/pending``).

@@ -228,8 +228,8 @@ and above 4 MHz without the dither. It found the following.
        tied to the transistors by the agreement row. Its cost is measured
        before its minutes are set.
      - settle bench at every corner (row ``settle``), from the fitted preset
-       with the 6-step phase error; the fast run stops on a time step
-       (``signoff/pending``)
+       with the 6-step phase error; agreement with the model over the
+       settling (rows ``settle_agreement``, ``model_agreement``)
    * - T3
      - div2's clock pair sits one Vbe under the data pairs, so its V_BC is
        2Vbe + 0.35 V − vcc: 0.69 V forward at −40 °C on a 1.425 V supply.
@@ -550,3 +550,13 @@ the TDC mismatch run were built.
      - tdc_mismatch bench, three samples a corner (rows
        ``tdc_zero_mismatch``, ``tdc_step_mismatch``,
        ``tdc_dither_mismatch``); the misses are in ``signoff/pending``
+   * - A5
+     - The loop bench's and model bench's TDC step run and the closed-loop
+       deck run at ngspice's default reltol, where the settle bench found the
+       TDC's decisions following the time points. There the step reads 4.76
+       against 5.91 ps at fast and 7.21 against 7.90 ps at tt, so the model's
+       loop gain at fast is about 24% high.
+     - serious
+     - reltol 1e-4 in those decks, as in the tdc and settle benches, at about
+       twice the step run's cost. Not made yet.
+     - *not yet covered* (``signoff/pending``)

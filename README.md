@@ -206,20 +206,35 @@ XSPICE oscillators at f/32 for the divider edge and the Johnson state, no
 5 GHz node), while refbuf and the TDC are transistors and the logic runs in
 d_cosim. It starts at 6 steps from the fitted preset and stops 18 updates
 after the settling that a phase-domain model of the loop predicts, at most 60
-updates. Settle bench runs outside CI on this release's bench:
+updates. The TDC step run and the settling run hold reltol at 1e-4, as the
+tdc bench does. Settle bench in the CI run of commit 02001ca:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| First TDC error (steps), planned 6 | | 6.5 | 5.5 | 5.5 |
-| Update from which \|error\| stays within one step (model's) | | 30 (25) | 36 (33) | 15 (16), to the stop |
-| Largest \|error\| over the last 8 updates (steps) | ≤ 2 | 0.5 | 0.5 | none |
-| Updates run | ≤ 60 | 42 | 50 | 30 of 33 |
+| First TDC error (steps), planned 6 | | 5.5 | 5.5 | 5.5 |
+| Update from which \|error\| stays within one step (model's) | | 29 (27) | 40 (35) | 21 (19) |
+| Largest \|error\| over the last 8 updates (steps) | ≤ 2 | 0.5 | 0.5 | 0.5 |
+| Model against the settling run, RMS over every update, share of the first error (%) | ≤ 20 | 1.92 | 2.61 | 2.29 |
+| Updates run | ≤ 60 | 44 | 52 | 36 |
 
-At fast ngspice stopped on a 2.5e-22 s time step at 403.7 ns of its 420 ns,
-after the error had settled to ±0.5 steps, so the run printed no figure; it is
-listed in `signoff/pending`. The fast run also read 2.5 steps at update 8 and
-4.5 at update 9, a jump that the loop's phase cannot make in one update; its
-cause has not been examined yet.
+At the default reltol the time step reached 20 to 45 ps through a
+conversion, so the arbiters' decisions followed the time points. The word then
+moved by up to two steps against half a step of skew, and at fast the step
+collapsed during a conversion and ngspice stopped. The agreement row runs the
+Verilator model from the settling run's own start, codes and fitted DCO table,
+as the loop bench's does, over every update of the run
+(`python3 scripts/agreement.py settle FOLDER` on a run folder).
+
+`make settle_offset` runs the same pull-in with the integrator preset 4 LSB
+above its fitted code, which the integral path takes about 300 updates to
+absorb, outside CI (up to 480 updates). A run at tt, started from the working
+tree that became commit 18d1a09 before the agreement line was added, ran 479
+updates to 6.13 µs in 145.8 CPU minutes. The first error read 5.5 steps. The integrator
+came within ±1 LSB of its fitted code from update 279 (the phase-domain
+model's 280) and ended 0.33 LSB above it, and the error stayed within one step
+from update 441 (the model's 432), with 0.5 steps over the last 8 updates.
+`scripts/agreement.py settle` on that run folder reads 3.55% over all 479
+updates.
 
 `make loop` runs the specification's 40 reference cycles from a first error
 of 2.5 steps, outside the lock row's limit and outside CI. At tt on commit
@@ -335,6 +350,11 @@ outside CI), so the DCO terms are too small to move the total.
 `doc/phase_noise.png` is drawn by `scripts/budget.py` (`make budget`) from the
 model bench's run at tt.
 
+The fault `fine_bank_doubled` builds both varactors of every fine bit at twice
+their weight. The model bench on a patched copy of commit 3fb5b72, run outside
+CI, then read a bandwidth of 4.663 and 4.315 MHz at fast and 2.109 and
+2.157 MHz at tt (at 1 ps and at 4 steps), and fails bandwidth_max.
+
 ### Impulse sensitivity
 
 The isf bench (`make isf`, `scripts/isf.py`) kicks the DCO at the code
@@ -386,26 +406,28 @@ Verification table.
 
 | Bench | Runs a corner | tt | slow | fast | Budget | Run |
 |---|---|---|---|---|---|---|
-| loop | 2 to 3 band runs, 2 fine runs, 1 TDC step run, 1 preset run, 16 cycles closed | 38.3 | 37.6 | 44.1 | 27 tt, 33 | CI run of 5b85287 |
-| loop, closed-loop run alone | 103 to 104 ns | 27.8 | 26.8 | 31.6 | | CI run of 5b85287 |
-| settle | 4 oscillator runs, 1 TDC step run, up to 60 updates | 12.5 | 14.4 | stopped at 403.7 ns | 13 | CI run of 5b85287 |
-| model | 6 to 7 oscillator runs, 1 TDC step run, the model, then the noise budget (about 1 more) | 5.4 | 8.5 | 5.9 | 5 | CI run of 5b85287 |
-| isf | 64 kicks in 4 runs, 1 reference, 1 probe, 1 run at twice the charge | 14.5 | not run | not run | 10 | CI run of 5b85287 |
-| logic | Icarus benches, synthesis, 13 model cases | 0.8 | no corners | no corners | 1 | CI run of 5b85287 |
+| loop | 2 to 3 band runs, 2 fine runs, 1 TDC step run, 1 preset run, 16 cycles closed | 38.8 | 37.9 | 43.7 | 27 tt, 33 | CI run of 02001ca |
+| loop, closed-loop run alone | about 122 ns, first conversion on the third divider edge | 29.8 | 28.6 | 33.1 | | CI run of 02001ca |
+| settle | 4 oscillator runs, 1 TDC step run, up to 60 updates at reltol 1e-4 | 20.5 | 22.9 | 19.5 | 13 | CI run of 02001ca |
+| model | 6 to 7 oscillator runs, 1 TDC step run, the model, then the noise budget | 4.5 | 7.2 | 5.1 | 5 | CI run of 02001ca |
+| isf | 64 kicks in 4 runs, 1 reference, 1 probe, 1 run at twice the charge | 14.3 | not run | not run | 10 | CI run of 02001ca |
+| logic | Icarus benches, synthesis, 13 model cases | 0.8 | no corners | no corners | 1 | CI run of 02001ca |
+| tdc_mismatch | 1 planning run and 6 conversions a sample | 2.2 to 3.4 a sample | 2.2 to 3.4 a sample | 2.2 to 3.4 a sample | | tdc_mismatch, c408dbc |
 | dco | 64 band-end runs of 2.5 ns, a 45 ns start-up run, an AC run | 11.0 | 12.2 | 12.9 | 8 | dco, 22873ee |
 | tdc | 3 sweep conversions and 4 at each end | 5.3 | 4.9 | not measured alone | 6 | tdc, aa2ef91 |
 | tdc_dither | 13 sweep conversions and 4 dither codes | 6.7 | 6.2 | not measured alone | | tdc_dither, a354731 and aa2ef91 |
 | div | 36 ns from the DCO collectors | 3.7 | 3.7 | 4.1 | 3 | div, 3672a38 |
+| settle_offset (`make settle_offset`) | as settle, 479 updates | 145.8 | not run | not run | outside CI | settle_offset, before 18d1a09 |
 | loop_long (`make loop`) | as loop, 40 cycles closed | 99.9 | not run | not run | outside CI | loop_long, 49ef87f |
 
 The loop bench is still over its budget at every corner. Its closed-loop run
 costs about 16 to 18 s a simulated nanosecond with the CI run's other benches
 sharing the cores, against the plan's 15 s. The TDC takes about two thirds of
 each time step (a 3 ns run at fast took 100 s with the TDC and 35 s without
-it). The first conversion now comes at 6.1 to 7.1 ns instead of about 20 ns,
-and the deck keeps trtol at 7 where ngspice had lowered it to 1 for the XSPICE
-devices, which together cut the fast corner's closed loop from 46.8 to 31.6
-CPU minutes. The dco bench keeps 64 separate band-end runs, because a stepped
+it). The deck keeps trtol at 7 where ngspice had lowered it to 1 for the
+XSPICE devices, and the divider is held clear until 0.3 ns so that its edges
+settle early. The first conversion on the third divider edge makes the closed
+loop 12.8 ns longer than one on the first, about 3 CPU minutes a corner. The dco bench keeps 64 separate band-end runs, because a stepped
 code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
 The CI run is `.ci/run` on commit 207d518, run on this machine in a clean
