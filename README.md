@@ -148,7 +148,8 @@ from one 14.6 ns run of the whole deck with the loop open. The deck holds the
 divider clear until 0.3 ns. Its first edge after the clear comes 3 to 6 ps
 late on its DCO edge and the second about 1 ps late, so the first conversion
 is read on the third edge, near 19 ns (about 20 ns at slow). Loop bench on
-commit c408dbc, run outside CI one corner at a time (see Run times).
+commit c408dbc, run outside CI one corner at a time; the CI runs of 02001ca
+and 7fe7bca printed the same figures (see Run times).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -207,7 +208,8 @@ XSPICE oscillators at f/32 for the divider edge and the Johnson state, no
 d_cosim. It starts at 6 steps from the fitted preset and stops 18 updates
 after the settling that a phase-domain model of the loop predicts, at most 60
 updates. The TDC step run and the settling run hold reltol at 1e-4, as the
-tdc bench does. Settle bench in the CI run of commit 02001ca:
+tdc bench does. Settle bench in the CI run of commit 02001ca (the CI run of
+7fe7bca printed the same figures):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -430,17 +432,22 @@ settle early. The first conversion on the third divider edge makes the closed
 loop 12.8 ns longer than one on the first, about 3 CPU minutes a corner. The dco bench keeps 64 separate band-end runs, because a stepped
 code pulls vb down by 0.16 V and the swing takes over 15 ns to recover.
 
-The CI run is `.ci/run` on commit 207d518, run on this machine in a clean
-clone beside the lock, with an empty HOME and no other job on the cores. It
-ended SIGNOFF OPEN (exit 0) after 3086 s of wall time, inside the 60 minutes
-that CI must stay within: pytest passed 390 tests in 136 s, the lock check
-passed, the spec group took 2670 s (37 of 47 items passed, every other one
-listed in `signoff/pending`) and the faults group 268 s (`tdc_copied_half`
-caught on the tdc bench, `logic_stale_verify` on the logic bench). Its loop
-bench took 36.1, 36.1 and 41.9 CPU minutes at tt, slow and fast, and printed
-the same figures as the run of commit 5b85287 in the table above, which took
-3310 s with one single-threaded edit-and-test job sharing the cores for part
-of it. The fast loop run sets the wall time. Each bench's `minutes` is set
-from the measured runs with margin: loop 75, settle 30, isf 30, model 20,
-dco 30, tdc 20, tdc_dither 30, div 10 and logic 10.
+The CI run is `.ci/run` on commit 7fe7bca, run on this machine in a clean
+clone beside the lock with an empty HOME. A single-threaded settle run outside
+CI shared the cores for its first 10 minutes. It ended SIGNOFF OPEN (exit 0)
+after 3596 s of wall time, 4 s inside the 60 minutes that CI must stay within:
+pytest passed 466 tests in 125 s, the lock check passed, the spec group took
+2785 s (41 of 51 items passed, every other one listed in `signoff/pending`)
+and the faults group 677 s (`tdc_copied_half` caught on the tdc bench,
+`logic_stale_verify` on the logic bench, `fine_bank_doubled` on the model
+bench). The fast loop run sets the spec group's time, and the tdc fault sets
+the faults group's, because its three corners ran in two rounds (675 s). The
+same figures came from the CI run of commit 02001ca, which ran the TDC mismatch
+rows at every corner and shared one core with the 4 LSB offset run throughout,
+and took 3837 s, over the limit, so the mismatch rows now run at tt alone.
+Each bench's `minutes` is set from the measured runs with margin: loop 75,
+settle 30, isf 30, model 20, dco 30, tdc 20, tdc_dither 30, tdc_mismatch 10,
+div 10 and logic 10. The margin to the 60 minutes is too thin to keep. The
+next cuts are the tdc fault's second round and the loop bench's closed loop,
+which sets the spec group's time.
 
