@@ -314,7 +314,7 @@ pair and tail from `.noise` at eight points of the cycle, the reference
 buffer's from `.noise` at its switching point, and shapes every source by the
 model's loop transfer. Every jitter and phase-noise figure is an estimate,
 because ngspice has no periodic noise analysis. Model bench on commit
-7a5e03c, model figures.
+7a5e03c, model figures; the CI run of 7fe7bca printed the same.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
