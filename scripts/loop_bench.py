@@ -572,8 +572,11 @@ TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
 
 
-def tdc_step_run(folder, vdd, delay, bias):
-    """TDC step and zero skew from a short sweep inside its range."""
+def tdc_step_run(folder, vdd, delay, bias, options=None):
+    """TDC step and zero skew from a short sweep inside its range.
+
+    options, when given, is an .options line's settings for this run alone.
+    """
     skews = []
     for skew in TDC_SKEWS:
         skews += [skew, skew]
@@ -588,6 +591,8 @@ def tdc_step_run(folder, vdd, delay, bias):
              f".param refbuf_bias={bias:.6f}",
              ".ic v(xrefbuf.in)={refbuf_bias-vdd/2}",
              f"vstop stop_src 0 pwl({' '.join(points)})"]
+    if options:
+        lines.append(f".options {options}")
     (folder / "tdc_step_run.inc").write_text("\n".join(lines) + "\n")
     run_ngspice(folder, "loop_tdc_step.sp", "tdc_step", "TDC step", ["tdc_step.txt"])
     return tdc_step_fit(measure.read_wrdata(folder / "tdc_step_tdc_step.txt"), vdd)

@@ -140,30 +140,6 @@ def divider_edges(phase, frequency, t_to):
     return np.array([edge for edge in edges if 0 <= edge <= t_to])
 
 
-# TDC step
-
-def step_run_lines(delay, bias, vdd):
-    """Length, stop source, reference coupling and solver of the TDC step run."""
-    points = ["0 0"]
-    for mid in step_run_mids(delay):
-        points.append(f"{mid - 20e-12:.6e} 0 {mid + 20e-12:.6e} {vdd:g}")
-        points.append(f"{mid + T_REF / 2 - 20e-12:.6e} {vdd:g} {mid + T_REF / 2 + 20e-12:.6e} 0")
-    tstop = (loop.TDC_WARM_UP + 2 * len(loop.TDC_SKEWS) + 0.5) * T_REF
-    return ["* length, stop, reference coupling and solver of this run",
-            f".param tstop={tstop:.6e}",
-            f".param refbuf_bias={bias:.6f}",
-            ".ic v(xrefbuf.in)={refbuf_bias-vdd/2}",
-            f"vstop stop_src 0 pwl({' '.join(points)})",
-            f".options {SOLVER_OPTIONS}"]
-
-
-def tdc_step_run(folder, vdd, delay, bias):
-    """TDC step and zero skew from the loop bench's step deck at this bench's tolerance."""
-    (folder / "tdc_step_run.inc").write_text("\n".join(step_run_lines(delay, bias, vdd)) + "\n")
-    loop.run_ngspice(folder, "loop_tdc_step.sp", "tdc_step", "TDC step", ["tdc_step.txt"])
-    return loop.tdc_step_fit(measure.read_wrdata(folder / "tdc_step_tdc_step.txt"), vdd)
-
-
 # delays of the reference and stop paths
 
 def reference_delay(t, ref, vdd, t_from=0.0):
@@ -374,7 +350,8 @@ def main(argv=None):
     osc, delay_estimate, bias = loop.first_band(folder, vdd)
 
     # step the TDC alongside the band search
-    tdc = loop.Background(tdc_step_run, folder, vdd, delay_estimate, bias)
+    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias,
+                          SOLVER_OPTIONS)
     try:
         coarse = osc.search()
     finally:

@@ -307,16 +307,18 @@ def test_integrator_residues_count_from_the_fitted_code():
 
 # solver
 
-def test_step_run_matches_the_loop_bench_but_for_the_solver(tmp_path, monkeypatch):
-    print("the loop bench's TDC step include against this bench's")
+def test_step_run_adds_only_the_solver_line(tmp_path, monkeypatch):
+    print("the TDC step include with and without this bench's solver settings")
     monkeypatch.setattr(loop_bench, "run_ngspice", lambda *args: "")
     monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path: {})
     monkeypatch.setattr(loop_bench, "tdc_step_fit", lambda data, vdd: (5e-12, 0.0))
     loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67)
-    theirs = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
-    ours = settle_bench.step_run_lines(60e-12, 0.67, VDD)
-    assert ours[1:-1] == theirs[1:]
-    assert ours[-1] == f".options {settle_bench.SOLVER_OPTIONS}"
+    plain = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
+    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67, settle_bench.SOLVER_OPTIONS)
+    tight = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
+    assert tight[:-1] == plain
+    assert tight[-1] == f".options {settle_bench.SOLVER_OPTIONS}"
+    assert not any(line.startswith(".options") for line in plain)
 
 
 def test_both_decks_run_at_one_tolerance(tmp_path):
