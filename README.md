@@ -447,7 +447,11 @@ rows at every corner and shared one core with the 4 LSB offset run throughout,
 and took 3837 s, over the limit, so the mismatch rows now run at tt alone.
 Each bench's `minutes` is set from the measured runs with margin: loop 75,
 settle 30, isf 30, model 20, dco 30, tdc 20, tdc_dither 30, tdc_mismatch 10,
-div 10 and logic 10. The margin to the 60 minutes is too thin to keep. The
+div 10 and logic 10. Commit 872be0a, made after that run, sends the settle bench's TDC step
+run through the loop bench's with its solver line, and the include that it
+writes differs from before only in its comment line. A CI run of 872be0a in a
+temporary clone with an empty HOME was started after it, and its result is
+not recorded here. The margin to the 60 minutes is too thin to keep. The
 next cuts are the tdc fault's second round and the loop bench's closed loop,
 which sets the spec group's time.
 
