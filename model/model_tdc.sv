@@ -5,6 +5,7 @@ module model_tdc (
     input  logic        clk78,
     input  real         skew_s,
     input  logic [1:0]  dither,
+    input  logic        swap,
     output logic [24:0] q,
     output real         dithered_s
 );
@@ -27,9 +28,11 @@ module model_tdc (
     // Convert the skew less the start-edge dither
     // Arbiter k reads 1 when the divider trails the reference by more than
     // its threshold, so the word is a thermometer that saturates at both ends.
+    // A swapped conversion puts the divider edge on the start path, so it
+    // reads the negated skew, and the dither delays the divider edge.
     always @(posedge ref_clk) begin
         if (!clk78) begin
-            dithered_s = skew_s - real'(dither) * dither_step;
+            dithered_s = (swap ? -skew_s : skew_s) - real'(dither) * dither_step;
             for (int k = 0; k < 25; k++)
                 q[k] <= dithered_s > thresholds[k];
         end

@@ -15,6 +15,7 @@ module txclock_model (
     output logic [4:0]  coarse,
     output logic [8:0]  fine,
     output logic [1:0]  dither,
+    output logic        tdc_swap,
     output logic [5:0]  dcc_code,
     output logic        dcc_swap,
     output logic [3:0]  enables,
@@ -98,6 +99,7 @@ module txclock_model (
         .clk78      (clk78),
         .skew_s     (skew_s),
         .dither     (dither),
+        .swap       (tdc_swap),
         .q          (tdc_q),
         .dithered_s (dithered_s)
     );
@@ -121,6 +123,7 @@ module txclock_model (
         .coarse    (coarse),
         .fine      (fine),
         .dither    (dither),
+        .tdc_swap  (tdc_swap),
         .dcc_code  (dcc_code),
         .dcc_swap  (dcc_swap),
         .bias_en   (bias_en),

@@ -9,6 +9,7 @@ module txclock_logic (
     output logic [4:0]  coarse,
     output logic [8:0]  fine,
     output logic [1:0]  dither,
+    output logic        tdc_swap,
     output logic [5:0]  dcc_code,
     output logic        dcc_swap,
     output logic        bias_en,
@@ -40,6 +41,7 @@ module txclock_logic (
     logic        auto_relock;
     logic        dcc_start;
     logic        dither_on;
+    logic        swap_on;
 
     logic [4:0]  coarse_reg;
     logic [8:0]  fine_reg;
@@ -52,6 +54,7 @@ module txclock_logic (
     logic [24:0] tdc_sample;
     logic [7:0]  state_sample;
     logic [1:0]  dither_sample;
+    logic        swap_sample;
     logic        dcc_sample;
     logic        sample_valid;
 
@@ -69,6 +72,7 @@ module txclock_logic (
     logic        loop_update;
 
     logic signed [5:0]  tdc_error;
+    logic signed [6:0]  word_quarters;
     logic signed [6:0]  tdc_quarters;
     logic               tdc_saturated;
     logic               in_zero_count;
@@ -107,6 +111,7 @@ module txclock_logic (
             auto_relock    <= 1'b1;
             dcc_start      <= 1'b1;
             dither_on      <= 1'b1;
+            swap_on        <= 1'b1;
             coarse_reg     <= COARSE_MID;
             fine_reg       <= FINE_MID;
             alpha_quarters <= 4'd3;
@@ -119,7 +124,7 @@ module txclock_logic (
                 dcc_start <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
-                    4'd0: {dither_on, dcc_start, auto_relock, enable, manual, run} <= reg_wdata[5:0];
+                    4'd0: {swap_on, dither_on, dcc_start, auto_relock, enable, manual, run} <= reg_wdata[6:0];
                     4'd2: coarse_reg <= reg_wdata[4:0];
                     4'd3: fine_reg <= reg_wdata[8:0];
                     4'd4: {count_gain, beta_shift, alpha_quarters} <= reg_wdata;
@@ -133,7 +138,7 @@ module txclock_logic (
     // Read registers
     always_comb begin
         case (reg_addr)
-            4'd0:    reg_rdata = {10'b0, dither_on, dcc_start, auto_relock, enable, manual, run};
+            4'd0:    reg_rdata = {9'b0, swap_on, dither_on, dcc_start, auto_relock, enable, manual, run};
             4'd1:    reg_rdata = {7'b0, sequence_ready, duty_busy, loop_active, integrator_edge,
                                   duty_fail, band_fail, cal_fail, lol, lock};
             4'd2:    reg_rdata = {11'b0, coarse};
@@ -150,18 +155,20 @@ module txclock_logic (
     // The TDC converted 3.2 ns before this edge. The update computed from
     // this sample is registered at the next edge, so a code takes effect
     // 1.25 updates after its TDC sample. The dither sampled here is the
-    // value that the TDC converted with.
+    // value that the TDC converted with, and so is the swap.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             tdc_sample    <= '0;
             state_sample  <= '0;
             dither_sample <= '0;
+            swap_sample   <= 1'b0;
             dcc_sample    <= 1'b0;
             sample_valid  <= 1'b0;
         end else begin
             tdc_sample    <= tdc_q;
             state_sample  <= div_state;
             dither_sample <= dither;
+            swap_sample   <= tdc_swap;
             dcc_sample    <= dcc_out;
             sample_valid  <= loop_active;
         end
@@ -212,8 +219,12 @@ module txclock_logic (
 
     // Add the dither back in quarter steps
     // The dither delays the start edge, so the word reads low by the
-    // dither and the sum is the phase error.
-    assign tdc_quarters  = {tdc_error, 1'b0} + {5'b0, dither_sample};
+    // dither and the sum is the phase error. A swapped conversion delays
+    // the divider edge instead and reads the negated error, so its sum is
+    // negated too. The TDC's own offset then enters with opposite signs on
+    // alternate updates and averages out of the loop.
+    assign word_quarters = {tdc_error, 1'b0} + {5'b0, dither_sample};
+    assign tdc_quarters  = swap_sample ? -word_quarters : word_quarters;
     assign tdc_saturated = tdc_error == 6'sd25 || tdc_error == -6'sd25;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -258,6 +269,14 @@ module txclock_logic (
         .enable  (dither_on),
         .dither  (dither)
     );
+
+    // Swap the TDC inputs on every update
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            tdc_swap <= 1'b0;
+        else
+            tdc_swap <= swap_on && !tdc_swap;
+    end
 
     txclock_lock_detect lock_detect (
         .clk            (clk),

@@ -29,6 +29,7 @@ module txclock_cosim (
     logic        logic_clock;
     logic [27:0] logic_codes;
     logic [1:0]  logic_dither;
+    logic        logic_swap;
 
     real         traced_tdc;
     real         traced_error;
@@ -50,6 +51,7 @@ module txclock_cosim (
         .coarse    (logic_codes[27:23]),
         .fine      (logic_codes[22:14]),
         .dither    (logic_dither),
+        .tdc_swap  (logic_swap),
         .dcc_code  (logic_codes[13:8]),
         .dcc_swap  (logic_codes[7]),
         .bias_en   (logic_codes[6]),

@@ -10,7 +10,7 @@ module logic_band;
 
     `include "logic_harness.svh"
 
-    logic_plant plant (.clk, .coarse, .fine, .dither, .running(dco_en && div_en), .tdc_q,
+    logic_plant plant (.clk, .coarse, .fine, .dither, .swap(tdc_swap), .running(dco_en && div_en), .tdc_q,
                        .div_state);
 
     // Comparator on a duty that code 33 trims, reading high when the duty is high

@@ -18,11 +18,12 @@
     logic [4:0]  coarse;
     logic [8:0]  fine;
     logic [1:0]  dither;
+    logic        tdc_swap;
     logic [5:0]  dcc_code;
     logic        dcc_swap, bias_en, dco_en, div_en, buf_en, lock, lol, cal_fail;
     logic [15:0] reg_rdata;
 
-    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out, .coarse, .fine, .dither,
+    txclock_logic dut (.clk, .rst_n, .tdc_q, .div_state, .dcc_out, .coarse, .fine, .dither, .tdc_swap,
                        .dcc_code, .dcc_swap, .bias_en, .dco_en, .div_en, .buf_en, .lock, .lol,
                        .cal_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 

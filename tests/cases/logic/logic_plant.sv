@@ -7,6 +7,7 @@ module logic_plant (
     input  logic [4:0]  coarse,
     input  logic [8:0]  fine,
     input  logic [1:0]  dither,
+    input  logic        swap,
     input  logic        running,
     output logic [24:0] tdc_q,
     output logic [7:0]  div_state
@@ -45,14 +46,15 @@ module logic_plant (
 
     // Convert once an update, between the clock edges
     // The word and the state are read at the next rising edge, and the
-    // start edge is delayed by the dither in quarter steps.
+    // start edge is delayed by the dither in quarter steps. A swapped
+    // conversion reads the negated phase error, still less the dither.
     always @(negedge clk) begin
         if (running)
             phase = phase + (frequency() - TARGET_HZ) * UPDATE_NS * 1.0e-9 / 2.0;
         phase = phase - 16.0 * $floor(phase / 16.0);
         index = int'($floor(phase + 0.5)) % 16;
         offset = phase - 8.0;
-        error_steps = -offset * COUNT_PS / step_ps - real'(dither) / 4.0;
+        error_steps = (swap ? offset : -offset) * COUNT_PS / step_ps - real'(dither) / 4.0;
         ones = int'($floor(error_steps)) + 13;
         if (ones < 0)
             ones = 0;

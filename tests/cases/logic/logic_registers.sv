@@ -23,7 +23,7 @@ module logic_registers;
         repeat (3) @(negedge clk);
 
         // Values after reset
-        read("control after reset", 4'd0, 16'h003d);
+        read("control after reset", 4'd0, 16'h007d);
         read("coarse after reset", 4'd2, 16'd16);
         read("fine after reset", 4'd3, 16'd256);
         read("gains after reset", 4'd4, {8'd48, 4'd8, 4'd3});
@@ -46,7 +46,7 @@ module logic_registers;
 
         // Every writable field, and the bits above it read zero
         write_register(4'd0, 16'hffff);
-        read("control, every bit written", 4'd0, 16'h003f);
+        read("control, every bit written", 4'd0, 16'h007f);
         write_register(4'd0, 16'b00_0110);
         read("control, manual and enable", 4'd0, 16'h0006);
         write_register(4'd4, 16'ha5c1);
@@ -62,10 +62,12 @@ module logic_registers;
         // Read-only words ignore writes
         write_register(4'd1, 16'hffff);
         read("status after a write", 4'd1, 16'b0);
-        // The loop ran on 13 ones (+0.5 step) while every control bit was set
-        read("TDC error before a write", 4'd7, 16'd2);
+        // The loop ran on 13 ones (+0.5 step) while every control bit was set.
+        // The swap toggles on every update then, and the last one was swapped,
+        // so it reads -0.5 step.
+        read("TDC error before a write", 4'd7, -16'sd2);
         write_register(4'd7, 16'h1234);
-        read("TDC error after a write", 4'd7, 16'd2);
+        read("TDC error after a write", 4'd7, -16'sd2);
         write_register(4'd9, 16'h1234);
         read("unmapped 9 after a write", 4'd9, 16'd0);
 

@@ -20,11 +20,11 @@ module logic_reset;
     int unknown_outputs = 0;
 
     // Output bits in port order, each flagged once
-    logic [45:0] outputs;
-    logic [45:0] seen_unknown = '0;
-    string names [46];
+    logic [46:0] outputs;
+    logic [46:0] seen_unknown = '0;
+    string names [47];
 
-    assign outputs = {coarse, fine, dither, dcc_code, dcc_swap, bias_en, dco_en, div_en, buf_en,
+    assign outputs = {coarse, fine, dither, tdc_swap, dcc_code, dcc_swap, bias_en, dco_en, div_en, buf_en,
                       lock, lol, cal_fail, reg_rdata};
 
     task automatic name_bits(inout int place, input string name, input int width);
@@ -47,7 +47,7 @@ module logic_reset;
     endtask
 
     task automatic look(input int cycle);
-        for (int k = 0; k < 46; k++) begin
+        for (int k = 0; k < 47; k++) begin
             if ($isunknown(outputs[k]) && !seen_unknown[k]) begin
                 seen_unknown[k] = 1'b1;
                 unknown_outputs++;
@@ -58,10 +58,11 @@ module logic_reset;
 
     initial begin
         int place;
-        place = 45;
+        place = 46;
         name_bits(place, "coarse", 5);
         name_bits(place, "fine", 9);
         name_bits(place, "dither", 2);
+        name_bits(place, "tdc_swap", 1);
         name_bits(place, "dcc_code", 6);
         name_bits(place, "dcc_swap", 1);
         name_bits(place, "bias_en", 1);
