@@ -209,7 +209,7 @@ int main(int argc, char** argv) {
         if (!trace) fail("cannot write " + trace_path);
         std::fprintf(trace, "update rst_n modulate ref_mod_ps dco_mod_ps out_ps skew_ps ones dither "
                             "coarse fine lock lol cal_fail enables dcc_code dcc_swap duty_pct freq_hz rdata div_state "
-                            "div_free\n");
+                            "div_free tdc_swap\n");
     }
 
     auto model = std::make_unique<Vtxclock_model>(context.get());
@@ -313,14 +313,14 @@ int main(int argc, char** argv) {
         bool traced = trace_from >= 0 ? update >= trace_from : static_cast<bool>(model->modulate);
         if (trace && traced) {
             int ones = __builtin_popcount(model->tdc_q & ((1u << TDC_BITS) - 1));
-            std::fprintf(trace, "%ld %d %d %.6f %.6f %.6f %.4f %d %d %d %d %d %d %d %d %d %d %.4f %.1f %d %d %d\n",
+            std::fprintf(trace, "%ld %d %d %.6f %.6f %.6f %.4f %d %d %d %d %d %d %d %d %d %d %.4f %.1f %d %d %d %d\n",
                          update, model->rst_n, model->modulate, model->ref_modulation_s * 1e12,
                          model->dco_modulation_s * 1e12, model->output_s * 1e12,
                          std::fabs(model->skew_s) < 1e-7 ? model->skew_s * 1e12 : 1e9, ones,
                          model->dither, model->coarse, model->fine, model->lock, model->lol,
                          model->cal_fail, model->enables, model->dcc_code, model->dcc_swap,
                          model->duty_pct, model->frequency, model->reg_rdata, model->div_state,
-                         model->div_free_running);
+                         model->div_free_running, model->tdc_swap);
         }
     }
 

@@ -13,10 +13,15 @@ module model_tdc (
 
     real thresholds [25];
     real dither_step;
+    real offset;
 
+    // Shift every threshold by the TDC's own offset
+    // The swap comes ahead of the arbiters, so a swapped conversion reads
+    // this offset with the other sign against the skew.
     initial begin
+        offset = model_param("tdc_offset_ps", 0) * 1e-12;
         for (int k = 0; k < 25; k++)
-            thresholds[k] = model_param("tdc_threshold_ps", k) * 1e-12;
+            thresholds[k] = model_param("tdc_threshold_ps", k) * 1e-12 + offset;
         for (int k = 1; k < 25; k++)
             assert (thresholds[k] > thresholds[k - 1])
                 else $fatal(1, "TDC thresholds must rise, %0d and %0d do not", k - 1, k);

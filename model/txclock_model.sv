@@ -173,8 +173,9 @@ module txclock_model (
                 else $error("lock with a failed band search at update %0d", update);
             assert (locked_once || !lol) else $error("lol before the first lock at update %0d", update);
             if (lock) begin
-                assert (fine != 9'd0 && fine != 9'd511)
-                    else $error("fine code %0d at an end in lock at update %0d", fine, update);
+                // An integrator run into an end holds the code there until lol
+                assert ((fine != 9'd0 && fine != 9'd511) || logic_block.integrator_edge)
+                    else $error("fine code %0d at an end in lock, no integrator flag, at update %0d", fine, update);
                 assert (!was_locked || coarse == locked_coarse)
                     else $error("band moved from %0d to %0d in lock at update %0d", locked_coarse, coarse, update);
             end

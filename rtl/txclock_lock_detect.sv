@@ -8,6 +8,7 @@ module txclock_lock_detect (
     input  logic              update,
     input  logic              in_zero_count,
     input  logic signed [6:0] tdc_quarters,
+    input  logic              pair,
     input  logic              saturated,
     input  logic signed [4:0] pull,
     input  logic        [7:0] window,
@@ -19,15 +20,37 @@ module txclock_lock_detect (
 
     localparam int SATURATED_LIMIT = 8;
 
-    logic [7:0] settled;
-    logic [2:0] saturated_run;
-    logic [6:0] error_size;
-    logic       small_error;
-    logic       slipped;
+    logic [7:0]        settled;
+    logic [2:0]        saturated_run;
+    logic signed [6:0] last_quarters;
+    logic              last_in_zero;
+    logic signed [7:0] error_sum;
+    logic [7:0]        error_size;
+    logic              small_error;
+    logic              slipped;
 
-    assign error_size  = tdc_quarters[6] ? 7'(-tdc_quarters) : 7'(tdc_quarters);
-    assign small_error = in_zero_count && error_size <= 7'(threshold);
+    // Judge the mean of two successive errors while the TDC swap runs
+    // A TDC offset reads with alternate signs then, so single words can sit
+    // past the threshold in a loop that has settled on zero. The first
+    // error in the zero count, and every error without the swap, is judged
+    // alone (the sum is then twice that error).
+    assign error_sum   = pair && last_in_zero ? 8'(tdc_quarters) + 8'(last_quarters) : 8'(tdc_quarters) <<< 1;
+    assign error_size  = error_sum[7] ? 8'(-error_sum) : 8'(error_sum);
+    assign small_error = in_zero_count && error_size <= {1'b0, threshold, 1'b0};
     assign slipped     = pull >= 5'sd2 || pull <= -5'sd2;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_quarters <= '0;
+            last_in_zero  <= 1'b0;
+        end else if (!enable) begin
+            last_quarters <= '0;
+            last_in_zero  <= 1'b0;
+        end else if (update) begin
+            last_quarters <= tdc_quarters;
+            last_in_zero  <= in_zero_count;
+        end
+    end
 
     // Count settled updates before lock, slips and saturated words after
     // A saturated word before lock is a pull of the right sign, so lol is

@@ -286,6 +286,7 @@ module txclock_logic (
         .update         (loop_update),
         .in_zero_count  (in_zero_count),
         .tdc_quarters   (tdc_quarters),
+        .pair           (swap_on),
         .saturated      (tdc_saturated),
         .pull           (pull),
         .window         (lock_window),

@@ -42,13 +42,14 @@ RELEASE = model_run.RELEASE_UPDATE
 RUN_UPDATES = RELEASE + int(60.0 / UPDATE_US)
 LOCK_LIMIT_US = 20.0
 
-# Control words: {dither, duty start, auto-relock, enable, manual, run}
+# Control words: {swap, dither, duty start, auto-relock, enable, manual, run}
 CONTROL_ADDRESS = 0
-CONTROL_DEFAULT = 0b111101
+CONTROL_DEFAULT = 0b1111101
 CONTROL_NO_DUTY = model_run.CONTROL_NO_DUTY
-CONTROL_MANUAL_HOLD = 0b001110
-CONTROL_MANUAL_RUN = 0b001111
-CONTROL_QUIET = 0b001101
+CONTROL_MANUAL_HOLD = 0b1001110
+CONTROL_MANUAL_RUN = 0b1001111
+CONTROL_QUIET = 0b1001101
+SWAP_ON = 1 << 6
 
 STATUS_BITS = {"lock": 0, "lol": 1, "cal_fail": 2, "band_fail": 3, "duty_fail": 4,
                "integrator_edge": 5, "loop_active": 6, "duty_busy": 7, "sequence_ready": 8}
@@ -492,6 +493,117 @@ def check_drift(bench):
         bench.check(abs(frequency - TARGET_HZ) < 0.1e6, f"{label}: {frequency / 1e9:.6f} GHz at the end")
 
 
+# The fine bank reaches about 61 MHz either side of mid-scale at tt, so 75 MHz
+# of drift from a centred code runs the integrator into an end. The ramp is
+# kept slow, because the loop lags it by the ramp rate over beta (half a step
+# here) and a lag past 1.5 steps would keep lock from rising again.
+CLAMP_DRIFT_HZ = 75e6
+CLAMP_DRIFT_UPDATES = 150000
+CLAMP_SETTLE_UPDATES = 3000
+FINE_MARGIN = 16
+ALPHA_QUARTERS = 3
+EDGE_TOLERANCE = 2.0
+EDGE_WINDOW = 32
+END_REGION = 64
+PINNED_UPDATES = 64
+
+
+def wraps(fine, end_region=END_REGION):
+    """Places at which the fine code jumps from near one end to near the other."""
+    fine = np.asarray(fine, dtype=int)
+    low = fine < end_region
+    high = fine > 511 - end_region
+    return np.flatnonzero((low[1:] & high[:-1]) | (high[1:] & low[:-1])) + 1
+
+
+def edge_boundary(end):
+    """Fine code at which the integrator flag of an end switches."""
+    return FINE_MARGIN if end == 0 else 512 - FINE_MARGIN
+
+
+def integrator_level(fine, skew_ps, step_ps, alpha_quarters=ALPHA_QUARTERS):
+    """Mean integrator over some updates, the mean fine code less the proportional term.
+
+    A ramping table leaves a steady phase error, so the fine code runs
+    ahead of the integrator by alpha times that error.
+    """
+    fine = np.asarray(fine, dtype=float)
+    skew = np.asarray(skew_ps, dtype=float)
+    if fine.size == 0 or fine.shape != skew.shape or not np.all(np.isfinite(skew)):
+        raise model_run.ModelError("no updates, or skews that are not finite, to place the integrator")
+    return float(fine.mean() - alpha_quarters / 4 * skew.mean() / step_ps)
+
+
+def check_integrator_clamp(bench):
+    """A drift past the fine span runs the integrator into either end."""
+    parameters, shift = bench.corner("tt")
+    for label, drift, end in [("hot", -CLAMP_DRIFT_HZ, 511), ("cold", CLAMP_DRIFT_HZ, 0)]:
+        moved = [float(band + drift) for band in parameters["band_hz"]]
+        updates = RELEASE + 2000 + DRIFT_AFTER_LOCK + CLAMP_DRIFT_UPDATES + CLAMP_SETTLE_UPDATES
+        case = quiet_case(shift, updates=updates, drift_band_hz=moved, drift_after_lock=DRIFT_AFTER_LOCK,
+                          drift_updates=CLAMP_DRIFT_UPDATES)
+        summary, trace = bench.run(parameters, case, label)
+        first = summary["first_lock_update"]
+        if not bench.check(first > 0 and summary["drift_update"] > 0,
+                           f"{label}: lock at update {first:.0f}, drift from {summary['drift_update']:.0f}"):
+            continue
+        update = trace["update"]
+        fine = trace["fine"].astype(int)
+        coarse = trace["coarse"].astype(int)
+        flag = status_bit(trace, "integrator_edge")
+        band = int(coarse[update == first][0])
+
+        # Check that the fine code clamps and never wraps
+        jumps = wraps(fine)
+        bench.check(jumps.size == 0, f"{label}: fine code jumped between the ends "
+                    f"{jumps.size} times" + (f", first at update {update[jumps[0]]:.0f} "
+                                             f"({fine[jumps[0] - 1]} to {fine[jumps[0]]})" if jumps.size else ""))
+
+        # Find the flag, the end and the loss of lock
+        flag_at = first_update(trace, (update >= first) & (flag == 1))
+        end_at = first_update(trace, (update >= first) & (fine == end))
+        lol_at = [u for u in rises(trace, "lol") if u > first]
+        if not bench.check(None not in (flag_at, end_at) and bool(lol_at) and flag_at <= end_at < lol_at[0],
+                           f"{label}: integrator flag at update {flag_at}, fine {end} at {end_at}, "
+                           f"lol at {lol_at[0] if lol_at else None}, in that order"):
+            continue
+        lol_at = lol_at[0]
+
+        # Flag within the margin of the end, band kept, lock held
+        before = (update >= flag_at - EDGE_WINDOW) & (update < flag_at)
+        level = integrator_level(fine[before], trace["skew_ps"][before], parameters["tdc_step_ps"][0])
+        boundary = edge_boundary(end)
+        bench.check(abs(level - boundary) <= EDGE_TOLERANCE,
+                    f"{label}: flag rose with the integrator at {level:.1f}, {boundary} expected")
+        tracking = (update >= first) & (update < lol_at)
+        bench.check(np.all(trace["lock"][tracking] == 1) and np.all(coarse[tracking] == band)
+                    and np.all(flag[(update >= flag_at) & (update < lol_at)] == 1),
+                    f"{label}: lock, band {band} and the flag held until lol")
+
+        # Pinned at the end while the phase runs off
+        pinned = (update >= lol_at - PINNED_UPDATES) & (update < lol_at)
+        bench.check(np.all(fine[pinned] == end), f"{label}: fine code {end} on the last "
+                    f"{PINNED_UPDATES} updates before lol, {lol_at - end_at} updates after it first read {end}")
+
+        # Lost and searched again, with the band moved the drift's way
+        at_lol = np.flatnonzero(update == lol_at)[0]
+        relock = [u for u in rises(trace, "lock") if u > lol_at]
+        bench.check(trace["lock"][at_lol] == 0 and bool(relock)
+                    and lock_us(relock[0]) - lock_us(lol_at) <= LOCK_LIMIT_US,
+                    f"{label}: lock dropped at lol, relock "
+                    f"{lock_us(relock[0]) - lock_us(lol_at) if relock else np.inf:.2f} us later")
+        if not relock:
+            continue
+        after = update >= relock[0]
+        new_band = int(coarse[after][0])
+        moved_right = new_band > band if drift < 0 else new_band < band
+        frequency = trace["freq_hz"][-256:].mean()
+        bench.check(moved_right and np.all(trace["lock"][after] == 1) and np.all(trace["lol"][after] == 0)
+                    and not flag[after].any() and abs(frequency - TARGET_HZ) < 0.1e6,
+                    f"{label}: band {band} to {new_band}, lock held and flag clear after relock, "
+                    f"{frequency / 1e9:.6f} GHz at the end")
+
+
 MANUAL_BAND = 20
 MANUAL_FINE = 300
 MANUAL_RUN_AT = 300
@@ -606,6 +718,104 @@ def check_duty(bench):
                     f"{label}: zero trim (code {trace['dcc_code'][-1]:.0f}), lock held")
 
 
+# A TDC offset of 1.5 steps is what one mismatch sample in five reads
+OFFSET_STEPS = 1.5
+OFFSET_AFTER_LOCK = 1024
+OFFSET_WINDOW = 4096
+OFFSET_BATCHES = 16
+REGISTER_TDC_ERROR = 7
+
+
+def signed_words(values):
+    """16-bit register words as signed integers."""
+    words = np.asarray(values).astype(int)
+    if np.any((words < 0) | (words > 0xFFFF)):
+        raise model_run.ModelError("a register word is outside 16 bits")
+    return np.where(words >= 0x8000, words - 0x10000, words)
+
+
+def conversions(trace):
+    """Decoded error in steps, swap and true skew in ps of every conversion.
+
+    The trace must read register 7, which shows a conversion's decoded error
+    two updates after it.
+    """
+    missing = [name for name in ("update", "rdata", "tdc_swap", "skew_ps") if name not in trace]
+    if missing:
+        raise model_run.ModelError(f"the trace has no {', '.join(missing)}")
+    if trace["update"].size < 3 or np.any(np.diff(trace["update"]) != 1):
+        raise model_run.ModelError("the trace does not hold consecutive updates")
+    decoded = signed_words(trace["rdata"])[2:] / 4.0
+    return decoded, trace["tdc_swap"][:-2].astype(int), np.asarray(trace["skew_ps"][:-2], dtype=float)
+
+
+def batch_error(values, batches=OFFSET_BATCHES):
+    """Standard error of the mean from the means of equal batches."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 * batches or not np.all(np.isfinite(values)):
+        raise model_run.ModelError(f"{values.size} values are too few for {batches} batches")
+    size = values.size // batches
+    means = values[:size * batches].reshape(batches, size).mean(axis=1)
+    return float(means.std(ddof=1) / np.sqrt(batches))
+
+
+def dither_bias(parameters):
+    """Largest mean decode error left by the quarter-step dither, in steps.
+
+    The mean of the decoded error over the four dither codes departs from the
+    skew periodically by up to an eighth of a step, and a dither step off a
+    quarter step adds up to three such steps' error.
+    """
+    ratio = parameters["dither_step_ps"][0] / (parameters["tdc_step_ps"][0] / 4)
+    return 0.125 + 0.75 * abs(ratio - 1)
+
+
+def check_tdc_offset(bench):
+    """A constant TDC offset of either sign, with the swap on and off."""
+    parameters, shift = bench.corner("tt")
+    step = parameters["tdc_step_ps"][0]
+    bias = dither_bias(parameters)
+    for steps in (OFFSET_STEPS, -OFFSET_STEPS):
+        table = dict(parameters, tdc_offset_ps=[steps * step])
+        for swap in (True, False):
+            control = CONTROL_NO_DUTY if swap else CONTROL_NO_DUTY & ~SWAP_ON
+            name = f"{'plus' if steps > 0 else 'minus'}_{'swap' if swap else 'fixed'}"
+            label = f"offset {steps:+.1f} steps, swap {'on' if swap else 'off'}"
+            case = quiet_case(shift, control=control, read_address=REGISTER_TDC_ERROR,
+                              stop_after_lock=OFFSET_AFTER_LOCK + OFFSET_WINDOW + 2)
+            summary, trace = bench.run(table, case, name)
+            first = summary["first_lock_update"]
+            locked = trace["update"] >= first
+            if not bench.check(0 <= summary["lock_time_us"] <= LOCK_LIMIT_US and summary["lol_updates"] == 0
+                               and np.all(trace["lock"][locked] == 1),
+                               f"{label}: lock {summary['lock_time_us']:.2f} us, lol on "
+                               f"{summary['lol_updates']:.0f} updates, lock held"):
+                continue
+
+            # Mean skew at the divider over the window
+            decoded, swapped, skew = conversions(trace)
+            window = slice(-OFFSET_WINDOW, None)
+            decoded, swapped, skew = decoded[window], swapped[window], skew[window] / step
+            want = 0.0 if swap else steps
+            bound = bias + 4 * batch_error(skew)
+            bench.check(abs(skew.mean() - want) <= bound,
+                        f"{label}: mean skew {skew.mean():+.3f} steps over {OFFSET_WINDOW} updates, "
+                        f"{want:+.1f} expected within {bound:.3f}")
+            if not swap:
+                bench.check(not swapped.any(), f"{label}: swap held low")
+                continue
+
+            # Each swap state reads the offset with its own sign
+            bench.check(np.all(np.diff(swapped) != 0), f"{label}: swap toggled on every update")
+            split = abs(skew[swapped == 1].mean() - skew[swapped == 0].mean()) / 2
+            for state, sign in ((1, 1), (0, -1)):
+                values = decoded[swapped == state]
+                bound = bias + split + 4 * batch_error(values)
+                bench.check(abs(values.mean() - sign * steps) <= bound,
+                            f"{label}: decoded error {values.mean():+.3f} steps with swap {state}, "
+                            f"{sign * steps:+.1f} expected within {bound:.3f}")
+
+
 MODEL_CASES = {
     "lock_tt": lambda bench: check_lock_from_reset(bench, "tt"),
     "lock_slow": lambda bench: check_lock_from_reset(bench, "slow"),
@@ -617,8 +827,10 @@ MODEL_CASES = {
     "wrong_band": check_wrong_band,
     "relock": check_relock,
     "drift": check_drift,
+    "integrator_clamp": check_integrator_clamp,
     "register_writes": check_registers,
     "duty_comparator": check_duty,
+    "tdc_offset": check_tdc_offset,
 }
 
 

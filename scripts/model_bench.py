@@ -193,6 +193,7 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
     data["fine_bit_hz"] = [round(g, 2) for g in gains]
     data["tdc_step_ps"] = round(step * 1e12, 4)
     data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(step, zero)]
+    data["tdc_offset_ps"] = 0.0
     data["dither_step_ps"] = round(step * 1e12 / 4 * dither_ratio, 4)
     sources["band_hz"] = band_source
     sources["fine_bit_hz"] = gain_source
@@ -200,6 +201,7 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
     sources["tdc_threshold_ps"] = (
         f"Arbiter k switches at the measured zero plus (k - 12) steps, {zero * 1e12:+.2f} ps "
         "and the step from the same TDC step run. The word saturates 12.5 steps either side.")
+    sources["tdc_offset_ps"] = "None added, because the thresholds hold the measured zero."
     sources["dither_step_ps"] = (
         f"A quarter of the measured TDC step times {dither_ratio:.3f}, the dither step over a "
         "quarter step from the tdc_dither bench (TDC table under Results).")

@@ -26,16 +26,16 @@ F_COUNT = F_REF / 32.0
 # parameters of a corner and their counts
 SHAPES = {
     "band_hz": 32, "fine_bit_hz": 9, "tdc_step_ps": 1, "tdc_threshold_ps": 25,
-    "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1, "dco_noise_ps": 1,
+    "tdc_offset_ps": 1, "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1, "dco_noise_ps": 1,
     "ref_noise_ps": 1, "duty_error_pct": 1, "dac_lsb_pct": 1, "comparator_offset_pct": 1,
     "detector_tau_ns": 1,
 }
 
 # Control word written once after reset in the loop cases: run, enable,
-# auto-relock and dither on, duty calibration off. The duty calibration has a
-# case of its own and moves no loop figure.
+# auto-relock, dither and TDC swap on, duty calibration off. The duty
+# calibration has a case of its own and moves no loop figure.
 CONTROL_ADDRESS = 0
-CONTROL_NO_DUTY = 0b101101
+CONTROL_NO_DUTY = 0b1101101
 CONTROL_UPDATE = 4
 
 # bandwidth sweep

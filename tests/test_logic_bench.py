@@ -18,9 +18,9 @@ import logic_bench  # noqa: E402
 # Checks each bench makes, so a bench that skips some fails
 CHECKS = {
     "reset": 1,
-    "registers": 35,
+    "registers": 38,
     "sequencer": 20,
-    "lock": 23,
+    "lock": 27,
     "duty": 50,
     "band": 48,
     "pullin": 72,

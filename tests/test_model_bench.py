@@ -216,6 +216,7 @@ def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
     parameters = model_run.load_parameters(path)
     assert parameters["tdc_step_ps"] == [9.0]
     assert parameters["tdc_threshold_ps"][12] == pytest.approx(1.5)
+    assert parameters["tdc_offset_ps"] == [0.0]
     assert parameters["band_hz"][16] == pytest.approx(bands[16], abs=1)
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * 240e3)
     ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)

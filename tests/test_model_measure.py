@@ -208,12 +208,15 @@ def test_corner_files_load(corner):
     assert abs(model_run.nominal_residual(parameters)) < step / 2
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * lsb)
     assert parameters["tdc_threshold_ps"][12] == 0.0
+    assert parameters["tdc_offset_ps"] == [0.0]
 
 
 def test_parameters_fail_when_missing_or_garbled(tmp_path):
     good = json.loads(open(os.path.join(PARAMS, "tt.json")).read())
     edits = [
         lambda d: d.pop("band_hz"),
+        lambda d: d.pop("tdc_offset_ps"),
+        lambda d: d.__setitem__("tdc_offset_ps", None),
         lambda d: d.__setitem__("fine_bit_hz", d["fine_bit_hz"][:8]),
         lambda d: d.__setitem__("band_hz", d["band_hz"][::-1]),
         lambda d: d.__setitem__("tdc_step_ps", "7.2"),

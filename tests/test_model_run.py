@@ -81,6 +81,9 @@ def test_model_fails_on_a_missing_or_garbled_parameter(binary, parameters, tmp_p
     short = {name: values for name, values in parameters.items() if name != "dither_step_ps"}
     with pytest.raises(model_run.ModelError, match="dither_step_ps"):
         model_run.run_case(short, centred_case(parameters), tmp_path, "short")
+    no_offset = {name: values for name, values in parameters.items() if name != "tdc_offset_ps"}
+    with pytest.raises(model_run.ModelError, match="missing parameter tdc_offset_ps"):
+        model_run.run_case(no_offset, centred_case(parameters), tmp_path, "no_offset")
     falling = dict(parameters, tdc_threshold_ps=parameters["tdc_threshold_ps"][::-1])
     with pytest.raises(model_run.ModelError, match="thresholds"):
         model_run.run_case(falling, centred_case(parameters), tmp_path, "falling")

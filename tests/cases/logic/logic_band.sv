@@ -61,9 +61,9 @@ module logic_band;
                                 input real step_ps, input real phase);
         set_plant(bottom_hz, spacing_hz, fine_hz, step_ps);
         repeat (3) @(negedge clk);
-        write_register(4'd0, 16'b10_0110);
+        write_register(4'd0, 16'b110_0110);
         plant.phase = phase;
-        write_register(4'd0, 16'b10_0111);
+        write_register(4'd0, 16'b110_0111);
         lock_cycle = -1;
         lol_before_lock = 0;
         for (int cycle = 0; cycle < LOCK_LIMIT - 360 && lock_cycle < 0; cycle++) begin
@@ -168,7 +168,7 @@ module logic_band;
 
             // Without auto-relock the band is kept and the loop pulls back
             start(4.62e9, 24.0e6, 250.0e3, 8.0, 3.0);
-            write_register(4'd0, 16'b11_0101);
+            write_register(4'd0, 16'b111_0101);
             hold(20, lost);
             plant.phase = plant.phase + 3.0;
             watch_relock(relocked, restarted);

@@ -10,9 +10,9 @@ module logic_duty;
 
     `include "logic_harness.svh"
 
-    // Manual mode with the duty calibration on, dither and relock off
-    localparam logic [15:0] HOLD = 16'b01_0110;
-    localparam logic [15:0] RUN  = 16'b01_0111;
+    // Manual mode with the duty calibration and the TDC swap on, dither and relock off
+    localparam logic [15:0] HOLD = 16'b101_0110;
+    localparam logic [15:0] RUN  = 16'b101_0111;
 
     // The detector settles over 7 updates, one less than the logic waits
     localparam int SETTLING = 7;

@@ -10,9 +10,10 @@ module logic_lock;
 
     `include "logic_harness.svh"
 
-    // Manual mode, dither, relock and duty calibration off
-    localparam logic [15:0] HOLD = 16'b00_0110;
-    localparam logic [15:0] RUN  = 16'b00_0111;
+    // Manual mode with the TDC swap on, dither, relock and duty calibration off
+    localparam logic [15:0] HOLD = 16'b100_0110;
+    localparam logic [15:0] RUN  = 16'b100_0111;
+    localparam logic [15:0] SWAP = 16'b100_0000;
 
     function automatic logic [7:0] johnson(int index);
         return index < 8 ? ~(8'hff << index) : 8'hff << (index - 8);
@@ -22,13 +23,29 @@ module logic_lock;
         return ~(25'h1ff_ffff << ones);
     endfunction
 
+    // Mirror a word about zero, as a swapped conversion of the same error reads it
+    function automatic logic [24:0] mirror(logic [24:0] tdc);
+        return word(25 - $countones(tdc));
+    endfunction
+
     // Present one sample a clock
     // After the clock that samples it, lock and lol show the updates of
-    // every earlier sample.
+    // every earlier sample. The word is mirrored when the swap is high,
+    // because tdc_swap already holds the value that this sample is read with.
     task automatic present(input logic [24:0] tdc, input logic [7:0] state, input int times = 1);
         repeat (times) begin
-            tdc_q     = tdc;
+            tdc_q     = tdc_swap ? mirror(tdc) : tdc;
             div_state = state;
+            @(posedge clk);
+            @(negedge clk);
+        end
+    endtask
+
+    // Present words as read, whatever the swap
+    task automatic present_read(input logic [24:0] unswapped, input logic [24:0] swapped, input int times);
+        repeat (times) begin
+            tdc_q     = tdc_swap ? swapped : unswapped;
+            div_state = johnson(8);
             @(posedge clk);
             @(negedge clk);
         end
@@ -42,8 +59,10 @@ module logic_lock;
     endtask
 
     int history [$];
+    int swap_history [$];
     int mismatches;
     int values_seen;
+    int swaps_seen;
 
     initial begin
         repeat (2) @(negedge clk);
@@ -58,14 +77,28 @@ module logic_lock;
         check("lock after 64 updates at 1.5 steps", lock, 1);
         check("status reads lock", reg_rdata[0], 1'b1);
 
-        // 2.5 steps restarts the count
+        // Two errors of 2.5 steps restart the count, one is averaged with its neighbour
+        release_loop(RUN);
+        present(word(13), johnson(8), 40);
+        present(word(15), johnson(8), 2);
+        present(word(11), johnson(8), 64);
+        check("lock 63 updates after two 2.5-step errors", lock, 0);
+        present(word(11), johnson(8));
+        check("lock 64 updates after two 2.5-step errors", lock, 1);
         release_loop(RUN);
         present(word(13), johnson(8), 40);
         present(word(15), johnson(8));
-        present(word(11), johnson(8), 64);
-        check("lock 63 updates after a 2.5-step error", lock, 0);
-        present(word(11), johnson(8));
-        check("lock 64 updates after a 2.5-step error", lock, 1);
+        present(word(13), johnson(8), 24);
+        check("lock 64 updates after one 2.5-step error", lock, 1);
+
+        // A TDC offset of 2 steps at +0.5 step of phase reads -1.5 and +2.5 steps
+        release_loop(RUN);
+        present_read(word(11), word(10), 65);
+        check("lock through a 2-step TDC offset with the swap", lock, 1);
+        release_loop(RUN & ~SWAP);
+        for (int update = 0; update < 80; update++)
+            present(update % 2 ? word(10) : word(11), johnson(8));
+        check("no lock on -1.5 and -2.5 steps without the swap", lock, 0);
 
         // Saturated words and slips before lock raise no lol
         release_loop(RUN);
@@ -87,7 +120,8 @@ module logic_lock;
         check("lol after 8 saturated words", lol, 1);
         check("lock dropped by lol", lock, 0);
         check("status reads lol", reg_rdata[1], 1'b1);
-        present(word(13), johnson(8), 65);
+        // The first good error is averaged with the last saturated one
+        present(word(13), johnson(8), 66);
         check("lol cleared by the next lock", lol, 0);
         check("lock again", lock, 1);
 
@@ -112,22 +146,29 @@ module logic_lock;
         check("lock after 10 updates of a 10 window", lock, 1);
         write_register(4'd5, {2'b0, 6'd6, 8'd64});
 
-        // The dither returns in register 7 with the word it converted with
+        // The dither and the swap return in register 7 with the word they converted with
+        // A swapped conversion of +0.5 step reads -0.5 step less the dither,
+        // and its decoded error is the negated sum.
         release_loop(RUN | 16'b10_0000);
         reg_addr = 4'd7;
         mismatches = 0;
         values_seen = 0;
+        swaps_seen = 0;
         for (int update = 0; update < 64; update++) begin
             history.push_back(dither);
-            tdc_q = word(13);
+            swap_history.push_back(tdc_swap);
+            tdc_q = tdc_swap ? word(12) : word(13);
             @(posedge clk);
             @(negedge clk);
-            if (update >= 2 && $signed(reg_rdata) != 2 + history[update - 1])
+            if (update >= 2 && $signed(reg_rdata) != (swap_history[update - 1] ? 2 - history[update - 1]
+                                                                               : 2 + history[update - 1]))
                 mismatches++;
             values_seen |= 1 << dither;
+            swaps_seen |= 1 << tdc_swap;
         end
-        check("register 7 less the sampled dither, mismatches", mismatches, 0);
+        check("register 7 against the sampled dither and swap, mismatches", mismatches, 0);
         check("dither values seen, one bit each", values_seen, 4'b1111);
+        check("swap values seen, one bit each", swaps_seen, 2'b11);
         write_register(4'd0, RUN);
         present(word(13), johnson(8), 3);
         check("dither off", dither, 0);

@@ -17,6 +17,18 @@ module logic_registers;
         #1 check(name, reg_rdata, want);
     endtask
 
+    // Count the changes of the TDC swap over some clocks
+    task automatic count_swaps(string name, input int clocks, input int want);
+        int changes = 0;
+        logic last;
+        repeat (clocks) begin
+            last = tdc_swap;
+            @(negedge clk);
+            changes += int'(tdc_swap != last);
+        end
+        check(name, changes, want);
+    endtask
+
     initial begin
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
@@ -32,6 +44,7 @@ module logic_registers;
         read("TDC error after reset", 4'd7, 16'd0);
         for (int address = 8; address < 16; address++)
             read($sformatf("unmapped %0d", address), 4'(address), 16'd0);
+        count_swaps("swap changes in 8 clocks after reset", 8, 8);
 
         // Manual codes reach the outputs before the release
         write_register(4'd0, 16'b00_0110);
@@ -49,6 +62,8 @@ module logic_registers;
         read("control, every bit written", 4'd0, 16'h007f);
         write_register(4'd0, 16'b00_0110);
         read("control, manual and enable", 4'd0, 16'h0006);
+        count_swaps("swap changes in 8 clocks with its bit clear", 8, 0);
+        check("swap with its bit clear", tdc_swap, 0);
         write_register(4'd4, 16'ha5c1);
         read("gains", 4'd4, 16'ha5c1);
         write_register(4'd5, 16'hffff);

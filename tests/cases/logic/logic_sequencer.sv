@@ -66,28 +66,28 @@ module logic_sequencer;
         check_sequence("from reset");
 
         // enable low turns every block off, and high starts over
-        write_register(4'd0, 16'b11_1001);
+        write_register(4'd0, 16'b111_1001);
         repeat (2) @(negedge clk);
         check("enables with enable low", {bias_en, dco_en, div_en, buf_en}, 0);
-        write_register(4'd0, 16'b11_1101);
+        write_register(4'd0, 16'b111_1101);
         record(200);
         check_sequence("after enable");
 
         // run low holds the band search after the waits
-        write_register(4'd0, 16'b11_1000);
-        write_register(4'd0, 16'b11_1100);
+        write_register(4'd0, 16'b111_1000);
+        write_register(4'd0, 16'b111_1100);
         record(300);
         check("run low: enables", {bias_en, dco_en, div_en, buf_en}, 4'b1111);
         check("run low: counts", count_cycle, -1);
-        write_register(4'd0, 16'b11_1101);
+        write_register(4'd0, 16'b111_1101);
         repeat (2) @(negedge clk);
         check("run set: counting", dut.band_search.measuring, 1);
 
         // Manual mode drives the enables from the register at once
-        write_register(4'd0, 16'b11_0010);
+        write_register(4'd0, 16'b111_0010);
         @(negedge clk);
         check("manual, enable low", {bias_en, dco_en, div_en, buf_en}, 0);
-        write_register(4'd0, 16'b11_0110);
+        write_register(4'd0, 16'b111_0110);
         @(negedge clk);
         check("manual, enable high", {bias_en, dco_en, div_en, buf_en}, 4'b1111);
 
