@@ -238,6 +238,15 @@ def bandwidth_figures(figures, low=model_run.BANDWIDTH_LOW, high=model_run.BANDW
     return lines, chosen
 
 
+def seed_set_lines(label, per_set):
+    """Lines of every seed set's bandwidth and peaking at one amplitude."""
+    lines = []
+    for number, (bandwidth, peaking) in enumerate(per_set, start=1):
+        lines.append(f"bandwidth_{label}_set{number}_mhz = {bandwidth / 1e6:.3f}")
+        lines.append(f"peaking_{label}_set{number}_db = {peaking:.2f}")
+    return lines
+
+
 def lock_figure(results):
     """The slowest start's lock time; a start that never locked leaves no figure."""
     label, value = model_run.worst_lock(results)
@@ -370,20 +379,27 @@ def model_figures(parameters, folder):
     except (model_run.ModelError, BenchError) as error:
         failures.append(f"lock sweep: {error}")
 
-    # bandwidth and peaking at both amplitudes
+    # bandwidth and peaking at both amplitudes, at 1 ps the mean over the seed sets
     offsets = [model_run.coherent(f) for f in model_run.OFFSETS_HZ]
     figures = {}
+    set_lines = []
     for label, steps in AMPLITUDES:
         amplitude = 1.0 if steps is None else steps * parameters["tdc_step_ps"][0]
         try:
-            transfer = model_run.sweep_transfer(parameters, folder, offsets, amplitude,
-                                                f"bw_{label}", JOBS)
-            gains = np.abs(transfer)
-            say(f"transfer at {amplitude:.2f} ps: " + ", ".join(
-                f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets, gains)))
-            figures[label] = model_run.bandwidth_and_peaking(offsets, gains)
+            if steps is None:
+                figures[label], per_set = model_run.seed_averaged_sweep(
+                    parameters, folder, offsets, amplitude, f"bw_{label}", JOBS)
+                set_lines = seed_set_lines(label, per_set)
+            else:
+                transfer = model_run.sweep_transfer(parameters, folder, offsets, amplitude,
+                                                    f"bw_{label}", JOBS)
+                gains = np.abs(transfer)
+                say(f"transfer at {amplitude:.2f} ps: " + ", ".join(
+                    f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets, gains)))
+                figures[label] = model_run.bandwidth_and_peaking(offsets, gains)
         except model_run.ModelError as error:
             failures.append(f"bandwidth at {amplitude:.2f} ps: {error}")
+    lines = set_lines + lines
     if len(figures) == len(AMPLITUDES):
         bandwidth_lines, chosen = bandwidth_figures(figures)
         say(f"bandwidth_mhz and peaking_db are printed for each amplitude; the {chosen} run's "

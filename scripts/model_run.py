@@ -40,6 +40,11 @@ CONTROL_UPDATE = 4
 
 # bandwidth sweep
 OFFSETS_HZ = [0.1e6, 0.2e6, 0.3e6, 0.45e6, 0.65e6, 0.9e6, 1.25e6, 1.75e6, 2.5e6, 3.5e6, 5e6, 8e6]
+
+# First reference seed of each seed set of the 1 ps sweep
+# One set of runs read the 1 ps bandwidth 4% and its peaking 0.4 dB apart
+# from another, so the figures at 1 ps are the mean over three sets.
+SEED_SETS = [11, 111, 211]
 WINDOW_UPDATES = 8192
 SETTLE_UPDATES = 1024
 LOCK_LIMIT_UPDATES = 4096
@@ -263,6 +268,36 @@ def bandwidth_and_peaking(frequencies_hz, magnitudes):
     return bandwidth, float(max(0.0, decibels.max()))
 
 
+def averaged_figures(per_set):
+    """Mean bandwidth and mean peaking over seed sets, from each set's (bandwidth, peaking)."""
+    figures = [tuple(pair) for pair in per_set]
+    if len(figures) < 2:
+        raise ModelError(f"{len(figures)} seed sets, at least two are needed for a mean")
+    if any(len(pair) != 2 for pair in figures):
+        raise ModelError("every seed set needs one bandwidth and one peaking")
+    for bandwidth, peaking in figures:
+        if not (math.isfinite(bandwidth) and bandwidth > 0 and math.isfinite(peaking) and peaking >= 0):
+            raise ModelError(f"a seed set read {bandwidth:g} Hz and {peaking:g} dB")
+    return (float(np.mean([bandwidth for bandwidth, _ in figures])),
+            float(np.mean([peaking for _, peaking in figures])))
+
+
+def seed_averaged_sweep(parameters, folder, offsets_hz, amplitude_ps, label, jobs, seeds=SEED_SETS):
+    """Bandwidth and peaking of each seed set's sweep, and their means.
+
+    Returns the mean (bandwidth, peaking) and the list of every set's pair.
+    """
+    per_set = []
+    for number, seed in enumerate(seeds, start=1):
+        transfer = sweep_transfer(parameters, folder, offsets_hz, amplitude_ps, f"{label}_set{number}",
+                                  jobs, seed=seed)
+        gains = np.abs(transfer)
+        say(f"transfer at {amplitude_ps:.2f} ps, seed set {number}: " + ", ".join(
+            f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets_hz, gains)))
+        per_set.append(bandwidth_and_peaking(offsets_hz, gains))
+    return averaged_figures(per_set), per_set
+
+
 def worst_bandwidth(bandwidths_hz, low=BANDWIDTH_LOW, high=BANDWIDTH_HIGH):
     """The bandwidth nearest either end of the allowed range, by ratio."""
     values = [float(v) for v in bandwidths_hz]
@@ -293,11 +328,15 @@ def modulated_window(trace, window=WINDOW_UPDATES):
     return {name: column[-window:] for name, column in trace.items()}
 
 
-def sweep_transfer(parameters, folder, offsets_hz, amplitude_ps, label, jobs, source="ref"):
-    """Closed-loop transfer at each offset from one modulated run each."""
+def sweep_transfer(parameters, folder, offsets_hz, amplitude_ps, label, jobs, source="ref",
+                   seed=SEED_SETS[0]):
+    """Closed-loop transfer at each offset from one modulated run each.
+
+    The run at offset k takes reference seed seed + k and DCO seed seed + k + 1000.
+    """
     def one(item):
         index, offset = item
-        case = bandwidth_case(offset, 0.0, 11 + index)
+        case = bandwidth_case(offset, 0.0, seed + index)
         if source == "ref":
             case["ref_mod_ps"], case["ref_mod_hz"] = amplitude_ps, offset
         else:
@@ -478,19 +517,23 @@ def main(argv=None):
         failures.append(f"duty case: {error}")
         say(f"duty case failed: {error}")
 
-    # bandwidth at both amplitudes
+    # bandwidth at 1 ps over three seed sets, and at 4 steps
     offsets = [coherent(f) for f in OFFSETS_HZ]
     figures = {}
-    for label, amplitude in [("1ps", 1.0), ("4step", 4 * parameters["tdc_step_ps"][0])]:
-        transfer = sweep_transfer(parameters, folder, offsets, amplitude, f"bw_{label}", args.jobs)
-        gains = np.abs(transfer)
-        say(f"transfer at {amplitude:.2f} ps: " + ", ".join(
-            f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets, gains)))
-        figures[label] = bandwidth_and_peaking(offsets, gains)
+    figures["1ps"], per_set = seed_averaged_sweep(parameters, folder, offsets, 1.0, "bw_1ps", args.jobs)
+    amplitude = 4 * parameters["tdc_step_ps"][0]
+    transfer = sweep_transfer(parameters, folder, offsets, amplitude, "bw_4step", args.jobs)
+    gains = np.abs(transfer)
+    say(f"transfer at {amplitude:.2f} ps: " + ", ".join(
+        f"{f / 1e6:.3f} MHz {20 * np.log10(g):+.2f} dB" for f, g in zip(offsets, gains)))
+    figures["4step"] = bandwidth_and_peaking(offsets, gains)
     finished = os.times()
     cpu = (finished.children_user + finished.children_system
            - started.children_user - started.children_system)
 
+    for number, (bandwidth, peaking) in enumerate(per_set, start=1):
+        print(f"bandwidth_1ps_set{number}_mhz = {bandwidth / 1e6:.3f}")
+        print(f"peaking_1ps_set{number}_db = {peaking:.2f}")
     for label in figures:
         print(f"bandwidth_{label}_mhz = {figures[label][0] / 1e6:.3f}")
         print(f"peaking_{label}_db = {figures[label][1]:.2f}")

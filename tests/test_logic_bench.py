@@ -191,6 +191,76 @@ def test_expected_fine_and_alpha_responses():
     assert logic_bench.alpha_response(-64.0, 8.0, 12) == pytest.approx(24.0)
 
 
+def test_wraps_finds_a_jump_between_the_ends():
+    # Clamped at the top, then thrown to the bottom, in both directions
+    assert list(logic_bench.wraps([490, 505, 511, 511, 511])) == []
+    assert list(logic_bench.wraps([490, 505, 511, 3, 20])) == [3]
+    assert list(logic_bench.wraps([20, 3, 0, 511, 500])) == [3]
+    # A load to mid-scale and steps inside one end are no wrap
+    assert list(logic_bench.wraps([511, 256, 0, 40, 63])) == []
+    assert list(logic_bench.wraps([447, 64])) == []
+    assert list(logic_bench.wraps([448, 63])) == [1]
+
+
+def test_edge_boundaries_sit_16_codes_inside_the_ends():
+    assert logic_bench.edge_boundary(511) == 496
+    assert logic_bench.edge_boundary(0) == 16
+
+
+def test_integrator_level_takes_out_the_proportional_term():
+    # 3/4 LSB a step: a steady 4-step lag puts the code 3 LSB ahead
+    level = logic_bench.integrator_level([499, 500, 499, 500], [28.8] * 4, 7.2)
+    assert level == pytest.approx(496.5)
+    level = logic_bench.integrator_level([13, 12, 13, 12], [-28.8] * 4, 7.2)
+    assert level == pytest.approx(15.5)
+    assert logic_bench.integrator_level([300], [-7.2], 7.2, alpha_quarters=12) == pytest.approx(303.0)
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.integrator_level([], [], 7.2)
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.integrator_level([300, 301], [0.0, np.nan], 7.2)
+
+
+def test_signed_words_read_register_7():
+    assert list(logic_bench.signed_words([0, 6, 0x7FFF, 0x8000, 0xFFFA])) == [0, 6, 32767, -32768, -6]
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.signed_words([0x10000])
+
+
+def test_conversions_pair_each_word_with_its_swap_and_skew():
+    # Register 7 shows conversion u at update u + 2, in quarter steps
+    decoded = [1.5, -1.5, 1.25, -1.75, 0.5, 0.0]
+    words = [0, 0] + [int(round(4 * e)) & 0xFFFF for e in decoded[:-2]]
+    trace = synthetic_trace(rdata=words, tdc_swap=[1, 0, 1, 0, 1, 0], skew_ps=[1, 2, 3, 4, 5, 6])
+    errors, swaps, skews = logic_bench.conversions(trace)
+    assert list(errors) == decoded[:-2]
+    assert list(swaps) == [1, 0, 1, 0]
+    assert list(skews) == [1, 2, 3, 4]
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.conversions(synthetic_trace(rdata=words, skew_ps=[0] * 6))
+    gap = synthetic_trace(rdata=words, tdc_swap=[0] * 6, skew_ps=[0] * 6)
+    gap["update"][3] += 1
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.conversions(gap)
+
+
+def test_batch_error_of_known_batches():
+    # Batch means of -1 and +1 in turn: standard deviation 1.033, over 4 batches
+    values = np.repeat([-1.0, 1.0, -1.0, 1.0], 8)
+    assert logic_bench.batch_error(values, batches=4) == pytest.approx(np.sqrt(4 / 3) / 2)
+    assert logic_bench.batch_error(2 * values, batches=4) == pytest.approx(np.sqrt(4 / 3))
+    assert logic_bench.batch_error(np.full(64, 3.0), batches=16) == 0.0
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.batch_error(np.ones(20), batches=16)
+    with pytest.raises(logic_bench.model_run.ModelError):
+        logic_bench.batch_error(np.r_[np.ones(40), np.nan], batches=16)
+
+
+def test_dither_bias_grows_with_a_dither_step_off_a_quarter():
+    assert logic_bench.dither_bias({"dither_step_ps": [2.0], "tdc_step_ps": [8.0]}) == pytest.approx(0.125)
+    assert logic_bench.dither_bias({"dither_step_ps": [2.2], "tdc_step_ps": [8.0]}) == pytest.approx(0.2)
+    assert logic_bench.dither_bias({"dither_step_ps": [1.8], "tdc_step_ps": [8.0]}) == pytest.approx(0.2)
+
+
 # model hooks the cases use
 
 @pytest.fixture(scope="module")
@@ -278,6 +348,20 @@ def test_bench_passes_every_case(model_binary, bench_folder, capsys):
     assert values["cases"] == len(logic_bench.MODEL_CASES) + 1
     assert values["checks"] > 300
     assert printed.splitlines()[-3:] == [f"cases = {values['cases']}", "failures = 0", "unknown_outputs = 0"]
+
+
+def test_bench_finds_a_wrapping_integrator(model_binary, tmp_path, capsys):
+    rtl = planted_copy(tmp_path, "integrator_wrap.patch")
+    status = logic_bench.main(["integrator_clamp", "--rtl", str(rtl), "--workdir", str(tmp_path / "run")])
+    printed = capsys.readouterr().out
+    print(printed)
+    values = figures(printed)
+    assert status == 0
+    assert values["failures"] > 0 and values["cases"] == 1
+    for label, jump in [("hot", "511 to"), ("cold", "to 511")]:
+        line = next(line for line in printed.splitlines()
+                    if line.startswith(f"logic: integrator_clamp: FAIL {label}: fine code jumped between the ends"))
+        assert jump in line
 
 
 def test_bench_finds_the_planted_logic_bug(tmp_path, capsys):

@@ -280,6 +280,40 @@ def test_bandwidth_figures_print_every_amplitude_and_name_the_worst():
         model_bench.bandwidth_figures({"1ps": (math.nan, 0.5)})
 
 
+def test_model_figures_print_the_seed_set_mean_and_each_set(tmp_path, monkeypatch):
+    print("figures: the 1 ps figures are the mean of the seed sets, and each set is printed")
+    sets = [(1.063e6, 0.74), (1.102e6, 0.35), (0.9e6, 0.5)]
+    offsets = np.array([model_run.coherent(f) for f in model_run.OFFSETS_HZ])
+    amplitudes = []
+
+    def averaged(parameters, folder, offsets_hz, amplitude_ps, label, jobs):
+        amplitudes.append(amplitude_ps)
+        return model_run.averaged_figures(sets), sets
+
+    def transfer(parameters, folder, offsets_hz, amplitude_ps, label, jobs):
+        amplitudes.append(amplitude_ps)
+        return 1 / (1 + 1j * np.asarray(offsets_hz) / 0.8e6)
+
+    monkeypatch.setattr(model_bench, "build_model", lambda folder: None)
+    monkeypatch.setattr(model_run, "lock_sweep", lambda parameters, folder, jobs: [("start", 12.0)])
+    monkeypatch.setattr(model_run, "seed_averaged_sweep", averaged)
+    monkeypatch.setattr(model_run, "sweep_transfer", transfer)
+    lines, failures = model_bench.model_figures({"tdc_step_ps": [7.0]}, tmp_path)
+    print("\n".join(lines))
+    values = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    assert not failures
+    assert amplitudes == [1.0, 28.0]
+    assert values["bandwidth_1ps_mhz"] == [pytest.approx(1.02167, abs=1e-3)]
+    assert values["peaking_1ps_db"] == [pytest.approx(0.53, abs=0.005)]
+    assert values["bandwidth_1ps_set2_mhz"] == [1.102] and values["peaking_1ps_set1_db"] == [0.74]
+    assert values["bandwidth_4step_mhz"] == [pytest.approx(0.8, rel=0.03)]
+    assert sorted(values["bandwidth_mhz"]) == [pytest.approx(0.8, rel=0.03), pytest.approx(1.02167, abs=1e-3)]
+    assert "bandwidth_1ps_set4_mhz" not in values
+
+
 def test_lock_figure_takes_the_slowest_and_refuses_a_start_that_never_locked():
     print("figures: slowest lock in both orders, a start that never locked fails")
     assert model_bench.lock_figure([("a", 3.0), ("b", 7.5)]) == ("b", 7.5)

@@ -116,6 +116,68 @@ def test_bandwidth_sees_a_factor_of_two():
     assert high / low == pytest.approx(2.0, rel=0.05)
 
 
+# seed sets
+
+def test_averaged_figures_are_the_means_in_any_order():
+    sets = [(0.9e6, 0.35), (1.05e6, 0.74), (1.2e6, 0.5)]
+    for order in (sets, sets[::-1], [sets[1], sets[2], sets[0]]):
+        bandwidth, peaking = model_run.averaged_figures(order)
+        print(f"seed sets {order}: {bandwidth / 1e6:.4f} MHz, {peaking:.3f} dB")
+        assert bandwidth == pytest.approx(1.05e6, rel=1e-12)
+        assert peaking == pytest.approx(0.53, abs=1e-12)
+
+
+@pytest.mark.parametrize("sets", [
+    [],
+    [(1e6, 0.5)],
+    [(1e6, 0.5), (math.nan, 0.5)],
+    [(1e6, 0.5), (-1e6, 0.5)],
+    [(1e6, 0.5), (1e6, math.inf)],
+    [(1e6, 0.5), (1e6, -0.1)],
+    [(1e6, 0.5), (1e6,)],
+])
+def test_averaged_figures_reject_what_they_cannot_average(sets):
+    with pytest.raises(model_run.ModelError):
+        model_run.averaged_figures(sets)
+
+
+def test_seed_sets_average_synthetic_sweeps(monkeypatch, tmp_path):
+    # Every run of a set responds as a type-II loop of that set's natural frequency
+    natural = [0.45e6, 0.6e6, 0.9e6]
+    offsets = [model_run.coherent(f) for f in model_run.OFFSETS_HZ]
+    calls = []
+
+    def fake_run(parameters, case, folder, name, trace=False, extra=(), binary=None):
+        calls.append((name, case["ref_seed"], case["dco_seed"]))
+        number = (case["ref_seed"] - model_run.SEED_SETS[0]) // 100
+        n = model_run.WINDOW_UPDATES + model_run.SETTLE_UPDATES
+        t = np.arange(n) * T
+        f = case["ref_mod_hz"]
+        h = second_order(f, natural[number], 1.0)
+        stimulus = case["ref_mod_ps"] * np.sin(2 * np.pi * f * t)
+        response = abs(h) * case["ref_mod_ps"] * np.sin(2 * np.pi * f * t + np.angle(h))
+        columns = {"update": np.arange(n, dtype=float), "modulate": np.ones(n),
+                   "ref_mod_ps": stimulus, "out_ps": response}
+        return {"first_lock_update": 100.0, "lock_time_us": 1.0}, columns
+
+    monkeypatch.setattr(model_run, "run_case", fake_run)
+    (bandwidth, peaking), per_set = model_run.seed_averaged_sweep({}, tmp_path, offsets, 1.0, "bw", 1)
+    truth = [dense_figures(lambda f, wn=wn: second_order(f, wn, 1.0)) for wn in natural]
+    print("sets: " + ", ".join(f"{b / 1e6:.3f} MHz {p:.2f} dB" for b, p in per_set)
+          + f"; mean {bandwidth / 1e6:.3f} MHz {peaking:.2f} dB")
+    for (measured, measured_peaking), (true, true_peaking) in zip(per_set, truth):
+        assert measured == pytest.approx(true, rel=0.06)
+        assert measured_peaking == pytest.approx(true_peaking, abs=0.25)
+    assert bandwidth == pytest.approx(np.mean([b for b, _ in truth]), rel=0.06)
+    assert bandwidth == pytest.approx(np.mean([b for b, _ in per_set]), rel=1e-12)
+    assert peaking == pytest.approx(np.mean([p for _, p in per_set]), abs=1e-12)
+
+    # Each set runs every offset once, with seeds and names of its own
+    assert len(calls) == len(offsets) * len(model_run.SEED_SETS)
+    assert len({name for name, _, _ in calls}) == len(calls)
+    assert len({seed for _, seed, _ in calls} | {seed for _, _, seed in calls}) == 2 * len(calls)
+
+
 def test_bandwidth_rejects_what_it_cannot_read():
     offsets = np.array(model_run.OFFSETS_HZ)
     gains = np.abs(first_order(offsets, 1e6))

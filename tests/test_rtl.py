@@ -23,6 +23,7 @@ module logic_known_answers;
     logic [24:0] tdc_q = '0;
     logic [7:0]  div_state = '0;
     logic        dcc_out = 1'b0;
+    logic        swapped;
 
     `include "logic_harness.svh"
 
@@ -79,6 +80,20 @@ module logic_known_answers;
         present(word(14) & ~25'b1_0000_0000_0000, johnson(8));
         @(negedge clk);
         #1 check("13 ones with a bubble, quarter steps", $signed(reg_rdata), 2);
+
+        // With the swap on, a word read while swapped decodes negated
+        // Each pass takes three clocks, so the second one meets the other swap.
+        write_register(4'd0, 16'b100_0110);
+        write_register(4'd0, 16'b100_0111);
+        reg_addr = 4'd7;
+        repeat (2) begin
+            swapped = tdc_swap;
+            present(word(15), johnson(8));
+            @(negedge clk);
+            #1 check($sformatf("15 ones with swap %0d, quarter steps", swapped), $signed(reg_rdata),
+                     swapped ? -10 : 10);
+            @(negedge clk);
+        end
 
         // First update and its latency
         write_register(4'd0, 16'b110);
@@ -276,7 +291,7 @@ def test_rtl_reads_in_yosys(tmp_path):
 
 
 def test_logic_known_answers(tmp_path):
-    run_bench(tmp_path, "logic_known_answers", LOGIC_BENCH, 48)
+    run_bench(tmp_path, "logic_known_answers", LOGIC_BENCH, 50)
 
 
 def test_filter_first_update(tmp_path):
