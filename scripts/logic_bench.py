@@ -718,7 +718,7 @@ def check_duty(bench):
                     f"{label}: zero trim (code {trace['dcc_code'][-1]:.0f}), lock held")
 
 
-# A TDC offset of 1.5 steps is what one mismatch sample in five reads
+# One TDC mismatch sample in five reads its zero about 1.5 steps off
 OFFSET_STEPS = 1.5
 OFFSET_AFTER_LOCK = 1024
 OFFSET_WINDOW = 4096
@@ -763,8 +763,8 @@ def dither_bias(parameters):
     """Largest mean decode error left by the quarter-step dither, in steps.
 
     The mean of the decoded error over the four dither codes departs from the
-    skew periodically by up to an eighth of a step, and a dither step off a
-    quarter step adds up to three such steps' error.
+    skew periodically by up to an eighth of a step. A dither step that misses
+    a quarter step by a share r adds up to 0.75 r, its error at the top code.
     """
     ratio = parameters["dither_step_ps"][0] / (parameters["tdc_step_ps"][0] / 4)
     return 0.125 + 0.75 * abs(ratio - 1)

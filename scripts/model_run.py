@@ -26,9 +26,9 @@ F_COUNT = F_REF / 32.0
 # parameters of a corner and their counts
 SHAPES = {
     "band_hz": 32, "fine_bit_hz": 9, "tdc_step_ps": 1, "tdc_threshold_ps": 25,
-    "tdc_offset_ps": 1, "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1, "dco_noise_ps": 1,
-    "ref_noise_ps": 1, "duty_error_pct": 1, "dac_lsb_pct": 1, "comparator_offset_pct": 1,
-    "detector_tau_ns": 1,
+    "tdc_offset_ps": 1, "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1,
+    "dco_noise_ps": 1, "ref_noise_ps": 1, "duty_error_pct": 1, "dac_lsb_pct": 1,
+    "comparator_offset_pct": 1, "detector_tau_ns": 1,
 }
 
 # Control word written once after reset in the loop cases: run, enable,
@@ -40,16 +40,16 @@ CONTROL_UPDATE = 4
 
 # bandwidth sweep
 OFFSETS_HZ = [0.1e6, 0.2e6, 0.3e6, 0.45e6, 0.65e6, 0.9e6, 1.25e6, 1.75e6, 2.5e6, 3.5e6, 5e6, 8e6]
-
-# First reference seed of each seed set of the 1 ps sweep
-# One set of runs read the 1 ps bandwidth 4% and its peaking 0.4 dB apart
-# from another, so the figures at 1 ps are the mean over three sets.
-SEED_SETS = [11, 111, 211]
 WINDOW_UPDATES = 8192
 SETTLE_UPDATES = 1024
 LOCK_LIMIT_UPDATES = 4096
 BANDWIDTH_LOW = 0.4e6
 BANDWIDTH_HIGH = 2.0e6
+
+# First reference seed of each seed set of the 1 ps sweep
+# One set of runs read the 1 ps bandwidth 4% and its peaking 0.4 dB apart
+# from another, so the figures at 1 ps are the mean over three sets.
+SEED_SETS = [11, 111, 211]
 
 # lock sweep
 RELEASE_UPDATE = 2
