@@ -26,6 +26,9 @@ module txclock_lock_detect (
     logic              last_in_zero;
     logic signed [7:0] error_sum;
     logic [7:0]        error_size;
+    logic [6:0]        word_size;
+    logic [6:0]        last_size;
+    logic              small_words;
     logic              small_error;
     logic              slipped;
 
@@ -36,7 +39,16 @@ module txclock_lock_detect (
     // alone (the sum is then twice that error).
     assign error_sum   = pair && last_in_zero ? 8'(tdc_quarters) + 8'(last_quarters) : 8'(tdc_quarters) <<< 1;
     assign error_size  = error_sum[7] ? 8'(-error_sum) : 8'(error_sum);
-    assign small_error = in_zero_count && error_size <= {1'b0, threshold, 1'b0};
+
+    // Hold each word of a pair within twice the threshold
+    // A swap that never reaches the TDC leaves words of alternate sign whose
+    // mean is near zero at any phase, so the mean alone would lock an open
+    // loop. Twice the threshold leaves room for a TDC offset of one threshold.
+    assign word_size   = tdc_quarters[6] ? 7'(-tdc_quarters) : 7'(tdc_quarters);
+    assign last_size   = last_quarters[6] ? 7'(-last_quarters) : 7'(last_quarters);
+    assign small_words = word_size <= {threshold, 1'b0}
+                         && (!(pair && last_in_zero) || last_size <= {threshold, 1'b0});
+    assign small_error = in_zero_count && small_words && error_size <= {1'b0, threshold, 1'b0};
     assign slipped     = pull >= 5'sd2 || pull <= -5'sd2;
 
     always_ff @(posedge clk or negedge rst_n) begin

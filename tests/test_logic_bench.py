@@ -20,7 +20,7 @@ CHECKS = {
     "reset": 1,
     "registers": 38,
     "sequencer": 20,
-    "lock": 27,
+    "lock": 28,
     "duty": 50,
     "band": 48,
     "pullin": 72,

@@ -100,6 +100,13 @@ module logic_lock;
             present(update % 2 ? word(10) : word(11), johnson(8));
         check("no lock on -1.5 and -2.5 steps without the swap", lock, 0);
 
+        // A swap that never reaches the TDC reads the same word in both states
+        // The decoded errors then alternate in sign and their mean is zero at
+        // any phase, so only the limit on each word keeps lock low.
+        release_loop(RUN);
+        present_read(word(16), word(16), 80);
+        check("no lock on +3.5 steps read in both swap states", lock, 0);
+
         // Saturated words and slips before lock raise no lol
         release_loop(RUN);
         present(word(25), johnson(8), 20);
@@ -140,10 +147,12 @@ module logic_lock;
         release_loop(RUN);
         present(word(14), johnson(8), 80);
         check("no lock at 1.5 steps against 0.5", lock, 0);
-        present(word(12), johnson(8), 10);
-        check("lock after 9 updates of a 10 window", lock, 0);
+        // The first small word is paired with the last 1.5-step one, which lies
+        // past twice the threshold, so the count starts one update later.
+        present(word(12), johnson(8), 11);
+        check("lock after 10 updates of a 10 window", lock, 0);
         present(word(12), johnson(8));
-        check("lock after 10 updates of a 10 window", lock, 1);
+        check("lock after 11 updates of a 10 window", lock, 1);
         write_register(4'd5, {2'b0, 6'd6, 8'd64});
 
         // The dither and the swap return in register 7 with the word they converted with
