@@ -26,7 +26,7 @@ xtop ref_in clk_out_p clk_out_n clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q1
 + q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rstate7 rstate6 rstate5 rstate4 rstate3
 + rstate2 rstate1 rstate0 dcc_out coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 dcc_code5 dcc_code4 dcc_code3 dcc_code2
-+ dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en_top buf_en dither1 dither0 vcc vdd 0
++ dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en_top buf_en tdc_swap dither1 dither0 vcc vdd 0
 + txclock_analog
 
 * hold the divider clear until t_div_en
@@ -37,7 +37,8 @@ xtop ref_in clk_out_p clk_out_n clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q1
 vdiv_gate div_gate 0 pwl(0 0 {t_div_en} 0 {t_div_en+50p} 1)
 bdiv_en div_en_top 0 v=v(div_en)*v(div_gate)
 
-* TDC dither held at zero
+* TDC swap and dither held at zero
+vtdc_swap tdc_swap 0 0
 vdither1 dither1 0 0
 vdither0 dither0 0 0
 

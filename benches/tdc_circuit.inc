@@ -23,13 +23,15 @@ vstop stop_drive 0 pwl(0 {vdd} 7.985n {vdd} 8.015n 0 11.185n 0 11.215n {vdd})
 * a kit inverter drives stop, as in the divider's output stage
 xstop_driver stop stop_drive vdd 0 sg13g2_inv_2
 
-* dither, from kit buffers as from the logic
+* swap and dither, from kit buffers as from the logic
+vswap swap_drive 0 pwl(0 0 1n 0)
 vdither1 dither1_drive 0 pwl(0 0 1n 0)
 vdither0 dither0_drive 0 pwl(0 0 1n 0)
+xswap_driver swap swap_drive vdd 0 sg13g2_buf_1
 xdither1_driver dither1 dither1_drive vdd 0 sg13g2_buf_1
 xdither0_driver dither0 dither0_drive vdd 0 sg13g2_buf_1
 
-xtdc ref stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
+xtdc ref stop clk78 swap dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
 + q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd_tdc 0 tdc
 
 * logic inputs
@@ -63,6 +65,7 @@ xload0 load0 q0 vdd 0 sg13g2_inv_1
 cw_ref ref 0 6f
 cw_stop stop 0 4f
 cw_clk78 clk78 0 10f
+cw_swap swap 0 2f
 cw_dither1 dither1 0 2f
 cw_dither0 dither0 0 2f
 cw_q24 q24 0 5f

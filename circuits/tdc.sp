@@ -1,24 +1,44 @@
 * tdc
-.subckt tdc start stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
-+ q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+.subckt tdc start stop clk78 swap dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14
++ q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+
+* swap selects
+xswap_b swap_b swap vdd vss sg13g2_inv_1
+xswap_on swap_on swap_b vdd vss sg13g2_inv_1
+
+* start-stop swap
+* With swap high the stop port's edge takes the start side and the start port's
+* edge the stop side, so every offset behind these gates changes sign with swap.
+* Each port drives one pick gate of each side, so both ports see the same load.
+xpick_start_start start_pick_b start swap_b vdd vss tdc_pick
+xpick_stop_start stop_pick_b stop swap_on vdd vss tdc_pick
+xjoin_start start_side start_pick_b stop_pick_b vdd vss tdc_join
+xpick_stop_stop stop_keep_b stop swap_b vdd vss tdc_pick
+xpick_start_stop start_cross_b start swap_on vdd vss tdc_pick
+xjoin_stop stop_side stop_keep_b start_cross_b vdd vss tdc_join
 
 * input gates
-xclk_inv clk78_b clk78 vdd vss sg13g2_inv_1
-* start passes while clk78 is low
-xgate_start start_set_b start clk78_b vdd vss sg13g2_nand2_1
-* Stop is armed only once it has been seen low with clk78 low. It may still be
-* high when clk78 falls, and would otherwise enter the lines as a runt pulse.
-xarm_set arm_set clk78 stop vdd vss sg13g2_nor2_1
-xarm_latch1 arm clk78 arm_b vdd vss sg13g2_nor2_1
-xarm_latch2 arm_b arm_set arm vdd vss sg13g2_nor2_1
-xgate_stop stop_set_b stop arm vdd vss sg13g2_nand2_1
+* Each side is armed only once it has been seen low with clk78 low. The divider
+* edge may still be high when clk78 falls and would otherwise enter as a runt
+* pulse, on the start side when swap is high.
+xarm_start_set arm_start_set clk78 start_side vdd vss sg13g2_nor2_1
+xarm_start_latch1 arm_start clk78 arm_start_b vdd vss sg13g2_nor2_1
+xarm_start_latch2 arm_start_b arm_start_set arm_start vdd vss sg13g2_nor2_1
+xgate_start start_set_b start_side arm_start vdd vss sg13g2_nand2_1
+xarm_stop_set arm_stop_set clk78 stop_side vdd vss sg13g2_nor2_1
+xarm_stop_latch1 arm_stop clk78 arm_stop_b vdd vss sg13g2_nor2_1
+xarm_stop_latch2 arm_stop_b arm_stop_set arm_stop vdd vss sg13g2_nor2_1
+xgate_stop stop_set_b stop_side arm_stop vdd vss sg13g2_nand2_1
 
 * input latches
 * Both lines stay high from their edge until the next rising edge of start, at
 * which clk78 is high. Each arbiter then holds its decision through the logic's
-* sample at the rising edge of clk78 in between. The clear gate also loads start
-* about as much as the arming gate loads stop.
+* sample at the rising edge of clk78 in between.
+* The clear is taken from the start port ahead of the swap. Swap changes just
+* after that sample and can glitch both sides, which must not clear the word
+* before the logic has it. A dummy gives stop the same load.
 xclear clear_b start clk78 vdd vss sg13g2_nand2_1
+xclear_dummy clear_dummy_b stop clk78 vdd vss sg13g2_nand2_1
 * each drives a dither stage
 xhold_start start_latched start_set_b start_held_b vdd vss sg13g2_nand2_2
 xhold_start_b start_held_b clear_b start_latched vdd vss sg13g2_nand2_1
@@ -141,11 +161,22 @@ cw_start_set_b start_set_b vss 0.5f
 cw_stop_set_b stop_set_b vss 0.5f
 cw_start_held_b start_held_b vss 0.5f
 cw_stop_held_b stop_held_b vss 0.5f
-cw_clk78_b clk78_b vss 1f
 cw_clear_b clear_b vss 2f
-cw_arm arm vss 1f
-cw_arm_b arm_b vss 0.5f
-cw_arm_set arm_set vss 0.5f
+cw_clear_dummy_b clear_dummy_b vss 0.5f
+cw_swap_b swap_b vss 1f
+cw_swap_on swap_on vss 1f
+cw_start_pick_b start_pick_b vss 0.5f
+cw_stop_pick_b stop_pick_b vss 0.5f
+cw_stop_keep_b stop_keep_b vss 0.5f
+cw_start_cross_b start_cross_b vss 0.5f
+cw_start_side start_side vss 1f
+cw_stop_side stop_side vss 1f
+cw_arm_start arm_start vss 1f
+cw_arm_start_b arm_start_b vss 0.5f
+cw_arm_start_set arm_start_set vss 0.5f
+cw_arm_stop arm_stop vss 1f
+cw_arm_stop_b arm_stop_b vss 0.5f
+cw_arm_stop_set arm_stop_set vss 0.5f
 cw_start_slow1 start_slow1 vss 1f
 cw_stop_fast1 stop_fast1 vss 1f
 cw_start_fast1 start_fast1 vss 1f
@@ -228,6 +259,10 @@ xn1 mid a vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u
 xp1 mid a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* Gate load that trims the step back down. The larger arbiters load every tap,
+* and behind the slow cell's slower mid node that widened the step by about a
+* fifth at every corner.
+xn_trim vss mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * wire load estimate
 cw_mid mid vss 0.3f
 .ends tdc_fast
@@ -247,12 +282,12 @@ cw_mid mid vss 0.3f
 
 * dither stage
 .subckt tdc_dither a y on1 off1 on0 off0 vdd vss
-* 2.6 times the slow cell's first inverter. Behind the latch's slower edge one
+* 3.25 times the slow cell's first inverter. Behind the latch's slower edge one
 * load then moves the first line taps by a quarter step, as simulated at every
 * corner. The loads also slow start0, which adds about a fifth to the shift that
 * start0 itself shows, so the size was set at the taps.
-xn1 mid a vss vss sg13_lv_nmos w=1.24u l=0.13u ng=1 ad=0.422p as=0.422p pd=3.16u ps=3.16u m=2
-xp1 mid a vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u m=2
+xn1 mid a vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 ad=0.527p as=0.527p pd=3.78u ps=3.78u m=2
+xp1 mid a vdd vdd sg13_lv_pmos w=2.44u l=0.13u ng=1 ad=0.83p as=0.83p pd=5.56u ps=5.56u m=2
 * four times the cell's second inverter, drives two lines and the middle arbiter
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u m=4
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=4
@@ -283,17 +318,20 @@ xn_clear plate off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 
 * cross-coupled nand pair
 * Each input drives the upper device, so the first arrival pulls its own side
-* low at once. The input devices are small because the winning input sees more
-* gate charge than the losing one, which moves later taps by earlier decisions.
-xn_start1 start_first_b start arb_start vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xp_start1 start_first_b start vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn_stop1 stop_first_b stop arb_stop vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xp_stop1 stop_first_b stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* low at once. A threshold offset between the two inputs moves the bit's
+* decision, so every device has four times the first cut's gate area at the
+* same W/L, which halves that offset. Width and length are both doubled rather
+* than the width alone, which keeps the overlap capacitance that couples one
+* decision back into the lines at twice the first cut's.
+xn_start1 start_first_b start arb_start vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xp_start1 start_first_b start vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn_stop1 stop_first_b stop arb_stop vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xp_stop1 stop_first_b stop vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * cross coupling
-xn_start2 arb_start stop_first_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xp_start2 start_first_b stop_first_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xn_stop2 arb_stop start_first_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xp_stop2 stop_first_b start_first_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xn_start2 arb_start stop_first_b vss vss sg13_lv_nmos w=1.2u l=0.26u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xp_start2 start_first_b stop_first_b vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xn_stop2 arb_stop start_first_b vss vss sg13_lv_nmos w=1.2u l=0.26u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xp_stop2 stop_first_b start_first_b vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * output
 xout q start_first_b vdd vss sg13g2_inv_1
@@ -304,3 +342,32 @@ xout_b stop_first stop_first_b vdd vss sg13g2_inv_1
 cw_start_first_b start_first_b vss 0.5f
 cw_stop_first_b stop_first_b vss 0.5f
 .ends tdc_bit
+
+* swap pick gate
+.subckt tdc_pick y a enable vdd vss
+* A rising port edge is timed through the input device, and its offset stays in
+* the zero after the swap averages, so it has the arbiter input's gate area.
+xn_input y a mid vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* Below the input and held on through the conversion, so its internal node is
+* already at vss. Twice as wide so the stack's delay is mostly the input's.
+xn_enable mid enable vss vss sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=4.28u ps=4.28u
+* pull-ups only restore the node after the timed edge
+xp_input y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp_enable y enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* wire load estimate
+cw_mid mid vss 0.3f
+.ends tdc_pick
+
+* swap join gate
+.subckt tdc_join y a_b b_b vdd vss
+* The side's rising edge comes through one of these pMOS, and its offset stays
+* in the zero after the swap averages, so each has twice the gate area of the
+* arbiter's input nMOS.
+xp_a y a_b vdd vdd sg13_lv_pmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=4.28u ps=4.28u
+xp_b y b_b vdd vdd sg13_lv_pmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=4.28u ps=4.28u
+* the falling side only arms the gates, so the stack is small
+xn_a y a_b mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn_b mid b_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* wire load estimate
+cw_mid mid vss 0.2f
+.ends tdc_join

@@ -4,8 +4,8 @@
 + q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rstate7 rstate6 rstate5
 + rstate4 rstate3 rstate2 rstate1 rstate0 dcc_out coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dcc_code5 dcc_code4 dcc_code3
-+ dcc_code2 dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en buf_en dither1 dither0 vcc vdd
-+ vss
++ dcc_code2 dcc_code1 dcc_code0 dcc_swap bias_en dco_en div_en buf_en tdc_swap dither1 dither0
++ vcc vdd vss
 
 * bias
 xbias bias_en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd vss bias
@@ -25,7 +25,7 @@ xretime ref state7 state6 state5 state4 state3 state2 state1 state0 rstate7 rsta
 
 * reference and TDC
 xrefbuf ref_in ref clk78 vdd vss refbuf
-xtdc ref divout clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
+xtdc ref divout clk78 tdc_swap dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
 + q6 q5 q4 q3 q2 q1 q0 vdd vss tdc
 
 * output buffer and duty-cycle corrector

@@ -12,7 +12,7 @@ common ground. The coil models of ``xfmr`` take the global parameter
 Block       Ports
 ==========  ============================================================================
 refbuf      ref_in ref clk78 vdd vss
-tdc         start stop clk78 dither1 dither0 q24 ... q0 vdd vss
+tdc         start stop clk78 swap dither1 dither0 q24 ... q0 vdd vss
 dco_core    col_p col_n base_p base_n vb en coarse4 ... coarse0 fine8 ... fine0 vcc vdd vss
 xfmr        p_p p_n p_ct s_p s_n s_ct
 div2        in_p in_n out_p out_n ib vin en vcc vdd vss
@@ -42,6 +42,15 @@ and raises the fine code for a positive ``e``. ``dither1`` and ``dither0``
 delay the start edge inside the TDC by their code times a quarter of Δ, so a
 dither code ``d`` lowers the reading by ``d/4`` steps on average. The logic
 must add it back.
+
+With ``swap`` high the TDC exchanges its inputs ahead of its latches, so the
+divider edge takes the start path and its dither delay, and the reference the
+stop path. The word then reads ``-(s + d·Δ/4)``, and the logic decodes it as
+``e = -(ones - 12.5) - d/4``. The TDC's own offset keeps its sign in the word,
+so it enters ``e`` with opposite signs in the two states. ``swap`` must change
+only while ``clk78`` is high. The logic changes it just after the rising
+``clk78`` edge at which it samples the word, which the TDC holds until the
+next rising edge of ``start``.
 
 ``dcc_code`` is offset binary. Code 32 is zero trim, 63 is the largest
 positive trim (31 LSB) and 0 the largest negative trim (32 LSB). A larger code
@@ -80,4 +89,6 @@ buf_en        outbuf
 coarse, fine  dco_core
 dcc_code      dcc_dac
 dcc_swap      dcc_cmp
+tdc_swap      tdc
+dither        tdc
 ============  ==================================
