@@ -13,18 +13,16 @@ import postlib  # noqa: E402
 REF_PERIOD = 6.4e-9
 BITS = 25
 CODES = 4
-# Conversions of each pass, in the deck's order. The tdc bench runs a short
-# sweep around zero, then the low end and the high end. The tdc_dither bench
-# runs a long sweep, then dither codes 0 to 3 past the high end. The
-# tdc_mismatch bench runs one low conversion, one at zero skew, then dither
-# codes 0 to 3 high inside the range.
-TRANSFER_SWEEP = 3
+# Conversions of each pass, in the decks' order. Both benches start with the
+# local group: dither codes 0 to 3 at -40 ps, zero skew with swap low and high,
+# and codes 0 to 3 at +40 ps. The tdc bench adds the two late-edge conversions
+# with swap low and high, then runs the low end and the high end.
+LOCAL = 2 * CODES + 2
+LATE = 2
 ENDS = 4
-DITHER_SWEEP = 13
 PASSES = {
-    "transfer": {"tdc_pass1": TRANSFER_SWEEP, "tdc_pass2": 2 * ENDS},
-    "dither": {"tdc_pass1": DITHER_SWEEP + CODES},
-    "mismatch": {"tdc_pass1": 2 + CODES},
+    "tdc": {"tdc_pass1": LOCAL + LATE, "tdc_pass2": 2 * ENDS},
+    "mismatch": {"tdc_pass1": LOCAL},
 }
 # Each group of conversions is planned on a straight line of skews. Measured
 # skews that stray further than this from it mean a broken stimulus or too
@@ -40,7 +38,7 @@ PLAN = "tdc_plan"
 # also slow the start edge, and that slope moves the first cells' delay as well.
 # Each line sets the thresholds of one half, so the two delays are averaged.
 TAPS = ["v(xtdc.start_fast1)", "v(xtdc.start_slow1)"]
-NAMES = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "v(dither1)", "v(dither0)",
+NAMES = ["v(vdd)", "v(ref)", "v(stop)", "v(clk78)", "v(swap)", "v(dither1)", "v(dither0)",
          "i(vdd_tdc)", "i(vdd_refbuf)"] + TAPS + [f"v(q{k})" for k in range(BITS)]
 
 
@@ -88,12 +86,8 @@ def line_scatter(values):
     return float(np.max(np.abs(values - line)))
 
 
-def dither_figures(codes, delays, step_ps):
-    """Dither step in ps and its ratio to a quarter TDC step.
-
-    The step is the least-squares slope of the start-edge delay against the
-    code, so it weighs the low bit, the high bit and both together.
-    """
+def group_slope(codes, delays):
+    """Least-squares slope of the start-edge delay against the dither code, in s."""
     codes = np.asarray(codes, dtype=float)
     delays = np.asarray(delays, dtype=float)
     if codes.shape != delays.shape or codes.ndim != 1:
@@ -102,50 +96,94 @@ def dither_figures(codes, delays, step_ps):
         raise ValueError(f"dither codes {codes.tolist()} are not 0 to {CODES - 1}, once each")
     if not np.all(np.isfinite(delays)):
         raise ValueError("a dither delay is not finite")
-    if not np.isfinite(step_ps) or step_ps <= 0:
-        raise ValueError(f"the TDC step {step_ps} ps is not positive")
-    slope = float(np.polyfit(codes, delays, 1)[0]) * 1e12
-    return {"dither_step_ps": slope, "dither_ratio": slope / (step_ps / 4)}
+    return float(np.polyfit(codes, delays, 1)[0])
 
 
-def pair_step(low_skew, low_ones, high_skews, high_ones, codes, delays):
-    """TDC step in seconds from the low conversion and the dithered high group.
+def local_figures(low, high):
+    """Local step near zero skew and the dither step against it.
 
-    Each high conversion reads the transfer curve at its skew less its dither
-    delay over code 0's, so the four codes, a quarter step apart, place the high
-    end of the pair to about an eighth of a step. Their mean skew and mean
-    count make the high point.
+    low and high are the groups at -40 ps and +40 ps, each a list of
+    (skew, ones, code, delay) for dither codes 0 to 3. Each conversion reads
+    the transfer curve at its skew less its dither delay over code 0's, so four
+    codes a quarter step apart place each group's mean to about an eighth of a
+    step. The dither step is the mean of the two groups' slopes, which is what
+    one fit over both gives with the same codes in each.
     """
-    high_skews = np.asarray(high_skews, dtype=float)
-    high_ones = np.asarray(high_ones, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if not high_skews.shape == high_ones.shape == codes.shape == delays.shape == (CODES,):
-        raise ValueError(f"the high group needs {CODES} skews, counts, codes and delays")
-    if sorted(codes.tolist()) != list(range(CODES)):
-        raise ValueError(f"high group codes {codes.tolist()} are not 0 to {CODES - 1}, once each")
-    values = np.concatenate([[low_skew, low_ones], high_skews, high_ones, delays])
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a skew, count or delay of the pair is not finite")
-    counts = np.concatenate([[low_ones], high_ones])
-    if np.any(counts != np.round(counts)):
-        raise ValueError("a count of ones is not a whole number")
-    saturated = counts[(counts <= 0) | (counts >= BITS)]
-    if saturated.size:
-        raise ValueError(f"a conversion of the pair reads {saturated[0]:.0f} ones, "
-                         f"so it lies outside the range")
-
-    # move each high conversion by its dither delay
-    shifted = high_skews - (delays - delays[codes == 0][0])
-    if not low_skew < 0 < shifted.min():
-        raise ValueError(f"the pair at {low_skew * 1e12:.2f} ps and "
-                         f"{shifted.min() * 1e12:.2f} ps does not straddle zero skew")
-    gap = high_ones.mean() - low_ones
+    points = []
+    for label, group in (("low", low), ("high", high)):
+        if len(group) != CODES:
+            raise ValueError(f"the {label} group has {len(group)} conversions, "
+                             f"the plan has {CODES}")
+        skews, ones, codes, delays = (np.asarray(column, dtype=float) for column in zip(*group))
+        if not np.all(np.isfinite(np.concatenate([skews, ones]))):
+            raise ValueError(f"a skew or count of the {label} group is not finite")
+        if np.any(ones != np.round(ones)):
+            raise ValueError(f"a count of ones of the {label} group is not a whole number")
+        saturated = ones[(ones <= 0) | (ones >= BITS)]
+        if saturated.size:
+            raise ValueError(f"a conversion of the {label} group reads {saturated[0]:.0f} "
+                             f"ones, so it lies outside the range")
+        slope = group_slope(codes, delays)
+        shifted = skews - (delays - delays[codes == 0][0])
+        points.append({"skew": float(shifted.mean()), "ones": float(ones.mean()),
+                       "slope": slope, "shifted": shifted})
+    low_point, high_point = points
+    if not low_point["skew"] < 0 < high_point["skew"]:
+        raise ValueError(f"the groups at {low_point['skew'] * 1e12:.2f} ps and "
+                         f"{high_point['skew'] * 1e12:.2f} ps do not straddle zero skew")
+    gap = high_point["ones"] - low_point["ones"]
     if gap <= 0:
-        raise ValueError(f"the high group reads {high_ones.mean():.2f} ones, no more "
-                         f"than the low conversion's {low_ones:.0f}")
-    return {"step": float((shifted.mean() - low_skew) / gap), "gap": float(gap),
-            "shifted": shifted}
+        raise ValueError(f"the high group reads {high_point['ones']:.2f} ones, no more "
+                         f"than the low group's {low_point['ones']:.2f}")
+
+    # step over the groups, then the dither step against a quarter of it
+    step = (high_point["skew"] - low_point["skew"]) / gap
+    dither = (low_point["slope"] + high_point["slope"]) / 2
+    return {
+        "step_ps": step * 1e12,
+        "codes": gap,
+        "dither_step_ps": dither * 1e12,
+        "dither_ratio": dither / (step / 4),
+        "dither_low_ps": low_point["slope"] * 1e12,
+        "dither_high_ps": high_point["slope"] * 1e12,
+        "shifted": np.concatenate([low_point["shifted"], high_point["shifted"]]),
+    }
+
+
+def zero_figures(ones, ones_swapped):
+    """Zero codes with swap low and high, and their mean as the loop sees it.
+
+    A swapped conversion reads the negated skew, so it is decoded as
+    -(ones - 12.5). An offset of the converter itself keeps its sign in the
+    word, so it changes sign in the decoded value and drops out of the mean.
+    """
+    for count in (ones, ones_swapped):
+        if not np.isfinite(count) or count != round(count) or not 0 <= count <= BITS:
+            raise ValueError(f"a zero-skew count of {count} ones is not a whole number "
+                             f"from 0 to {BITS}")
+    unswapped = ones - BITS / 2
+    swapped = -(ones_swapped - BITS / 2)
+    return {"zero_code_unswapped": unswapped, "zero_code_swapped": swapped,
+            "zero_code_mean": (unswapped + swapped) / 2}
+
+
+def late_check(row, swapped):
+    """Fail unless a late divider edge reads as a late stop edge.
+
+    The divider edge falls after clk78 does. Unarmed, it would pass at once as
+    a runt and read all zeros with swap low, all ones with swap high.
+    """
+    state = "high" if swapped else "low"
+    if row["swap"] != swapped:
+        raise ValueError(f"the late conversion at {row['start'] * 1e9:.2f} ns runs with swap "
+                         f"{'high' if row['swap'] else 'low'}, the plan has {state}")
+    if row["late_fall"] is None or row["late_fall"] <= 0:
+        raise ValueError(f"the divider edge before {row['start'] * 1e9:.2f} ns does not fall "
+                         f"after clk78, so the arming of the swap-{state} side is not tested")
+    expected = 0 if swapped else BITS
+    if row["ones"] != expected:
+        raise ValueError(f"the late conversion with swap {state} reads {row['ones']} ones, "
+                         f"not {expected}, so a runt of the divider edge was converted")
 
 
 def end_thresholds(skews, ones, groups):
@@ -224,7 +262,7 @@ def transfer_figures(skews, ones, groups):
 
 
 def read_pass(path, expected, warm_up=WARM_UP):
-    """Skew, word, dither code and start-edge delay of each conversion of one pass."""
+    """Skew, word, swap, dither code and start-edge delay of each conversion of one pass."""
     print(f"reading {path}")
     wave = measure.read_wrdata(path, NAMES)
     t = wave["time"]
@@ -241,7 +279,9 @@ def read_pass(path, expected, warm_up=WARM_UP):
     # high and the lines are cleared.
     rises = measure.crossings(t, wave["v(ref)"], half, "rise")
     stops = measure.crossings(t, wave["v(stop)"], half, "rise")
+    stop_falls = measure.crossings(t, wave["v(stop)"], half, "fall")
     samples = measure.crossings(t, wave["v(clk78)"], half, "rise")
+    clock_falls = measure.crossings(t, wave["v(clk78)"], half, "fall")
     taps = [measure.crossings(t, wave[tap], half, "rise") for tap in TAPS]
     if stops.size == 0:
         raise ValueError(f"{path}: stop never rises")
@@ -260,6 +300,23 @@ def read_pass(path, expected, warm_up=WARM_UP):
         inner = [edges[(edges > start) & (edges < end)] for edges in taps]
         if any(edges.size == 0 for edges in inner):
             raise ValueError(f"{path}: a start-line tap of {start * 1e9:.2f} ns does not rise")
+
+        # The swap of the next conversion changes just after the logic's sample,
+        # and no bit may move from the sample until the clear.
+        settle = last_change(t, bits, start, end, half)
+        if settle is not None and settle >= sample[0]:
+            raise ValueError(f"{path}: a bit of the word of {start * 1e9:.2f} ns changes at "
+                             f"{settle * 1e9:.3f} ns, after the logic's sample at "
+                             f"{sample[0] * 1e9:.3f} ns")
+
+        # the divider edge's fall against clk78's before the conversion
+        window = (start - REF_PERIOD, start)
+        clock_fall = clock_falls[(clock_falls > window[0]) & (clock_falls < window[1])]
+        stop_fall = stop_falls[(stop_falls > window[0]) & (stop_falls < window[1])]
+        late_fall = None
+        if clock_fall.size and stop_fall.size:
+            late_fall = stop_fall[-1] - clock_fall[-1]
+
         word = read_word(t, bits, sample[0], half)
         bit1 = np.interp(start, t, wave["v(dither1)"]) > half
         bit0 = np.interp(start, t, wave["v(dither0)"]) > half
@@ -269,9 +326,11 @@ def read_pass(path, expected, warm_up=WARM_UP):
             "skew": stops[np.argmin(np.abs(stops - start))] - start,
             "word": word,
             "ones": int(word.sum()),
+            "swap": bool(np.interp(start, t, wave["v(swap)"]) > half),
             "code": 2 * int(bit1) + int(bit0),
             "delay": np.mean([edges[0] for edges in inner]) - start,
-            "settle": last_change(t, bits, start, end, half),
+            "settle": settle,
+            "late_fall": late_fall,
         })
     return wave, rows
 
@@ -288,21 +347,43 @@ def check_groups(groups):
     return scatter
 
 
-def check_code_zero(rows):
-    for row in rows:
-        if row["code"] != 0:
-            raise ValueError(f"dither code {row['code']} on the conversion at "
-                             f"{row['start'] * 1e9:.2f} ns, the transfer needs code 0")
+def check_plan(rows, codes, swaps):
+    """Fail unless the conversions ran the planned dither codes and swap states."""
+    found = [row["code"] for row in rows]
+    if found != list(codes):
+        raise ValueError(f"the conversions run dither codes {found}, the plan has {list(codes)}")
+    found = [int(row["swap"]) for row in rows]
+    if found != list(swaps):
+        raise ValueError(f"the conversions run swap {found}, the plan has {list(swaps)}")
 
 
-def word_figures(curve, wave, sweep):
-    """Bubbles, settle time and supply currents over the sweep."""
-    bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in curve)
-    changes = [row["settle"] - row["start"] for row in curve if row["settle"] is not None]
+def split_local(rows):
+    """The local group's low codes, zero conversions and high codes, checked."""
+    codes = list(range(CODES)) + [0, 0] + list(range(CODES))
+    swaps = [0] * (CODES + 1) + [1] + [0] * CODES
+    check_plan(rows[:LOCAL], codes, swaps)
+    low, zero, swapped, high = rows[:CODES], rows[CODES], rows[CODES + 1], rows[CODES + 2:LOCAL]
+    for row in (zero, swapped):
+        if abs(row["skew"]) > SCATTER_LIMIT:
+            raise ValueError(f"the zero-skew conversion at {row['start'] * 1e9:.2f} ns sits at "
+                             f"{row['skew'] * 1e12:.2f} ps, more than "
+                             f"{SCATTER_LIMIT * 1e12:.1f} ps from zero")
+    return low, zero, swapped, high
+
+
+def local_of(low, high):
+    return local_figures([(r["skew"], r["ones"], r["code"], r["delay"]) for r in low],
+                         [(r["skew"], r["ones"], r["code"], r["delay"]) for r in high])
+
+
+def word_figures(rows, wave, span):
+    """Bubbles, settle time and supply currents."""
+    bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in rows)
+    changes = [row["settle"] - row["start"] for row in rows if row["settle"] is not None]
     if not changes:
-        raise ValueError("no bit changed during the sweep")
+        raise ValueError("no bit changed in any conversion")
     t = wave["time"]
-    first, last = sweep[0]["start"], sweep[-1]["end"]
+    first, last = span[0]["start"], span[-1]["end"]
     return {
         "settle_ns": max(changes) * 1e9,
         "bubbles": bubbles,
@@ -325,77 +406,77 @@ def write_curve(folder, curve):
         print(f"  {row['skew'] * 1e12:9.2f}  {row['ones']:4d}  {word}")
 
 
-def transfer(folder):
-    """Figures of the tdc bench: step, range and zero code."""
+def print_local(rows, shifted):
+    print("  conversion  swap  code  skew (ps)  shifted (ps)  ones  start-edge delay (ps)")
+    labels = ["low"] * CODES + ["zero", "zero"] + ["high"] * CODES
+    moved = list(shifted[:CODES]) + [rows[CODES]["skew"], rows[CODES + 1]["skew"]]
+    moved += list(shifted[CODES:])
+    for label, row, value in zip(labels, rows, moved):
+        print(f"  {label:10s}  {int(row['swap']):4d}  {row['code']:4d}  {row['skew'] * 1e12:9.2f}"
+              f"  {value * 1e12:12.2f}  {row['ones']:4d}  {row['delay'] * 1e12:.3f}")
+
+
+def tdc(folder):
+    """Figures of the tdc bench: transfer curve, zero in both swap states, dither step."""
     waves, rows = {}, {}
-    for name, expected in PASSES["transfer"].items():
+    for name, expected in PASSES["tdc"].items():
         waves[name], rows[name] = read_pass(os.path.join(folder, name), expected)
-    sweep = rows["tdc_pass1"]
+    first = rows["tdc_pass1"]
+    low, zero, swapped, high = split_local(first)
+    late, late_swapped = first[LOCAL], first[LOCAL + 1]
     low_end = rows["tdc_pass2"][:ENDS]
     high_end = rows["tdc_pass2"][ENDS:]
-    print(f"found {TRANSFER_SWEEP} sweep and {2 * ENDS} end conversions")
+    print(f"found {LOCAL} local, {LATE} late-edge and {2 * ENDS} end conversions")
 
     # check the plan
-    scatter = check_groups((("sweep", sweep), ("low end", low_end), ("high end", high_end)))
-    check_code_zero(sweep + low_end + high_end)
+    check_plan(rows["tdc_pass2"], [0] * 2 * ENDS, [0] * 2 * ENDS)
+    scatter = check_groups((("low", low), ("high", high), ("low end", low_end),
+                            ("high end", high_end)))
+    late_check(late, False)
+    late_check(late_swapped, True)
 
-    # place the ends
-    labelled = [(row, "sweep") for row in sweep] + [(row, "low end") for row in low_end]
-    labelled += [(row, "high end") for row in high_end]
+    # place the ends on the unswapped code 0 conversions
+    labelled = [(low[0], "sweep"), (zero, "sweep"), (high[0], "sweep")]
+    labelled += [(row, "low end") for row in low_end] + [(row, "high end") for row in high_end]
     labelled.sort(key=lambda pair: pair[0]["skew"])
     curve = [row for row, _ in labelled]
     figures = transfer_figures([row["skew"] for row in curve], [row["ones"] for row in curve],
                                [label for _, label in labelled])
     if figures["split"]:
         print("note: an end lies outside the conversions planned for it, so its gap is wide")
-    words = word_figures(curve, waves["tdc_pass1"], sweep)
+
+    # local step, dither step and zero in both states
+    # A group outside the range leaves the local figures out, so their rows
+    # fail as not measured while the transfer figures still show the cause.
+    try:
+        local = local_of(low, high)
+    except ValueError as error:
+        print(f"note: no local step or dither step, because {error}")
+        local = None
+    zeros = zero_figures(zero["ones"], swapped["ones"])
+    words = word_figures(first + rows["tdc_pass2"], waves["tdc_pass1"], first)
+    late_fall = min(late["late_fall"], late_swapped["late_fall"])
 
     write_curve(folder, curve)
+    if local is not None:
+        print_local(first, local["shifted"])
+    print(f"late divider edge: swap low {late['ones']} ones, swap high "
+          f"{late_swapped['ones']} ones")
     print(f"step_ps = {figures['step_ps']:.3f}")
     print(f"range_ps = {figures['range_ps']:.2f}")
     print(f"range_neg_ps = {figures['range_neg_ps']:.2f}")
     print(f"range_pos_ps = {figures['range_pos_ps']:.2f}")
-    print(f"zero_code = {figures['zero_code']:.1f}")
+    print(f"zero_code = {zeros['zero_code_unswapped']:.1f}")
+    print(f"zero_code_swapped = {zeros['zero_code_swapped']:.1f}")
+    print(f"zero_code_mean = {zeros['zero_code_mean']:.1f}")
     print(f"end_gap_steps = {figures['end_gap_steps']:.2f}")
-    print(f"settle_ns = {words['settle_ns']:.3f}")
-    print(f"bubbles = {words['bubbles']}")
-    print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
-    print(f"current_tdc_ua = {words['current_tdc_ua']:.1f}")
-    print(f"current_refbuf_ua = {words['current_refbuf_ua']:.1f}")
-
-
-def dither(folder):
-    """Figures of the tdc_dither bench: step near zero skew and the dither step."""
-    wave, rows = read_pass(os.path.join(folder, "tdc_pass1"), PASSES["dither"]["tdc_pass1"])
-    sweep = rows[:DITHER_SWEEP]
-    codes = rows[DITHER_SWEEP:]
-    print(f"found {DITHER_SWEEP} sweep and {CODES} dither conversions")
-
-    # check the plan
-    scatter = check_groups((("sweep", sweep), ("dither", codes)))
-    check_code_zero(sweep)
-    for row in codes:
-        if row["ones"] != BITS:
-            raise ValueError(f"the dither conversion at {row['start'] * 1e9:.2f} ns reads "
-                             f"{row['ones']} ones, so stop does not trail past the high end")
-
-    # fit the step over the unsaturated sweep words
-    curve = sorted(sweep, key=lambda row: row["skew"])
-    step = measure.tdc_step_fit([row["skew"] for row in curve],
-                                [row["ones"] for row in curve]) * 1e12
-
-    # read the dither step from the inner start edge
-    figures = dither_figures([row["code"] for row in codes],
-                             [row["delay"] for row in codes], step)
-    words = word_figures(curve, wave, sweep)
-
-    write_curve(folder, curve)
-    print("  dither code  start-edge delay (ps)")
-    for row in codes:
-        print(f"  {row['code']:11d}  {row['delay'] * 1e12:.3f}")
-    print(f"sweep_step_ps = {step:.3f}")
-    print(f"dither_step_ps = {figures['dither_step_ps']:.3f}")
-    print(f"dither_ratio = {figures['dither_ratio']:.3f}")
+    if local is not None:
+        print(f"local_step_ps = {local['step_ps']:.3f}")
+        print(f"dither_step_ps = {local['dither_step_ps']:.3f}")
+        print(f"dither_ratio = {local['dither_ratio']:.3f}")
+        print(f"dither_low_ps = {local['dither_low_ps']:.3f}")
+        print(f"dither_high_ps = {local['dither_high_ps']:.3f}")
+    print(f"late_fall_ps = {late_fall * 1e12:.1f}")
     print(f"settle_ns = {words['settle_ns']:.3f}")
     print(f"bubbles = {words['bubbles']}")
     print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
@@ -417,42 +498,30 @@ def read_plan(folder):
 
 
 def mismatch(folder):
-    """Figures of the tdc_mismatch bench: zero code, step and dither step of one sample."""
+    """Figures of the tdc_mismatch bench: zero in both swap states, step and dither step."""
     first = read_plan(folder)
     warm_up = FIRST_REF_EDGE + (first - 0.5) * REF_PERIOD
     wave, rows = read_pass(os.path.join(folder, "tdc_pass1"), PASSES["mismatch"]["tdc_pass1"],
                            warm_up)
-    low, zero, high = rows[0], rows[1], rows[2:]
-    print(f"found 1 low, 1 zero-skew and {CODES} dither conversions from reference edge {first}")
+    low, zero, swapped, high = split_local(rows)
+    print(f"found {LOCAL} local conversions from reference edge {first}")
 
     # check the plan
-    scatter = check_groups((("high", high),))
-    check_code_zero([low, zero])
-    if [row["code"] for row in high] != list(range(CODES)):
-        raise ValueError(f"the high group runs dither codes {[row['code'] for row in high]}, "
-                         f"the plan has 0 to {CODES - 1}")
-    if abs(zero["skew"]) > SCATTER_LIMIT:
-        raise ValueError(f"the zero-skew conversion sits at {zero['skew'] * 1e12:.2f} ps, more "
-                         f"than {SCATTER_LIMIT * 1e12:.1f} ps from zero")
+    scatter = check_groups((("low", low), ("high", high)))
 
-    # step from the pair, then the dither step against it
-    pair = pair_step(low["skew"], low["ones"], [row["skew"] for row in high],
-                     [row["ones"] for row in high], [row["code"] for row in high],
-                     [row["delay"] for row in high])
-    step = pair["step"] * 1e12
-    figures = dither_figures([row["code"] for row in high], [row["delay"] for row in high], step)
+    # zero as the toggling swap averages it, then the local step and dither step
+    zeros = zero_figures(zero["ones"], swapped["ones"])
+    local = local_of(low, high)
     bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in rows)
 
-    print("  conversion  code  skew (ps)  shifted (ps)  ones  start-edge delay (ps)")
-    shifted = [low["skew"], zero["skew"]] + list(pair["shifted"])
-    for label, row, moved in zip(["low", "zero"] + ["high"] * CODES, rows, shifted):
-        print(f"  {label:10s}  {row['code']:4d}  {row['skew'] * 1e12:9.2f}  {moved * 1e12:12.2f}"
-              f"  {row['ones']:4d}  {row['delay'] * 1e12:.3f}")
-    print(f"zero_code = {zero['ones'] - BITS / 2:.1f}")
-    print(f"step_ps = {step:.3f}")
-    print(f"pair_codes = {pair['gap']:.2f}")
-    print(f"dither_step_ps = {figures['dither_step_ps']:.3f}")
-    print(f"dither_ratio = {figures['dither_ratio']:.3f}")
+    print_local(rows, local["shifted"])
+    print(f"zero_code = {zeros['zero_code_mean']:.1f}")
+    print(f"zero_code_unswapped = {zeros['zero_code_unswapped']:.1f}")
+    print(f"zero_code_swapped = {zeros['zero_code_swapped']:.1f}")
+    print(f"step_ps = {local['step_ps']:.3f}")
+    print(f"local_codes = {local['codes']:.2f}")
+    print(f"dither_step_ps = {local['dither_step_ps']:.3f}")
+    print(f"dither_ratio = {local['dither_ratio']:.3f}")
     print(f"bubbles = {bubbles}")
     print(f"skew_scatter_ps = {scatter * 1e12:.2f}")
 
@@ -464,10 +533,8 @@ def main(argv):
     mode = argv[1]
     folder = postlib.run_folder("tdc_post", [argv[0]] + argv[2:])
     print(f"tdc_post: {mode} figures from {folder}")
-    if mode == "transfer":
-        transfer(folder)
-    elif mode == "dither":
-        dither(folder)
+    if mode == "tdc":
+        tdc(folder)
     else:
         mismatch(folder)
 

@@ -16,6 +16,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "tdc_post.py")
 VDD = 1.2
 PERIOD = 6.4e-9
 RAMP = 20e-12
+CLOCK_DELAY = 50e-12
 
 
 # synthetic runs
@@ -32,15 +33,20 @@ def ramp_points(edges, levels, start_level):
 
 
 def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2,
-                   thresholds=None):
+                   thresholds=None, swaps=None, ahead=0.0, runt=False, disturb=None):
     """Columns of one bench pass from an ideal TDC.
 
-    Threshold i sits at offset + (i - 12) step, the dither code delays the
-    inner start edge by code * dither_step, and the word counts the thresholds
-    below the skew less that delay. A sign of -1 turns the curve round, and
-    thresholds given in seconds replace the evenly spaced ones.
+    Threshold i sits at offset + (i - 12) step, behind the swap, the dither
+    code delays the inner start edge by code * dither_step, and the word counts
+    the thresholds below the skew that the start and stop sides see. With swap
+    high that skew is negated. A sign of -1 turns the curve round, thresholds
+    given in seconds replace the evenly spaced ones, and ahead delays the start
+    port's edge ahead of the swap. A runt lets a stop edge that falls after
+    clk78 set its side at once, and disturb names a conversion whose word
+    changes after the logic's sample.
     """
     count = len(skews)
+    swaps = [0] * count if swaps is None else list(swaps)
     last = first + 2 * count - 1
     refs = 1.6e-9 + PERIOD * np.arange(last + 1)
     converting = refs[first::2][:count]
@@ -55,12 +61,14 @@ def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2,
     signals["v(stop)"] = ramp_points(np.repeat(stops, 2) + np.tile([0, PERIOD / 2], stops.size),
                                      np.tile([VDD, 0.0], stops.size), 0.0)
 
-    # clk78 falls on the falling reference edge before each conversion
-    falls = refs + PERIOD / 2 + 50e-12
+    # clk78 falls 50 ps after the falling reference edge before each conversion
+    falls = refs + PERIOD / 2 + CLOCK_DELAY
     levels = [0.0 if (j + 1 - first) % 2 == 0 else VDD for j in range(falls.size)]
     signals["v(clk78)"] = ramp_points(falls, levels, VDD if first % 2 else 0.0)
 
-    # dither levels change 4.8 ns ahead of each conversion
+    # swap changes 150 ps after clk78 rises, dither levels 4.8 ns ahead of each conversion
+    changes = np.maximum(converting - 1.5 * PERIOD + CLOCK_DELAY + 100e-12, 100e-12)
+    signals["v(swap)"] = ramp_points(changes, [VDD * s for s in swaps], 0.0)
     changes = converting - 0.75 * PERIOD
     signals["v(dither1)"] = ramp_points(changes, [VDD * (c // 2) for c in codes], 0.0)
     signals["v(dither0)"] = ramp_points(changes, [VDD * (c % 2) for c in codes], 0.0)
@@ -74,10 +82,17 @@ def synthetic_pass(skews, codes, step, offset, dither_step, sign=1, first=2,
     if thresholds is None:
         thresholds = offset + (np.arange(25) - 12) * step
     words = []
-    for skew, code in zip(skews, codes):
-        ones = int(np.sum(thresholds < sign * (skew - code * dither_step)))
-        words.append(ones)
-    settles = converting + 1e-9
+    for skew, code, swap in zip(skews, codes, swaps):
+        seen = skew - ahead
+        # a divider edge still high at clk78's fall enters at once, ahead of ref
+        if runt and skew - CLOCK_DELAY > 0:
+            seen = -1.0
+        seen = -seen if swap else seen
+        words.append(int(np.sum(thresholds < sign * (seen - code * dither_step))))
+    settles = list(converting + 1e-9)
+    if disturb is not None:
+        settles.insert(disturb + 1, converting[disturb] + PERIOD / 2 + CLOCK_DELAY + 300e-12)
+        words.insert(disturb + 1, max(0, words[disturb] - 1))
     for k in range(25):
         signals[f"v(q{k})"] = ramp_points(settles, [VDD if k < n else 0.0 for n in words], 0.0)
 
@@ -100,47 +115,44 @@ def write_wrdata(path, columns):
     np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
 
 
-def transfer_plan(step, offset, miss=0.0):
-    """The tdc bench's plan: three around zero, then four one step apart at each end.
+def local_plan(codes=(0, 1, 2, 3), zero_skew=0.0, spread=40e-12):
+    """The local group: codes at -40 ps, zero with swap low and high, codes at +40 ps."""
+    skews = [-spread] * 4 + [zero_skew] * 2 + [spread] * 4
+    return skews, list(codes) + [0, 0] + list(codes), [0] * 5 + [1] + [0] * 4
 
-    A miss in steps moves both end groups outward from the true ends.
-    """
-    sweep = [-40e-12, 0.0, 40e-12]
+
+def end_plan(step, offset, miss=0.0):
+    """Four conversions one step apart at each end. A miss in steps moves both
+    groups outward from the true ends."""
     low = offset - (12 + miss) * step
     high = offset + (12 + miss) * step
     ends = [low + (k - 1.5) * step for k in range(4)]
-    ends += [high + (k - 1.5) * step for k in range(4)]
-    return sweep, ends
+    return ends + [high + (k - 1.5) * step for k in range(4)]
 
 
-def write_transfer_run(folder, step=7.6e-12, offset=0.0, sign=1, miss=0.0, thresholds=None):
-    sweep, ends = transfer_plan(step, offset, miss)
-    write_wrdata(folder / "tdc_pass1",
-                 synthetic_pass(sweep, [0] * 3, step, offset, 0.0, sign, thresholds=thresholds))
-    write_wrdata(folder / "tdc_pass2",
-                 synthetic_pass(ends, [0] * 8, step, offset, 0.0, sign, first=3,
-                                thresholds=thresholds))
-
-
-def write_dither_run(folder, step=7.6e-12, offset=0.0, dither_step=1.9e-12, dither_skew=250e-12):
-    sweep = list(-40e-12 + np.arange(13) * 80e-12 / 12)
-    write_wrdata(folder / "tdc_pass1",
-                 synthetic_pass(sweep + [dither_skew] * 4, [0] * 13 + [0, 1, 2, 3],
-                                step, offset, dither_step))
-
-
-def write_mismatch_run(folder, step=8e-12, offset=-3e-12, dither_step=None, pair=None,
-                       first=1, plan=None, sign=1, zero_skew=0.0, codes=(0, 1, 2, 3)):
-    """The tdc_mismatch plan: -pair, zero skew, then four dither codes at +pair.
-
-    The pair defaults to 9.3 steps, inside the range and off the thresholds.
-    """
+def write_tdc_run(folder, step=7.6e-12, offset=0.0, dither_step=None, sign=1, miss=0.0,
+                  thresholds=None, late=300e-12, late_swaps=(0, 1), swaps=None, **options):
     dither_step = step / 4 if dither_step is None else dither_step
-    pair = 9.3 * step if pair is None else pair
-    skews = [-pair, zero_skew] + [pair] * 4
+    skews, codes, plan_swaps = local_plan()
+    skews += [late, late]
+    codes += [0, 0]
+    plan_swaps += list(late_swaps)
     write_wrdata(folder / "tdc_pass1",
-                 synthetic_pass(skews, [0, 0] + list(codes), step, offset, dither_step, sign,
-                                first=first))
+                 synthetic_pass(skews, codes, step, offset, dither_step, sign,
+                                thresholds=thresholds,
+                                swaps=plan_swaps if swaps is None else swaps, **options))
+    write_wrdata(folder / "tdc_pass2",
+                 synthetic_pass(end_plan(step, offset, miss), [0] * 8, step, offset, 0.0, sign,
+                                first=3, thresholds=thresholds))
+
+
+def write_mismatch_run(folder, step=8e-12, offset=-3e-12, dither_step=None, first=1, plan=None,
+                       sign=1, zero_skew=0.0, codes=(0, 1, 2, 3), spread=40e-12, **options):
+    dither_step = step / 4 if dither_step is None else dither_step
+    skews, plan_codes, swaps = local_plan(codes, zero_skew, spread)
+    write_wrdata(folder / "tdc_pass1",
+                 synthetic_pass(skews, plan_codes, step, offset, dither_step, sign, first=first,
+                                swaps=swaps, **options))
     (folder / "tdc_plan").write_text(f"first_edge {first}\n" if plan is None else plan)
 
 
@@ -159,8 +171,8 @@ def figures(output):
 
 @pytest.mark.parametrize("step", [5e-12, 10e-12])
 def test_known_step_and_range(tmp_path, step):
-    write_transfer_run(tmp_path, step=step)
-    result = run_post(tmp_path, "transfer")
+    write_tdc_run(tmp_path, step=step)
+    result = run_post(tmp_path, "tdc")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
 
@@ -169,19 +181,36 @@ def test_known_step_and_range(tmp_path, step):
     assert found["range_ps"] == pytest.approx(12 * step * 1e12, abs=0.5 * step * 1e12)
     assert found["range_neg_ps"] < 0 < found["range_pos_ps"]
     assert found["zero_code"] == -0.5
+    assert found["zero_code_swapped"] == 0.5
+    assert found["zero_code_mean"] == 0.0
     assert found["end_gap_steps"] == pytest.approx(1.0, rel=0.05)
+
+    # each group to an eighth of a step, over 80 ps
+    assert found["local_step_ps"] == pytest.approx(step * 1e12, rel=0.035)
+    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.035)
+    assert found["late_fall_ps"] == pytest.approx(250.0, abs=1.0)
     assert found["bubbles"] == 0
     assert found["current_tdc_ua"] == pytest.approx(300, rel=1e-6)
-    assert "dither_ratio" not in found
     assert "note:" not in result.stdout
     assert (tmp_path / "tdc_transfer.txt").exists()
+
+
+def test_known_dither_step(tmp_path):
+    write_tdc_run(tmp_path, step=8e-12, dither_step=2.6e-12)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
+    assert found["dither_ratio"] == pytest.approx(1.3, rel=0.035)
+    assert found["local_step_ps"] == pytest.approx(8.0, rel=0.035)
 
 
 @pytest.mark.parametrize("offset", [15e-12, -15e-12])
 def test_range_takes_the_smaller_end(tmp_path, offset):
     step = 7.5e-12
-    write_transfer_run(tmp_path, step=step, offset=offset)
-    result = run_post(tmp_path, "transfer")
+    write_tdc_run(tmp_path, step=step, offset=offset)
+    result = run_post(tmp_path, "tdc")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     expected = (12 * step - abs(offset)) * 1e12
@@ -190,11 +219,26 @@ def test_range_takes_the_smaller_end(tmp_path, offset):
     assert found["zero_code"] == pytest.approx(-offset / step, abs=1.0)
     assert np.sign(found["zero_code"]) == -np.sign(offset)
 
+    # an offset behind the swap changes sign in the swapped word
+    assert found["zero_code_swapped"] == -found["zero_code"]
+    assert found["zero_code_mean"] == 0.0
+
+
+@pytest.mark.parametrize("ahead, code", [(11e-12, -1.5), (-11e-12, 1.5)])
+def test_offset_ahead_of_the_swap_stays_in_both_states(tmp_path, ahead, code):
+    write_tdc_run(tmp_path, step=8e-12, ahead=ahead)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["zero_code"] == code
+    assert found["zero_code_swapped"] == code
+    assert found["zero_code_mean"] == code
+
 
 def test_missed_ends_widen_the_gap(tmp_path):
     # Both end groups 2 steps outside the true ends read only 0 and 25 ones.
-    write_transfer_run(tmp_path, step=8e-12, miss=2.0)
-    result = run_post(tmp_path, "transfer")
+    write_tdc_run(tmp_path, step=8e-12, miss=2.0)
+    result = run_post(tmp_path, "tdc")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["end_gap_steps"] > 4
@@ -203,102 +247,108 @@ def test_missed_ends_widen_the_gap(tmp_path):
 
 def test_missing_negative_half_reads_a_short_range(tmp_path):
     # The fault patch's curve: all 25 thresholds at positive skew, from 2 ps up.
+    # The group at -40 ps then reads no ones, so the local figures are left out.
     step = 8e-12
     thresholds = 2e-12 + np.sort(np.concatenate([np.arange(12), np.arange(13)])) * step
-    write_transfer_run(tmp_path, step=step, thresholds=thresholds)
-    result = run_post(tmp_path, "transfer")
+    write_tdc_run(tmp_path, step=step, thresholds=thresholds)
+    result = run_post(tmp_path, "tdc")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["range_ps"] < 40
     assert found["range_neg_ps"] > 0
     assert found["zero_code"] == -12.5
+    assert "note: no local step" in result.stdout
+    assert "outside the range" in result.stdout
+    assert "dither_ratio" not in found
+    assert "local_step_ps" not in found
 
 
 def test_swapped_sign_fails(tmp_path):
-    write_transfer_run(tmp_path, sign=-1)
-    result = run_post(tmp_path, "transfer")
+    write_tdc_run(tmp_path, sign=-1)
+    result = run_post(tmp_path, "tdc")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
+
+
+def test_runt_of_the_late_edge_fails(tmp_path):
+    write_tdc_run(tmp_path, runt=True)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode != 0
+    assert "runt" in result.stderr
+    assert "step_ps =" not in result.stdout
+
+
+def test_late_edge_that_is_not_late_fails(tmp_path):
+    # falls 20 ps before clk78, so it tests no arming
+    write_tdc_run(tmp_path, late=30e-12)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode != 0
+    assert "not tested" in result.stderr
+
+
+@pytest.mark.parametrize("late_swaps", [(0, 0), (1, 1), (1, 0)])
+def test_late_edges_in_the_wrong_states_fail(tmp_path, late_swaps):
+    write_tdc_run(tmp_path, late_swaps=late_swaps)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode != 0
+    assert "swap" in result.stderr
+    assert "step_ps =" not in result.stdout
+
+
+def test_unswapped_zero_pair_fails(tmp_path):
+    write_tdc_run(tmp_path, swaps=[0] * 10 + [0, 1])
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode != 0
+    assert "the plan has" in result.stderr
+
+
+@pytest.mark.parametrize("disturb", [5, 10])
+def test_word_changed_after_the_sample_fails(tmp_path, disturb):
+    write_tdc_run(tmp_path, disturb=disturb)
+    result = run_post(tmp_path, "tdc")
+    assert result.returncode != 0
+    assert "after the logic's sample" in result.stderr
 
 
 def test_missing_pass_fails(tmp_path):
-    write_transfer_run(tmp_path)
+    write_tdc_run(tmp_path)
     (tmp_path / "tdc_pass2").unlink()
-    result = run_post(tmp_path, "transfer")
+    result = run_post(tmp_path, "tdc")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
-@pytest.mark.parametrize("mode", ["transfer", "dither"])
+@pytest.mark.parametrize("mode", ["tdc", "mismatch"])
 def test_missing_folder_contents_fail(tmp_path, mode):
     result = run_post(tmp_path, mode)
     assert result.returncode != 0
     assert " = " not in result.stdout
 
 
-@pytest.mark.parametrize("mode", [None, "ends"])
+@pytest.mark.parametrize("mode", [None, "ends", "transfer", "dither"])
 def test_unknown_mode_fails(tmp_path, mode):
-    write_transfer_run(tmp_path)
+    write_tdc_run(tmp_path)
     result = run_post(tmp_path, mode)
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
 def test_garbled_pass_fails(tmp_path):
-    write_transfer_run(tmp_path)
+    write_tdc_run(tmp_path)
     with open(tmp_path / "tdc_pass1", "a", encoding="ascii") as handle:
         handle.write("1 2 garbage\n")
-    result = run_post(tmp_path, "transfer")
+    result = run_post(tmp_path, "tdc")
     assert result.returncode != 0
     assert "step_ps =" not in result.stdout
 
 
 def test_short_pass_fails(tmp_path):
-    write_transfer_run(tmp_path)
+    write_tdc_run(tmp_path)
     columns = synthetic_pass([0.0] * 5, [0] * 5, 7.6e-12, 0.0, 0.0)
     write_wrdata(tmp_path / "tdc_pass2", columns)
-    result = run_post(tmp_path, "transfer")
+    result = run_post(tmp_path, "tdc")
     assert result.returncode != 0
     assert "conversions" in result.stderr
-
-
-# tdc_dither bench runs
-
-@pytest.mark.parametrize("step", [5e-12, 10e-12])
-def test_known_sweep_step(tmp_path, step):
-    write_dither_run(tmp_path, step=step, dither_step=step / 4)
-    result = run_post(tmp_path, "dither")
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["sweep_step_ps"] == pytest.approx(step * 1e12, rel=0.05)
-    assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
-    assert found["dither_ratio"] == pytest.approx(1.0, rel=0.05)
-    assert found["bubbles"] == 0
-    assert "range_ps" not in found
-
-
-def test_known_dither_step(tmp_path):
-    write_dither_run(tmp_path, step=8e-12, dither_step=2.6e-12)
-    result = run_post(tmp_path, "dither")
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["dither_step_ps"] == pytest.approx(2.6, rel=1e-3)
-    assert found["dither_ratio"] == pytest.approx(2.6 / 2.0, rel=0.05)
-
-
-def test_dither_inside_the_range_fails(tmp_path):
-    write_dither_run(tmp_path, step=8e-12, dither_skew=60e-12)
-    result = run_post(tmp_path, "dither")
-    assert result.returncode != 0
-    assert "trail" in result.stderr
-    assert "dither_ratio =" not in result.stdout
-
-
-def test_dither_run_under_transfer_fails(tmp_path):
-    write_dither_run(tmp_path)
-    result = run_post(tmp_path, "transfer")
-    assert result.returncode != 0
-    assert "step_ps =" not in result.stdout
 
 
 # tdc_mismatch bench runs
@@ -311,15 +361,28 @@ def test_mismatch_known_step(tmp_path, step, first):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
 
-    # The low point is read to half a step and the high group to an eighth,
-    # over a pair about 18.6 steps apart.
+    # each group to an eighth of a step, over 80 ps
     assert found["step_ps"] == pytest.approx(step * 1e12, rel=0.035)
-    assert found["pair_codes"] == pytest.approx(18.6, abs=0.65)
+    assert found["local_codes"] == pytest.approx(80 / (step * 1e12), abs=0.3)
     assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
     assert found["dither_ratio"] == pytest.approx(1.0, rel=0.035)
-    assert found["zero_code"] == 0.5
+    assert found["zero_code_unswapped"] == 0.5
+    assert found["zero_code_swapped"] == -0.5
+    assert found["zero_code"] == 0.0
     assert found["bubbles"] == 0
     assert "range_ps" not in found
+
+
+def test_mismatch_reads_what_the_tdc_bench_reads(tmp_path):
+    (tmp_path / "tdc").mkdir()
+    (tmp_path / "mismatch").mkdir()
+    write_tdc_run(tmp_path / "tdc", step=6e-12, offset=-3e-12, dither_step=1.7e-12)
+    write_mismatch_run(tmp_path / "mismatch", step=6e-12, offset=-3e-12, dither_step=1.7e-12)
+    tdc = figures(run_post(tmp_path / "tdc", "tdc").stdout)
+    mismatch = figures(run_post(tmp_path / "mismatch", "mismatch").stdout)
+    assert mismatch["step_ps"] == pytest.approx(tdc["local_step_ps"], rel=1e-6)
+    assert mismatch["dither_ratio"] == pytest.approx(tdc["dither_ratio"], rel=1e-6)
+    assert mismatch["zero_code"] == tdc["zero_code_mean"]
 
 
 def test_mismatch_known_dither_step(tmp_path):
@@ -332,13 +395,27 @@ def test_mismatch_known_dither_step(tmp_path):
     assert found["step_ps"] == pytest.approx(8.0, rel=0.035)
 
 
-@pytest.mark.parametrize("offset, code", [(3e-12, -0.5), (-3e-12, 0.5), (-11e-12, 1.5),
-                                          (13e-12, -1.5)])
-def test_mismatch_zero_code_follows_the_middle_threshold(tmp_path, offset, code):
+@pytest.mark.parametrize("offset, unswapped", [(3e-12, -0.5), (-3e-12, 0.5), (-11e-12, 1.5),
+                                               (13e-12, -1.5)])
+def test_mismatch_zero_code_cancels_an_offset_behind_the_swap(tmp_path, offset, unswapped):
     write_mismatch_run(tmp_path, step=8e-12, offset=offset)
     result = run_post(tmp_path, "mismatch")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["zero_code"] == code
+    found = figures(result.stdout)
+    assert found["zero_code_unswapped"] == unswapped
+    assert found["zero_code_swapped"] == -unswapped
+    assert found["zero_code"] == 0.0
+
+
+@pytest.mark.parametrize("ahead, code", [(13e-12, -1.5), (-5e-12, 0.5)])
+def test_mismatch_zero_code_keeps_an_offset_ahead_of_the_swap(tmp_path, ahead, code):
+    write_mismatch_run(tmp_path, step=8e-12, offset=0.0, ahead=ahead)
+    result = run_post(tmp_path, "mismatch")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["zero_code_unswapped"] == code
+    assert found["zero_code_swapped"] == code
+    assert found["zero_code"] == code
 
 
 def test_mismatch_swapped_sign_fails(tmp_path):
@@ -348,8 +425,8 @@ def test_mismatch_swapped_sign_fails(tmp_path):
     assert "step_ps =" not in result.stdout
 
 
-def test_mismatch_pair_outside_the_range_fails(tmp_path):
-    write_mismatch_run(tmp_path, step=8e-12, pair=110e-12)
+def test_mismatch_groups_outside_the_range_fail(tmp_path):
+    write_mismatch_run(tmp_path, step=8e-12, spread=110e-12)
     result = run_post(tmp_path, "mismatch")
     assert result.returncode != 0
     assert "outside the range" in result.stderr
@@ -398,9 +475,9 @@ def test_mismatch_garbled_pass_fails(tmp_path):
     assert " = " not in result.stdout
 
 
-def test_mismatch_run_under_dither_fails(tmp_path):
+def test_mismatch_run_under_tdc_fails(tmp_path):
     write_mismatch_run(tmp_path)
-    result = run_post(tmp_path, "dither")
+    result = run_post(tmp_path, "tdc")
     assert result.returncode != 0
     assert "dither_ratio =" not in result.stdout
 
@@ -456,65 +533,112 @@ def test_end_thresholds_reject_bad_input(skews, ones, why):
         tdc_post.end_thresholds(np.array(skews) * 1e-12, ones, ["sweep"] * 3)
 
 
-def test_dither_figures_known_answer():
-    result = tdc_post.dither_figures([0, 1, 2, 3], [190e-12, 192e-12, 194e-12, 196e-12], 8.0)
-    assert result["dither_step_ps"] == pytest.approx(2.0)
-    assert result["dither_ratio"] == pytest.approx(1.0)
-    doubled = tdc_post.dither_figures([0, 1, 2, 3], [0, 4e-12, 8e-12, 12e-12], 8.0)
-    assert doubled["dither_ratio"] == pytest.approx(2.0)
+def group(skew, ones, delays, codes=(0, 1, 2, 3)):
+    return [(skew, count, code, delay) for count, code, delay in zip(ones, codes, delays)]
 
 
-def test_dither_figures_any_order_and_sign():
-    result = tdc_post.dither_figures([3, 1, 0, 2], [6e-12, 2e-12, 0, 4e-12], 8.0)
-    assert result["dither_ratio"] == pytest.approx(1.0)
-    falling = tdc_post.dither_figures([0, 1, 2, 3], [6e-12, 4e-12, 2e-12, 0], 8.0)
-    assert falling["dither_ratio"] == pytest.approx(-1.0)
-
-
-def test_dither_figures_reject_bad_input():
-    with pytest.raises(ValueError):
-        tdc_post.dither_figures([0, 1, 1, 3], [0, 1e-12, 2e-12, 3e-12], 8.0)
-    with pytest.raises(ValueError):
-        tdc_post.dither_figures([0, 1, 2], [0, 1e-12, 2e-12], 8.0)
-    with pytest.raises(ValueError):
-        tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, float("nan"), 3e-12], 8.0)
-    with pytest.raises(ValueError):
-        tdc_post.dither_figures([0, 1, 2, 3], [0, 1e-12, 2e-12, 3e-12], 0.0)
-
-
-def test_pair_step_known_answer():
-    # high point: mean skew 80 - 3 = 77 ps at 21.5 ones; low point 3 ones at -80 ps
-    pair = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [22, 22, 21, 21], [0, 1, 2, 3],
-                              [200e-12, 202e-12, 204e-12, 206e-12])
-    assert pair["step"] == pytest.approx(157e-12 / 18.5)
-    assert pair["gap"] == pytest.approx(18.5)
-    assert pair["shifted"] * 1e12 == pytest.approx([80, 78, 76, 74])
+def test_local_figures_known_answer():
+    # low point: mean skew -40 - 3 = -43 ps at 7.5 ones; high point 37 ps at 17.25
+    delays = [200e-12, 202e-12, 204e-12, 206e-12]
+    local = tdc_post.local_figures(group(-40e-12, [8, 8, 7, 7], delays),
+                                   group(40e-12, [18, 17, 17, 17], delays))
+    assert local["step_ps"] == pytest.approx(80 / 9.75)
+    assert local["codes"] == pytest.approx(9.75)
+    assert local["dither_step_ps"] == pytest.approx(2.0)
+    assert local["dither_ratio"] == pytest.approx(2.0 / (80 / 9.75 / 4))
+    assert local["shifted"] * 1e12 == pytest.approx([-40, -42, -44, -46, 40, 38, 36, 34])
 
     # the same conversions in another code order
-    shuffled = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [21, 22, 21, 22], [3, 0, 2, 1],
-                                  [206e-12, 200e-12, 204e-12, 202e-12])
-    assert shuffled["step"] == pytest.approx(pair["step"])
+    shuffled = tdc_post.local_figures(
+        group(-40e-12, [7, 8, 7, 8], [206e-12, 200e-12, 204e-12, 202e-12], (3, 0, 2, 1)),
+        group(40e-12, [17, 18, 17, 17], [206e-12, 200e-12, 204e-12, 202e-12], (3, 0, 2, 1)))
+    assert shuffled["step_ps"] == pytest.approx(local["step_ps"])
 
-    # dither delays twice as long move the high point down by 3 ps more
-    doubled = tdc_post.pair_step(-80e-12, 3, [80e-12] * 4, [22, 22, 21, 21], [0, 1, 2, 3],
-                                 [200e-12, 204e-12, 208e-12, 212e-12])
-    assert doubled["step"] == pytest.approx(154e-12 / 18.5)
+    # the dither step is the mean of unequal group slopes, in either order
+    steeper = [200e-12, 203e-12, 206e-12, 209e-12]
+    for low, high in ((delays, steeper), (steeper, delays)):
+        mixed = tdc_post.local_figures(group(-40e-12, [8, 8, 7, 7], low),
+                                       group(40e-12, [18, 17, 17, 17], high))
+        assert mixed["dither_step_ps"] == pytest.approx(2.5)
+        assert mixed["dither_low_ps"] == pytest.approx(low[1] * 1e12 - 200)
+        assert mixed["dither_high_ps"] == pytest.approx(high[1] * 1e12 - 200)
 
 
 @pytest.mark.parametrize("low_skew, low_ones, high_ones, codes, why", [
-    (80e-12, 22, [3, 3, 3, 3], [0, 1, 2, 3], "straddle"),
-    (-80e-12, 22, [3, 3, 3, 3], [0, 1, 2, 3], "no more"),
-    (-80e-12, 0, [22, 22, 21, 21], [0, 1, 2, 3], "outside the range"),
-    (-80e-12, 3, [25, 22, 21, 21], [0, 1, 2, 3], "outside the range"),
-    (-80e-12, 3.5, [22, 22, 21, 21], [0, 1, 2, 3], "whole number"),
-    (-80e-12, 3, [22, 22, 21, 21], [0, 1, 1, 3], "once each"),
-    (-80e-12, 3, [22, 22, 21], [0, 1, 2], "needs 4"),
-    (float("nan"), 3, [22, 22, 21, 21], [0, 1, 2, 3], "not finite"),
+    (80e-12, [22] * 4, [3] * 4, (0, 1, 2, 3), "straddle"),
+    (-80e-12, [22] * 4, [3] * 4, (0, 1, 2, 3), "no more"),
+    (-80e-12, [0, 3, 3, 3], [22] * 4, (0, 1, 2, 3), "outside the range"),
+    (-80e-12, [3] * 4, [25, 22, 21, 21], (0, 1, 2, 3), "outside the range"),
+    (-80e-12, [3.5, 3, 3, 3], [22] * 4, (0, 1, 2, 3), "whole number"),
+    (-80e-12, [3] * 4, [22] * 4, (0, 1, 1, 3), "once each"),
+    (-80e-12, [3] * 3, [22] * 3, (0, 1, 2), "the plan has 4"),
+    (float("nan"), [3] * 4, [22] * 4, (0, 1, 2, 3), "not finite"),
 ])
-def test_pair_step_rejects_bad_input(low_skew, low_ones, high_ones, codes, why):
+def test_local_figures_reject_bad_input(low_skew, low_ones, high_ones, codes, why):
     delays = [200e-12 + 2e-12 * code for code in codes]
     with pytest.raises(ValueError, match=why):
-        tdc_post.pair_step(low_skew, low_ones, [80e-12] * len(codes), high_ones, codes, delays)
+        tdc_post.local_figures(group(low_skew, low_ones, delays, codes),
+                               group(80e-12, high_ones, delays, codes))
+
+
+def test_local_figures_reject_a_bad_delay():
+    delays = [200e-12, float("nan"), 204e-12, 206e-12]
+    with pytest.raises(ValueError, match="not finite"):
+        tdc_post.local_figures(group(-40e-12, [8, 8, 7, 7], delays),
+                               group(40e-12, [18, 17, 17, 17], delays))
+
+
+@pytest.mark.parametrize("ones, swapped, unswapped_code, swapped_code, mean", [
+    (13, 13, 0.5, -0.5, 0.0),
+    (11, 11, -1.5, 1.5, 0.0),
+    (11, 14, -1.5, -1.5, -1.5),
+    (14, 11, 1.5, 1.5, 1.5),
+    (12, 14, -0.5, -1.5, -1.0),
+    (25, 0, 12.5, 12.5, 12.5),
+])
+def test_zero_figures_known_answer(ones, swapped, unswapped_code, swapped_code, mean):
+    found = tdc_post.zero_figures(ones, swapped)
+    assert found["zero_code_unswapped"] == unswapped_code
+    assert found["zero_code_swapped"] == swapped_code
+    assert found["zero_code_mean"] == mean
+
+
+@pytest.mark.parametrize("ones, swapped", [(12.5, 12), (12, float("nan")), (26, 12), (12, -1)])
+def test_zero_figures_reject_bad_counts(ones, swapped):
+    with pytest.raises(ValueError, match="whole number"):
+        tdc_post.zero_figures(ones, swapped)
+
+
+def late_row(ones, swap, late_fall=200e-12):
+    return {"start": 100e-9, "ones": ones, "swap": swap, "late_fall": late_fall}
+
+
+def test_late_check_known_answer():
+    tdc_post.late_check(late_row(25, False), False)
+    tdc_post.late_check(late_row(0, True), True)
+    with pytest.raises(ValueError, match="runt"):
+        tdc_post.late_check(late_row(0, False), False)
+    with pytest.raises(ValueError, match="runt"):
+        tdc_post.late_check(late_row(25, True), True)
+    with pytest.raises(ValueError, match="runt"):
+        tdc_post.late_check(late_row(24, False), False)
+    with pytest.raises(ValueError, match="plan has high"):
+        tdc_post.late_check(late_row(0, False), True)
+    for late_fall in (None, -10e-12, 0.0):
+        with pytest.raises(ValueError, match="not tested"):
+            tdc_post.late_check(late_row(25, False, late_fall), False)
+
+
+def test_group_slope_known_answer():
+    assert tdc_post.group_slope([0, 1, 2, 3], [0, 4e-12, 8e-12, 12e-12]) == pytest.approx(4e-12)
+    assert tdc_post.group_slope([3, 1, 0, 2], [6e-12, 2e-12, 0, 4e-12]) == pytest.approx(2e-12)
+    assert tdc_post.group_slope([0, 1, 2, 3], [6e-12, 4e-12, 2e-12, 0]) == pytest.approx(-2e-12)
+    with pytest.raises(ValueError):
+        tdc_post.group_slope([0, 1, 1, 3], [0, 1e-12, 2e-12, 3e-12])
+    with pytest.raises(ValueError):
+        tdc_post.group_slope([0, 1, 2], [0, 1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        tdc_post.group_slope([0, 1, 2, 3], [0, 1e-12, float("nan"), 3e-12])
 
 
 def test_line_scatter_known_answer():
