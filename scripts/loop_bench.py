@@ -871,12 +871,68 @@ def spur_window(t_end, updates=SPUR_UPDATES):
     return t_end - updates * T_UPDATE, t_end
 
 
-def spurs(data, gains_hz_per_v, t_from, t_to):
-    t = data["time"]
-    voltages = [data[f"v(xtop.xcore.fctl{k})"] for k in range(FINE_BITS)]
+def column(data, name):
+    if name not in data:
+        raise BenchError(f"the waveform has no column {name}")
+    return data[name]
+
+
+def period_steps(data, t_from, count):
+    """Fine-code step over each update period from t_from, read from the code bits.
+
+    The bits are read at the period boundaries against the middle of clk78's
+    swing, and a bit caught between its levels there is refused, because the
+    boundaries are meant to fall between code changes.
+    """
+    t = column(data, "time")
+    clock = column(data, "v(clk78)")
+    window = (t >= t_from) & (t <= t_from + count * T_UPDATE)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("no samples of clk78 in the spur window")
+    low, high = np.percentile(clock[window], [1, 99])
+    if high - low < 0.5:
+        raise BenchError(f"clk78 swings only {high - low:.3f} V, so the code bits have no levels")
+    boundaries = np.minimum(t_from + T_UPDATE * np.arange(count + 1), t[-1])
+
+    # decode the code at every boundary
+    codes = np.zeros(count + 1, dtype=int)
+    for bit in range(FINE_BITS):
+        level = (np.interp(boundaries, t, column(data, f"v(fine{bit})")) - low) / (high - low)
+        caught = np.flatnonzero((level > 0.25) & (level < 0.75))
+        if caught.size:
+            raise BenchError(f"fine bit {bit} is switching at the period boundary "
+                             f"{boundaries[caught[0]] * 1e9:.3f} ns")
+        codes += (level > 0.5).astype(int) << bit
+    return np.diff(codes), codes
+
+
+def spur_parts(data, gains_hz_per_v, t_from, t_to):
+    """The step fit at 78.125 and 156.25 MHz over the whole update periods of the window."""
+    count = int(math.floor((t_to - t_from) / T_UPDATE + 1e-6))
+    if count < measure.SPUR_LEAST_PERIODS:
+        raise BenchError(f"the spur window holds {count} update periods, at least "
+                         f"{measure.SPUR_LEAST_PERIODS} are needed")
+    t = column(data, "time")
+    voltages = [column(data, f"v(xtop.xcore.fctl{k})") for k in range(FINE_BITS)]
     deviation = measure.fine_deviation(t, voltages, gains_hz_per_v)
-    return (measure.spur_dbc(t, deviation, F_REF / 2, t_from, t_to),
-            measure.spur_dbc(t, deviation, F_REF, t_from, t_to))
+    steps, codes = period_steps(data, t_from, count)
+    parts = {}
+    for name, offset in (("78", F_REF / 2), ("156", F_REF)):
+        parts[name] = measure.spur_fit(t, deviation, steps, offset, t_from, T_UPDATE)
+    parts["steps"], parts["codes"] = steps, codes
+    return parts
+
+
+def spurs(data, gains_hz_per_v, t_from, t_to):
+    """Steady-state spurs at 78.125 and 156.25 MHz in dBc, from the periodic part of the fit."""
+    parts = spur_parts(data, gains_hz_per_v, t_from, t_to)
+    say("spur fit, code at each period boundary " + " ".join(str(c) for c in parts["codes"]))
+    for name in ("78", "156"):
+        fit = parts[name]
+        say(f"spur {name}: |P| {abs(fit['periodic']) / 1e3:.4g} kHz, |G| "
+            f"{abs(fit['per_step']) / 1e3:.4g} kHz a code, condition {fit['condition']:.2f}, "
+            f"residual {fit['residual'] / 1e3:.4g} kHz, {fit['dbc']:.2f} dBc")
+    return parts["78"]["dbc"], parts["156"]["dbc"]
 
 
 def ripple(samples, codes, t_from, t_to):

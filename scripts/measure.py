@@ -14,7 +14,10 @@ __all__ = [
     "tdc_transfer",
     "count_rising",
     "duty_cycle",
-    "spur_dbc",
+    "period_coefficients",
+    "step_fit",
+    "sideband_dbc",
+    "spur_fit",
     "fine_deviation",
 ]
 
@@ -286,31 +289,22 @@ def harmonic_ratio(t, v, harmonic=3, t_from=None, t_to=None):
     return float(abs(spectrum[harmonic * cycles]) / fundamental)
 
 
-def spur_dbc(t, fdev_hz, f_offset, t_from, t_to):
-    """Narrowband FM sideband in dBc at f_offset from a frequency deviation fdev_hz(t)."""
-    t, deviation = _waveform(t, fdev_hz, "fdev_hz")
-    f_offset = _number(f_offset, "f_offset")
-    if f_offset <= 0:
-        raise ValueError(f"f_offset must be positive, not {f_offset:g}")
-    if t_from is None or t_to is None:
-        raise ValueError("spur_dbc needs both t_from and t_to")
-    start, stop = _bounds(t, t_from, t_to)
+# Spurs below this level read as the floor, so a clean input gives a finite figure.
+SPUR_FLOOR_DBC = -200.0
 
-    # trim the window to whole periods
-    periods = math.floor((stop - start) * f_offset + 1e-9)
-    if periods < 1:
-        raise ValueError(
-            f"window {start:g} s to {stop:g} s is shorter than one period of {f_offset:g} Hz")
-    length = periods / f_offset
-    times, values = _clip(t, deviation, start, min(start + length, t[-1]))
+# A step fit whose design matrix [1, step] has a larger condition number is refused.
+SPUR_MAX_CONDITION = 10.0
+SPUR_LEAST_PERIODS = 3
 
+
+def _fourier_integral(times, values, origin, omega):
+    """Integral of v(t) exp(-j omega (t - origin)) for v linear between the samples."""
     # Integrate each linear segment in closed form, so that a glitch a few
     # samples wide keeps its exact area on any grid.
     width = np.diff(times)
-    centre = 0.5 * (times[:-1] + times[1:]) - start
+    centre = 0.5 * (times[:-1] + times[1:]) - origin
     middle = 0.5 * (values[:-1] + values[1:])
     half_rise = 0.5 * (values[1:] - values[:-1])
-    omega = 2 * math.pi * f_offset
     theta = 0.5 * omega * width
 
     # The odd part of a segment needs a series near theta = 0 because the
@@ -322,13 +316,111 @@ def spur_dbc(t, fdev_hz, f_offset, t_from, t_to):
         theta / 3 - theta**3 / 30 + theta**5 / 840,
         (np.sin(safe) - safe * np.cos(safe)) / safe**2)
     even = np.sinc(theta / math.pi)
-    integral = np.sum(width * np.exp(-1j * omega * centre) * (middle * even - 1j * half_rise * odd))
+    return np.sum(width * np.exp(-1j * omega * centre) * (middle * even - 1j * half_rise * odd))
 
-    # convert to a sideband level
-    amplitude = 2 * abs(integral) / length
+
+def period_coefficients(t, fdev_hz, f_offset, t_from, period, count):
+    """Complex amplitude of fdev_hz at f_offset over each of count periods from t_from.
+
+    Every period must hold a whole number of cycles of f_offset, so that all of
+    them share the phase origin t_from. A tone A cos(2 pi f_offset (t - t_from) + phi)
+    reads A exp(j phi) in every period.
+    """
+    t, deviation = _waveform(t, fdev_hz, "fdev_hz")
+    f_offset = _number(f_offset, "f_offset")
+    period = _number(period, "period")
+    if f_offset <= 0 or period <= 0:
+        raise ValueError(f"f_offset and period must be positive, not {f_offset:g} and {period:g}")
+    cycles = period * f_offset
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError(f"a period of {period:g} s holds {cycles:g} cycles of {f_offset:g} Hz, "
+                         "not a whole number")
+    if isinstance(count, bool) or int(count) != count or count < 1:
+        raise ValueError(f"count must be a whole number from 1, not {count!r}")
+    start = _number(t_from, "t_from")
+    _bounds(t, start, start + count * period)
+
+    # integrate each period from its own samples
+    omega = 2 * math.pi * f_offset
+    edges = start + period * np.arange(count + 1)
+    edges[-1] = min(edges[-1], t[-1])
+    result = np.empty(int(count), dtype=complex)
+    for index in range(int(count)):
+        times, values = _clip(t, deviation, max(edges[index], t[0]), edges[index + 1])
+        result[index] = 2 * _fourier_integral(times, values, start, omega) / period
+    return result
+
+
+def step_fit(coefficients, steps, max_condition=SPUR_MAX_CONDITION):
+    """Least-squares fit of coefficients[k] = P + G * steps[k] over the periods.
+
+    Returns P (the part that repeats in every period), G (the term of one code
+    step), the condition number of the fit and the RMS residual. When no
+    period steps, P is the mean coefficient and G is zero.
+    """
+    values = np.asarray(coefficients)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("the coefficients must be a non-empty list")
+    try:
+        values = values.astype(complex)
+    except (TypeError, ValueError):
+        raise ValueError("the coefficients are not numeric") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a coefficient is not finite")
+    codes = _vector(steps, "steps")
+    if codes.size != values.size:
+        raise ValueError(f"{values.size} coefficients and {codes.size} code steps")
+    if values.size < SPUR_LEAST_PERIODS:
+        raise ValueError(f"{values.size} periods, at least {SPUR_LEAST_PERIODS} are needed")
+    if np.any(codes != np.round(codes)):
+        raise ValueError("a code step is not a whole number")
+
+    # a held code leaves only the periodic part
+    if not np.any(codes):
+        periodic = complex(np.mean(values))
+        residual = float(np.sqrt(np.mean(np.abs(values - periodic) ** 2)))
+        return {"periodic": periodic, "per_step": 0j, "condition": 1.0, "residual": residual}
+
+    # refuse steps that leave P and G tangled
+    design = np.column_stack([np.ones(codes.size), codes])
+    singular = np.linalg.svd(design, compute_uv=False)
+    condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else math.inf
+    if not condition <= max_condition:
+        raise ValueError(f"the code steps {codes.astype(int).tolist()} leave the fit "
+                         f"ill-conditioned (condition number {condition:.3g}, "
+                         f"at most {max_condition:g})")
+    solution = np.linalg.lstsq(design.astype(complex), values, rcond=None)[0]
+    residual = values - design @ solution
+    return {"periodic": complex(solution[0]), "per_step": complex(solution[1]),
+            "condition": condition,
+            "residual": float(np.sqrt(np.mean(np.abs(residual) ** 2)))}
+
+
+def sideband_dbc(amplitude_hz, f_offset, floor=SPUR_FLOOR_DBC):
+    """Narrowband FM sideband in dBc of a peak deviation at f_offset, never below floor."""
+    amplitude = _number(amplitude_hz, "amplitude_hz")
+    f_offset = _number(f_offset, "f_offset")
+    if amplitude < 0 or f_offset <= 0:
+        raise ValueError(f"amplitude {amplitude:g} Hz or offset {f_offset:g} Hz is out of range")
     if amplitude == 0:
-        return float("-inf")
-    return 20 * math.log10(amplitude / (2 * f_offset))
+        return float(floor)
+    return max(float(floor), 20 * math.log10(amplitude / (2 * f_offset)))
+
+
+def spur_fit(t, fdev_hz, steps, f_offset, t_from, period):
+    """Steady-state spur at f_offset from a frequency deviation and the code step of each period.
+
+    Each period's coefficient is fitted as P + G * step. In lock the mean code
+    step per period is zero, so the steady-state tone is P alone, and the net
+    code change across the window does not enter the figure. Returns the fit
+    with the per-period coefficients and the level in dBc.
+    """
+    codes = _vector(steps, "steps")
+    coefficients = period_coefficients(t, fdev_hz, f_offset, t_from, period, codes.size)
+    fit = step_fit(coefficients, codes)
+    fit["coefficients"] = coefficients
+    fit["dbc"] = sideband_dbc(abs(fit["periodic"]), f_offset)
+    return fit
 
 
 # TDC sweeps

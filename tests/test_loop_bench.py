@@ -421,15 +421,53 @@ def test_spur_window_is_the_last_eight_updates():
     assert loop_bench.spur_window(110e-9) == pytest.approx((110e-9 - 8 * T_UPDATE, 110e-9))
 
 
+LSB_HZ = 250e3
+FINE_GAINS = [LSB_HZ * (1 << bit) / VDD for bit in range(9)]
+CODE_CHANGE = 2.7e-9
+GLITCH = 100e-12
+GLITCH_AT = 1e-9
+
+
+def spur_data(codes, t_stop=112e-9, glitch_v=0.0, change=CODE_CHANGE, edge=20e-12):
+    """A loop run's clk78, code bits and fine control nodes around the spur window.
+
+    codes[0] is held before the window, and the code becomes codes[k + 1] change
+    seconds into period k. fctl0 carries a rectangular glitch of glitch_v
+    GLITCH_AT into every period.
+    """
+    t = np.arange(0, t_stop + 1e-13, 4e-12)
+    t_from, _ = loop_bench.spur_window(t_stop)
+    period_start = t_from + T_UPDATE * np.arange(-8, 8)
+    data = {"time": t, "v(clk78)": square(t, period_start + 2.7e-9, high=T_REF)}
+    for bit in range(9):
+        level = np.full_like(t, float((codes[0] >> bit) & 1))
+        for index, (before, after) in enumerate(zip(codes[:-1], codes[1:])):
+            move = ((after >> bit) & 1) - ((before >> bit) & 1)
+            at = t_from + index * T_UPDATE + change
+            level += move * np.clip((t - at) / edge, 0, 1)
+        data[f"v(fine{bit})"] = VDD * level
+        data[f"v(xtop.xcore.fctl{bit})"] = VDD * level
+    offsets = np.mod(t - t_from - GLITCH_AT, T_UPDATE)
+    data["v(xtop.xcore.fctl0)"] = data["v(xtop.xcore.fctl0)"] + glitch_v * (offsets < GLITCH)
+    return data
+
+
+def glitch_dbc(glitch_v, f_offset):
+    size = FINE_GAINS[0] * glitch_v
+    amplitude = 2 * size * GLITCH / T_UPDATE * np.sinc(f_offset * GLITCH)
+    return 20 * math.log10(amplitude / (2 * f_offset))
+
+
+LOCK_CODES = [262, 263, 262, 262, 261, 262, 262, 262, 263]
+
+
 def test_spur_known_answer_inside_its_window():
     """fctl3 carries a 10 mV tone at 78.125 MHz inside the window and a 100 mV
-    tone at 156.25 MHz before it; fctl5 is held."""
+    tone at 156.25 MHz before it; the code is held."""
     t_stop = 112e-9
-    t = np.arange(0, t_stop + 1e-13, 4e-12)
+    data = spur_data([170] * 9, t_stop=t_stop)
+    t = data["time"]
     t_from, t_to = loop_bench.spur_window(t_stop)
-    data = {"time": t}
-    for bit in range(9):
-        data[f"v(xtop.xcore.fctl{bit})"] = np.full_like(t, 1.2 if bit % 2 else 0.0)
     tone = np.where(t >= t_from, 0.01 * np.sin(2 * np.pi * loop_bench.F_REF / 2 * t), 0.0)
     early = np.where(t < t_from, 0.1 * np.sin(2 * np.pi * loop_bench.F_REF * t), 0.0)
     data["v(xtop.xcore.fctl3)"] = data["v(xtop.xcore.fctl3)"] + tone + early
@@ -443,6 +481,103 @@ def test_spur_known_answer_inside_its_window():
     # a factor of 2 in a gain moves the figure by 6 dB
     gains[3] = 6e7
     assert loop_bench.spurs(data, gains, t_from, t_to)[0] == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_spur_steps_come_from_the_code_bits():
+    data = spur_data(LOCK_CODES)
+    t_from, _ = loop_bench.spur_window(112e-9)
+    steps, codes = loop_bench.period_steps(data, t_from, 8)
+    assert codes.tolist() == LOCK_CODES
+    assert steps.tolist() == [1, -1, 0, -1, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("codes", [LOCK_CODES, [263, 264, 263, 263, 264, 263, 264, 264, 264]])
+def test_spurs_take_out_the_net_step(codes):
+    # 263 to 264 moves four bits at once, with clean edges
+    t_from, t_to = loop_bench.spur_window(112e-9)
+    spur_78, spur_156 = loop_bench.spurs(spur_data(codes), FINE_GAINS, t_from, t_to)
+    print(f"codes {codes}: {spur_78:.2f} and {spur_156:.2f} dBc")
+    assert spur_78 == measure.SPUR_FLOOR_DBC
+    assert spur_156 == measure.SPUR_FLOOR_DBC
+
+
+@pytest.mark.parametrize("glitch_v", [0.05, -0.05])
+def test_spurs_read_a_glitch_at_every_update(glitch_v):
+    t_from, t_to = loop_bench.spur_window(112e-9)
+    spur_78, spur_156 = loop_bench.spurs(spur_data(LOCK_CODES, glitch_v=glitch_v), FINE_GAINS,
+                                         t_from, t_to)
+    expected = glitch_dbc(abs(glitch_v), loop_bench.F_REF / 2), glitch_dbc(abs(glitch_v), loop_bench.F_REF)
+    print(f"glitch {glitch_v:+g} V: {spur_78:.2f} and {spur_156:.2f} dBc, expected "
+          f"{expected[0]:.2f} and {expected[1]:.2f}")
+    assert spur_78 == pytest.approx(expected[0], abs=1.0)
+    assert spur_156 == pytest.approx(expected[1], abs=1.0)
+
+    # twice the glitch reads 6 dB more
+    louder = loop_bench.spurs(spur_data(LOCK_CODES, glitch_v=2 * glitch_v), FINE_GAINS, t_from, t_to)
+    assert louder[0] - spur_78 == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert not abs(louder[0] - expected[0]) <= 1.0
+
+
+def loop_columns():
+    """The columns that benches/loop.sp writes, in its own order."""
+    deck = (loop_bench.BENCHES / "loop.sp").read_text()
+    match = re.search(r"^wrdata loop\.txt (.+)$", deck, re.M)
+    assert match, "benches/loop.sp writes no loop.txt"
+    return ["time"] + match.group(1).split()
+
+
+def test_spurs_on_a_saved_waveform(tmp_path):
+    data = spur_data(LOCK_CODES, glitch_v=0.05)
+    t = data["time"]
+    columns = {}
+    for name in loop_columns():
+        if name in data:
+            columns[name] = data[name]
+        elif name == "dcol":
+            columns[name] = 0.4 * np.sin(2 * np.pi * 5e9 * t)
+        else:
+            columns[name] = np.zeros_like(t)
+    path = tmp_path / "loop_loop.txt"
+    write_columns(path, columns)
+    saved = measure.read_wrdata(path)
+    t_from, t_to = loop_bench.spur_window(saved["time"][-1])
+    spur_78, spur_156 = loop_bench.spurs(saved, FINE_GAINS, t_from, t_to)
+    print(f"saved waveform: {spur_78:.2f} and {spur_156:.2f} dBc")
+    assert spur_78 == pytest.approx(glitch_dbc(0.05, loop_bench.F_REF / 2), abs=1.0)
+    assert spur_156 == pytest.approx(glitch_dbc(0.05, loop_bench.F_REF), abs=1.0)
+
+
+def test_spurs_refuse_bad_input():
+    t_from, t_to = loop_bench.spur_window(112e-9)
+
+    # a code bit switching at a period boundary
+    data = spur_data(LOCK_CODES, change=-10e-12)
+    with pytest.raises(loop_bench.BenchError, match="switching"):
+        loop_bench.spurs(data, FINE_GAINS, t_from, t_to)
+
+    # a missing column, a dead clock, a short window, a NaN and a wrong gain count
+    for name in ["v(fine4)", "v(clk78)", "v(xtop.xcore.fctl2)"]:
+        data = spur_data(LOCK_CODES)
+        del data[name]
+        with pytest.raises(loop_bench.BenchError, match="no column"):
+            loop_bench.spurs(data, FINE_GAINS, t_from, t_to)
+    data = spur_data(LOCK_CODES)
+    data["v(clk78)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop_bench.BenchError, match="clk78"):
+        loop_bench.spurs(data, FINE_GAINS, t_from, t_to)
+    with pytest.raises(loop_bench.BenchError, match="at least 3"):
+        loop_bench.spurs(spur_data(LOCK_CODES), FINE_GAINS, t_to - 2.5 * T_UPDATE, t_to)
+    data = spur_data(LOCK_CODES)
+    data["v(xtop.xcore.fctl5)"][-400] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.spurs(data, FINE_GAINS, t_from, t_to)
+    with pytest.raises(ValueError):
+        loop_bench.spurs(spur_data(LOCK_CODES), FINE_GAINS[:8], t_from, t_to)
+
+    # every period steps up by one
+    data = spur_data(list(range(262, 271)))
+    with pytest.raises(ValueError, match="ill-conditioned"):
+        loop_bench.spurs(data, FINE_GAINS, t_from, t_to)
 
 
 def test_power_and_ripple_over_the_window():

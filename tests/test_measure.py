@@ -48,6 +48,12 @@ def glitch_sideband_dbc(f_offset, size_lsb):
     return 20 * math.log10(amplitude / (2 * f_offset))
 
 
+def glitch_coefficient(f_offset, size_lsb):
+    """Coefficient of a rectangular glitch at the start of a period, with its phase."""
+    omega = 2 * np.pi * f_offset
+    return 2 * size_lsb * LSB_HZ / UPDATE * (1 - np.exp(-1j * omega * GLITCH)) / (1j * omega)
+
+
 # read_wrdata
 
 def test_read_wrdata_ngspice_file(wrdata_file):
@@ -350,87 +356,245 @@ def test_tdc_broken_sweep(kind):
         measure.tdc_transfer(skew, ones)
 
 
-# spur_dbc
+# period coefficients
 
-def test_spur_held_code():
+def test_period_coefficients_held_code():
     t, deviation = glitch_train(10, 0, held_lsb=40)
-    level = measure.spur_dbc(t, deviation, 1 / UPDATE, 0.0, 100 * UPDATE)
-    print(f"held code {level:.1f} dBc")
-    assert level < -200
-    zero = measure.spur_dbc(t, np.zeros_like(t), 1 / UPDATE, 0.0, 100 * UPDATE)
-    assert zero == float("-inf")
+    values = measure.period_coefficients(t, deviation, 1 / UPDATE, 0.0, UPDATE, 100)
+    print(f"held code, largest coefficient {np.max(np.abs(values)):.3g} Hz")
+    assert values.size == 100
+    assert np.max(np.abs(values)) < 1e-6 * LSB_HZ
 
 
 @pytest.mark.parametrize("step_ps", [10, 37])
 @pytest.mark.parametrize("harmonic", [1, 2])
-def test_spur_glitch(step_ps, harmonic):
+def test_period_coefficients_glitch(step_ps, harmonic):
     f_offset = harmonic / UPDATE
-    t, deviation = glitch_train(step_ps, 1, held_lsb=40)
-    level = measure.spur_dbc(t, deviation, f_offset, 0.0, 100 * UPDATE)
-    expected = glitch_sideband_dbc(f_offset, 1)
-    print(f"{step_ps} ps grid, {f_offset / 1e6:.3f} MHz: {level:.2f} dBc, expected {expected:.2f}")
-    assert level == pytest.approx(expected, abs=1.0)
+    t, deviation = glitch_train(step_ps, 1, held_lsb=40, updates=10)
+    values = measure.period_coefficients(t, deviation, f_offset, 0.0, UPDATE, 10)
+    expected = glitch_coefficient(f_offset, 1)
+    print(f"{step_ps} ps grid, {f_offset / 1e6:.3f} MHz: {abs(values[0]):.1f} Hz, "
+          f"expected {abs(expected):.1f} Hz")
+    # A 37 ps grid moves each glitch's sampled edges, so every period is held to 1 dB.
+    errors_db = 20 * np.log10(np.abs(values) / abs(expected))
+    assert np.max(np.abs(errors_db)) < 1.0
 
     # doubling the glitch adds 6 dB
-    _, double = glitch_train(step_ps, 2, held_lsb=40)
-    louder = measure.spur_dbc(t, double, f_offset, 0.0, 100 * UPDATE)
-    assert louder - level == pytest.approx(20 * math.log10(2), abs=0.05)
+    _, double = glitch_train(step_ps, 2, held_lsb=40, updates=10)
+    louder = measure.period_coefficients(t, double, f_offset, 0.0, UPDATE, 10)
+    assert np.allclose(np.abs(louder), 2 * np.abs(values), rtol=1e-9)
 
 
-def test_spur_tone():
+def test_period_coefficients_tone():
     f_offset = 1 / UPDATE
     t = np.arange(0, 30e-9, 37e-12)
-    tone = 1e6 * np.cos(2 * np.pi * f_offset * t + 0.4)
-    level = measure.spur_dbc(t, tone, f_offset, 1e-9, 29e-9)
-    expected = 20 * math.log10(1e6 / (2 * f_offset))
-    print(f"tone {level:.3f} dBc, expected {expected:.3f}")
-    assert level == pytest.approx(expected, abs=0.02)
-    other = measure.spur_dbc(t, 1e6 * np.cos(4 * np.pi * f_offset * t), f_offset, 1e-9, 29e-9)
-    assert other < expected - 60
+    tone = 1e6 * np.cos(2 * np.pi * f_offset * (t - 1e-9) + 0.4)
+    values = measure.period_coefficients(t, tone, f_offset, 1e-9, UPDATE, 2)
+    assert np.allclose(values, 1e6 * np.exp(0.4j), rtol=1e-3)
+    other = measure.period_coefficients(t, 1e6 * np.cos(4 * np.pi * f_offset * t), f_offset,
+                                        1e-9, UPDATE, 2)
+    assert np.max(np.abs(other)) < 1e-3 * 1e6
 
 
-def test_spur_triangle_from_corners():
+def test_period_coefficients_triangle_from_corners():
     # A triangle given by its corners alone has an exact piecewise-linear form.
     f_offset = 1 / UPDATE
     t = np.arange(0, 41) * UPDATE / 2
     triangle = 1e6 * (-1.0) ** (np.arange(41) + 1)
-    level = measure.spur_dbc(t, triangle, f_offset, 0.0, 20 * UPDATE)
-    expected = 20 * math.log10(8e6 / np.pi**2 / (2 * f_offset))
-    print(f"triangle {level:.4f} dBc, expected {expected:.4f}")
-    assert level == pytest.approx(expected, abs=1e-3)
+    values = measure.period_coefficients(t, triangle, f_offset, 0.0, UPDATE, 20)
+    assert np.allclose(np.abs(values), 8e6 / np.pi**2, rtol=1e-6)
 
 
 @pytest.mark.parametrize("points", [5, 8])
-def test_spur_coarse_tone(points):
+def test_period_coefficients_coarse_tone(points):
     # A sampled tone joined by straight lines keeps sinc squared of its amplitude.
     f_offset = 1 / UPDATE
     t = np.arange(0, 10 * points + 1) * UPDATE / points
     tone = 1e6 * np.sin(2 * np.pi * f_offset * t + 0.3)
-    level = measure.spur_dbc(t, tone, f_offset, 0.0, 10 * UPDATE)
-    expected = 20 * math.log10(1e6 * np.sinc(1 / points) ** 2 / (2 * f_offset))
-    assert level == pytest.approx(expected, abs=1e-3)
+    values = measure.period_coefficients(t, tone, f_offset, 0.0, UPDATE, 10)
+    assert np.allclose(np.abs(values), 1e6 * np.sinc(1 / points) ** 2, rtol=1e-6)
 
 
-def test_spur_drift():
-    # A steady drift of a Hz/s has a Fourier amplitude of a / (pi f) over whole periods.
+def test_period_coefficients_drift():
+    # A steady drift of a Hz/s has a coefficient of a / (pi f) in every whole period.
     f_offset = 1 / UPDATE
     drift = 1e12
     t = np.arange(0, 10 * UPDATE + 37e-12, 37e-12)
-    level = measure.spur_dbc(t, drift * t, f_offset, 0.0, 10 * UPDATE)
-    expected = 20 * math.log10(drift / (np.pi * f_offset) / (2 * f_offset))
-    assert level == pytest.approx(expected, abs=1e-3)
+    values = measure.period_coefficients(t, drift * t, f_offset, 0.0, UPDATE, 10)
+    assert np.allclose(values, 1j * drift / (np.pi * f_offset), rtol=1e-6)
 
 
-def test_spur_bad_window():
+def test_period_coefficients_bad_input():
     t, deviation = glitch_train(10, 1, updates=3)
-    with pytest.raises(ValueError, match="shorter than one period"):
-        measure.spur_dbc(t, deviation, 1 / UPDATE, 0.0, 0.9 * UPDATE)
     with pytest.raises(ValueError, match="outside"):
-        measure.spur_dbc(t, deviation, 1 / UPDATE, 0.0, 5 * UPDATE)
+        measure.period_coefficients(t, deviation, 1 / UPDATE, 0.0, UPDATE, 5)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.period_coefficients(t, deviation, 1 / UPDATE, 0.0, 1.5 * UPDATE, 2)
     with pytest.raises(ValueError):
-        measure.spur_dbc(t, deviation, 1 / UPDATE, None, 2 * UPDATE)
+        measure.period_coefficients(t, deviation[:-1], 1 / UPDATE, 0.0, UPDATE, 2)
     with pytest.raises(ValueError):
-        measure.spur_dbc(t, deviation[:-1], 1 / UPDATE, 0.0, 2 * UPDATE)
+        measure.period_coefficients(t, deviation, 1 / UPDATE, None, UPDATE, 2)
+    with pytest.raises(ValueError):
+        measure.period_coefficients(t, deviation, 1 / UPDATE, 0.0, UPDATE, 0)
+    broken = deviation.copy()
+    broken[40] = np.inf
+    with pytest.raises(ValueError, match="NaN or an infinity"):
+        measure.period_coefficients(t, broken, 1 / UPDATE, 0.0, UPDATE, 2)
+
+
+# spur fit
+
+# the code steps of a run in lock that ends one code up: 262 263 262 262 261 262 262 262 263
+LOCK_STEPS = [1, -1, 0, -1, 1, 0, 0, 1]
+STEP_AT = 3.2e-9
+STEP_EDGE = 20e-12
+
+
+def stepped_deviation(steps, sign=1, glitch_lsb=0.0, tones=(), updates=8, step_ps=5):
+    """Deviation of a code with a clean step of each size STEP_AT into its period.
+
+    sign is the frequency's direction against the code. A rectangular glitch of
+    glitch_lsb sits at the start of every period, and tones holds (f, amplitude, phase).
+    """
+    time_ps = np.arange(0, round(updates * UPDATE * 1e12) + step_ps, step_ps)
+    t = time_ps * 1e-12
+    deviation = np.full_like(t, 40 * LSB_HZ)
+    for index, size in enumerate(steps):
+        at = index * UPDATE + STEP_AT
+        deviation += sign * size * LSB_HZ * np.clip((t - at) / STEP_EDGE, 0, 1)
+    inside = np.mod(time_ps, round(UPDATE * 1e12)) < round(GLITCH * 1e12)
+    deviation += glitch_lsb * LSB_HZ * inside
+    for frequency, amplitude, phase in tones:
+        deviation += amplitude * np.cos(2 * np.pi * frequency * t + phase)
+    return t, deviation
+
+
+def step_coefficient(f_offset, size_hz):
+    """Coefficient of a step of size_hz STEP_AT into a period, with its linear edge."""
+    omega = 2 * np.pi * f_offset
+    edge = np.exp(-1j * omega * (STEP_AT + STEP_EDGE / 2)) * np.sinc(f_offset * STEP_EDGE)
+    return 2 * size_hz / UPDATE / (1j * omega) * (edge - 1)
+
+
+def fit_both(t, deviation, steps):
+    return [measure.spur_fit(t, deviation, steps, harmonic / UPDATE, 0.0, UPDATE)
+            for harmonic in (1, 2)]
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 1, 0, 0, 0, 0], [0, 0, 0, -1, 0, 0, 0, 0], LOCK_STEPS])
+def test_spur_net_step_reads_the_floor(steps):
+    t, deviation = stepped_deviation(steps)
+    for harmonic, fit in zip((1, 2), fit_both(t, deviation, steps)):
+        whole = 20 * math.log10(abs(np.mean(fit["coefficients"])) * UPDATE / (2 * harmonic))
+        print(f"steps {steps}, {harmonic * 78.125:.3f} MHz: {fit['dbc']:.1f} dBc, "
+              f"whole window {whole:.1f} dBc")
+        assert fit["dbc"] == measure.SPUR_FLOOR_DBC
+
+        # the window's mean coefficient is the figure the net step used to set
+        if sum(steps):
+            assert whole > -95
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 1, 0, 0, 0, 0], LOCK_STEPS])
+@pytest.mark.parametrize("harmonic", [1, 2])
+def test_spur_step_and_glitch(steps, harmonic):
+    f_offset = harmonic / UPDATE
+    t, deviation = stepped_deviation(steps, glitch_lsb=1)
+    level = measure.spur_fit(t, deviation, steps, f_offset, 0.0, UPDATE)["dbc"]
+    expected = glitch_sideband_dbc(f_offset, 1)
+    print(f"steps {steps}, {f_offset / 1e6:.3f} MHz: {level:.2f} dBc, expected {expected:.2f}")
+    assert level == pytest.approx(expected, abs=1.0)
+
+    # a glitch twice the size reads 6 dB more and misses the first answer
+    t, double = stepped_deviation(steps, glitch_lsb=2)
+    louder = measure.spur_fit(t, double, steps, f_offset, 0.0, UPDATE)["dbc"]
+    assert louder - level == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert not abs(louder - expected) <= 1.0
+
+
+@pytest.mark.parametrize("glitch_sign", [1, -1])
+@pytest.mark.parametrize("step_sign", [1, -1])
+def test_spur_fit_recovers_the_signs(glitch_sign, step_sign):
+    steps = LOCK_STEPS
+    t, deviation = stepped_deviation(steps, sign=step_sign, glitch_lsb=glitch_sign)
+    for harmonic, fit in zip((1, 2), fit_both(t, deviation, steps)):
+        f_offset = harmonic / UPDATE
+        periodic = glitch_sign * glitch_coefficient(f_offset, 1)
+        per_step = step_sign * step_coefficient(f_offset, LSB_HZ)
+        print(f"glitch {glitch_sign:+d}, step {step_sign:+d}, {f_offset / 1e6:.3f} MHz: "
+              f"P {fit['periodic']:.1f}, expected {periodic:.1f}; "
+              f"G {fit['per_step']:.1f}, expected {per_step:.1f}")
+        assert abs(fit["periodic"] - periodic) < 0.01 * abs(periodic)
+        assert abs(fit["per_step"] - per_step) < 0.01 * abs(per_step)
+        assert fit["dbc"] == pytest.approx(glitch_sideband_dbc(f_offset, 1), abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(10e3, 40e3), (40e3, 10e3)])
+def test_spur_unequal_ripples_at_their_frequencies(first, second):
+    f_offset = 1 / UPDATE
+    tones = ((f_offset, first, 0.7), (2 * f_offset, second, -1.1))
+    t, deviation = stepped_deviation(LOCK_STEPS, tones=tones)
+    fit_78, fit_156 = fit_both(t, deviation, LOCK_STEPS)
+    print(f"{first:g} and {second:g} Hz: {fit_78['dbc']:.2f} and {fit_156['dbc']:.2f} dBc")
+    assert fit_78["dbc"] == pytest.approx(20 * math.log10(first / (2 * f_offset)), abs=0.05)
+    assert fit_156["dbc"] == pytest.approx(20 * math.log10(second / (4 * f_offset)), abs=0.05)
+
+
+def test_spur_held_code():
+    steps = [0] * 8
+    t, deviation = stepped_deviation(steps)
+    assert fit_both(t, deviation, steps)[0]["dbc"] == measure.SPUR_FLOOR_DBC
+    t, deviation = stepped_deviation(steps, glitch_lsb=1)
+    fit = fit_both(t, deviation, steps)[0]
+    assert fit["per_step"] == 0
+    assert fit["dbc"] == pytest.approx(glitch_sideband_dbc(1 / UPDATE, 1), abs=1.0)
+
+
+@pytest.mark.parametrize("steps", [[1] * 8, [-2] * 8, [5, 4, 5, 4, 5, 4, 5, 4]])
+def test_spur_fit_refuses_ill_conditioned_steps(steps):
+    t, deviation = stepped_deviation(steps, glitch_lsb=1)
+    with pytest.raises(ValueError, match="ill-conditioned"):
+        measure.spur_fit(t, deviation, steps, 1 / UPDATE, 0.0, UPDATE)
+
+
+def test_spur_fit_bad_input():
+    t, deviation = stepped_deviation(LOCK_STEPS, glitch_lsb=1)
+    fit = measure.step_fit
+    with pytest.raises(ValueError, match="at least 3"):
+        measure.spur_fit(t, deviation, [0, 1], 1 / UPDATE, 0.0, UPDATE)
+    with pytest.raises(ValueError, match="at least 3"):
+        fit([1j, 2j], [0, 1])
+    with pytest.raises(ValueError):
+        fit([1j, 2j, np.nan], [0, 1, 0])
+    with pytest.raises(ValueError):
+        fit([1j, 2j, 3j], [0, np.inf, 0])
+    with pytest.raises(ValueError, match="whole number"):
+        fit([1j, 2j, 3j, 4j], [0, 0.5, 0, -0.5])
+    with pytest.raises(ValueError):
+        fit([1j, 2j, 3j, 4j], [0, 1, 0])
+    with pytest.raises(ValueError):
+        fit([], [])
+    with pytest.raises(ValueError):
+        fit(["a", "b", "c"], [0, 1, 0])
+    with pytest.raises(ValueError):
+        measure.spur_fit(t, deviation, ["0", "x", "1"], 1 / UPDATE, 0.0, UPDATE)
+    broken = deviation.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.spur_fit(t, broken, LOCK_STEPS, 1 / UPDATE, 0.0, UPDATE)
+    with pytest.raises(ValueError, match="outside"):
+        measure.spur_fit(t, deviation, LOCK_STEPS + [0], 1 / UPDATE, 0.0, UPDATE)
+
+
+def test_sideband_floor():
+    assert measure.sideband_dbc(0.0, 1 / UPDATE) == measure.SPUR_FLOOR_DBC
+    assert measure.sideband_dbc(1e-9, 1 / UPDATE) == measure.SPUR_FLOOR_DBC
+    assert measure.sideband_dbc(1e6, 1 / UPDATE) == pytest.approx(
+        20 * math.log10(1e6 * UPDATE / 2))
+    with pytest.raises(ValueError):
+        measure.sideband_dbc(-1.0, 1 / UPDATE)
+    with pytest.raises(ValueError):
+        measure.sideband_dbc(np.nan, 1 / UPDATE)
 
 
 # fine_deviation
