@@ -6,7 +6,7 @@ BLOCK ?=
 PYTHON ?= python3
 STAMP := build/setup.stamp
 
-BENCHES := dco tdc div
+BENCHES := dco dco_cross tdc div
 
 .PHONY: all setup loop settle_offset bench crossing test signoff plots isf model budget layout extract logic datasheet help
 
@@ -16,8 +16,8 @@ help:
 	@echo "make setup                          install the apt and Python packages the project uses"
 	@echo "make loop [CORNER=tt|slow|fast]     40 reference cycles of the transistor loop, logic in d_cosim"
 	@echo "make settle_offset [CORNER=...]     settle run with the integrator 4 LSB off, about 300 updates"
-	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
-	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
+	@echo "make bench BLOCK=dco|dco_cross|tdc|div [CORNER=...]"
+	@echo "make crossing BLOCK=dco|dco_cross|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
 	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
 	@echo "make logic                          logic bench around the loop model, reset test and synthesis"
 	@echo "make model [CORNER=tt|slow|fast]    loop model with its parameters measured at the corner"

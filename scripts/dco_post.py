@@ -35,6 +35,11 @@ MIRROR_RATIO = 15
 # differ from this script's pick by a little when two band ends sit either side.
 PICK_TOLERANCE_HZ = 2e6
 
+# band ends of the dco_cross bench, in the order of benches/dco_cross.sp
+# The first three also place the start-up code.
+CROSS_CODES = [(0, 0), (31, FINE_TOP), (7, FINE_TOP), (24, 0), (1, 0)]
+MODEL_RUNS = 3
+
 # blocks whose HBTs the bench checks, by instance name in benches/dco.sp
 HBT_BLOCKS = {"xcore": "dco_core", "xdiv2": "div2", "xbuf": "outbuf"}
 
@@ -121,6 +126,32 @@ def fine_band(rows, target=TARGET_HZ):
 def fine_lsb_hz(row):
     _, low, high = row
     return (high - low) / FINE_TOP
+
+
+def band_end_model(freqs, codes):
+    """Frequency of every band end from 1/f^2 taken as linear in the coarse and fine codes.
+
+    The plane goes exactly through the runs at the three codes, as the
+    dco_cross bench places it. Returns a dict (band, fine) -> Hz.
+    """
+    if len(codes) != MODEL_RUNS:
+        raise ValueError(f"the model takes {MODEL_RUNS} runs, not {len(codes)}")
+    missing = [code for code in codes if code not in freqs]
+    if missing:
+        raise ValueError(f"no run at band {missing[0][0]} fine {missing[0][1]} for the model")
+    design = np.array([[1.0, band, fine] for band, fine in codes])
+    inverse = np.array([1.0 / freqs[code] ** 2 for code in codes])
+    if abs(np.linalg.det(design)) < 1e-9 * np.max(np.abs(design)) ** 2:
+        raise ValueError("the model runs lie on one line of codes")
+    base, per_band, per_fine = np.linalg.solve(design, inverse)
+    model = {}
+    for band in range(BANDS):
+        for fine in (0, FINE_TOP):
+            value = base + per_band * band + per_fine * fine
+            if not value > 0:
+                raise ValueError(f"the model gives no frequency at band {band} fine {fine}")
+            model[(band, fine)] = 1.0 / math.sqrt(value)
+    return model
 
 
 # start-up
@@ -307,6 +338,10 @@ def saturation_margin(vds, vdss):
 
 # run files
 
+SIGNALS = ["vd", "idco", "vtail", "itail", "idiode", "vbuf_tail1", "vbuf_tail2",
+           "vdss_buf_tail1", "vdss_buf_tail2"]
+
+
 def start_file(folder):
     """The start-up run's file and the (band, fine) code in its name."""
     found = glob.glob(os.path.join(folder, "dco_start_c*_f*.txt"))
@@ -318,27 +353,84 @@ def start_file(folder):
     return found[0], (int(match.group(1)), int(match.group(2)))
 
 
+def band_runs(folder, codes, columns):
+    """Frequency and data of the band-end run at each code, and the largest drift in a window."""
+    freqs, runs, drift = {}, {}, 0.0
+    for band, fine in codes:
+        data = measure.read_wrdata(run_file(folder, band, fine), SIGNALS + columns)
+        t = data["time"]
+        if t[-1] < T_RUN * (1 - 1e-6):
+            raise ValueError(f"band {band} fine {fine} ends at {t[-1]:g} s, before {T_RUN:g} s")
+        mean, early, late = window_frequencies(t, data["vd"], T_RUN - T_WINDOW, T_RUN)
+        freqs[(band, fine)] = mean
+        runs[(band, fine)] = data
+        drift = max(drift, abs(late - early))
+    return freqs, runs, drift
+
+
+def start_run(path, columns):
+    """The start-up run's data, start time, settled swing and steady window."""
+    start = measure.read_wrdata(path, SIGNALS + columns)
+    ts, vd = start["time"], start["vd"]
+    off = swing_in(ts, vd, *OFF_WINDOW)
+    start_s, swing = start_time(ts, vd, DCO_EN_RISE)
+    steady_from = ts[-1] - STEADY_WINDOW
+    if steady_from < DCO_EN_RISE + start_s:
+        raise ValueError("the start-up run ends before a steady window after its start")
+    return {"data": start, "off_v": off, "start_s": start_s, "swing": swing,
+            "steady_from": steady_from, "steady": ts >= steady_from}
+
+
+def tail_ratios(runs, start):
+    """Tail ratio over each band-end run's window and over the start-up run's steady window."""
+    steady = start["steady"]
+    ratios = {"steady": tail_ratio(start["data"]["itail"][steady],
+                                   start["data"]["idiode"][steady])}
+    for key, data in runs.items():
+        window = data["time"] >= T_RUN - T_WINDOW
+        ratios[key] = tail_ratio(data["itail"][window], data["idiode"][window])
+    return ratios
+
+
+def band_vbc(runs, columns):
+    """Largest forward V_BC over the band-end runs: value, column, band and fine."""
+    return max((worst_vbc(data, columns) + key for key, data in runs.items()),
+               key=lambda item: item[0])
+
+
+def buf_margins(runs, start):
+    """Least outbuf tail margin of each stage over the band-end runs and the steady window."""
+    steady = start["steady"]
+    margins = []
+    for stage in ("1", "2"):
+        vds, vdss = "vbuf_tail" + stage, "vdss_buf_tail" + stage
+        each = [saturation_margin(data[vds], data[vdss]) for data in runs.values()]
+        each.append(saturation_margin(start["data"][vds][steady], start["data"][vdss][steady]))
+        margins.append(min(each))
+    return margins
+
+
+def print_headroom(runs, start, columns):
+    """Print the tail ratio, V_BC and outbuf tail figures over every run."""
+    ratios = tail_ratios(runs, start)
+    key, worst_ratio = farthest_from_one(ratios)
+    where = "the steady window" if key == "steady" else f"band {key[0]:02d} fine {key[1]}"
+    print(f"tail current against its mirror ratio: {min(ratios.values()):.3f} to "
+          f"{max(ratios.values()):.3f}, farthest from 1 at {where}")
+    print(f"tail_ratio_worst = {worst_ratio:.3f}")
+    return ratios
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
     columns = expected_vbc_columns()
-    signals = ["vd", "idco", "vtail", "itail", "idiode", "vbuf_tail1", "vbuf_tail2",
-               "vdss_buf_tail1", "vdss_buf_tail2"]
 
     # measure every band end
     say("reading 64 band-end runs")
-    freqs, runs, drift = {}, {}, 0.0
-    for band in range(BANDS):
-        for fine in (0, FINE_TOP):
-            data = measure.read_wrdata(run_file(folder, band, fine), signals + columns)
-            t = data["time"]
-            if t[-1] < T_RUN * (1 - 1e-6):
-                raise ValueError(f"band {band} fine {fine} ends at {t[-1]:g} s, before {T_RUN:g} s")
-            mean, early, late = window_frequencies(t, data["vd"], T_RUN - T_WINDOW, T_RUN)
-            freqs[(band, fine)] = mean
-            runs[(band, fine)] = data
-            drift = max(drift, abs(late - early))
+    codes = [(band, fine) for band in range(BANDS) for fine in (0, FINE_TOP)]
+    freqs, runs, drift = band_runs(folder, codes, columns)
 
     # list the bands
     rows = band_table(freqs)
@@ -366,36 +458,23 @@ def main():
 
     # time the start-up
     say("reading the start-up run")
-    start = measure.read_wrdata(path, signals + columns)
-    ts, vd = start["time"], start["vd"]
-    print(f"off_mv = {swing_in(ts, vd, *OFF_WINDOW) * 1e3:.3f}")
-    start_s, swing = start_time(ts, vd, DCO_EN_RISE)
-    print(f"settled differential swing after start-up: {swing:.3f} V")
-    print(f"start_ns = {start_s * 1e9:.2f}")
+    start = start_run(path, columns)
+    print(f"off_mv = {start['off_v'] * 1e3:.3f}")
+    print(f"settled differential swing after start-up: {start['swing']:.3f} V")
+    print(f"start_ns = {start['start_s'] * 1e9:.2f}")
 
     # read the steady state at that code
-    steady_from = ts[-1] - STEADY_WINDOW
-    if steady_from < DCO_EN_RISE + start_s:
-        raise ValueError("the start-up run ends before a steady window after its start")
-    steady = ts >= steady_from
+    ts, vd, steady = start["data"]["time"], start["data"]["vd"], start["steady"]
+    steady_from = start["steady_from"]
     carrier = measure.frequency(ts, vd, t_from=steady_from, t_to=ts[-1])
     print(f"steady frequency: {carrier / 1e9:.4f} GHz")
     print(f"zeta = {measure.harmonic_ratio(ts, vd, 3, t_from=steady_from, t_to=ts[-1]):.3f}")
     print(f"psi_deg = {harmonic_phase_deg(ts, vd, 3, steady_from, ts[-1]):.1f}")
-    print(f"idco_ma = {float(np.mean(start['idco'][steady])) * 1e3:.2f}")
-    steady_ratio = tail_ratio(start["itail"][steady], start["idiode"][steady])
-    print(f"tail_ratio = {steady_ratio:.3f}")
+    print(f"idco_ma = {float(np.mean(start['data']['idco'][steady])) * 1e3:.2f}")
+    print(f"tail_ratio = {tail_ratios({}, start)['steady']:.3f}")
 
     # compare the tail with its mirror ratio at every band end
-    ratios = {"steady": steady_ratio}
-    for key, data in runs.items():
-        window = data["time"] >= T_RUN - T_WINDOW
-        ratios[key] = tail_ratio(data["itail"][window], data["idiode"][window])
-    key, worst_ratio = farthest_from_one(ratios)
-    where = "the steady window" if key == "steady" else f"band {key[0]:02d} fine {key[1]}"
-    print(f"tail current against its mirror ratio: {min(ratios.values()):.3f} to "
-          f"{max(ratios.values()):.3f}, farthest from 1 at {where}")
-    print(f"tail_ratio_worst = {worst_ratio:.3f}")
+    print_headroom(runs, start, columns)
 
     # find the second resonance
     say("reading the AC run")
@@ -405,9 +484,8 @@ def main():
     print(f"res_ratio = {resonance_ratio(ac[scale], ac['z_re'], ac['z_im'], carrier):.3f}")
 
     # check junction headroom over every transient
-    worst = max((worst_vbc(data, columns) + key for key, data in runs.items()),
-                key=lambda item: item[0])
-    worst_start = worst_vbc(start, columns)
+    worst = band_vbc(runs, columns)
+    worst_start = worst_vbc(start["data"], columns)
     print(f"largest forward V_BC in the band-end runs: {worst[0]:.3f} V ({worst[1]}) "
           f"at band {worst[2]:02d} fine {worst[3]}")
     print(f"largest forward V_BC in the start-up run: {worst_start[0]:.3f} V ({worst_start[1]})")
@@ -415,22 +493,65 @@ def main():
 
     # check tail headroom
     lowest = min(float(np.min(data["vtail"])) for data in runs.values())
-    lowest = min(lowest, float(np.min(start["vtail"][steady])))
+    lowest = min(lowest, float(np.min(start["data"]["vtail"][steady])))
     print(f"tail_vds_min_v = {lowest:.3f}")
-    margins = []
-    for stage in ("1", "2"):
-        vds, vdss = "vbuf_tail" + stage, "vdss_buf_tail" + stage
-        each = [saturation_margin(data[vds], data[vdss]) for data in runs.values()]
-        each.append(saturation_margin(start[vds][steady], start[vdss][steady]))
-        margins.append(min(each))
+    margins = buf_margins(runs, start)
     print(f"outbuf tails' least drain voltage above saturation: stage 1 "
           f"{margins[0]:.3f} V, stage 2 {margins[1]:.3f} V")
     print(f"buf_tail_margin_v = {min(margins):.3f}")
 
 
+def cross():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    columns = expected_vbc_columns()
+
+    # measure the listed band ends
+    say(f"reading {len(CROSS_CODES)} band-end runs")
+    freqs, runs, _ = band_runs(folder, CROSS_CODES, columns)
+    for band, fine in CROSS_CODES:
+        print(f"band {band:02d} fine {fine}: {freqs[(band, fine)] / 1e9:.4f} GHz")
+    print(f"fmin_ghz = {min(freqs.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(freqs.values()) / 1e9:.4f}")
+
+    # check the code the deck held against the band model
+    model = band_end_model(freqs, CROSS_CODES[:MODEL_RUNS])
+    path, picked = start_file(folder)
+    check_pick(model, picked)
+    print(f"modelled band end nearest 5 GHz: band {picked[0]:02d} fine {picked[1]} "
+          f"at {model[picked] / 1e9:.4f} GHz")
+
+    # time the start-up
+    say("reading the start-up run")
+    start = start_run(path, columns)
+    ts, vd = start["data"]["time"], start["data"]["vd"]
+    print(f"steady frequency: {measure.frequency(ts, vd, t_from=start['steady_from']) / 1e9:.4f} GHz")
+    print(f"settled differential swing after start-up: {start['swing']:.3f} V")
+    print(f"start_ns = {start['start_s'] * 1e9:.2f}")
+
+    # check headroom over every run
+    print_headroom(runs, start, columns)
+    worst = band_vbc(runs, columns)
+    worst_start = worst_vbc(start["data"], columns)
+    print(f"largest forward V_BC in the band-end runs: {worst[0]:.3f} V ({worst[1]}) "
+          f"at band {worst[2]:02d} fine {worst[3]}")
+    print(f"largest forward V_BC in the start-up run: {worst_start[0]:.3f} V ({worst_start[1]})")
+    print(f"vbc_max_v = {max(worst[0], worst_start[0]):.3f}")
+    margins = buf_margins(runs, start)
+    print(f"outbuf tails' least drain voltage above saturation: stage 1 "
+          f"{margins[0]:.3f} V, stage 2 {margins[1]:.3f} V")
+    print(f"buf_tail_margin_v = {min(margins):.3f}")
+
+
+MODES = {"full": main, "cross": cross}
+
 if __name__ == "__main__":
     try:
-        main()
+        mode = sys.argv[1] if len(sys.argv) > 1 else "full"
+        if mode not in MODES or len(sys.argv) > 2:
+            raise ValueError(f"usage: dco_post.py [{'|'.join(MODES)}]")
+        MODES[mode]()
     except ValueError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         sys.exit(1)

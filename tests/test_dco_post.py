@@ -380,8 +380,13 @@ def test_worst_vbc_fails_on_missing_column():
 
 # deck and run files
 
+def deck_text(name):
+    with open(os.path.join(dco_post.ROOT, "benches", name), encoding="ascii") as handle:
+        return handle.read()
+
+
 def test_deck_timing_matches_the_script():
-    deck = open(os.path.join(dco_post.ROOT, "benches", "dco.sp"), encoding="ascii").read()
+    deck = deck_text("dco_circuit.inc")
     values = dict(re.findall(r"\b(trun|twin)=([0-9.]+)n\b", deck))
     print("deck timing:", values)
     assert float(values["trun"]) * 1e-9 == pytest.approx(dco_post.T_RUN)
@@ -396,6 +401,30 @@ def test_deck_writes_every_junction():
     for line in lines:
         for column in dco_post.expected_vbc_columns():
             assert f" {column}" in line
+
+
+def test_both_decks_run_the_shared_circuit():
+    for name in ("dco.sp", "dco_cross.sp"):
+        assert ".include $ROOT/benches/dco_circuit.inc" in deck_text(name).splitlines()
+
+
+def test_cross_deck_runs_the_listed_codes():
+    deck = deck_text("dco_cross.sp")
+    bands = re.search(r"^compose bands values ([0-9 ]+)$", deck, re.M)
+    fines = re.search(r"^compose fines values ([0-9 ]+)$", deck, re.M)
+    assert bands and fines, "benches/dco_cross.sp lists no codes"
+    codes = list(zip(map(int, bands.group(1).split()), map(int, fines.group(1).split())))
+    print("dco_cross codes:", codes)
+    assert codes == dco_post.CROSS_CODES
+    assert (0, 0) in codes and (dco_post.BANDS - 1, dco_post.FINE_TOP) in codes
+
+
+def test_cross_deck_writes_every_junction():
+    deck = deck_text("dco_cross.sp")
+    lines = [line for line in deck.splitlines() if line.strip().startswith("wrdata ")]
+    assert len(lines) == 1
+    for column in dco_post.SIGNALS + dco_post.expected_vbc_columns():
+        assert f" {column}" in lines[0]
 
 
 def test_start_file_fails_on_none_or_two(tmp_path):
@@ -506,3 +535,146 @@ def test_main_fails_on_a_short_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="ends at"):
         dco_post.main()
+
+
+# band model of the dco_cross bench
+
+def plane_frequency(band, fine, base=4.0e-20, per_band=-2.5e-22, per_fine=-2.0e-24):
+    """A made-up band table whose 1/f^2 is linear in both codes."""
+    return 1.0 / math.sqrt(base + per_band * band + per_fine * fine)
+
+
+def test_band_end_model_known_answer():
+    codes = dco_post.CROSS_CODES[:dco_post.MODEL_RUNS]
+    freqs = {code: plane_frequency(*code) for code in codes}
+    model = dco_post.band_end_model(freqs, codes)
+    assert len(model) == 2 * dco_post.BANDS
+    for (band, fine), value in model.items():
+        assert value == pytest.approx(plane_frequency(band, fine), rel=1e-9)
+
+    # a run read 1% high moves the model off the table
+    freqs[codes[2]] *= 1.01
+    model = dco_post.band_end_model(freqs, codes)
+    assert model[(16, 0)] != pytest.approx(plane_frequency(16, 0), rel=1e-3)
+
+
+def test_band_end_model_picks_the_nearest_band_end_in_both_orders():
+    codes = dco_post.CROSS_CODES[:dco_post.MODEL_RUNS]
+    freqs = {code: plane_frequency(*code) for code in codes}
+    model = dco_post.band_end_model(freqs, codes)
+    for key in [(12, 0), (9, 511)]:
+        target = model[key] + 1e5
+        print(f"target {target / 1e9:.5f} GHz: {dco_post.nearest_run(model, target)}")
+        assert dco_post.nearest_run(model, target) == key
+
+
+def test_band_end_model_fails_on_bad_runs():
+    codes = dco_post.CROSS_CODES[:dco_post.MODEL_RUNS]
+    freqs = {code: plane_frequency(*code) for code in codes}
+    with pytest.raises(ValueError, match="no run"):
+        dco_post.band_end_model({code: freqs[code] for code in codes[:2]}, codes)
+    with pytest.raises(ValueError, match="takes"):
+        dco_post.band_end_model(freqs, codes[:2])
+    line = [(0, 0), (10, 100), (20, 200)]
+    with pytest.raises(ValueError, match="one line"):
+        dco_post.band_end_model({code: plane_frequency(*code) for code in line}, line)
+    falling = dict(freqs)
+    falling[(dco_post.BANDS - 1, dco_post.FINE_TOP)] = 1e9
+    with pytest.raises(ValueError, match="no frequency"):
+        dco_post.band_end_model(falling, codes)
+
+
+def headroom_run(t, v, vbc=-0.3, ratio=1.0, margin=0.13):
+    """Signals of a run at a flat V_BC, tail ratio and outbuf stage 1 margin."""
+    run = {"time": t, "vd": v, "idco": np.full(t.size, 7e-3), "vtail": 0.3 + 0.05 * v,
+           "itail": ratio * 6e-3 + 1e-4 * v, "idiode": np.full(t.size, 0.4e-3),
+           "vbuf_tail1": np.full(t.size, 0.25), "vbuf_tail2": np.full(t.size, 0.4),
+           "vdss_buf_tail1": 0.25 - margin - 0.01 * v ** 2,
+           "vdss_buf_tail2": 0.11 + 0.01 * v ** 2}
+    for column in dco_post.expected_vbc_columns():
+        run[column] = np.full(t.size, vbc)
+    return run
+
+
+def cross_run(folder, worst=None, start_code=None):
+    """Band-end and start-up files as the dco_cross deck writes them.
+
+    worst maps a code, or "start", to (V_BC, tail ratio, outbuf margin) for that run.
+    """
+    worst = worst or {}
+    step = 5e-12
+    for band, fine in dco_post.CROSS_CODES:
+        t, v = band_run(band, fine, step)
+        figures = worst.get((band, fine), (-0.3, 1.0, 0.13))
+        write_wrdata(folder / f"dco_c{band}_f{fine}.txt", headroom_run(t, v, *figures))
+
+    # start-up at the modelled band end nearest 5 GHz
+    if start_code is None:
+        freqs = {code: table_frequency(*code) for code in dco_post.CROSS_CODES}
+        model = dco_post.band_end_model(freqs, dco_post.CROSS_CODES[:dco_post.MODEL_RUNS])
+        start_code = dco_post.nearest_run(model)
+    t = np.arange(0.0, 70e-9, step)
+    v = np.clip((t - 10e-9) / 10e-9, 0, 1) * 0.45 * np.cos(2 * np.pi * 5.0e9 * t)
+    figures = worst.get("start", (-0.2, 1.0, 0.13))
+    write_wrdata(folder / f"dco_start_c{start_code[0]}_f{start_code[1]}.txt",
+                 headroom_run(t, v, *figures))
+    return start_code
+
+
+def run_cross(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    dco_post.cross()
+    output = capsys.readouterr().out
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def test_cross_prints_every_figure(tmp_path, monkeypatch, capsys):
+    print("building a synthetic dco_cross run")
+    worst = {(7, 511): (0.34, 1.0, 0.13), (24, 0): (-0.3, 0.94, 0.13),
+             (1, 0): (-0.3, 1.0, -0.05)}
+    code = cross_run(tmp_path, worst)
+    figures = run_cross(tmp_path, monkeypatch, capsys)
+    print(f"start-up at band {code[0]} fine {code[1]}: {figures}")
+    assert set(figures) == {"fmin_ghz", "fmax_ghz", "start_ns", "tail_ratio_worst",
+                            "vbc_max_v", "buf_tail_margin_v"}
+    assert figures["fmin_ghz"] == pytest.approx(table_frequency(0, 0) / 1e9, abs=2e-4)
+    assert figures["fmax_ghz"] == pytest.approx(table_frequency(31, 511) / 1e9, abs=2e-4)
+    assert figures["vbc_max_v"] == pytest.approx(0.34)
+    assert figures["tail_ratio_worst"] == pytest.approx(0.94, rel=2e-3)
+    assert figures["buf_tail_margin_v"] == pytest.approx(-0.05, abs=1e-3)
+    # the envelope reaches 90 % at 19 ns, 13 ns after dco_en rises
+    assert figures["start_ns"] == pytest.approx(13.0, abs=0.3)
+
+
+@pytest.mark.parametrize("where", [(24, 0), "start"])
+def test_cross_takes_the_worst_from_any_run(tmp_path, monkeypatch, capsys, where):
+    other = "start" if where != "start" else (24, 0)
+    cross_run(tmp_path, {where: (0.36, 1.06, -0.08), other: (0.35, 1.05, -0.07)})
+    figures = run_cross(tmp_path, monkeypatch, capsys)
+    assert figures["vbc_max_v"] == pytest.approx(0.36)
+    assert figures["tail_ratio_worst"] == pytest.approx(1.06, rel=2e-3)
+    assert figures["buf_tail_margin_v"] == pytest.approx(-0.08, abs=1e-3)
+
+
+def test_cross_fails_on_missing_or_garbled_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        dco_post.cross()
+    cross_run(tmp_path)
+    os.remove(tmp_path / "dco_c24_f0.txt")
+    with pytest.raises(ValueError, match="cannot read"):
+        dco_post.cross()
+    cross_run(tmp_path)
+    path = tmp_path / "dco_c7_f511.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="garbled"):
+        dco_post.cross()
+
+
+def test_cross_fails_on_a_wrong_start_code(tmp_path, monkeypatch):
+    cross_run(tmp_path, start_code=(28, 511))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="further from 5 GHz"):
+        dco_post.cross()
