@@ -10,13 +10,12 @@ set wr_vecnames
 set numdgt=12
 
 * band ends to run
-* Band 0 fine 0 and band 31 fine 511 are the ends of the range. Band 7 fine 511,
-* band 24 fine 0 and band 1 fine 0 set the worst V_BC, tail ratio and outbuf
-* tail margin of the whole sweep at the slow, cold and the fast, hot, low-supply
-* crossings (dco bench on 5396b06). The first three runs also place the
-* start-up code.
-compose bands values 0 31 7 24 1
-compose fines values 0 511 511 0 0
+* Band 0 fine 0 and band 31 fine 511 are the ends of the range. The others set
+* the worst V_BC, tail ratio or outbuf tail margin of the whole sweep at one of
+* the four crossings (dco bench on 5396b06). The first three runs also place
+* the start-up code.
+compose bands values 0 31 7 24 1 23 15
+compose fines values 0 511 511 0 0 511 511
 let runs = length(bands)
 let inverse = vector(runs)*0
 

@@ -37,7 +37,8 @@ PICK_TOLERANCE_HZ = 2e6
 
 # band ends of the dco_cross bench, in the order of benches/dco_cross.sp
 # The first three also place the start-up code.
-CROSS_CODES = [(0, 0), (31, FINE_TOP), (7, FINE_TOP), (24, 0), (1, 0)]
+CROSS_CODES = [(0, 0), (31, FINE_TOP), (7, FINE_TOP), (24, 0), (1, 0), (23, FINE_TOP),
+               (15, FINE_TOP)]
 MODEL_RUNS = 3
 
 # blocks whose HBTs the bench checks, by instance name in benches/dco.sp
