@@ -411,8 +411,8 @@ def buf_margins(runs, start):
     return margins
 
 
-def print_headroom(runs, start, columns):
-    """Print the tail ratio, V_BC and outbuf tail figures over every run."""
+def print_tail_ratio(runs, start):
+    """Print the spread of the tail ratio over every run and the one farthest from 1."""
     ratios = tail_ratios(runs, start)
     key, worst_ratio = farthest_from_one(ratios)
     where = "the steady window" if key == "steady" else f"band {key[0]:02d} fine {key[1]}"
@@ -475,7 +475,7 @@ def main():
     print(f"tail_ratio = {tail_ratios({}, start)['steady']:.3f}")
 
     # compare the tail with its mirror ratio at every band end
-    print_headroom(runs, start, columns)
+    print_tail_ratio(runs, start)
 
     # find the second resonance
     say("reading the AC run")
@@ -532,7 +532,7 @@ def cross():
     print(f"start_ns = {start['start_s'] * 1e9:.2f}")
 
     # check headroom over every run
-    print_headroom(runs, start, columns)
+    print_tail_ratio(runs, start)
     worst = band_vbc(runs, columns)
     worst_start = worst_vbc(start["data"], columns)
     print(f"largest forward V_BC in the band-end runs: {worst[0]:.3f} V ({worst[1]}) "
