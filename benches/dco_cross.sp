@@ -12,8 +12,8 @@ set numdgt=12
 * band ends to run
 * Band 0 fine 0 and band 31 fine 511 are the ends of the range. The others set
 * the worst V_BC, tail ratio or outbuf tail margin of the whole sweep at one of
-* the four crossings (dco bench on the circuits of 5396b06). The first three runs also place
-* the start-up code.
+* the four crossings (dco bench on the circuits of 5396b06). The first three
+* runs also place the start-up code.
 compose bands values 0 31 7 24 1 23 15
 compose fines values 0 511 511 0 0 511 511
 let runs = length(bands)
