@@ -18,7 +18,7 @@ help:
 	@echo "make settle_offset [CORNER=...]     settle run with the integrator 4 LSB off, about 300 updates"
 	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
 	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
-	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
+	@echo "make isf [CORNER=...]               impulse sensitivity of the DCO by charge kicks, into model/params/isf_CORNER.json"
 	@echo "make logic                          logic bench around the loop model, reset test and synthesis"
 	@echo "make model [CORNER=tt|slow|fast]    loop model with its parameters measured at the corner"
 	@echo "make budget [CORNER=...]            the model bench, then its phase noise plot into doc/"
@@ -70,7 +70,8 @@ plots:
 	$(PYTHON) scripts/plots.py
 
 isf: setup
-	signoff sim $(CONFIG) isf --corner tt --out build/isf
+	signoff sim $(CONFIG) isf --corner $(CORNER) --out build/isf/$(CORNER)
+	$(PYTHON) scripts/isf_params.py build/isf/$(CORNER) --commit $$(git rev-parse --short HEAD)
 
 logic: setup
 	$(PYTHON) scripts/logic_bench.py

@@ -2,7 +2,7 @@ noise budget oscillator run
 
 * corner, cells and this run's settings
 * scripts/budget.py writes corner.inc (kit header and cells), noise_codes.inc
-* (code sources) and noise_run.inc (length, step and probe capacitance).
+* (code sources) and noise_run.inc (length, step, probe capacitance and tail step).
 .include corner.inc
 .include noise_run.inc
 .include noise_codes.inc
@@ -11,9 +11,10 @@ noise budget oscillator run
 
 * supplies
 * The coil's centre tap and the core draw from vcc_core alone, so its current
-* is the DCO core's power.
+* is the DCO core's power. The bias cell has vcc_bias to itself for the same reason.
 vcc vcc 0 {vcc}
 vcc_core vcc_c 0 {vcc}
+vcc_bias vcc_b 0 {vcc}
 vdd vdd 0 {vdd}
 
 * enables, 1 kohm source resistance
@@ -29,10 +30,20 @@ rd5 d5_s dcc5 1k
 rd0 0 dcc0 1k
 
 * oscillator
-xbias bias_en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc vdd 0 bias
+xbias bias_en vb vin_div vin_buf ib_div ib_c2c ib_buf ib_dac ib_cmp vcc_b vdd 0 bias
 xcoil col_p col_n vcc_c base_p base_n vb xfmr
-xcore col_p col_n base_p base_n vb dco_en coarse4 coarse3 coarse2 coarse1 coarse0
+xcore core_p core_n base_p base_n vb dco_en coarse4 coarse3 coarse2 coarse1 coarse0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vcc_c vdd 0 dco_core
+
+* collector current sense
+vsense_p col_p core_p 0
+vsense_n col_n core_n 0
+
+* tail step
+* The core has no pin on its tail gate, so the source reaches the diode's node
+* by its flattened name. Its current adds to the diode's and moves the tail
+* by the mirror ratio of 15.
+itail_step 0 xcore.tail_g dc {itail_step}
 
 * collector loads
 xdiv2 col_p col_n div_p div_n ib_div vin_div div_en vcc vdd 0 div2
@@ -76,6 +87,8 @@ set numdgt=12
 tran $&tmax $&tstop 0 $&tmax
 let dcol = v(col_p) - v(col_n)
 let icore = -i(vcc_core)
-wrdata noise_osc.txt dcol v(col_p) v(col_n) v(base_p) v(base_n) v(vb) icore
+let ibias = -i(vcc_bias)
+let ipair = i(vsense_p) + i(vsense_n)
+wrdata noise_osc.txt dcol v(col_p) v(col_n) v(base_p) v(base_n) v(vb) icore ibias ipair
 .endc
 .end

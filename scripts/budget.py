@@ -2,6 +2,7 @@
 # noise budget
 
 import argparse
+import json
 import math
 import os
 import re
@@ -34,14 +35,29 @@ FINE_MID = 256
 OSC_RUN = 3.5e-9
 OSC_FROM = 2.0e-9
 OSC_TMAX = 2e-12
-PROBE_C = 20e-15
-BIAS_POINTS = 8
+CYCLE_POINTS = 32
+CYCLE_FROM = 2.4e-9
+
+# tail step of the pushing run
+# 20 uA into the tail mirror's diode moves the tail by 15 times that, about 5 %.
+# The run must read the planned move within TAIL_STEP_TOLERANCE.
+TAIL_STEP = 20e-6
+MIRROR_RATIO = 15
+TAIL_STEP_TOLERANCE = 0.1
 
 # .noise sweeps
-NOISE_SPAN = (1e5, 2e10)
-NOISE_POINTS = 5
+# The cycle points need the density at the carrier alone, so their sweep
+# brackets it with a few points.
+NOISE_SPAN = (3.5e9, 7e9)
+NOISE_POINTS = 10
 REF_SPAN = (1e4, 2e10)
 REF_POINTS = 10
+TAIL_SPAN = (1e4, 2e8)
+TAIL_POINTS = 10
+
+# measured ISF, 64 points a cycle
+ISF_POINTS = 64
+ISF_PARAMS = ROOT / "model" / "params"
 
 # The coils' Q at the carrier, the specification's value for the transformer.
 COIL_Q = 10.0
@@ -137,6 +153,128 @@ def dco_phase_noise(offsets, gamma_rms, current_psd, qmax):
     if np.any(offsets <= 0):
         raise ValueError("offsets must be positive")
     return 10 * np.log10(gamma_rms**2 * current_psd / (2 * qmax**2 * (2 * np.pi * offsets) ** 2))
+
+
+def weighted_phase_noise(offsets, weighted_density, qmax):
+    """L(f) in dBc/Hz of a cycle-weighted noise current, the mean of Gamma^2 S over the cycle."""
+    offsets = np.asarray(offsets, dtype=float)
+    if not qmax > 0:
+        raise ValueError(f"qmax {qmax!r} must be positive")
+    if not weighted_density > 0 or not math.isfinite(weighted_density):
+        raise ValueError(f"the weighted noise density {weighted_density!r} must be positive")
+    if np.any(offsets <= 0):
+        raise ValueError("offsets must be positive")
+    return 10 * np.log10(weighted_density / (2 * qmax**2 * (2 * np.pi * offsets) ** 2))
+
+
+# cycle weighting
+
+def gamma_at(theta_table, gamma_table, theta):
+    """Gamma at the carrier phases theta, interpolated around the cycle from a table."""
+    table = np.asarray(theta_table, dtype=float) % (2 * math.pi)
+    values = np.asarray(gamma_table, dtype=float)
+    order = np.argsort(table)
+    table, values = table[order], values[order]
+    wrapped = np.concatenate(([table[-1] - 2 * math.pi], table, [table[0] + 2 * math.pi]))
+    padded = np.concatenate(([values[-1]], values, [values[0]]))
+    return np.interp(np.asarray(theta, dtype=float) % (2 * math.pi), wrapped, padded)
+
+
+def cycle_weighted(gamma_values, densities, least=CYCLE_POINTS):
+    """Mean of Gamma(theta_i)^2 S(theta_i) over equally spaced points of the cycle."""
+    gamma_values = np.asarray(gamma_values, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if gamma_values.ndim != 1 or gamma_values.shape != densities.shape:
+        raise ValueError(f"{gamma_values.shape} ISF values against {densities.shape} densities")
+    if gamma_values.size < least:
+        raise ValueError(f"{gamma_values.size} points of the cycle, at least {least} are needed")
+    if not (np.all(np.isfinite(gamma_values)) and np.all(np.isfinite(densities))):
+        raise ValueError("an ISF value or a density is not finite")
+    if np.any(densities < 0):
+        raise ValueError("a density is negative")
+    return float(np.mean(gamma_values**2 * densities))
+
+
+def read_isf_table(path):
+    """The measured ISF of a corner from its parameter file."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read the ISF table {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise BenchError(f"the ISF table {path} is not JSON: {error}") from None
+    for key in ["corner", "coarse", "fine", "run", "gamma_rms", "qmax_fc", "theta_deg", "gamma"]:
+        if key not in data:
+            raise BenchError(f"the ISF table {path} has no {key}")
+    theta = np.asarray(data["theta_deg"], dtype=float)
+    gamma = np.asarray(data["gamma"], dtype=float)
+    if theta.shape != (ISF_POINTS,) or gamma.shape != (ISF_POINTS,):
+        raise BenchError(f"the ISF table {path} holds {theta.size} phases and {gamma.size} "
+                         f"values, not {ISF_POINTS} of each")
+    scalars = np.array([data["gamma_rms"], data["qmax_fc"]], dtype=float)
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(gamma))
+            and np.all(np.isfinite(scalars))):
+        raise BenchError(f"the ISF table {path} holds a value that is not finite")
+    if np.any(scalars <= 0):
+        raise BenchError(f"the ISF table {path} needs a positive gamma_rms and qmax_fc")
+    if np.any(theta < 0) or np.any(theta >= 360) or np.any(np.diff(np.sort(theta)) <= 0):
+        raise BenchError(f"the ISF table {path} needs distinct phases from 0 to 360 degrees")
+    radians = np.radians(theta)
+    try:
+        rms = isf.gamma_rms(radians, gamma)
+    except ValueError as error:
+        raise BenchError(f"the ISF table {path}: {error}") from None
+    if abs(rms / data["gamma_rms"] - 1) > 1e-3:
+        raise BenchError(f"the ISF table {path} gives gamma_rms {data['gamma_rms']} but its "
+                         f"values give {rms:.4f}")
+    return {"theta": radians, "gamma": gamma, "gamma_rms": float(data["gamma_rms"]),
+            "qmax": float(data["qmax_fc"]) * 1e-15, "corner": data["corner"],
+            "code": (data["coarse"], data["fine"]), "run": data["run"]}
+
+
+# tail current through frequency pushing
+
+def pushing(f_base, f_moved, i_base, i_moved, planned, tolerance=TAIL_STEP_TOLERANCE):
+    """Frequency pushing df/dI in Hz/A from two runs, and the tail move that the runs read.
+
+    The move must be the planned one within the tolerance.
+    """
+    values = [f_base, f_moved, i_base, i_moved, planned]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise BenchError("a frequency or current of the pushing runs is missing or not finite")
+    moved = i_moved - i_base
+    if planned == 0 or abs(moved / planned - 1) > tolerance:
+        raise BenchError(f"the tail moved by {moved * 1e6:.1f} uA where {planned * 1e6:.1f} uA "
+                         "was planned")
+    return (f_moved - f_base) / moved, moved
+
+
+def tail_phase_noise(offsets, frequencies, current_density, gain):
+    """L(f) in dBc/Hz of tail current noise turned into frequency noise.
+
+    S_phi = K^2 S_I(f) / f^2 with K the pushing in Hz/A, L = S_phi / 2.
+    """
+    if gain is None or not math.isfinite(gain) or not gain > 0:
+        raise ValueError(f"the pushing {gain!r} Hz/A must be a positive number")
+    offsets = np.asarray(offsets, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    s = np.asarray(current_density, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise ValueError("the tail noise needs at least 2 frequencies with one density each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(s <= 0):
+        raise ValueError("a tail noise density is not a positive number")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("the tail noise frequencies must rise")
+    if np.any(offsets <= 0) or offsets.min() < f[0] * (1 - 1e-9) or \
+            offsets.max() > f[-1] * (1 + 1e-9):
+        raise ValueError(f"the tail noise from {f[0]:g} to {f[-1]:g} Hz does not cover "
+                         f"{offsets.min():g} to {offsets.max():g} Hz")
+    density = power_law_at(f, s, offsets)
+    return 10 * np.log10(gain**2 * density / offsets**2 / 2)
+
+
+def power_sum_db(*levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
 def phase_noise_to_time(dbc, f0):
@@ -317,12 +455,13 @@ def code_lines(code):
             + loop_bench.code_sources("fine", loop_bench.FINE_BITS, fine))
 
 
-def oscillator_run(base, name, code, probe):
+def oscillator_run(base, name, code, tail_step=0.0):
     folder = prepare(base, name)
     (folder / "noise_codes.inc").write_text("\n".join(code_lines(code)) + "\n")
     (folder / "noise_run.inc").write_text(
-        "* length, step and probe of this run\n"
-        f".param tstop={OSC_RUN:.6e} tmax={OSC_TMAX:.3e} cprobe={probe:.4e}\n")
+        "* length, step, probe and tail step of this run\n"
+        f".param tstop={OSC_RUN:.6e} tmax={OSC_TMAX:.3e} cprobe=1e-18 "
+        f"itail_step={tail_step:.4e}\n")
     loop_bench.run_ngspice(folder, "noise_osc.sp", name, "oscillator", ["noise_osc.txt"])
     data = measure.read_wrdata(folder / f"{name}_noise_osc.txt")
     if data["time"][-1] < OSC_RUN * 0.999:
@@ -330,19 +469,33 @@ def oscillator_run(base, name, code, probe):
     return data
 
 
-def bias_points(data, count=BIAS_POINTS):
-    """Node voltages at count equally spaced instants of the last whole cycle."""
+def window_mean(data, name, start=OSC_FROM):
+    t = data["time"]
+    inside = t >= start
+    if name not in data or np.count_nonzero(inside) < 2:
+        raise BenchError(f"the oscillator run has no {name} after {start:g} s")
+    return float(np.trapezoid(data[name][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def bias_points(data, count=CYCLE_POINTS, start=CYCLE_FROM):
+    """Node voltages and carrier phase at count equally spaced instants of one cycle.
+
+    The cycle starts at the first positive peak of the collector fundamental
+    after start, where the carrier phase is 0, as in the isf bench.
+    """
     t, dcol = data["time"], data["dcol"]
-    edges = measure.crossings(t, dcol, 0.0, "rise")
-    edges = edges[edges >= OSC_FROM]
-    if edges.size < 2:
-        raise BenchError("the oscillator run holds no whole cycle after its start")
-    start, stop = edges[-2], edges[-1]
+    try:
+        first = isf.kick_time(t, dcol, 0.0, start)
+        period = 2 * math.pi / isf.carrier_phase(t, dcol, first)[1]
+    except ValueError as error:
+        raise BenchError(f"the oscillator run holds no carrier after {start:g} s: {error}") from None
     points = []
     for k in range(count):
-        at = start + (stop - start) * k / count
-        points.append({name: float(np.interp(at, t, data[name]))
-                       for name in ["v(col_p)", "v(col_n)", "v(base_p)", "v(base_n)", "v(vb)"]})
+        at = first + period * k / count
+        point = {name: float(np.interp(at, t, data[name]))
+                 for name in ["v(col_p)", "v(col_n)", "v(base_p)", "v(base_n)", "v(vb)"]}
+        point["theta"] = isf.carrier_phase(t, dcol, at)[0]
+        points.append(point)
     return points
 
 
@@ -359,13 +512,32 @@ def noise_point(base, index, code, point, f0):
     loop_bench.run_ngspice(folder, "noise_dco.sp", name, "dco noise", ["noise_dco.txt"])
     data = measure.read_wrdata(folder / f"{name}_noise_dco.txt")
     f = data["frequency"]
+    if not f[0] <= f0 <= f[-1]:
+        raise BenchError(f"{name} swept {f[0]:g} to {f[-1]:g} Hz, which misses {f0:g} Hz")
     total = power_law_at(f, data["onoise_spectrum"] ** 2, [f0])[0]
     pair = sum(power_law_at(f, data[column] ** 2, [f0])[0] for column in data
                if re.search(r"xq_[pn]\.|xre_[pn]\.", column))
-    low = float(data["onoise_spectrum"][0] ** 2)
     if not (total > 0 and math.isfinite(total)):
         raise BenchError(f"{name} gave no noise density at {f0:g} Hz")
-    return {"total": total, "pair": pair, "low": low}
+    return {"total": total, "pair": pair}
+
+
+def tail_noise_run(base, code):
+    """Noise density of the tail current in A^2/Hz, and its DC value, with vb from the bias cell."""
+    folder = prepare(base, "noise_tail")
+    (folder / "noise_codes.inc").write_text("\n".join(code_lines(code)) + "\n")
+    (folder / "noise_run.inc").write_text(
+        "* sweep of this run\n"
+        f".param f_low={TAIL_SPAN[0]:.4e} f_high={TAIL_SPAN[1]:.4e} points={TAIL_POINTS}\n")
+    loop_bench.run_ngspice(folder, "noise_tail.sp", "noise_tail", "tail noise",
+                           ["noise_tail.txt", "noise_tail_op.txt"])
+    data = measure.read_wrdata(folder / "noise_tail_noise_tail.txt")
+    operating = (folder / "noise_tail_noise_tail_op.txt").read_text(errors="replace")
+    currents = [float(value) for value in
+                re.findall(r"^\s*i\(vsense_[pn]\)\s*=\s*(\S+)", operating, re.MULTILINE)]
+    if len(currents) != 2:
+        raise BenchError("the tail noise run printed no collector currents")
+    return data["frequency"], data["onoise_spectrum"] ** 2, sum(currents)
 
 
 def reference_run(base):
@@ -418,18 +590,15 @@ def parse(argv):
         description="Noise budget: integrated jitter by source (estimate)")
     parser.add_argument("--params", type=Path,
                         help="model parameters (JSON), model/params/CORNER.json by default")
-    parser.add_argument("--gamma-rms", type=float, help="Gamma_rms of the DCO's ISF")
-    parser.add_argument("--qmax-fc", type=float, help="qmax of the tank in fC")
-    parser.add_argument("--isf-result", type=Path,
-                        help="output of the isf bench, whose gamma_rms and qmax_fc are used")
+    parser.add_argument("--isf", type=Path,
+                        help="measured ISF (JSON), model/params/isf_CORNER.json by default")
     parser.add_argument("--total-power-mw", type=float, help="total power of the loop in mW")
     parser.add_argument("--model-binary", type=Path, help="built loop model, built here otherwise")
     parser.add_argument("--plot", type=Path, default=PLOT)
     args = parser.parse_args(argv)
-    for name in ["gamma_rms", "qmax_fc", "total_power_mw"]:
-        value = getattr(args, name)
-        if value is not None and not (math.isfinite(value) and value > 0):
-            raise BenchError(f"--{name.replace('_', '-')} must be a positive number")
+    value = args.total_power_mw
+    if value is not None and not (math.isfinite(value) and value > 0):
+        raise BenchError("--total-power-mw must be a positive number")
     return args
 
 
@@ -457,60 +626,70 @@ def main(argv=None):
     say(f"parameters {params_path}: TDC step {step * 1e12:.2f} ps, fine LSB {lsb / 1e3:.1f} kHz, "
         f"code {code[0]}/{code[1]}")
 
-    # take the ISF figures given
-    gamma, qmax = args.gamma_rms, args.qmax_fc * 1e-15 if args.qmax_fc else None
-    if args.isf_result:
-        gamma = gamma or read_figure(args.isf_result, "gamma_rms")
-        qmax = qmax or read_figure(args.isf_result, "qmax_fc") * 1e-15
+    # read the measured ISF
+    isf_path = args.isf or ISF_PARAMS / f"isf_{corner}.json"
+    table = read_isf_table(isf_path)
+    if table["corner"] != corner:
+        raise BenchError(f"the ISF table {isf_path} is of corner {table['corner']}, not {corner}")
+    gamma, qmax = table["gamma_rms"], table["qmax"]
+    say(f"ISF {isf_path}: Gamma_rms {gamma:.4f}, qmax {qmax * 1e15:.1f} fC, measured at code "
+        f"{table['code'][0]}/{table['code'][1]} ({table['run']})")
 
-    # run the oscillator, probe and reference decks
-    jobs = [lambda: oscillator_run(base, "osc", code, 1e-18), lambda: reference_run(base)]
-    if qmax is None:
-        jobs.append(lambda: oscillator_run(base, "osc_probe", code, PROBE_C))
-    results = in_pairs(jobs)
-    osc, (ref_f, ref_density, ref_gain) = results[0], results[1]
+    # run the oscillator, pushing, reference and tail decks
+    planned = MIRROR_RATIO * TAIL_STEP
+    osc, osc_step, (ref_f, ref_density, ref_gain), (tail_f, tail_density, tail_dc) = in_pairs([
+        lambda: oscillator_run(base, "osc", code),
+        lambda: oscillator_run(base, "osc_tail_step", code, TAIL_STEP),
+        lambda: reference_run(base),
+        lambda: tail_noise_run(base, code)])
     t = osc["time"]
     f0 = measure.frequency(t, osc["dcol"], t_from=OSC_FROM, t_to=t[-1])
+    f_step = measure.frequency(osc_step["time"], osc_step["dcol"], t_from=OSC_FROM,
+                               t_to=osc_step["time"][-1])
     zeta = measure.harmonic_ratio(t, osc["dcol"], 3, t_from=OSC_FROM, t_to=t[-1])
     amplitude = isf.fundamental(t, osc["dcol"], OSC_FROM, t[-1])[0]
-    window = t >= OSC_FROM
-    power_dco = vcc * float(np.mean(osc["icore"][window]))
+    power_core = vcc * window_mean(osc, "icore")
+    power_bias = vcc * window_mean(osc, "ibias")
     say(f"DCO {f0 / 1e9:.4f} GHz, collector fundamental {amplitude:.3f} V differential, "
-        f"zeta {zeta:.3f}, core {power_dco * 1e3:.2f} mW")
-    if len(results) > 2:
-        probed = results[2]
-        f_probed = measure.frequency(probed["time"], probed["dcol"], t_from=OSC_FROM,
-                                     t_to=probed["time"][-1])
-        capacitance = isf.equivalent_capacitance(f0, f_probed, PROBE_C)
-        qmax = capacitance * amplitude
-        say(f"qmax {qmax * 1e15:.1f} fC computed from the tank: {capacitance * 1e15:.0f} fF from "
-            f"the probe's pull ({f0 / 1e9:.4f} to {f_probed / 1e9:.4f} GHz) times the fundamental")
-    else:
-        capacitance = qmax / amplitude
-        say(f"qmax {qmax * 1e15:.1f} fC from the isf bench")
-    if gamma is None:
-        gamma = isf.closed_form_rms(zeta)
-        say(f"Gamma_rms {gamma:.3f} from the closed form at the simulated zeta {zeta:.3f}, "
-            "since no isf result was given")
-    else:
-        say(f"Gamma_rms {gamma:.3f} as given")
+        f"zeta {zeta:.3f}, core {power_core * 1e3:.2f} mW, bias cell {power_bias * 1e3:.2f} mW "
+        f"({power_bias / vcc * 1e3:.3f} mA from vcc, osc run)")
 
-    # read the device noise over the cycle
+    # measure the pushing
+    i_base, i_step = window_mean(osc, "ipair"), window_mean(osc_step, "ipair")
+    gain, moved = pushing(f0, f_step, i_base, i_step, planned)
+    say(f"pushing: {TAIL_STEP * 1e6:g} uA into the tail diode moved the collector current from "
+        f"{i_base * 1e3:.3f} to {i_step * 1e3:.3f} mA ({moved * 1e6:.1f} uA, planned "
+        f"{planned * 1e6:.0f} uA) and the frequency from {f0 / 1e9:.5f} to {f_step / 1e9:.5f} GHz")
+    say(f"pushing {gain / 1e9:+.3f} MHz/mA")
+    pushing_gain = abs(gain)
+    say(f"tail current {tail_dc * 1e3:.3f} mA at the operating point, noise "
+        + ", ".join(f"{math.sqrt(power_law_at(tail_f, tail_density, [f])[0]) * 1e12:.1f} pA/rtHz "
+                    f"at {f / 1e3:g} kHz" for f in [1e4, 1e5, 1e6, 1e7]))
+
+    # weight the device noise over the cycle
     points = bias_points(osc)
     densities = in_pairs([lambda k=k, p=p: noise_point(base, k, code, p, f0)
                           for k, p in enumerate(points)])
-    for k, (point, density) in enumerate(zip(points, densities)):
-        say(f"point {k}: col {point['v(col_p)']:.3f}/{point['v(col_n)']:.3f} V, "
+    theta = np.array([p["theta"] for p in points])
+    weights = gamma_at(table["theta"], table["gamma"], theta)
+    for k, (point, density, weight) in enumerate(zip(points, densities, weights)):
+        say(f"point {k:2d} at {math.degrees(point['theta']):5.1f} deg, Gamma {weight:+.3f}: "
+            f"col {point['v(col_p)']:.3f}/{point['v(col_n)']:.3f} V, "
             f"base {point['v(base_p)']:.3f}/{point['v(base_n)']:.3f} V: "
             f"{density['total']:.3g} A^2/Hz at f0, pair {density['pair']:.3g}")
-    pair = float(np.mean([d["pair"] for d in densities]))
-    tail = float(np.mean([d["total"] - d["pair"] for d in densities]))
+    pair_density = np.array([d["pair"] for d in densities])
+    tail_device_density = np.array([d["total"] - d["pair"] for d in densities])
+    pair = cycle_weighted(weights, pair_density)
+    tail = cycle_weighted(weights, tail_device_density)
     kt = K_BOLTZMANN * (temperature + 273.15)
+    capacitance = qmax / amplitude
     tank_resistance = COIL_Q / (2 * math.pi * f0 * capacitance)
     tank = 4 * kt / tank_resistance
-    say(f"differential noise current at f0 over the cycle: pair {pair:.3g}, tail and its "
-        f"mirror {tail:.3g}, tank loss {tank:.3g} A^2/Hz (Q {COIL_Q:g}, "
-        f"{tank_resistance:.0f} ohm); flicker upconversion is left out")
+    say(f"noise current at f0 weighted by Gamma^2 over {len(points)} points: pair {pair:.3g}, "
+        f"tail and its mirror {tail:.3g} A^2/Hz (Gamma_rms^2 times the mean density would give "
+        f"{gamma**2 * pair_density.mean():.3g} and {gamma**2 * tail_device_density.mean():.3g})")
+    say(f"tank loss {tank:.3g} A^2/Hz, taken with Gamma_rms^2 because it does not vary over "
+        f"the cycle (Q {COIL_Q:g}, {tank_resistance:.0f} ohm)")
 
     # get the loop transfer from the model
     binary = args.model_binary or model_run.build(obj=base / "model_obj")
@@ -531,8 +710,10 @@ def main(argv=None):
     say(f"TDC thermal {tdc_thermal * 1e15:.1f} fs and divider {divider * 1e15:.1f} fs an edge "
         "(stated switching-noise model)")
     sources = {
-        "DCO pair": ("dco", phase_noise_to_time(dco_phase_noise(grid, gamma, pair, qmax), f0)),
-        "DCO tail": ("dco", phase_noise_to_time(dco_phase_noise(grid, gamma, tail, qmax), f0)),
+        "DCO pair": ("dco", phase_noise_to_time(weighted_phase_noise(grid, pair, qmax), f0)),
+        "DCO tail": ("dco", phase_noise_to_time(weighted_phase_noise(grid, tail, qmax), f0)),
+        "DCO tail flicker": ("dco", phase_noise_to_time(
+            tail_phase_noise(grid, tail_f, tail_density, pushing_gain), f0)),
         "DCO tank": ("dco", phase_noise_to_time(dco_phase_noise(grid, gamma, tank, qmax), f0)),
         "sigma-delta": ("dco", sigma_delta_density(grid, lsb, F_UPDATE, f0)),
         "TDC quantization": ("ref", sampled_density(step**2 / 12, F_UPDATE, grid)),
@@ -544,9 +725,15 @@ def main(argv=None):
     # shape by the loop and integrate
     shaped, terms, total, jitter = shape_and_integrate(grid, sources, offsets, h_ref, h_dco, BAND)
 
-    # work out the DCO figures
-    noise_dco = pair + tail + tank
-    phase_noise_1mhz = float(dco_phase_noise([1e6], gamma, noise_dco, qmax)[0])
+    # work out the DCO figures at 1 MHz
+    dco_terms = {
+        "pair": float(weighted_phase_noise([1e6], pair, qmax)[0]),
+        "tail": float(weighted_phase_noise([1e6], tail, qmax)[0]),
+        "tail_flicker": float(tail_phase_noise([1e6], tail_f, tail_density, pushing_gain)[0]),
+        "tank": float(dco_phase_noise([1e6], gamma, tank, qmax)[0]),
+    }
+    phase_noise_1mhz = power_sum_db(*dco_terms.values())
+    power_dco = power_core + power_bias
     power_total = (args.total_power_mw or TOTAL_POWER_MW) * 1e-3
     if not args.total_power_mw:
         say(f"total power {TOTAL_POWER_MW} mW from the architecture's power budget, "
@@ -567,13 +754,20 @@ def main(argv=None):
     say(f"estimate: jitter from {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz by source")
     for name, value in terms.items():
         say(f"  {name:18s} {value * 1e12:.4f} ps")
+    say("DCO phase noise at 1 MHz by source, before the loop: " + ", ".join(
+        f"{name} {value:.2f}" for name, value in dco_terms.items()) + " dBc/Hz")
     print(f"jitter_ps = {jitter * 1e12:.4f}")
     for name, value in terms.items():
         print(f"jitter_{name.lower().replace(' ', '_').replace('-', '_')}_ps = {value * 1e12:.4f}")
+    for name, value in dco_terms.items():
+        print(f"dco_{name}_1mhz_dbc = {value:.2f}")
     print(f"dco_phase_noise_1mhz_dbc = {phase_noise_1mhz:.2f}")
     print(f"dco_fom_db = {dco_fom(phase_noise_1mhz, f0, power_dco):.2f}")
     print(f"loop_fom_db = {loop_fom(jitter, power_total):.2f}")
     print(f"dco_power_mw = {power_dco * 1e3:.3f}")
+    print(f"dco_core_power_mw = {power_core * 1e3:.3f}")
+    print(f"bias_power_mw = {power_bias * 1e3:.3f}")
+    print(f"pushing_mhz_per_ma = {gain / 1e9:.3f}")
     print(f"gamma_rms = {gamma:.4f}")
     print(f"qmax_fc = {qmax * 1e15:.2f}")
     print(f"zeta = {zeta:.4f}")

@@ -408,8 +408,9 @@ def noise_budget(env, folder, params_path):
     if result.returncode != 0:
         return [], f"the noise budget failed, see {folder / 'budget.log'}"
     lines = [line for line in result.stdout.splitlines()
-             if re.match(r"^(jitter\w*_ps|dco_phase_noise_1mhz_dbc|dco_fom_db|loop_fom_db|"
-                         r"dco_power_mw|gamma_rms|qmax_fc|zeta|least_ref_slew_mv_per_ns) = ", line)]
+             if re.match(r"^(jitter\w*_ps|dco_\w*_1mhz_dbc|dco_fom_db|loop_fom_db|"
+                         r"dco_power_mw|dco_core_power_mw|bias_power_mw|pushing_mhz_per_ma|"
+                         r"gamma_rms|qmax_fc|zeta|least_ref_slew_mv_per_ns) = ", line)]
     if not any(line.startswith("jitter_ps = ") for line in lines):
         return lines, "the noise budget printed no jitter_ps"
     return lines, None
