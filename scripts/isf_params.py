@@ -81,6 +81,9 @@ def parameters(folder, commit):
         else:
             figures[name] = budget.read_figure(log, name)
     theta, gamma = read_curve(folder / "isf_curve.txt")
+
+    # fold phases printed as 360 back to 0
+    theta = np.mod(theta, 360.0)
     if theta.size != budget.ISF_POINTS:
         raise BenchError(f"{folder / 'isf_curve.txt'} holds {theta.size} kicks, "
                          f"not {budget.ISF_POINTS}")

@@ -71,3 +71,12 @@ def test_bad_runs_fail(tmp_path):
     (run / "command.log").unlink()
     with pytest.raises(BenchError, match="corner"):
         isf_params.parameters(run, "abc1234")
+
+
+def test_phase_printed_as_360_folds_to_0(tmp_path):
+    theta = np.arange(1, 65) * 360 / 64
+    lines = ["theta_deg gamma"] + [f"{t:.6g} {-math.sin(math.radians(t)):.6g}" for t in theta]
+    run = isf_run(tmp_path / "out", rms=math.sqrt(0.5), curve="\n".join(lines) + "\n")
+    data = isf_params.parameters(run, "abc1234")
+    assert data["theta_deg"][-1] == 0.0
+    assert sorted(data["theta_deg"])[1] == pytest.approx(5.625)
