@@ -39,11 +39,12 @@ CYCLE_POINTS = 32
 CYCLE_FROM = 2.4e-9
 
 # tail step of the pushing run
-# 20 uA into the tail mirror's diode moves the tail by 15 times that, about 5 %.
-# The run must read the planned move within TAIL_STEP_TOLERANCE.
+# 20 uA into the tail mirror's diode moves the tail by about 15 times that, 5 to 8 %.
+# The mirror's small-signal gain is not its ratio of 15 (16.6 at fast, code 3),
+# so the run must read the planned move within 20 %, and K takes the move it read.
 TAIL_STEP = 20e-6
 MIRROR_RATIO = 15
-TAIL_STEP_TOLERANCE = 0.1
+TAIL_STEP_TOLERANCE = 0.2
 
 # .noise sweeps
 # The cycle points need the density at the carrier alone, so their sweep
@@ -488,7 +489,8 @@ def bias_points(data, count=CYCLE_POINTS, start=CYCLE_FROM):
         first = isf.kick_time(t, dcol, 0.0, start)
         period = 2 * math.pi / isf.carrier_phase(t, dcol, first)[1]
     except ValueError as error:
-        raise BenchError(f"the oscillator run holds no carrier after {start:g} s: {error}") from None
+        raise BenchError(f"the oscillator run holds no carrier after {start:g} s: "
+                         f"{error}") from None
     points = []
     for k in range(count):
         at = first + period * k / count
