@@ -282,12 +282,14 @@ cw_mid mid vss 0.3f
 
 * dither stage
 .subckt tdc_dither a y on1 off1 on0 off0 vdd vss
-* 3.25 times the slow cell's first inverter. Behind the latch's slower edge one
+* 3.5 times the slow cell's first inverter. Behind the latch's slower edge one
 * load then moves the first line taps by a quarter step, as simulated at every
 * corner. The loads also slow start0, which adds about a fifth to the shift that
-* start0 itself shows, so the size was set at the taps.
-xn1 mid a vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 ad=0.527p as=0.527p pd=3.78u ps=3.78u m=2
-xp1 mid a vdd vdd sg13_lv_pmos w=2.44u l=0.13u ng=1 ad=0.83p as=0.83p pd=5.56u ps=5.56u m=2
+* start0 itself shows, so the size was set at the taps. Mismatch samples read
+* the dither step about 5% further above a quarter step than the typical
+* corner does, so the size puts the corners' ratios a little below one.
+xn1 mid a vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u m=2
+xp1 mid a vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u m=2
 * four times the cell's second inverter, drives two lines and the middle arbiter
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u m=4
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=4
