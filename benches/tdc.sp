@@ -22,6 +22,8 @@ let count = vector(2)*0
 let count[0] = 12
 let skew = vector(count[0])*0
 let dither = vector(count[0])*0
+* The plan's swap states are called swapped. A vector called swap would be
+* shadowed by the swap node's own vector in every plot after a run.
 let swapped = vector(count[0])*0
 let offset = vector(2)*0
 let first = vector(2)*0

@@ -20,6 +20,8 @@ let period = 6.4n
 let count = 10
 let skew = vector(count)*0
 let dither = vector(count)*0
+* The plan's swap states are called swapped. A vector called swap would be
+* shadowed by the swap node's own vector in every plot after a run.
 let swapped = vector(count)*0
 let k = 0
 while k < 4
