@@ -20,10 +20,13 @@ namespace {
 const double T_UPDATE_PS = 12800.0;
 const int TDC_BITS = 25;
 
-// Control words of a start in lock: manual mode with the dither, relock and
-// duty calibration off, first held and then running
+// Control words of a start in lock: manual mode with the relock and duty
+// calibration off, first held and then running, with the dither and the TDC
+// swap on where lock_dither and lock_swap ask for them
 const unsigned CONTROL_HELD = 0b000110;
 const unsigned CONTROL_RUN = 0b000111;
+const unsigned CONTROL_DITHER = 0b0100000;
+const unsigned CONTROL_SWAP = 0b1000000;
 
 std::map<std::string, std::vector<double>> parameters;
 
@@ -127,11 +130,19 @@ void add_lock_writes(std::vector<RegisterWrite>& writes, long release, long lock
     unsigned word = (static_cast<unsigned>(gains[2]) << 8) | (static_cast<unsigned>(gains[1]) << 4) |
                     static_cast<unsigned>(gains[0]);
 
+    unsigned options = 0;
+    for (const char* name : {"lock_dither", "lock_swap"}) {
+        double value = scalar(name);
+        if (value != 0 && value != 1) fail(std::string(name) + " must be 0 or 1");
+    }
+    if (scalar("lock_dither") == 1) options |= CONTROL_DITHER;
+    if (scalar("lock_swap") == 1) options |= CONTROL_SWAP;
+
     writes.push_back({release + 2, 4, word});
     writes.push_back({release + 3, 2, static_cast<unsigned>(coarse)});
     writes.push_back({release + 4, 3, static_cast<unsigned>(fine)});
-    writes.push_back({release + 5, 0, CONTROL_HELD});
-    writes.push_back({lock_update, 0, CONTROL_RUN});
+    writes.push_back({release + 5, 0, CONTROL_HELD | options});
+    writes.push_back({lock_update, 0, CONTROL_RUN | options});
 }
 
 }  // namespace
@@ -154,9 +165,12 @@ int main(int argc, char** argv) {
     // Start each case from no modulation, the table as read and fixed seeds
     for (const char* name : {"ref_mod_ps", "ref_mod_hz", "dco_mod_ps", "dco_mod_hz", "band_shift_hz",
                              "start_phase_counts", "ref_step_ps", "div_free_ns", "div_free_hz",
-                             "lock_skew_ps", "lock_integrator"})
+                             "lock_skew_ps", "lock_integrator", "lock_dither", "lock_swap",
+                             "tdc_common_delay_ps"})
         parameters[name] = {0.0};
     parameters["lock_update"] = {-1.0};
+    parameters["lock_prbs"] = {-1.0};
+    parameters["lock_swap_first"] = {-1.0};
     parameters["ref_seed"] = {1.0};
     parameters["dco_seed"] = {2.0};
     parameters["comparator_stuck"] = {-1.0};
@@ -209,7 +223,7 @@ int main(int argc, char** argv) {
         if (!trace) fail("cannot write " + trace_path);
         std::fprintf(trace, "update rst_n modulate ref_mod_ps dco_mod_ps out_ps skew_ps ones dither "
                             "coarse fine lock lol cal_fail enables dcc_code dcc_swap duty_pct freq_hz rdata div_state "
-                            "div_free\n");
+                            "div_free swap\n");
     }
 
     auto model = std::make_unique<Vtxclock_model>(context.get());
@@ -313,14 +327,14 @@ int main(int argc, char** argv) {
         bool traced = trace_from >= 0 ? update >= trace_from : static_cast<bool>(model->modulate);
         if (trace && traced) {
             int ones = __builtin_popcount(model->tdc_q & ((1u << TDC_BITS) - 1));
-            std::fprintf(trace, "%ld %d %d %.6f %.6f %.6f %.4f %d %d %d %d %d %d %d %d %d %d %.4f %.1f %d %d %d\n",
+            std::fprintf(trace, "%ld %d %d %.6f %.6f %.6f %.4f %d %d %d %d %d %d %d %d %d %d %.4f %.1f %d %d %d %d\n",
                          update, model->rst_n, model->modulate, model->ref_modulation_s * 1e12,
                          model->dco_modulation_s * 1e12, model->output_s * 1e12,
                          std::fabs(model->skew_s) < 1e-7 ? model->skew_s * 1e12 : 1e9, ones,
                          model->dither, model->coarse, model->fine, model->lock, model->lol,
                          model->cal_fail, model->enables, model->dcc_code, model->dcc_swap,
                          model->duty_pct, model->frequency, model->reg_rdata, model->div_state,
-                         model->div_free_running);
+                         model->div_free_running, model->tdc_swap);
         }
     }
 

@@ -159,6 +159,38 @@ module txclock_model (
             release logic_block.loop_filter.held_integrator;
     end
 
+    // Align the dither and the swap with a transistor run
+    // lock_prbs is the PRBS state just before the clk78 rise of lock_update,
+    // whose bits 8 and 0 give the dither of that update's conversion, and
+    // lock_swap_first is the swap of that conversion. Both are forced on the
+    // clk78 fall before and released on the converting reference edge, so
+    // the registers step from the forced values on that rise.
+    int lock_prbs;
+    int lock_swap_first;
+
+    initial begin
+        lock_prbs       = int'(model_param("lock_prbs", 0));
+        lock_swap_first = int'(model_param("lock_swap_first", 0));
+    end
+
+    always @(negedge clk78) begin
+        if (lock_update > 0 && update == lock_update - 1) begin
+            if (lock_prbs >= 0)
+                force logic_block.start_dither.prbs = 15'(lock_prbs);
+            if (lock_swap_first >= 0)
+                force logic_block.tdc_swap = !lock_swap_first[0];
+        end
+    end
+
+    always @(posedge ref_clk) begin
+        if (!clk78 && lock_update > 0 && update == lock_update - 1) begin
+            if (lock_prbs >= 0)
+                release logic_block.start_dither.prbs;
+            if (lock_swap_first >= 0)
+                release logic_block.tdc_swap;
+        end
+    end
+
     // Checks on every update after reset
     logic       locked_once = 1'b0;
     logic       was_locked = 1'b0;

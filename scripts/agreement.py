@@ -17,6 +17,7 @@ import model_run  # noqa: E402
 
 F_REF = 156.25e6
 T_REF = 1.0 / F_REF
+T_UPDATE = 2.0 * T_REF
 F_TARGET = 32.0 * F_REF
 FINE_BITS = 9
 FINE_TOP = (1 << FINE_BITS) - 1
@@ -33,6 +34,9 @@ LOCK_UPDATE = 12
 # and the co-simulation wrapper's
 GAINS = (3, 8, 48)
 
+# a code takes effect 1.25 updates after its TDC sample
+CORRECTION_DELAY = 1.25 * T_UPDATE
+
 # a model skew this large means the divider gave no edge
 NO_EDGE_PS = 1e6
 
@@ -42,28 +46,148 @@ EDGE_LIMIT = T_REF / 2
 
 class AgreementError(Exception):
     pass
-
-
 def say(text):
     print(f"agreement: {text}", flush=True)
 
 
 # the figure
 
-def rms_share(model, transistor, first_error):
-    """RMS of model less transistor error over the updates, in percent of |first_error|."""
+# A transistor run whose phase moves less than this RMS over its updates
+# cannot tell a model's gain or sign, so it gives no figure.
+MOVEMENT_FLOOR_S = 0.1e-12
+
+
+def checked_pair(model, transistor):
     model = np.asarray(model, dtype=float)
     transistor = np.asarray(transistor, dtype=float)
     if model.ndim != 1 or transistor.ndim != 1 or model.size == 0:
-        raise AgreementError("the model and transistor errors must hold one value an update")
+        raise AgreementError("the model and transistor phases must hold one value an update")
     if model.size != transistor.size:
         raise AgreementError(f"{model.size} model updates against {transistor.size} "
                              "transistor ones")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
-        raise AgreementError("an update's error is not a finite number")
-    if not (math.isfinite(first_error) and first_error != 0):
-        raise AgreementError(f"the first error is {first_error!r}, so there is no share of it")
-    return float(100.0 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(first_error))
+        raise AgreementError("an update's phase is not a finite number")
+    return model, transistor
+
+
+def movement(transistor):
+    """RMS of the transistor phase less its first value."""
+    transistor = np.asarray(transistor, dtype=float)
+    return float(np.sqrt(np.mean((transistor - transistor[0]) ** 2)))
+
+
+def movement_share(model, transistor, floor_s=MOVEMENT_FLOOR_S):
+    """RMS of model less transistor phase, in percent of the transistor phase's own movement."""
+    model, transistor = checked_pair(model, transistor)
+    moved = movement(transistor)
+    if not moved >= floor_s:
+        raise AgreementError(f"the transistor phase moves {moved * 1e12:.4f} ps RMS, under the "
+                             f"{floor_s * 1e12:g} ps that a share of it needs")
+    return float(100.0 * np.sqrt(np.mean((model - transistor) ** 2)) / moved)
+
+
+# DCO from a phase record
+
+# DCO cycles between two conversions, one update apart
+CYCLES_PER_UPDATE = 64
+
+# the acting code must spread at least this far for a gain fit
+GAIN_SPREAD = 0.5
+
+
+def interval_frequencies(divider_edges):
+    """Mean DCO frequency between successive divider edges at the conversions."""
+    edges = np.asarray(divider_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise AgreementError("at least two finite divider edges are needed")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise AgreementError("the divider edges do not rise in time")
+    return CYCLES_PER_UPDATE / periods
+
+
+def acting_codes(codes, fractions):
+    """Mean fine code over each interval between conversions.
+
+    codes[k] is the code that the clk78 rise after conversion k - 1 set, and
+    fractions[k - 1] the share of the interval from conversion k - 1 to k that
+    follows that rise.
+    """
+    codes = np.asarray(codes, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    if codes.ndim != 1 or fractions.shape != (codes.size - 1,):
+        raise AgreementError(f"{codes.size} codes need {codes.size - 1} interval fractions")
+    if not (np.all(np.isfinite(codes)) and np.all((fractions >= 0) & (fractions <= 1))):
+        raise AgreementError("a code is not finite or a fraction lies outside 0 to 1")
+    return (1 - fractions) * codes[:-1] + fractions * codes[1:]
+
+
+def rise_fractions(conversion_times, samples):
+    """Share of each interval after the clk78 rise that follows its first conversion."""
+    conversion_times = np.asarray(conversion_times, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != conversion_times.shape:
+        raise AgreementError(f"{samples.size} clk78 rises against {conversion_times.size} "
+                             "conversions")
+    return (conversion_times[1:] - samples[:-1]) / np.diff(conversion_times)
+
+
+@dataclass
+class DcoFit:
+    """Frequency at the held code before the first correction acts, and the gain a code."""
+    centre_hz: float
+    gain_hz: float
+
+
+def fit_dco(divider_edges, codes, fractions, held, acted):
+    """DCO centre and gain from a run's divider edges and the codes that acted.
+
+    acted is the first conversion after the first correction has acted, so
+    the intervals before it run at the held code alone. The gain is a least
+    squares line of each interval's frequency against its mean code.
+    """
+    frequencies = interval_frequencies(divider_edges)
+    mean_codes = acting_codes(codes, fractions)
+    if frequencies.size != mean_codes.size:
+        raise AgreementError(f"{frequencies.size + 1} divider edges against {len(codes)} codes")
+    if not 2 <= acted <= frequencies.size:
+        raise AgreementError(f"the first correction acts at conversion {acted}, so no interval "
+                             "runs at the held code or none after it")
+    early = mean_codes[:acted - 1]
+    if np.any(early != held):
+        raise AgreementError(f"the code left {held} before the first correction acted: "
+                             + " ".join(f"{code:g}" for code in early))
+    offsets = mean_codes - held
+    if np.ptp(offsets) < GAIN_SPREAD:
+        raise AgreementError(f"the acting code spread over {np.ptp(offsets):.2f} codes, under "
+                             f"the {GAIN_SPREAD:g} that a gain fit needs")
+    slope, _ = np.polyfit(offsets, frequencies, 1)
+    return DcoFit(float(np.mean(frequencies[:acted - 1])), float(slope))
+
+
+def code_gain(codes, frequencies):
+    """Slope of frequency against code over the codes that a model run visited."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if np.unique(codes).size < 2:
+        raise AgreementError("the model held one code, so it shows no gain")
+    return float(np.polyfit(codes, frequencies, 1)[0])
+
+
+# the dither's PRBS, as rtl/txclock_dither.sv steps it
+
+PRBS_MASK = (1 << 15) - 1
+
+
+def prbs_dither(state, updates):
+    """Dither of each conversion from the PRBS state before the first one's clk78 rise."""
+    if not 0 < state <= PRBS_MASK:
+        raise AgreementError(f"PRBS state {state} is not a nonzero 15-bit state")
+    values = []
+    for _ in range(updates):
+        values.append((((state >> 8) & 1) << 1) | (state & 1))
+        state = ((state << 1) & PRBS_MASK) | (((state >> 14) ^ (state >> 13)) & 1)
+    return values
 
 
 # edges
@@ -115,7 +239,9 @@ class Start:
     """Codes, DCO table and TDC of a transistor run at its first conversion.
 
     band_hz is the DCO frequency at fine code 0 of the run's band, and the
-    TDC reads zero error at a skew of zero_s.
+    TDC reads zero error at a skew of zero_s unswapped and zero_swapped_s
+    swapped. prbs is the PRBS state before the first conversion's clk78
+    rise, and swap_first the swap of that conversion.
     """
     corner: str
     coarse: int
@@ -126,6 +252,11 @@ class Start:
     step_s: float
     zero_s: float
     logic_gains: tuple = GAINS
+    zero_swapped_s: float = None
+    dither: list = None
+    swap: list = None
+    prbs: int = None
+    swap_first: int = None
 
     def check(self):
         if not 0 <= self.coarse <= 31 or not 0 <= self.fine <= FINE_TOP:
@@ -137,9 +268,24 @@ class Start:
                                  "needed")
         if not (self.step_s > 0 and math.isfinite(self.zero_s) and self.band_hz > 0):
             raise AgreementError("the TDC step, TDC zero or band frequency is not usable")
+        if self.zero_swapped_s is not None and not math.isfinite(self.zero_swapped_s):
+            raise AgreementError("the swapped TDC zero is not a finite number")
         alpha, beta, count = self.logic_gains
         if not (0 <= alpha <= 15 and 0 <= beta <= 15 and 0 <= count <= 255):
             raise AgreementError(f"logic gains {self.logic_gains} are outside their fields")
+        if (self.dither is None) != (self.prbs is None):
+            raise AgreementError("a dithered run needs its dither sequence and PRBS state")
+        if self.dither is not None:
+            if self.dither != prbs_dither(self.prbs, len(self.dither)):
+                raise AgreementError(f"the run's dither {self.dither} is not the PRBS sequence "
+                                     f"from state {self.prbs:#06x}")
+        if (self.swap is None) != (self.swap_first is None):
+            raise AgreementError("a swapped run needs its swap sequence and first swap")
+        if self.swap is not None:
+            expected = [(self.swap_first + k) % 2 for k in range(len(self.swap))]
+            if self.swap != expected:
+                raise AgreementError(f"the run's swap {self.swap} does not toggle every update "
+                                     f"from {self.swap_first}")
 
 
 def number(summary, name):
@@ -147,6 +293,21 @@ def number(summary, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise AgreementError(f"the summary has no number {name}")
     return float(value)
+
+
+def whole(summary, name, low, high):
+    value = summary.get(name)
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise AgreementError(f"the summary has no whole number {name} in {low} to {high}")
+    return value
+
+
+def bits(summary, name, top):
+    values = summary.get(name)
+    if not isinstance(values, list) or not values or not all(
+            isinstance(v, int) and not isinstance(v, bool) and 0 <= v <= top for v in values):
+        raise AgreementError(f"the summary's {name} is no list of codes 0 to {top}")
+    return values
 
 
 def fine_step(frequencies, code):
@@ -160,20 +321,55 @@ def fine_step(frequencies, code):
     return step
 
 
-def loop_start(summary, logic_gains=GAINS):
-    """Start of a loop bench run, whose integrator preset runs its band at 5 GHz.
+# summary keys of the dither and swap of a transistor run
+DITHER_KEY = "dither"
+SWAP_KEY = "swap"
+PRBS_KEY = "prbs_state"
+SWAP_FIRST_KEY = "swap_first"
+DECK_KEY = "deck_hz"
+ZERO_SWAPPED_KEY = "tdc_zero_swapped_s"
+START_KEYS = [DECK_KEY, ZERO_SWAPPED_KEY, DITHER_KEY, PRBS_KEY, SWAP_KEY, SWAP_FIRST_KEY]
+
+
+def alignment(summary):
+    """Dither, PRBS state, swap and first swap of a run, None for each that it did not use."""
+    fields = {"dither": None, "prbs": None, "swap": None, "swap_first": None}
+    if DITHER_KEY in summary or PRBS_KEY in summary:
+        fields["dither"] = bits(summary, DITHER_KEY, 3)
+        fields["prbs"] = whole(summary, PRBS_KEY, 1, PRBS_MASK)
+    if SWAP_KEY in summary or SWAP_FIRST_KEY in summary:
+        fields["swap"] = bits(summary, SWAP_KEY, 1)
+        fields["swap_first"] = whole(summary, SWAP_FIRST_KEY, 0, 1)
+    return fields
+
+
+def loop_start(summary, logic_gains=GAINS, old_run=False):
+    """Start of a loop bench run at the whole deck's own frequency for the held code.
 
     Each fine bit's gain is 2^k times the local step at the held code, as
-    the loop bench takes it.
+    the loop bench takes it. A run saved before deck_hz was measured is
+    taken, with old_run, at the preset run's frequency moved to the held code
+    by that step.
     """
     fine = int(number(summary, "fine"))
     integrator = number(summary, "integ")
     step = fine_step(summary.get("fine_hz", []), fine)
+    if DECK_KEY in summary:
+        centre = number(summary, DECK_KEY)
+    elif old_run:
+        centre = F_TARGET + step * (fine - integrator)
+        say(f"the summary has no {DECK_KEY}, so the model runs code {fine} at "
+            f"{centre / 1e9:.6f} GHz, the preset run's frequency moved by the fitted step")
+    else:
+        raise AgreementError(f"the summary has no {DECK_KEY}, the whole deck's frequency at the "
+                             "held code")
+    zero_swapped = number(summary, ZERO_SWAPPED_KEY) if ZERO_SWAPPED_KEY in summary else None
     start = Start(corner=str(summary.get("corner")), coarse=int(number(summary, "coarse")),
-                  fine=fine, integrator=integrator, band_hz=F_TARGET - step * integrator,
+                  fine=fine, integrator=integrator, band_hz=centre - step * fine,
                   gains_hz=[step * (1 << bit) for bit in range(FINE_BITS)],
                   step_s=number(summary, "tdc_step_s"), zero_s=number(summary, "tdc_zero_s"),
-                  logic_gains=tuple(logic_gains))
+                  logic_gains=tuple(logic_gains), zero_swapped_s=zero_swapped,
+                  **alignment(summary))
     start.check()
     return start
 
@@ -183,11 +379,13 @@ def settle_start(summary, logic_gains=GAINS):
     gains = summary.get("gains_hz")
     if not isinstance(gains, list) or not all(isinstance(g, (int, float)) for g in gains):
         raise AgreementError("the summary has no list gains_hz")
+    zero_swapped = number(summary, ZERO_SWAPPED_KEY) if ZERO_SWAPPED_KEY in summary else None
     start = Start(corner=str(summary.get("corner")), coarse=int(number(summary, "coarse")),
                   fine=int(number(summary, "fine")), integrator=number(summary, "integ"),
                   band_hz=number(summary, "band_hz"), gains_hz=[float(g) for g in gains],
                   step_s=number(summary, "tdc_step_s"), zero_s=number(summary, "tdc_zero_s"),
-                  logic_gains=tuple(logic_gains))
+                  logic_gains=tuple(logic_gains), zero_swapped_s=zero_swapped,
+                  **alignment(summary))
     start.check()
     return start
 
@@ -210,6 +408,18 @@ def preset_gains(logic_folder):
 
 # model run
 
+def tdc_offsets(start):
+    """Common delay ahead of the swap and the TDC core's own offset, in seconds.
+
+    The unswapped zero is their sum and the swapped zero their difference,
+    so a run without a swapped zero puts its whole zero in the core.
+    """
+    if start.zero_swapped_s is None:
+        return 0.0, start.zero_s
+    return ((start.zero_s + start.zero_swapped_s) / 2,
+            (start.zero_s - start.zero_swapped_s) / 2)
+
+
 def model_parameters(start):
     """The corner's model parameters with the run's DCO table and TDC, and no noise."""
     path = model_run.MODEL / "params" / f"{start.corner}.json"
@@ -223,19 +433,23 @@ def model_parameters(start):
     parameters["band_shift_hz"] = [mid - parameters["band_hz"][start.coarse]]
     parameters["fine_bit_hz"] = list(start.gains_hz)
 
-    # Place the thresholds about the run's TDC zero, so that the model reads
-    # the divider edge less the reference edge as the transistor TDC does.
+    # Place the thresholds about the core's offset and put the common delay
+    # ahead of the swap, so that the model reads the divider edge less the
+    # reference edge as the transistor TDC does in both swap states.
     step_ps = start.step_s * 1e12
+    common, core = tdc_offsets(start)
+    parameters["dither_step_ps"] = [parameters["dither_step_ps"][0] * step_ps
+                                    / parameters["tdc_step_ps"][0]]
     parameters["tdc_step_ps"] = [step_ps]
-    parameters["tdc_threshold_ps"] = [(k - 12) * step_ps + start.zero_s * 1e12
-                                      for k in range(TDC_BITS)]
+    parameters["tdc_threshold_ps"] = [(k - 12) * step_ps + core * 1e12 for k in range(TDC_BITS)]
+    parameters["tdc_common_delay_ps"] = [common * 1e12]
     parameters["dco_noise_ps"] = [0.0]
     parameters["ref_noise_ps"] = [0.0]
     return parameters
 
 
 def lock_case(start, first_skew, updates):
-    return {
+    case = {
         "updates": LOCK_UPDATE + updates + 1,
         "release": RELEASE_UPDATE,
         "lock_update": LOCK_UPDATE,
@@ -246,17 +460,32 @@ def lock_case(start, first_skew, updates):
         "lock_skew_ps": first_skew * 1e12,
         "trace_from": 0,
     }
+    if start.dither is not None:
+        case.update(lock_dither=1, lock_prbs=start.prbs)
+    if start.swap is not None:
+        case.update(lock_swap=1, lock_swap_first=start.swap_first)
+    return case
+
+
+@dataclass
+class ModelRun:
+    skews_s: np.ndarray
+    tdc: np.ndarray
+    fine: np.ndarray
+    dither: np.ndarray
+    swap: np.ndarray
+    frequency_hz: np.ndarray
 
 
 def run_model(start, first_skew, updates, folder, binary=None):
-    """Skews, TDC errors and fine codes of the model from the start, one an update."""
+    """Skews, TDC readings, codes, dither, swap and frequency of the model, one an update."""
     parameters = model_parameters(start)
     try:
         _, trace = model_run.run_case(parameters, lock_case(start, first_skew, updates), folder,
                                       "lock_start", trace=True, binary=binary)
     except model_run.ModelError as error:
         raise AgreementError(f"the model run failed: {error}") from None
-    for name in ["update", "skew_ps", "ones", "fine"]:
+    for name in ["update", "skew_ps", "ones", "fine", "dither", "swap", "freq_hz"]:
         if name not in trace:
             raise AgreementError(f"the model trace has no {name}")
     rows = np.flatnonzero(trace["update"] >= LOCK_UPDATE)[:updates]
@@ -269,29 +498,85 @@ def run_model(start, first_skew, updates, folder, binary=None):
     if abs(skews[0] - first_skew * 1e12) > 1e-3:
         raise AgreementError(f"the model started at {skews[0]:.4f} ps, not "
                              f"{first_skew * 1e12:.4f} ps")
-    return skews * 1e-12, trace["ones"][rows] - TDC_BITS / 2, trace["fine"][rows].astype(int)
+    return ModelRun(skews * 1e-12, trace["ones"][rows] - TDC_BITS / 2,
+                    trace["fine"][rows].astype(int), trace["dither"][rows].astype(int),
+                    trace["swap"][rows].astype(int), trace["freq_hz"][rows])
+
+
+def check_sequence(name, model, transistor):
+    """The model's dither or swap must be the transistor run's at every update."""
+    if transistor is None:
+        if np.any(np.asarray(model) != 0):
+            raise AgreementError(f"the model's {name} moved in a run without it")
+        return
+    model = [int(v) for v in model]
+    transistor = list(transistor)[:len(model)]
+    if len(transistor) != len(model):
+        raise AgreementError(f"the run lists {len(transistor)} values of its {name} for "
+                             f"{len(model)} updates")
+    differ = [k + 1 for k, (a, b) in enumerate(zip(model, transistor)) if a != b]
+    if differ:
+        raise AgreementError(f"the model's {name} differs from the run's at updates {differ}: "
+                             f"model {model}, run {transistor}")
+
+
+@dataclass
+class Record:
+    """A transistor run's phase at each conversion, with the codes and clk78 rises."""
+    conversions_s: np.ndarray
+    skews_s: np.ndarray
+    samples_s: np.ndarray = None
+    codes: np.ndarray = None
 
 
 @dataclass
 class Result:
     pct: float
-    first_error_s: float
+    movement_s: float
     transistor_s: np.ndarray
-    model_s: np.ndarray
-    model_tdc: np.ndarray
-    model_fine: np.ndarray
+    model: ModelRun
+    centre_offset_lsb: float = None
+    gain_fit_hz: float = None
+    model_gain_hz: float = None
 
 
-def compare(start, skews, folder, binary=None, first_reading=None):
-    """Agreement of the model, run from start, with a transistor run's skews.
+def correction_acts(conversion_times):
+    """Index of the first conversion after the first correction has acted."""
+    conversion_times = np.asarray(conversion_times, dtype=float)
+    acted = np.flatnonzero(conversion_times > conversion_times[0] + CORRECTION_DELAY)
+    if acted.size == 0:
+        raise AgreementError("no conversion after the first correction has acted")
+    return int(acted[0])
 
-    skews are the transistor run's divider edge less converting reference
-    edge in seconds, one an update from its first conversion. Both errors are
-    taken less the TDC zero. first_reading is the transistor TDC's first
-    word in steps, which the model's must match within one step. The model
-    is built into folder unless a binary is given.
+
+def dco_figures(start, record, model):
+    """Centre offset in model LSB (model less transistor), transistor gain and model gain."""
+    if record.samples_s is None or record.codes is None:
+        raise AgreementError("the run keeps no clk78 rises or codes, so no DCO fit")
+    acted = correction_acts(record.conversions_s)
+    transistor = fit_dco(record.conversions_s + record.skews_s, record.codes,
+                         rise_fractions(record.conversions_s, record.samples_s), start.fine,
+                         acted)
+    model_times = record.conversions_s[0] + T_UPDATE * np.arange(record.skews_s.size)
+    model_samples = model_times + 0.25 * T_UPDATE
+    model_fit = fit_dco(model_times + model.skews_s, model.fine,
+                        rise_fractions(model_times, model_samples), start.fine, acted)
+    model_gain = code_gain(model.fine, model.frequency_hz)
+    if not model_gain > 0:
+        raise AgreementError(f"the model's gain at the held code is {model_gain:g} Hz")
+    return ((model_fit.centre_hz - transistor.centre_hz) / model_gain, transistor.gain_hz,
+            model_gain)
+
+
+def compare(start, record, folder, binary=None, first_reading=None):
+    """Agreement of the model, run from start, with a transistor run's phase record.
+
+    The record's skews are the divider edge less the converting reference
+    edge in seconds, one an update from its first conversion. first_reading
+    is the transistor TDC's first word in steps, which the model's must match
+    within one step. The model is built into folder unless a binary is given.
     """
-    skews = np.asarray(skews, dtype=float)
+    skews = np.asarray(record.skews_s, dtype=float)
     if skews.ndim != 1 or skews.size < 2:
         raise AgreementError("at least two updates are needed")
     if not np.all(np.isfinite(skews)):
@@ -303,24 +588,31 @@ def compare(start, skews, folder, binary=None, first_reading=None):
             binary = model_run.build(obj=folder / "obj")
         except model_run.ModelError as error:
             raise AgreementError(str(error)) from None
-    first = float(skews[0] - start.zero_s)
-    say(f"model from {first / start.step_s:.3f} steps at coarse {start.coarse}, fine {start.fine}, "
-        f"integrator {start.integrator:.4f}, over {skews.size} updates")
-    model, tdc, fine = run_model(start, float(skews[0]), skews.size, folder, binary)
-    if first_reading is not None and abs(tdc[0] - first_reading) > 1:
-        raise AgreementError(f"the model read {tdc[0]:g} steps first, the transistor TDC "
+    say(f"model from {(skews[0] - start.zero_s) / start.step_s:.3f} steps at coarse "
+        f"{start.coarse}, fine {start.fine}, integrator {start.integrator:.4f}, over "
+        f"{skews.size} updates, dither {'on' if start.dither is not None else 'off'}, swap "
+        f"{'on' if start.swap is not None else 'off'}")
+    model = run_model(start, float(skews[0]), skews.size, folder, binary)
+    if first_reading is not None and abs(model.tdc[0] - first_reading) > 1:
+        raise AgreementError(f"the model read {model.tdc[0]:g} steps first, the transistor TDC "
                              f"{first_reading:g}")
-    pct = rms_share(model - start.zero_s, skews - start.zero_s, first)
-    return Result(pct, first, skews, model, tdc, fine)
+    check_sequence("dither", model.dither, start.dither)
+    check_sequence("swap", model.swap, start.swap)
+    pct = movement_share(model.skews_s, skews)
+    return Result(pct, movement(skews), skews, model)
 
 
 def report(result, start):
-    """Both errors at every update in TDC steps, with the model's reading and code."""
-    say("update  transistor_steps  model_steps  model_tdc  model_fine")
-    for index, (transistor, model, tdc, fine) in enumerate(zip(
-            result.transistor_s, result.model_s, result.model_tdc, result.model_fine)):
+    """Both phases at every update in TDC steps, with the model's reading, code, dither and swap."""
+    say("update  transistor_steps  model_steps  model_tdc  model_fine  dither  swap")
+    model = result.model
+    for index, transistor in enumerate(result.transistor_s):
         say(f"{index + 1:6d} {(transistor - start.zero_s) / start.step_s:17.3f} "
-            f"{(model - start.zero_s) / start.step_s:12.3f} {tdc:10.1f} {fine:11d}")
+            f"{(model.skews_s[index] - start.zero_s) / start.step_s:12.3f} "
+            f"{model.tdc[index]:10.1f} {model.fine[index]:11d} {model.dither[index]:7d} "
+            f"{model.swap[index]:5d}")
+    say(f"transistor phase movement {result.movement_s * 1e12:.3f} ps RMS "
+        f"({result.movement_s / start.step_s:.3f} steps)")
 
 
 # saved runs
@@ -403,6 +695,38 @@ def check_conversions(times, saved):
                              f"{saved.size} of the summary")
 
 
+def loop_agreement(start, record, folder, binary=None, reading=None):
+    """Agreement of a loop run with its centre offset and the DCO gain fitted on both sides."""
+    result = compare(start, record, folder, binary, reading)
+    result.centre_offset_lsb, result.gain_fit_hz, result.model_gain_hz = dco_figures(
+        start, record, result.model)
+    return result
+
+
+def print_loop_figures(result):
+    say("centre offset: model less transistor frequency at the held code before the first "
+        "correction acts, in model LSB")
+    print(f"agreement_pct = {result.pct:.2f}")
+    print(f"centre_offset_lsb = {result.centre_offset_lsb:+.3f}")
+    print(f"dco_gain_fit_hz = {result.gain_fit_hz:.0f}")
+    print(f"model_gain_hz = {result.model_gain_hz:.0f}")
+    print(f"dco_gain_ratio = {result.gain_fit_hz / result.model_gain_hz:.3f}")
+
+
+SETTLE_NOTE = ("the settle run's DCO and dividers are the fitted phase-domain model that the "
+               "model is given, so this agreement checks refbuf, the TDC and the logic")
+
+
+def saved_list(summary, name, count):
+    values = summary.get(name)
+    if not isinstance(values, list) or len(values) != count:
+        raise AgreementError(f"the summary lists no {count} values of {name}")
+    try:
+        return np.array(values, dtype=float)
+    except (TypeError, ValueError):
+        raise AgreementError(f"the summary's {name} are not numbers") from None
+
+
 def from_loop_folder(folder, vdd=None, binary=None):
     folder = Path(folder)
     summary = read_json(folder / "loop_summary.json")
@@ -411,7 +735,10 @@ def from_loop_folder(folder, vdd=None, binary=None):
     data = read_waveform(folder / "loop_loop.txt", ["v(xtop.ref)", "v(xtop.divout)", "v(clk78)"])
     times, skews = loop_skews(data, vdd, handover(folder, "logic"))
     check_conversions(times, saved_conversions(summary))
-    return start, compare(start, skews, folder / "agreement", binary, first_reading(summary))
+    record = Record(times, skews, saved_list(summary, "samples", times.size),
+                    saved_list(summary, "codes", times.size))
+    return start, loop_agreement(start, record, folder / "agreement", binary,
+                                 first_reading(summary))
 
 
 def from_settle_folder(folder, vdd=None, binary=None):
@@ -423,7 +750,8 @@ def from_settle_folder(folder, vdd=None, binary=None):
     saved = saved_conversions(summary)
     times, skews = settle_skews(data, vdd, handover(folder, "settle_logic"), saved.size)
     check_conversions(times, saved)
-    return start, compare(start, skews, folder / "agreement", binary, first_reading(summary))
+    return start, compare(start, Record(times, skews), folder / "agreement", binary,
+                          first_reading(summary))
 
 
 def parse(argv):
@@ -443,8 +771,12 @@ def main(argv=None):
     reader = from_loop_folder if args.bench == "loop" else from_settle_folder
     start, result = reader(args.folder, args.vdd, args.binary)
     report(result, start)
-    print(f"agreement_pct = {result.pct:.2f}")
-    print(f"agreement_first_error_ps = {result.first_error_s * 1e12:.3f}")
+    if args.bench == "loop":
+        print_loop_figures(result)
+    else:
+        say(SETTLE_NOTE)
+        print(f"agreement_pct = {result.pct:.2f}")
+    print(f"agreement_movement_ps = {result.movement_s * 1e12:.3f}")
     return 0
 
 

@@ -938,11 +938,14 @@ RUN_KEYS = ["corner", "cycles", "phase_steps", "coarse", "fine", "integ", "fine_
             "gains_hz_per_v", "tdc_step_s", "tdc_zero_s", "ref_delay_s", "cpu_s"]
 
 
-def analyse(folder, run, vdd):
+def analyse(folder, run, vdd, saved=False):
     """Print the figures of the closed-loop run in folder and write its summary.
 
-    run holds the start of the run under RUN_KEYS. Everything else comes from
-    the run's log, waveform and logic build in folder.
+    run holds the start of the run under RUN_KEYS, and any of
+    agreement.START_KEYS that it has. Everything else comes from the run's
+    log, waveform and logic build in folder. saved marks a run analysed again
+    from its folder, which may predate the whole deck's frequency at the held
+    code.
     """
     log = (folder / "loop.log").read_text(errors="replace")
     cosim.check_log(log)
@@ -973,13 +976,15 @@ def analyse(folder, run, vdd):
     say(f"settled_lsb from update {first_acted + 1}; spurs, ripple and power over "
         f"{t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
 
-    # model from the same start and codes against the divider edges
+    # model from the same start, codes and dither against the divider edges
     # A model that cannot run leaves the other figures printed and fails the bench.
     divider = rising(data["time"], data["v(xtop.divout)"], vdd / 2)
     try:
-        start = agreement.loop_start(run, agreement.preset_gains(folder / "logic"))
-        skews = agreement.update_skews(conversions, divider)
-        result = agreement.compare(start, skews, folder / "agreement", first_reading=first)
+        start = agreement.loop_start(run, agreement.preset_gains(folder / "logic"),
+                                     old_run=saved)
+        record = agreement.Record(conversions, agreement.update_skews(conversions, divider),
+                                  samples, codes)
+        result = agreement.loop_agreement(start, record, folder / "agreement", reading=first)
         agreement.report(result, start)
         failure = None
     except agreement.AgreementError as error:
@@ -998,16 +1003,20 @@ def analyse(folder, run, vdd):
     print(f"fine_lsb_khz = {agreement.fine_step(run['fine_hz'], run['fine']) / 1e3:.1f}")
     print(f"tdc_step_ps = {run['tdc_step_s'] * 1e12:.2f}")
     if result is not None:
-        print(f"agreement_pct = {result.pct:.2f}")
+        agreement.print_loop_figures(result)
     summary = {key: run[key] for key in RUN_KEYS}
+    summary.update({key: run[key] for key in agreement.START_KEYS if key in run})
     summary.update({
         "errors": errors.tolist(), "codes": codes.tolist(), "counts": counts.tolist(),
         "samples": samples.tolist(), "conversions": conversions.tolist(),
         "y": [u["y"] for u in updates]})
     if result is not None:
         summary.update({"skews_s": result.transistor_s.tolist(),
-                        "model_skews_s": result.model_s.tolist(),
-                        "agreement_pct": result.pct})
+                        "model_skews_s": result.model.skews_s.tolist(),
+                        "agreement_pct": result.pct,
+                        "centre_offset_lsb": result.centre_offset_lsb,
+                        "dco_gain_fit_hz": result.gain_fit_hz,
+                        "model_gain_hz": result.model_gain_hz})
     (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
     if failure is not None:
         raise BenchError(f"no agreement_pct: {failure}")
@@ -1027,7 +1036,9 @@ def analyse_saved(folder):
     vdd = os.environ.get("SIGNOFF_VDD")
     vdd = float(vdd) if vdd else agreement.folder_vdd(folder)
     say(f"corner {saved['corner']}, saved run in {folder}, vdd {vdd:g} V")
-    return analyse(folder, {key: saved[key] for key in RUN_KEYS}, vdd)
+    run = {key: saved[key] for key in RUN_KEYS}
+    run.update({key: saved[key] for key in agreement.START_KEYS if key in saved})
+    return analyse(folder, run, vdd, saved=True)
 
 
 def main(argv=None):

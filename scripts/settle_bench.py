@@ -484,6 +484,7 @@ def main(argv=None):
     except agreement.AgreementError as error:
         raise BenchError(f"agreement: {error}") from None
     agreement.report(result, start)
+    say(agreement.SETTLE_NOTE)
     print(f"agreement_pct = {result.pct:.2f}")
     return 0
 

@@ -27,6 +27,7 @@ LOOP_SUMMARY = {
     "corner": "tt", "cycles": 16, "phase_steps": 1.5, "coarse": 16, "fine": 276,
     "integ": 275.892578125, "fine_hz": [4934416794.588238, 4994794918.253822, 5057198409.01765],
     "tdc_step_s": 7.209167315804248e-12, "tdc_zero_s": -4.3159919206326956e-12,
+    "deck_hz": 5.000026e9,
 }
 
 
@@ -40,42 +41,168 @@ def linear_start(step_hz=240e3, integrator=260.25, fine=260):
 
 # the figure
 
-def test_identical_errors_give_zero():
-    errors = [13.7e-12, 8.0e-12, 7.1e-12, 6.2e-12]
-    assert agreement.rms_share(errors, errors, errors[0]) == 0.0
+def test_identical_phases_give_zero():
+    transistor = np.array([13.7, 13.1, 12.2, 11.6, 11.3]) * 1e-12
+    assert agreement.movement_share(transistor, transistor) == 0.0
 
 
-def test_an_offset_gives_its_share_in_both_orders():
-    transistor = np.array([2.0, 1.2, 0.8, 0.5])
-    for offset, share in [(0.3, 15.0), (0.6, 30.0)]:
-        model = transistor + offset
-        print(f"offset {offset}: {agreement.rms_share(model, transistor, 2.0):.3f} %")
-        assert agreement.rms_share(model, transistor, 2.0) == pytest.approx(share, abs=1e-9)
-        assert agreement.rms_share(transistor, model, 2.0) == pytest.approx(share, abs=1e-9)
-    assert agreement.rms_share(transistor + 0.3, transistor, -2.0) == pytest.approx(15.0)
+@pytest.mark.parametrize("scale, share", [(0.5, 50.0), (2.0, 100.0), (-1.0, 200.0)])
+def test_a_scaled_movement_gives_its_share(scale, share):
+    # half, twice and the swapped movement of the transistor phase from its start
+    transistor = np.array([13.7, 13.1, 12.2, 11.6, 11.3, 11.4, 11.8, 12.1]) * 1e-12
+    model = transistor[0] + scale * (transistor - transistor[0])
+    found = agreement.movement_share(model, transistor)
+    print(f"movement times {scale:g}: {found:.3f} %")
+    assert found == pytest.approx(share, rel=1e-9)
 
 
-def test_a_swapped_sign_misses_the_limit():
-    transistor = np.array([2.0, 1.2, 0.8, 0.5])
-    share = agreement.rms_share(-transistor, transistor, 2.0)
-    expected = 100 * 2 * math.sqrt(np.mean(transistor ** 2)) / 2.0
-    print(f"swapped sign: {share:.2f} %")
-    assert share == pytest.approx(expected)
-    assert share > 20
+def test_the_share_is_of_the_transistor_movement():
+    # The same difference over a run that moves twice as far reads half.
+    transistor = np.array([2.0, 1.2, 0.8, 0.5]) * 1e-12
+    model = transistor + np.array([0.0, 0.1, 0.2, 0.3]) * 1e-12
+    moved = math.sqrt(np.mean((transistor - transistor[0]) ** 2))
+    expected = 100 * math.sqrt(np.mean(np.array([0, 0.1, 0.2, 0.3]) ** 2)) * 1e-12 / moved
+    assert agreement.movement_share(model, transistor) == pytest.approx(expected)
+    wider = transistor[0] + 2 * (transistor - transistor[0])
+    model = wider + np.array([0.0, 0.1, 0.2, 0.3]) * 1e-12
+    assert agreement.movement_share(model, wider) == pytest.approx(expected / 2)
 
 
-@pytest.mark.parametrize("model, transistor, first", [
-    ([2.0, 1.0, 0.5], [2.0, 1.0], 2.0),
-    ([2.0, 1.0], [2.0, 1.0, 0.5], 2.0),
-    ([], [], 2.0),
-    ([2.0, math.nan], [2.0, 1.0], 2.0),
-    ([2.0, 1.0], [2.0, math.inf], 2.0),
-    ([2.0, 1.0], [2.0, 1.0], 0.0),
-    ([2.0, 1.0], [2.0, 1.0], math.nan),
-])
-def test_a_missing_update_or_bad_value_fails(model, transistor, first):
+def test_a_still_transistor_run_fails():
+    still = np.full(8, 9.4e-12)
     with pytest.raises(agreement.AgreementError):
-        agreement.rms_share(model, transistor, first)
+        agreement.movement_share(still + 1e-13, still)
+
+    # a movement just under the floor fails and just over it reads
+    ramp = np.arange(8) - 3.5
+    under = 9.4e-12 + ramp * 0.099e-12 / math.sqrt(np.mean((ramp + 3.5) ** 2))
+    with pytest.raises(agreement.AgreementError):
+        agreement.movement_share(under, under)
+    over = 9.4e-12 + ramp * 0.101e-12 / math.sqrt(np.mean((ramp + 3.5) ** 2))
+    assert agreement.movement_share(over, over) == 0.0
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([2.0, 1.0, 0.5], [2.0, 1.0]),
+    ([2.0, 1.0], [2.0, 1.0, 0.5]),
+    ([], []),
+    ([2.0, math.nan], [2.0, 1.0]),
+    ([2.0, 1.0], [2.0, math.inf]),
+    (None, [2.0, 1.0]),
+])
+def test_a_missing_update_or_bad_value_fails(model, transistor):
+    scale = 1e-12
+    model = None if model is None else np.array(model) * scale
+    with pytest.raises((agreement.AgreementError, TypeError, ValueError)):
+        agreement.movement_share(model, np.array(transistor) * scale)
+
+
+# DCO from a phase record
+
+def phase_record(centre_hz, gain_hz, codes, held, fraction=0.73, first=9.4e-12):
+    """Conversions, divider edges and clk78 rises of a DCO at centre + gain * (code - held)."""
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    conversions = 6.1e-9 + T_UPDATE * np.arange(count)
+    samples = conversions + (1 - fraction) * T_UPDATE
+    edges = [conversions[0] + first]
+    for k in range(1, count):
+        mean = (1 - fraction) * codes[k - 1] + fraction * codes[k]
+        edges.append(edges[-1] + 64 / (centre_hz + gain_hz * (mean - held)))
+    return conversions, np.array(edges), samples
+
+
+CODES = [276, 276, 277, 277, 276, 277, 278, 277]
+
+
+def fit(centre_hz, gain_hz, codes=CODES):
+    conversions, edges, samples = phase_record(centre_hz, gain_hz, codes, 276)
+    fractions = agreement.rise_fractions(conversions, samples)
+    return agreement.fit_dco(edges, codes, fractions, 276, agreement.correction_acts(conversions))
+
+
+def test_a_known_gain_and_centre_come_back():
+    found = fit(5.0000259e9, 277.5e3)
+    print(f"centre {found.centre_hz:.1f} Hz, gain {found.gain_hz:.1f} Hz")
+    assert found.centre_hz == pytest.approx(5.0000259e9, abs=0.5)
+    assert found.gain_hz == pytest.approx(277.5e3, rel=1e-4)
+
+    # twice the gain reads twice, and a swapped sign reads negative
+    assert fit(5.0000259e9, 555e3).gain_hz == pytest.approx(555e3, rel=1e-4)
+    assert fit(5.0000259e9, -277.5e3).gain_hz == pytest.approx(-277.5e3, rel=1e-4)
+
+    # a centre 1 LSB higher reads 1 LSB higher
+    assert fit(5.0000259e9 + 241e3, 277.5e3).centre_hz - found.centre_hz == pytest.approx(
+        241e3, abs=0.5)
+
+
+def test_the_first_interval_is_the_held_code_alone():
+    conversions, _, samples = phase_record(5e9, 241e3, CODES, 276)
+    fractions = agreement.rise_fractions(conversions, samples)
+    assert agreement.correction_acts(conversions) == 2
+    assert fractions == pytest.approx([0.73] * 7)
+    assert agreement.acting_codes(CODES, fractions)[:2] == pytest.approx([276, 276.73])
+
+
+def test_a_dco_fit_without_a_moving_code_fails():
+    with pytest.raises(agreement.AgreementError):
+        fit(5e9, 241e3, codes=[276] * 8)
+
+    # a code that left the held one before the first correction acted
+    with pytest.raises(agreement.AgreementError):
+        fit(5e9, 241e3, codes=[276, 277, 277, 276, 276, 277, 278, 277])
+
+
+@pytest.mark.parametrize("edges, codes, fractions", [
+    ([1e-9], [276], []),
+    ([1e-9, 1e-9 - 1e-12, 2e-9], [276, 276, 277], [0.7, 0.7]),
+    ([1e-9, math.nan, 2e-9], [276, 276, 277], [0.7, 0.7]),
+    ([1e-9, 13.8e-9, 26.6e-9], [276, 276, 277], [0.7]),
+    ([1e-9, 13.8e-9, 26.6e-9], [276, 276, 277], [0.7, 1.3]),
+])
+def test_a_garbled_phase_record_fails(edges, codes, fractions):
+    with pytest.raises(agreement.AgreementError):
+        agreement.fit_dco(edges, codes, fractions, 276, 2)
+
+
+def test_model_gain_from_its_visited_codes():
+    assert agreement.code_gain([276, 277, 276, 278], [5e9, 5e9 + 241e3, 5e9, 5e9 + 482e3]) \
+        == pytest.approx(241e3)
+    with pytest.raises(agreement.AgreementError):
+        agreement.code_gain([276, 276], [5e9, 5e9])
+
+
+# dither and swap alignment
+
+def test_prbs_dither_follows_the_rtl():
+    # from the reset state 0x7fff the register shifts in prbs[14] ^ prbs[13] = 0
+    assert agreement.prbs_dither(0x7FFF, 3) == [3, 2, 2]
+    assert agreement.prbs_dither(0x4000, 2) == [0, 1]
+    assert agreement.prbs_dither(0x0101, 2) == [3, 0]
+    assert agreement.prbs_dither(0x0001, 2) == [1, 0]
+    with pytest.raises(agreement.AgreementError):
+        agreement.prbs_dither(0, 4)
+
+
+def test_check_sequence_finds_every_differing_update():
+    agreement.check_sequence("dither", [1, 3, 0], [1, 3, 0, 2])
+    agreement.check_sequence("dither", [0, 0, 0], None)
+    with pytest.raises(agreement.AgreementError, match=r"\[2\]"):
+        agreement.check_sequence("dither", [1, 2, 0], [1, 3, 0])
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_sequence("swap", [0, 1, 0], None)
+    with pytest.raises(agreement.AgreementError):
+        agreement.check_sequence("swap", [0, 1, 0], [0, 1])
+
+
+def test_tdc_offsets_split_the_two_zeros():
+    start = linear_start()
+    assert agreement.tdc_offsets(start) == (0.0, ZERO)
+    swapped = agreement.Start(**dict(vars(start), zero_swapped_s=-6.3e-12))
+    common, core = agreement.tdc_offsets(swapped)
+    assert common == pytest.approx((ZERO - 6.3e-12) / 2)
+    assert core == pytest.approx((ZERO + 6.3e-12) / 2)
+    assert common + core == pytest.approx(ZERO) and common - core == pytest.approx(-6.3e-12)
 
 
 # edges
@@ -159,26 +286,55 @@ def test_a_missing_divider_edge_fails():
 
 # start and parameters
 
-def test_loop_start_runs_the_preset_at_5_ghz():
+def test_loop_start_runs_the_held_code_at_the_deck_frequency(capsys):
     start = agreement.loop_start(LOOP_SUMMARY, (3, 8, 48))
     step = start.gains_hz[0]
     print(f"step {step / 1e3:.2f} kHz, band at code 0 {start.band_hz / 1e9:.6f} GHz")
     assert step == pytest.approx(241.0e3, abs=0.1e3)
     assert start.gains_hz == pytest.approx([step * 2 ** k for k in range(9)])
-    assert start.band_hz + step * start.integrator == pytest.approx(5e9, abs=1e-3)
+    assert start.band_hz + step * 276 == pytest.approx(5.000026e9, abs=1e-3)
+    assert (start.dither, start.swap) == (None, None)
 
     # a straight fine curve gives its own slope
     straight = dict(LOOP_SUMMARY, fine_hz=[4.9e9, 4.9e9 + 256 * 250e3, 4.9e9 + 511 * 250e3])
     assert agreement.loop_start(straight).gains_hz[0] == pytest.approx(250e3)
 
+    # a summary without deck_hz fails, unless an old run is analysed again
+    old = {key: value for key, value in LOOP_SUMMARY.items() if key != "deck_hz"}
+    with pytest.raises(agreement.AgreementError, match="deck_hz"):
+        agreement.loop_start(old)
+    capsys.readouterr()
+    start = agreement.loop_start(old, old_run=True)
+    assert start.band_hz + step * start.integrator == pytest.approx(5e9, abs=1e-3)
+    assert "preset run" in capsys.readouterr().out
+
+
+DITHERED = dict(LOOP_SUMMARY, dither=agreement.prbs_dither(0x1234, 8), prbs_state=0x1234,
+                swap=[1, 0, 1, 0, 1, 0, 1, 0], swap_first=1, tdc_zero_swapped_s=-6.1e-12)
+
+
+def test_loop_start_takes_the_dither_and_swap():
+    start = agreement.loop_start(DITHERED)
+    assert (start.prbs, start.swap_first, start.zero_swapped_s) == (0x1234, 1, -6.1e-12)
+    assert start.dither == agreement.prbs_dither(0x1234, 8)
+    case = agreement.lock_case(start, 9e-12, 8)
+    assert (case["lock_dither"], case["lock_prbs"]) == (1, 0x1234)
+    assert (case["lock_swap"], case["lock_swap_first"]) == (1, 1)
+    assert "lock_dither" not in agreement.lock_case(agreement.loop_start(LOOP_SUMMARY), 9e-12, 8)
+
 
 @pytest.mark.parametrize("change", [
     {"fine_hz": [4.9e9, 5.0e9]}, {"integ": None}, {"tdc_step_s": -7e-12}, {"coarse": "16"},
-    {"fine_hz": [5.1e9, 5.0e9, 4.9e9]}, {"integ": 600.0},
+    {"fine_hz": [5.1e9, 5.0e9, 4.9e9]}, {"integ": 600.0}, {"deck_hz": "5e9"},
+    {"prbs_state": None}, {"prbs_state": 0}, {"prbs_state": 0x1235},
+    {"dither": [0, 1, 4, 2, 3, 1, 0, 2]}, {"swap": [1, 1, 0, 1, 0, 1, 0, 1]},
+    {"swap_first": 0}, {"swap_first": None}, {"tdc_zero_swapped_s": "x"},
 ])
 def test_loop_start_refuses_a_bad_summary(change):
+    summary = dict(DITHERED, **change)
+    summary = {key: value for key, value in summary.items() if value is not None}
     with pytest.raises(agreement.AgreementError):
-        agreement.loop_start(dict(LOOP_SUMMARY, **change))
+        agreement.loop_start(summary)
 
 
 def test_settle_start_takes_its_own_table():
@@ -204,7 +360,15 @@ def test_model_parameters_carry_the_table_and_the_tdc():
     thresholds = np.array(parameters["tdc_threshold_ps"])
     assert thresholds[12] == pytest.approx(ZERO * 1e12)
     assert np.diff(thresholds) == pytest.approx([STEP * 1e12] * 24)
+    assert parameters["tdc_common_delay_ps"] == [0.0]
+    assert parameters["dither_step_ps"][0] == pytest.approx(1.8728 * 7.2 / 7.21)
     assert parameters["dco_noise_ps"] == [0.0] and parameters["ref_noise_ps"] == [0.0]
+
+    # a swapped zero splits the zero into a common delay and the core's offset
+    swapped = agreement.model_parameters(agreement.Start(**dict(vars(start),
+                                                                zero_swapped_s=-6.3e-12)))
+    assert swapped["tdc_common_delay_ps"][0] == pytest.approx(-5.3, abs=1e-9)
+    assert swapped["tdc_threshold_ps"][12] == pytest.approx(1.0, abs=1e-9)
 
     with pytest.raises(agreement.AgreementError):
         agreement.model_parameters(agreement.Start(**dict(vars(start), corner="nokit")))
@@ -235,12 +399,14 @@ def test_model_holds_its_start_and_drifts_at_its_frequency(binary, tmp_path):
     # 1.9 steps reads 1.5, so y = 260.25 + 0.75 * 1.5 = 261.375 and code 261 two updates on
     start = linear_start()
     first = ZERO + 1.9 * STEP
-    skews, tdc, fine = agreement.run_model(start, first, 6, tmp_path, binary)
+    run = agreement.run_model(start, first, 6, tmp_path, binary)
+    skews = run.skews_s
     print("model skews " + " ".join(f"{s * 1e12:.4f}" for s in skews) + " ps; codes "
-          + " ".join(str(c) for c in fine))
+          + " ".join(str(c) for c in run.fine))
     assert skews[0] == pytest.approx(first, abs=1e-16)
-    assert list(tdc[:2]) == [1.5, 1.5]
-    assert list(fine[:3]) == [260, 260, 261]
+    assert list(run.tdc[:2]) == [1.5, 1.5]
+    assert list(run.fine[:3]) == [260, 260, 261]
+    assert not run.dither.any() and not run.swap.any()
 
     # code 260 runs 0.25 codes slow, so the divider falls behind by that share of an update
     slow = -0.25 * 240e3
@@ -259,43 +425,106 @@ def test_model_starts_from_the_integrator_preset(binary, tmp_path):
     # 0.7 steps reads 0.5, so y = 260.75 + 0.375 = 261.125 and code 261, where
     # an integrator loaded from the fine code would give 260.375 and code 260
     start = linear_start(integrator=260.75, fine=260)
-    _, tdc, fine = agreement.run_model(start, ZERO + 0.7 * STEP, 3, tmp_path, binary)
-    assert tdc[0] == 0.5
-    assert list(fine) == [260, 260, 261]
+    run = agreement.run_model(start, ZERO + 0.7 * STEP, 3, tmp_path, binary)
+    assert run.tdc[0] == 0.5
+    assert list(run.fine) == [260, 260, 261]
+
+
+def model_record(run, first=6.1e-9):
+    """A transistor record with the model run's phase, codes and clk78 rises."""
+    conversions = first + T_UPDATE * np.arange(run.skews_s.size)
+    return agreement.Record(conversions, run.skews_s.copy(), conversions + 0.25 * T_UPDATE,
+                            run.fine.copy())
 
 
 def test_model_against_its_own_run_and_a_known_offset(binary, tmp_path):
     start = linear_start()
-    own, _, _ = agreement.run_model(start, ZERO + 1.9 * STEP, 8, tmp_path / "own", binary)
-    result = agreement.compare(start, own, tmp_path / "same", binary)
+    own = agreement.run_model(start, ZERO + 1.9 * STEP, 8, tmp_path / "own", binary)
+    result = agreement.compare(start, model_record(own), tmp_path / "same", binary)
     assert result.pct == pytest.approx(0.0, abs=1e-6)
+    assert result.movement_s == pytest.approx(
+        math.sqrt(np.mean((own.skews_s - own.skews_s[0]) ** 2)))
 
     # an offset on every update after the first
-    offset = 1e-12
-    shifted = own + offset * (np.arange(8) > 0)
-    result = agreement.compare(start, shifted, tmp_path / "offset", binary)
-    expected = 100 * offset * math.sqrt(7 / 8) / (1.9 * STEP)
+    offset = 0.2e-12
+    record = model_record(own)
+    record.skews_s = own.skews_s + offset * (np.arange(8) > 0)
+    result = agreement.compare(start, record, tmp_path / "offset", binary)
+    moved = math.sqrt(np.mean((record.skews_s - record.skews_s[0]) ** 2))
+    expected = 100 * offset * math.sqrt(7 / 8) / moved
     print(f"offset of {offset * 1e12:g} ps: {result.pct:.3f} %, expected {expected:.3f} %")
     assert result.pct == pytest.approx(expected, rel=1e-6)
 
-    # a transistor run that turns to the other side of the TDC zero after its start
-    errors = own - ZERO
-    turned = np.concatenate([own[:1], ZERO - errors[1:]])
-    result = agreement.compare(start, turned, tmp_path / "turned", binary)
-    expected = 100 * 2 * math.sqrt(np.sum(errors[1:] ** 2) / 8) / abs(errors[0])
-    print(f"turned run: {result.pct:.2f} %, expected {expected:.2f} %")
-    assert result.pct == pytest.approx(expected, rel=1e-9)
-    assert result.pct > 100
+    # a transistor run that moves the other way from its start
+    record.skews_s = 2 * own.skews_s[0] - own.skews_s
+    result = agreement.compare(start, record, tmp_path / "turned", binary)
+    print(f"turned run: {result.pct:.2f} %")
+    assert result.pct == pytest.approx(200.0, rel=1e-6)
+
+
+def test_centre_offset_and_gain_from_model_runs(binary, tmp_path):
+    start = linear_start()
+    first = ZERO + 1.9 * STEP
+    own = model_record(agreement.run_model(start, first, 8, tmp_path / "own", binary))
+    result = agreement.loop_agreement(start, own, tmp_path / "same", binary)
+    print(f"own run: centre {result.centre_offset_lsb:+.4f} LSB, gain "
+          f"{result.gain_fit_hz:.0f} against {result.model_gain_hz:.0f} Hz")
+    assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+    assert result.model_gain_hz == pytest.approx(240e3, rel=1e-6)
+    assert result.gain_fit_hz == pytest.approx(240e3, rel=0.01)
+
+    # a model 1 LSB fast at the held code reads +1 LSB
+    fast = agreement.Start(**dict(vars(start), band_hz=start.band_hz + 240e3))
+    result = agreement.loop_agreement(fast, own, tmp_path / "fast", binary)
+    print(f"model 1 LSB fast: centre {result.centre_offset_lsb:+.4f} LSB, {result.pct:.1f} %")
+    assert result.centre_offset_lsb == pytest.approx(1.0, abs=0.01)
+    assert result.pct > 20
+
+    # a transistor run at twice the gain reads twice the model's
+    doubled = agreement.Start(**dict(vars(start), gains_hz=[g * 2 for g in start.gains_hz],
+                                     band_hz=start.band_hz - 240e3 * 260))
+    record = model_record(agreement.run_model(doubled, first, 8, tmp_path / "twice", binary))
+    result = agreement.loop_agreement(start, record, tmp_path / "double", binary)
+    print(f"twice the gain: {result.gain_fit_hz:.0f} Hz, centre "
+          f"{result.centre_offset_lsb:+.4f} LSB, {result.pct:.1f} %")
+    assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(2.0, rel=0.02)
+    assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+
+
+def test_model_follows_the_runs_dither_and_swap(binary, tmp_path):
+    prbs = 0x2B5D
+    start = agreement.Start(**dict(vars(linear_start()), dither=agreement.prbs_dither(prbs, 8),
+                                   prbs=prbs, swap=[1, 0] * 4, swap_first=1,
+                                   zero_swapped_s=-6.3e-12))
+    start.check()
+
+    # the swapped first conversion reads the skew from the swapped zero
+    first = -6.3e-12 - 1.9 * STEP
+    run = agreement.run_model(start, first, 8, tmp_path / "aligned", binary)
+    print(f"dither {list(run.dither)}, swap {list(run.swap)}, tdc {list(run.tdc)}")
+    assert list(run.dither) == agreement.prbs_dither(prbs, 8)
+    assert list(run.swap) == [1, 0] * 4
+    expected = np.floor(1.9 - run.dither[0] * 1.8728 / 7.21) + 0.5
+    assert run.tdc[0] == expected
+    agreement.compare(start, model_record(run), tmp_path / "same", binary)
+
+    # a run whose dither differs from the model's at one update fails
+    start.dither = list(start.dither)
+    start.dither[5] = (start.dither[5] + 1) % 4
+    with pytest.raises(agreement.AgreementError, match="dither"):
+        agreement.compare(start, model_record(run), tmp_path / "differs", binary)
 
 
 def test_a_first_reading_of_the_other_sign_fails(binary, tmp_path):
     # ref less divider instead of divider less ref starts the model on the other side
     start = linear_start()
     skews = np.array([1.9, 1.1, 0.9]) * STEP + ZERO
-    agreement.compare(start, skews, tmp_path / "right", binary, first_reading=1.5)
+    conversions = 6.1e-9 + T_UPDATE * np.arange(3)
+    agreement.compare(start, agreement.Record(conversions, skews), tmp_path / "right", binary,
+                      first_reading=1.5)
     with pytest.raises(agreement.AgreementError):
-        agreement.compare(start, 2 * ZERO - skews, tmp_path / "swapped", binary,
-                          first_reading=1.5)
+        agreement.compare(start, agreement.Record(conversions, 2 * ZERO - skews),
+                          tmp_path / "swapped", binary, first_reading=1.5)
 
 
 def fake_binary(path, trace_text):
@@ -313,30 +542,40 @@ def fake_binary(path, trace_text):
 
 def test_a_garbled_or_short_model_trace_fails(tmp_path):
     start = linear_start()
-    header = "update skew_ps ones fine\n"
-    garbled = fake_binary(tmp_path / "garbled", header + "12 4.5 x 260\n13 4.1 14 260\n")
+    record = agreement.Record(np.array([6.1e-9, 18.9e-9]), np.array([9e-12, 8e-12]))
+    header = "update skew_ps ones fine dither swap freq_hz\n"
+    garbled = fake_binary(tmp_path / "garbled",
+                          header + "12 4.5 x 260 0 0 5e9\n13 4.1 14 260 0 0 5e9\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.compare(start, [9e-12, 8e-12], tmp_path / "a", garbled)
-    short = fake_binary(tmp_path / "short", header + "11 0 12 256\n12 9.0 14 260\n")
+        agreement.compare(start, record, tmp_path / "a", garbled)
+    short = fake_binary(tmp_path / "short",
+                        header + "11 0 12 256 0 0 5e9\n12 9.0 14 260 0 0 5e9\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.compare(start, [9e-12, 8e-12], tmp_path / "b", short)
-    no_edge = fake_binary(tmp_path / "no_edge", header + "12 9.0 14 260\n13 1e9 14 260\n")
+        agreement.compare(start, record, tmp_path / "b", short)
+    no_edge = fake_binary(tmp_path / "no_edge",
+                          header + "12 9.0 14 260 0 0 5e9\n13 1e9 14 260 0 0 5e9\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.compare(start, [9e-12, 8e-12], tmp_path / "c", no_edge)
+        agreement.compare(start, record, tmp_path / "c", no_edge)
+    no_swap = fake_binary(tmp_path / "no_swap", "update skew_ps ones fine dither freq_hz\n"
+                          "12 9.0 14 260 0 5e9\n13 8.0 14 260 0 5e9\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.compare(start, record, tmp_path / "d", no_swap)
 
 
 # saved folders
 
 def loop_folder(path, skews, summary=LOOP_SUMMARY, names=("v(xtop.ref)", "v(xtop.divout)"),
-                first_reading=1.5):
+                first_reading=1.5, codes=None):
     """A loop bench folder whose waveform has the skews at its conversions."""
     ref, divider, clk78, conversions = loop_edges(skews)
     path.mkdir(parents=True, exist_ok=True)
     columns = on_grid({names[0]: pwl_clock(ref), names[1]: pwl_clock(divider),
                        "v(clk78)": pwl_clock(clk78, high=T_REF)}, ref[-1] + T_REF)
     write_wrdata(path / "loop_loop.txt", columns)
+    codes = [summary["fine"]] * len(skews) if codes is None else [int(c) for c in codes]
     (path / "loop_summary.json").write_text(json.dumps(
-        dict(summary, conversions=conversions.tolist(), errors=[first_reading])))
+        dict(summary, conversions=conversions.tolist(), samples=clk78.tolist(), codes=codes,
+             errors=[first_reading])))
     (path / "header.spice").write_text(f"* tt\n.param vdd={VDD}\n")
     (path / "logic").mkdir(exist_ok=True)
     (path / "logic" / "txclock.json").write_text(json.dumps(
@@ -348,32 +587,54 @@ def loop_folder(path, skews, summary=LOOP_SUMMARY, names=("v(xtop.ref)", "v(xtop
 
 def test_loop_folder_against_the_model_itself(binary, tmp_path):
     start = agreement.loop_start(LOOP_SUMMARY)
-    own, _, _ = agreement.run_model(start, 9.44e-12, 8, tmp_path / "own", binary)
-    folder = loop_folder(tmp_path / "same", own)
+    own = agreement.run_model(start, 9.44e-12, 8, tmp_path / "own", binary)
+    folder = loop_folder(tmp_path / "same", own.skews_s, codes=own.fine)
     _, result = agreement.from_loop_folder(folder, binary=binary)
-    print(f"own run read back from its edges: {result.pct:.6f} %")
-    assert result.pct == pytest.approx(0.0, abs=1e-4)
+    print(f"own run read back from its edges: {result.pct:.6f} %, centre "
+          f"{result.centre_offset_lsb:+.4f} LSB, gain ratio "
+          f"{result.gain_fit_hz / result.model_gain_hz:.4f}")
+    assert result.pct == pytest.approx(0.0, abs=1e-3)
+    assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+
+    # clk78 rises 3.466 ns after each conversion here, where the model's code acts at 3.2 ns
+    assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(1.0, abs=0.05)
 
     offset = 0.5e-12
-    folder = loop_folder(tmp_path / "offset", own + offset * (np.arange(8) > 0))
+    skews = own.skews_s + offset * (np.arange(8) > 0)
+    folder = loop_folder(tmp_path / "offset", skews, codes=own.fine)
     _, result = agreement.from_loop_folder(folder, binary=binary)
-    expected = 100 * offset * math.sqrt(7 / 8) / (9.44e-12 - LOOP_SUMMARY["tdc_zero_s"])
-    assert result.pct == pytest.approx(expected, rel=1e-4)
+    moved = math.sqrt(np.mean((skews - skews[0]) ** 2))
+    expected = 100 * offset * math.sqrt(7 / 8) / moved
+    assert result.pct == pytest.approx(expected, rel=1e-3)
+
+    # the summary's codes and clk78 rises must be there
+    for name in ["codes", "samples"]:
+        summary = json.loads((folder / "loop_summary.json").read_text())
+        summary[name] = summary[name][:-1]
+        (folder / "loop_summary.json").write_text(json.dumps(summary))
+        with pytest.raises(agreement.AgreementError):
+            agreement.from_loop_folder(folder, binary=binary)
 
 
-def test_settle_folder_reads_its_stop_edges(binary, tmp_path):
+def test_settle_folder_reads_its_stop_edges(binary, tmp_path, capsys):
     summary = {"corner": "tt", "coarse": 16, "fine": 278, "integ": 277.6279296875,
                "band_hz": 4933075663.700625, "gains_hz": [241058.03 * 2 ** k for k in range(9)],
                "tdc_step_s": 7.209e-12, "tdc_zero_s": -4.316e-12}
     start = agreement.settle_start(summary)
-    own, _, _ = agreement.run_model(start, 37.5e-12, 12, tmp_path / "own", binary)
-    folder = loop_folder(tmp_path / "settle", own, summary, names=("v(ref)", "v(stop)"),
+    own = agreement.run_model(start, 37.5e-12, 12, tmp_path / "own", binary)
+    folder = loop_folder(tmp_path / "settle", own.skews_s, summary, names=("v(ref)", "v(stop)"),
                          first_reading=5.5)
     (folder / "loop_loop.txt").rename(folder / "settle_settle.txt")
     (folder / "loop_summary.json").rename(folder / "settle_summary.json")
     (folder / "logic").rename(folder / "settle_logic")
     _, result = agreement.from_settle_folder(folder, binary=binary)
-    assert result.pct == pytest.approx(0.0, abs=1e-4)
+    assert result.pct == pytest.approx(0.0, abs=1e-3)
+
+    # the command line says what the settle figure checks
+    capsys.readouterr()
+    assert agreement.main(["settle", str(folder), "--binary", str(binary)]) == 0
+    out = capsys.readouterr().out
+    assert "refbuf, the TDC and the logic" in out and "agreement_pct = 0.00" in out
 
 
 def test_a_garbled_or_missing_file_fails(tmp_path):
