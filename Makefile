@@ -8,7 +8,7 @@ STAMP := build/setup.stamp
 
 BENCHES := dco tdc div
 
-.PHONY: all setup loop settle_offset bench crossing test signoff plots isf model budget layout extract logic datasheet help
+.PHONY: all setup loop settle_offset agreement_faults bench crossing test signoff plots isf model budget layout extract logic datasheet help
 
 all: test
 
@@ -16,6 +16,7 @@ help:
 	@echo "make setup                          install the apt and Python packages the project uses"
 	@echo "make loop [CORNER=tt|slow|fast]     40 reference cycles of the transistor loop, logic in d_cosim"
 	@echo "make settle_offset [CORNER=...]     settle run with the integrator 4 LSB off, about 300 updates"
+	@echo "make agreement_faults RUN=FOLDER    planted model faults against a saved loop bench run folder"
 	@echo "make bench BLOCK=dco|tdc|div [CORNER=...]"
 	@echo "make crossing BLOCK=dco|tdc|div CORNER=slow_cold|fast_hot_low|slow_fast_passives|fast_slow_passives"
 	@echo "make isf                            impulse sensitivity of the DCO by charge kicks, at tt"
@@ -41,6 +42,9 @@ loop: setup
 
 settle_offset: setup
 	signoff sim $(CONFIG) settle_offset --corner $(CORNER) --out build/settle_offset/$(CORNER)
+
+agreement_faults: setup
+	$(PYTHON) scripts/agreement_faults.py $(RUN) --out build/agreement_faults
 
 bench: setup
 ifeq ($(filter $(BLOCK),$(BENCHES)),)
