@@ -46,6 +46,8 @@ EDGE_LIMIT = T_REF / 2
 
 class AgreementError(Exception):
     pass
+
+
 def say(text):
     print(f"agreement: {text}", flush=True)
 
