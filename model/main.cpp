@@ -166,9 +166,10 @@ int main(int argc, char** argv) {
     for (const char* name : {"ref_mod_ps", "ref_mod_hz", "dco_mod_ps", "dco_mod_hz", "band_shift_hz",
                              "start_phase_counts", "ref_step_ps", "div_free_ns", "div_free_hz",
                              "lock_skew_ps", "lock_integrator", "lock_dither", "lock_swap",
-                             "tdc_common_delay_ps"})
+                             "tdc_common_delay_ps", "ref_wander_ps"})
         parameters[name] = {0.0};
     parameters["lock_update"] = {-1.0};
+    parameters["ref_wander_from"] = {-1.0};
     parameters["lock_prbs"] = {-1.0};
     parameters["lock_swap_first"] = {-1.0};
     parameters["ref_seed"] = {1.0};
@@ -203,6 +204,8 @@ int main(int argc, char** argv) {
     unsigned read_address = static_cast<unsigned>(scalar("read_address", 1));
     if (scalar("read_address", 1) < 0 || scalar("read_address", 1) > 15) fail("read_address must be 0 to 15");
     double ref_step_s = scalar("ref_step_ps") * 1e-12;
+    long ref_wander_from = static_cast<long>(scalar("ref_wander_from"));
+    const std::vector<double>& ref_wander = parameters["ref_wander_ps"];
     long ref_step_at = static_cast<long>(scalar("ref_step_at", -1));
     long ref_step_after_lock = static_cast<long>(scalar("ref_step_after_lock", -1));
     long drift_at = static_cast<long>(scalar("drift_at", -1));
@@ -277,6 +280,12 @@ int main(int argc, char** argv) {
             if (fixed || after) ref_step_start = update;
         }
         model->ref_step_s = ref_step_start >= 0 ? ref_step_s : 0.0;
+
+        // Move the converting edge as a transistor run's reference moved
+        long wander_index = update - ref_wander_from;
+        if (ref_wander_from >= 0 && wander_index >= 0 &&
+            wander_index < static_cast<long>(ref_wander.size()))
+            model->ref_step_s += ref_wander[wander_index] * 1e-12;
         if (drift_start < 0) {
             bool fixed = drift_at >= 0 && update >= drift_at;
             bool after = drift_after_lock >= 0 && first_lock >= 0 && update >= first_lock + drift_after_lock;

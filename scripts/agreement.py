@@ -43,6 +43,9 @@ NO_EDGE_PS = 1e6
 # a divider edge farther than this from its conversion is no reading of it
 EDGE_LIMIT = T_REF / 2
 
+# a reference edge farther than this from whole updates is no settling of refbuf
+WANDER_LIMIT = 50e-12
+
 
 class AgreementError(Exception):
     pass
@@ -450,7 +453,8 @@ def model_parameters(start):
     return parameters
 
 
-def lock_case(start, first_skew, updates):
+def lock_case(start, first_skew, updates, wander_s=None):
+    """Case of a start in lock; wander_s moves each converting reference edge from the first."""
     case = {
         "updates": LOCK_UPDATE + updates + 1,
         "release": RELEASE_UPDATE,
@@ -466,7 +470,23 @@ def lock_case(start, first_skew, updates):
         case.update(lock_dither=1, lock_prbs=start.prbs)
     if start.swap is not None:
         case.update(lock_swap=1, lock_swap_first=start.swap_first)
+    if wander_s is not None:
+        case.update(ref_wander_from=LOCK_UPDATE,
+                    ref_wander_ps=[float(w) * 1e12 for w in wander_s])
     return case
+
+
+def reference_wander(conversion_times):
+    """Each converting reference edge less the first and whole updates after it."""
+    conversion_times = np.asarray(conversion_times, dtype=float)
+    if conversion_times.ndim != 1 or conversion_times.size < 2 \
+            or not np.all(np.isfinite(conversion_times)):
+        raise AgreementError("at least two finite conversion times are needed")
+    wander = conversion_times - conversion_times[0] - T_UPDATE * np.arange(conversion_times.size)
+    if np.max(np.abs(wander)) > WANDER_LIMIT:
+        raise AgreementError(f"the conversions stray {np.max(np.abs(wander)) * 1e12:.1f} ps from "
+                             "whole updates")
+    return wander
 
 
 @dataclass
@@ -479,12 +499,13 @@ class ModelRun:
     frequency_hz: np.ndarray
 
 
-def run_model(start, first_skew, updates, folder, binary=None):
+def run_model(start, first_skew, updates, folder, binary=None, wander_s=None):
     """Skews, TDC readings, codes, dither, swap and frequency of the model, one an update."""
     parameters = model_parameters(start)
+    case = lock_case(start, first_skew, updates, wander_s)
     try:
-        _, trace = model_run.run_case(parameters, lock_case(start, first_skew, updates), folder,
-                                      "lock_start", trace=True, binary=binary)
+        _, trace = model_run.run_case(parameters, case, folder, "lock_start", trace=True,
+                                      binary=binary)
     except model_run.ModelError as error:
         raise AgreementError(f"the model run failed: {error}") from None
     for name in ["update", "skew_ps", "ones", "fine", "dither", "swap", "freq_hz"]:
@@ -559,10 +580,9 @@ def dco_figures(start, record, model):
     transistor = fit_dco(record.conversions_s + record.skews_s, record.codes,
                          rise_fractions(record.conversions_s, record.samples_s), start.fine,
                          acted)
-    model_times = record.conversions_s[0] + T_UPDATE * np.arange(record.skews_s.size)
-    model_samples = model_times + 0.25 * T_UPDATE
-    model_fit = fit_dco(model_times + model.skews_s, model.fine,
-                        rise_fractions(model_times, model_samples), start.fine, acted)
+    model_samples = record.conversions_s[0] + T_UPDATE * (np.arange(record.skews_s.size) + 0.25)
+    model_fit = fit_dco(record.conversions_s + model.skews_s, model.fine,
+                        rise_fractions(record.conversions_s, model_samples), start.fine, acted)
     model_gain = code_gain(model.fine, model.frequency_hz)
     if not model_gain > 0:
         raise AgreementError(f"the model's gain at the held code is {model_gain:g} Hz")
@@ -594,7 +614,10 @@ def compare(start, record, folder, binary=None, first_reading=None):
         f"{start.coarse}, fine {start.fine}, integrator {start.integrator:.4f}, over "
         f"{skews.size} updates, dither {'on' if start.dither is not None else 'off'}, swap "
         f"{'on' if start.swap is not None else 'off'}")
-    model = run_model(start, float(skews[0]), skews.size, folder, binary)
+    wander = reference_wander(record.conversions_s)
+    say(f"reference edges moved by up to {np.max(np.abs(wander)) * 1e12:.3f} ps from whole "
+        "updates, and the model's move with them")
+    model = run_model(start, float(skews[0]), skews.size, folder, binary, wander)
     if first_reading is not None and abs(model.tdc[0] - first_reading) > 1:
         raise AgreementError(f"the model read {model.tdc[0]:g} steps first, the transistor TDC "
                              f"{first_reading:g}")

@@ -16,10 +16,13 @@ FAULTS = ROOT / "tests" / "faults"
 LIMITS = ROOT / "signoff" / "txclock.limits.toml"
 ROW = "model_agreement"
 
-# a planted 1 LSB centre offset must read within this of +1 LSB
+# A planted 1 LSB centre offset must move the figure from the unpatched
+# model's by 1 LSB within this. The unpatched model's own offset is what the
+# run's centre frequency leaves, so it is printed beside it.
 CENTRE_TOLERANCE_LSB = 0.25
 
 # patch, figure it moves, and what the loop bench must then print
+BASELINE = "unpatched"
 CASES = [
     ("model_fine_gain_half", "agreement_pct", "fails"),
     ("model_fine_gain_double", "agreement_pct", "fails"),
@@ -66,14 +69,14 @@ def figures(output):
     return found
 
 
-def judge(expectation, value, limit):
-    """Whether a planted case shows as it must: a failed row, or an offset of +1 LSB."""
-    if value is None or not math.isfinite(value):
-        raise FaultError("the bench printed no finite figure for the case")
+def judge(expectation, value, limit, baseline=0.0):
+    """Whether a planted case shows as it must: a failed row, or 1 LSB more than the baseline."""
+    if value is None or not math.isfinite(value) or not math.isfinite(baseline):
+        raise FaultError("the bench printed no finite figure for the case or its baseline")
     if expectation == "fails":
         return value > limit
     if expectation == "one_lsb":
-        return abs(value - 1.0) <= CENTRE_TOLERANCE_LSB
+        return abs(value - baseline - 1.0) <= CENTRE_TOLERANCE_LSB
     raise FaultError(f"unknown expectation {expectation}")
 
 
@@ -96,7 +99,8 @@ def run_case(name, run_folder, work):
         shutil.rmtree(case)
     tree, run = case / "tree", case / "run"
     copy_tree(tree)
-    apply_patch(tree, FAULTS / f"{name}.patch")
+    if name != BASELINE:
+        apply_patch(tree, FAULTS / f"{name}.patch")
     shutil.copytree(run_folder, run, ignore=shutil.ignore_patterns("agreement"))
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
@@ -108,6 +112,14 @@ def run_case(name, run_folder, work):
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
         raise FaultError(f"{name}: the loop bench failed (exit {result.returncode}):\n{tail}")
     return figures(result.stdout)
+
+
+def report(name, found):
+    say(f"{name}: agreement_pct {found.get('agreement_pct', math.nan):.2f}, "
+        f"centre_offset_lsb {found.get('centre_offset_lsb', math.nan):+.3f}, "
+        f"dco_gain_fit_hz {found.get('dco_gain_fit_hz', math.nan):.0f}, "
+        f"model_gain_hz {found.get('model_gain_hz', math.nan):.0f}, "
+        f"dco_gain_ratio {found.get('dco_gain_ratio', math.nan):.3f}")
 
 
 def parse(argv):
@@ -127,17 +139,20 @@ def main(argv=None):
     if not (args.run / "loop_summary.json").is_file():
         raise FaultError(f"{args.run} holds no loop_summary.json")
     args.out.mkdir(parents=True, exist_ok=True)
+
+    # run the unpatched model first, for the centre offset that the run leaves
+    say(f"{BASELINE}: copy against {args.run}")
+    baseline = run_case(BASELINE, args.run.resolve(), args.out.resolve())
+    report(BASELINE, baseline)
     missed = []
     for name, figure, expectation in CASES:
         if args.case and name not in args.case:
             continue
         say(f"{name}: patched copy against {args.run}")
         found = run_case(name, args.run.resolve(), args.out.resolve())
-        shown = judge(expectation, found.get(figure), limit)
-        say(f"{name}: agreement_pct {found.get('agreement_pct', math.nan):.2f}, "
-            f"centre_offset_lsb {found.get('centre_offset_lsb', math.nan):+.3f}, "
-            f"dco_gain_ratio {found.get('dco_gain_ratio', math.nan):.3f}; "
-            f"{'shown' if shown else 'missed'}")
+        shown = judge(expectation, found.get(figure), limit, baseline.get(figure, math.nan))
+        report(name, found)
+        say(f"{name}: {'shown' if shown else 'missed'}")
         print(f"{name}_{figure} = {found[figure]:.3f}")
         if not shown:
             missed.append(name)

@@ -35,19 +35,22 @@ def test_figures_from_the_bench_output():
         agreement_faults.figures("agreement_pct = high\n")
 
 
-@pytest.mark.parametrize("expectation, value, shown", [
-    ("fails", 20.01, True), ("fails", 20.0, False), ("fails", 7.9, False),
-    ("one_lsb", 1.0, True), ("one_lsb", 0.76, True), ("one_lsb", 1.24, True),
-    ("one_lsb", 0.74, False), ("one_lsb", 1.26, False), ("one_lsb", -1.0, False),
+@pytest.mark.parametrize("expectation, value, baseline, shown", [
+    ("fails", 20.01, 0.0, True), ("fails", 20.0, 0.0, False), ("fails", 7.9, 0.0, False),
+    ("one_lsb", 1.0, 0.0, True), ("one_lsb", 0.76, 0.0, True), ("one_lsb", 1.24, 0.0, True),
+    ("one_lsb", 0.74, 0.0, False), ("one_lsb", 1.26, 0.0, False), ("one_lsb", -1.0, 0.0, False),
+    ("one_lsb", 0.7, -0.3, True), ("one_lsb", 1.0, -0.3, False), ("one_lsb", -1.3, -0.3, False),
 ])
-def test_judge_known_answers(expectation, value, shown):
-    assert agreement_faults.judge(expectation, value, 20.0) is shown
+def test_judge_known_answers(expectation, value, baseline, shown):
+    assert agreement_faults.judge(expectation, value, 20.0, baseline) is shown
 
 
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_figure_is_never_shown(value):
     with pytest.raises(agreement_faults.FaultError):
         agreement_faults.judge("fails", value, 20.0)
+    with pytest.raises(agreement_faults.FaultError):
+        agreement_faults.judge("one_lsb", 1.0, 20.0, value if value is not None else math.nan)
     with pytest.raises(agreement_faults.FaultError):
         agreement_faults.judge("sideways", 30.0, 20.0)
 
