@@ -515,6 +515,34 @@ def test_model_follows_the_runs_dither_and_swap(binary, tmp_path):
         agreement.compare(start, model_record(run), tmp_path / "differs", binary)
 
 
+def test_reference_wander_from_the_conversions():
+    conversions = 6.1e-9 + T_UPDATE * np.arange(4) + np.array([0, 0.22, 0.39, 0.53]) * 1e-12
+    assert agreement.reference_wander(conversions) == pytest.approx(
+        np.array([0, 0.22, 0.39, 0.53]) * 1e-12, abs=1e-18)
+    with pytest.raises(agreement.AgreementError):
+        agreement.reference_wander(6.1e-9 + T_UPDATE * np.arange(4) + [0, 0, 60e-12, 0])
+    with pytest.raises(agreement.AgreementError):
+        agreement.reference_wander([6.1e-9])
+
+
+def test_model_reference_moves_with_the_run(binary, tmp_path):
+    # a reference edge 0.5 ps late reads a skew 0.5 ps smaller
+    start = linear_start()
+    first = ZERO + 1.9 * STEP
+    still = agreement.run_model(start, first, 6, tmp_path / "still", binary)
+    wander = np.array([0, 0, 0.5, 0.5, 0.8, 0.8]) * 1e-12
+    moved = agreement.run_model(start, first, 6, tmp_path / "moved", binary, wander)
+    print("skew change " + " ".join(f"{d * 1e12:+.4f}" for d in moved.skews_s - still.skews_s))
+    assert list(moved.fine) == list(still.fine)
+    assert moved.skews_s - still.skews_s == pytest.approx(-wander, abs=2e-16)
+
+    # compare hands the record's wander to the model
+    record = model_record(moved)
+    record.conversions_s = record.conversions_s + wander
+    result = agreement.compare(start, record, tmp_path / "same", binary)
+    assert result.pct == pytest.approx(0.0, abs=1e-6)
+
+
 def test_a_first_reading_of_the_other_sign_fails(binary, tmp_path):
     # ref less divider instead of divider less ref starts the model on the other side
     start = linear_start()
