@@ -326,55 +326,96 @@ def fine_step(frequencies, code):
     return step
 
 
-# summary keys of the dither and swap of a transistor run
-DITHER_KEY = "dither"
-SWAP_KEY = "swap"
-PRBS_KEY = "prbs_state"
-SWAP_FIRST_KEY = "swap_first"
+# summary keys of the start, dither and swap of a transistor run
 DECK_KEY = "deck_hz"
+DECK_CODE_KEY = "deck_fine"
+DECK_HALVES_KEY = "deck_halves_hz"
 ZERO_SWAPPED_KEY = "tdc_zero_swapped_s"
-START_KEYS = [DECK_KEY, ZERO_SWAPPED_KEY, DITHER_KEY, PRBS_KEY, SWAP_KEY, SWAP_FIRST_KEY]
+DITHER_ON_KEY = "dither_on"
+DITHER_KEY = "dither"
+PRBS_KEY = "prbs_first"
+SWAP_ON_KEY = "swap_on"
+SWAP_KEY = "swap"
+SWAP_FIRST_KEY = "swap_first"
+START_KEYS = [DECK_KEY, DECK_CODE_KEY, DECK_HALVES_KEY, ZERO_SWAPPED_KEY, DITHER_ON_KEY,
+              DITHER_KEY, PRBS_KEY, SWAP_ON_KEY, SWAP_KEY, SWAP_FIRST_KEY]
+
+# The loop bench keeps the PRBS state of the logic's first update, which has
+# stepped twice since the clk78 rise that set the first conversion's dither.
+PRBS_LEAD = 2
+
+
+def prbs_back(state, steps=PRBS_LEAD):
+    """The PRBS state that many clocks earlier."""
+    for _ in range(steps):
+        state = (state >> 1) | (((state ^ (state >> 14)) & 1) << 14)
+    return state
+
+
+def flag(summary, name):
+    value = summary.get(name, False)
+    if not isinstance(value, bool):
+        raise AgreementError(f"the summary's {name} is not true or false")
+    return value
 
 
 def alignment(summary):
-    """Dither, PRBS state, swap and first swap of a run, None for each that it did not use."""
-    fields = {"dither": None, "prbs": None, "swap": None, "swap_first": None}
-    if DITHER_KEY in summary or PRBS_KEY in summary:
+    """Dither, PRBS state, swap, first swap and swapped zero of a run, None where unused."""
+    fields = {"dither": None, "prbs": None, "swap": None, "swap_first": None,
+              "zero_swapped_s": None}
+    if flag(summary, DITHER_ON_KEY):
         fields["dither"] = bits(summary, DITHER_KEY, 3)
-        fields["prbs"] = whole(summary, PRBS_KEY, 1, PRBS_MASK)
-    if SWAP_KEY in summary or SWAP_FIRST_KEY in summary:
+        fields["prbs"] = prbs_back(whole(summary, PRBS_KEY, 1, PRBS_MASK))
+    if flag(summary, SWAP_ON_KEY):
         fields["swap"] = bits(summary, SWAP_KEY, 1)
         fields["swap_first"] = whole(summary, SWAP_FIRST_KEY, 0, 1)
+        fields["zero_swapped_s"] = number(summary, ZERO_SWAPPED_KEY)
     return fields
 
 
-def loop_start(summary, logic_gains=GAINS, old_run=False):
+def deck_centre(summary, fine, step):
+    """The whole deck's frequency moved from its measured code to the held one."""
+    centre = number(summary, DECK_KEY)
+    code = whole(summary, DECK_CODE_KEY, 0, FINE_TOP)
+    halves = summary.get(DECK_HALVES_KEY)
+    if isinstance(halves, list) and len(halves) == 2:
+        say(f"whole deck at code {code}: {centre / 1e9:.7f} GHz, its halves "
+            f"{(halves[1] - halves[0]) / step:+.2f} LSB apart")
+    if code != fine:
+        say(f"the model runs code {fine} {(fine - code) * step / 1e3:+.1f} kHz from the whole "
+            f"deck's code {code}, at the fitted step")
+    return centre + step * (fine - code)
+
+
+def loop_start(summary, logic_gains=GAINS, old_run=False, gain_hz=None):
     """Start of a loop bench run at the whole deck's own frequency for the held code.
 
-    Each fine bit's gain is 2^k times the local step at the held code, as
-    the loop bench takes it. A run saved before deck_hz was measured is
-    taken, with old_run, at the preset run's frequency moved to the held code
-    by that step.
+    Each fine bit's gain is 2^k times gain_hz, or without it the local step
+    of the loop bench's fine runs at the held code. The whole deck's
+    frequency is moved from its own code to the held one by the same step. A
+    run saved before deck_hz was measured is taken, with old_run, at the
+    preset run's frequency moved to the held code by the fine runs' step.
     """
     fine = int(number(summary, "fine"))
     integrator = number(summary, "integ")
-    step = fine_step(summary.get("fine_hz", []), fine)
+    table_step = fine_step(summary.get("fine_hz", []), fine)
+    step = table_step if gain_hz is None else float(gain_hz)
+    if not (math.isfinite(step) and step > 0):
+        raise AgreementError(f"a fine gain of {step:g} Hz a code cannot be modelled")
     if DECK_KEY in summary:
-        centre = number(summary, DECK_KEY)
+        centre = deck_centre(summary, fine, step)
     elif old_run:
-        centre = F_TARGET + step * (fine - integrator)
+        centre = F_TARGET + table_step * (fine - integrator)
         say(f"the summary has no {DECK_KEY}, so the model runs code {fine} at "
-            f"{centre / 1e9:.6f} GHz, the preset run's frequency moved by the fitted step")
+            f"{centre / 1e9:.6f} GHz, the preset run's frequency moved by the fine runs' step")
     else:
         raise AgreementError(f"the summary has no {DECK_KEY}, the whole deck's frequency at the "
                              "held code")
-    zero_swapped = number(summary, ZERO_SWAPPED_KEY) if ZERO_SWAPPED_KEY in summary else None
     start = Start(corner=str(summary.get("corner")), coarse=int(number(summary, "coarse")),
                   fine=fine, integrator=integrator, band_hz=centre - step * fine,
                   gains_hz=[step * (1 << bit) for bit in range(FINE_BITS)],
                   step_s=number(summary, "tdc_step_s"), zero_s=number(summary, "tdc_zero_s"),
-                  logic_gains=tuple(logic_gains), zero_swapped_s=zero_swapped,
-                  **alignment(summary))
+                  logic_gains=tuple(logic_gains), **alignment(summary))
     start.check()
     return start
 
@@ -384,13 +425,11 @@ def settle_start(summary, logic_gains=GAINS):
     gains = summary.get("gains_hz")
     if not isinstance(gains, list) or not all(isinstance(g, (int, float)) for g in gains):
         raise AgreementError("the summary has no list gains_hz")
-    zero_swapped = number(summary, ZERO_SWAPPED_KEY) if ZERO_SWAPPED_KEY in summary else None
     start = Start(corner=str(summary.get("corner")), coarse=int(number(summary, "coarse")),
                   fine=int(number(summary, "fine")), integrator=number(summary, "integ"),
                   band_hz=number(summary, "band_hz"), gains_hz=[float(g) for g in gains],
                   step_s=number(summary, "tdc_step_s"), zero_s=number(summary, "tdc_zero_s"),
-                  logic_gains=tuple(logic_gains), zero_swapped_s=zero_swapped,
-                  **alignment(summary))
+                  logic_gains=tuple(logic_gains), **alignment(summary))
     start.check()
     return start
 
@@ -526,6 +565,12 @@ def run_model(start, first_skew, updates, folder, binary=None, wander_s=None):
                     trace["swap"][rows].astype(int), trace["freq_hz"][rows])
 
 
+def decoded_error(word, dither, swap):
+    """The logic's error in steps from a TDC word, its dither and its swap."""
+    error = word + dither / 4
+    return -error if swap else error
+
+
 def check_sequence(name, model, transistor):
     """The model's dither or swap must be the transistor run's at every update."""
     if transistor is None:
@@ -561,6 +606,7 @@ class Result:
     centre_offset_lsb: float = None
     gain_fit_hz: float = None
     model_gain_hz: float = None
+    lsb_hz: float = None
 
 
 def correction_acts(conversion_times):
@@ -572,14 +618,19 @@ def correction_acts(conversion_times):
     return int(acted[0])
 
 
-def dco_figures(start, record, model):
-    """Centre offset in model LSB (model less transistor), transistor gain and model gain."""
+def transistor_fit(record, held):
+    """DCO centre and gain fitted from a transistor run's record."""
     if record.samples_s is None or record.codes is None:
         raise AgreementError("the run keeps no clk78 rises or codes, so no DCO fit")
+    return fit_dco(record.conversions_s + record.skews_s, record.codes,
+                   rise_fractions(record.conversions_s, record.samples_s), held,
+                   correction_acts(record.conversions_s))
+
+
+def dco_figures(start, record, model):
+    """Centre offset in model LSB (model less transistor), transistor gain and model gain."""
+    transistor = transistor_fit(record, start.fine)
     acted = correction_acts(record.conversions_s)
-    transistor = fit_dco(record.conversions_s + record.skews_s, record.codes,
-                         rise_fractions(record.conversions_s, record.samples_s), start.fine,
-                         acted)
     model_samples = record.conversions_s[0] + T_UPDATE * (np.arange(record.skews_s.size) + 0.25)
     model_fit = fit_dco(record.conversions_s + model.skews_s, model.fine,
                         rise_fractions(record.conversions_s, model_samples), start.fine, acted)
@@ -595,8 +646,8 @@ def compare(start, record, folder, binary=None, first_reading=None):
 
     The record's skews are the divider edge less the converting reference
     edge in seconds, one an update from its first conversion. first_reading
-    is the transistor TDC's first word in steps, which the model's must match
-    within one step. The model is built into folder unless a binary is given.
+    is the transistor run's first error in steps as the logic decoded it,
+    which the model's must match within one step. The model is built into folder unless a binary is given.
     """
     skews = np.asarray(record.skews_s, dtype=float)
     if skews.ndim != 1 or skews.size < 2:
@@ -618,8 +669,9 @@ def compare(start, record, folder, binary=None, first_reading=None):
     say(f"reference edges moved by up to {np.max(np.abs(wander)) * 1e12:.3f} ps from whole "
         "updates, and the model's move with them")
     model = run_model(start, float(skews[0]), skews.size, folder, binary, wander)
-    if first_reading is not None and abs(model.tdc[0] - first_reading) > 1:
-        raise AgreementError(f"the model read {model.tdc[0]:g} steps first, the transistor TDC "
+    decoded = decoded_error(model.tdc[0], model.dither[0], model.swap[0])
+    if first_reading is not None and abs(decoded - first_reading) > 1:
+        raise AgreementError(f"the model read {decoded:g} steps first, the transistor run "
                              f"{first_reading:g}")
     check_sequence("dither", model.dither, start.dither)
     check_sequence("swap", model.swap, start.swap)
@@ -720,12 +772,32 @@ def check_conversions(times, saved):
                              f"{saved.size} of the summary")
 
 
-def loop_agreement(start, record, folder, binary=None, reading=None):
+def model_agreement(start, record, folder, binary=None, reading=None):
     """Agreement of a loop run with its centre offset and the DCO gain fitted on both sides."""
     result = compare(start, record, folder, binary, reading)
     result.centre_offset_lsb, result.gain_fit_hz, result.model_gain_hz = dco_figures(
         start, record, result.model)
     return result
+
+
+def loop_agreement(summary, logic_gains, record, folder, binary=None, reading=None,
+                   old_run=False):
+    """Agreement of a loop run with a model whose fine gain is the run's own.
+
+    The ideal binary bits of the model cannot follow the one bit that the
+    loop toggles, which moved the transistor DCO by 16 to 26 % less than the
+    fine runs' step at tt, so the model takes the gain fitted from the run.
+    The fine runs' step stays printed beside it.
+    """
+    fine = int(number(summary, "fine"))
+    lsb = fine_step(summary.get("fine_hz", []), fine)
+    gain = transistor_fit(record, fine).gain_hz
+    say(f"DCO gain fitted from the run {gain / 1e3:.1f} kHz a code, the fine runs' step at code "
+        f"{fine} {lsb / 1e3:.1f} kHz; the model takes the fitted gain")
+    start = loop_start(summary, logic_gains, old_run, gain_hz=gain)
+    result = model_agreement(start, record, folder, binary, reading)
+    result.lsb_hz = lsb
+    return start, result
 
 
 def print_loop_figures(result):
@@ -736,6 +808,8 @@ def print_loop_figures(result):
     print(f"dco_gain_fit_hz = {result.gain_fit_hz:.0f}")
     print(f"model_gain_hz = {result.model_gain_hz:.0f}")
     print(f"dco_gain_ratio = {result.gain_fit_hz / result.model_gain_hz:.3f}")
+    if result.lsb_hz is not None:
+        print(f"dco_gain_lsb_ratio = {result.gain_fit_hz / result.lsb_hz:.3f}")
 
 
 SETTLE_NOTE = ("the settle run's DCO and dividers are the fitted phase-domain model that the "
@@ -755,15 +829,15 @@ def saved_list(summary, name, count):
 def from_loop_folder(folder, vdd=None, binary=None):
     folder = Path(folder)
     summary = read_json(folder / "loop_summary.json")
-    start = loop_start(summary, preset_gains(folder / "logic"))
+    gains = preset_gains(folder / "logic")
     vdd = folder_vdd(folder) if vdd is None else vdd
     data = read_waveform(folder / "loop_loop.txt", ["v(xtop.ref)", "v(xtop.divout)", "v(clk78)"])
     times, skews = loop_skews(data, vdd, handover(folder, "logic"))
     check_conversions(times, saved_conversions(summary))
     record = Record(times, skews, saved_list(summary, "samples", times.size),
                     saved_list(summary, "codes", times.size))
-    return start, loop_agreement(start, record, folder / "agreement", binary,
-                                 first_reading(summary))
+    return loop_agreement(summary, gains, record, folder / "agreement", binary,
+                          first_reading(summary))
 
 
 def from_settle_folder(folder, vdd=None, binary=None):

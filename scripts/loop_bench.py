@@ -980,11 +980,11 @@ def analyse(folder, run, vdd, saved=False):
     # A model that cannot run leaves the other figures printed and fails the bench.
     divider = rising(data["time"], data["v(xtop.divout)"], vdd / 2)
     try:
-        start = agreement.loop_start(run, agreement.preset_gains(folder / "logic"),
-                                     old_run=saved)
         record = agreement.Record(conversions, agreement.update_skews(conversions, divider),
                                   samples, codes)
-        result = agreement.loop_agreement(start, record, folder / "agreement", reading=first)
+        start, result = agreement.loop_agreement(run, agreement.preset_gains(folder / "logic"),
+                                                 record, folder / "agreement", reading=first,
+                                                 old_run=saved)
         agreement.report(result, start)
         failure = None
     except agreement.AgreementError as error:

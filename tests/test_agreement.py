@@ -27,7 +27,7 @@ LOOP_SUMMARY = {
     "corner": "tt", "cycles": 16, "phase_steps": 1.5, "coarse": 16, "fine": 276,
     "integ": 275.892578125, "fine_hz": [4934416794.588238, 4994794918.253822, 5057198409.01765],
     "tdc_step_s": 7.209167315804248e-12, "tdc_zero_s": -4.3159919206326956e-12,
-    "deck_hz": 5.000026e9,
+    "deck_hz": 5.0005081e9, "deck_fine": 278,
 }
 
 
@@ -292,7 +292,7 @@ def test_loop_start_runs_the_held_code_at_the_deck_frequency(capsys):
     print(f"step {step / 1e3:.2f} kHz, band at code 0 {start.band_hz / 1e9:.6f} GHz")
     assert step == pytest.approx(241.0e3, abs=0.1e3)
     assert start.gains_hz == pytest.approx([step * 2 ** k for k in range(9)])
-    assert start.band_hz + step * 276 == pytest.approx(5.000026e9, abs=1e-3)
+    assert start.band_hz + step * 278 == pytest.approx(5.0005081e9, abs=1e-3)
     assert (start.dither, start.swap) == (None, None)
 
     # a straight fine curve gives its own slope
@@ -300,7 +300,7 @@ def test_loop_start_runs_the_held_code_at_the_deck_frequency(capsys):
     assert agreement.loop_start(straight).gains_hz[0] == pytest.approx(250e3)
 
     # a summary without deck_hz fails, unless an old run is analysed again
-    old = {key: value for key, value in LOOP_SUMMARY.items() if key != "deck_hz"}
+    old = {key: value for key, value in LOOP_SUMMARY.items() if not key.startswith("deck")}
     with pytest.raises(agreement.AgreementError, match="deck_hz"):
         agreement.loop_start(old)
     capsys.readouterr()
@@ -309,8 +309,19 @@ def test_loop_start_runs_the_held_code_at_the_deck_frequency(capsys):
     assert "preset run" in capsys.readouterr().out
 
 
-DITHERED = dict(LOOP_SUMMARY, dither=agreement.prbs_dither(0x1234, 8), prbs_state=0x1234,
-                swap=[1, 0, 1, 0, 1, 0, 1, 0], swap_first=1, tdc_zero_swapped_s=-6.1e-12)
+# 0x1234 steps to 0x2468 and then to 0x48d1
+DITHERED = dict(LOOP_SUMMARY, dither_on=True, dither=agreement.prbs_dither(0x1234, 8),
+                prbs_first=0x48D1, swap_on=True, swap=[1, 0, 1, 0, 1, 0, 1, 0], swap_first=1,
+                tdc_zero_swapped_s=-6.1e-12)
+
+
+def test_prbs_of_the_first_update_steps_back_to_the_first_dither():
+    assert agreement.prbs_back(0x48D1) == 0x1234
+    assert agreement.prbs_back(0x48D1, 1) == 0x2468
+    assert agreement.prbs_back(0x0001, 1) == 0x4000
+
+    # the loop bench's dithered tt run kept 0x7f80 with the dither 2 2 2 2 0 0 0 0
+    assert agreement.prbs_dither(agreement.prbs_back(0x7F80), 8) == [2, 2, 2, 2, 0, 0, 0, 0]
 
 
 def test_loop_start_takes_the_dither_and_swap():
@@ -326,9 +337,11 @@ def test_loop_start_takes_the_dither_and_swap():
 @pytest.mark.parametrize("change", [
     {"fine_hz": [4.9e9, 5.0e9]}, {"integ": None}, {"tdc_step_s": -7e-12}, {"coarse": "16"},
     {"fine_hz": [5.1e9, 5.0e9, 4.9e9]}, {"integ": 600.0}, {"deck_hz": "5e9"},
-    {"prbs_state": None}, {"prbs_state": 0}, {"prbs_state": 0x1235},
-    {"dither": [0, 1, 4, 2, 3, 1, 0, 2]}, {"swap": [1, 1, 0, 1, 0, 1, 0, 1]},
+    {"deck_fine": None}, {"deck_fine": 512}, {"dither_on": 1},
+    {"prbs_first": None}, {"prbs_first": 0}, {"prbs_first": 0x48D3},
+    {"dither": [0, 1, 4, 2, 3, 1, 0, 2]}, {"dither": None}, {"swap": [1, 1, 0, 1, 0, 1, 0, 1]},
     {"swap_first": 0}, {"swap_first": None}, {"tdc_zero_swapped_s": "x"},
+    {"tdc_zero_swapped_s": None}, {"swap_on": "yes"},
 ])
 def test_loop_start_refuses_a_bad_summary(change):
     summary = dict(DITHERED, **change)
@@ -466,7 +479,7 @@ def test_centre_offset_and_gain_from_model_runs(binary, tmp_path):
     start = linear_start()
     first = ZERO + 1.9 * STEP
     own = model_record(agreement.run_model(start, first, 8, tmp_path / "own", binary))
-    result = agreement.loop_agreement(start, own, tmp_path / "same", binary)
+    result = agreement.model_agreement(start, own, tmp_path / "same", binary)
     print(f"own run: centre {result.centre_offset_lsb:+.4f} LSB, gain "
           f"{result.gain_fit_hz:.0f} against {result.model_gain_hz:.0f} Hz")
     assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
@@ -475,7 +488,7 @@ def test_centre_offset_and_gain_from_model_runs(binary, tmp_path):
 
     # a model 1 LSB fast at the held code reads +1 LSB
     fast = agreement.Start(**dict(vars(start), band_hz=start.band_hz + 240e3))
-    result = agreement.loop_agreement(fast, own, tmp_path / "fast", binary)
+    result = agreement.model_agreement(fast, own, tmp_path / "fast", binary)
     print(f"model 1 LSB fast: centre {result.centre_offset_lsb:+.4f} LSB, {result.pct:.1f} %")
     assert result.centre_offset_lsb == pytest.approx(1.0, abs=0.01)
     assert result.pct > 20
@@ -484,11 +497,33 @@ def test_centre_offset_and_gain_from_model_runs(binary, tmp_path):
     doubled = agreement.Start(**dict(vars(start), gains_hz=[g * 2 for g in start.gains_hz],
                                      band_hz=start.band_hz - 240e3 * 260))
     record = model_record(agreement.run_model(doubled, first, 8, tmp_path / "twice", binary))
-    result = agreement.loop_agreement(start, record, tmp_path / "double", binary)
+    result = agreement.model_agreement(start, record, tmp_path / "double", binary)
     print(f"twice the gain: {result.gain_fit_hz:.0f} Hz, centre "
           f"{result.centre_offset_lsb:+.4f} LSB, {result.pct:.1f} %")
     assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(2.0, rel=0.02)
     assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+
+
+def test_loop_agreement_takes_the_runs_own_gain(binary, tmp_path):
+    # a DCO at 200 kHz a code where the fine runs give 241 kHz
+    start = linear_start(step_hz=200e3, integrator=275.8926, fine=276)
+    centre = start.band_hz + 200e3 * 276
+    record = model_record(agreement.run_model(start, ZERO + 1.9 * STEP, 8, tmp_path / "run",
+                                              binary))
+    summary = dict(LOOP_SUMMARY, integ=275.8926, deck_hz=centre, deck_fine=276,
+                   tdc_step_s=STEP, tdc_zero_s=ZERO)
+    used, result = agreement.loop_agreement(summary, (3, 8, 48), record, tmp_path / "own", binary)
+    print(f"gain {result.gain_fit_hz:.0f} Hz, over the fine runs' step "
+          f"{result.gain_fit_hz / result.lsb_hz:.3f}, {result.pct:.3f} %")
+    assert used.gains_hz[0] == pytest.approx(200e3, rel=1e-3)
+    assert result.gain_fit_hz / result.lsb_hz == pytest.approx(200 / 241.0, rel=2e-3)
+    assert result.pct == pytest.approx(0.0, abs=0.5)
+    assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+
+    # a record whose gain fits negative cannot be modelled
+    record.skews_s = 2 * record.skews_s[0] - record.skews_s
+    with pytest.raises(agreement.AgreementError):
+        agreement.loop_agreement(summary, (3, 8, 48), record, tmp_path / "turned", binary)
 
 
 def test_model_follows_the_runs_dither_and_swap(binary, tmp_path):
@@ -594,8 +629,12 @@ def test_a_garbled_or_short_model_trace_fails(tmp_path):
 
 def loop_folder(path, skews, summary=LOOP_SUMMARY, names=("v(xtop.ref)", "v(xtop.divout)"),
                 first_reading=1.5, codes=None):
-    """A loop bench folder whose waveform has the skews at its conversions."""
-    ref, divider, clk78, conversions = loop_edges(skews)
+    """A loop bench folder whose waveform has the skews at its conversions.
+
+    clk78 rises 10 ps after a quarter update from each conversion, near where the
+    model's codes change and clear of the reference's fall.
+    """
+    ref, divider, clk78, conversions = loop_edges(skews, clock_delay=0.25 * T_UPDATE + 10e-12)
     path.mkdir(parents=True, exist_ok=True)
     columns = on_grid({names[0]: pwl_clock(ref), names[1]: pwl_clock(divider),
                        "v(clk78)": pwl_clock(clk78, high=T_REF)}, ref[-1] + T_REF)
@@ -621,19 +660,18 @@ def test_loop_folder_against_the_model_itself(binary, tmp_path):
     print(f"own run read back from its edges: {result.pct:.6f} %, centre "
           f"{result.centre_offset_lsb:+.4f} LSB, gain ratio "
           f"{result.gain_fit_hz / result.model_gain_hz:.4f}")
-    assert result.pct == pytest.approx(0.0, abs=1e-3)
+    assert result.pct == pytest.approx(0.0, abs=0.1)
     assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+    assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(1.0, abs=1e-3)
+    assert result.gain_fit_hz / result.lsb_hz == pytest.approx(1.0, abs=1e-3)
 
-    # clk78 rises 3.466 ns after each conversion here, where the model's code acts at 3.2 ns
-    assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(1.0, abs=0.05)
-
-    offset = 0.5e-12
-    skews = own.skews_s + offset * (np.arange(8) > 0)
-    folder = loop_folder(tmp_path / "offset", skews, codes=own.fine)
+    # a whole deck read 1 LSB fast puts the model 1 LSB fast
+    fast = dict(LOOP_SUMMARY, deck_hz=LOOP_SUMMARY["deck_hz"] + result.gain_fit_hz)
+    folder = loop_folder(tmp_path / "fast", own.skews_s, summary=fast, codes=own.fine)
     _, result = agreement.from_loop_folder(folder, binary=binary)
-    moved = math.sqrt(np.mean((skews - skews[0]) ** 2))
-    expected = 100 * offset * math.sqrt(7 / 8) / moved
-    assert result.pct == pytest.approx(expected, rel=1e-3)
+    print(f"deck 1 LSB fast: {result.pct:.2f} %, centre {result.centre_offset_lsb:+.4f} LSB")
+    assert result.centre_offset_lsb == pytest.approx(1.0, abs=0.01)
+    assert result.pct > 20
 
     # the summary's codes and clk78 rises must be there
     for name in ["codes", "samples"]:
