@@ -23,8 +23,8 @@ module model_tdc (
                 else $fatal(1, "TDC thresholds must rise, %0d and %0d do not", k - 1, k);
         dither_step  = model_param("dither_step_ps", 0) * 1e-12;
         common_delay = model_param("tdc_common_delay_ps", 0) * 1e-12;
-        q           = '0;
-        dithered_s  = 0.0;
+        q            = '0;
+        dithered_s   = 0.0;
     end
 
     // Convert the skew less the start-edge dither
