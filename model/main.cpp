@@ -172,6 +172,7 @@ int main(int argc, char** argv) {
     parameters["ref_wander_from"] = {-1.0};
     parameters["lock_prbs"] = {-1.0};
     parameters["lock_swap_first"] = {-1.0};
+    parameters["lock_dither_first"] = {-1.0};
     parameters["ref_seed"] = {1.0};
     parameters["dco_seed"] = {2.0};
     parameters["comparator_stuck"] = {-1.0};

@@ -161,16 +161,19 @@ module txclock_model (
 
     // Align the dither and the swap with a transistor run
     // lock_prbs is the PRBS state just before the clk78 rise of lock_update,
-    // whose bits 8 and 0 give the dither of that update's conversion, and
-    // lock_swap_first is the swap of that conversion. Both are forced on the
-    // clk78 fall before and released on the converting reference edge, so
-    // the registers step from the forced values on that rise.
+    // and lock_swap_first is the swap of that update's conversion. Both are
+    // forced on the clk78 fall before and released on the converting
+    // reference edge, so the registers step from the forced values on that
+    // rise. lock_dither_first is the dither of that conversion, held over the
+    // rise, because a run can start its dither one update late.
     int lock_prbs;
     int lock_swap_first;
+    int lock_dither_first;
 
     initial begin
-        lock_prbs       = int'(model_param("lock_prbs", 0));
-        lock_swap_first = int'(model_param("lock_swap_first", 0));
+        lock_prbs         = int'(model_param("lock_prbs", 0));
+        lock_swap_first   = int'(model_param("lock_swap_first", 0));
+        lock_dither_first = int'(model_param("lock_dither_first", 0));
     end
 
     always @(negedge clk78) begin
@@ -179,6 +182,10 @@ module txclock_model (
                 force logic_block.start_dither.prbs = 15'(lock_prbs);
             if (lock_swap_first >= 0)
                 force logic_block.tdc_swap = !lock_swap_first[0];
+            if (lock_dither_first >= 0)
+                force logic_block.start_dither.dither = 2'(lock_dither_first);
+        end else if (lock_update > 0 && update == lock_update && lock_dither_first >= 0) begin
+            release logic_block.start_dither.dither;
         end
     end
 

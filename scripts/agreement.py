@@ -246,7 +246,8 @@ class Start:
     band_hz is the DCO frequency at fine code 0 of the run's band, and the
     TDC reads zero error at a skew of zero_s unswapped and zero_swapped_s
     swapped. prbs is the PRBS state before the first conversion's clk78
-    rise, and swap_first the swap of that conversion.
+    rise, which gives every dither after the first, and swap_first the swap
+    of that conversion.
     """
     corner: str
     coarse: int
@@ -281,9 +282,9 @@ class Start:
         if (self.dither is None) != (self.prbs is None):
             raise AgreementError("a dithered run needs its dither sequence and PRBS state")
         if self.dither is not None:
-            if self.dither != prbs_dither(self.prbs, len(self.dither)):
-                raise AgreementError(f"the run's dither {self.dither} is not the PRBS sequence "
-                                     f"from state {self.prbs:#06x}")
+            if self.dither[1:] != prbs_dither(self.prbs, len(self.dither))[1:]:
+                raise AgreementError(f"the run's dither {self.dither} after its first is not the "
+                                     f"PRBS sequence from state {self.prbs:#06x}")
         if (self.swap is None) != (self.swap_first is None):
             raise AgreementError("a swapped run needs its swap sequence and first swap")
         if self.swap is not None:
@@ -506,7 +507,7 @@ def lock_case(start, first_skew, updates, wander_s=None):
         "trace_from": 0,
     }
     if start.dither is not None:
-        case.update(lock_dither=1, lock_prbs=start.prbs)
+        case.update(lock_dither=1, lock_prbs=start.prbs, lock_dither_first=start.dither[0])
     if start.swap is not None:
         case.update(lock_swap=1, lock_swap_first=start.swap_first)
     if wander_s is not None:

@@ -330,6 +330,7 @@ def test_loop_start_takes_the_dither_and_swap():
     assert start.dither == agreement.prbs_dither(0x1234, 8)
     case = agreement.lock_case(start, 9e-12, 8)
     assert (case["lock_dither"], case["lock_prbs"]) == (1, 0x1234)
+    assert case["lock_dither_first"] == start.dither[0]
     assert (case["lock_swap"], case["lock_swap_first"]) == (1, 1)
     assert "lock_dither" not in agreement.lock_case(agreement.loop_start(LOOP_SUMMARY), 9e-12, 8)
 
@@ -339,7 +340,8 @@ def test_loop_start_takes_the_dither_and_swap():
     {"fine_hz": [5.1e9, 5.0e9, 4.9e9]}, {"integ": 600.0}, {"deck_hz": "5e9"},
     {"deck_fine": None}, {"deck_fine": 512}, {"dither_on": 1},
     {"prbs_first": None}, {"prbs_first": 0}, {"prbs_first": 0x48D3},
-    {"dither": [0, 1, 4, 2, 3, 1, 0, 2]}, {"dither": None}, {"swap": [1, 1, 0, 1, 0, 1, 0, 1]},
+    {"dither": [0, 1, 4, 2, 3, 1, 0, 2]}, {"dither": None},
+    {"dither": agreement.prbs_dither(0x1234, 8)[:5] + [1, 1, 1]}, {"swap": [1, 1, 0, 1, 0, 1, 0, 1]},
     {"swap_first": 0}, {"swap_first": None}, {"tdc_zero_swapped_s": "x"},
     {"tdc_zero_swapped_s": None}, {"swap_on": "yes"},
 ])
@@ -542,6 +544,13 @@ def test_model_follows_the_runs_dither_and_swap(binary, tmp_path):
     expected = np.floor(1.9 - run.dither[0] * 1.8728 / 7.21) + 0.5
     assert run.tdc[0] == expected
     agreement.compare(start, model_record(run), tmp_path / "same", binary)
+
+    # a run that starts its dither one update late is followed from its second update
+    late = agreement.Start(**dict(vars(start), dither=[0] + start.dither[1:]))
+    late.check()
+    run = agreement.run_model(late, first, 8, tmp_path / "late", binary)
+    assert list(run.dither) == [0] + agreement.prbs_dither(prbs, 8)[1:]
+    agreement.compare(late, model_record(run), tmp_path / "late_same", binary)
 
     # a run whose dither differs from the model's at one update fails
     start.dither = list(start.dither)
