@@ -785,10 +785,10 @@ def loop_agreement(summary, logic_gains, record, folder, binary=None, reading=No
                    old_run=False):
     """Agreement of a loop run with a model whose fine gain is the run's own.
 
-    The ideal binary bits of the model cannot follow the one bit that the
-    loop toggles, which moved the transistor DCO by 16 to 26 % less than the
-    fine runs' step at tt, so the model takes the gain fitted from the run.
-    The fine runs' step stays printed beside it.
+    The ideal binary bits of the model cannot follow the few codes that the
+    loop visits, whose single steps on transistors ran from about 0.74 to
+    1.29 of the fine runs' step at tt, so the model takes the gain fitted
+    from the run. The fine runs' step stays printed beside it.
     """
     fine = int(number(summary, "fine"))
     lsb = fine_step(summary.get("fine_hz", []), fine)
