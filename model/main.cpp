@@ -20,10 +20,13 @@ namespace {
 const double T_UPDATE_PS = 12800.0;
 const int TDC_BITS = 25;
 
-// Control words of a start in lock: manual mode with the dither, relock and
-// duty calibration off, first held and then running
+// Control words of a start in lock: manual mode with the relock and duty
+// calibration off, first held and then running, with the dither and the TDC
+// swap on where lock_dither and lock_swap ask for them
 const unsigned CONTROL_HELD = 0b000110;
 const unsigned CONTROL_RUN = 0b000111;
+const unsigned CONTROL_DITHER = 0b0100000;
+const unsigned CONTROL_SWAP = 0b1000000;
 
 std::map<std::string, std::vector<double>> parameters;
 
@@ -127,11 +130,19 @@ void add_lock_writes(std::vector<RegisterWrite>& writes, long release, long lock
     unsigned word = (static_cast<unsigned>(gains[2]) << 8) | (static_cast<unsigned>(gains[1]) << 4) |
                     static_cast<unsigned>(gains[0]);
 
+    unsigned options = 0;
+    for (const char* name : {"lock_dither", "lock_swap"}) {
+        double value = scalar(name);
+        if (value != 0 && value != 1) fail(std::string(name) + " must be 0 or 1");
+    }
+    if (scalar("lock_dither") == 1) options |= CONTROL_DITHER;
+    if (scalar("lock_swap") == 1) options |= CONTROL_SWAP;
+
     writes.push_back({release + 2, 4, word});
     writes.push_back({release + 3, 2, static_cast<unsigned>(coarse)});
     writes.push_back({release + 4, 3, static_cast<unsigned>(fine)});
-    writes.push_back({release + 5, 0, CONTROL_HELD});
-    writes.push_back({lock_update, 0, CONTROL_RUN});
+    writes.push_back({release + 5, 0, CONTROL_HELD | options});
+    writes.push_back({lock_update, 0, CONTROL_RUN | options});
 }
 
 }  // namespace
@@ -154,9 +165,14 @@ int main(int argc, char** argv) {
     // Start each case from no modulation, the table as read and fixed seeds
     for (const char* name : {"ref_mod_ps", "ref_mod_hz", "dco_mod_ps", "dco_mod_hz", "band_shift_hz",
                              "start_phase_counts", "ref_step_ps", "div_free_ns", "div_free_hz",
-                             "lock_skew_ps", "lock_integrator"})
+                             "lock_skew_ps", "lock_integrator", "lock_dither", "lock_swap",
+                             "tdc_common_delay_ps", "ref_wander_ps"})
         parameters[name] = {0.0};
     parameters["lock_update"] = {-1.0};
+    parameters["ref_wander_from"] = {-1.0};
+    parameters["lock_prbs"] = {-1.0};
+    parameters["lock_swap_first"] = {-1.0};
+    parameters["lock_dither_first"] = {-1.0};
     parameters["ref_seed"] = {1.0};
     parameters["dco_seed"] = {2.0};
     parameters["comparator_stuck"] = {-1.0};
@@ -189,6 +205,8 @@ int main(int argc, char** argv) {
     unsigned read_address = static_cast<unsigned>(scalar("read_address", 1));
     if (scalar("read_address", 1) < 0 || scalar("read_address", 1) > 15) fail("read_address must be 0 to 15");
     double ref_step_s = scalar("ref_step_ps") * 1e-12;
+    long ref_wander_from = static_cast<long>(scalar("ref_wander_from"));
+    const std::vector<double>& ref_wander = parameters["ref_wander_ps"];
     long ref_step_at = static_cast<long>(scalar("ref_step_at", -1));
     long ref_step_after_lock = static_cast<long>(scalar("ref_step_after_lock", -1));
     long drift_at = static_cast<long>(scalar("drift_at", -1));
@@ -263,6 +281,12 @@ int main(int argc, char** argv) {
             if (fixed || after) ref_step_start = update;
         }
         model->ref_step_s = ref_step_start >= 0 ? ref_step_s : 0.0;
+
+        // Move the converting edge as a transistor run's reference moved
+        long wander_index = update - ref_wander_from;
+        if (ref_wander_from >= 0 && wander_index >= 0 &&
+            wander_index < static_cast<long>(ref_wander.size()))
+            model->ref_step_s += ref_wander[wander_index] * 1e-12;
         if (drift_start < 0) {
             bool fixed = drift_at >= 0 && update >= drift_at;
             bool after = drift_after_lock >= 0 && first_lock >= 0 && update >= first_lock + drift_after_lock;

@@ -159,6 +159,45 @@ module txclock_model (
             release logic_block.loop_filter.held_integrator;
     end
 
+    // Align the dither and the swap with a transistor run
+    // lock_prbs is the PRBS state just before the clk78 rise of lock_update,
+    // and lock_swap_first is the swap of that update's conversion. Both are
+    // forced on the clk78 fall before and released on the converting
+    // reference edge, so the registers step from the forced values on that
+    // rise. lock_dither_first is the dither of that conversion, held over the
+    // rise, because a run can start its dither one update late.
+    int lock_prbs;
+    int lock_swap_first;
+    int lock_dither_first;
+
+    initial begin
+        lock_prbs         = int'(model_param("lock_prbs", 0));
+        lock_swap_first   = int'(model_param("lock_swap_first", 0));
+        lock_dither_first = int'(model_param("lock_dither_first", 0));
+    end
+
+    always @(negedge clk78) begin
+        if (lock_update > 0 && update == lock_update - 1) begin
+            if (lock_prbs >= 0)
+                force logic_block.start_dither.prbs = 15'(lock_prbs);
+            if (lock_swap_first >= 0)
+                force logic_block.tdc_swap = !lock_swap_first[0];
+            if (lock_dither_first >= 0)
+                force logic_block.start_dither.dither = 2'(lock_dither_first);
+        end else if (lock_update > 0 && update == lock_update && lock_dither_first >= 0) begin
+            release logic_block.start_dither.dither;
+        end
+    end
+
+    always @(posedge ref_clk) begin
+        if (!clk78 && lock_update > 0 && update == lock_update - 1) begin
+            if (lock_prbs >= 0)
+                release logic_block.start_dither.prbs;
+            if (lock_swap_first >= 0)
+                release logic_block.tdc_swap;
+        end
+    end
+
     // Checks on every update after reset
     logic       locked_once = 1'b0;
     logic       was_locked = 1'b0;
