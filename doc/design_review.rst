@@ -560,3 +560,164 @@ the TDC mismatch run were built.
      - reltol 1e-4 in those decks, as in the tdc and settle benches, at about
        twice the step run's cost. Not made yet.
      - *not yet covered* (``signoff/pending``)
+
+Review of the logic, model and corners
+--------------------------------------
+
+The logic, model and corner stage was read circuit by circuit, bench by bench
+and script by script, with decks of its own: an AC run of the tank alone,
+probes of the pair's current and of the tail, the arbiter's offset, ``.noise``
+of the tail path, frequency pushing by the tail current, and the model with a
+planted gain or sign error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The tail device puts about 712 fF on the pair's common emitter at 2f0,
+       so the pair's summed current carries 2.6 mA of 2f0 on 5.45 mA of DC and
+       its own third harmonic sits at ψ_I = 99° where a square current gives
+       180°. ψ at the collector reads 117° at tt.
+     - serious
+     - A 2f0 tail filter (coil model outside the drawn cell, cap_cmim bypass
+       on the tail drain) before any tank change.
+     - *not yet covered* (DCO rework stage; ``dco-psi`` in
+       ``signoff/pending``)
+   * - V2
+     - The second resonance lands at 3.2 to 3.5 f0, set by the collector
+       loads and the uncoupled skin branches, and the base lags the collector
+       by 13 to 14°.
+     - serious
+     - Cut the base lag, then a fixed collector cap_cmim and a 2-bit trim from
+       coarse[4:3] that hold the peak at 3f0 within 5%.
+     - *not yet covered* (DCO rework stage; ``dco-psi``)
+   * - V3
+     - The budget left out the tail's flicker turned into frequency, about
+       −113 dBc/Hz at 1 MHz, so the DCO's figure of merit read −185 dB where
+       the circuit gives about −177 dB.
+     - serious
+     - A budget term from ``.noise`` of the tail current with vb from the bias
+       cell, times the pushing measured from two oscillator runs.
+     - model bench ``jitter_ps``, ``dco_fom_db`` with the tail flicker term
+       at every corner (rows ``jitter``, ``dco_fom``);
+       ``tests/test_budget.py`` (tail term known answers)
+   * - V4
+     - The budget multiplied the mean of eight noise densities by Γrms² from
+       the closed form (0.507), which hides the pair's noise at the zero
+       crossings, and the isf bench read 0.784.
+     - serious
+     - The mean of Γ(θ)²·S(θ) over 32 points of the cycle, Γ(θ) the isf
+       bench's measured ISF until the isf row is met, and the bias cell's
+       power in the figure of merit.
+     - ``tests/test_budget.py`` (a source gated to the zero crossings reads
+       9/5 of the mean-density figure); model bench at every corner; ISF
+       tables in ``model/params`` from the isf bench
+   * - V5
+     - The agreement was a share of the first error, and a run started in
+       lock reads one TDC code throughout, so a fine gain of 0.5× read 7.9%,
+       2× 15.7% and 0.01× 15.5%.
+     - serious
+     - A share of the transistor run's own phase movement, the model started
+       from the whole deck's frequency, the DCO gain fitted from the run, and
+       planted cases on a copy.
+     - FILL-V5
+   * - V6
+     - The loop and model benches' TDC step ran at the default reltol and read
+       10 to 24% off, and the step deck's top bins stuck (37, 48 and 58 ps
+       all read 19 ones at tt).
+     - serious
+     - reltol 1e-4 in every TDC run, the step fitted only on bins whose count
+       changes, the stuck bins' cause found.
+     - FILL-V6
+   * - V7
+     - Every code step in a window of whole update periods adds the same term
+       at 78.125 MHz, so the spur rows read the net code change (−81 dBc for a
+       run that ends one code up).
+     - serious
+     - Each period's coefficient fitted as P + G·Δc, the spur taken from P.
+     - ``tests/test_measure.py``, ``tests/test_loop_bench.py`` (a net step
+       alone reads the floor, a step with a known glitch reads its sideband
+       within 1 dB, twice the glitch and a swapped sign are told apart);
+       loop bench rows ``spur_78``, ``spur_156``
+   * - V8
+     - The transistor loop ran without the dither that the budget and the
+       model assume, because the co-simulation word had no dither bits.
+     - serious
+     - dither[1:0] and tdc_swap in the wrapper's word, the TDC's pins driven
+       from it, every reading decoded with its dither and swap.
+     - FILL-V8
+   * - V9
+     - The middle arbiter's threshold σ of 2.7 ps and the input path put the
+       TDC's zero at +1.5 in one mismatch sample of five.
+     - serious
+     - Arbiters at four times the gate area and a start-stop swap at the
+       TDC's ports, toggled on every update, decoded as −(w + d) when
+       swapped.
+     - tdc_mismatch bench, three samples at tt in CI and five a corner
+       outside CI (rows ``tdc_zero_mismatch``, ``tdc_dither_mismatch``);
+       tdc bench ``zero_code_swapped`` (row ``tdc_zero_swapped``); logic
+       bench case ``tdc_offset``
+   * - V10
+     - Smaller points: an integrator that wraps passed every logic case; the
+       1 ps bandwidth moved by 0.04 MHz between seed sets; thin-oxide devices
+       at full vcc when the DCO is off; V_CE of 1.65 to 1.78 V; the winding
+       capacitors on global ground; div2 loaded by an HBT pair in the dco
+       bench; the tail ratio and outbuf margins; div2's short tails; a dead
+       vin_div branch.
+     - minor
+     - An integrator clamp case; the 1 ps figures as the mean of three seed
+       sets. The circuit points belong to the DCO rework.
+     - logic bench case ``integrator_clamp`` and a planted wrapping
+       integrator (``tests/test_logic_bench.py``); model bench 1 ps figures
+       of three seed sets; the circuit points are *not yet covered*
+
+Review of the changed plan, after the logic, model and corners
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Over 8 updates from 1.5 steps the transistor phase moves only 0.14 to
+       0.31 step, so a correct model whose centre is 0.25 LSB (12 ppm) off
+       reads 35% against the 20% limit.
+     - serious
+     - The model starts from the whole deck's own frequency at the preset
+       code, and the bench prints the centre offset as its own figure.
+     - FILL-Q1
+   * - Q2
+     - A swapped conversion delays the divider's edge through the dither
+       loads, so adding the dither back to the negated word gives x + 2d, a
+       lock point 0.375 step off.
+     - serious
+     - e = −(w + d) when swapped and w + d when not, with the swap registered
+       with its conversion, toggled on every update.
+     - ``tests/test_rtl.py`` (register 7 decoded with the swap);
+       ``tests/cases/logic/logic_lock.sv``; logic bench case ``tdc_offset``
+       (zero mean skew in both swap states at ±1.5 steps of offset)
+   * - Q3
+     - A collector trim that starts at tt can only lower the resonance
+       ratio, and the slow corner with slow passives reads 2.87.
+     - serious
+     - A fixed cap so that tt sits between trim 1 and 2, decoded from
+       coarse[4:3].
+     - *not yet covered* (DCO rework stage)
+   * - Q4
+     - A low-pass on the tail gate that recovers within 0.5 µs removes only
+       1.4 dB of flicker at 1 MHz.
+     - minor
+     - Device area and a lower mirror ratio from a larger reference.
+     - *not yet covered* (DCO rework stage); the budget's tail flicker term
+       shows the result

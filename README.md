@@ -64,40 +64,59 @@ The two figures in bold are listed in `signoff/pending`.
 
 ### TDC
 
-tdc bench on commit aa2ef91 at tt and slow and in the CI run below (commit
-52e7d75) at fast; tdc_dither bench on commit a354731 at tt, aa2ef91 at slow and
-the CI run at fast (the circuit and benches are the same in all three).
+tdc bench on the circuits of commit 870148f, one corner a run. The bench
+converts 12 times on its first pass (the four dither codes at −40 ps and at
++40 ps, zero skew with the swap low and high, and two late divider edges) and
+then four times at each end of the range.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Step (ps) | ≤ 15 | 8.592 | 12.42 | 6.164 |
-| Signed range, smaller end (ps) | ≥ 40 | 100.85 | 147.78 | 73.36 |
-| Code at zero skew | ±0.5 | +0.5 | +0.5 | +0.5 |
-| Widest gap around an end (steps) | ≤ 2 | 1.08 | 0.93 | 1.00 |
-| Dither step over Δ/4 | 0.9 to 1.1 | 1.039 | 1.088 | 1.047 |
+| Step, end to end (ps) | ≤ 15 | 8.191 | 12.338 | 6.019 |
+| Signed range, smaller end (ps) | ≥ 40 | 97.62 | 143.54 | 71.55 |
+| Code at zero skew, swap low | ±0.5 | +0.5 | −0.5 | +0.5 |
+| Code at zero skew, swap high (decoded) | ±0.5 | −0.5 | −0.5 | −0.5 |
+| Widest gap around an end (steps) | ≤ 2 | 1.38 | 1.38 | 1.33 |
+| Local step over ±40 ps (ps) | | 7.485 | 11.206 | 5.358 |
+| Dither step over a quarter of the local step | 0.9 to 1.1 | 0.980 | 0.937 | 1.003 |
 
-The tdc_mismatch bench runs the same circuit with fixed-seed mismatch, five
-samples a corner outside CI and three at tt in CI. Each sample makes one planning
-run and six conversions: one low in the range, one at zero skew and the four
-dither codes high in the range, about 18 steps from the low one. The step is the pair's mean step, and
-the dither step is compared with a quarter of it. tdc_mismatch bench outside
-CI on the circuits of commit c408dbc (zero code / step in ps / dither ratio):
+The start-stop swap sits at the TDC's ports, ahead of the arming, the input
+latches and the dither stage, so the offset of everything behind it changes
+sign with the swap and averages out of the loop, which toggles the swap on
+every update. Both sides are armed alike, and the late divider edges (204 to
+207 ps after clk78) read 25 ones with the swap low and none with it high at
+every corner. The swap changes 57 to 81 ps after the clk78 rise, and no bit of
+the held word moved before the next clear. The arbiters have four times the
+first cut's gate area. Without a trim load on the fast cell they widened the
+step by about a fifth (local step 9.15 ps at tt), and the trim brings the
+step back within 5% of the first cut's.
+
+The tdc_mismatch bench runs the same circuit with fixed-seed mismatch. Each
+sample converts ten times near zero: the four dither codes at each side of
+zero and zero skew in both swap states. Its zero code is the mean of the two
+decoded states, which is what the loop sees, and its dither ratio is taken
+against the local step, as the tdc bench takes it. With mismatch switched off
+it read 7.467 ps and 1.013 at tt against 7.459 ps and 1.009 from the tdc bench
+on the same circuit. CI runs seeds 1 to 3 at tt. tdc_mismatch bench outside CI
+on the circuits of 870148f (mean zero code with swap low / high, local step in
+ps, dither ratio):
 
 | Seed | tt | slow | fast |
 |---|---|---|---|
-| 1 | +0.5 / 8.825 / 0.975 | +0.5 / 13.041 / 0.938 | +0.5 / 6.262 / 0.994 |
-| 2 | **+1.5** / 8.200 / 1.088 | **+1.5** / 11.962 / 1.088 | **+1.5** / 5.866 / 1.078 |
-| 3 | −0.5 / 7.700 / **1.176** | −0.5 / 11.998 / 1.093 | −0.5 / 5.525 / **1.145** |
-| 4 | −0.5 / 8.178 / 1.095 | −0.5 / 12.197 / 1.055 | −0.5 / 5.782 / **1.131** |
-| 5 | −0.5 / 7.972 / **1.176** | −0.5 / 11.792 / **1.159** | −0.5 / 5.704 / **1.135** |
+| 1 | −0.5 (−0.5/−0.5), 7.123, 1.036 | −0.5 (−0.5/−0.5), 8.980, **1.127** | −0.5 (−0.5/−0.5), 5.154, 1.062 |
+| 2 | −0.5 (+0.5/−1.5), 7.272, 1.029 | −0.5 (+0.5/−1.5), 10.107, 1.065 | −0.5 (+0.5/−1.5), 5.350, 0.981 |
+| 3 | +0.5 (+1.5/−0.5), 7.302, 0.981 | +0.5 (+1.5/−0.5), 10.467, 0.955 | 0.0 (+1.5/−1.5), 5.165, 1.025 |
+| 4 | 0.0 (+1.5/−1.5), 7.491, 1.008 | 0.0 (+1.5/−1.5), 9.906, 1.066 | 0.0 (+1.5/−1.5), 5.861, 0.934 |
+| 5 | **−1.0** (−0.5/−1.5), 8.747, **0.818** | **−1.0** (−0.5/−1.5), 13.491, **0.761** | −0.5 (+0.5/−1.5), 6.443, **0.817** |
 
-The limits are those of the rows without mismatch: zero code within ±0.5,
-step at most 15 ps, dither ratio 0.9 to 1.1. The step holds in every sample.
-Seed 2 puts the middle arbiter's threshold about 1.5 steps from zero skew at
-every corner. The dither ratio is taken against the pair's mean step over
-about 18 steps, not the local step near zero that the tdc_dither bench fits,
-and without mismatch it reads 1.107 at fast against that bench's 1.047. The
-misses in bold are listed in `signoff/pending`.
+The limits are those of the rows without mismatch. The step holds in every
+sample. The zero misses in 2 of 15 samples (3 of 15 on the first cut) and the
+dither ratio in 4 of 15 (6 of 15). The swap cannot cancel what lies ahead of
+it: the two ports' edges differ by about 1.9 ps at tt without mismatch, and
+mismatch in the pick and join gates moves that part from −3.1 to +0.6 ps,
+while the part behind the swap (0.6 to 8 ps) cancels. Seed 5 also crowds its
+thresholds near zero. The local step varies from 8.98 to 13.49 ps over the
+slow samples, which points at mismatch in the first delay cells; this has not
+been examined yet. The misses are listed in `signoff/pending`.
 
 ### Divider
 
@@ -134,7 +153,29 @@ with wcs passives at −40 °C). The first two are also rows of the sign-off run
 | TDC dither step over Δ/4 | 0.9 to 1.1 | 1.032 | 1.051 | not run | not run |
 
 dco bench on commit 22873ee, div bench on 3672a38, the two-pass tdc bench on
-644addd. The misses in bold are listed in `signoff/pending`.
+644addd. The TDC rows are those of the first-cut TDC, and the current TDC has
+not been run at the crossings. The misses in bold are listed in
+`signoff/pending`.
+
+The two crossing rows of the sign-off run read the dco_cross bench, which runs
+only the band ends that set the extreme frequencies and the worst headroom
+figures of the whole sweep at the four crossings (bands 0, 1 and 24 at fine 0,
+bands 7, 15, 23 and 31 at fine 511) and the start from rest, on the dco bench's
+own circuit and post script. It costs 2.4 to 2.9 CPU minutes a run against 10
+to 13 for the whole bench. dco_cross bench on commit 3d4b000 (the circuits of
+the table above), which read every figure of the whole bench:
+
+| Figure | tt | slow, cold | fast, hot, low | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| Lowest / highest frequency (GHz) | 4.5812 / 5.5040 | 4.3349 / 5.2178 | 4.8653 / 5.8202 | 4.8556 / 5.7973 | 4.3400 / 5.2389 |
+| Start-up from rest (ns) | 11.38 | 17.42 | 8.99 | 9.55 | 13.83 |
+| Tail over its mirror ratio, worst run | 0.981 | **0.938** | 1.049 | 0.955 | 1.011 |
+| Largest forward V_BC (V) | 0.329 | 0.285 | 0.369 | 0.315 | 0.342 |
+| Least outbuf tail margin (V) | 0.043 | 0.036 | **−0.091** | **−0.074** | 0.040 |
+| CPU minutes | 2.91 | 2.80 | 2.64 | 2.43 | 2.69 |
+
+Its code list is taken from the circuits of that commit. A circuit change that
+moves the worst code needs the whole sweep at the four crossings again.
 
 ### Closed loop
 
