@@ -3,7 +3,7 @@
 * corner, cells and this run's settings
 * scripts/loop_bench.py writes these files into the run folder: corner.inc (kit
 * header, cells and the top level), loop_run.inc (tstop, reference delay,
-* reference buffer bias and solver), loop_logic.inc (the logic in d_cosim) and
+* reference coupling start and solver), loop_logic.inc (the logic in d_cosim) and
 * loop_nodesets.inc (operating point).
 .include corner.inc
 .include loop_run.inc
@@ -37,10 +37,6 @@ xtop ref_in clk_out_p clk_out_n clk78 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q1
 vdiv_gate div_gate 0 pwl(0 0 {t_div_en} 0 {t_div_en+50p} 1)
 bdiv_en div_en_top 0 v=v(div_en)*v(div_gate)
 
-* TDC dither held at zero
-vdither1 dither1 0 0
-vdither0 dither0 0 0
-
 * serializer clock input: two npn13G2 bases and a cap_cmim wire load
 xql_p vcc clk_out_p el_p 0 npn13G2 Nx=4
 xql_n vcc clk_out_n el_n 0 npn13G2 Nx=4
@@ -62,8 +58,10 @@ xcl_n clk_out_n 0 cap_cmim w=3.6u l=3.6u
 * Start the reference coupling capacitor charged to its steady state (the
 * input's self-bias less the source mean). From the operating point with the
 * source low, the buffer's edges drift about 1 ps a cycle for well over 100 ns,
-* which the loop reads as a frequency error.
-.ic v(xtop.xrefbuf.in)={refbuf_bias-vdd/2+ref_first}
+* which the loop reads as a frequency error. refbuf_offset takes out what the
+* capacitor gains while a delayed source waits for its first rise, so the
+* buffer meets that rise as in the run without the delay.
+.ic v(xtop.xrefbuf.in)={refbuf_bias-vdd/2+ref_first+refbuf_offset}
 
 * start clk78 high
 * The divide-by-two flop in refbuf has no preferred state at the operating
@@ -85,6 +83,6 @@ set wr_vecnames
 run
 let dcol = v(xtop.col_p) - v(xtop.col_n)
 let ptot = -i(vcc) * v(vcc) - i(vdd) * v(vdd)
-wrdata loop.txt dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot v(xtop.xcore.fctl8) v(xtop.xcore.fctl7) v(xtop.xcore.fctl6) v(xtop.xcore.fctl5) v(xtop.xcore.fctl4) v(xtop.xcore.fctl3) v(xtop.xcore.fctl2) v(xtop.xcore.fctl1) v(xtop.xcore.fctl0) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+wrdata loop.txt dcol v(xtop.ref) v(xtop.divout) v(clk78) ptot v(xtop.xcore.fctl8) v(xtop.xcore.fctl7) v(xtop.xcore.fctl6) v(xtop.xcore.fctl5) v(xtop.xcore.fctl4) v(xtop.xcore.fctl3) v(xtop.xcore.fctl2) v(xtop.xcore.fctl1) v(xtop.xcore.fctl0) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(dither1) v(dither0) v(tdc_swap) v(xtop.xrefbuf.in) v(ref_in)
 .endc
 .end

@@ -94,9 +94,7 @@ aretime_out [d_rstate7 d_rstate6 d_rstate5 d_rstate4 d_rstate3 d_rstate2 d_rstat
 .model retime_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise=30e-12 t_fall=30e-12
 
-* TDC with the dither off, and one inverter on every output bit
-vdither1 dither1 0 0
-vdither0 dither0 0 0
+* TDC with the logic's dither, and one inverter on every output bit
 xtdc ref stop clk78 dither1 dither0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11
 + q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tdc
 xload_q24 q24_l q24 vdd 0 sg13g2_inv_1
@@ -150,6 +148,6 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.txt v(ref) v(stop) v(clk78) v(detune) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(rstate7) v(rstate0)
+wrdata settle.txt v(ref) v(stop) v(clk78) v(detune) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(rstate7) v(rstate0) v(dither1) v(dither0) v(tdc_swap)
 .endc
 .end

@@ -20,18 +20,54 @@ OUTPUTS = ([f"coarse{k}" for k in range(4, -1, -1)]
            + [f"fine{k}" for k in range(8, -1, -1)]
            + [f"dcc_code{k}" for k in range(5, -1, -1)]
            + ["dcc_swap", "bias_en", "dco_en", "div_en", "buf_en",
-              "lock", "lol", "cal_fail"])
+              "lock", "lol", "cal_fail", "tdc_swap", "dither1", "dither0"])
 
 # The preset writes take 1.0 ns of the private clock
 PRESET_NS = 1.0
 
 DCC_ZERO = 32
 
+# control register: manual mode and enable, with run added by the second write
+CONTROL_MANUAL = 0b110
+CONTROL_DITHER = 1 << 5
+CONTROL_SWAP = 1 << 6
 
-def _preset_codes(coarse, fine):
+# The logic's flops step on the private clock from the third tick after the
+# reset release (two for the reset synchroniser) to the last register write.
+PRESET_STEPS = 6
+PRBS_RESET = 0x7FFF
+
+
+def _preset_codes(coarse, fine, dither=0, swap=0):
     """Return the output word that the logic shows with the preset."""
     enables = 0b1111
-    return (coarse << 23) | (fine << 14) | (DCC_ZERO << 8) | (enables << 3)
+    codes = (coarse << 23) | (fine << 14) | (DCC_ZERO << 8) | (enables << 3)
+    return (codes << 3) | (swap << 2) | dither
+
+
+def prbs_step(state):
+    """One step of the dither PRBS15 (x^15 + x^14 + 1)."""
+    return ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
+
+
+def dither_value(state):
+    """The dither that the logic registers from a PRBS state (bits 8 and 0)."""
+    return (((state >> 8) & 1) << 1) | (state & 1)
+
+
+def preset_start(dither=False, swap=False, steps=PRESET_STEPS):
+    """Dither, swap and PRBS state that the logic holds at the handover.
+
+    Both control bits reset to 1, and the written ones apply from the last
+    step, which sets the dither and swap that the first conversion sees.
+    """
+    state, toggle = PRBS_RESET, 0
+    for _ in range(steps - 1):
+        toggle = int(not toggle)
+        state = prbs_step(state)
+    value = dither_value(state) if dither else 0
+    toggle = int(swap and not toggle)
+    return value, toggle, prbs_step(state)
 
 
 def _check_int(name, value, low, high):
@@ -42,12 +78,14 @@ def _check_int(name, value, low, high):
 
 
 def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
-          beta_shift=8, count_gain=48, trace=False):
+          beta_shift=8, count_gain=48, trace=False, dither=False, swap=False):
     """Compile the logic with its preset into outdir and return the model path.
 
     integ is the integrator preset in fine LSB (10 fractional bits kept),
     by default the fine code. rst_ns is the time at which the logic leaves
     its private preset clock for clk78; it waits there for clk78 to be low.
+    dither and swap set those control bits, and the outputs show the dither
+    and swap that the logic will hold at the handover from time zero.
     """
     _check_int("coarse", coarse, 0, 31)
     _check_int("fine", fine, 0, 511)
@@ -67,14 +105,19 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
 
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    codes = _preset_codes(coarse, fine)
+    first_dither, first_swap, first_prbs = preset_start(dither, swap)
+    codes = _preset_codes(coarse, fine, first_dither, first_swap)
+    control = CONTROL_MANUAL | (CONTROL_DITHER if dither else 0) | (CONTROL_SWAP if swap else 0)
     gains = (count_gain << 8) | (beta_shift << 4) | alpha_quarters
     handover_ps = round(rst_ns * 1000)
 
     # Write the preset include
     lines = [
         "// txclock cosim preset",
-        f"localparam logic [27:0] PRESET_CODES = 28'h{codes:07x};",
+        f"localparam logic [30:0] PRESET_CODES = 31'h{codes:08x};",
+        f"localparam logic [15:0] PRESET_CONTROL = 16'h{control:04x};",
+        f"localparam logic [1:0] PRESET_DITHER = 2'd{first_dither};",
+        f"localparam logic PRESET_SWAP = 1'b{first_swap};",
         f"localparam int PRESET_COARSE = {coarse};",
         f"localparam int PRESET_FINE = {fine};",
         f"localparam logic [15:0] PRESET_GAINS = 16'h{gains:04x};",
@@ -95,7 +138,9 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
         raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
 
     preset = {"coarse": coarse, "fine": fine, "integrator": integrator / 1024,
-              "codes": codes, "handover_ps": handover_ps}
+              "codes": codes, "handover_ps": handover_ps, "dither_on": bool(dither),
+              "swap_on": bool(swap), "dither": first_dither, "swap": first_swap,
+              "prbs": first_prbs}
     model.with_suffix(".json").write_text(json.dumps(preset, indent=1) + "\n")
     return str(model.resolve())
 
@@ -202,6 +247,8 @@ def main(argv=None):
     build_parser.add_argument("--integ", type=float)
     build_parser.add_argument("--rst-ns", type=float, default=1.5)
     build_parser.add_argument("--trace", action="store_true")
+    build_parser.add_argument("--dither", action="store_true")
+    build_parser.add_argument("--swap", action="store_true")
 
     netlist_parser = commands.add_parser("netlist", help="write the hookup lines")
     netlist_parser.add_argument("model")
@@ -218,7 +265,7 @@ def main(argv=None):
         if args.command == "build":
             print(f"building the cosim model in {args.outdir}", file=sys.stderr)
             print(build(args.outdir, args.coarse, args.fine, args.integ, args.rst_ns,
-                        trace=args.trace))
+                        trace=args.trace, dither=args.dither, swap=args.swap))
         else:
             nodes = args.prefix if args.prefix is not None else json.loads(Path(args.nodes).read_text())
             try:

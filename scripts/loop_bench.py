@@ -66,6 +66,10 @@ PRESET_AFTER_START = T_REF + 3.0e-9
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9
 
+# the loop runs with the dither on, as the logic does in lock
+DITHER_ON = True
+SWAP_ON = False
+
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -571,11 +575,16 @@ TDC_SKEWS = [k * 10e-12 for k in range(-4, 5)]
 TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
 
+# Every TDC run holds reltol at 1e-4, as the tdc bench does. At the default
+# the time step grows to 20 to 45 ps through a conversion, and the arbiters'
+# decisions follow the time points.
+TDC_OPTIONS = "reltol=1e-4"
 
-def tdc_step_run(folder, vdd, delay, bias, options=None):
+
+def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS):
     """TDC step and zero skew from a short sweep inside its range.
 
-    options, when given, is an .options line's settings for this run alone.
+    options is an .options line's settings for this run alone.
     """
     skews = []
     for skew in TDC_SKEWS:
@@ -600,6 +609,19 @@ def tdc_step_run(folder, vdd, delay, bias, options=None):
 
 def tdc_step_fit(data, vdd):
     """Step and zero skew from the converting edges of a TDC step run."""
+    skews, counts = step_table(data, vdd)
+    inside = step_bins(skews, counts)
+    for skew, count, kept in zip(skews, counts, inside):
+        say(f"TDC skew {skew * 1e12:7.1f} ps: {count} ones{'' if kept else ', not fitted'}")
+    step = measure.tdc_step_fit(skews[inside], counts[inside])
+
+    # the skew that reads 12.5 ones, where the error changes sign
+    zero = float(np.mean(skews[inside] - (counts[inside] - TDC_BITS / 2) * step))
+    return step, zero
+
+
+def step_table(data, vdd):
+    """Measured skew and count of ones of every conversion of a TDC step run, by skew."""
     t = data["time"]
     ref_edges = rising(t, data["v(ref)"], vdd / 2)
     stop_edges = rising(t, data["v(stop)"], vdd / 2)
@@ -614,16 +636,44 @@ def tdc_step_fit(data, vdd):
         measured.append(stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge)
         ones.append(read_ones(t, data, edge + 4e-9, vdd))
     order = np.argsort(measured)
-    skews = np.array(measured)[order]
-    counts = np.array(ones)[order]
-    for skew, count in zip(skews, counts):
-        say(f"TDC skew {skew * 1e12:7.1f} ps: {count} ones")
-    inside = (np.abs(skews) <= TDC_FIT_WINDOW) & (counts > 0) & (counts < TDC_BITS)
-    step = measure.tdc_step_fit(skews[inside], counts[inside])
+    return np.array(measured)[order], np.array(ones)[order]
 
-    # the skew that reads 12.5 ones, where the error changes sign
-    zero = float(np.mean(skews[inside] - (counts[inside] - TDC_BITS / 2) * step))
-    return step, zero
+
+def transfer_counts(skews, counts, skew):
+    """Least and greatest count of ones that a step run's measured transfer allows at a skew.
+
+    Between two measured skews the count lies between theirs, and past
+    either end it runs on to the end of the range.
+    """
+    skews = np.asarray(skews, dtype=float)
+    counts = np.asarray(counts)
+    if skews.size < 2 or skews.shape != counts.shape or np.any(np.diff(skews) <= 0):
+        raise BenchError("the step run's transfer needs two or more conversions in skew order")
+    if np.any(np.diff(counts) < 0):
+        raise BenchError("the step run's count of ones falls with skew")
+    if skew < skews[0]:
+        return 0, int(counts[0])
+    if skew > skews[-1]:
+        return int(counts[-1]), TDC_BITS
+    above = int(np.searchsorted(skews, skew))
+    if skews[above] == skew:
+        return int(counts[above]), int(counts[above])
+    return int(counts[above - 1]), int(counts[above])
+
+
+def step_bins(skews, counts):
+    """Conversions that the step fit takes: inside the window and the range, count unrepeated.
+
+    A count read at two skews says only that both lie in one bin, so none
+    of its conversions places a threshold.
+    """
+    skews = np.asarray(skews, dtype=float)
+    counts = np.asarray(counts)
+    if skews.shape != counts.shape:
+        raise BenchError(f"{skews.size} skews and {counts.size} counts")
+    values, repeats = np.unique(counts, return_counts=True)
+    repeated = np.isin(counts, values[repeats > 1])
+    return (np.abs(skews) <= TDC_FIT_WINDOW) & (counts > 0) & (counts < TDC_BITS) & ~repeated
 
 
 def read_ones(t, data, at, vdd):
@@ -636,9 +686,10 @@ def rising(t, v, level):
     return measure.crossings(t, v, level=level, edge="rise")
 
 
-def logic_lines(folder, name, coarse, fine, release, integ=None, trace=False):
+def logic_lines(folder, name, coarse, fine, release, integ=None, trace=False, dither=True,
+                swap=False):
     model = cosim.build(folder / name, coarse, fine, integ=integ, rst_ns=release * 1e9,
-                        trace=trace)
+                        trace=trace, dither=dither, swap=swap)
     nodes = {signal: signal for signal in cosim.INPUTS + cosim.OUTPUTS if signal != "rst_n"}
     return cosim.netlist(model, nodes, vdd="vdd", relative_to=folder)
 
@@ -657,7 +708,36 @@ def reference_source(delay, vdd):
     return vdd, 0.0, delay - T_REF / 2
 
 
-def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias, vdd):
+def coupling_offset(data, delay):
+    """Start of the reference coupling capacitor that a delayed source needs, less the preset run's.
+
+    The delayed source holds its first levels for delay before its first
+    rise, while the preset run's source rises at once. The capacitor's
+    voltage (xrefbuf.in less ref_in) moves over that wait as it moved in
+    the preset run over the delay before its second rise, so the loop run
+    starts that much lower and meets its first rise as the preset run met
+    its own.
+    """
+    if not 0 <= delay < T_REF:
+        raise BenchError(f"reference delay {delay * 1e12:.1f} ps is outside one period")
+    t = data["time"]
+    if t[-1] < T_REF:
+        raise BenchError("the preset run ends before its second reference rise")
+    held = data["v(xtop.xrefbuf.in)"] - data["v(ref_in)"]
+    return -float(np.interp(T_REF, t, held) - np.interp(T_REF - delay, t, held))
+
+
+def reference_shift(planned_edges, data, vdd):
+    """Each reference edge of a run less the planned edge nearest it, over the planned span."""
+    edges = rising(data["time"], data["v(xtop.ref)"], vdd / 2)
+    edges = edges[(edges > planned_edges[0] - T_REF / 2) & (edges < planned_edges[-1] + T_REF / 2)]
+    if len(edges) == 0:
+        raise BenchError("no reference edge near the planned ones")
+    return np.array([edge - planned_edges[np.argmin(np.abs(planned_edges - edge))]
+                     for edge in edges])
+
+
+def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias, vdd, coupling=0.0):
     (folder / "loop_logic.inc").write_text(logic)
     first, second, wait = reference_source(ref_delay, vdd)
 
@@ -665,7 +745,8 @@ def whole_deck(folder, name, stage, logic, tstop, ref_delay, bias, vdd):
         lines = ["* length, reference source, reference coupling and solver of this run",
                  f".param tstop={tstop:.6e}", f".param ref_first={first:g}",
                  f".param ref_second={second:g}", f".param ref_wait={wait:.6e}",
-                 f".param refbuf_bias={bias:.6f}", f".options {choice}"]
+                 f".param refbuf_bias={bias:.6f}", f".param refbuf_offset={coupling:.6e}",
+                 f".options {choice}"]
         (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
     return run_with_fallback(folder, "loop.sp", name, stage, ["loop.txt"], write_solver)[0]
@@ -688,10 +769,23 @@ def swing(t, dcol, at, width=0.4e-9):
     return float(np.max(np.abs(dcol[window])))
 
 
+def deck_frequency(t, dcol, t_from, t_to):
+    """Frequency over a window and over each of its halves, in Hz."""
+    if t_to - t_from < 2e-9:
+        raise BenchError(f"a {(t_to - t_from) * 1e9:.2f} ns window is too short to time")
+    middle = (t_from + t_to) / 2
+    return (measure.frequency(t, dcol, t_from=t_from, t_to=t_to),
+            measure.frequency(t, dcol, t_from=t_from, t_to=middle),
+            measure.frequency(t, dcol, t_from=middle, t_to=t_to))
+
+
 def preset_from(data, fine, slope, vdd):
     """Frequency of the held code on the whole deck, checks of the start, and the edges."""
     t = data["time"]
-    frequency = measure.frequency(t, data["dcol"], t_from=T_START, t_to=t[-1])
+    frequency, early, late = deck_frequency(t, data["dcol"], T_START, t[-1])
+    say(f"whole deck at fine {fine}: {frequency / 1e9:.7f} GHz from {T_START * 1e9:.1f} to "
+        f"{t[-1] * 1e9:.1f} ns, halves {early / 1e9:.7f} and {late / 1e9:.7f} GHz "
+        f"({(late - early) / frequency * 1e6:+.2f} ppm)")
     start_swing = swing(t, data["dcol"], T_START)
     final_swing = swing(t, data["dcol"], t[-1])
     say(f"DCO swing {start_swing * 1e3:.0f} mV at {T_START * 1e9:.1f} ns, "
@@ -780,8 +874,65 @@ def plan_start(ref_edges, clk_edges, div_edges, frequency, shift_hz, skew, t_sta
 
 # loop figures
 
+class Updates:
+    """The TDC word, dither, swap and fine code at each update of a run.
+
+    errors is the phase error that the logic takes from each conversion, in
+    steps: the word with its dither added back in quarter steps, negated
+    when the conversion was swapped.
+    """
+
+    def __init__(self, samples, conversions, words, dithers, swaps, codes):
+        self.samples = np.asarray(samples, dtype=float)
+        self.conversions = np.asarray(conversions, dtype=float)
+        self.words = np.asarray(words, dtype=float)
+        self.dithers = np.asarray(dithers, dtype=int)
+        self.swaps = np.asarray(swaps, dtype=int)
+        self.codes = np.asarray(codes, dtype=int)
+        self.quarters = decoded_quarters(self.words, self.dithers, self.swaps)
+        self.errors = self.quarters / 4.0
+
+    def __len__(self):
+        return len(self.samples)
+
+    def first(self, count):
+        """The first count updates."""
+        return Updates(self.samples[:count], self.conversions[:count], self.words[:count],
+                       self.dithers[:count], self.swaps[:count], self.codes[:count])
+
+
+def decoded_quarters(words, dithers, swaps):
+    """Phase error in quarter steps from TDC words in steps, dither codes and swap states."""
+    words = np.asarray(words, dtype=float)
+    dithers = np.asarray(dithers)
+    swaps = np.asarray(swaps)
+    if not (words.shape == dithers.shape == swaps.shape):
+        raise BenchError("the words, dithers and swaps differ in length")
+    if np.any((dithers < 0) | (dithers > 3)) or np.any((swaps != 0) & (swaps != 1)):
+        raise BenchError("a dither code or swap state is out of range")
+    doubled = 2 * words
+    if np.any(doubled != np.round(doubled)) or np.any(np.round(doubled) % 2 == 0):
+        raise BenchError("a TDC word is not a half-odd number of steps")
+    quarters = np.round(4 * words).astype(int) + dithers.astype(int)
+    return np.where(swaps == 1, -quarters, quarters)
+
+
+def pin_levels(t, data, nodes, at, vdd):
+    """Bits of a group of logic pins at each time, first node the most significant."""
+    value = np.zeros(len(at), dtype=int)
+    for node in nodes:
+        if f"v({node})" not in data:
+            raise BenchError(f"the run wrote no v({node})")
+        value = 2 * value + (np.interp(at, t, data[f"v({node})"]) > vdd / 2).astype(int)
+    return value
+
+
 def decode_updates(data, vdd, t_start=T_START):
-    """Sample times, conversion times, TDC errors and fine codes at each update."""
+    """Sample times, conversion times, TDC words, dither, swap and fine codes at each update.
+
+    The dither and swap pins are read at the conversion, the word and the
+    fine code 100 ps before the logic samples them.
+    """
     t = data["time"]
     samples = rising(t, data["v(clk78)"], vdd / 2)
     samples = samples[samples > t_start]
@@ -794,20 +945,82 @@ def decode_updates(data, vdd, t_start=T_START):
         if len(before) == 0:
             raise BenchError(f"no reference edge before the sample at {sample * 1e9:.2f} ns")
         conversions.append(before[-1])
+    conversions = np.array(conversions)
     before = samples - 100e-12
     ones = np.zeros(len(samples), dtype=int)
     for node in bus("q", TDC_BITS):
         ones += (np.interp(before, t, data[f"v({node})"]) > vdd / 2).astype(int)
-    fine = np.zeros(len(samples), dtype=int)
-    for bit in range(FINE_BITS):
-        fine += (np.interp(before, t, data[f"v(fine{bit})"]) > vdd / 2).astype(int) << bit
-    return samples, np.array(conversions), tdc_error(ones), fine
+    fine = pin_levels(t, data, bus("fine", FINE_BITS), before, vdd)
+    dithers = pin_levels(t, data, ["dither1", "dither0"], conversions, vdd)
+    swaps = pin_levels(t, data, ["tdc_swap"], conversions, vdd)
+    return Updates(samples, conversions, tdc_error(ones), dithers, swaps, fine)
 
 
-def check_first_error(first, planned):
-    """The first reading must have the planned sign and lie within one step of it."""
-    if np.sign(first) != np.sign(planned) or abs(first - planned) > 1:
+def check_decode(updates, traced):
+    """The TDC word, dither, swap and decoded error against the logic's own, at every update.
+
+    The run can end just before the logic traces its last update. Every
+    update must lie in the zero count, where the logic's error is the
+    decoded word.
+    """
+    count = len(updates)
+    if len(traced) < count - 1 or count == 0:
+        raise BenchError(f"{len(traced)} traced updates for {count} TDC words")
+    for index, logic in enumerate(traced[:count]):
+        name = f"update {index + 1}"
+        if logic["phase"] != 0:
+            raise BenchError(f"{name} lies outside the zero count (phase {logic['phase']})")
+        if logic["tdc"] != updates.words[index]:
+            raise BenchError(f"{name}: the logic read {logic['tdc']:g} steps, the TDC word "
+                             f"{updates.words[index]:g}")
+        if (logic["dither"], logic["swap"]) != (updates.dithers[index], updates.swaps[index]):
+            raise BenchError(f"{name}: the logic took dither {logic['dither']} swap "
+                             f"{logic['swap']}, the pins showed {updates.dithers[index]} and "
+                             f"{updates.swaps[index]}")
+        if abs(4 * logic["error"] - updates.quarters[index]) > 1e-6:
+            raise BenchError(f"{name}: the logic's error is {logic['error']:g} steps, the "
+                             f"decoded one {updates.errors[index]:g}")
+
+
+def planned_first(phase_steps, dither, swap):
+    """TDC word and decoded error of the first conversion, in steps.
+
+    The skew is placed so that the word reads phase_steps in the middle of
+    its bin, so the phase error there is the word plus the dither.
+    """
+    if swap:
+        raise BenchError("the first conversion is planned unswapped")
+    if not 0 <= dither <= 3:
+        raise BenchError(f"dither {dither} is out of range")
+    return phase_steps, phase_steps + dither / 4
+
+
+FIRST_TOLERANCE = 0.25
+
+
+def check_first_error(first, planned, fitted, planned_phase, tolerance=FIRST_TOLERANCE):
+    """The first decoded reading must be the planned one and the fitted phase error lie near the plan."""
+    if first != planned:
         raise BenchError(f"the first TDC error is {first:g} steps, planned {planned:g}")
+    if not math.isfinite(fitted) or abs(fitted - planned_phase) > tolerance:
+        raise BenchError(f"the first error from the reference and divider edges is "
+                         f"{fitted:.3f} steps, planned {planned_phase:g} within {tolerance:g}")
+
+
+def fitted_errors(conversions, divider_edges, zero, step):
+    """Phase error in steps at each conversion from the divider edge nearest it."""
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if divider_edges.size == 0:
+        raise BenchError("no divider edge in the run")
+    if not step > 0:
+        raise BenchError(f"the TDC step {step:g} s is not positive")
+    errors = []
+    for conversion in conversions:
+        nearest = divider_edges[np.argmin(np.abs(divider_edges - conversion))]
+        if abs(nearest - conversion) > T_REF / 2:
+            raise BenchError(f"no divider edge near the conversion at {conversion * 1e9:.3f} ns")
+        errors.append((nearest - conversion - zero) / step)
+    return np.array(errors)
 
 
 def settled(conversions, errors):
@@ -840,21 +1053,27 @@ def worst_count(counts):
 
 UPDATE_LINE = re.compile(
     r"txclock_cosim: update (\d+) ps tdc (\S+) error (\S+) phase (\S+) fine (\d+) "
-    r"integrator (\S+) y (\S+)")
+    r"integrator (\S+) y (\S+) dither ([0-3]) swap ([01]) prbs (\d+)$")
 
 
 def traced_updates(log):
-    """The logic's own updates from a traced run's log: time, TDC error, fine code, y."""
+    """The logic's own updates from a traced run's log.
+
+    Each holds the time, TDC word and error in steps, detector phase, fine
+    code, integrator, y, and the dither, swap and PRBS state of the update.
+    """
     updates = []
     for line in log.splitlines():
         if "txclock_cosim: update" not in line:
             continue
-        match = UPDATE_LINE.search(line)
+        match = UPDATE_LINE.search(line.strip())
         if match is None:
             raise BenchError(f"unreadable update line: {line.strip()}")
         updates.append({"time": int(match.group(1)) * 1e-12, "tdc": float(match.group(2)),
+                        "error": float(match.group(3)), "phase": int(match.group(4)),
                         "fine": int(match.group(5)), "integrator": float(match.group(6)),
-                        "y": float(match.group(7))})
+                        "y": float(match.group(7)), "dither": int(match.group(8)),
+                        "swap": int(match.group(9)), "prbs": int(match.group(10))})
     if len(updates) < 2:
         raise BenchError(f"{len(updates)} traced updates in the log, two are needed")
     return updates
@@ -935,7 +1154,9 @@ def parse(argv):
 
 # the start of a run, as the summary keeps it
 RUN_KEYS = ["corner", "cycles", "phase_steps", "coarse", "fine", "integ", "fine_hz",
-            "gains_hz_per_v", "tdc_step_s", "tdc_zero_s", "ref_delay_s", "cpu_s"]
+            "gains_hz_per_v", "tdc_step_s", "tdc_zero_s", "ref_delay_s", "cpu_s",
+            "dither_on", "swap_on", "first_dither", "first_swap", "deck_fine", "deck_hz",
+            "deck_halves_hz", "deck_window_s", "refbuf_offset_v"]
 
 
 def analyse(folder, run, vdd):
@@ -948,19 +1169,27 @@ def analyse(folder, run, vdd):
     cosim.check_log(log)
     data = measure.read_wrdata(folder / "loop_loop.txt")
     release = agreement.handover(folder, "logic")
-    samples, conversions, errors, codes = decode_updates(data, vdd, t_start=release)
+    decoded = decode_updates(data, vdd, t_start=release)
+    samples, conversions, errors, codes = (decoded.samples, decoded.conversions, decoded.errors,
+                                           decoded.codes)
     updates = traced_updates(log)
-    say("update  conversion_ns  error  fine")
-    for index, (when, error, code) in enumerate(zip(conversions, errors, codes)):
-        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {code:5d}")
-    say("logic updates " + "; ".join(f"{u['time'] * 1e9:.2f} ns tdc {u['tdc']:g} y {u['y']:.4f}"
-                                     for u in updates))
+    fitted = fitted_errors(conversions, rising(data["time"], data["v(xtop.divout)"], vdd / 2),
+                           run["tdc_zero_s"], run["tdc_step_s"])
+    say("update  conversion_ns  word  dither  swap  error  fitted  fine")
+    for index in range(len(decoded)):
+        say(f"{index + 1:6d} {conversions[index] * 1e9:14.3f} {decoded.words[index]:5.1f} "
+            f"{decoded.dithers[index]:7d} {decoded.swaps[index]:5d} {errors[index]:6.2f} "
+            f"{fitted[index]:7.3f} {codes[index]:5d}")
+    say("logic updates " + "; ".join(f"{u['time'] * 1e9:.2f} ns tdc {u['tdc']:g} error "
+                                     f"{u['error']:g} y {u['y']:.4f}" for u in updates))
 
-    # check the first reading against the plan and the logic's own
+    # check the first reading against the plan and every reading against the logic's own
     first = float(errors[0])
-    check_first_error(first, run["phase_steps"])
-    if updates[0]["tdc"] != first:
-        raise BenchError(f"the logic read {updates[0]['tdc']:g} steps first, the TDC word {first:g}")
+    word, planned = planned_first(run["phase_steps"], run["first_dither"], run["first_swap"])
+    say(f"first error {first:g} steps (word {decoded.words[0]:g}, dither {decoded.dithers[0]}), "
+        f"{fitted[0]:.3f} from the edges; planned {planned:g} (word {word:g})")
+    check_first_error(first, planned, float(fitted[0]), planned)
+    check_decode(decoded, updates)
 
     # figures
     counts = cycle_counts(data, vdd, t_start=release)
@@ -990,6 +1219,7 @@ def analyse(folder, run, vdd):
     print(f"correction_lsb = {correction(updates, run['integ'], first):.4f}")
     print(f"settled_lsb = {settled_lsb:g}")
     print(f"ripple = {ripple(samples, codes, t_from, t_to):d}")
+    print(f"first_fitted_steps = {fitted[0]:.3f}")
     print(f"spur_78_dbc = {spur_78:.2f}")
     print(f"spur_156_dbc = {spur_156:.2f}")
     print(f"spur_from_ns = {t_from * 1e9:.3f}")
@@ -1004,6 +1234,7 @@ def analyse(folder, run, vdd):
         "errors": errors.tolist(), "codes": codes.tolist(), "counts": counts.tolist(),
         "samples": samples.tolist(), "conversions": conversions.tolist(),
         "y": [u["y"] for u in updates]})
+    summary.update(alignment(decoded, updates, fitted, planned))
     if result is not None:
         summary.update({"skews_s": result.transistor_s.tolist(),
                         "model_skews_s": result.model_s.tolist(),
@@ -1012,6 +1243,15 @@ def analyse(folder, run, vdd):
     if failure is not None:
         raise BenchError(f"no agreement_pct: {failure}")
     return 0
+
+
+def alignment(decoded, traced, fitted, planned):
+    """Summary entries that align a model run with the transistor run's dither and swap."""
+    return {"words": decoded.words.tolist(), "dither": decoded.dithers.tolist(),
+            "swap": decoded.swaps.tolist(), "errors_quarters": decoded.quarters.tolist(),
+            "fitted_errors": [float(value) for value in fitted],
+            "planned_error": planned, "prbs": [u["prbs"] for u in traced],
+            "prbs_first": traced[0]["prbs"], "swap_first": traced[0]["swap"]}
 
 
 def analyse_saved(folder):
@@ -1073,30 +1313,43 @@ def main(argv=None):
     # preset and first error from the preset run
     data = measure.read_wrdata(folder / "preset_loop.txt")
     frequency, integ = preset_from(data, fine, slope, vdd)
+    deck_halves = deck_frequency(data["time"], data["dcol"], T_START, data["time"][-1])[1:]
     held = int(round(integ))
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so the integrator starts "
         f"at {integ:.3f} and the code at {held}")
     t = data["time"]
-    skew = zero + args.phase_steps * step
+    first_dither, first_swap, _ = cosim.preset_start(DITHER_ON, SWAP_ON)
+    word, planned = planned_first(args.phase_steps, first_dither, first_swap)
+    skew = zero + planned * step
+    ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
     delay, conversion, divider, release = plan_start(
-        rising(t, data["v(xtop.ref)"], vdd / 2), rising(t, data["v(clk78)"], vdd / 2),
+        ref_edges, rising(t, data["v(clk78)"], vdd / 2),
         rising(t, data["v(xtop.divout)"], vdd / 2), frequency, (held - fine) * slope, skew)
+    coupling = coupling_offset(data, delay)
     say(f"reference delay {delay * 1e12:.1f} ps: first conversion at {conversion * 1e9:.3f} ns "
-        f"against the divider at {divider * 1e9:.3f} ns, planned {args.phase_steps:g} steps; "
-        f"logic released at {release * 1e9:.3f} ns")
+        f"against the divider at {divider * 1e9:.3f} ns, planned {planned:g} steps (word {word:g}, "
+        f"dither {first_dither}); logic released at {release * 1e9:.3f} ns; reference coupling "
+        f"started {coupling * 1e3:+.2f} mV off the preset run's")
 
     # closed loop
-    logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True)
+    logic = logic_lines(folder, "logic", coarse, held, release, integ=integ, trace=True,
+                        dither=DITHER_ON, swap=SWAP_ON)
     preset = json.loads((folder / "logic" / "txclock.json").read_text())["integrator"]
     t_stop = conversion + args.cycles * T_REF + 0.5e-9
-    whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias, vdd)
+    whole_deck(folder, "loop", "closed loop", logic, t_stop, delay, bias, vdd, coupling)
     LEDGER.report()
+    moved = reference_shift(ref_edges + delay, measure.read_wrdata(folder / "loop_loop.txt"), vdd)
+    say("closed-loop reference edges less the preset run's moved by the delay: "
+        + " ".join(f"{value * 1e12:+.2f}" for value in moved) + " ps")
 
     return analyse(folder, {
         "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
         "coarse": coarse, "fine": held, "integ": preset, "fine_hz": curve.frequencies,
         "gains_hz_per_v": curve.gains_hz_per_v(held), "tdc_step_s": step, "tdc_zero_s": zero,
-        "ref_delay_s": delay, "cpu_s": LEDGER.seconds}, vdd)
+        "ref_delay_s": delay, "cpu_s": LEDGER.seconds, "dither_on": DITHER_ON,
+        "swap_on": SWAP_ON, "first_dither": first_dither, "first_swap": first_swap,
+        "deck_fine": fine, "deck_hz": frequency, "deck_halves_hz": list(deck_halves),
+        "deck_window_s": [T_START, float(t[-1])], "refbuf_offset_v": coupling}, vdd)
 
 
 if __name__ == "__main__":

@@ -53,13 +53,11 @@ ABSORB_BOUND = 1.0
 OFFSET_MAX_UPDATES = 480
 OFFSET_STOP_MARGIN = 40
 
-# The TDC step run and the settling run both hold reltol at 1e-4, as the tdc
-# bench does. At the default the time step reached 20 to 45 ps through a
-# conversion, so the arbiters' decisions followed the time points and the word
-# moved by up to two steps against a skew that changed by half a step. The
-# trapezoidal rule also rang on ref and clk78, and at fast the step then
-# collapsed during a conversion.
-SOLVER_OPTIONS = "reltol=1e-4"
+# The settling run holds reltol at 1e-4 like every TDC run. At the default the
+# word moved by up to two steps against a skew that changed by half a step,
+# the trapezoidal rule rang on ref and clk78, and at fast the step collapsed
+# during a conversion.
+SOLVER_OPTIONS = loop.TDC_OPTIONS
 
 # filter defaults of the logic
 ALPHA = 0.75
@@ -284,12 +282,26 @@ def planned_updates(first_error, epsilon, offset=0.0, limit=MAX_UPDATES, margin=
     return min(limit, later + SETTLE_UPDATES + margin), settled_from, absorbed_from
 
 
-def misread_updates(errors, traced):
-    """Updates, counted from 1, at which the logic's traced reading differs from the TDC word."""
-    if len(traced) < len(errors) - 1:
-        raise BenchError(f"{len(traced)} traced updates for {len(errors)} TDC words")
-    return [index + 1 for index, (error, update) in enumerate(zip(errors, traced))
-            if update["tdc"] != error]
+def first_reading_bounds(table, skew, step, dither):
+    """Least and greatest decoded first error, in steps, that the step run's transfer allows.
+
+    The dither delays the start edge by a quarter step a code, which the
+    step run's transfer, taken with the dither off, sees as that much less
+    skew.
+    """
+    low, high = loop.transfer_counts(*table, skew - dither * step / 4)
+    return loop.tdc_error(low) + dither / 4, loop.tdc_error(high) + dither / 4
+
+
+def check_first_reading(first, bounds, fitted, planned, tolerance=loop.FIRST_TOLERANCE):
+    """The first reading must lie where the step run's transfer puts it, and the skew near the plan."""
+    low, high = bounds
+    if not low <= first <= high:
+        raise BenchError(f"the first TDC error is {first:g} steps, and the step run's transfer "
+                         f"allows {low:g} to {high:g} at that skew")
+    if not math.isfinite(fitted) or abs(fitted - planned) > tolerance:
+        raise BenchError(f"the first skew is {fitted:.3f} steps, planned {planned:g} within "
+                         f"{tolerance:g}")
 
 
 def integrator_residues(traced, lock, updates):
@@ -350,8 +362,7 @@ def main(argv=None):
     osc, delay_estimate, bias = loop.first_band(folder, vdd)
 
     # step the TDC alongside the band search
-    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias,
-                          SOLVER_OPTIONS)
+    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias)
     try:
         coarse = osc.search()
     finally:
@@ -405,8 +416,11 @@ def main(argv=None):
         f"{update_name(predicted)}{absorbing}, so {updates} updates to {tstop * 1e9:.1f} ns")
 
     # closed loop
+    first_dither, first_swap, _ = loop.cosim.preset_start(loop.DITHER_ON, loop.SWAP_ON)
+    if first_swap:
+        raise BenchError("the first conversion is planned unswapped")
     logic = loop.logic_lines(folder, "settle_logic", coarse, held, RELEASE, integ=integ,
-                             trace=True)
+                             trace=True, dither=loop.DITHER_ON, swap=loop.SWAP_ON)
     (folder / "settle_logic.inc").write_text(logic)
     preset = json.loads((folder / "settle_logic" / "txclock.json").read_text())["integrator"]
     lines = ["* length, reference coupling, start phase, DCO table, retime and solver of this run",
@@ -418,27 +432,34 @@ def main(argv=None):
     loop.cosim.check_log(log)
     data = measure.read_wrdata(folder / "settle_settle.txt")
     data["v(xtop.ref)"] = data["v(ref)"]
-    samples, conversions, errors, codes = loop.decode_updates(data, vdd, t_start=RELEASE)
-    if len(errors) < updates:
-        raise BenchError(f"{len(errors)} updates in the run, {updates} planned")
-    samples, conversions = samples[:updates], conversions[:updates]
-    errors, codes = errors[:updates], codes[:updates]
+    decoded = loop.decode_updates(data, vdd, t_start=RELEASE)
+    if len(decoded) < updates:
+        raise BenchError(f"{len(decoded)} updates in the run, {updates} planned")
+    decoded = decoded.first(updates)
+    conversions, errors, codes = decoded.conversions, decoded.errors, decoded.codes
     if abs(conversions[0] - conversion) > 0.2e-9:
         raise BenchError(f"the first conversion came at {conversions[0] * 1e9:.3f} ns, "
                          f"planned {conversion * 1e9:.3f} ns")
-    skews = (update_skews(data["time"], data["v(stop)"], vdd, conversions) - zero) / step
+    measured_skews = update_skews(data["time"], data["v(stop)"], vdd, conversions)
+    skews = (measured_skews - zero) / step
     traced = loop.traced_updates(log)
 
-    say("update  conversion_ns  error  skew_steps  fine")
-    for index, (when, error, skew, code) in enumerate(zip(conversions, errors, skews, codes)):
-        say(f"{index + 1:6d} {when * 1e9:14.3f} {error:6.1f} {skew:11.2f} {code:5d}")
+    say("update  conversion_ns  word  dither  swap  error  skew_steps  fine")
+    for index in range(len(decoded)):
+        say(f"{index + 1:6d} {conversions[index] * 1e9:14.3f} {decoded.words[index]:5.1f} "
+            f"{decoded.dithers[index]:7d} {decoded.swaps[index]:5d} {errors[index]:6.2f} "
+            f"{skews[index]:11.2f} {codes[index]:5d}")
 
-    # check the first reading against the plan and every reading against the logic's
+    # check the first reading against the step run and every reading against the logic's
     first = float(errors[0])
-    loop.check_first_error(first, args.phase_steps)
-    misread = misread_updates(errors, traced)
-    if misread:
-        raise BenchError(f"the logic and the TDC word disagree at updates {misread[:5]}")
+    bounds = first_reading_bounds(loop.step_table(steps, vdd), measured_skews[0], step,
+                                  first_dither)
+    linear = tdc_reading(args.phase_steps - first_dither / 4) + first_dither / 4
+    say(f"first error {first:g} steps (word {decoded.words[0]:g}, dither {decoded.dithers[0]}), "
+        f"skew {skews[0]:.3f} steps, planned {args.phase_steps:g}; the step run's transfer "
+        f"allows {bounds[0]:g} to {bounds[1]:g}, the linear fit reads {linear:g}")
+    check_first_reading(first, bounds, float(skews[0]), args.phase_steps)
+    loop.check_decode(decoded, traced)
 
     # figures
     settled_lsb, settled_from = settling(errors)
@@ -476,6 +497,8 @@ def main(argv=None):
         "codes": codes.tolist(), "skews_steps": skews.tolist(),
         "conversions": conversions.tolist(), "y": [u["y"] for u in traced],
         "integrator": [u["integrator"] for u in traced],
+        "dither_on": loop.DITHER_ON, "swap_on": loop.SWAP_ON,
+        **loop.alignment(decoded, traced, skews, args.phase_steps),
         "cpu_s": loop.LEDGER.seconds}, indent=1))
 
     # model from the same start, over the whole settling

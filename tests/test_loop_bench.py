@@ -187,7 +187,98 @@ def test_tdc_step_and_zero_from_a_synthetic_sweep():
     assert got_zero == pytest.approx(zero, abs=step / 2)
 
 
+def test_step_fit_skips_a_count_read_at_two_skews():
+    """Counts rise by about one every 9 ps up to 15 ones and then stick there: the
+    three stuck conversions are left out, so the step is the slope of the others."""
+    skews = np.array([-40, -30, -20, -10, 0, 10, 20, 30, 40]) * 1e-12
+    counts = np.array([8, 9, 10, 11, 13, 14, 15, 15, 15])
+    kept = loop_bench.step_bins(skews, counts)
+    assert list(kept) == [True] * 6 + [False] * 3
+    step = measure.tdc_step_fit(skews[kept], counts[kept])
+    whole = measure.tdc_step_fit(skews, counts)
+    assert step == pytest.approx(1 / np.polyfit(skews[:6], counts[:6], 1)[0])
+    assert step == pytest.approx(8.14e-12, abs=0.01e-12)
+    assert whole > step * 1.2
+
+    # a stuck pair anywhere is skipped, and so are saturated or far conversions
+    kept = loop_bench.step_bins(np.array([-70, -20, -10, 0, 10, 20]) * 1e-12,
+                                np.array([0, 9, 11, 11, 13, 25]))
+    assert list(kept) == [False, True, False, False, True, False]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.step_bins(skews, counts[:5])
+
+
+def test_transfer_counts_between_and_past_the_measured_skews():
+    skews = np.array([-20, -10, 0, 10, 37, 48, 58]) * 1e-12
+    counts = np.array([10, 11, 12, 14, 19, 19, 19])
+    assert loop_bench.transfer_counts(skews, counts, 5e-12) == (12, 14)
+    assert loop_bench.transfer_counts(skews, counts, 52e-12) == (19, 19)
+    assert loop_bench.transfer_counts(skews, counts, 10e-12) == (14, 14)
+    assert loop_bench.transfer_counts(skews, counts, 70e-12) == (19, 25)
+    assert loop_bench.transfer_counts(skews, counts, -30e-12) == (0, 10)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.transfer_counts(skews, counts[::-1], 0.0)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.transfer_counts(skews[:1], counts[:1], 0.0)
+
+
+def test_step_runs_hold_reltol():
+    assert "reltol=1e-4" in loop_bench.TDC_OPTIONS.split()
+    assert loop_bench.tdc_step_run.__defaults__ == (loop_bench.TDC_OPTIONS,)
+
+
 # placement of the first error
+
+def coupling_waveform(offset=0.0, delay=0.0, rate_low=12e6, rate_high=-12e6):
+    """The coupling capacitor's voltage ramping at rate_low volts a second while the
+    source is low and rate_high while it is high, from a source that rises after delay."""
+    t = np.arange(0, 3 * T_REF, 1e-12)
+    phase = np.mod(t - delay, T_REF)
+    rate = np.where(phase < T_REF / 2, rate_high, rate_low)
+    rate[t < delay] = rate_low if delay < T_REF / 2 else 0.0
+    if delay >= T_REF / 2:
+        rate[t < delay - T_REF / 2] = rate_high
+        rate[(t >= delay - T_REF / 2) & (t < delay)] = rate_low
+    held = offset + np.concatenate([[0.0], np.cumsum(rate[:-1]) * 1e-12])
+    return {"time": t, "v(xtop.xrefbuf.in)": held + 0.3, "v(ref_in)": np.full_like(t, 0.3)}
+
+
+@pytest.mark.parametrize("delay", [1.1e-9, 4.7e-9])
+def test_coupling_offset_meets_the_first_rise_as_the_preset_run(delay):
+    preset = coupling_waveform()
+    offset = loop_bench.coupling_offset(preset, delay)
+
+    # a delayed run started with the offset reaches its first rise where the preset run started
+    moved = coupling_waveform(offset=offset, delay=delay)
+    held = moved["v(xtop.xrefbuf.in)"] - moved["v(ref_in)"]
+    assert np.interp(delay, moved["time"], held) == pytest.approx(0.0, abs=1e-6)
+    if delay < T_REF / 2:
+        assert offset == pytest.approx(-12e6 * delay, rel=1e-3)
+    else:
+        assert offset == pytest.approx(12e6 * (delay - T_REF / 2) - 12e6 * T_REF / 2, rel=1e-3)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.coupling_offset(preset, T_REF)
+
+
+def test_reference_shift_against_the_moved_edges():
+    t = np.arange(0, 30e-9, 2e-12)
+    planned = np.array([1.0, 7.4, 13.8, 20.2]) * 1e-9
+    data = {"time": t, "v(xtop.ref)": square(t, planned - 2e-12)}
+    assert loop_bench.reference_shift(planned, data, VDD) == pytest.approx([-2e-12] * 4, abs=0.1e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_shift(planned + 100e-9, data, VDD)
+
+
+def test_deck_frequency_over_the_window_and_its_halves():
+    t = np.arange(0, 14.6e-9 + 0.5e-12, 1e-12)
+    chirp = 5.0e9 * (1 + 20e-6 * (t - 5.2e-9) / 9.4e-9)
+    data = np.sin(2 * np.pi * np.cumsum(chirp) * 1e-12)
+    whole, early, late = loop_bench.deck_frequency(t, data, 5.2e-9, 14.6e-9)
+    assert whole == pytest.approx(5.0e9 * (1 + 10e-6), rel=1e-6)
+    assert (late - early) / whole == pytest.approx(10e-6, rel=0.15)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.deck_frequency(t, data, 5.2e-9, 6.0e-9)
+
 
 def test_plan_start_places_the_conversion_on_the_skew():
     """The third divider edge, at 15.1 ns, does not convert at the delay of 2.139 ns
@@ -295,9 +386,10 @@ def test_divider_enable_matches_the_deck():
 
 def loop_waveform(f_dco=5e9, errors=(1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5),
                   codes=(262, 263, 262, 262, 261, 262, 262, 262), first_ref=7.0e-9,
-                  ptot_in=0.01, ptot_out=0.1, t_stop=None):
+                  ptot_in=0.01, ptot_out=0.1, t_stop=None, dithers=None, swaps=None):
     """A loop run: ref edges every T_REF, clk78 rising 3.2 ns after every other one
-    (the conversions), a DCO at f_dco, TDC words and fine codes per update."""
+    (the conversions), a DCO at f_dco, TDC words, dither and swap pins and fine codes
+    per update. The pins change at each clk78 rise and hold through the next conversion."""
     if t_stop is None:
         t_stop = first_ref + 16 * T_REF + 0.5e-9
     t = np.arange(0, t_stop + 1e-13, 4e-12)
@@ -318,6 +410,15 @@ def loop_waveform(f_dco=5e9, errors=(1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5),
         data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
     for bit in range(9):
         data[f"v(fine{bit})"] = np.where((fine.astype(int) >> bit) & 1, VDD, 0.0)
+    dither = np.zeros_like(t, dtype=int)
+    swap = np.zeros_like(t, dtype=int)
+    for k, conversion in enumerate(firsts[:len(errors)]):
+        held = t >= conversion - T_REF / 2
+        dither[held] = 0 if dithers is None else dithers[k]
+        swap[held] = 0 if swaps is None else swaps[k]
+    data["v(dither1)"] = np.where(dither & 2, VDD, 0.0)
+    data["v(dither0)"] = np.where(dither & 1, VDD, 0.0)
+    data["v(tdc_swap)"] = np.where(swap, VDD, 0.0)
     spur_from, _ = loop_bench.spur_window(t_stop)
     data["ptot"] = np.where(t >= spur_from, ptot_in, ptot_out)
     return data
@@ -325,33 +426,131 @@ def loop_waveform(f_dco=5e9, errors=(1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5),
 
 def test_updates_decode_errors_codes_and_conversions():
     data = loop_waveform()
-    samples, conversions, errors, codes = loop_bench.decode_updates(data, VDD)
-    assert list(errors[:8]) == [1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]
-    assert list(codes[:8]) == [262, 263, 262, 262, 261, 262, 262, 262]
-    assert conversions[0] == pytest.approx(7.0e-9, abs=1e-12)
-    assert samples[0] - conversions[0] == pytest.approx(T_REF / 2, abs=1e-12)
-    assert np.diff(conversions) == pytest.approx(T_UPDATE, abs=1e-12)
+    updates = loop_bench.decode_updates(data, VDD)
+    assert list(updates.errors[:8]) == [1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5]
+    assert list(updates.codes[:8]) == [262, 263, 262, 262, 261, 262, 262, 262]
+    assert updates.conversions[0] == pytest.approx(7.0e-9, abs=1e-12)
+    assert updates.samples[0] - updates.conversions[0] == pytest.approx(T_REF / 2, abs=1e-12)
+    assert np.diff(updates.conversions) == pytest.approx(T_UPDATE, abs=1e-12)
+
+
+WORDS = (1.5, 1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5)
+DITHERS = (2, 3, 0, 1, 3, 2, 1, 0)
+
+
+@pytest.mark.parametrize("swaps", [(0,) * 8, (0, 1) * 4, (1, 0) * 4])
+def test_updates_add_the_dither_back_in_both_swap_states(swaps):
+    data = loop_waveform(errors=WORDS, dithers=DITHERS, swaps=swaps)
+    updates = loop_bench.decode_updates(data, VDD)
+    assert list(updates.words[:8]) == list(WORDS)
+    assert list(updates.dithers[:8]) == list(DITHERS)
+    assert list(updates.swaps[:8]) == list(swaps)
+    expected = [(-1 if swap else 1) * (4 * word + dither)
+                for word, dither, swap in zip(WORDS, DITHERS, swaps)]
+    assert list(updates.quarters[:8]) == expected
+    assert list(updates.errors[:8]) == [value / 4 for value in expected]
+
+
+def test_decoded_quarters_known_answers():
+    assert list(loop_bench.decoded_quarters([1.5, -0.5, 0.5], [2, 3, 0], [0, 0, 1])) == [8, 1, -2]
+    for words, dithers, swaps in [([1.0], [0], [0]), ([1.5], [4], [0]), ([1.5], [1], [2]),
+                                  ([1.5, 0.5], [1], [0])]:
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.decoded_quarters(words, dithers, swaps)
+
+
+def traced_lines(words, dithers, swaps, errors=None, phases=None):
+    lines = []
+    for index, (word, dither, swap) in enumerate(zip(words, dithers, swaps)):
+        error = (-1 if swap else 1) * (word + dither / 4) if errors is None else errors[index]
+        phase = 0 if phases is None else phases[index]
+        lines.append(f"txclock_cosim: update {25600 + 12800 * index} ps tdc {word:.1f} error "
+                     f"{error:.2f} phase {phase} fine 262 integrator 261.6250 y 262.0000 "
+                     f"dither {dither} swap {swap} prbs {32640 - index}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("swaps", [(0,) * 8, (0, 1) * 4])
+def test_decode_check_against_the_logic(swaps):
+    updates = loop_bench.decode_updates(loop_waveform(errors=WORDS, dithers=DITHERS, swaps=swaps),
+                                        VDD).first(8)
+    traced = loop_bench.traced_updates(traced_lines(WORDS, DITHERS, swaps))
+    loop_bench.check_decode(updates, traced)
+    loop_bench.check_decode(updates, traced[:7])
+
+    # a decode that leaves the dither out, or the swap, disagrees with the logic
+    plain = loop_bench.traced_updates(traced_lines(
+        WORDS, DITHERS, swaps, errors=[(-1 if swap else 1) * word for word, swap in zip(WORDS, swaps)]))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_decode(updates, plain)
+    unswapped = loop_bench.traced_updates(traced_lines(
+        WORDS, DITHERS, swaps, errors=[word + dither / 4 for word, dither in zip(WORDS, DITHERS)]))
+    if any(swaps):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.check_decode(updates, unswapped)
+
+    # pins that do not show the logic's dither, a misread word, too few traces or a count error
+    other = list(DITHERS)
+    other[3] = (other[3] + 1) % 4
+    for text in (traced_lines(WORDS, other, swaps),
+                 traced_lines((1.5, 0.5) + WORDS[2:], DITHERS, swaps),
+                 traced_lines(WORDS, DITHERS, swaps, phases=[0, 0, 0, 1, 0, 0, 0, 0])):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.check_decode(updates, loop_bench.traced_updates(text))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_decode(updates, traced[:6])
+
+
+def test_dither_pins_missing_fail():
+    data = loop_waveform()
+    del data["v(dither0)"]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.decode_updates(data, VDD)
 
 
 def test_negative_first_error_reads_negative():
-    data = loop_waveform(errors=(-1.5, -1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5))
-    _, _, errors, _ = loop_bench.decode_updates(data, VDD)
-    assert errors[0] == -1.5
-    loop_bench.check_first_error(errors[0], -1.5)
+    data = loop_waveform(errors=(-1.5, -1.5, 0.5, -0.5, 0.5, 0.5, -0.5, 0.5), dithers=DITHERS)
+    errors = loop_bench.decode_updates(data, VDD).errors
+    assert errors[0] == -1.0
+    word, planned = loop_bench.planned_first(-1.5, 2, 0)
+    assert (word, planned) == (-1.5, -1.0)
+    loop_bench.check_first_error(errors[0], planned, -1.1, planned)
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.check_first_error(errors[0], 1.5)
+        loop_bench.check_first_error(errors[0], loop_bench.planned_first(1.5, 2, 0)[1], -1.1, 2.0)
 
 
-@pytest.mark.parametrize("first,planned,good", [
-    (1.5, 1.5, True), (2.5, 1.5, True), (0.5, 1.5, True), (-0.5, 1.5, False),
-    (3.5, 1.5, False), (-0.5, -1.5, True), (0.5, -1.5, False), (1.5, 2.5, True),
-    (0.5, 2.5, False)])
-def test_first_error_check(first, planned, good):
+def test_planned_first_places_the_word_mid_bin():
+    assert loop_bench.planned_first(1.5, 0, 0) == (1.5, 1.5)
+    assert loop_bench.planned_first(1.5, 3, 0) == (1.5, 2.25)
+    assert loop_bench.planned_first(-2.5, 1, 0) == (-2.5, -2.25)
+    for dither, swap in [(4, 0), (-1, 0), (0, 1)]:
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.planned_first(1.5, dither, swap)
+
+
+@pytest.mark.parametrize("first,planned,fitted,good", [
+    (2.0, 2.0, 2.0, True), (2.0, 2.0, 2.24, True), (2.0, 2.0, 1.76, True),
+    (2.0, 2.0, 2.26, False), (2.0, 2.0, 1.74, False), (2.0, 2.0, 1.925 + 0.5, False),
+    (1.75, 2.0, 2.0, False), (3.0, 2.0, 2.0, False), (-1.0, -1.0, -1.2, True),
+    (-1.0, -1.0, -0.7, False), (-1.0, -1.0, -1.3, False), (1.0, -1.0, -1.0, False),
+    (-1.25, -1.0, -1.0, False), (2.0, 2.0, float("nan"), False)])
+def test_first_error_check(first, planned, fitted, good):
     if good:
-        loop_bench.check_first_error(first, planned)
+        loop_bench.check_first_error(first, planned, fitted, planned)
     else:
         with pytest.raises(loop_bench.BenchError):
-            loop_bench.check_first_error(first, planned)
+            loop_bench.check_first_error(first, planned, fitted, planned)
+
+
+def test_fitted_errors_from_the_divider_edges():
+    conversions = np.array([19e-9, 31.8e-9])
+    divider = np.array([12.6e-9, 19e-9 + 20e-12, 25.4e-9, 31.8e-9 - 6e-12, 38.2e-9])
+    errors = loop_bench.fitted_errors(conversions, divider, 4e-12, 8e-12)
+    assert errors == pytest.approx([2.0, -1.25])
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.fitted_errors(conversions, np.array([50e-9]), 4e-12, 8e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.fitted_errors(conversions, divider, 4e-12, 0.0)
 
 
 @pytest.mark.parametrize("f_dco,expected", [(5e9, 32), (5.05e9, 33), (4.95e9, 31),
@@ -393,24 +592,31 @@ def trace():
 def test_correction_from_the_traced_y():
     updates = loop_bench.traced_updates(trace())
     assert [u["tdc"] for u in updates] == [1.5, 1.5, 0.5]
-    assert updates[1]["y"] == 262.7559
-    assert loop_bench.correction(updates, 261.625, 1.5) == pytest.approx(1.1309)
+    assert [u["error"] for u in updates] == [2.0, 2.0, 0.5]
+    assert [(u["dither"], u["swap"], u["prbs"]) for u in updates] == [
+        (2, 0, 32640), (2, 0, 32512), (0, 0, 32256)]
+    assert updates[1]["y"] == 263.1328
+    assert loop_bench.correction(updates, 261.625, 2.0) == pytest.approx(1.5078)
 
 
 def test_swapped_sign_prints_a_negative_correction():
     # a loop that moves y away from the error: y falls after a positive error
-    text = trace().replace("y 262.7559", "y 260.4941")
+    text = trace().replace("y 263.1328", "y 260.1172")
     updates = loop_bench.traced_updates(text)
-    assert loop_bench.correction(updates, 261.625, 1.5) == pytest.approx(-1.1309)
+    assert loop_bench.correction(updates, 261.625, 2.0) == pytest.approx(-1.5078)
     # a negative first error with a sound loop makes y fall: positive correction
-    assert loop_bench.correction(updates, 261.625, -1.5) == pytest.approx(1.1309)
+    assert loop_bench.correction(updates, 261.625, -2.0) == pytest.approx(1.5078)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.correction(updates, 261.625, 0.0)
 
 
 def test_trace_missing_or_garbled_fails():
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.traced_updates(trace().replace("y 262.7559", "y"))
+        loop_bench.traced_updates(trace().replace("y 263.1328", "y"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.traced_updates(trace().replace("dither 2 swap 0 prbs 32512", "swap 0 prbs 32512"))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.traced_updates(trace().replace("dither 0 swap", "dither 4 swap"))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.traced_updates("txclock_cosim: handover at 6400 ps\n")
     with pytest.raises(loop_bench.BenchError):
@@ -450,7 +656,8 @@ def test_power_and_ripple_over_the_window():
     t_stop = data["time"][-1]
     t_from, t_to = loop_bench.spur_window(t_stop)
     assert loop_bench.supply_power(data, t_from, t_to) == pytest.approx(0.01, rel=1e-3)
-    samples, _, _, codes = loop_bench.decode_updates(data, VDD)
+    updates = loop_bench.decode_updates(data, VDD)
+    samples, codes = updates.samples, updates.codes
     assert loop_bench.ripple(samples, codes, t_from, t_to) == 3
     with pytest.raises(loop_bench.BenchError):
         loop_bench.ripple(samples, codes, t_to - 1e-9, t_to)
@@ -473,7 +680,7 @@ def test_loop_file_missing_or_garbled_fails(tmp_path):
     data = loop_waveform()
     path = tmp_path / "loop.txt"
     write_columns(path, data)
-    samples, _, errors, _ = loop_bench.decode_updates(measure.read_wrdata(path), VDD)
+    errors = loop_bench.decode_updates(measure.read_wrdata(path), VDD).errors
     assert errors[0] == 1.5
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "missing.txt")

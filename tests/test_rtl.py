@@ -387,3 +387,65 @@ def test_cosim_traces_the_filter_output(tmp_path, ones, first):
     assert [float(tdc) for _, tdc, _ in traced[:2]] == [first, first]
     assert float(traced[0][2]) == pytest.approx(261.625 + 0.75 * first, abs=1e-4)
     assert float(traced[1][2]) == pytest.approx(261.625 + first / 256 + 0.75 * first, abs=1e-4)
+
+
+def test_cosim_dither_start_from_prbs():
+    # PRBS15 from all ones: bits 0 and 8 after five steps, the state after six
+    state = 0x7FFF
+    for _ in range(5):
+        state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
+    expected = (((state >> 8) & 1) << 1) | (state & 1)
+    assert cosim.preset_start(dither=True) == (expected, 0, cosim.prbs_step(state))
+    assert cosim.preset_start(dither=False)[0] == 0
+    assert cosim.prbs_step(0x7FFF) == 0x7FFE
+    assert cosim.prbs_step(0x4000) == 0x0001
+    assert cosim.dither_value(0x0101) == 3 and cosim.dither_value(0x0100) == 2
+
+
+@pytest.mark.parametrize("ones,word", [(14, 1.5), (11, -1.5)])
+def test_cosim_traces_the_dither(tmp_path, ones, word):
+    tool("ngspice")
+    model = cosim.build(tmp_path / "model", coarse=17, fine=262, integ=261.625, rst_ns=1.5,
+                        trace=True, dither=True)
+    first_dither, _, first_prbs = cosim.preset_start(dither=True)
+    deck = "\n".join([
+        "* cosim dither trace",
+        ".param vdd=1.2",
+        "vclk clk78 0 pulse(0 {vdd} 5n 30p 30p 6.37n 12.8n)",
+        *[f"vq{k} q{k} 0 {{vdd*{int(k < ones)}}}" for k in range(25)],
+        *[f"vs{k} rstate{k} 0 {{vdd}}" for k in range(8)],
+        "vdcc dcc_out 0 0",
+        cosim.netlist(model, "", vdd="vdd"),
+        ".control",
+        "tran 10p 120n",
+        "meas tran dither_start find v(dither1) at=0.5n",
+        "meas tran dither_low_start find v(dither0) at=0.5n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "trace.sp").write_text(deck)
+    result, log = run([tool("ngspice"), "-b", "trace.sp"], tmp_path)
+    print(log)
+    assert result.returncode == 0, log
+    cosim.check_log(log)
+    assert f"dither {first_dither} swap 0 prbs {first_prbs}" in log
+
+    # the pins show the first dither from time zero
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
+    shown = 2 * int(float(figures["dither_start"]) > 0.6) + int(float(figures["dither_low_start"]) > 0.6)
+    assert shown == first_dither
+
+    # every update adds its own conversion's dither back, and the PRBS steps once an update
+    traced = re.findall(r"txclock_cosim: update \d+ ps tdc (\S+) error (\S+) .* dither (\d) "
+                        r"swap (\d) prbs (\d+)", log)
+    assert len(traced) >= 3
+    assert int(traced[0][2]) == first_dither
+    for tdc, error, dither, swap, _ in traced:
+        assert float(tdc) == word and swap == "0"
+        assert float(error) == pytest.approx(word + int(dither) / 4)
+    # the dither registered at one update's edge is converted and read two updates later
+    states = [int(update[4]) for update in traced]
+    assert states[0] == cosim.prbs_step(first_prbs)
+    assert all(after == cosim.prbs_step(before) for before, after in zip(states, states[1:]))
+    assert [int(update[2]) for update in traced[2:]] == [
+        cosim.dither_value(state) for state in states[:-2]]

@@ -308,15 +308,16 @@ def test_integrator_residues_count_from_the_fitted_code():
 # solver
 
 def test_step_run_adds_only_the_solver_line(tmp_path, monkeypatch):
-    print("the TDC step include with and without this bench's solver settings")
+    print("the TDC step include holds reltol at 1e-4 unless told otherwise")
     monkeypatch.setattr(loop_bench, "run_ngspice", lambda *args: "")
     monkeypatch.setattr(loop_bench.measure, "read_wrdata", lambda path: {})
     monkeypatch.setattr(loop_bench, "tdc_step_fit", lambda data, vdd: (5e-12, 0.0))
-    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67)
+    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67, None)
     plain = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
-    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67, settle_bench.SOLVER_OPTIONS)
+    loop_bench.tdc_step_run(tmp_path, VDD, 60e-12, 0.67)
     tight = (tmp_path / "tdc_step_run.inc").read_text().splitlines()
     assert tight[:-1] == plain
+    assert tight[-1] == ".options reltol=1e-4"
     assert tight[-1] == f".options {settle_bench.SOLVER_OPTIONS}"
     assert not any(line.startswith(".options") for line in plain)
 
@@ -332,12 +333,25 @@ def test_both_decks_run_at_one_tolerance(tmp_path):
     assert not any(line.startswith(".options") and "reltol" in line for line in deck.splitlines())
 
 
-def test_misread_updates_name_each_disagreement():
-    traced = [{"tdc": value} for value in [6.5, 5.5, 4.5]]
-    assert settle_bench.misread_updates([6.5, 5.5, 4.5, 3.5], traced) == []
-    assert settle_bench.misread_updates([6.5, 4.5, 4.5, 3.5], traced) == [2]
+def test_first_reading_bounds_from_the_transfer():
+    """At tt the step run read 19 ones from 37 to 58 ps: a first conversion at 52 ps
+    with dither 2 (a quarter step of 8.6 ps each) sees 47.7 ps, so it must read 19
+    ones, 6.5 steps, and decodes to 7.0 with the dither added back."""
+    table = (np.array([-15.3, -5.2, 5.2, 16.0, 27.9, 37.4, 48.1, 58.0]) * 1e-12,
+             np.array([11, 13, 14, 15, 17, 19, 19, 19]))
+    assert settle_bench.first_reading_bounds(table, 52e-12, 8.6e-12, 2) == (7.0, 7.0)
+    assert settle_bench.first_reading_bounds(table, 52e-12, 8.6e-12, 0) == (6.5, 6.5)
+    assert settle_bench.first_reading_bounds(table, 32e-12, 8.6e-12, 3) == (2.5 + 0.75, 4.5 + 0.75)
+    assert settle_bench.first_reading_bounds(table, 80e-12, 8.6e-12, 1) == (6.75, 12.75)
+
+    # the reading must lie inside and the skew near the plan
+    settle_bench.check_first_reading(7.0, (7.0, 7.0), 6.1, 6.0)
+    for first, fitted in [(6.0, 6.0), (7.5, 6.0), (7.0, 6.3), (7.0, 5.7), (7.0, float("nan"))]:
+        with pytest.raises(BenchError):
+            settle_bench.check_first_reading(first, (7.0, 7.0), fitted, 6.0)
+    settle_bench.check_first_reading(-5.5, (-6.0, -5.0), -5.8, -6.0)
     with pytest.raises(BenchError):
-        settle_bench.misread_updates([6.5, 5.5, 4.5, 3.5], traced[:1])
+        settle_bench.check_first_reading(5.5, (-6.0, -5.0), -5.8, -6.0)
 
 
 # command line and environment

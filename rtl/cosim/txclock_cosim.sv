@@ -7,7 +7,7 @@
 module txclock_cosim (
     input  logic [26:0] in_tdc,
     input  logic [8:0]  in_state,
-    output logic [27:0] out_codes
+    output logic [30:0] out_codes
 );
 
     `include "txclock_preset.svh"
@@ -35,6 +35,9 @@ module txclock_cosim (
     real         traced_error;
     real         traced_y;
     int          traced_phase;
+    int          traced_dither;
+    int          traced_swap;
+    int          traced_prbs;
 
     // Unpack the inputs
     assign {clk78, external_reset_n, tdc_q} = in_tdc;
@@ -71,7 +74,7 @@ module txclock_cosim (
     // d_cosim starts every output at zero, so the netlist inverts each bit
     // that is 1 in the preset and the preset itself reads as all zeros here.
     // Until the handover the preset is shown whatever the logic does.
-    assign out_codes = handover ? (logic_codes ^ PRESET_CODES) : '0;
+    assign out_codes = handover ? ({logic_codes, logic_swap, logic_dither} ^ PRESET_CODES) : '0;
 
     task automatic tick();
         #50 private_clock = 1'b1;
@@ -89,9 +92,9 @@ module txclock_cosim (
     // Preset on the private clock
     // The writes finish before the handover, so the loop sees clk78 alone
     // and its first update uses the first TDC word sampled after it. The
-    // control word sets manual mode with the dither, relock and duty
-    // calibration off. The deck holds the TDC dither at zero, and a duty
-    // search would move the DAC code under the loop.
+    // control word sets manual mode with relock and duty calibration off,
+    // because a duty search would move the DAC code under the loop. The
+    // dither and swap bits come from the preset.
     initial begin
         tick();
         tick();
@@ -103,8 +106,8 @@ module txclock_cosim (
         write_register(4'd4, PRESET_GAINS);
         write_register(4'd2, 16'(PRESET_COARSE));
         write_register(4'd3, 16'(PRESET_FINE));
-        write_register(4'd0, 16'b110);
-        write_register(4'd0, 16'b111);
+        write_register(4'd0, PRESET_CONTROL);
+        write_register(4'd0, PRESET_CONTROL | 16'd1);
 
         // Load the integrator directly when it differs from the code
         if (PRESET_SET_INTEGRATOR) begin
@@ -121,30 +124,40 @@ module txclock_cosim (
         wait (clk78 == 1'b0);
         handover = 1'b1;
 
-        if (logic_codes !== PRESET_CODES)
+        if (logic_codes !== PRESET_CODES[30:3])
             $display("txclock_cosim: error: outputs %b at the handover, preset %b",
-                     logic_codes, PRESET_CODES);
-        $display("txclock_cosim: handover at %0t ps, coarse %0d fine %0d integrator %0.4f",
-                 $time, dut.coarse, dut.fine, real'(dut.integrator) / 1024.0);
+                     logic_codes, PRESET_CODES[30:3]);
+        if (logic_dither !== PRESET_DITHER || logic_swap !== PRESET_SWAP)
+            $display("txclock_cosim: error: dither %0d swap %0d at the handover, planned %0d and %0d",
+                     logic_dither, logic_swap, PRESET_DITHER, PRESET_SWAP);
+        $display("txclock_cosim: handover at %0t ps, coarse %0d fine %0d integrator %0.4f dither %0d swap %0d prbs %0d",
+                 $time, dut.coarse, dut.fine, real'(dut.integrator) / 1024.0, logic_dither,
+                 logic_swap, dut.start_dither.prbs);
     end
 
     // Trace every update
     // y is the filter's sum before the clamp, less the sigma-delta state, so
     // it is I + alpha * e with its fractional bits. It is read at the edge,
     // before the registers take the update, and the new code 1 ps later.
+    // The dither and swap are those of the update's own conversion, and the
+    // PRBS state is the one before this edge steps it.
     always @(posedge logic_clock) begin
         if (PRESET_TRACE && handover && dut.loop_update) begin
             traced_tdc   = real'(dut.tdc_error) / 2.0;
             traced_error = real'(dut.loop_filter.error) / 4.0;
             traced_phase = int'(dut.phase_next);
+            traced_dither = int'(dut.dither_sample);
+            traced_swap  = int'(dut.swap_sample);
+            traced_prbs  = int'(dut.start_dither.prbs);
             if (dut.in_zero_count)
                 traced_y = real'(dut.loop_filter.tdc_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
             else
                 traced_y = real'(dut.loop_filter.count_sum - signed'({16'b0, dut.loop_filter.modulator})) / 1024.0;
             #1;
-            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.2f phase %0d fine %0d integrator %0.4f y %0.4f",
+            $display("txclock_cosim: update %0t ps tdc %0.1f error %0.2f phase %0d fine %0d integrator %0.4f y %0.4f dither %0d swap %0d prbs %0d",
                      $time - 1, traced_tdc, traced_error, traced_phase, dut.fine,
-                     real'(dut.integrator) / 1024.0, traced_y);
+                     real'(dut.integrator) / 1024.0, traced_y, traced_dither, traced_swap,
+                     traced_prbs);
         end
     end
 
