@@ -569,9 +569,12 @@ def first_band(folder, vdd):
 # TDC step
 
 # Skews about the expected zero, each at two reference edges after the
-# warm-up, of which one converts. The fit takes only the skews within 50 ps of
-# zero, where the TDC must read linearly.
-TDC_SKEWS = [k * 10e-12 for k in range(-4, 5)]
+# warm-up, of which one converts. The stop driver adds about 15 ps to the
+# stop source's skew, so the sweep is set that much lower to centre it on zero
+# at the TDC. The fit takes only the skews within 50 ps of zero, where the TDC
+# must read linearly.
+STOP_PATH_ESTIMATE = 15e-12
+TDC_SKEWS = [k * 10e-12 - STOP_PATH_ESTIMATE for k in range(-5, 6)]
 TDC_FIT_WINDOW = 50e-12
 TDC_WARM_UP = 4
 
