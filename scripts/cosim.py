@@ -27,8 +27,9 @@ PRESET_NS = 1.0
 
 DCC_ZERO = 32
 
-# control register: manual mode and enable, with run added by the second write
+# control register: manual mode and enable, then run with the dither and swap
 CONTROL_MANUAL = 0b110
+CONTROL_RUN = 1
 CONTROL_DITHER = 1 << 5
 CONTROL_SWAP = 1 << 6
 
@@ -55,19 +56,16 @@ def dither_value(state):
     return (((state >> 8) & 1) << 1) | (state & 1)
 
 
-def preset_start(dither=False, swap=False, steps=PRESET_STEPS):
+def preset_start(steps=PRESET_STEPS):
     """Dither, swap and PRBS state that the logic holds at the handover.
 
-    Both control bits reset to 1, and the written ones apply from the last
-    step, which sets the dither and swap that the first conversion sees.
+    Both control bits reset to 1, and the first control write clears them
+    for the last step, so the first conversion has dither 0 and no swap.
     """
-    state, toggle = PRBS_RESET, 0
-    for _ in range(steps - 1):
-        toggle = int(not toggle)
+    state = PRBS_RESET
+    for _ in range(steps):
         state = prbs_step(state)
-    value = dither_value(state) if dither else 0
-    toggle = int(swap and not toggle)
-    return value, toggle, prbs_step(state)
+    return 0, 0, state
 
 
 def _check_int(name, value, low, high):
@@ -84,8 +82,8 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
     integ is the integrator preset in fine LSB (10 fractional bits kept),
     by default the fine code. rst_ns is the time at which the logic leaves
     its private preset clock for clk78; it waits there for clk78 to be low.
-    dither and swap set those control bits, and the outputs show the dither
-    and swap that the logic will hold at the handover from time zero.
+    dither and swap set those control bits from the second conversion on,
+    and the outputs show the dither and swap of the first from time zero.
     """
     _check_int("coarse", coarse, 0, 31)
     _check_int("fine", fine, 0, 511)
@@ -105,9 +103,10 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
 
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    first_dither, first_swap, first_prbs = preset_start(dither, swap)
+    first_dither, first_swap, first_prbs = preset_start()
     codes = _preset_codes(coarse, fine, first_dither, first_swap)
-    control = CONTROL_MANUAL | (CONTROL_DITHER if dither else 0) | (CONTROL_SWAP if swap else 0)
+    control = (CONTROL_MANUAL | CONTROL_RUN | (CONTROL_DITHER if dither else 0)
+               | (CONTROL_SWAP if swap else 0))
     gains = (count_gain << 8) | (beta_shift << 4) | alpha_quarters
     handover_ps = round(rst_ns * 1000)
 
@@ -115,6 +114,7 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
     lines = [
         "// txclock cosim preset",
         f"localparam logic [30:0] PRESET_CODES = 31'h{codes:08x};",
+        f"localparam logic [15:0] PRESET_CONTROL_FIRST = 16'h{CONTROL_MANUAL:04x};",
         f"localparam logic [15:0] PRESET_CONTROL = 16'h{control:04x};",
         f"localparam logic [1:0] PRESET_DITHER = 2'd{first_dither};",
         f"localparam logic PRESET_SWAP = 1'b{first_swap};",

@@ -58,10 +58,13 @@ OP_FIRST_CODES = [15, 16, 14, 17]
 COARSE_RUNS = 4
 BAND_STEP = 25e6
 
-# The preset run goes a reference cycle and 3 ns past the start, so that it
-# shows the divider's first two edges and the first clk78 edge. The second
-# divider edge came at 12.6 ns at fast and 13.5 ns at slow.
-PRESET_AFTER_START = T_REF + 3.0e-9
+# The preset run goes two reference periods past the start, so that it shows
+# the divider's first two edges and the first clk78 edge. The second divider
+# edge came at 12.6 ns at fast and 13.5 ns at slow. The whole deck's frequency
+# moves with the reference buffer's and the TDC's switching, by some 50 ppm
+# between the halves of a 9.4 ns window at tt, so it is measured over whole
+# reference periods.
+PRESET_AFTER_START = 2 * T_REF
 
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9
@@ -773,9 +776,15 @@ def swing(t, dcol, at, width=0.4e-9):
 
 
 def deck_frequency(t, dcol, t_from, t_to):
-    """Frequency over a window and over each of its halves, in Hz."""
-    if t_to - t_from < 2e-9:
-        raise BenchError(f"a {(t_to - t_from) * 1e9:.2f} ns window is too short to time")
+    """Frequency over a window and over each of its halves, in Hz.
+
+    The window must be an even number of reference periods, so that each
+    half is whole periods.
+    """
+    periods = (t_to - t_from) / T_REF
+    if periods < 2 or abs(periods / 2 - round(periods / 2)) > 1e-6:
+        raise BenchError(f"a {(t_to - t_from) * 1e9:.2f} ns window is not an even number of "
+                         "reference periods")
     middle = (t_from + t_to) / 2
     return (measure.frequency(t, dcol, t_from=t_from, t_to=t_to),
             measure.frequency(t, dcol, t_from=t_from, t_to=middle),
@@ -785,9 +794,11 @@ def deck_frequency(t, dcol, t_from, t_to):
 def preset_from(data, fine, slope, vdd):
     """Frequency of the held code on the whole deck, checks of the start, and the edges."""
     t = data["time"]
-    frequency, early, late = deck_frequency(t, data["dcol"], T_START, t[-1])
+    frequency, early, late = deck_frequency(t, data["dcol"], T_START,
+                                            T_START + PRESET_AFTER_START)
     say(f"whole deck at fine {fine}: {frequency / 1e9:.7f} GHz from {T_START * 1e9:.1f} to "
-        f"{t[-1] * 1e9:.1f} ns, halves {early / 1e9:.7f} and {late / 1e9:.7f} GHz "
+        f"{(T_START + PRESET_AFTER_START) * 1e9:.1f} ns, halves {early / 1e9:.7f} and "
+        f"{late / 1e9:.7f} GHz "
         f"({(late - early) / frequency * 1e6:+.2f} ppm)")
     start_swing = swing(t, data["dcol"], T_START)
     final_swing = swing(t, data["dcol"], t[-1])
@@ -1316,12 +1327,13 @@ def main(argv=None):
     # preset and first error from the preset run
     data = measure.read_wrdata(folder / "preset_loop.txt")
     frequency, integ = preset_from(data, fine, slope, vdd)
-    deck_halves = deck_frequency(data["time"], data["dcol"], T_START, data["time"][-1])[1:]
+    deck_window = [T_START, T_START + PRESET_AFTER_START]
+    deck_halves = deck_frequency(data["time"], data["dcol"], *deck_window)[1:]
     held = int(round(integ))
     say(f"fine {fine}: {frequency / 1e9:.6f} GHz on the whole deck, so the integrator starts "
         f"at {integ:.3f} and the code at {held}")
     t = data["time"]
-    first_dither, first_swap, _ = cosim.preset_start(DITHER_ON, SWAP_ON)
+    first_dither, first_swap, _ = cosim.preset_start()
     word, planned = planned_first(args.phase_steps, first_dither, first_swap)
     skew = zero + planned * step
     ref_edges = rising(t, data["v(xtop.ref)"], vdd / 2)
@@ -1352,7 +1364,7 @@ def main(argv=None):
         "ref_delay_s": delay, "cpu_s": LEDGER.seconds, "dither_on": DITHER_ON,
         "swap_on": SWAP_ON, "first_dither": first_dither, "first_swap": first_swap,
         "deck_fine": fine, "deck_hz": frequency, "deck_halves_hz": list(deck_halves),
-        "deck_window_s": [T_START, float(t[-1])], "refbuf_offset_v": coupling}, vdd)
+        "deck_window_s": deck_window, "refbuf_offset_v": coupling}, vdd)
 
 
 if __name__ == "__main__":

@@ -416,7 +416,7 @@ def main(argv=None):
         f"{update_name(predicted)}{absorbing}, so {updates} updates to {tstop * 1e9:.1f} ns")
 
     # closed loop
-    first_dither, first_swap, _ = loop.cosim.preset_start(loop.DITHER_ON, loop.SWAP_ON)
+    first_dither, first_swap, _ = loop.cosim.preset_start()
     if first_swap:
         raise BenchError("the first conversion is planned unswapped")
     logic = loop.logic_lines(folder, "settle_logic", coarse, held, RELEASE, integ=integ,

@@ -270,14 +270,18 @@ def test_reference_shift_against_the_moved_edges():
 
 
 def test_deck_frequency_over_the_window_and_its_halves():
-    t = np.arange(0, 14.6e-9 + 0.5e-12, 1e-12)
-    chirp = 5.0e9 * (1 + 20e-6 * (t - 5.2e-9) / 9.4e-9)
+    """A DCO 20 ppm faster at the end of a two-period window than at its start reads
+    its mean over the window and 10 ppm between the halves."""
+    t_to = 5.2e-9 + 2 * T_REF
+    t = np.arange(0, t_to + 0.5e-12, 1e-12)
+    chirp = 5.0e9 * (1 + 20e-6 * np.clip((t - 5.2e-9) / (2 * T_REF), 0, None))
     data = np.sin(2 * np.pi * np.cumsum(chirp) * 1e-12)
-    whole, early, late = loop_bench.deck_frequency(t, data, 5.2e-9, 14.6e-9)
+    whole, early, late = loop_bench.deck_frequency(t, data, 5.2e-9, t_to)
     assert whole == pytest.approx(5.0e9 * (1 + 10e-6), rel=1e-6)
     assert (late - early) / whole == pytest.approx(10e-6, rel=0.15)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.deck_frequency(t, data, 5.2e-9, 6.0e-9)
+    for short in (5.2e-9 + T_REF, 5.2e-9 + 1.5 * T_REF):
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.deck_frequency(t, data, 5.2e-9, short)
 
 
 def test_plan_start_places_the_conversion_on_the_skew():
@@ -664,7 +668,7 @@ def test_power_and_ripple_over_the_window():
 
 
 def test_preset_run_checks_the_swing_at_the_start():
-    t = np.arange(0, 13.8e-9, 4e-12)
+    t = np.arange(0, loop_bench.T_START + loop_bench.PRESET_AFTER_START + 2e-12, 4e-12)
     divs = 0.3e-9 + T_REF * np.arange(3)
     data = {"time": t, "dcol": 0.4 * np.sin(2 * np.pi * 5.001e9 * t),
             "v(xtop.divout)": square(t, divs, high=T_REF / 2)}

@@ -390,24 +390,22 @@ def test_cosim_traces_the_filter_output(tmp_path, ones, first):
 
 
 def test_cosim_dither_start_from_prbs():
-    # PRBS15 from all ones: bits 0 and 8 after five steps, the state after six
+    # PRBS15 from all ones, six steps on the private clock
     state = 0x7FFF
-    for _ in range(5):
+    for _ in range(6):
         state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
-    expected = (((state >> 8) & 1) << 1) | (state & 1)
-    assert cosim.preset_start(dither=True) == (expected, 0, cosim.prbs_step(state))
-    assert cosim.preset_start(dither=False)[0] == 0
+    assert cosim.preset_start() == (0, 0, state)
     assert cosim.prbs_step(0x7FFF) == 0x7FFE
     assert cosim.prbs_step(0x4000) == 0x0001
     assert cosim.dither_value(0x0101) == 3 and cosim.dither_value(0x0100) == 2
 
 
-@pytest.mark.parametrize("ones,word", [(14, 1.5), (11, -1.5)])
-def test_cosim_traces_the_dither(tmp_path, ones, word):
+@pytest.mark.parametrize("ones,word,swap", [(14, 1.5, False), (11, -1.5, False), (14, 1.5, True)])
+def test_cosim_traces_the_dither(tmp_path, ones, word, swap):
     tool("ngspice")
     model = cosim.build(tmp_path / "model", coarse=17, fine=262, integ=261.625, rst_ns=1.5,
-                        trace=True, dither=True)
-    first_dither, _, first_prbs = cosim.preset_start(dither=True)
+                        trace=True, dither=True, swap=swap)
+    _, _, handover_prbs = cosim.preset_start()
     deck = "\n".join([
         "* cosim dither trace",
         ".param vdd=1.2",
@@ -417,9 +415,7 @@ def test_cosim_traces_the_dither(tmp_path, ones, word):
         "vdcc dcc_out 0 0",
         cosim.netlist(model, "", vdd="vdd"),
         ".control",
-        "tran 10p 120n",
-        "meas tran dither_start find v(dither1) at=0.5n",
-        "meas tran dither_low_start find v(dither0) at=0.5n",
+        "tran 10p 240n",
         ".endc",
         ".end",
     ]) + "\n"
@@ -428,24 +424,26 @@ def test_cosim_traces_the_dither(tmp_path, ones, word):
     print(log)
     assert result.returncode == 0, log
     cosim.check_log(log)
-    assert f"dither {first_dither} swap 0 prbs {first_prbs}" in log
+    assert f"dither 0 swap 0 prbs {handover_prbs}" in log
 
-    # the pins show the first dither from time zero
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
-    shown = 2 * int(float(figures["dither_start"]) > 0.6) + int(float(figures["dither_low_start"]) > 0.6)
-    assert shown == first_dither
-
-    # every update adds its own conversion's dither back, and the PRBS steps once an update
+    # the first conversion is undithered and unswapped, and the PRBS steps once an update
     traced = re.findall(r"txclock_cosim: update \d+ ps tdc (\S+) error (\S+) .* dither (\d) "
                         r"swap (\d) prbs (\d+)", log)
-    assert len(traced) >= 3
-    assert int(traced[0][2]) == first_dither
-    for tdc, error, dither, swap, _ in traced:
-        assert float(tdc) == word and swap == "0"
-        assert float(error) == pytest.approx(word + int(dither) / 4)
-    # the dither registered at one update's edge is converted and read two updates later
+    assert len(traced) >= 10
+    dithers = [int(update[2]) for update in traced]
+    swaps = [int(update[3]) for update in traced]
     states = [int(update[4]) for update in traced]
-    assert states[0] == cosim.prbs_step(first_prbs)
+    assert (dithers[0], swaps[0]) == (0, 0)
+    assert states[0] == cosim.prbs_step(handover_prbs)
     assert all(after == cosim.prbs_step(before) for before, after in zip(states, states[1:]))
-    assert [int(update[2]) for update in traced[2:]] == [
-        cosim.dither_value(state) for state in states[:-2]]
+
+    # the dither registered at one update's edge is converted and read two updates later
+    assert dithers[1] == cosim.dither_value(handover_prbs)
+    assert dithers[2:] == [cosim.dither_value(state) for state in states[:-2]]
+    assert len(set(dithers)) > 1
+    assert swaps == ([index % 2 for index in range(len(swaps))] if swap else [0] * len(swaps))
+
+    # every error is the word with its dither added back, negated when swapped
+    for tdc, error, dither, swapped, _ in traced:
+        assert float(tdc) == word
+        assert float(error) == pytest.approx((-1 if swapped == "1" else 1) * (word + int(dither) / 4))

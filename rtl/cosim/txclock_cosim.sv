@@ -94,7 +94,9 @@ module txclock_cosim (
     // and its first update uses the first TDC word sampled after it. The
     // control word sets manual mode with relock and duty calibration off,
     // because a duty search would move the DAC code under the loop. The
-    // dither and swap bits come from the preset.
+    // first write clears the dither and swap, and the second sets them from
+    // the preset, so the first conversion is taken with dither 0 and
+    // unswapped and the dither and swap run from the second.
     initial begin
         tick();
         tick();
@@ -106,8 +108,8 @@ module txclock_cosim (
         write_register(4'd4, PRESET_GAINS);
         write_register(4'd2, 16'(PRESET_COARSE));
         write_register(4'd3, 16'(PRESET_FINE));
+        write_register(4'd0, PRESET_CONTROL_FIRST);
         write_register(4'd0, PRESET_CONTROL);
-        write_register(4'd0, PRESET_CONTROL | 16'd1);
 
         // Load the integrator directly when it differs from the code
         if (PRESET_SET_INTEGRATOR) begin
