@@ -33,10 +33,12 @@ CONTROL_RUN = 1
 CONTROL_DITHER = 1 << 5
 CONTROL_SWAP = 1 << 6
 
-# The logic's flops step on the private clock from the third tick after the
-# reset release (two for the reset synchroniser) to the last register write.
-PRESET_STEPS = 6
 PRBS_RESET = 0x7FFF
+
+# From its reset state the PRBS shifts in zeros for some 15 clocks, which a
+# short run would take as a dither held at 0 and 2. The preset loads the state
+# that it holds 1000 clocks after reset, about when the loop locks (13 us).
+PRBS_LOCK_STEPS = 1000
 
 
 def _preset_codes(coarse, fine, dither=0, swap=0):
@@ -56,16 +58,21 @@ def dither_value(state):
     return (((state >> 8) & 1) << 1) | (state & 1)
 
 
-def preset_start(steps=PRESET_STEPS):
+def prbs_after(steps, state=PRBS_RESET):
+    """PRBS state after a number of clocks."""
+    for _ in range(steps):
+        state = prbs_step(state)
+    return state
+
+
+def preset_start():
     """Dither, swap and PRBS state that the logic holds at the handover.
 
     Both control bits reset to 1, and the first control write clears them
-    for the last step, so the first conversion has dither 0 and no swap.
+    for the last preset clock, so the first conversion has dither 0 and no
+    swap. The PRBS state is then loaded.
     """
-    state = PRBS_RESET
-    for _ in range(steps):
-        state = prbs_step(state)
-    return 0, 0, state
+    return 0, 0, prbs_after(PRBS_LOCK_STEPS)
 
 
 def _check_int(name, value, low, high):
@@ -114,6 +121,7 @@ def build(outdir, coarse, fine, integ=None, rst_ns=1.5, alpha_quarters=3,
     lines = [
         "// txclock cosim preset",
         f"localparam logic [30:0] PRESET_CODES = 31'h{codes:08x};",
+        f"localparam logic [14:0] PRESET_PRBS = 15'd{first_prbs};",
         f"localparam logic [15:0] PRESET_CONTROL_FIRST = 16'h{CONTROL_MANUAL:04x};",
         f"localparam logic [15:0] PRESET_CONTROL = 16'h{control:04x};",
         f"localparam logic [1:0] PRESET_DITHER = 2'd{first_dither};",

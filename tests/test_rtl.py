@@ -390,11 +390,12 @@ def test_cosim_traces_the_filter_output(tmp_path, ones, first):
 
 
 def test_cosim_dither_start_from_prbs():
-    # PRBS15 from all ones, six steps on the private clock
+    # PRBS15 from all ones, 1000 clocks to lock
     state = 0x7FFF
-    for _ in range(6):
+    for _ in range(1000):
         state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
     assert cosim.preset_start() == (0, 0, state)
+    assert cosim.prbs_after(3, 0x7FFF) == 0x7FF8
     assert cosim.prbs_step(0x7FFF) == 0x7FFE
     assert cosim.prbs_step(0x4000) == 0x0001
     assert cosim.dither_value(0x0101) == 3 and cosim.dither_value(0x0100) == 2

@@ -117,6 +117,10 @@ module txclock_cosim (
             #1 release dut.loop_filter.held_integrator;
         end
 
+        // Load the PRBS with a state from lock
+        force dut.start_dither.prbs = PRESET_PRBS;
+        #1 release dut.start_dither.prbs;
+
         if ($time > PRESET_HANDOVER_PS)
             $display("txclock_cosim: error: preset ran until %0t ps, past the handover at %0d ps",
                      $time, PRESET_HANDOVER_PS);
