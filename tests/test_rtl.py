@@ -402,3 +402,64 @@ def test_cosim_traces_the_filter_output(tmp_path, ones, first):
     assert [float(tdc) for _, tdc, _ in traced[:2]] == [first, first]
     assert float(traced[0][2]) == pytest.approx(261.625 + 0.75 * first, abs=1e-4)
     assert float(traced[1][2]) == pytest.approx(261.625 + first / 256 + 0.75 * first, abs=1e-4)
+
+
+def test_cosim_dither_start_from_prbs():
+    # PRBS15 from all ones, 1000 clocks to lock
+    state = 0x7FFF
+    for _ in range(1000):
+        state = ((state << 1) & 0x7FFF) | (((state >> 14) ^ (state >> 13)) & 1)
+    assert cosim.preset_start() == (0, 0, state)
+    assert cosim.prbs_after(3, 0x7FFF) == 0x7FF8
+    assert cosim.prbs_step(0x7FFF) == 0x7FFE
+    assert cosim.prbs_step(0x4000) == 0x0001
+    assert cosim.dither_value(0x0101) == 3 and cosim.dither_value(0x0100) == 2
+
+
+@pytest.mark.parametrize("ones,word,swap", [(14, 1.5, False), (11, -1.5, False), (14, 1.5, True)])
+def test_cosim_traces_the_dither(tmp_path, ones, word, swap):
+    tool("ngspice")
+    model = cosim.build(tmp_path / "model", coarse=17, fine=262, integ=261.625, rst_ns=1.5,
+                        trace=True, dither=True, swap=swap)
+    _, _, handover_prbs = cosim.preset_start()
+    deck = "\n".join([
+        "* cosim dither trace",
+        ".param vdd=1.2",
+        "vclk clk78 0 pulse(0 {vdd} 5n 30p 30p 6.37n 12.8n)",
+        *[f"vq{k} q{k} 0 {{vdd*{int(k < ones)}}}" for k in range(25)],
+        *[f"vs{k} rstate{k} 0 {{vdd}}" for k in range(8)],
+        "vdcc dcc_out 0 0",
+        cosim.netlist(model, "", vdd="vdd"),
+        ".control",
+        "tran 10p 240n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "trace.sp").write_text(deck)
+    result, log = run([tool("ngspice"), "-b", "trace.sp"], tmp_path)
+    print(log)
+    assert result.returncode == 0, log
+    cosim.check_log(log)
+    assert f"dither 0 swap 0 prbs {handover_prbs}" in log
+
+    # the first conversion is undithered and unswapped, and the PRBS steps once an update
+    traced = re.findall(r"txclock_cosim: update \d+ ps tdc (\S+) error (\S+) .* dither (\d) "
+                        r"swap (\d) prbs (\d+)", log)
+    assert len(traced) >= 10
+    dithers = [int(update[2]) for update in traced]
+    swaps = [int(update[3]) for update in traced]
+    states = [int(update[4]) for update in traced]
+    assert (dithers[0], swaps[0]) == (0, 0)
+    assert states[0] == cosim.prbs_step(handover_prbs)
+    assert all(after == cosim.prbs_step(before) for before, after in zip(states, states[1:]))
+
+    # the dither registered at one update's edge is converted and read two updates later
+    assert dithers[1] == cosim.dither_value(handover_prbs)
+    assert dithers[2:] == [cosim.dither_value(state) for state in states[:-2]]
+    assert len(set(dithers)) > 1
+    assert swaps == ([index % 2 for index in range(len(swaps))] if swap else [0] * len(swaps))
+
+    # every error is the word with its dither added back, negated when swapped
+    for tdc, error, dither, swapped, _ in traced:
+        assert float(tdc) == word
+        assert float(error) == pytest.approx((-1 if swapped == "1" else 1) * (word + int(dither) / 4))
