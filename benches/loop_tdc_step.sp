@@ -32,8 +32,9 @@ cw_stop stop 0 7f
 xload_retime ref_r ref vdd 0 sg13g2_inv_1
 cw_ref ref 0 6f
 
-* TDC with the dither off, and one inverter on every output bit
-xtdc ref stop clk78 0 0 0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
+* TDC with the dither off and the swap at swap_level, and one inverter on every output bit
+vswap swap 0 {swap_level}
+xtdc ref stop clk78 swap 0 0 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
 + q6 q5 q4 q3 q2 q1 q0 vdd 0 tdc
 xload_q24 q24_l q24 vdd 0 sg13g2_inv_1
 xload_q23 q23_l q23 vdd 0 sg13g2_inv_1

@@ -69,9 +69,9 @@ PRESET_AFTER_START = 2 * T_REF
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9
 
-# the loop runs with the dither on, as the logic does in lock
+# the loop runs with the dither and the swap on, as the logic does in lock
 DITHER_ON = True
-SWAP_ON = False
+SWAP_ON = True
 
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -587,10 +587,12 @@ TDC_WARM_UP = 4
 TDC_OPTIONS = "reltol=1e-4"
 
 
-def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS):
+def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
     """TDC step and zero skew from a short sweep inside its range.
 
-    options is an .options line's settings for this run alone.
+    options is an .options line's settings for this run alone. A swapped
+    run holds the TDC's swap high and returns the skew at which the decoded
+    error of a swapped conversion changes sign.
     """
     skews = []
     for skew in TDC_SKEWS:
@@ -605,12 +607,27 @@ def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS):
              f".param tstop={tstop:.6e}",
              f".param refbuf_bias={bias:.6f}",
              ".ic v(xrefbuf.in)={refbuf_bias-vdd/2}",
-             f"vstop stop_src 0 pwl({' '.join(points)})"]
+             f"vstop stop_src 0 pwl({' '.join(points)})",
+             f".param swap_level={vdd if swapped else 0:g}"]
     if options:
         lines.append(f".options {options}")
     (folder / "tdc_step_run.inc").write_text("\n".join(lines) + "\n")
-    run_ngspice(folder, "loop_tdc_step.sp", "tdc_step", "TDC step", ["tdc_step.txt"])
-    return tdc_step_fit(measure.read_wrdata(folder / "tdc_step_tdc_step.txt"), vdd)
+    name = "tdc_step_swapped" if swapped else "tdc_step"
+    run_ngspice(folder, "loop_tdc_step.sp", name, "TDC step", ["tdc_step.txt"])
+    data = measure.read_wrdata(folder / f"{name}_tdc_step.txt")
+    return tdc_swapped_fit(data, vdd) if swapped else tdc_step_fit(data, vdd)
+
+
+def tdc_step_runs(folder, vdd, delay, bias, options=TDC_OPTIONS, swap=None):
+    """Step, zero and, when the loop runs the swap, the swapped zero, one run after the other."""
+    swap = SWAP_ON if swap is None else swap
+    step, zero = tdc_step_run(folder, vdd, delay, bias, options)
+    if not swap:
+        return step, zero, None
+    swapped_step, zero_swapped = tdc_step_run(folder, vdd, delay, bias, options, swapped=True)
+    say(f"swapped TDC step {swapped_step * 1e12:.2f} ps, zero at {zero_swapped * 1e12:.1f} ps "
+        f"of skew against {zero * 1e12:.1f} ps unswapped")
+    return step, zero, zero_swapped
 
 
 def tdc_step_fit(data, vdd):
@@ -623,6 +640,23 @@ def tdc_step_fit(data, vdd):
 
     # the skew that reads 12.5 ones, where the error changes sign
     zero = float(np.mean(skews[inside] - (counts[inside] - TDC_BITS / 2) * step))
+    return step, zero
+
+
+def tdc_swapped_fit(data, vdd):
+    """Step and zero skew of a swapped TDC step run.
+
+    A swapped conversion reads the negated skew, so its table is mirrored
+    before the fit, and the zero is mirrored back.
+    """
+    skews, counts = step_table(data, vdd)
+    mirrored = -skews[::-1]
+    counts = counts[::-1]
+    inside = step_bins(mirrored, counts)
+    for skew, count, kept in zip(-mirrored, counts, inside):
+        say(f"TDC skew {skew * 1e12:7.1f} ps swapped: {count} ones{'' if kept else ', not fitted'}")
+    step = measure.tdc_step_fit(mirrored[inside], counts[inside])
+    zero = -float(np.mean(mirrored[inside] - (counts[inside] - TDC_BITS / 2) * step))
     return step, zero
 
 
@@ -1364,7 +1398,7 @@ def main(argv=None):
     osc, delay_estimate, bias = first_band(folder, vdd)
 
     # step the TDC alongside the fine gains and the preset run
-    tdc = Background(tdc_step_run, folder, vdd, delay_estimate, bias)
+    tdc = Background(tdc_step_runs, folder, vdd, delay_estimate, bias)
 
     # find the band, then measure the fine bits
     try:
@@ -1388,7 +1422,7 @@ def main(argv=None):
         write_nodesets(folder / "loop_nodesets.inc", initial_solution(log))
     finally:
         tdc.join()
-    step, zero = tdc.result()
+    step, zero, zero_swapped = tdc.result()
     say(f"TDC step {step * 1e12:.2f} ps, zero at {zero * 1e12:.1f} ps of skew")
 
     # preset and first error from the preset run
@@ -1428,8 +1462,8 @@ def main(argv=None):
         "corner": env["SIGNOFF_CORNER"], "cycles": args.cycles, "phase_steps": args.phase_steps,
         "coarse": coarse, "fine": held, "integ": preset, "fine_hz": curve.frequencies,
         "gains_hz_per_v": curve.gains_hz_per_v(held), "tdc_step_s": step, "tdc_zero_s": zero,
-        "ref_delay_s": delay, "cpu_s": LEDGER.seconds, "dither_on": DITHER_ON,
-        "swap_on": SWAP_ON, "first_dither": first_dither, "first_swap": first_swap,
+        "tdc_zero_swapped_s": zero_swapped, "ref_delay_s": delay, "cpu_s": LEDGER.seconds,
+        "dither_on": DITHER_ON,        "swap_on": SWAP_ON, "first_dither": first_dither, "first_swap": first_swap,
         "deck_fine": fine, "deck_hz": frequency, "deck_halves_hz": list(deck_halves),
         "deck_window_s": deck_window, "refbuf_offset_v": coupling}, vdd)
 

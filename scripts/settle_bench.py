@@ -362,12 +362,12 @@ def main(argv=None):
     osc, delay_estimate, bias = loop.first_band(folder, vdd)
 
     # step the TDC alongside the band search
-    tdc = loop.Background(loop.tdc_step_run, folder, vdd, delay_estimate, bias)
+    tdc = loop.Background(loop.tdc_step_runs, folder, vdd, delay_estimate, bias)
     try:
         coarse = osc.search()
     finally:
         tdc.join()
-    step, zero = tdc.result()
+    step, zero, zero_swapped = tdc.result()
     say(f"coarse {coarse} after {len(osc.coarse)} runs; TDC step {step * 1e12:.2f} ps, "
         f"zero at {zero * 1e12:.1f} ps of skew")
 
@@ -492,6 +492,7 @@ def main(argv=None):
         "fine": held, "integ": preset, "lock_integ": lock, "band_hz": table.band,
         "gains_hz": table.gains,
         "fine_hz": curve.frequencies, "tdc_step_s": step, "tdc_zero_s": zero,
+        "tdc_zero_swapped_s": zero_swapped,
         "ref_delay_s": ref_delay, "stop_delay_s": stop_path, "start_phase": phase,
         "retime_s": retime, "epsilon": epsilon, "errors": errors.tolist(),
         "codes": codes.tolist(), "skews_steps": skews.tolist(),

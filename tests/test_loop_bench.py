@@ -187,6 +187,36 @@ def test_tdc_step_and_zero_from_a_synthetic_sweep():
     assert got_zero == pytest.approx(zero, abs=step / 2)
 
 
+def swapped_sweep(step, zero):
+    """A step run with the swap high: each conversion reads the negated skew."""
+    t = np.arange(0, 16 * T_REF, 5e-12)
+    refs = [k * T_REF + 0.1e-9 for k in range(16)]
+    skews = [-40e-12, -25e-12, -10e-12, 3e-12, 18e-12, 33e-12]
+    converting = refs[5::2][:len(skews)]
+    stops = [edge + skew for edge, skew in zip(converting, skews)]
+    data = {"time": t, "v(ref)": square(t, refs), "v(stop)": square(t, stops),
+            "v(clk78)": square(t, [edge + T_REF / 2 for edge in refs[1::2]], high=T_REF)}
+    ones = np.zeros_like(t)
+    for edge, skew in zip(converting, skews):
+        ones[t >= edge + 1e-9] = int(np.clip(math.floor((zero - skew) / step) + 13, 0, 25))
+    for bit in range(25):
+        data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
+    return data
+
+
+def test_swapped_step_and_zero_from_a_synthetic_sweep():
+    """The swapped zero comes back with its own sign, not mirrored."""
+    for zero in (-9e-12, 9e-12):
+        got_step, got_zero = loop_bench.tdc_swapped_fit(swapped_sweep(7e-12, zero), VDD)
+        assert got_step == pytest.approx(7e-12, rel=0.08)
+        assert got_zero == pytest.approx(zero, abs=3.5e-12)
+
+
+def test_unswapped_fit_refuses_a_swapped_sweep():
+    with pytest.raises((loop_bench.BenchError, ValueError)):
+        loop_bench.tdc_step_fit(swapped_sweep(7e-12, 4e-12), VDD)
+
+
 def test_step_fit_skips_a_count_read_at_two_skews():
     """Counts rise by about one every 9 ps up to 15 ones and then stick there: the
     three stuck conversions are left out, so the step is the slope of the others."""
@@ -224,7 +254,8 @@ def test_transfer_counts_between_and_past_the_measured_skews():
 
 def test_step_runs_hold_reltol():
     assert "reltol=1e-4" in loop_bench.TDC_OPTIONS.split()
-    assert loop_bench.tdc_step_run.__defaults__ == (loop_bench.TDC_OPTIONS,)
+    assert loop_bench.tdc_step_run.__defaults__ == (loop_bench.TDC_OPTIONS, False)
+    assert loop_bench.tdc_step_runs.__defaults__ == (loop_bench.TDC_OPTIONS, None)
 
 
 # placement of the first error
