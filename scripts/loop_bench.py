@@ -1071,12 +1071,35 @@ def fitted_errors(conversions, divider_edges, zero, step):
     return np.array(errors)
 
 
-def settled(conversions, errors):
-    """Largest |error| over the conversions after the first correction has acted."""
+def pair_means(errors):
+    """Mean of each error and the one before it, from the second error on.
+
+    With the swap running, the two come from opposite swap states, so the
+    TDC's own offset, which single words carry with alternate signs, cancels
+    in their mean as it does in the lock detector.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise BenchError("a pair of errors needs two updates")
+    return (errors[1:] + errors[:-1]) / 2
+
+
+def settled(conversions, errors, swapped=False):
+    """Largest |error| over the conversions after the first correction has acted.
+
+    With the swap running, each error is judged as the mean of a pair of
+    acted updates. Also returns the first acted update's index.
+    """
+    errors = np.asarray(errors, dtype=float)
     acted = conversions > conversions[0] + CORRECTION_DELAY
     if not acted.any():
         raise BenchError("no update after the first correction has acted")
-    return float(np.max(np.abs(errors[acted]))), int(np.argmax(acted))
+    first = int(np.argmax(acted))
+    if not swapped:
+        return float(np.max(np.abs(errors[acted]))), first
+    if errors.size - first < 2:
+        raise BenchError("fewer than two updates after the first correction has acted")
+    return float(np.max(np.abs(pair_means(errors[first:])))), first
 
 
 def cycle_counts(data, vdd, t_start=T_START):
@@ -1127,11 +1150,22 @@ def traced_updates(log):
     return updates
 
 
-def correction(updates, preset, first_error):
-    """y at the second update less its preset, signed by the first error."""
-    if first_error == 0:
-        raise BenchError("the first error is zero, so the correction has no sign")
-    return (updates[1]["y"] - preset) * np.sign(first_error)
+def correction(updates, preset, first_error, second_error=None):
+    """y at the second update less its preset, signed by the first error.
+
+    With the swap running from the second update, the second and third
+    updates' y are averaged and the sign is that of the first two errors'
+    sum, because a single swapped word carries the TDC's offset.
+    """
+    if second_error is None:
+        if first_error == 0:
+            raise BenchError("the first error is zero, so the correction has no sign")
+        return (updates[1]["y"] - preset) * np.sign(first_error)
+    if len(updates) < 3:
+        raise BenchError(f"{len(updates)} traced updates, three are needed for a swap pair")
+    if first_error + second_error == 0:
+        raise BenchError("the first two errors cancel, so the correction has no sign")
+    return ((updates[1]["y"] + updates[2]["y"]) / 2 - preset) * np.sign(first_error + second_error)
 
 
 def spur_window(t_end, updates=SPUR_UPDATES):
@@ -1301,7 +1335,9 @@ def analyse(folder, run, vdd, saved=False):
     # figures
     counts = cycle_counts(data, vdd, t_start=release)
     worst = worst_count(counts)
-    settled_lsb, first_acted = settled(conversions, errors)
+    swapped = bool(np.any(decoded.swaps))
+    settled_lsb, first_acted = settled(conversions, errors, swapped)
+    single_lsb, _ = settled(conversions, errors)
     t_from, t_to = spur_window(data["time"][-1])
     spur_78, spur_156 = spurs(data, run["gains_hz_per_v"], t_from, t_to)
     power = supply_power(data, t_from, t_to) * 1e3 + logic_power(folder)
@@ -1325,8 +1361,10 @@ def analyse(folder, run, vdd, saved=False):
 
     print(f"count = {worst:d}")
     print(f"first_error_lsb = {first:g}")
-    print(f"correction_lsb = {correction(updates, run['integ'], first):.4f}")
+    second = float(errors[1]) if swapped else None
+    print(f"correction_lsb = {correction(updates, run['integ'], first, second):.4f}")
     print(f"settled_lsb = {settled_lsb:g}")
+    print(f"settled_single_lsb = {single_lsb:g}")
     print(f"ripple = {ripple(samples, codes, t_from, t_to):d}")
     print(f"first_fitted_steps = {fitted[0]:.3f}")
     print(f"spur_78_dbc = {spur_78:.2f}")

@@ -207,17 +207,22 @@ def stays_within(values, bound):
     return int(outside[-1] + 1)
 
 
-def settling(errors, bound=SETTLE_BOUND, window=SETTLE_UPDATES):
+def settling(errors, bound=SETTLE_BOUND, window=SETTLE_UPDATES, swapped=False):
     """Largest |error| over the last window updates, and the update from which |error| <= bound.
 
     The second value is a 0-based index, or None when the last error is
-    outside the bound.
+    outside the bound. With the swap running, the largest |error| is taken
+    over the means of successive pairs in the window, as the lock detector
+    judges them.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < window:
         raise BenchError(f"{errors.size} updates, at least {window} needed")
     settled_from = stays_within(errors, bound)
-    return float(np.max(np.abs(errors[-window:]))), settled_from
+    last = errors[-window:]
+    if swapped:
+        last = loop.pair_means(last)
+    return float(np.max(np.abs(last))), settled_from
 
 
 def tdc_reading(error):
@@ -462,7 +467,9 @@ def main(argv=None):
     loop.check_decode(decoded, traced)
 
     # figures
-    settled_lsb, settled_from = settling(errors)
+    swapped = bool(np.any(decoded.swaps))
+    settled_lsb, settled_from = settling(errors, swapped=swapped)
+    single_lsb, _ = settling(errors)
     if settled_from is None or len(errors) - settled_from < SETTLE_UPDATES:
         say(f"the error is within +-{SETTLE_BOUND:g} step for fewer than {SETTLE_UPDATES} "
             "updates at the end of the run")
@@ -474,6 +481,7 @@ def main(argv=None):
     say(f"wall time {(time.time() - started) / 60:.1f} min")
 
     print(f"settled_lsb = {settled_lsb:g}")
+    print(f"settled_single_lsb = {single_lsb:g}")
     print(f"updates = {len(errors):d}")
     print(f"first_error_lsb = {first:g}")
     print(f"settled_update = {-1 if settled_from is None else settled_from + 1:d}")

@@ -619,6 +619,25 @@ def test_settled_skips_the_updates_before_the_correction():
         loop_bench.settled(conversions[:2], np.array([1.5, 0.5]))
 
 
+def test_pair_means_take_each_error_with_the_one_before():
+    assert list(loop_bench.pair_means([1.0, 3.0, -1.0])) == [2.0, 1.0]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.pair_means([1.0])
+
+
+def test_settled_with_the_swap_judges_pairs_of_acted_updates():
+    """Words of +-1.25 about a settled 0.25: pairs read 0.25, single words 1.5."""
+    conversions = 7e-9 + T_UPDATE * np.arange(8)
+    errors = np.array([1.5, 3.5, 1.5, -1.0, 1.5, -1.0, 1.5, -1.0])
+    assert loop_bench.settled(conversions, errors, swapped=True) == (0.25, 2)
+    assert loop_bench.settled(conversions, errors) == (1.5, 2)
+    # the unacted 3.5 stays out of the first pair; a late excursion is caught
+    errors[-1] = 3.5
+    assert loop_bench.settled(conversions, errors, swapped=True)[0] == 2.5
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.settled(conversions[:3], errors[:3], swapped=True)
+
+
 def trace():
     with open(os.path.join(CASES, "loop_trace.log")) as handle:
         return handle.read()
@@ -643,6 +662,19 @@ def test_swapped_sign_prints_a_negative_correction():
     assert loop_bench.correction(updates, 261.625, -2.0) == pytest.approx(1.5078)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.correction(updates, 261.625, 0.0)
+
+
+def test_correction_with_the_swap_averages_a_pair():
+    """y of 263.1328 and 262.0156 about a preset of 261.625: their mean less the
+    preset is 0.949, signed by the first two errors' sum."""
+    updates = loop_bench.traced_updates(trace())
+    want = (263.1328 + 262.0156) / 2 - 261.625
+    assert loop_bench.correction(updates, 261.625, 2.0, -0.5) == pytest.approx(want)
+    assert loop_bench.correction(updates, 261.625, -2.0, 0.5) == pytest.approx(-want)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.correction(updates, 261.625, 1.0, -1.0)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.correction(updates[:2], 261.625, 2.0, -0.5)
 
 
 def test_trace_missing_or_garbled_fails():

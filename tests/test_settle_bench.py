@@ -174,6 +174,14 @@ def test_settling_takes_the_worst_of_the_window_in_either_order():
     assert settle_bench.settling([3.5, 0.5] + tail)[0] == 0.5
 
 
+def test_settling_with_the_swap_judges_pairs_of_the_window():
+    """Words of +-1.5 about zero, as a 1.5-step TDC offset reads with the swap."""
+    tail = [1.5, -1.5] * 4
+    assert settle_bench.settling([3.5] + tail, swapped=True)[0] == 0.0
+    assert settle_bench.settling([3.5] + tail)[0] == 1.5
+    assert settle_bench.settling([3.5] + tail[:-1] + [3.5], swapped=True)[0] == 2.5
+
+
 def test_settling_reports_a_run_that_ends_outside():
     settled_lsb, settled_from = settle_bench.settling([0.5] * 10 + [1.5])
     assert settled_lsb == 1.5
