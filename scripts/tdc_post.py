@@ -164,7 +164,8 @@ def zero_figures(ones, ones_swapped):
     unswapped = ones - BITS / 2
     swapped = -(ones_swapped - BITS / 2)
     return {"zero_code_unswapped": unswapped, "zero_code_swapped": swapped,
-            "zero_code_mean": (unswapped + swapped) / 2}
+            "zero_code_mean": (unswapped + swapped) / 2,
+            "offset_steps": (unswapped - swapped) / 2}
 
 
 def late_check(row, swapped):
@@ -518,6 +519,8 @@ def mismatch(folder):
     print(f"zero_code = {zeros['zero_code_mean']:.1f}")
     print(f"zero_code_unswapped = {zeros['zero_code_unswapped']:.1f}")
     print(f"zero_code_swapped = {zeros['zero_code_swapped']:.1f}")
+    print(f"offset_steps = {zeros['offset_steps']:.2f}")
+    print(f"offset_size_steps = {abs(zeros['offset_steps']):.2f}")
     print(f"step_ps = {local['step_ps']:.3f}")
     print(f"local_codes = {local['codes']:.2f}")
     print(f"dither_step_ps = {local['dither_step_ps']:.3f}")

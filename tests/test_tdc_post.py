@@ -588,19 +588,22 @@ def test_local_figures_reject_a_bad_delay():
                                group(40e-12, [18, 17, 17, 17], delays))
 
 
-@pytest.mark.parametrize("ones, swapped, unswapped_code, swapped_code, mean", [
-    (13, 13, 0.5, -0.5, 0.0),
-    (11, 11, -1.5, 1.5, 0.0),
-    (11, 14, -1.5, -1.5, -1.5),
-    (14, 11, 1.5, 1.5, 1.5),
-    (12, 14, -0.5, -1.5, -1.0),
-    (25, 0, 12.5, 12.5, 12.5),
+@pytest.mark.parametrize("ones, swapped, unswapped_code, swapped_code, mean, offset", [
+    (13, 13, 0.5, -0.5, 0.0, 0.5),
+    (11, 11, -1.5, 1.5, 0.0, -1.5),
+    (11, 14, -1.5, -1.5, -1.5, 0.0),
+    (14, 11, 1.5, 1.5, 1.5, 0.0),
+    (12, 14, -0.5, -1.5, -1.0, 0.5),
+    (14, 14, 1.5, -1.5, 0.0, 1.5),
+    (25, 0, 12.5, 12.5, 12.5, 0.0),
 ])
-def test_zero_figures_known_answer(ones, swapped, unswapped_code, swapped_code, mean):
+def test_zero_figures_known_answer(ones, swapped, unswapped_code, swapped_code, mean, offset):
+    """The offset is the part that the swap turns: half the states' difference."""
     found = tdc_post.zero_figures(ones, swapped)
     assert found["zero_code_unswapped"] == unswapped_code
     assert found["zero_code_swapped"] == swapped_code
     assert found["zero_code_mean"] == mean
+    assert found["offset_steps"] == offset
 
 
 @pytest.mark.parametrize("ones, swapped", [(12.5, 12), (12, float("nan")), (26, 12), (12, -1)])
