@@ -721,3 +721,69 @@ Review of the changed plan, after the logic, model and corners
      - Device area and a lower mirror ratio from a larger reference.
      - *not yet covered* (DCO rework stage); the budget's tail flicker term
        shows the result
+
+Review of the changed plan, after the loop proof repairs
+--------------------------------------------------------
+
+The plan with the start-stop swap chosen, the lock rule for the swap, the
+co-simulation word with the dither and swap, and the changed verification
+figures was worked through again with an update-domain model of the loop
+(quantized TDC with dither and swap, α = 3/4, β = 2⁻⁸, first-order ΣΔ, 1.25
+updates of latency). It read 0.91, 0.54 and 1.50 MHz of bandwidth at 4Δ at
+tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model's centre must sit within 0.1 LSB (5 ppm) of the whole deck's
+       frequency, but the deck's frequency moves with the time step that
+       each conversion forces. A 4 ns window with a conversion in it reads
+       2 to 4 LSB off the run's mean, one without 1 to 2 LSB.
+     - serious
+     - Measure the centre over whole swap periods with the code held, or
+       from the closed-loop run's own updates before the first correction.
+     - FILL-W1
+   * - W2
+     - The correction and settled_lsb judged single words, which carry the
+       TDC's offset o with alternate signs once the swap runs. At o = 1.5
+       steps the correction of a sound loop read below 1 LSB or with the
+       wrong sign in 65% of starts, and settled_lsb rose by about o.
+     - serious
+     - With the swap running, settled_lsb is the largest mean of a swap pair
+       of acted updates, and the correction is the mean of y at the second
+       and third updates less the preset, signed by the first two errors'
+       sum.
+     - ``tests/test_loop_bench.py``, ``tests/test_settle_bench.py`` (pairs
+       about a settled value, a late excursion, a swapped sign); loop bench
+       rows ``lock_tt``, ``lock_correction``; settle bench row ``settle``
+   * - W3
+     - The mean of a swap pair cannot see words of alternate sign, which is
+       what a swap that never reaches the TDC gives, so lock rose on an open
+       TDC loop in 20 of 20 pull-ins.
+     - minor
+     - Each word of a pair must also lie within twice the lock threshold.
+     - ``tests/cases/logic/logic_lock.sv`` (+3.5 steps read in both swap
+       states never locks; row ``logic_bench``)
+   * - W4
+     - The 39.0625 MHz code square wave that the swap leaves (−46 to −48 dBc
+       and 0.17 to 0.22 ps at o = 1.5 steps) is seen by no spur row, and the
+       mismatch bench's mean zero hides o.
+     - minor
+     - The mismatch bench prints o, half the difference of the two states'
+       zero codes, and a project row holds its size to 1.5 steps. The
+       residue is not yet a term of the budget.
+     - tdc_mismatch bench ``offset_size_steps``, three samples at tt (row
+       ``tdc_offset_mismatch``); the budget term is in ``signoff/pending``
+   * - W5
+     - The loop bench's budget of 40 CPU minutes is below its measured 38 to
+       44, and a longer centre window would add 6 to 8 more at fast.
+     - minor
+     - The loop bench's ``minutes`` is set from the measured fast run.
+     - CI run's wall time and every bench's CPU minutes in the README
