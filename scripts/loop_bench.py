@@ -619,12 +619,20 @@ def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
 
 
 def tdc_step_runs(folder, vdd, delay, bias, options=TDC_OPTIONS, swap=None):
-    """Step, zero and, when the loop runs the swap, the swapped zero, one run after the other."""
+    """Step, zero and, when the loop runs the swap, the swapped zero.
+
+    The swapped run goes side by side in its own folder under the bench's.
+    """
     swap = SWAP_ON if swap is None else swap
-    step, zero = tdc_step_run(folder, vdd, delay, bias, options)
     if not swap:
-        return step, zero, None
-    swapped_step, zero_swapped = tdc_step_run(folder, vdd, delay, bias, options, swapped=True)
+        return (*tdc_step_run(folder, vdd, delay, bias, options), None)
+    swapped_folder = folder / "tdc_swapped"
+    swapped_folder.mkdir(exist_ok=True)
+    for shared in [".spiceinit", "corner.inc"]:
+        shutil.copy(folder / shared, swapped_folder / shared)
+    (step, zero), (swapped_step, zero_swapped) = in_parallel([
+        lambda: tdc_step_run(folder, vdd, delay, bias, options),
+        lambda: tdc_step_run(swapped_folder, vdd, delay, bias, options, swapped=True)], 2)
     say(f"swapped TDC step {swapped_step * 1e12:.2f} ps, zero at {zero_swapped * 1e12:.1f} ps "
         f"of skew against {zero * 1e12:.1f} ps unswapped")
     return step, zero, zero_swapped
