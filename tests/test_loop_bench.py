@@ -167,8 +167,8 @@ def test_coarse_pick_takes_the_nearest_band():
 
 # TDC step
 
-def test_tdc_step_and_zero_from_a_synthetic_sweep():
-    step, zero = 7e-12, 4e-12
+def step_sweep(step, zero, swapped=False):
+    """A TDC step run's waveforms; with the swap high each conversion reads the negated skew."""
     t = np.arange(0, 16 * T_REF, 5e-12)
     refs = [k * T_REF + 0.1e-9 for k in range(16)]
     skews = [-40e-12, -25e-12, -10e-12, 3e-12, 18e-12, 33e-12]
@@ -178,43 +178,34 @@ def test_tdc_step_and_zero_from_a_synthetic_sweep():
             "v(clk78)": square(t, [edge + T_REF / 2 for edge in refs[1::2]], high=T_REF)}
     ones = np.zeros_like(t)
     for edge, skew in zip(converting, skews):
-        count = int(np.clip(math.floor((skew - zero) / step + 12.5) + 0, 0, 25)) + 0
-        ones[t >= edge + 1e-9] = count
-    for bit in range(25):
-        data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
-    got_step, got_zero = loop_bench.tdc_step_fit(data, VDD)
-    assert got_step == pytest.approx(step, rel=0.08)
-    assert got_zero == pytest.approx(zero, abs=step / 2)
-
-
-def swapped_sweep(step, zero):
-    """A step run with the swap high: each conversion reads the negated skew."""
-    t = np.arange(0, 16 * T_REF, 5e-12)
-    refs = [k * T_REF + 0.1e-9 for k in range(16)]
-    skews = [-40e-12, -25e-12, -10e-12, 3e-12, 18e-12, 33e-12]
-    converting = refs[5::2][:len(skews)]
-    stops = [edge + skew for edge, skew in zip(converting, skews)]
-    data = {"time": t, "v(ref)": square(t, refs), "v(stop)": square(t, stops),
-            "v(clk78)": square(t, [edge + T_REF / 2 for edge in refs[1::2]], high=T_REF)}
-    ones = np.zeros_like(t)
-    for edge, skew in zip(converting, skews):
-        ones[t >= edge + 1e-9] = int(np.clip(math.floor((zero - skew) / step) + 13, 0, 25))
+        if swapped:
+            count = math.floor((zero - skew) / step) + 13
+        else:
+            count = math.floor((skew - zero) / step + 12.5)
+        ones[t >= edge + 1e-9] = int(np.clip(count, 0, 25))
     for bit in range(25):
         data[f"v(q{bit})"] = np.where(ones > bit, VDD, 0.0)
     return data
 
 
+def test_tdc_step_and_zero_from_a_synthetic_sweep():
+    step, zero = 7e-12, 4e-12
+    got_step, got_zero = loop_bench.tdc_step_fit(step_sweep(step, zero), VDD)
+    assert got_step == pytest.approx(step, rel=0.08)
+    assert got_zero == pytest.approx(zero, abs=step / 2)
+
+
 def test_swapped_step_and_zero_from_a_synthetic_sweep():
     """The swapped zero comes back with its own sign, not mirrored."""
     for zero in (-9e-12, 9e-12):
-        got_step, got_zero = loop_bench.tdc_swapped_fit(swapped_sweep(7e-12, zero), VDD)
+        got_step, got_zero = loop_bench.tdc_swapped_fit(step_sweep(7e-12, zero, swapped=True), VDD)
         assert got_step == pytest.approx(7e-12, rel=0.08)
         assert got_zero == pytest.approx(zero, abs=3.5e-12)
 
 
 def test_unswapped_fit_refuses_a_swapped_sweep():
     with pytest.raises((loop_bench.BenchError, ValueError)):
-        loop_bench.tdc_step_fit(swapped_sweep(7e-12, 4e-12), VDD)
+        loop_bench.tdc_step_fit(step_sweep(7e-12, 4e-12, swapped=True), VDD)
 
 
 def test_step_fit_skips_a_count_read_at_two_skews():
