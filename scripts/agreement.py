@@ -311,7 +311,8 @@ def whole(summary, name, low, high):
 def bits(summary, name, top):
     values = summary.get(name)
     if not isinstance(values, list) or not values or not all(
-            isinstance(v, int) and not isinstance(v, bool) and 0 <= v <= top for v in values):
+            isinstance(v, (int, np.integer)) and not isinstance(v, bool) and 0 <= v <= top
+            for v in values):
         raise AgreementError(f"the summary's {name} is no list of codes 0 to {top}")
     return values
 

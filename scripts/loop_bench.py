@@ -1359,7 +1359,8 @@ def analyse(folder, run, vdd, saved=False):
     try:
         record = agreement.Record(conversions, agreement.update_skews(conversions, divider),
                                   samples, codes)
-        start, result = agreement.loop_agreement(run, agreement.preset_gains(folder / "logic"),
+        aligned = {**run, **alignment(decoded, updates, fitted, planned)}
+        start, result = agreement.loop_agreement(aligned, agreement.preset_gains(folder / "logic"),
                                                  record, folder / "agreement", reading=first,
                                                  old_run=saved)
         agreement.report(result, start)
