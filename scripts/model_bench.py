@@ -181,8 +181,17 @@ def typed_parameters(corner, folder=PARAMS):
 
 
 def corner_parameters(typed, corner, bands, band_source, gains, gain_source, step, zero,
-                      tdc_source):
-    """The typed parameters with the measured ones in their place, and their sources."""
+                      tdc_source, zero_swapped):
+    """The typed parameters with the measured ones in their place, and their sources.
+
+    The zeros with the swap low and high split into a delay ahead of the
+    swap, which a swapped conversion reads with the skew, and the core's
+    own offset, which it reads with the other sign.
+    """
+    if not math.isfinite(zero_swapped):
+        raise BenchError(f"the swapped TDC zero {zero_swapped:g} s is not a number")
+    common = (zero + zero_swapped) / 2
+    core = (zero - zero_swapped) / 2
     if typed.get("tdc_step_ps", 0) <= 0 or typed.get("dither_step_ps", 0) <= 0:
         raise BenchError("the typed parameters hold no TDC step or dither step")
     dither_ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)
@@ -192,16 +201,21 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
     data["band_hz"] = [round(f, 1) for f in bands]
     data["fine_bit_hz"] = [round(g, 2) for g in gains]
     data["tdc_step_ps"] = round(step * 1e12, 4)
-    data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(step, zero)]
+    data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(step, core)]
     data["tdc_offset_ps"] = 0.0
+    data["tdc_common_delay_ps"] = round(common * 1e12, 4)
     data["dither_step_ps"] = round(step * 1e12 / 4 * dither_ratio, 4)
     sources["band_hz"] = band_source
     sources["fine_bit_hz"] = gain_source
     sources["tdc_step_ps"] = tdc_source
     sources["tdc_threshold_ps"] = (
-        f"Arbiter k switches at the measured zero plus (k - 12) steps, {zero * 1e12:+.2f} ps "
-        "and the step from the same TDC step run. The word saturates 12.5 steps either side.")
-    sources["tdc_offset_ps"] = "None added, because the thresholds hold the measured zero."
+        f"Arbiter k switches at the core's offset plus (k - 12) steps, {core * 1e12:+.2f} ps, "
+        f"half the difference of the zeros with the swap low ({zero * 1e12:+.2f} ps) and high "
+        f"({zero_swapped * 1e12:+.2f} ps) from the TDC step runs, and the step from the "
+        "unswapped run. The word saturates 12.5 steps either side.")
+    sources["tdc_offset_ps"] = "None added, because the thresholds hold the core's offset."
+    sources["tdc_common_delay_ps"] = (
+        f"Half the sum of the two zeros, {common * 1e12:+.2f} ps, the delay ahead of the swap.")
     sources["dither_step_ps"] = (
         f"A quarter of the measured TDC step times {dither_ratio:.3f}, the dither step over a "
         "quarter step from the tdc_dither bench (TDC table under Results).")
@@ -287,7 +301,7 @@ def measure_corner(folder, vdd):
     pool = ThreadPoolExecutor(max_workers=JOBS)
     try:
         # TDC step beside the band runs
-        tdc = pool.submit(loop_bench.tdc_step_run, folder, vdd, delay, bias)
+        tdc = pool.submit(loop_bench.tdc_step_runs, folder, vdd, delay, bias, swap=True)
         bands = {code: pool.submit(band_run, code) for code in BAND_CODES if code != first_code}
         for code, job in bands.items():
             runs[code], measured[code], _ = job.result()
@@ -304,7 +318,7 @@ def measure_corner(folder, vdd):
             if nearest_band(table) != coarse:
                 raise BenchError(f"the band nearest 5 GHz moved from {coarse} to "
                                  f"{nearest_band(table)} with its own run")
-        step, zero = tdc.result()
+        step, zero, zero_swapped = tdc.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -338,7 +352,8 @@ def measure_corner(folder, vdd):
         "least-squares line through the conversions within 50 ps of zero skew that read "
         "neither 0 nor 25 ones. The same line gives the zero, the skew that reads 12.5 ones.")
     return {"bands": table, "band_source": band_source, "gains": gains,
-            "gain_source": gain_source, "step": step, "zero": zero, "tdc_source": tdc_source,
+            "gain_source": gain_source, "step": step, "zero": zero, "zero_swapped": zero_swapped,
+            "tdc_source": tdc_source,
             "coarse": coarse, "fine": code, "band_step": band_step, "residuals": residuals,
             "left_out": left_out}
 
@@ -459,7 +474,7 @@ def main():
     # parameter file of the corner
     data = corner_parameters(typed, corner, result["bands"], result["band_source"],
                              result["gains"], result["gain_source"], result["step"],
-                             result["zero"], result["tdc_source"])
+                             result["zero"], result["tdc_source"], result["zero_swapped"])
     params_path = folder / f"model_{corner}.json"
     params_path.write_text(json.dumps(data, indent=1) + "\n")
     parameters = model_run.load_parameters(params_path)

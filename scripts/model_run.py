@@ -26,7 +26,7 @@ F_COUNT = F_REF / 32.0
 # parameters of a corner and their counts
 SHAPES = {
     "band_hz": 32, "fine_bit_hz": 9, "tdc_step_ps": 1, "tdc_threshold_ps": 25,
-    "tdc_offset_ps": 1, "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1,
+    "tdc_offset_ps": 1, "tdc_common_delay_ps": 1, "dither_step_ps": 1, "dco_start_ns": 1, "retime_delay_ps": 1,
     "dco_noise_ps": 1, "ref_noise_ps": 1, "duty_error_pct": 1, "dac_lsb_pct": 1,
     "comparator_offset_pct": 1, "detector_tau_ns": 1,
 }

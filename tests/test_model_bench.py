@@ -210,12 +210,14 @@ def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
     bands = list(tank_bands())
     gains = [240e3 * (1 << k) for k in range(9)]
     data = model_bench.corner_parameters(typed, "tt", bands, "band runs", gains, "fine runs",
-                                         9.0e-12, 1.5e-12, "tdc run")
+                                         9.0e-12, 1.5e-12, "tdc run", -2.5e-12)
     path = tmp_path / "model_tt.json"
     path.write_text(json.dumps(data))
     parameters = model_run.load_parameters(path)
     assert parameters["tdc_step_ps"] == [9.0]
-    assert parameters["tdc_threshold_ps"][12] == pytest.approx(1.5)
+    # zeros of +1.5 and -2.5 ps: core offset +2.0 ps, delay ahead of the swap -0.5 ps
+    assert parameters["tdc_threshold_ps"][12] == pytest.approx(2.0)
+    assert parameters["tdc_common_delay_ps"] == [pytest.approx(-0.5)]
     assert parameters["tdc_offset_ps"] == [0.0]
     assert parameters["band_hz"][16] == pytest.approx(bands[16], abs=1)
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * 240e3)
