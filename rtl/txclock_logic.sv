@@ -111,7 +111,7 @@ module txclock_logic (
             auto_relock    <= 1'b1;
             dcc_start      <= 1'b1;
             dither_on      <= 1'b1;
-            swap_on        <= 1'b1;
+            swap_on        <= 1'b0;
             coarse_reg     <= COARSE_MID;
             fine_reg       <= FINE_MID;
             alpha_quarters <= 4'd3;

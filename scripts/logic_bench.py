@@ -44,11 +44,11 @@ LOCK_LIMIT_US = 20.0
 
 # Control words: {swap, dither, duty start, auto-relock, enable, manual, run}
 CONTROL_ADDRESS = 0
-CONTROL_DEFAULT = 0b1111101
+CONTROL_DEFAULT = 0b0111101
 CONTROL_NO_DUTY = model_run.CONTROL_NO_DUTY
-CONTROL_MANUAL_HOLD = 0b1001110
-CONTROL_MANUAL_RUN = 0b1001111
-CONTROL_QUIET = 0b1001101
+CONTROL_MANUAL_HOLD = 0b0001110
+CONTROL_MANUAL_RUN = 0b0001111
+CONTROL_QUIET = 0b0001101
 SWAP_ON = 1 << 6
 
 STATUS_BITS = {"lock": 0, "lol": 1, "cal_fail": 2, "band_fail": 3, "duty_fail": 4,
@@ -778,7 +778,7 @@ def check_tdc_offset(bench):
     for steps in (OFFSET_STEPS, -OFFSET_STEPS):
         table = dict(parameters, tdc_offset_ps=[steps * step])
         for swap in (True, False):
-            control = CONTROL_NO_DUTY if swap else CONTROL_NO_DUTY & ~SWAP_ON
+            control = CONTROL_NO_DUTY | SWAP_ON if swap else CONTROL_NO_DUTY
             name = f"{'plus' if steps > 0 else 'minus'}_{'swap' if swap else 'fixed'}"
             label = f"offset {steps:+.1f} steps, swap {'on' if swap else 'off'}"
             case = quiet_case(shift, control=control, read_address=REGISTER_TDC_ERROR,

@@ -69,9 +69,12 @@ PRESET_AFTER_START = 2 * T_REF
 # the TDC arms on the clk78 fall, which trails the reference fall by up to this much
 ARM_MARGIN = 0.5e-9
 
-# the loop runs with the dither and the swap on, as the logic does in lock
+# The loop runs with the dither on and the swap off, as the logic leaves
+# reset. With the swap on, the TDC offset that it turns moves the two states'
+# quantization grids apart, and the model's 1 ps bandwidth at slow fell from
+# 0.998 to 0.19 MHz.
 DITHER_ON = True
-SWAP_ON = True
+SWAP_ON = False
 
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]

@@ -186,12 +186,16 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
 
     The zeros with the swap low and high split into a delay ahead of the
     swap, which a swapped conversion reads with the skew, and the core's
-    own offset, which it reads with the other sign.
+    own offset, which it reads with the other sign. Without a swapped zero
+    (zero_swapped None, the swap off) the whole zero is placed in the core.
     """
-    if not math.isfinite(zero_swapped):
+    if zero_swapped is None:
+        common, core = 0.0, zero
+    elif not math.isfinite(zero_swapped):
         raise BenchError(f"the swapped TDC zero {zero_swapped:g} s is not a number")
-    common = (zero + zero_swapped) / 2
-    core = (zero - zero_swapped) / 2
+    else:
+        common = (zero + zero_swapped) / 2
+        core = (zero - zero_swapped) / 2
     if typed.get("tdc_step_ps", 0) <= 0 or typed.get("dither_step_ps", 0) <= 0:
         raise BenchError("the typed parameters hold no TDC step or dither step")
     dither_ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)
@@ -208,11 +212,17 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
     sources["band_hz"] = band_source
     sources["fine_bit_hz"] = gain_source
     sources["tdc_step_ps"] = tdc_source
-    sources["tdc_threshold_ps"] = (
-        f"Arbiter k switches at the core's offset plus (k - 12) steps, {core * 1e12:+.2f} ps, "
-        f"half the difference of the zeros with the swap low ({zero * 1e12:+.2f} ps) and high "
-        f"({zero_swapped * 1e12:+.2f} ps) from the TDC step runs, and the step from the "
-        "unswapped run. The word saturates 12.5 steps either side.")
+    if zero_swapped is None:
+        sources["tdc_threshold_ps"] = (
+            f"Arbiter k switches at the measured zero plus (k - 12) steps, {zero * 1e12:+.2f} ps, "
+            "and the step from the same TDC step run, made with the swap low as the logic runs. "
+            "The word saturates 12.5 steps either side.")
+    else:
+        sources["tdc_threshold_ps"] = (
+            f"Arbiter k switches at the core's offset plus (k - 12) steps, {core * 1e12:+.2f} ps, "
+            f"half the difference of the zeros with the swap low ({zero * 1e12:+.2f} ps) and high "
+            f"({zero_swapped * 1e12:+.2f} ps) from the TDC step runs, and the step from the "
+            "unswapped run. The word saturates 12.5 steps either side.")
     sources["tdc_offset_ps"] = "None added, because the thresholds hold the core's offset."
     sources["tdc_common_delay_ps"] = (
         f"Half the sum of the two zeros, {common * 1e12:+.2f} ps, the delay ahead of the swap.")
@@ -301,7 +311,7 @@ def measure_corner(folder, vdd):
     pool = ThreadPoolExecutor(max_workers=JOBS)
     try:
         # TDC step beside the band runs
-        tdc = pool.submit(loop_bench.tdc_step_runs, folder, vdd, delay, bias, swap=True)
+        tdc = pool.submit(loop_bench.tdc_step_runs, folder, vdd, delay, bias)
         bands = {code: pool.submit(band_run, code) for code in BAND_CODES if code != first_code}
         for code, job in bands.items():
             runs[code], measured[code], _ = job.result()

@@ -32,10 +32,11 @@ SHAPES = {
 }
 
 # Control word written once after reset in the loop cases: run, enable,
-# auto-relock, dither and TDC swap on, duty calibration off. The duty
-# calibration has a case of its own and moves no loop figure.
+# auto-relock and dither on, TDC swap and duty calibration off, the swap as
+# the logic leaves reset. The duty calibration has a case of its own and
+# moves no loop figure.
 CONTROL_ADDRESS = 0
-CONTROL_NO_DUTY = 0b1101101
+CONTROL_NO_DUTY = 0b0101101
 CONTROL_UPDATE = 4
 
 # bandwidth sweep

@@ -510,15 +510,15 @@ def mismatch(folder):
     # check the plan
     scatter = check_groups((("low", low), ("high", high)))
 
-    # zero as the toggling swap averages it, then the local step and dither step
+    # zero as the loop reads it with the swap low, then the local step and dither step
     zeros = zero_figures(zero["ones"], swapped["ones"])
     local = local_of(low, high)
     bubbles = sum(int(np.any(row["word"][:row["ones"]] == 0)) for row in rows)
 
     print_local(rows, local["shifted"])
-    print(f"zero_code = {zeros['zero_code_mean']:.1f}")
-    print(f"zero_code_unswapped = {zeros['zero_code_unswapped']:.1f}")
+    print(f"zero_code = {zeros['zero_code_unswapped']:.1f}")
     print(f"zero_code_swapped = {zeros['zero_code_swapped']:.1f}")
+    print(f"zero_code_mean = {zeros['zero_code_mean']:.1f}")
     print(f"offset_steps = {zeros['offset_steps']:.2f}")
     print(f"offset_size_steps = {abs(zeros['offset_steps']):.2f}")
     print(f"step_ps = {local['step_ps']:.3f}")

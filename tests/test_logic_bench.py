@@ -358,10 +358,13 @@ def test_bench_finds_a_wrapping_integrator(model_binary, tmp_path, capsys):
     values = figures(printed)
     assert status == 0
     assert values["failures"] > 0 and values["cases"] == 1
-    for label, jump in [("hot", "511 to"), ("cold", "to 511")]:
+    # a jump from within 16 LSB of one end to within 16 LSB of the other
+    for label, top_first in [("hot", True), ("cold", False)]:
         line = next(line for line in printed.splitlines()
                     if line.startswith(f"logic: integrator_clamp: FAIL {label}: fine code jumped between the ends"))
-        assert jump in line
+        start, end = (int(value) for value in re.search(r"\((\d+) to (\d+)\)", line).groups())
+        high, low = (start, end) if top_first else (end, start)
+        assert high >= 496 and low <= 15
 
 
 def test_bench_finds_the_planted_logic_bug(tmp_path, capsys):

@@ -219,6 +219,10 @@ def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
     assert parameters["tdc_threshold_ps"][12] == pytest.approx(2.0)
     assert parameters["tdc_common_delay_ps"] == [pytest.approx(-0.5)]
     assert parameters["tdc_offset_ps"] == [0.0]
+    held = model_bench.corner_parameters(typed, "tt", bands, "band runs", gains, "fine runs",
+                                         9.0e-12, 1.5e-12, "tdc run", None)
+    assert held["tdc_threshold_ps"][12] == pytest.approx(1.5)
+    assert held["tdc_common_delay_ps"] == 0.0
     assert parameters["band_hz"][16] == pytest.approx(bands[16], abs=1)
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * 240e3)
     ratio = typed["dither_step_ps"] / (typed["tdc_step_ps"] / 4)

@@ -92,8 +92,10 @@ module logic_lock;
         check("lock 64 updates after one 2.5-step error", lock, 1);
 
         // A TDC offset of 2 steps at +0.5 step of phase reads -1.5 and +2.5 steps
+        // The first word in the zero count is judged alone, and with the swap
+        // phase at the release it can be the 2.5-step one, so one more update.
         release_loop(RUN);
-        present_read(word(11), word(10), 65);
+        present_read(word(11), word(10), 66);
         check("lock through a 2-step TDC offset with the swap", lock, 1);
         release_loop(RUN & ~SWAP);
         for (int update = 0; update < 80; update++)

@@ -35,7 +35,7 @@ module logic_registers;
         repeat (3) @(negedge clk);
 
         // Values after reset
-        read("control after reset", 4'd0, 16'h007d);
+        read("control after reset", 4'd0, 16'h003d);
         read("coarse after reset", 4'd2, 16'd16);
         read("fine after reset", 4'd3, 16'd256);
         read("gains after reset", 4'd4, {8'd48, 4'd8, 4'd3});
@@ -44,7 +44,8 @@ module logic_registers;
         read("TDC error after reset", 4'd7, 16'd0);
         for (int address = 8; address < 16; address++)
             read($sformatf("unmapped %0d", address), 4'(address), 16'd0);
-        count_swaps("swap changes in 8 clocks after reset", 8, 8);
+        // The swap is held low from reset until its bit is set
+        count_swaps("swap changes in 8 clocks after reset", 8, 0);
 
         // Manual codes reach the outputs before the release
         write_register(4'd0, 16'b00_0110);

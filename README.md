@@ -180,117 +180,160 @@ moves the worst code needs the whole sweep at the four crossings again.
 ### Closed loop
 
 The closed loop runs with every block as transistors and the logic in d_cosim
-through Icarus. CI follows the specification's two-run form: the transistor
-run is 16 reference cycles (8 updates) started in lock at a first TDC error of
-1.5 steps, and the pull-in from a larger error is the settle bench's. Before
-the run the loop bench measures its own block gains on the corner (four to
-six 7 ns oscillator runs, one TDC step run) and takes the integrator preset
-from one 14.6 ns run of the whole deck with the loop open. The deck holds the
-divider clear until 0.3 ns. Its first edge after the clear comes 3 to 6 ps
-late on its DCO edge and the second about 1 ps late, so the first conversion
-is read on the third edge, near 19 ns (about 20 ns at slow). Loop bench on
-commit c408dbc, run outside CI one corner at a time; the CI runs of 02001ca
-and 7fe7bca printed the same figures (see Run times).
+through Icarus, with the TDC dither and the start-stop swap running as the
+logic runs them in lock. CI follows the specification's two-run form: the
+transistor run is 16 reference cycles (8 updates) started in lock at a first
+TDC error of 1.5 steps, and the pull-in from a larger error is the settle
+bench's. Before the run the loop bench measures its own block gains on the
+corner (four to six 7 ns oscillator runs, and one TDC step run in each swap
+state) and takes the integrator preset from one run of the whole deck with the
+loop open, whose frequency it reads over two whole reference periods. The
+deck holds the divider clear until 0.3 ns, and the first conversion falls on
+the divider's third edge after the clear, near 19 ns. The first conversion is
+taken with dither 0 and the swap low, and the dither and swap run from the
+second. The logic's PRBS is loaded with the state that it reaches 1000 clocks
+after reset, so a short run sees every dither code.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| DCO rising edges in each reference cycle, farthest from 32 | 32 | 32 | 32 | 32 |
-| First TDC error (steps), planned +1.5 | | +1.5 | +1.5 | +1.5 |
-| First correction, filter output y less its preset, signed (LSB) | ≥ 1 | 1.1308 | 1.1308 | 1.1308 |
-| Largest \|error\| after the first correction acts (steps) | ≤ 2 | 1.5 | 1.5 | 1.5 |
-| Fine-code ripple over the 8 updates (LSB) | | 1 | 1 | 2 |
-| Spur at 78.125 MHz (dBc) | ≤ −42 | −81.61 | −121.15 | −81.35 |
-| Spur at 156.25 MHz (dBc) | ≤ −42 | −90.32 | −132.19 | −90.01 |
-| Spur window (ns) | | 19.44 to 121.84 | 20.40 to 122.80 | 19.52 to 121.92 |
-| Power, both supplies and the logic (mW) | ≤ 90 at tt | 26.73 | 25.45 | 30.43 |
-| Model against transistors, RMS over the updates, share of the first error (%) | ≤ 20 | 6.03 | 1.98 | 9.75 |
-| Band and held fine code | | 16, 276 | 27, 196 | 3, 289 |
-| Fine LSB (kHz) | | 241.0 | 228.6 | 251.6 |
-| TDC step near zero, step deck (ps) | | 7.21 | 9.53 | 4.76 |
+CI_LOOP_TABLE
 
-The count was 32 in all 16 reference cycles at every corner. The TDC read
-+1.5 in every update at tt and slow, and at fast in all but the last, which
-read +0.5. The phase error taken from the analog reference and divider edges
-fell from 1.93 to 1.21 steps at tt and from 2.00 to 0.79 steps at fast over
-the 8 updates, so the proportional and integral paths pull the phase in at the
-loop's own rate. The figures show the right count and a correction of the
-right sign, and that the loop holds its lock.
+With the swap running, a single word carries the TDC's own offset with
+alternate signs, so the settled figure is the largest mean of a swap pair of
+updates after the first correction has acted, as the lock detector judges it,
+and the correction is the mean of the filter output y at the second and third
+updates less its preset, signed by the first two errors' sum. The largest
+single word is printed beside it (settled_single_lsb). Every decoded error is
+checked against the logic's own traced error, with the dither and swap read
+from the TDC's pins at the conversion. The bench stops with an error when the
+first reading differs from its plan or when the first error taken from the
+analog edges lies more than 0.25 step from it.
+
+The loop bench at tt on commit e75fd05, run outside CI before the pair-mean
+figures were added and analysed again on commit 7aaed9d
+(`python3 scripts/loop_bench.py --analyse FOLDER` on a copy of the run
+folder), read a first error of 1.439 steps from the edges against the planned
+1.5. The phase from the edges fell from 1.44 to 0.93 steps over the 8
+updates. The TDC step run read 7.26 ps at zero skew −3.8 ps with the swap low
+and −0.8 ps with it high, so the offset that the swap cancels was −1.5 ps
+(0.21 step) and the delay ahead of it −2.3 ps. The words read 1.5, −1.5, 1.5,
+−1.5, 0.5, −1.5, 0.5 and −0.5 with dither 0, 0, 1, 0, 3, 0, 3 and 0, which
+decode to 1.50, 1.50, 1.75, 1.50, 1.25, 1.50, 1.25 and 0.50 steps. The
+correction was 1.2276 LSB, settled_lsb 1.625 (1.75 for single words), the
+spurs −126.89 and −135.35 dBc, power 26.85 mW and the agreement 14.89% with a
+centre offset of −0.091 LSB. It cost 35.9 CPU minutes: 3.0 in the oscillator
+runs, 7.0 in the two TDC step runs, 3.8 in the preset run and 22.1 in the
+closed loop.
+
+The first error used to land 0.4 to 0.5 step above its plan. The reference
+input's coupling capacitor (about 100 kΩ against 0.49 pF) ripples by about
+0.11 V, and a delayed source holds its first level before its first rise, so
+the capacitor drifted about 52 mV and the reference edges came about 2 ps
+early. The loop run now starts the capacitor lower by the change that the
+preset run showed over the same stretch, and its reference edges sit within
+0.03 ps of the preset run's edges moved by the delay.
+
+At ngspice's default reltol the step deck's time step reached 200 ps, and 37,
+48 and 58 ps of skew all read 19 ones at tt. At reltol 1e-4, which every TDC
+run now holds, the counts rise one a bin to the end of the sweep. The
+closed-loop deck needs no change, because the 5 GHz tank holds its time step
+to 4 ps: a step deck limited to 4 ps at the default reltol read the same
+counts as one at 1e-4 (loop bench step deck runs on the circuits of 609eeab,
+outside CI). The step runs read 3 to 4% below the tdc bench's local step,
+because the bins nearest zero are narrower than the mean over ±40 ps.
+
+#### Agreement with the model
 
 The agreement row runs the Verilator model from the transistor run's own
-start: its band, held fine code and integrator preset, the band frequency and
-per-bit fine gains and the TDC step and zero that the loop bench measured at
-the corner, and the logic's gains, with the dither off as on transistors and no
-model noise (`scripts/agreement.py`). The first model error is the transistor
-run's first error, and the figure is the RMS difference of the two errors over
-the 8 updates as a share of it. The difference that is left grows by about
-0.02 steps an update, because the fine code's step from 276 to 277 moved the
-transistor DCO by 277.5 kHz at tt against the 241 kHz of the fitted gain.
-`python3 scripts/loop_bench.py --cycles 16 --phase-steps 1.5 --analyse FOLDER`
-redoes the analysis, this figure included, on a writable copy of a run folder,
-and `python3 scripts/agreement.py loop FOLDER` prints the figure alone.
+start (band, held fine code, integrator preset, TDC step and both zeros, the
+logic's gains) with the run's own dither, swap and PRBS state at every update,
+checked equal at every update, and without model noise
+(`scripts/agreement.py`). The model's reference edges move as the transistor
+run's did, because the reference input's coupling settles by 0.85 to 1.66 ps
+over a run. The figure is the RMS difference of the phase errors taken from
+the analog reference and divider edges, transistor run against model, over
+the RMS of the transistor run's own phase movement (its phase less its first
+value) over the same updates, so a model whose DCO barely moves fails it.
 
-The spurs come from the fine bank's control voltages over the 8 updates,
-weighted by the per-bit gains, and are not the in-lock spurs of a long run with
-its ΣΔ pattern. The update period is exactly one period of 78.125 MHz, so
-every code step inside the window adds in phase and the figure follows the net
-code change across the window: the tt and fast runs end one code above their
-first code and read about −81 dBc, and the slow run, whose first code comes
-back, reads −121 dBc. A single synthetic code step of the same size reads
-−80.4 dBc. Every reading meets the row, and the figure does not yet take out
-the net step (`signoff/pending`).
-The logic's power term is 1.64 mW, from the synthesised netlist at a flat 10%
-activity (`scripts/logic_power.sh`).
+The model's fine bits take the DCO gain fitted from the run itself (each
+update's change of phase against the code that acted), because single fine
+steps on transistors are far from binary: at tt the steps from 275 to 278
+moved the DCO by 310, 177 and 233 kHz against the fine runs' 241 kHz. The
+fitted gain is printed beside the fine runs' step (dco_gain_lsb_ratio). The
+model starts from the whole deck's frequency at the preset code, moved to the
+held code by the fitted gain, and the bench prints the centre offset, the
+model's frequency less the transistor run's over the updates before the first
+correction acts, in model LSB. The whole deck's frequency still moves by 34
+ppm between the two periods of its window, against the 5 ppm that a model
+started from it needs, because the deck settles for about 40 ns; this is
+listed in `signoff/pending`.
+
+The planted model faults (`tests/faults/model_*.patch`, each a deliberate test
+bug applied to a copy of the model, run by `make agreement_faults
+RUN=FOLDER` and judged against the unpatched model) on the dithered loop run
+at tt on the working tree of 609eeab, swap off:
+
+| Model | agreement_pct | Reading |
+|---|---|---|
+| Unpatched | 6.64 | met |
+| Fine gain halved | 41.90 | fails the row |
+| Fine gain doubled | 82.28 | fails the row |
+| Proportional sign swapped | 205.55 | fails the row |
+| 1 LSB centre offset | 90.49, centre_offset_lsb +1.018 | reported as the offset |
+
+A loop run started at −1.5 steps at tt (loop bench on 49fc3b0, outside CI,
+swap off) read a fitted first error of −1.417 steps, settled_lsb 1.5 and a
+correction of 0.756 LSB, because the dither shrinks the second error to −1.0,
+and its agreement read 58.68% with a centre offset of −0.577 LSB. Both are
+listed in `signoff/pending`. No planted model fault is a sign-off fault,
+because only the loop bench, about 35 CPU minutes a corner, computes the row.
+
+#### Spurs
+
+The spurs come from the fine bank's control voltages over the 8 in-lock
+updates, weighted by the per-bit gains. The update period is exactly one
+period of 78.125 MHz, so every code step in the window adds the same term.
+Each period's complex coefficient C_k at 78.125 MHz (and at 156.25 MHz) is
+fitted as P + G·Δc_k over the periods, Δc_k the period's code step read from
+the code bits at the period boundaries, and the spur is taken from the
+periodic part P, because the mean code step in lock is zero. A net step of one
+LSB alone reads the floor, a 1 LSB, 100 ps glitch at every update reads its
+computed sideband (−92.04 and −98.07 dBc), and twice the glitch reads 6.02 dB
+more (`tests/test_measure.py`). On the loop run of c408dbc, which ended one
+code up, the old whole-window figure read −81.61 and −90.32 dBc and the fit
+reads −126.10 and −138.37 dBc. The logic's power term is 1.64 mW, from the
+synthesised netlist at a flat 10% activity (`scripts/logic_power.sh`).
+
+#### Settling
 
 The settle bench (`scripts/settle_bench.py`, `benches/settle.sp`) shows the
 pull-in. Its DCO and dividers are a phase-domain model fitted at the corner
 (band frequency and per-bit fine gains from the bench's own oscillator runs,
 XSPICE oscillators at f/32 for the divider edge and the Johnson state, no
 5 GHz node), while refbuf and the TDC are transistors and the logic runs in
-d_cosim. It starts at 6 steps from the fitted preset and stops 18 updates
-after the settling that a phase-domain model of the loop predicts, at most 60
-updates. The TDC step run and the settling run hold reltol at 1e-4, as the
-tdc bench does. Settle bench in the CI run of commit 02001ca (the CI run of
-7fe7bca printed the same figures):
+d_cosim with the dither and swap. It starts at 6 steps from the fitted preset
+and stops 18 updates after the settling that a phase-domain model of the loop
+predicts, at most 60 updates. Its first reading is checked against the step
+run's measured transfer. Its agreement row uses the loop bench's definition,
+and because its DCO is the fitted model itself, the figure checks refbuf, the
+TDC and the logic. The settle bench at tt on commit e75fd05 (outside CI) read
+a first error of 5.5, settled from update 26 (the model's 25), 0.5 steps over
+the last 8 updates, 42 updates and an agreement of 1.77%.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| First TDC error (steps), planned 6 | | 5.5 | 5.5 | 5.5 |
-| Update from which \|error\| stays within one step (model's) | | 29 (27) | 40 (35) | 21 (19) |
-| Largest \|error\| over the last 8 updates (steps) | ≤ 2 | 0.5 | 0.5 | 0.5 |
-| Model against the settling run, RMS over every update, share of the first error (%) | ≤ 20 | 1.92 | 2.61 | 2.29 |
-| Updates run | ≤ 60 | 44 | 52 | 36 |
-
-At the default reltol the time step reached 20 to 45 ps through a
-conversion, so the arbiters' decisions followed the time points. The word then
-moved by up to two steps against half a step of skew, and at fast the step
-collapsed during a conversion and ngspice stopped. The agreement row runs the
-Verilator model from the settling run's own start, codes and fitted DCO table,
-as the loop bench's does, over every update of the run
-(`python3 scripts/agreement.py settle FOLDER` on a run folder).
+CI_SETTLE_TABLE
 
 `make settle_offset` runs the same pull-in with the integrator preset 4 LSB
-above its fitted code, which the integral path takes about 300 updates to
-absorb, outside CI (up to 480 updates). A run at tt, started from the working
-tree that became commit 18d1a09 before the agreement line was added, ran 479
-updates to 6.13 µs in 145.8 CPU minutes. The first error read 5.5 steps. The integrator
-came within ±1 LSB of its fitted code from update 279 (the phase-domain
-model's 280) and ended 0.33 LSB above it, and the error stayed within one step
-from update 441 (the model's 432), with 0.5 steps over the last 8 updates.
-`scripts/agreement.py settle` on that run folder reads 3.55% over all 479
-updates.
+above its fitted code, outside CI (up to 480 updates). A run at tt on the
+working tree that became commit 18d1a09, before the dither and the swap, ran
+479 updates to 6.13 µs in 145.8 CPU minutes. The integrator came within ±1 LSB
+of its fitted code from update 279 (the phase-domain model's 280), and the
+error stayed within one step from update 441 (the model's 432). It has not
+been run with the dither and the swap.
 
 `make loop` runs the specification's 40 reference cycles from a first error
-of 2.5 steps, outside the lock row's limit and outside CI. At tt on commit
-49ef87f (the earlier logic and loop start) it took 99.9 CPU minutes (87.5 of
-them the closed loop, on the sparse solver). The count was 32 in all 40
-reference cycles, the first correction +1.8848 LSB, and the TDC read +2.5 for
-8 updates and +1.5 from update 9 to 20, so settled_lsb, taken over every
-update after the first correction, is 2.5. The proportional path moves the
-phase by about 1 ps an update, and the bins near zero are wider than the mean
-step, so the pull-in from 2.5 steps takes longer than 20 updates at tt. The
-fine code held 273 over the last 8 updates, so its spur figures (−176.7 and
-−175.7 dBc) only say that no code moved there. Power read 25.94 mW. It has not
-been run on this release.
+of 2.5 steps, outside CI. At tt on commit 49ef87f (the earlier logic and loop
+start, no dither) it took 99.9 CPU minutes, the count was 32 in all 40
+reference cycles, the first correction +1.8848 LSB, and settled_lsb 2.5. It
+has not been run with the dither and the swap.
+
 ![DCO bands at tt](doc/dco_tuning.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -312,8 +355,10 @@ reset test, six Icarus unit benches of the logic blocks, a Yosys synthesis
 that must infer no latch, and the loop cases closed around the Verilator
 model of the loop (`model/`), each case with its own checks. The model's
 parameters at each corner are typed in from the loop and dco bench runs
-named in `model/params/`. Logic bench on commit 725c1fa: 13 cases, 430 checks,
-no failure, no unknown output after reset, 3097 cells and no latch.
+named in `model/params/`. Logic bench on commit 7aaed9d: 15 cases, 470 checks,
+no failure, no unknown output after reset, 3260 cells and no latch, 0.7 CPU
+minutes. Every case runs with the dither and the TDC swap on, as the logic
+leaves reset.
 
 | Case | What it shows |
 |---|---|
@@ -328,10 +373,20 @@ no failure, no unknown output after reset, 3097 cells and no latch.
 | drift | the band table drifting 35 MHz either way while locked (hot and cold) is tracked by the fine code with no lol |
 | register_writes | manual codes, the lock window and the proportional gain written through the register port act as written |
 | duty_comparator | comparator offsets of +1.5% and −1.5% trim to the same code; a comparator stuck at 0 or 1 ends in cal_fail with lock held |
+| integrator_clamp | a 75 MHz drift either way drives the integrator to an end of the fine range: the code never jumps between the ends, the integrator flag rises within 2 LSB of 496 or 16, lock and band hold until lol, and lock returns within 20 µs on the next band |
+| tdc_offset | a TDC offset of +1.5 and −1.5 steps settles to a mean skew within 0.05 step of zero with the swap on, reads the offset with opposite signs in the two swap states (+1.443 and −1.543 steps), and settles to the offset itself (+1.450 and −1.550 steps) with the swap off |
 
 The drift case moves the typical table by the architecture's 35 MHz tracking
 margin. Moving it to the slow or fast corner's table would move band 16 by
 about 280 MHz, which no locked loop tracks without a new search.
+
+While the swap runs, lock judges the mean of the last two errors, one from
+each swap state, against its threshold, because single words carry the TDC's
+offset with alternate signs, and each of the two words must also lie within
+twice the threshold, so that a swap which never reaches the TDC cannot lock an
+open loop (unit bench `logic_lock`). A wrapping integrator, planted on a copy
+of the filter by `tests/cases/logic/integrator_wrap.patch`, fails the
+integrator_clamp case four times.
 
 The fault `logic_stale_verify` makes the band search's re-measure test the
 error kept from the search, and the logic bench then fails its wrong_band
