@@ -366,9 +366,10 @@ def test_mismatch_known_step(tmp_path, step, first):
     assert found["local_codes"] == pytest.approx(80 / (step * 1e12), abs=0.3)
     assert found["dither_step_ps"] == pytest.approx(step * 1e12 / 4, rel=1e-3)
     assert found["dither_ratio"] == pytest.approx(1.0, rel=0.035)
-    assert found["zero_code_unswapped"] == 0.5
+    assert found["zero_code"] == 0.5
     assert found["zero_code_swapped"] == -0.5
-    assert found["zero_code"] == 0.0
+    assert found["zero_code_mean"] == 0.0
+    assert found["offset_steps"] == 0.5
     assert found["bubbles"] == 0
     assert "range_ps" not in found
 
@@ -382,7 +383,8 @@ def test_mismatch_reads_what_the_tdc_bench_reads(tmp_path):
     mismatch = figures(run_post(tmp_path / "mismatch", "mismatch").stdout)
     assert mismatch["step_ps"] == pytest.approx(tdc["local_step_ps"], rel=1e-6)
     assert mismatch["dither_ratio"] == pytest.approx(tdc["dither_ratio"], rel=1e-6)
-    assert mismatch["zero_code"] == tdc["zero_code_mean"]
+    assert mismatch["zero_code"] == tdc["zero_code"]
+    assert mismatch["zero_code_mean"] == tdc["zero_code_mean"]
 
 
 def test_mismatch_known_dither_step(tmp_path):
@@ -397,25 +399,27 @@ def test_mismatch_known_dither_step(tmp_path):
 
 @pytest.mark.parametrize("offset, unswapped", [(3e-12, -0.5), (-3e-12, 0.5), (-11e-12, 1.5),
                                                (13e-12, -1.5)])
-def test_mismatch_zero_code_cancels_an_offset_behind_the_swap(tmp_path, offset, unswapped):
+def test_mismatch_mean_zero_cancels_an_offset_behind_the_swap(tmp_path, offset, unswapped):
     write_mismatch_run(tmp_path, step=8e-12, offset=offset)
     result = run_post(tmp_path, "mismatch")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["zero_code_unswapped"] == unswapped
+    assert found["zero_code"] == unswapped
     assert found["zero_code_swapped"] == -unswapped
-    assert found["zero_code"] == 0.0
+    assert found["zero_code_mean"] == 0.0
+    assert found["offset_size_steps"] == abs(unswapped)
 
 
 @pytest.mark.parametrize("ahead, code", [(13e-12, -1.5), (-5e-12, 0.5)])
-def test_mismatch_zero_code_keeps_an_offset_ahead_of_the_swap(tmp_path, ahead, code):
+def test_mismatch_mean_zero_keeps_an_offset_ahead_of_the_swap(tmp_path, ahead, code):
     write_mismatch_run(tmp_path, step=8e-12, offset=0.0, ahead=ahead)
     result = run_post(tmp_path, "mismatch")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["zero_code_unswapped"] == code
-    assert found["zero_code_swapped"] == code
     assert found["zero_code"] == code
+    assert found["zero_code_swapped"] == code
+    assert found["zero_code_mean"] == code
+    assert found["offset_size_steps"] == 0.0
 
 
 def test_mismatch_swapped_sign_fails(tmp_path):
