@@ -539,14 +539,16 @@ the TDC mismatch run were built.
      - The spur figure follows the net fine-code change across its window, so
        two starts of the same loop read −81 and −118 dBc.
      - minor
-     - None yet. Both readings meet the row by far.
-     - *not yet covered* (``signoff/pending``)
+     - Each update period's coefficient fitted as P + G·Δc and the spur
+       taken from P (V7).
+     - loop bench rows ``spur_78``, ``spur_156``; ``tests/test_measure.py``
    * - A4
      - With fixed-seed mismatch, one of five samples puts the TDC's zero code
        at +1.5 at every corner, and the dither ratio against the pair's mean
        step leaves 0.9 to 1.1 in 6 of 15 samples.
      - serious
-     - None yet. The arbiters are not sized against mismatch.
+     - Arbiters at four times the gate area and a start-stop swap (V9), held
+       off from reset (W6).
      - tdc_mismatch bench, three samples a corner (rows
        ``tdc_zero_mismatch``, ``tdc_step_mismatch``,
        ``tdc_dither_mismatch``); the misses are in ``signoff/pending``
@@ -557,9 +559,10 @@ the TDC mismatch run were built.
        against 5.91 ps at fast and 7.21 against 7.90 ps at tt, so the model's
        loop gain at fast is about 24% high.
      - serious
-     - reltol 1e-4 in those decks, as in the tdc and settle benches, at about
-       twice the step run's cost. Not made yet.
-     - *not yet covered* (``signoff/pending``)
+     - reltol 1e-4 in every TDC step run (V6). The closed-loop deck needs
+       no change, because its 4 ps time step already resolves a conversion.
+     - ``tests/test_loop_bench.py``; loop, settle and model benches'
+       ``tdc_step_ps``
 
 Review of the logic, model and corners
 --------------------------------------
@@ -626,7 +629,13 @@ planted gain or sign error.
      - A share of the transistor run's own phase movement, the model started
        from the whole deck's frequency, the DCO gain fitted from the run, and
        planted cases on a copy.
-     - FILL-V5
+     - loop bench ``agreement_pct``, ``centre_offset_lsb``,
+       ``dco_gain_fit_hz`` at every corner (row ``model_agreement``);
+       ``tests/test_agreement.py`` (0.5× and 2× movement read about 50% and
+       100%, a swapped one about 200%, no movement fails); planted model
+       faults (``tests/faults/model_*.patch``, ``make agreement_faults``) on a
+       recorded tt run: 41.90%, 82.28% and 205.55%, and a 1 LSB centre
+       offset reported as +1.018 LSB
    * - V6
      - The loop and model benches' TDC step ran at the default reltol and read
        10 to 24% off, and the step deck's top bins stuck (37, 48 and 58 ps
@@ -634,7 +643,11 @@ planted gain or sign error.
      - serious
      - reltol 1e-4 in every TDC run, the step fitted only on bins whose count
        changes, the stuck bins' cause found.
-     - FILL-V6
+     - ``tests/test_loop_bench.py`` (stuck bins left out of the fit, reltol
+       1e-4 in every step run); loop, settle and model benches'
+       ``tdc_step_ps`` at every corner, recorded against the tdc bench's local
+       step in the README. The stuck bins came from the step deck's 200 ps
+       time step at the default reltol, not from the TDC
    * - V7
      - Every code step in a window of whole update periods adds the same term
        at 78.125 MHz, so the spur rows read the net code change (−81 dBc for a
@@ -651,7 +664,10 @@ planted gain or sign error.
      - serious
      - dither[1:0] and tdc_swap in the wrapper's word, the TDC's pins driven
        from it, every reading decoded with its dither and swap.
-     - FILL-V8
+     - loop and settle benches at every corner with the dither on, every
+       decoded error checked against the logic's own
+       (``tests/test_loop_bench.py``, ``tests/test_rtl.py``); the swap is
+       held off from reset (W6)
    * - V9
      - The middle arbiter's threshold σ of 2.7 ps and the input path put the
        TDC's zero at +1.5 in one mismatch sample of five.
@@ -696,7 +712,9 @@ Review of the changed plan, after the logic, model and corners
      - serious
      - The model starts from the whole deck's own frequency at the preset
        code, and the bench prints the centre offset as its own figure.
-     - FILL-Q1
+     - loop bench ``centre_offset_lsb`` (planted 1 LSB offset read as
+       +1.018 LSB); the whole deck's frequency still moves by 34 ppm between
+       the periods of its window (``deck-centre`` in ``signoff/pending``)
    * - Q2
      - A swapped conversion delays the divider's edge through the dither
        loads, so adding the dither back to the negated word gives x + 2d, a
@@ -749,7 +767,9 @@ tt, slow and fast.
      - serious
      - Measure the centre over whole swap periods with the code held, or
        from the closed-loop run's own updates before the first correction.
-     - FILL-W1
+     - *not yet covered*: the model takes the DCO gain fitted from the run
+       and prints the centre offset (``deck-centre`` in
+       ``signoff/pending``)
    * - W2
      - The correction and settled_lsb judged single words, which carry the
        TDC's offset o with alternate signs once the swap runs. At o = 1.5
@@ -787,3 +807,15 @@ tt, slow and fast.
      - minor
      - The loop bench's ``minutes`` is set from the measured fast run.
      - CI run's wall time and every bench's CPU minutes in the README
+   * - W6
+     - Found while the swap was run on the model bench at every corner, after
+       the review. With the swap on, the TDC offset that it turns (−4.75 ps,
+       0.42 step, at slow from the step runs in both states) moves the two
+       states' quantization grids apart against the quarter-step dither, and
+       the 1 ps bandwidth at slow fell from 0.998 to 0.191 MHz against the
+       specification's 0.4 MHz.
+     - serious
+     - None yet. The swap is held off from reset, so the loop reads the
+       unswapped zero and the TDC's zero under mismatch is unmet again.
+     - model bench at slow with the swap on (outside CI); ``swap-small-signal``
+       and ``tdc_zero_mismatch`` in ``signoff/pending``
