@@ -463,14 +463,15 @@ period is exactly one period of 78.125 MHz, so every fine-code step inside the
 spur window adds in phase, and the figure follows the net code change across
 the window. A run that ends one code up reads about −81 dBc, and one that ends
 on its first code −112 to −119 dBc. A single synthetic step of the same size
-reads −80.4 dBc. Both meet the row by far, and the figure does not yet take
-out the net step (``signoff/pending``).
+reads −80.4 dBc. Both meet the row by far. The spur is now the periodic part
+P of a per-period fit P + G·Δc, and the same run reads −126.10 dBc.
 
 **One TDC mismatch sample read +1.5 at zero skew.** In the fixed-seed
 mismatch run of the TDC, seed 2 places the middle arbiter's threshold about
 1.5 steps from zero skew at every corner, so that sample misses the
-zero-code row while its step and range hold. The arbiters are not yet sized
-against mismatch (``signoff/pending``).
+zero-code row while its step and range hold. The arbiters now have four
+times the gate area, and the swap that would cancel the rest is held off
+(see the swap's note below).
 
 **The settle run's TDC read against its own skew.** At fast the settle run
 read 2.5 steps at update 8 and 4.5 at update 9 while the skew from its
@@ -480,5 +481,76 @@ through a conversion was 22 ps median and 44 ps at most against a TDC step of
 about 5 ps, so each arbiter's decision followed where the time points fell,
 and the trapezoidal rule rang by 1.4 mV on ref. The settle bench's TDC step run
 and settling run now hold reltol at 1e-4, as the tdc bench does, and at fast
-the readings follow the skew (0.5 steps after 36 updates). The loop and model
-benches' decks still run at the default (``signoff/pending``).
+the readings follow the skew (0.5 steps after 36 updates). Every TDC step run
+of the loop and model benches now holds it too.
+
+Loop proof repairs
+------------------
+
+**The larger arbiters widened the TDC step.** Arbiters of four times the gate
+area load every line tap, and behind the slow cell's slower middle node the
+local step grew by about a fifth (9.15 ps at tt, 13.52 ps at slow), which put
+slow near its 15 ps limit. A gate load on the fast cell's middle node and a
+dither stage of 3.5 times the slow cell's first inverter brought the step
+within 5% of the first cut's and the dither step back to a quarter of it.
+
+**A bench vector named swap was shadowed by the node.** In the tdc deck a
+control vector named ``swap`` resolved to the plot's ``v(swap)`` after each
+run, so the end planning saw no usable words and planned the ends at ±180 ps.
+The vector is now ``swapped``.
+
+**The loop's first error landed 0.4 to 0.5 step above its plan.** The
+reference input's coupling capacitor (about 100 kΩ against 0.49 pF) ripples by
+about 0.11 V, and a delayed source holds its first level before its first
+rise, so the capacitor drifted about 52 mV and the reference edges came about
+2 ps early. The loop run now starts the capacitor lower by the change that the
+preset run showed over the same stretch, and the first error lands within
+0.09 step of its plan in both signs.
+
+**The step deck's top bins stuck.** At the default reltol the step deck's time
+step reached 200 ps, and 37, 48 and 58 ps of skew all read 19 ones. reltol
+1e-4 alone removes it, so the cause was the solver and not the TDC. The sweep
+also sat 15 ps high, because the stop driver adds that much, and covered only
+−24 to +56 ps; it is now centred on zero at the TDC.
+
+**settled_lsb read 2.5 with the first dither at 2.** Placing the first word
+mid-bin with its dither put the phase at 2.0 steps, and update 5 then read a
+word of 2.5 at a fitted 1.86 steps. The first conversion is now taken with
+dither 0 and the swap low, so the phase is planned exactly.
+
+**A short run saw only two dither codes.** Started from reset, the PRBS gives
+only dither 0 and 2 for about 15 updates. The co-simulation preset now loads
+the state that the PRBS reaches 1000 clocks after reset.
+
+**The model's centre was 0.3 to 0.6 LSB low.** The whole deck's frequency is
+measured at the fine runs' code and the loop holds another, and single fine
+steps on transistors are far from binary (310, 177 and 233 kHz from 275 to 278
+at tt against 241 kHz). The model's fine bits now take the DCO gain fitted
+from the run. The whole deck's frequency still moves by 34 ppm between the two
+periods of its window (``signoff/pending``).
+
+**The agreement missed the reference edges' wander.** The transistor run's
+reference edges arrive 0.85 to 1.66 ps late over a run as the input coupling
+settles, which entered only the transistor phase. The model's reference edges
+now move with the run's measured edges.
+
+**Lock never rose with a TDC offset and the swap on.** With ±1.5 steps of
+offset the loop settled on zero mean skew, but single decoded words
+alternated about ±1.5 steps and reached 1.75 to 2.0 on about 40% of updates,
+so 64 updates in a row within 1.5 steps never came. While the swap runs, lock
+now judges the mean of the last two errors, and each of the two must also lie
+within twice the threshold, because a swap that never reaches the TDC gives
+words of alternate sign whose mean is zero at any phase.
+
+**The swap cut the small-signal bandwidth at slow.** With the swap on, the
+TDC offset that it turns (−4.75 ps at slow) moves the two states'
+quantization grids apart against the quarter-step dither, and the model's
+1 ps bandwidth at slow fell from 0.998 to 0.191 MHz. The swap is built,
+decoded and tested but held off from reset, and the loop reads the unswapped
+zero (``signoff/pending``).
+
+**The fast model run refused its own tail pushing run.** The tail moved by
+331.5 µA where 300 µA was planned, because the mirror's small-signal gain at
+fast is about 16.6 rather than 15. The check now allows 20% and the pushing
+uses the move that the run read.
+
