@@ -92,3 +92,49 @@ dcc_swap      dcc_cmp
 tdc_swap      tdc
 dither        tdc
 ============  ==================================
+
+Registers
+---------
+
+The logic has eight 16-bit registers on its register port. A write takes
+effect at the clock edge that samples ``reg_we``, and unlisted bits read 0.
+
+=======  =========  =====================================================  ======
+Address  Register   Contents                                               Reset
+=======  =========  =====================================================  ======
+0        control    bits below                                             0x003d
+1        status     bits below, read only
+2        coarse     coarse code in use (4:0); a write sets the manual code
+3        fine       fine code in use (8:0); a write sets the manual code
+4        gains      alpha in quarters (3:0), beta shift (7:4), K (15:8)    0x3083
+5        lock       window in updates (7:0), threshold in quarter steps    0x0640
+                    (13:8)
+6        duty       DAC code (5:0), comparator swap (6), first search
+                    result (13:8); a write sets the code
+7        TDC error  last decoded error in quarter steps, signed, read only
+=======  =========  =====================================================  ======
+
+===  ===========  =====  ======================================================
+Bit  Control      Reset  Function
+===  ===========  =====  ======================================================
+0    run          1      runs the band search and the loop; clear clears lock and lol
+1    manual       0      takes the codes from registers 2 and 3 and the enables from bit 2
+2    enable       1      powers the blocks up, through the sequencer unless manual
+3    auto_relock  1      restarts the band search on lol
+4    dcc_start    1      starts the duty calibration at lock, cleared when it ends
+5    dither_on    1      runs the TDC start-edge dither
+6    swap_on      0      toggles tdc_swap on every update
+===  ===========  =====  ======================================================
+
+Status bits: 0 lock, 1 lol, 2 cal_fail, 3 band_fail, 4 duty_fail,
+5 integrator_edge (integrator within 16 LSB of either end while the loop
+runs), 6 loop_active, 7 duty_busy, 8 sequence_ready.
+
+With swap_on set, a conversion made with tdc_swap high is decoded as
+−(w + d) and one made with it low as w + d, so a constant TDC offset enters
+with opposite signs on alternate updates and averages out of the loop. Lock
+then judges the mean of the last two errors against the threshold, and each
+of the two must also lie within twice the threshold. Note that every write to
+register 0 also writes bit 6. The swap is held off from reset, because with it
+on the offset that it turns moves the two states' quantization grids apart
+against the dither and cuts the small-signal bandwidth at the slow corner.

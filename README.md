@@ -398,60 +398,71 @@ The model bench (`make model`, `scripts/model_bench.py`) measures the loop's
 block parameters at the corner on transistors: the band table from 2.5 ns
 oscillator runs at five to six coarse codes (a quadratic fit in 1/f² over the
 32 codes), the fine gains from fine codes 0 and 511 in the band nearest
-5 GHz, and the TDC step and zero from the TDC step deck. It writes them into
-the corner's parameter file and runs the Verilator model (`model/`) around the
-synthesisable logic. Bandwidth and peaking come from sinusoidal reference
+5 GHz, and the TDC step and zero from the loop bench's TDC step run at reltol
+1e-4. It writes them into the corner's parameter file and runs the Verilator
+model (`model/`) around the synthesisable logic, as the logic leaves reset
+(dither on, swap off). Bandwidth and peaking come from sinusoidal reference
 phase modulation at 1 ps and at 4 TDC steps with seeded in-lock noise, and
-both amplitudes are held to the rows. The lock time is the slowest of 30
-starts from reset release (band residual over ±(half a band + one count),
-start phase over ±8 counts), with the sequencer's waits and the band search.
-The noise budget (`scripts/budget.py`) then takes the device noise of the DCO
-pair and tail from `.noise` at eight points of the cycle, the reference
-buffer's from `.noise` at its switching point, and shapes every source by the
+both amplitudes are held to the rows. The 1 ps figures are the mean of three
+seed sets, each printed, because one set moved them by 0.04 MHz and 0.4 dB.
+The lock time is the slowest of 30 starts from reset release (band residual
+over ±(half a band + one count), start phase over ±8 counts), with the
+sequencer's waits and the band search.
+
+The noise budget (`scripts/budget.py`) then shapes every source by the
 model's loop transfer. Every jitter and phase-noise figure is an estimate,
-because ngspice has no periodic noise analysis. Model bench on commit
-7a5e03c, model figures; the CI run of 7fe7bca printed the same.
+because ngspice has no periodic noise analysis. Its DCO terms are these:
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Bandwidth at 1 ps / at 4Δ (MHz) | 0.4 to 2.0 | 1.102 / 0.963 | 0.998 / 0.682 | 1.605 / 1.620 |
-| Peaking at 1 ps / at 4Δ (dB) | ≤ 1.5 | 0.53 / 0.48 | 0.40 / 0.61 | 0.46 / 0.34 |
-| Lock time from reset release, slowest start (µs) | ≤ 20 | 15.03 | 15.19 | 14.84 |
-| Integrated jitter, 10 kHz to 78 MHz (ps, estimate) | ≤ 1.5 | 0.517 | 0.636 | 0.455 |
-| TDC quantization term (ps) | | 0.418 | 0.515 | 0.344 |
-| Reference buffer term (ps) | | 0.254 | 0.333 | 0.243 |
-| Sigma-delta term (ps) | | 0.148 | 0.139 | 0.159 |
-| DCO terms, pair, tail and tank (ps) | | 0.042, 0.026, 0.027 | 0.062, 0.031, 0.041 | 0.022, 0.019, 0.016 |
-| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | −120.0 | −116.9 | −124.0 |
-| DCO figure of merit at 1 MHz (dB, stretch) | ≤ −172 | −185.0 | −183.2 | −187.2 |
-| Loop jitter-power figure of merit (dB, stretch) | ≤ −220 | −230.2 | −228.4 | −231.3 |
-| Γrms, closed form at the simulated ζ | | 0.507 | 0.530 | 0.502 |
-| Least reference slew that keeps the jitter row (mV/ns) | | 17.4 | 23.3 | 16.5 |
-| Band nearest 5 GHz, fine LSB (kHz), TDC step (ps) | | 16, 239.7, 7.21 | 26, 225.9, 9.53 | 3, 252.1, 4.76 |
+- The pair's and the tail device's noise from `.noise` at 32 points of the
+  cycle, each weighted by Γ(θ)² of the isf bench's measured ISF at that point,
+  not by Γrms² times a mean density. The measured ISF stands until the isf row
+  is met. It is typed into `model/params/isf_CORNER.json` by
+  `scripts/isf_params.py` from an isf bench run (generated files, each naming
+  its run). A source gated to the zero crossings of an LC tank reads 9/5 of
+  the mean-density figure and one gated to the peaks 1/5
+  (`tests/test_budget.py`).
+- The tail current's low-frequency noise turned into frequency: `.noise` of
+  the tail current (the sum of the collector currents, in which the pair's
+  own noise cancels) at the operating point with vb from the bias cell
+  itself, times the frequency pushing from two 3.5 ns oscillator runs with
+  20 µA added at the mirror's diode (about 300 µA of tail). At tt the bias cell
+  gave 21% of the density at 1 MHz and the core's reference pMOS 42%.
+- The tank's resistance at the coils' Q.
 
-The budget assumes the reference input that the benches drive: a 0.1 V-peak
-sine at 156.25 MHz through 50 Ω, which has about 98 mV/ns of slew at the
-buffer's switching point. The reference buffer's term grows as the slew falls,
-and the jitter row holds down to the least slew in the table. The TDC and
-divider thermal terms use a stated switching-noise model (node count,
-capacitance and slew), not a simulation. Flicker upconversion and the bias
-cell's noise on vb are left out. The loop figure of merit takes the 36.1 mW
-of the architecture's power budget.
+The figure of merit's power counts the bias cell's whole current from vcc
+beside the DCO core's. The reference buffer's term comes from `.noise` at its
+switching point with the benches' 0.1 V-peak sine through 50 Ω (about 98 mV/ns
+of slew), and the TDC and divider thermal terms from a stated switching-noise
+model (node count, capacitance and slew), not a simulation. Flicker
+upconversion in the pair is left out.
 
-The budget uses Γrms from the closed form at each corner's ζ, as the plan
-intends once the isf bench has validated the closed form. It has not yet (see
-below): the isf bench read Γrms of 0.784 at tt, and the tt budget with that
-value gives 0.520 ps and a DCO figure of merit of −181.2 dB (budget run
-outside CI), so the DCO terms are too small to move the total.
+CI_MODEL_TABLE
+
+The tail's flicker through the pushing is the DCO's largest term at every
+corner: at tt it alone reads −113.4 dBc/Hz at 1 MHz against −117.8 for the
+pair, and it moved the DCO's figure of merit from −185.0 to −175.7 dB and the
+jitter from 0.517 to 0.540 ps (model bench at tt on the budget's working tree
+of 5744bec, outside CI, swap off). The pushing read 5.2, 8.3 and 2.1 MHz/mA at
+tt, slow and fast, read over 2.0 to 3.5 ns after the start kick, so at fast,
+where the step is only 0.69 MHz, it is the least certain.
+
 ![Phase noise by source at tt](doc/phase_noise.png)
 
 `doc/phase_noise.png` is drawn by `scripts/budget.py` (`make budget`) from the
-model bench's run at tt.
+model bench's run at tt on the budget's working tree (commit 92a1524).
 
 The fault `fine_bank_doubled` builds both varactors of every fine bit at twice
 their weight. The model bench on a patched copy of commit 3fb5b72, run outside
 CI, then read a bandwidth of 4.663 and 4.315 MHz at fast and 2.109 and
 2.157 MHz at tt (at 1 ps and at 4 steps), and fails bandwidth_max.
+
+With the swap on, the model bench read a 1 ps bandwidth of 0.957 MHz and
+peaking of 1.01 dB at tt, but 0.191 MHz at slow (model bench on 7aaed9d,
+outside CI, the TDC's zeros split into a delay ahead of the swap and the
+core's own offset from step runs in both swap states). The offset that the
+swap turns (−4.75 ps, 0.42 step, at slow) moves the two states' quantization
+grids apart against the quarter-step dither, so the swap is held off from
+reset (`signoff/pending`).
 
 ### Impulse sensitivity
 
@@ -460,14 +471,21 @@ nearest 5 GHz with 11.4 fC, 1% of the tank's charge swing, at 64 instants a
 cycle. It runs four runs of 16 kicks, about 4.3 cycles apart, at 200 points a
 cycle, with an unkicked reference. The same code recovers Γ = −sin θ from an
 ideal LC tank with a correlation of 1.0000 and Γrms of 0.705
-(`tests/cases/isf_lc.sp`). At tt (isf bench run outside CI on the circuits of
-commit 725c1fa, coarse 16, fine 279) the signed ISF correlates 0.744 with the
-closed form at the simulated ζ of 0.235 and ψ of 117°, against a row minimum
-of 0.9, and its Γrms is 0.784 against the closed form's 0.507. The ISF has the
-right sign, with lobes of −1.06 at 96° and +1.08 at 275°, but it runs about
-20° late against −sin θ and is larger than an LC tank's. The third harmonic is
-63° from the squaring phase, so it does not square the wave, and the tank is
-to be reworked with the drawn core (`signoff/pending`).
+(`tests/cases/isf_lc.sp`). isf bench on commit 5396b06, outside CI at slow and
+fast (the circuits of the DCO are those of 22873ee):
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Correlation with the closed form at the simulated ζ | ≥ 0.9 at tt | 0.744 | 0.864 | 0.709 |
+| Γrms measured / closed form | | 0.784 / 0.507 | 0.757 / 0.531 | 0.800 / 0.503 |
+| ζ, ψ (°) | | 0.235, 117 | 0.157, 92 | 0.271, 137 |
+| Code, charge swing (fC) | | 16/279, 1136 | 27/196, 862 | 3/291, 1629 |
+| CPU minutes | | 11.8 | 13.8 | 12.1 |
+
+The ISF has the right sign but runs about 20° late against −sin θ at tt, and
+the third harmonic is 63° from the squaring phase, so it does not square the
+wave. The tank and tail are to be reworked for Class-F3 operation
+(`signoff/pending`).
 
 ## Set-up
 
