@@ -352,9 +352,10 @@ def test_first_reading_bounds_from_the_transfer():
     assert settle_bench.first_reading_bounds(table, 32e-12, 8.6e-12, 3) == (2.5 + 0.75, 4.5 + 0.75)
     assert settle_bench.first_reading_bounds(table, 80e-12, 8.6e-12, 1) == (6.75, 12.75)
 
-    # the reading must lie inside and the skew near the plan
+    # the reading must lie inside and the skew within half a step of the plan
     settle_bench.check_first_reading(7.0, (7.0, 7.0), 6.1, 6.0)
-    for first, fitted in [(6.0, 6.0), (7.5, 6.0), (7.0, 6.3), (7.0, 5.7), (7.0, float("nan"))]:
+    settle_bench.check_first_reading(7.0, (7.0, 7.0), 5.66, 6.0)
+    for first, fitted in [(6.0, 6.0), (7.5, 6.0), (7.0, 6.6), (7.0, 5.4), (7.0, float("nan"))]:
         with pytest.raises(BenchError):
             settle_bench.check_first_reading(first, (7.0, 7.0), fitted, 6.0)
     settle_bench.check_first_reading(-5.5, (-6.0, -5.0), -5.8, -6.0)

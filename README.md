@@ -6,8 +6,9 @@ reference (N = 32). A Class-F3 HBT DCO, whose transformer tank puts a second
 impedance peak at three times the carrier, is locked by a vernier TDC and a
 digital PI filter with a first-order sigma-delta on its fine code, updating at
 78.125 MHz. The logic sequences the start-up, searches the coarse band,
-dithers the TDC's start edge in quarter steps from a PRBS, detects lock and
-loss of lock, and calibrates the duty cycle. A CML output buffer with a
+dithers the TDC's start edge in quarter steps from a PRBS, can swap the TDC's
+inputs on every update to cancel its offset (held off from reset), detects
+lock and loss of lock, and calibrates the duty cycle. A CML output buffer with a
 current-steering trim DAC is to deliver the clock at 50% duty; its duty bench
 is not built yet, so no duty figure is measured.
 
