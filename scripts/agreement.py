@@ -389,7 +389,7 @@ def deck_centre(summary, fine, step):
     return centre + step * (fine - code)
 
 
-def loop_start(summary, logic_gains=GAINS, old_run=False, gain_hz=None):
+def loop_start(summary, logic_gains=GAINS, old_run=False, gain_hz=None, centre_hz=None):
     """Start of a loop bench run at the whole deck's own frequency for the held code.
 
     Each fine bit's gain is 2^k times gain_hz, or without it the local step
@@ -404,7 +404,13 @@ def loop_start(summary, logic_gains=GAINS, old_run=False, gain_hz=None):
     step = table_step if gain_hz is None else float(gain_hz)
     if not (math.isfinite(step) and step > 0):
         raise AgreementError(f"a fine gain of {step:g} Hz a code cannot be modelled")
-    if DECK_KEY in summary:
+    if centre_hz is not None:
+        centre = float(centre_hz)
+        if DECK_KEY in summary:
+            deck = deck_centre(summary, fine, step)
+            say(f"the whole deck's frequency moved to code {fine} reads "
+                f"{(deck - centre) / step:+.3f} LSB from the run's own centre")
+    elif DECK_KEY in summary:
         centre = deck_centre(summary, fine, step)
     elif old_run:
         centre = F_TARGET + table_step * (fine - integrator)
@@ -784,19 +790,26 @@ def model_agreement(start, record, folder, binary=None, reading=None):
 
 def loop_agreement(summary, logic_gains, record, folder, binary=None, reading=None,
                    old_run=False):
-    """Agreement of a loop run with a model whose fine gain is the run's own.
+    """Agreement of a loop run with a model whose fine gain and centre are the run's own.
 
     The ideal binary bits of the model cannot follow the few codes that the
     loop visits, whose single steps on transistors ran from about 0.74 to
     1.29 of the fine runs' step at tt, so the model takes the gain fitted
-    from the run. The fine runs' step stays printed beside it.
+    from the run. The fine runs' step stays printed beside it. The whole
+    deck's frequency from the preset run moved by 34 ppm between the two
+    periods of its window and read 1.28 LSB off at slow, so the model starts
+    from the run's own frequency before the first correction acts, and the
+    deck's figure is printed against it.
     """
     fine = int(number(summary, "fine"))
     lsb = fine_step(summary.get("fine_hz", []), fine)
-    gain = transistor_fit(record, fine).gain_hz
+    fit = transistor_fit(record, fine)
+    gain = fit.gain_hz
     say(f"DCO gain fitted from the run {gain / 1e3:.1f} kHz a code, the fine runs' step at code "
         f"{fine} {lsb / 1e3:.1f} kHz; the model takes the fitted gain")
-    start = loop_start(summary, logic_gains, old_run, gain_hz=gain)
+    say(f"the run's own centre at code {fine}, from the divider edges before the first "
+        f"correction acts, is {fit.centre_hz / 1e9:.7f} GHz; the model starts there")
+    start = loop_start(summary, logic_gains, old_run, gain_hz=gain, centre_hz=fit.centre_hz)
     result = model_agreement(start, record, folder, binary, reading)
     result.lsb_hz = lsb
     return start, result

@@ -1,6 +1,7 @@
 """Tests of the model's agreement with the transistor loop"""
 
 import json
+import re
 import math
 import os
 import subprocess
@@ -661,7 +662,7 @@ def loop_folder(path, skews, summary=LOOP_SUMMARY, names=("v(xtop.ref)", "v(xtop
     return path
 
 
-def test_loop_folder_against_the_model_itself(binary, tmp_path):
+def test_loop_folder_against_the_model_itself(binary, tmp_path, capsys):
     start = agreement.loop_start(LOOP_SUMMARY)
     own = agreement.run_model(start, 9.44e-12, 8, tmp_path / "own", binary)
     folder = loop_folder(tmp_path / "same", own.skews_s, codes=own.fine)
@@ -674,13 +675,17 @@ def test_loop_folder_against_the_model_itself(binary, tmp_path):
     assert result.gain_fit_hz / result.model_gain_hz == pytest.approx(1.0, abs=1e-3)
     assert result.gain_fit_hz / result.lsb_hz == pytest.approx(1.0, abs=1e-3)
 
-    # a whole deck read 1 LSB fast puts the model 1 LSB fast
+    # a whole deck read 1 LSB fast leaves the model at the run's own centre,
+    # and the deck's reading is printed 1 LSB from it
     fast = dict(LOOP_SUMMARY, deck_hz=LOOP_SUMMARY["deck_hz"] + result.gain_fit_hz)
     folder = loop_folder(tmp_path / "fast", own.skews_s, summary=fast, codes=own.fine)
+    capsys.readouterr()
     _, result = agreement.from_loop_folder(folder, binary=binary)
-    print(f"deck 1 LSB fast: {result.pct:.2f} %, centre {result.centre_offset_lsb:+.4f} LSB")
-    assert result.centre_offset_lsb == pytest.approx(1.0, abs=0.01)
-    assert result.pct > 20
+    printed = capsys.readouterr().out
+    print(printed)
+    assert result.centre_offset_lsb == pytest.approx(0.0, abs=0.01)
+    assert result.pct == pytest.approx(0.0, abs=0.1)
+    assert re.search(r"reads \+1\.00\d LSB from the run's own centre", printed)
 
     # the summary's codes and clk78 rises must be there
     for name in ["codes", "samples"]:
