@@ -259,32 +259,43 @@ update's change of phase against the code that acted), because single fine
 steps on transistors are far from binary: at tt the steps from 275 to 278
 moved the DCO by 310, 177 and 233 kHz against the fine runs' 241 kHz. The
 fitted gain is printed beside the fine runs' step (dco_gain_lsb_ratio). The
-model starts from the whole deck's frequency at the preset code, moved to the
-held code by the fitted gain, and the bench prints the centre offset, the
-model's frequency less the transistor run's over the updates before the first
-correction acts, in model LSB. The whole deck's frequency still moves by 34
-ppm between the two periods of its window, against the 5 ppm that a model
-started from it needs, because the deck settles for about 40 ns; this is
-listed in `signoff/pending`.
+plan starts the model from the whole deck's frequency at the preset code,
+measured in the preset run, but that frequency moves by 34 ppm between the two
+reference periods of its window, against the 5 ppm that the model needs,
+because the deck settles for about 40 ns. At slow it read 1.28 LSB off the
+run's own frequency, and the agreement read 173.79% (loop bench in a CI run
+of 284e3d0). The model therefore starts from the run's own frequency at the
+held code, from the divider edges before the first correction acts, and the
+bench prints the deck's frequency against it (listed in `signoff/pending`).
+The bench also prints the centre offset, the model's frequency less the
+transistor run's over those updates, in model LSB, which reads the model's own
+error of centre.
 
 The planted model faults (`tests/faults/model_*.patch`, each a deliberate test
 bug applied to a copy of the model, run by `make agreement_faults
-RUN=FOLDER` and judged against the unpatched model) on the dithered loop run
-at tt on the working tree of 609eeab, swap off:
+RUN=FOLDER` and judged against the unpatched model), run with commit 8b9502a
+on a copy of the loop bench's tt run folder from a CI run of 284e3d0 (the
+final circuits, dither on, swap off):
 
 | Model | agreement_pct | Reading |
 |---|---|---|
-| Unpatched | 6.64 | met |
-| Fine gain halved | 41.90 | fails the row |
-| Fine gain doubled | 82.28 | fails the row |
-| Proportional sign swapped | 205.55 | fails the row |
-| 1 LSB centre offset | 90.49, centre_offset_lsb +1.018 | reported as the offset |
+| Unpatched | 9.55 | met |
+| Fine gain halved | 35.80 | fails the row |
+| Fine gain doubled | 90.74 | fails the row |
+| Proportional sign swapped | 186.89 | fails the row |
+| 1 LSB centre offset | 110.81, centre_offset_lsb +1.000 | reported as the offset |
+
+With the model at the whole deck's frequency instead (loop branch's dithered
+tt run on 609eeab), the same cases read 6.64, 41.90, 82.28 and 205.55%, and
++1.018 LSB.
 
 A loop run started at −1.5 steps at tt (loop bench on 49fc3b0, outside CI,
 swap off) read a fitted first error of −1.417 steps, settled_lsb 1.5 and a
-correction of 0.756 LSB, because the dither shrinks the second error to −1.0,
-and its agreement read 58.68% with a centre offset of −0.577 LSB. Both are
-listed in `signoff/pending`. No planted model fault is a sign-off fault,
+correction of 0.756 LSB, because the dither shrinks the second error to −1.0
+(listed in `signoff/pending`). Its agreement read 58.68% with the model at the
+whole deck's frequency, 0.577 LSB off the run's own, and 15.21% with the model
+at the run's own frequency (`--analyse` on a copy of the run folder, commit
+8b9502a). No planted model fault is a sign-off fault,
 because only the loop bench, about 35 CPU minutes a corner, computes the row.
 
 #### Spurs
