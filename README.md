@@ -65,7 +65,8 @@ The two figures in bold are listed in `signoff/pending`.
 
 ### TDC
 
-tdc bench on the circuits of commit 870148f, one corner a run. The bench
+tdc bench on the circuits of commit 870148f, one corner a run, schematic
+netlists (the CI run of 8b9502a printed the same figures). The bench
 converts 12 times on its first pass (the four dither codes at −40 ps and at
 +40 ps, zero skew with the swap low and high, and two late divider edges) and
 then four times at each end of the range.
@@ -164,7 +165,7 @@ figures of the whole sweep at the four crossings (bands 0, 1 and 24 at fine 0,
 bands 7, 15, 23 and 31 at fine 511) and the start from rest, on the dco bench's
 own circuit and post script. It costs 2.4 to 2.9 CPU minutes a run against 10
 to 13 for the whole bench. dco_cross bench on commit 3d4b000 (the circuits of
-the table above), which read every figure of the whole bench:
+the table above, schematic netlists), which read every figure of the whole bench:
 
 | Figure | tt | slow, cold | fast, hot, low | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
@@ -195,7 +196,7 @@ taken with dither 0 and the swap low, and the dither and swap run from the
 second. The logic's PRBS is loaded with the state that it reaches 1000 clocks
 after reset, so a short run sees every dither code.
 
-Loop bench in the CI run of commit 8b9502a:
+Loop bench in the CI run of commit 8b9502a, every block as its schematic netlist (the agreement row compares the model with it):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -346,7 +347,7 @@ TDC and the logic. The settle bench at tt on commit e75fd05 (outside CI) read
 a first error of 5.5, settled from update 26 (the model's 25), 0.5 steps over
 the last 8 updates, 42 updates and an agreement of 1.77%.
 
-Settle bench in the CI run of commit 8b9502a:
+Settle bench in the CI run of commit 8b9502a, refbuf and the TDC as schematic netlists and the DCO and dividers as the fitted phase-domain model:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -528,7 +529,7 @@ nearest 5 GHz with 11.4 fC, 1% of the tank's charge swing, at 64 instants a
 cycle. It runs four runs of 16 kicks, about 4.3 cycles apart, at 200 points a
 cycle, with an unkicked reference. The same code recovers Γ = −sin θ from an
 ideal LC tank with a correlation of 1.0000 and Γrms of 0.705
-(`tests/cases/isf_lc.sp`). isf bench on commit 5396b06, outside CI at slow and
+(`tests/cases/isf_lc.sp`). isf bench on commit 5396b06, schematic netlists, outside CI at slow and
 fast (the circuits of the DCO are those of 22873ee):
 
 | Figure | Limit | tt | slow | fast |
