@@ -58,8 +58,18 @@ xdither0_on dither0_on dither0_off vdd vss sg13g2_inv_1
 xdither_start start_latched start0 dither1_on dither1_off dither0_on dither0_off vdd vss tdc_dither
 xdither_stop stop_latched stop0 vss vdd vss vdd vdd vss tdc_dither
 
+* head cells
+* Every line cell must see the edge of a line cell. Driven straight from the
+* dither stage's sharp edge, the first slow and fast cells differed by about
+* three quarters of Δ, and the steps next to the middle arbiter were a quarter
+* narrower than the mean.
+xhead_start start0 start_head vdd vss tdc_fast
+xhead_stop stop0 stop_head vdd vss tdc_fast
+cw_start_head start_head vss 3f
+cw_stop_head stop_head vss 3f
+
 * positive half
-xstart_slow1 start0 start_slow1 vdd vss tdc_slow
+xstart_slow1 start_head start_slow1 vdd vss tdc_slow
 xstart_slow2 start_slow1 start_slow2 vdd vss tdc_slow
 xstart_slow3 start_slow2 start_slow3 vdd vss tdc_slow
 xstart_slow4 start_slow3 start_slow4 vdd vss tdc_slow
@@ -71,7 +81,7 @@ xstart_slow9 start_slow8 start_slow9 vdd vss tdc_slow
 xstart_slow10 start_slow9 start_slow10 vdd vss tdc_slow
 xstart_slow11 start_slow10 start_slow11 vdd vss tdc_slow
 xstart_slow12 start_slow11 start_slow12 vdd vss tdc_slow
-xstop_fast1 stop0 stop_fast1 vdd vss tdc_fast
+xstop_fast1 stop_head stop_fast1 vdd vss tdc_fast
 xstop_fast2 stop_fast1 stop_fast2 vdd vss tdc_fast
 xstop_fast3 stop_fast2 stop_fast3 vdd vss tdc_fast
 xstop_fast4 stop_fast3 stop_fast4 vdd vss tdc_fast
@@ -85,7 +95,7 @@ xstop_fast11 stop_fast10 stop_fast11 vdd vss tdc_fast
 xstop_fast12 stop_fast11 stop_fast12 vdd vss tdc_fast
 
 * negative half
-xstart_fast1 start0 start_fast1 vdd vss tdc_fast
+xstart_fast1 start_head start_fast1 vdd vss tdc_fast
 xstart_fast2 start_fast1 start_fast2 vdd vss tdc_fast
 xstart_fast3 start_fast2 start_fast3 vdd vss tdc_fast
 xstart_fast4 start_fast3 start_fast4 vdd vss tdc_fast
@@ -97,7 +107,7 @@ xstart_fast9 start_fast8 start_fast9 vdd vss tdc_fast
 xstart_fast10 start_fast9 start_fast10 vdd vss tdc_fast
 xstart_fast11 start_fast10 start_fast11 vdd vss tdc_fast
 xstart_fast12 start_fast11 start_fast12 vdd vss tdc_fast
-xstop_slow1 stop0 stop_slow1 vdd vss tdc_slow
+xstop_slow1 stop_head stop_slow1 vdd vss tdc_slow
 xstop_slow2 stop_slow1 stop_slow2 vdd vss tdc_slow
 xstop_slow3 stop_slow2 stop_slow3 vdd vss tdc_slow
 xstop_slow4 stop_slow3 stop_slow4 vdd vss tdc_slow
@@ -134,7 +144,7 @@ xbit16 start_slow4 stop_fast4 q16 vdd vss tdc_bit
 xbit15 start_slow3 stop_fast3 q15 vdd vss tdc_bit
 xbit14 start_slow2 stop_fast2 q14 vdd vss tdc_bit
 xbit13 start_slow1 stop_fast1 q13 vdd vss tdc_bit
-xbit12 start0 stop0 q12 vdd vss tdc_bit
+xbit12 start_head stop_head q12 vdd vss tdc_bit
 xbit11 start_fast1 stop_slow1 q11 vdd vss tdc_bit
 xbit10 start_fast2 stop_slow2 q10 vdd vss tdc_bit
 xbit9 start_fast3 stop_slow3 q9 vdd vss tdc_bit
@@ -149,8 +159,8 @@ xbit1 start_fast11 stop_slow11 q1 vdd vss tdc_bit
 xbit0 start_fast12 stop_slow12 q0 vdd vss tdc_bit
 
 * wire load estimate
-cw_start0 start0 vss 3f
-cw_stop0 stop0 vss 3f
+cw_start0 start0 vss 1f
+cw_stop0 stop0 vss 1f
 cw_start_latched start_latched vss 1f
 cw_stop_latched stop_latched vss 1f
 cw_dither1_off dither1_off vss 1f
@@ -282,15 +292,15 @@ cw_mid mid vss 0.3f
 
 * dither stage
 .subckt tdc_dither a y on1 off1 on0 off0 vdd vss
-* 3.5 times the slow cell's first inverter. Behind the latch's slower edge one
-* load then moves the first line taps by a quarter step, as simulated at every
-* corner. The loads also slow start0, which adds about a fifth to the shift that
-* start0 itself shows, so the size was set at the taps. Mismatch samples read
-* the dither step about 5% further above a quarter step than the typical
-* corner does, so the size puts the corners' ratios a little below one.
-xn1 mid a vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u m=2
-xp1 mid a vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u m=2
-* four times the cell's second inverter, drives two lines and the middle arbiter
+* 2.4 times the slow cell's first inverter. Behind the latch's slower edge one
+* load then moves the head cell's output by a quarter step, as simulated at the
+* fast corner. Mismatch samples read the dither step about 5% further above a
+* quarter step than the typical corner does, so the size puts the corners'
+* ratios a little below one.
+xn1 mid a vss vss sg13_lv_nmos w=1.155u l=0.13u ng=1 ad=0.3927p as=0.3927p pd=2.990u ps=2.990u m=2
+xp1 mid a vdd vdd sg13_lv_pmos w=1.820u l=0.13u ng=1 ad=0.6188p as=0.6188p pd=4.320u ps=4.320u m=2
+* four times the cell's second inverter, so start0 switches fast and the shift
+* is set at mid
 xn2 y mid vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u m=4
 xp2 y mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=4
 * one load for the low bit, two for the high bit
