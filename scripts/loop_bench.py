@@ -597,22 +597,15 @@ TDC_WARM_UP = 4
 TDC_OPTIONS = "reltol=1e-4"
 
 
-def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
-    """TDC step and zero skew from a short sweep inside its range.
-
-    options is an .options line's settings for this run alone. A swapped
-    run holds the TDC's swap high and returns the skew at which the decoded
-    error of a swapped conversion changes sign.
-    """
-    skews = []
-    for skew in TDC_SKEWS:
-        skews += [skew, skew]
+def tdc_run_lines(skews, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
+    """Include of a TDC run: a stop edge at each skew for two reference periods, one converting."""
+    held = [skew for skew in skews for _ in range(2)]
     points = ["0 0"]
-    for index, skew in enumerate(skews):
+    for index, skew in enumerate(held):
         edge = (TDC_WARM_UP + index) * T_REF + delay + skew
         points.append(f"{edge - 20e-12:.6e} 0 {edge + 20e-12:.6e} {vdd:g}")
         points.append(f"{edge + T_REF / 2 - 20e-12:.6e} {vdd:g} {edge + T_REF / 2 + 20e-12:.6e} 0")
-    tstop = (TDC_WARM_UP + len(skews) + 0.5) * T_REF
+    tstop = (TDC_WARM_UP + len(held) + 0.5) * T_REF
     lines = ["* length, stop and reference coupling of this run",
              f".param tstop={tstop:.6e}",
              f".param refbuf_bias={bias:.6f}",
@@ -621,6 +614,17 @@ def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
              f".param swap_level={vdd if swapped else 0:g}"]
     if options:
         lines.append(f".options {options}")
+    return lines
+
+
+def tdc_step_run(folder, vdd, delay, bias, options=TDC_OPTIONS, swapped=False):
+    """TDC step and zero skew from a short sweep inside its range.
+
+    options is an .options line's settings for this run alone. A swapped
+    run holds the TDC's swap high and returns the skew at which the decoded
+    error of a swapped conversion changes sign.
+    """
+    lines = tdc_run_lines(TDC_SKEWS, vdd, delay, bias, options, swapped)
     (folder / "tdc_step_run.inc").write_text("\n".join(lines) + "\n")
     name = "tdc_step_swapped" if swapped else "tdc_step"
     run_ngspice(folder, "loop_tdc_step.sp", name, "TDC step", ["tdc_step.txt"])
@@ -680,21 +684,32 @@ def tdc_swapped_fit(data, vdd):
 
 def step_table(data, vdd):
     """Measured skew and count of ones of every conversion of a TDC step run, by skew."""
+    _, measured, bits = conversion_bits(data, vdd)
+    ones = bits.sum(axis=1)
+    order = np.argsort(measured)
+    return measured[order], ones[order]
+
+
+def conversion_bits(data, vdd, least=3):
+    """Converting reference edges of a TDC run, the skew at the TDC ports and the word of each.
+
+    The skew is the nearest stop edge less the reference edge, both at half
+    supply. The word is read 4 ns after the edge, column k holding q[k]. A
+    run with fewer than least conversions fails.
+    """
     t = data["time"]
     ref_edges = rising(t, data["v(ref)"], vdd / 2)
     stop_edges = rising(t, data["v(stop)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > (TDC_WARM_UP - 0.5) * T_REF]
     converting = ref_edges[np.interp(ref_edges, t, data["v(clk78)"]) < vdd / 2]
     converting = converting[converting < t[-1] - T_REF / 2]
-    if len(converting) < 3 or len(stop_edges) == 0:
-        raise BenchError("the TDC step run has fewer than three conversions")
-    measured = []
-    ones = []
-    for edge in converting:
-        measured.append(stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge)
-        ones.append(read_ones(t, data, edge + 4e-9, vdd))
-    order = np.argsort(measured)
-    return np.array(measured)[order], np.array(ones)[order]
+    if len(converting) < least or len(stop_edges) == 0:
+        raise BenchError(f"the TDC run has fewer than {least} conversions")
+    measured = np.array([stop_edges[np.argmin(np.abs(stop_edges - edge))] - edge
+                         for edge in converting])
+    bits = np.array([[int(np.interp(edge + 4e-9, t, data[f"v(q{k})"]) > vdd / 2)
+                      for k in range(TDC_BITS)] for edge in converting])
+    return converting, measured, bits
 
 
 def transfer_counts(skews, counts, skew):
@@ -732,10 +747,6 @@ def step_bins(skews, counts):
     values, repeats = np.unique(counts, return_counts=True)
     repeated = np.isin(counts, values[repeats > 1])
     return (np.abs(skews) <= TDC_FIT_WINDOW) & (counts > 0) & (counts < TDC_BITS) & ~repeated
-
-
-def read_ones(t, data, at, vdd):
-    return sum(int(np.interp(at, t, data[f"v({node})"]) > vdd / 2) for node in bus("q", TDC_BITS))
 
 
 # whole deck

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -18,6 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_bench  # noqa: E402
 import measure  # noqa: E402
 import model_run  # noqa: E402
+import tdc_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params"
@@ -249,11 +251,36 @@ def fine_gains(frequencies, fctl_low, fctl_high, target=F_TARGET):
 
 # TDC
 
-def tdc_thresholds(step, zero):
-    """Arbiter thresholds in seconds: arbiter 12 switches at the measured zero."""
-    if not (math.isfinite(step) and math.isfinite(zero)) or step <= 0:
-        raise BenchError(f"TDC step {step:g} s and zero {zero:g} s are no TDC")
-    return [zero + (k - TDC_MIDDLE) * step for k in range(TDC_BITS)]
+def tdc_thresholds(thresholds, common=0.0):
+    """The model's arbiter thresholds in seconds: the swept ones less the delay ahead of the swap."""
+    values = np.asarray(thresholds, dtype=float) - common
+    if values.size != TDC_BITS or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise BenchError(f"{values.size} swept thresholds that do not rise with the arbiter "
+                         "are no TDC")
+    return [float(v) for v in values]
+
+
+def threshold_sweep(folder, vdd, delay, bias, step):
+    """Arbiter thresholds from the step run's conversions and a bisection round by round.
+
+    The sweep runs the step run's deck in folders of its own with the swap
+    low and the dither 0, as the logic leaves reset, each round on JOBS runs.
+    """
+    sweep_folder = Path(folder) / "tdc_sweep"
+    sweep_folder.mkdir(exist_ok=True)
+    for shared in [".spiceinit", "corner.inc"]:
+        shutil.copy(Path(folder) / shared, sweep_folder / shared)
+    data = measure.read_wrdata(Path(folder) / "tdc_step_tdc_step.txt")
+    try:
+        start = tdc_sweep.start_table(data, vdd, delay)
+        runner = tdc_sweep.deck_runner(sweep_folder, vdd, delay, bias)
+        result = tdc_sweep.sweep(runner, start, step, jobs=JOBS)
+    except tdc_sweep.SweepError as error:
+        raise BenchError(f"TDC threshold sweep: {error}") from None
+    say("TDC thresholds of arbiters 8 to 16: " + ", ".join(
+        f"{result.thresholds[k] * 1e12:+.2f}" for k in tdc_sweep.RESOLVED)
+        + f" ps, from {result.conversions} conversions in {result.rounds} rounds")
+    return result
 
 
 # parameter file
@@ -272,13 +299,15 @@ def typed_parameters(corner, folder=PARAMS):
 
 
 def corner_parameters(typed, corner, bands, band_source, gains, gain_source, step, zero,
-                      tdc_source, zero_swapped):
+                      tdc_source, zero_swapped, sweep):
     """The typed parameters with the measured ones in their place, and their sources.
 
-    The zeros with the swap low and high split into a delay ahead of the
-    swap, which a swapped conversion reads with the skew, and the core's
-    own offset, which it reads with the other sign. Without a swapped zero
-    (zero_swapped None, the swap off) the whole zero is placed in the core.
+    sweep is the threshold sweep, made with the swap low. The zeros with the
+    swap low and high split into a delay ahead of the swap, which a swapped
+    conversion reads with the skew, and the core's own offset, which it
+    reads with the other sign, so the swept thresholds less that delay are
+    the core's. Without a swapped zero (zero_swapped None, the swap off) the
+    whole zero is placed in the core.
     """
     if zero_swapped is None:
         common, core = 0.0, zero
@@ -296,24 +325,27 @@ def corner_parameters(typed, corner, bands, band_source, gains, gain_source, ste
     data["band_hz"] = [round(f, 1) for f in bands]
     data["fine_bit_hz"] = [round(g, 2) for g in gains]
     data["tdc_step_ps"] = round(step * 1e12, 4)
-    data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(step, core)]
+    data["tdc_threshold_ps"] = [round(v * 1e12, 4) for v in tdc_thresholds(sweep.thresholds, common)]
     data["tdc_offset_ps"] = 0.0
     data["tdc_common_delay_ps"] = round(common * 1e12, 4)
     data["dither_step_ps"] = round(step * 1e12 / 4 * dither_ratio, 4)
     sources["band_hz"] = band_source
     sources["fine_bit_hz"] = gain_source
     sources["tdc_step_ps"] = tdc_source
-    if zero_swapped is None:
-        sources["tdc_threshold_ps"] = (
-            f"Arbiter k switches at the measured zero plus (k - 12) steps, {zero * 1e12:+.2f} ps, "
-            "and the step from the same TDC step run, made with the swap low as the logic runs. "
-            "The word saturates 12.5 steps either side.")
-    else:
-        sources["tdc_threshold_ps"] = (
-            f"Arbiter k switches at the core's offset plus (k - 12) steps, {core * 1e12:+.2f} ps, "
-            f"half the difference of the zeros with the swap low ({zero * 1e12:+.2f} ps) and high "
-            f"({zero_swapped * 1e12:+.2f} ps) from the TDC step runs, and the step from the "
-            "unswapped run. The word saturates 12.5 steps either side.")
+    resolved = tdc_sweep.RESOLVED
+    widest = max(sweep.high[k] - sweep.low[k] for k in resolved)
+    clipped = (", moved inside their brackets at arbiters " + ", ".join(str(k) for k in sweep.clipped)
+               if sweep.clipped else "")
+    sources["tdc_threshold_ps"] = (
+        f"Arbiters {resolved[0]} to {resolved[-1]} at the middle of their brackets from the threshold "
+        f"sweep (run folder tdc_sweep, {sweep.conversions} conversions with the step run's, swap "
+        f"low and dither 0, skew read at the TDC ports, widest bracket {widest * 1e12:.3f} ps). "
+        f"The others run on from arbiters {resolved[0]} and {resolved[-1]} by the step run's step"
+        f"{clipped}. The step run's zero reads {zero * 1e12:+.2f} ps."
+        + ("" if zero_swapped is None else
+           f" Every threshold is less the delay ahead of the swap, {common * 1e12:+.2f} ps, so the "
+           f"core's offset is {core * 1e12:+.2f} ps, half the difference of the zeros with the swap "
+           f"low ({zero * 1e12:+.2f} ps) and high ({zero_swapped * 1e12:+.2f} ps)."))
     sources["tdc_offset_ps"] = "None added, because the thresholds hold the core's offset."
     sources["tdc_common_delay_ps"] = (
         f"Half the sum of the two zeros, {common * 1e12:+.2f} ps, the delay ahead of the swap.")
@@ -396,7 +428,7 @@ def lock_figure(results):
 # transistor runs
 
 def measure_corner(folder, vdd):
-    """Band table, fine gains and TDC step of the corner from oscillator and TDC runs."""
+    """Band table, fine gains, TDC step and thresholds of the corner from oscillator and TDC runs."""
     first = loop_bench.Oscillator(folder, stimulus=KICK, solvers=SOLVERS)
     data, _ = first.coarse_run(FIRST_CODE)
     first_code = next(iter(first.coarse))
@@ -422,10 +454,14 @@ def measure_corner(folder, vdd):
         say(f"coarse {code:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz")
         return name, frequency, fctl
 
+    def tdc_runs():
+        step, zero, zero_swapped = loop_bench.tdc_step_runs(folder, vdd, delay, bias)
+        return step, zero, zero_swapped, threshold_sweep(folder, vdd, delay, bias, step)
+
     pool = ThreadPoolExecutor(max_workers=JOBS)
     try:
-        # TDC step beside the band runs
-        tdc = pool.submit(loop_bench.tdc_step_runs, folder, vdd, delay, bias)
+        # TDC step and threshold sweep beside the band runs
+        tdc = pool.submit(tdc_runs)
         bands = {code: pool.submit(band_run, code) for code in BAND_CODES if code != first_code}
         for code, job in bands.items():
             runs[code], measured[code], _ = job.result()
@@ -442,7 +478,7 @@ def measure_corner(folder, vdd):
             if nearest_band(fit.table) != coarse:
                 raise BenchError(f"the band nearest 5 GHz moved from {coarse} to "
                                  f"{nearest_band(fit.table)} with its own run")
-        step, zero, zero_swapped = tdc.result()
+        step, zero, zero_swapped, sweep = tdc.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -483,7 +519,7 @@ def measure_corner(folder, vdd):
         "neither 0 nor 25 ones. The same line gives the zero, the skew that reads 12.5 ones.")
     return {"bands": table, "band_source": band_source, "gains": gains,
             "gain_source": gain_source, "step": step, "zero": zero, "zero_swapped": zero_swapped,
-            "tdc_source": tdc_source,
+            "tdc_source": tdc_source, "sweep": sweep,
             "coarse": coarse, "fine": code, "fit": fit}
 
 
@@ -609,7 +645,8 @@ def main():
     # parameter file of the corner
     data = corner_parameters(typed, corner, result["bands"], result["band_source"],
                              result["gains"], result["gain_source"], result["step"],
-                             result["zero"], result["tdc_source"], result["zero_swapped"])
+                             result["zero"], result["tdc_source"], result["zero_swapped"],
+                             result["sweep"])
     params_path = folder / f"model_{corner}.json"
     params_path.write_text(json.dumps(data, indent=1) + "\n")
     parameters = model_run.load_parameters(params_path)
@@ -645,6 +682,8 @@ def main():
     print(f"fine_lsb_khz = {result['gains'][0] / 1e3:.2f}")
     print(f"tdc_step_ps = {result['step'] * 1e12:.3f}")
     print(f"tdc_zero_ps = {result['zero'] * 1e12:.2f}")
+    for line in tdc_sweep.threshold_lines(result["sweep"]):
+        print(line)
     for line in lines + budget_lines:
         print(line)
     print(f"ngspice_cpu_min = {ngspice_cpu / 60:.2f}")

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import loop_bench  # noqa: E402
 import model_bench  # noqa: E402
 import model_run  # noqa: E402
+import tdc_sweep  # noqa: E402
 
 CODES = model_bench.BAND_CODES
 TRIMS = model_bench.TRIM_CODES
@@ -32,6 +33,16 @@ def tank_bands(f0=4.6e9, slope=0.0107, curve=-4e-5, trims=(0.0, 0.0, 0.0), extra
         before = 1 / math.sqrt(inverse_square[boundary])
         inverse_square = inverse_square + (1 / (before + step) ** 2 - 1 / before**2) * (code >= boundary)
     return 1 / np.sqrt(inverse_square)
+
+
+def swept(step=9.0e-12, zero=1.5e-12, middle=(-0.8e-12, 0.6e-12)):
+    """A threshold sweep whose steps next to arbiter 12 are uneven."""
+    thresholds = np.array([zero + (k - 12) * step for k in range(25)])
+    thresholds[11] += middle[0]
+    thresholds[13] += middle[1]
+    low = thresholds - 0.1e-12
+    high = thresholds + 0.1e-12
+    return tdc_sweep.Sweep(list(thresholds), low, high, [], 60, 6)
 
 
 def run_data(frequency, t_end=2.5e-9, fctl=None):
@@ -336,7 +347,10 @@ def test_measure_corner_runs_both_sides_of_each_trim_step(tmp_path, monkeypatch,
     monkeypatch.setattr(loop_bench, "Oscillator", FakeOscillator)
     monkeypatch.setattr(loop_bench, "refbuf_delay", lambda data, vdd: 30e-12)
     monkeypatch.setattr(loop_bench, "tdc_step_runs", lambda *args: (7.5e-12, 1.0e-12, None))
+    sweep = swept(7.5e-12, 1.0e-12)
+    monkeypatch.setattr(model_bench, "threshold_sweep", lambda folder, vdd, delay, bias, step: sweep)
     result = model_bench.measure_corner(tmp_path, 1.2)
+    assert result["sweep"] is sweep
     fit = result["fit"]
     nearest = int(np.argmin(np.abs(truth - 5e9)))
     band_runs = sorted(code for code, fine in FakeOscillator.runs if fine == 256)
@@ -352,17 +366,31 @@ def test_measure_corner_runs_both_sides_of_each_trim_step(tmp_path, monkeypatch,
 
 # TDC and the parameter file
 
-def test_thresholds_place_the_zero_at_arbiter_12():
-    print("TDC: 7.2 ps step, zero at -3.4 ps")
-    thresholds = model_bench.tdc_thresholds(7.2e-12, -3.4e-12)
+def test_thresholds_are_the_swept_ones_less_the_delay_ahead_of_the_swap():
+    print("TDC: swept thresholds kept as measured, less a delay of 0.5 ps")
+    sweep = swept()
+    thresholds = model_bench.tdc_thresholds(sweep.thresholds, 0.5e-12)
     assert len(thresholds) == 25
-    assert thresholds[12] == pytest.approx(-3.4e-12)
-    assert thresholds[13] - thresholds[12] == pytest.approx(7.2e-12)
-    assert thresholds[0] == pytest.approx(-3.4e-12 - 12 * 7.2e-12)
+    assert thresholds[12] == pytest.approx(1.0e-12)
+    assert thresholds[13] - thresholds[12] == pytest.approx(9.6e-12)
+    assert thresholds[12] - thresholds[11] == pytest.approx(9.8e-12)
     with pytest.raises(model_bench.BenchError):
-        model_bench.tdc_thresholds(-7.2e-12, 0.0)
+        model_bench.tdc_thresholds(sweep.thresholds[::-1])
     with pytest.raises(model_bench.BenchError):
-        model_bench.tdc_thresholds(math.nan, 0.0)
+        model_bench.tdc_thresholds(sweep.thresholds[:24])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tdc_thresholds([math.nan] + sweep.thresholds[1:])
+
+
+def test_threshold_sweep_needs_the_step_run(tmp_path):
+    print("TDC: a sweep with no step run's waveforms fails")
+    for shared in [".spiceinit", "corner.inc"]:
+        (tmp_path / shared).write_text("* empty\n")
+    with pytest.raises((model_bench.BenchError, OSError, ValueError)):
+        model_bench.threshold_sweep(tmp_path, 1.2, 30e-12, 0.6, 7e-12)
+    (tmp_path / "tdc_step_tdc_step.txt").write_text("time v(ref)\n0 garbled\n")
+    with pytest.raises((model_bench.BenchError, OSError, ValueError, KeyError)):
+        model_bench.threshold_sweep(tmp_path, 1.2, 30e-12, 0.6, 7e-12)
 
 
 def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
@@ -370,19 +398,24 @@ def test_parameter_file_loads_and_keeps_the_dither_ratio(tmp_path):
     typed = model_bench.typed_parameters("tt")
     bands = list(tank_bands())
     gains = [240e3 * (1 << k) for k in range(9)]
+    sweep = swept()
     data = model_bench.corner_parameters(typed, "tt", bands, "band runs", gains, "fine runs",
-                                         9.0e-12, 1.5e-12, "tdc run", -2.5e-12)
+                                         9.0e-12, 1.5e-12, "tdc run", -2.5e-12, sweep)
     path = tmp_path / "model_tt.json"
     path.write_text(json.dumps(data))
     parameters = model_run.load_parameters(path)
     assert parameters["tdc_step_ps"] == [9.0]
     # zeros of +1.5 and -2.5 ps: core offset +2.0 ps, delay ahead of the swap -0.5 ps
     assert parameters["tdc_threshold_ps"][12] == pytest.approx(2.0)
+    assert parameters["tdc_threshold_ps"][13] == pytest.approx(2.0 + 9.6)
+    assert parameters["tdc_threshold_ps"][11] == pytest.approx(2.0 - 9.8)
     assert parameters["tdc_common_delay_ps"] == [pytest.approx(-0.5)]
     assert parameters["tdc_offset_ps"] == [0.0]
     held = model_bench.corner_parameters(typed, "tt", bands, "band runs", gains, "fine runs",
-                                         9.0e-12, 1.5e-12, "tdc run", None)
+                                         9.0e-12, 1.5e-12, "tdc run", None, sweep)
     assert held["tdc_threshold_ps"][12] == pytest.approx(1.5)
+    assert held["tdc_threshold_ps"][13] == pytest.approx(1.5 + 9.6)
+    assert "Arbiters 8 to 16 at the middle of their brackets" in held["sources"]["tdc_threshold_ps"]
     assert held["tdc_common_delay_ps"] == 0.0
     assert parameters["band_hz"][16] == pytest.approx(bands[16], abs=1)
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * 240e3)
@@ -496,3 +529,18 @@ def test_bench_fails_without_its_environment():
                             env=env, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+def test_threshold_sweep_bisects_through_the_deck_runner(tmp_path, monkeypatch):
+    print("TDC: the sweep's calls as the bench makes them, on a TDC of known thresholds")
+    import test_tdc_sweep
+    for shared in [".spiceinit", "corner.inc"]:
+        (tmp_path / shared).write_text("* empty\n")
+    tdc = test_tdc_sweep.FakeTdc(drift=-0.1e-12)
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(tdc_sweep, "start_table", lambda data, vdd, delay: test_tdc_sweep.start(tdc))
+    monkeypatch.setattr(tdc_sweep, "deck_runner", lambda folder, vdd, delay, bias: tdc.run)
+    result = model_bench.threshold_sweep(tmp_path, 1.2, 30e-12, 0.6, test_tdc_sweep.STEP)
+    for k in tdc_sweep.RESOLVED:
+        assert result.thresholds[k] == pytest.approx(test_tdc_sweep.TRUTH[k], abs=0.125e-12)
+    assert any(len(plans) == model_bench.JOBS for plans in tdc.rounds)
