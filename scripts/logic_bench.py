@@ -772,12 +772,18 @@ def dither_bias(parameters):
 
 
 def check_tdc_offset(bench):
-    """A constant TDC offset of either sign, with the swap on and off."""
+    """A constant TDC offset of either sign, with the swap on and off.
+
+    The corner's thresholds carry the TDC's own zero, so they are moved to
+    put arbiter 12 at zero skew first, and the planted offset is then the
+    whole offset.
+    """
     parameters, shift = bench.corner("tt")
     step = parameters["tdc_step_ps"][0]
     bias = dither_bias(parameters)
+    centred = [value - parameters["tdc_threshold_ps"][12] for value in parameters["tdc_threshold_ps"]]
     for steps in (OFFSET_STEPS, -OFFSET_STEPS):
-        table = dict(parameters, tdc_offset_ps=[steps * step])
+        table = dict(parameters, tdc_threshold_ps=centred, tdc_offset_ps=[steps * step])
         for swap in (True, False):
             control = CONTROL_NO_DUTY | SWAP_ON if swap else CONTROL_NO_DUTY
             name = f"{'plus' if steps > 0 else 'minus'}_{'swap' if swap else 'fixed'}"

@@ -377,7 +377,9 @@ def test_model_parameters_carry_the_table_and_the_tdc():
     assert thresholds[12] == pytest.approx(ZERO * 1e12)
     assert np.diff(thresholds) == pytest.approx([STEP * 1e12] * 24)
     assert parameters["tdc_common_delay_ps"] == [0.0]
-    assert parameters["dither_step_ps"][0] == pytest.approx(1.8728 * 7.2 / 7.21)
+    typed = json.loads((Path(ROOT) / "model" / "params" / "tt.json").read_text())
+    assert parameters["dither_step_ps"][0] == pytest.approx(
+        typed["dither_step_ps"] * STEP * 1e12 / typed["tdc_step_ps"])
     assert parameters["dco_noise_ps"] == [0.0] and parameters["ref_noise_ps"] == [0.0]
 
     # a swapped zero splits the zero into a common delay and the core's offset

@@ -305,7 +305,11 @@ def test_corner_files_load(corner):
     residual = model_run.nominal_residual(parameters)
     assert -above / 2 < residual < below / 2
     assert parameters["fine_bit_hz"][8] == pytest.approx(256 * lsb)
-    assert parameters["tdc_threshold_ps"][12] == 0.0
+    # swept thresholds: zero skew reads +-0.5, steps near one step
+    step = parameters["tdc_step_ps"][0]
+    thresholds = np.array(parameters["tdc_threshold_ps"])
+    assert thresholds[11] < 0 < thresholds[13]
+    assert np.all(np.abs(np.diff(thresholds[8:17]) / step - 1) < 0.25)
     assert parameters["tdc_offset_ps"] == [0.0]
 
 
