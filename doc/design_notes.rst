@@ -342,6 +342,31 @@ three sweep points and four conversions one step apart around each end that
 the sweep predicts (about 5 CPU-minutes), and a second bench takes the
 13-point sweep and the dither codes.
 
+**The steps next to the middle arbiter were a quarter narrower than the
+mean.** The first slow and fast cells of each half were driven by the dither
+stage's sharp edge, while every later cell sees the edge of a line cell. A
+slow cell's output edge is slower than a fast cell's and lengthens the next
+slow cell, so the first stage's difference was the smallest of the line. At
+fast the steps either side of arbiter 12 read 4.25 and 4.43 ps against a local
+step of 5.36 ps, and the loop's 1 ps bandwidth with those thresholds read
+2.37 MHz (threshold sweep outside CI on the circuits of abbc5ae, every bracket
+within 0.48 ps, and the model at the model bench's fast parameters). A fast
+head cell on each input now gives the first
+cells a line cell's edge, and the steps of arbiters 8 to 16 read 5.27 to
+5.85 ps at fast (model bench on 9c2b7e7, outside CI). start0 then drives one cell instead of two lines and an
+arbiter, so the dither stage's first inverter came down from 3.5 to 2.4
+times the slow cell's to keep the dither step at a quarter of Δ.
+
+**The sweep's skews did not land where they were aimed.** The skew at the
+TDC ports differs from the programmed skew by a delay that drifts by about
+0.4 ps over a run as the reference coupling settles, follows the skew by a
+few tenths of a picosecond and carries about 0.2 ps of time-step noise. Aimed
+with the delay of the nearest conversion, probes kept landing outside
+brackets of 0.3 to 0.5 ps, and three arbiters were still open after ten
+rounds. The delay is now fitted as a term for each place in a run plus a
+quadratic in the skew, corrected by the residual of the nearest conversions,
+and an arbiter whose bracket did not narrow gets another conversion.
+
 Loop bench
 ----------
 
@@ -516,6 +541,15 @@ by at most 0.013 at the same phase, and three single-kick runs on the DCO read
 0.590 to 0.597 where the 16-kick run reads 0.588 (isf bench at tt). The
 bench fits each kick's phase step with a decaying drift, because the phase
 keeps moving for about three cycles while the swing recovers.
+
+**The model read the loop's 1 ps bandwidth a third low.** The model bench
+placed the TDC's thresholds at the measured zero plus (k − 12) steps from the
+step run. Below one step of input the quarter-step dither spreads the phase
+error over the arbiters next to the middle only, so the loop's small-signal
+gain follows their steps, which were narrower than the mean. At fast the
+model read 1.37 MHz with the uniform thresholds and 2.37 MHz with the swept
+ones (model at that corner's parameters, circuits of abbc5ae). The model
+bench now sweeps arbiters 8 to 16 to a quarter picosecond at every corner.
 
 **The model bench's short runs read the band low.** With the loop deck's
 10 mV start, a 2.5 ns oscillator run read 17 MHz low, because the swing was

@@ -944,3 +944,22 @@ cover it.
      - dco bench ``fmin_ghz``, ``fmax_ghz`` at every corner; dco_passives
        bench at both crossings
 
+
+TDC steps next to the middle arbiter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Swept at fast, the steps beside arbiter 12 are a quarter under the mean,
+       so the 1 ps bandwidth reads 2.37 MHz.
+     - minor
+     - A fast head cell on each TDC input, swept thresholds.
+     - model bench row ``bandwidth_1ps_fast``

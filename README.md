@@ -107,7 +107,10 @@ every corner. The swap changes 57 to 81 ps after the clk78 rise, and no bit of
 the held word moved before the next clear. The arbiters have four times the
 first cut's gate area. Without a trim load on the fast cell they widened the
 step by about a fifth (local step 9.15 ps at tt), and the trim brings the
-step back within 5% of the first cut's.
+step back within 5% of the first cut's. A fast head cell on each input gives
+the first slow and fast cells the edge of a line cell, so the thresholds next
+to the middle arbiter lie one step apart like the rest of the line (the
+model bench's threshold sweep, under Loop model and noise budget).
 
 The tdc_mismatch bench runs the same circuit with fixed-seed mismatch. Each
 sample converts ten times near zero: the four dither codes at each side of
@@ -294,7 +297,9 @@ run's did, because the reference input's coupling settles by 0.85 to 1.66 ps
 over a run. The figure is the RMS difference of the phase errors taken from
 the analog reference and divider edges, transistor run against model, over
 the RMS of the transistor run's own phase movement (its phase less its first
-value) over the same updates, so a model whose DCO barely moves fails it.
+value) over the same updates, so a model whose DCO barely moves fails it. The
+model's thresholds here are the step run's zero plus (k − 12) steps, not a
+threshold sweep, which the loop bench does not run.
 
 The model's fine bits take the fine runs' local step at the held code, because
 the fine bank repeats one varactor unit and its bits are binary on transistors
@@ -424,17 +429,17 @@ The logic bench (`make logic`, `scripts/logic_bench.py`) runs the Icarus
 reset test, six Icarus unit benches of the logic blocks, a Yosys synthesis
 that must infer no latch, and the loop cases closed around the Verilator
 model of the loop (`model/`), each case with its own checks. The model's
-parameters at each corner are typed in from the loop and dco bench runs
-named in `model/params/`. Logic bench on commit 7aaed9d: 15 cases, 470 checks,
-no failure, no unknown output after reset, 3260 cells and no latch, 0.7 CPU
-minutes. Every case runs with the dither and the TDC swap on, as the logic
+parameters at each corner are typed in from the loop, dco, tdc and model
+bench runs named in `model/params/`. Logic bench on commit 8848f04: 15 cases,
+506 checks, no failure, no unknown output after reset, 3260 cells and no
+latch, 0.3 CPU minutes. Every case runs with the dither and the TDC swap on, as the logic
 leaves reset.
 
 | Case | What it shows |
 |---|---|
 | reset | every output is known from the fourth clock after reset, with X and then seeded random inputs (Icarus) |
-| lock_tt, lock_slow, lock_fast | the enables 78 updates after the bias, the search 39 updates later, and lock in 10.7, 13.5 and 13.3 µs with no lol or cal_fail |
-| starts | 90 starts (band residual over ±(half a band + one count), start phase over ±8 counts, three corners), all locked with no lol before lock; slowest 15.1 µs |
+| lock_tt, lock_slow, lock_fast | the enables 78 updates after the bias, the search 39 updates later, and lock in 10.7, 13.4 and 13.0 µs with no lol or cal_fail |
+| starts | 126 starts (band residual over ±(half a band + one count), start phase over ±8 counts, three corners), all locked with no lol before lock; slowest 15.7 µs |
 | midway | 5.000 GHz halfway between two bands at slow locks with no cal_fail |
 | no_band | a band table wholly above or wholly below 5 GHz ends in cal_fail at band 0 or 31, and lock never rises |
 | free_divider | a divider that free-runs for 450 ns after its enable still locks on the same band; one that free-runs past the wait ends in cal_fail |
@@ -444,7 +449,7 @@ leaves reset.
 | register_writes | manual codes, the lock window and the proportional gain written through the register port act as written |
 | duty_comparator | comparator offsets of +1.5% and −1.5% trim to the same code; a comparator stuck at 0 or 1 ends in cal_fail with lock held |
 | integrator_clamp | a 75 MHz drift either way drives the integrator to an end of the fine range: the code never jumps between the ends, the integrator flag rises within 2 LSB of 496 or 16, lock and band hold until lol, and lock returns within 20 µs on the next band |
-| tdc_offset | a TDC offset of +1.5 and −1.5 steps settles to a mean skew within 0.05 step of zero with the swap on, reads the offset with opposite signs in the two swap states (+1.443 and −1.543 steps), and settles to the offset itself (+1.450 and −1.550 steps) with the swap off |
+| tdc_offset | on the tt thresholds moved to put arbiter 12 at zero skew, a TDC offset of +1.5 and −1.5 steps settles to a mean skew of −0.055 and −0.047 step with the swap on, reads the offset with opposite signs in the two swap states (+1.542 and −1.642, −1.527 and +1.429 steps), and settles to the offset itself (+1.456 and −1.546 steps) with the swap off |
 
 The drift case moves the typical table by the architecture's 35 MHz tracking
 margin. Moving it to the slow or fast corner's table would move band 16 by
@@ -467,17 +472,36 @@ case.
 The model bench (`make model`, `scripts/model_bench.py`) measures the loop's
 block parameters at the corner on transistors: the band table from 2.5 ns
 oscillator runs at five to six coarse codes (a quadratic fit in 1/f² over the
-32 codes), the fine gains from fine codes 0 and 511 in the band nearest
-5 GHz, and the TDC step and zero from the loop bench's TDC step run at reltol
-1e-4. It writes them into the corner's parameter file and runs the Verilator
-model (`model/`) around the synthesisable logic, as the logic leaves reset
-(dither on, swap off). Bandwidth and peaking come from sinusoidal reference
-phase modulation at 1 ps and at 4 TDC steps with seeded in-lock noise, and
-both amplitudes are held to the rows. The 1 ps figures are the mean of three
-seed sets, each printed, because one set moved them by 0.04 MHz and 0.4 dB.
-The lock time is the slowest of 30 starts from reset release (band residual
-over ±(half a band + one count), start phase over ±8 counts), with the
-sequencer's waits and the band search.
+32 codes), the fine gains from fine codes 0 and 511 in the band nearest 5 GHz,
+the TDC step and zero from the loop bench's TDC step run, and the thresholds
+of arbiters 8 to 16 from a threshold sweep, all at reltol 1e-4. The sweep
+bisects each of those thresholds round by round, with the swap low and dither
+0, until the skews read at the TDC ports (stop less start at half supply) on
+either side of it lie within 0.25 ps. The other arbiters run on from arbiters
+8 and 16 by the step run's step, inside the step run's brackets. Below one
+step of input the dither spreads the phase error only over the arbiters next
+to the middle, so the loop's small-signal gain follows their steps and not the
+mean step. The bench writes the parameters into the corner's parameter file
+and runs the Verilator model (`model/`) around the synthesisable logic, as the
+logic leaves reset (dither on, swap off). Bandwidth and peaking come from
+sinusoidal reference phase modulation at 1 ps and at 4 TDC steps with seeded
+in-lock noise, and both amplitudes are held to the rows. The 1 ps figures are
+the mean of three seed sets, each printed, because one set moved them by 0.04
+MHz and 0.4 dB. The lock time is the slowest of 30 starts from reset release
+(band residual over ±(half a band + one count), start phase over ±8 counts),
+with the sequencer's waits and the band search.
+
+The project row `bandwidth_1ps_fast` holds the 1 ps bandwidth at fast, where
+the DCO gain over the TDC step is largest and the figure lies nearest the
+upper limit. On the TDC before its head cells, the steps either side of
+arbiter 12 read 4.25 and 4.43 ps at fast against a local step of 5.36 ps, and
+the model read 2.37 MHz with those thresholds and 1.37 MHz with uniform ones
+(threshold sweep on the circuits of abbc5ae and the model at that corner's
+parameters, outside CI). The head cells bring those steps to 5.38 and 5.85 ps
+and the bandwidth to 1.399 MHz (model bench at fast on 9c2b7e7, outside CI).
+With every swept threshold moved to the end of its bracket that narrows the
+steps beside arbiter 12 the most, the same parameters read 1.447 MHz, and at
+the other ends 1.331 MHz.
 
 The noise budget (`scripts/budget.py`) then shapes every source by the
 model's loop transfer. Every jitter and phase-noise figure is an estimate,
