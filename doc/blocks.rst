@@ -37,12 +37,14 @@ A larger ``coarse`` or ``fine`` code gives a higher DCO frequency.
 
 The TDC compares the rising edge of ``stop`` (the divider output) with the
 rising edge of ``start`` (the reference). With skew ``s = t_stop - t_start``,
-arbiter ``q[k]`` reads 1 when ``s > (k - 12)·Δ``. A late divider, and so a slow
-DCO, gives more ones. The logic decodes the word as ``e = ones - 12.5`` steps
-and raises the fine code for a positive ``e``. ``dither1`` and ``dither0``
-delay the start edge inside the TDC by their code times a quarter of Δ, so a
-dither code ``d`` lowers the reading by ``d/4`` steps on average. The logic
-must add it back.
+arbiter ``q[k]`` reads 1 when ``s > (k - 12)·Δ``. The zero of ``(k - 12)·Δ``
+holds for the tdc bench's reference edge, a 1.2 V peak-to-peak square with 100
+ps edges through 50 Ω, and a slower edge, such as a sine, moves every
+threshold. A late divider, and so a slow DCO, gives more ones. The logic
+decodes the word as ``e = ones - 12.5`` steps and raises the fine code for a
+positive ``e``. ``dither1`` and ``dither0`` delay the start edge inside the
+TDC by their code times a quarter of Δ, so a dither code ``d`` lowers the
+reading by ``d/4`` steps on average. The logic must add it back.
 
 With ``swap`` high the TDC exchanges its inputs ahead of its latches, so the
 divider edge takes the start path and its dither delay, and the reference the

@@ -83,10 +83,13 @@ under the HBT model card's 1.6 V.
 ### TDC
 
 tdc bench on the circuits of commit 870148f, one corner a run, schematic
-netlists (the CI run of 8b9502a printed the same figures). The bench
-converts 12 times on its first pass (the four dither codes at −40 ps and at
-+40 ps, zero skew with the swap low and high, and two late divider edges) and
-then four times at each end of the range.
+netlists (the CI run of 8b9502a printed the same figures). The figures are
+for the bench's own reference, a 1.2 V peak-to-peak square with 100 ps edges
+through 50 Ω. A slower reference edge, such as a sine, moves the code at zero
+skew and both ends of the range. The bench converts 12 times on its first
+pass (the four dither codes at −40 ps and at +40 ps, zero skew with the swap
+low and high, and two late divider edges) and then four times at each end of
+the range.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
